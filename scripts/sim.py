@@ -99,9 +99,9 @@ def corner_vdd(rundir):
 def write_deck(rundir, name, text, params=None):
     """Copy a deck into the run folder, with .param lines set from params."""
     for key, value in (params or {}).items():
-        line = re.compile(rf"^\.param\s+{re.escape(key)}\s*=.*$", re.M | re.I)
-        if line.search(text):
-            text = line.sub(f".param {key}={value}", text)
+        assignment = re.compile(rf"(^\.param\b[^\n]*?\s){re.escape(key)}\s*=\s*[^\s]+", re.M | re.I)
+        if assignment.search(text):
+            text = assignment.sub(lambda m: f"{m.group(1)}{key}={value}", text, count=1)
         else:
             title, rest = text.split("\n", 1)
             text = f"{title}\n.param {key}={value}\n{rest}"
@@ -123,7 +123,8 @@ def run(rundir, deck, timeout_steps=None, log=None):
     text = Path(log).read_text(errors="replace")
     if proc.returncode != 0:
         raise SimError(f"ngspice failed on {deck} (exit {proc.returncode}), see {log}")
-    for bad in ("Error:", "error:", "failed", "Transient solution failed", "doAnalyses: TRAN"):
+    for bad in ("Error", "error:", "Timestep too small", "aborted", "Transient solution failed",
+                "no simulations run", "doAnalyses:"):
         for line in text.splitlines():
             if bad in line and "measure" not in line.lower():
                 raise SimError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
