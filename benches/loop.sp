@@ -3,7 +3,7 @@
 .include cells.spice
 .include top.spice
 
-.param ratio=12 band=8 code=5 trim=128 fine=32
+.param ratio=12 band=8 code=5 trim=128 fine=32 frac=0
 .param t_run=100n t_div=95n tstop=4.1u tstep=30p
 .param t_en=2n t_pfd2=125n t_main=90n
 .param rsrc=1k redge=100p
@@ -54,14 +54,62 @@ vc0 c0s 0 {bit(code, 1)}
 rc2 c2s code2 {rsrc}
 rc1 c1s code1 {rsrc}
 rc0 c0s code0 {rsrc}
-vt7 t7s 0 {bit(trim, 128)}
-vt6 t6s 0 {bit(trim, 64)}
-vt5 t5s 0 {bit(trim, 32)}
-vt4 t4s 0 {bit(trim, 16)}
-vt3 t3s 0 {bit(trim, 8)}
-vt2 t2s 0 {bit(trim, 4)}
-vt1 t1s 0 {bit(trim, 2)}
-vt0 t0s 0 {bit(trim, 1)}
+* integrator trim logic through d_cosim, clocked by the reference
+.param image="int_trim.vvp"
+vpc7 pc7 0 {bit(trim, 128)}
+vpc6 pc6 0 {bit(trim, 64)}
+vpc5 pc5 0 {bit(trim, 32)}
+vpc4 pc4 0 {bit(trim, 16)}
+vpc3 pc3 0 {bit(trim, 8)}
+vpc2 pc2 0 {bit(trim, 4)}
+vpc1 pc1 0 {bit(trim, 2)}
+vpc0 pc0 0 {bit(trim, 1)}
+vpf5 pf5 0 {bit(fine, 32)}
+vpf4 pf4 0 {bit(fine, 16)}
+vpf3 pf3 0 {bit(fine, 8)}
+vpf2 pf2 0 {bit(fine, 4)}
+vpf1 pf1 0 {bit(fine, 2)}
+vpf0 pf0 0 {bit(fine, 1)}
+vpq17 pq17 0 {bit(frac, 131072)}
+vpq16 pq16 0 {bit(frac, 65536)}
+vpq15 pq15 0 {bit(frac, 32768)}
+vpq14 pq14 0 {bit(frac, 16384)}
+vpq13 pq13 0 {bit(frac, 8192)}
+vpq12 pq12 0 {bit(frac, 4096)}
+vpq11 pq11 0 {bit(frac, 2048)}
+vpq10 pq10 0 {bit(frac, 1024)}
+vpq9 pq9 0 {bit(frac, 512)}
+vpq8 pq8 0 {bit(frac, 256)}
+vpq7 pq7 0 {bit(frac, 128)}
+vpq6 pq6 0 {bit(frac, 64)}
+vpq5 pq5 0 {bit(frac, 32)}
+vpq4 pq4 0 {bit(frac, 16)}
+vpq3 pq3 0 {bit(frac, 8)}
+vpq2 pq2 0 {bit(frac, 4)}
+vpq1 pq1 0 {bit(frac, 2)}
+vpq0 pq0 0 {bit(frac, 1)}
+vrstn rstn 0 pwl(0 0 10n 0 {10n+redge} {vdd})
+vload load 0 pwl(0 0 30n 0 {30n+redge} {vdd} 50n {vdd} {50n+redge} 0)
+vtrack track 0 pwl(0 0 50n 0 {50n+redge} {vdd})
+vfast fast 0 0
+
+* One threshold for both levels, because a level between in_low and in_high
+* reads as x and Verilog takes 0-x-1 as two rising clock edges.
+ain [ref rstn lead track fast load pc7 pc6 pc5 pc4 pc3 pc2 pc1 pc0
++ pf5 pf4 pf3 pf2 pf1 pf0 pq17 pq16 pq15 pq14 pq13 pq12 pq11 pq10 pq9 pq8
++ pq7 pq6 pq5 pq4 pq3 pq2 pq1 pq0]
++ [d_clk d_rstn d_lead d_track d_fast d_load d_pc7 d_pc6 d_pc5 d_pc4 d_pc3 d_pc2 d_pc1 d_pc0
++ d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq17 d_pq16 d_pq15 d_pq14 d_pq13 d_pq12 d_pq11 d_pq10
++ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [d_clk d_rstn d_lead d_track d_fast d_load d_pc7 d_pc6 d_pc5 d_pc4 d_pc3 d_pc2 d_pc1 d_pc0
++ d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq17 d_pq16 d_pq15 d_pq14 d_pq13 d_pq12 d_pq11 d_pq10
++ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0]
++ [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] int_trim
+.model int_trim d_cosim simulation="ivlng" sim_args=[{image}] delay=100p
+aout [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
++ [t7s t6s t5s t4s t3s t2s t1s t0s f5s f4s f3s f2s f1s f0s] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 rt7 t7s trim7 {rsrc}
 rt6 t6s trim6 {rsrc}
 rt5 t5s trim5 {rsrc}
@@ -70,12 +118,6 @@ rt3 t3s trim3 {rsrc}
 rt2 t2s trim2 {rsrc}
 rt1 t1s trim1 {rsrc}
 rt0 t0s trim0 {rsrc}
-vf5 f5s 0 {bit(fine, 32)}
-vf4 f4s 0 {bit(fine, 16)}
-vf3 f3s 0 {bit(fine, 8)}
-vf2 f2s 0 {bit(fine, 4)}
-vf1 f1s 0 {bit(fine, 2)}
-vf0 f0s 0 {bit(fine, 1)}
 rf5 f5s fine5 {rsrc}
 rf4 f4s fine4 {rsrc}
 rf3 f3s fine3 {rsrc}
@@ -106,7 +148,7 @@ set wr_vecnames
 run
 let idd = -i(vdd)
 let ref_p = xdut.ref_p
-wrdata loop_wave.txt ref_p div clk_out idd xdut.vf_p xdut.vf_n xdut.iring xdut.delayed
+wrdata loop_wave.txt ref_p div clk_out idd fine0 xdut.vf_p xdut.vf_n xdut.iring xdut.delayed
 print length(time)
 .endc
 .end

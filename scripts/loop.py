@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -33,6 +34,14 @@ BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def build_logic(rundir):
+    """Compile the integrator trim logic for d_cosim into the run folder."""
+    image = Path(rundir) / "int_trim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "int_trim", "-o", str(image),
+                    str(sim.ROOT / "rtl" / "int_trim.sv")], check=True)
+    return image
 
 
 def swap_standins(cells_text, names):
@@ -103,7 +112,7 @@ def main(argv=None):
     if standins:
         cells = swap_standins(cells, standins)
 
-    presets = {"ratio": RATIO, "band": 8, "code": 5, "trim": 128, "fine": 32}
+    presets = {"ratio": RATIO, "band": 8, "code": 5, "trim": 128, "fine": 32, "frac": 0}
     for item in args.preset:
         key, value = item.split("=", 1)
         presets[key] = value
@@ -112,6 +121,7 @@ def main(argv=None):
 
     loopdir = sim.prepare(rundir / "loop", header, cells)
     vdd = sim.corner_vdd(loopdir)
+    build_logic(loopdir)
     deck = sim.write_deck(loopdir, "loop.sp", DECK.read_text(), loop_params(presets, div_latency, f_out))
     before = cpu_seconds()
     started = time.time()
