@@ -1,0 +1,140 @@
+* int_ring testbench: frequency, restart edge, steering share
+.include corner.spice
+.include cells.spice
+
+.param trim=128 fine=32
+.param steps=400 period=20n
+.param skip=3 cycles=40
+* expected ring period and margin, which set the run length
+.param expect=20n slack=1.5
+.param trun=5n
+* steer: 0 free run, 1 su, 2 sd, 3 su with gear, 4 su and sd, 5 su and sd with gear
+.param steer=0 pulse_width=5n settle=3
+
+.param tstep={period/steps}
+.param tsteer={trun+(skip+cycles+2)*expect*slack}
+.param tstop={steer==0 ? trun+(skip+cycles+1)*expect*slack : tsteer+(settle+cycles+2)*expect*slack}
+.param su_amp={(steer==1 || steer>=3) ? vdd : 0}
+.param sd_amp={(steer==2 || steer>=4) ? vdd : 0}
+.param gear_amp={(steer==3 || steer==5) ? vdd : 0}
+
+* supplies
+Vring vdd_ring 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* bias, an ideal 10 uA sink until the bias block is in
+Iib ib 0 10u
+
+* trim codes
+.param t7={floor(trim/128)-2*floor(trim/256)} t6={floor(trim/64)-2*floor(trim/128)}
+.param t5={floor(trim/32)-2*floor(trim/64)} t4={floor(trim/16)-2*floor(trim/32)}
+.param t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
+.param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
+.param f5={floor(fine/32)-2*floor(fine/64)} f4={floor(fine/16)-2*floor(fine/32)}
+.param f3={floor(fine/8)-2*floor(fine/16)} f2={floor(fine/4)-2*floor(fine/8)}
+.param f1={floor(fine/2)-2*floor(fine/4)} f0={fine-2*floor(fine/2)}
+Vt7 t7s 0 {t7*vdd}
+Vt6 t6s 0 {t6*vdd}
+Vt5 t5s 0 {t5*vdd}
+Vt4 t4s 0 {t4*vdd}
+Vt3 t3s 0 {t3*vdd}
+Vt2 t2s 0 {t2*vdd}
+Vt1 t1s 0 {t1*vdd}
+Vt0 t0s 0 {t0*vdd}
+Vf5 f5s 0 {f5*vdd}
+Vf4 f4s 0 {f4*vdd}
+Vf3 f3s 0 {f3*vdd}
+Vf2 f2s 0 {f2*vdd}
+Vf1 f1s 0 {f1*vdd}
+Vf0 f0s 0 {f0*vdd}
+Rt7 t7s trim7 1k
+Rt6 t6s trim6 1k
+Rt5 t5s trim5 1k
+Rt4 t4s trim4 1k
+Rt3 t3s trim3 1k
+Rt2 t2s trim2 1k
+Rt1 t1s trim1 1k
+Rt0 t0s trim0 1k
+Rf5 f5s fine5 1k
+Rf4 f4s fine4 1k
+Rf3 f3s fine3 1k
+Rf2 f2s fine2 1k
+Rf1 f1s fine1 1k
+Rf0 f0s fine0 1k
+
+* run, steering pulses and gear
+Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
+Rrun runs run 200
+Vsu sus 0 PULSE(0 {su_amp} {tsteer} 100p 100p {pulse_width} {period})
+Rsu sus su 200
+Vsd sds 0 PULSE(0 {sd_amp} {tsteer} 100p 100p {pulse_width} {period})
+Rsd sds sd 200
+Vgear gears 0 {gear_amp}
+Rgear gears gear 1k
+
+* ring under test
+Xring vdd_ring 0 ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
+
+* loads: vcdl first stage inverter and 10 fF of logic
+XNload dload out 0 0 sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cdload dload 0 300f
+Clogic out 0 10f
+
+.csparam trun={trun} period={period} skip={skip} cycles={cycles}
+.csparam steer={steer} tsteer={tsteer} settle={settle} pulse_width={pulse_width} vdd={vdd}
+
+.options method=trap
+.tran {tstep} {tstop} 0 {tstep}
+
+.control
+set num_threads=1
+run
+
+* free-running frequency
+let t_start = -1
+let t_end = -1
+let t_first = -1
+meas tran t_first when v(out)=0.6 rise=1
+meas tran t_start when v(out)=0.6 rise=$&skip
+let edge_end = skip + cycles
+meas tran t_end when v(out)=0.6 rise=$&edge_end
+if t_start < 0 or t_end < 0 or t_first < 0
+  echo measure_failed = 1
+  quit 1
+end
+let f_hz = cycles/(t_end - t_start)
+let f_mhz = f_hz/1e6
+print f_mhz
+let first_edge_ns = (t_first - trun)*1e9
+let first_edge_err_ns = (t_first - trun - 0.5/f_hz)*1e9
+print first_edge_ns first_edge_err_ns
+
+* supply current over the same cycles
+let i_avg = -1
+meas tran i_avg avg i(vring) from=$&t_start to=$&t_end
+let i_ring_ua = -i_avg*1e6
+let p_ring_uw = -i_avg*vdd*1e6
+print i_ring_ua p_ring_uw
+
+* frequency while steered
+if steer > 0
+  let t_from = tsteer + settle*period
+  let s_start = -1
+  let s_end = -1
+  meas tran s_start when v(out)=0.6 rise=1 td=$&t_from
+  meas tran s_end when v(out)=0.6 rise=$&cycles td=$&t_from
+  if s_start < 0 or s_end < 0
+    echo measure_failed = 1
+    quit 1
+  end
+  let f_steer_mhz = (cycles-1)/(s_end - s_start)/1e6
+  let duty = pulse_width/period
+  let steer_ppm = (f_steer_mhz/f_mhz - 1)*1e6
+  let r_i = abs(f_steer_mhz/f_mhz - 1)/duty
+  print f_steer_mhz steer_ppm r_i
+end
+quit 0
+.endc
+.end

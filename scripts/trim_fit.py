@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Fit the integrating ring's trim preset (coarse, fine, fraction) at one corner.
+
+Runs benches/int_ring.sp through scripts/sim.py. Under signoff the corner comes
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; by
+hand give --corner and --dir.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "int_ring.sp"
+
+COARSE_CODES = 256
+FINE_CODES = 64
+FINE_BITS = 6
+REF_PERIOD = 20e-9
+
+# The coarse search only has to land within a coarse step, so it runs at a
+# quarter of the time resolution. Fine search and check use 400 steps a cycle.
+COARSE_RUN = dict(steps=100, skip=2, cycles=6)
+FINE_RUN = dict(steps=400, skip=2, cycles=10)
+CHECK_RUN = dict(steps=400, skip=3, cycles=30)
+
+# Switch charge makes a dithered code run a little slow, worst where many fine
+# bits toggle on a carry. A check outside this window gets one corrected run.
+CHECK_WINDOW_PPM = 15.0
+
+# Rough coarse slope and run-length margins. A run that is too short fails
+# its measure and is repeated with the first-probe margin.
+COARSE_SLOPE = 0.0025
+FIRST_SLACK = 1.8
+SLACK = 1.08
+
+
+class FitError(ValueError):
+    pass
+
+
+def _check_frequency(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise FitError(f"{what}: bad frequency {value!r}")
+    return float(value)
+
+
+def bisect_code(measure, codes, target):
+    """Largest code whose frequency is at or below target, for a rising f(code).
+
+    measure(code) returns a frequency. Returns (lo, f_lo, hi, f_hi) with
+    hi = lo + 1 and f_lo <= target < f_hi, and raises FitError when the
+    measurements do not bracket the target (out of range or falling f).
+    """
+    if codes < 2:
+        raise FitError("need at least two codes")
+    target = _check_frequency(target, "target")
+    seen = {}
+
+    def probe(code):
+        if code not in seen:
+            seen[code] = _check_frequency(measure(code), f"code {code}")
+        return seen[code]
+
+    lo, hi = 0, codes - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if probe(mid) <= target:
+            lo = mid
+        else:
+            hi = mid
+    f_lo, f_hi = probe(lo), probe(hi)
+    if not f_lo <= target < f_hi:
+        raise FitError(f"target {target:g} not bracketed: f({lo})={f_lo:g}, f({hi})={f_hi:g}")
+    return lo, f_lo, hi, f_hi
+
+
+def nearest(lo, f_lo, hi, f_hi, target):
+    """The code of a bracket whose frequency is nearer the target."""
+    return lo if abs(target - f_lo) <= abs(f_hi - target) else hi
+
+
+def interpolate_frac(f_lo, f_hi, target):
+    """Fraction of the way from f_lo to f_hi at which the target lies."""
+    f_lo = _check_frequency(f_lo, "f_lo")
+    f_hi = _check_frequency(f_hi, "f_hi")
+    target = _check_frequency(target, "target")
+    if f_hi <= f_lo:
+        raise FitError(f"not rising: f_lo={f_lo:g}, f_hi={f_hi:g}")
+    frac = (target - f_lo) / (f_hi - f_lo)
+    if not 0.0 <= frac <= 1.0:
+        raise FitError(f"target {target:g} outside [{f_lo:g}, {f_hi:g}]")
+    return frac
+
+
+def sigma_delta_bits(frac, count):
+    """First-order modulator: add frac each reference cycle, the carry is the bit."""
+    if not 0.0 <= frac <= 1.0 or count < 0:
+        raise FitError(f"bad modulator input frac={frac!r}, count={count!r}")
+    acc, bits = 0.0, []
+    for _ in range(count):
+        acc += frac
+        bit = 1 if acc >= 1.0 else 0
+        acc -= bit
+        bits.append(bit)
+    return bits
+
+
+def fine_waveforms(fine, bits):
+    """Per fine bit, the level in each reference cycle of fine + modulator bit."""
+    codes = [fine + bit for bit in bits]
+    if max(codes, default=fine) >= FINE_CODES:
+        raise FitError(f"fine {fine} plus the modulator overflows")
+    return [[(code >> i) & 1 for code in codes] for i in range(FINE_BITS)]
+
+
+def pwl(levels, start, period, high, edge=100e-12):
+    """PWL text for a level that may change at start + k * period."""
+    points = [(0.0, levels[0] * high)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = start + k * period
+            points.append((t, levels[k - 1] * high))
+            points.append((t + edge, levels[k] * high))
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def expected_frequency(known, code, slope=COARSE_SLOPE):
+    """Guess f(code) from the measured codes: interpolate, else extrapolate."""
+    if not known:
+        return None
+    below = [c for c in known if c <= code]
+    above = [c for c in known if c >= code]
+    if below and above:
+        lo, hi = max(below), min(above)
+        if lo == hi:
+            return known[lo]
+        return known[lo] + (known[hi] - known[lo]) * (code - lo) / (hi - lo)
+    near = max(below) if below else min(above)
+    return known[near] * (1.0 + slope * (code - near))
+
+
+def correct_frac(fine, frac, error_ppm, step_ppm):
+    """Move the fraction against the measured error, carrying into the fine code."""
+    if not step_ppm > 0 or not math.isfinite(error_ppm):
+        raise FitError(f"bad correction input error={error_ppm!r}, step={step_ppm!r}")
+    value = fine + frac - error_ppm / step_ppm
+    value = min(max(value, 0.0), FINE_CODES - 1.0)
+    fine = min(int(math.floor(value)), FINE_CODES - 2)
+    return fine, value - fine
+
+
+def ppm(f, target):
+    return (f / target - 1.0) * 1e6
+
+
+# simulation side
+
+def read_param(text, name):
+    found = re.search(rf"^\.param\b.*?\b{name}=([0-9.eE+-]+)(n|u|p)?\b", text, re.M)
+    if not found:
+        raise FitError(f"bench has no {name} parameter")
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12, None: 1.0}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
+class Runner:
+    def __init__(self, rundir, header=None, cells=None):
+        self.rundir = Path(rundir)
+        self.header = header
+        self.cells = cells
+        self.count = 0
+        self.bench = BENCH.read_text()
+        self.trun = read_param(self.bench, "trun")
+        self.vdd = None
+
+    def folder(self, name):
+        path = self.rundir / name
+        sim.prepare(path, self.header, self.cells)
+        return path
+
+    def frequency(self, trim, fine, run, expect=None, dither=None):
+        name = f"t{trim}_f{fine}_{run['steps']}" + ("_sd" if dither else "")
+        path = self.folder(name)
+        if self.vdd is None:
+            self.vdd = sim.corner_vdd(path)
+        params = dict(run, trim=trim, fine=fine)
+        if expect:
+            params.update(expect=f"{1 / expect:.6g}", slack=SLACK)
+        else:
+            params.update(slack=FIRST_SLACK)
+        text = self.bench
+        if dither:
+            for i, levels in enumerate(dither):
+                if len(set(levels)) > 1:
+                    source = pwl(levels, self.trun, REF_PERIOD, self.vdd)
+                    text, hits = re.subn(rf"^Vf{i} f{i}s 0 .*$", f"Vf{i} f{i}s 0 {source}",
+                                         text, flags=re.M)
+                    if hits != 1:
+                        raise FitError(f"bench has no fine{i} source to dither")
+        deck = sim.write_deck(path, BENCH.name, text, params)
+        self.count += 1
+        try:
+            values = sim.run(path, deck)
+        except sim.SimError:
+            if not expect:
+                raise
+            return self.frequency(trim, fine, run, None, dither)
+        if "f_mhz" not in values:
+            raise FitError(f"no f_mhz from {deck}")
+        return values["f_mhz"] * 1e6
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fit(runner, target, log=print):
+    cpu0 = cpu_seconds()
+
+    coarse_seen = {}
+
+    def coarse(code):
+        guess = expected_frequency(coarse_seen, code)
+        f = coarse_seen[code] = runner.frequency(code, FINE_CODES // 2, COARSE_RUN, guess)
+        log(f"# coarse {code}: {f / 1e6:.5f} MHz")
+        return f
+
+    lo, f_lo, hi, f_hi = bisect_code(coarse, COARSE_CODES, target)
+    trim = nearest(lo, f_lo, hi, f_hi, target)
+
+    fine_seen = {}
+
+    def fine_probe(code):
+        guess = expected_frequency(fine_seen, code, COARSE_SLOPE / 32)
+        if guess is None:
+            guess = f_lo if trim == lo else f_hi
+        f = fine_seen[code] = runner.frequency(trim, code, FINE_RUN, guess)
+        log(f"# fine {code}: {f / 1e6:.6f} MHz")
+        return f
+
+    fine, f_fine, _, f_next = bisect_code(fine_probe, FINE_CODES, target)
+    frac = interpolate_frac(f_fine, f_next, target)
+
+    step = ppm(f_next, f_fine)
+    cycles = CHECK_RUN["skip"] + CHECK_RUN["cycles"] + 8
+
+    def check(fine, frac):
+        levels = fine_waveforms(fine, sigma_delta_bits(frac, cycles))
+        f = runner.frequency(trim, fine, CHECK_RUN, target, dither=levels)
+        log(f"# check {fine} + {frac:.4f}: {f / 1e6:.6f} MHz, {ppm(f, target):+.1f} ppm")
+        return f
+
+    f_check = check(fine, frac)
+    if abs(ppm(f_check, target)) > CHECK_WINDOW_PPM:
+        fine, frac = correct_frac(fine, frac, ppm(f_check, target), step)
+        f_check = check(fine, frac)
+    return dict(trim=trim, fine=fine, frac=frac, f_mhz=f_check / 1e6,
+                preset_error_ppm=ppm(f_check, target),
+                coarse_step_ppm=ppm(f_hi, f_lo), fine_step_ppm=step,
+                runs=runner.count, cpu_s=cpu_seconds() - cpu0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="corner for a run by hand")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--target-mhz", type=float, default=50.0)
+    args = parser.parse_args(argv)
+
+    header = cells = None
+    if args.corner:
+        header = sim.hand_header(args.corner, args.vdd, args.temp)
+        cells = sim.hand_cells(["int_ring"])
+        rundir = Path(args.dir or f"build/hand/trim_fit_{args.corner}")
+    else:
+        base = os.environ.get("SIGNOFF_DIR")
+        if not base and not args.dir:
+            raise SystemExit("give --corner (and --dir) or run under signoff")
+        rundir = Path(args.dir or Path(base) / "trim_fit")
+
+    result = fit(Runner(rundir, header, cells), args.target_mhz * 1e6)
+    for key in ("trim", "fine", "frac", "f_mhz", "preset_error_ppm", "coarse_step_ppm",
+                "fine_step_ppm", "runs", "cpu_s"):
+        value = result[key]
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

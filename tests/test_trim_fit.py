@@ -1,0 +1,142 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import trim_fit as tf  # noqa: E402
+
+TARGET = 50e6
+
+
+def table(trim, fine=32):
+    # rising, slightly bent, coarse step about 0.23 %, fine step 1/32 of it
+    x = (trim + fine / 32) / 256
+    return 50e6 * (0.68 + 0.6 * x + 0.05 * x * x)
+
+
+def brute_lo(f, codes, target):
+    return max(c for c in range(codes) if f(c) <= target)
+
+
+@pytest.mark.parametrize("target", [40e6, 47.3e6, 50e6, 51.234e6, 60e6])
+def test_coarse_bisection_matches_brute_force(target):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return table(code)
+
+    lo, f_lo, hi, f_hi = tf.bisect_code(measure, 256, target)
+    assert lo == brute_lo(table, 256, target)
+    assert hi == lo + 1
+    assert f_lo == table(lo) and f_hi == table(hi)
+    assert f_lo <= target < f_hi
+    assert len(set(calls)) <= 10
+
+
+def test_fine_bisection_and_fraction():
+    trim = 120
+    measure = lambda code: table(trim, code)
+    target = table(trim, 37.25)
+    lo, f_lo, hi, f_hi = tf.bisect_code(measure, 64, target)
+    assert (lo, hi) == (37, 38)
+    assert tf.interpolate_frac(f_lo, f_hi, target) == pytest.approx(0.25, abs=0.01)
+
+
+def test_exact_hit_goes_low():
+    target = table(100)
+    lo, _, hi, _ = tf.bisect_code(table, 256, target)
+    assert (lo, hi) == (100, 101)
+
+
+def test_nearest_picks_closer_end():
+    assert tf.nearest(10, 49.9, 11, 50.2, 50.0) == 10
+    assert tf.nearest(10, 49.8, 11, 50.05, 50.0) == 11
+
+
+def test_falling_table_raises():
+    with pytest.raises(tf.FitError):
+        tf.bisect_code(lambda code: table(255 - code), 256, TARGET)
+
+
+def test_target_out_of_range_raises():
+    with pytest.raises(tf.FitError):
+        tf.bisect_code(table, 256, 80e6)
+    with pytest.raises(tf.FitError):
+        tf.bisect_code(table, 256, 20e6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "50e6", None, math.inf])
+def test_garbled_measurement_raises(bad):
+    with pytest.raises(tf.FitError):
+        tf.bisect_code(lambda code: bad, 256, TARGET)
+
+
+def test_interpolate_rejects_garbage():
+    with pytest.raises(tf.FitError):
+        tf.interpolate_frac(50.1e6, 49.9e6, TARGET)
+    with pytest.raises(tf.FitError):
+        tf.interpolate_frac(49.9e6, 49.95e6, TARGET)
+    with pytest.raises(tf.FitError):
+        tf.interpolate_frac(float("nan"), 50.1e6, TARGET)
+
+
+def test_sigma_delta_known_pattern():
+    assert tf.sigma_delta_bits(0.25, 8) == [0, 0, 0, 1, 0, 0, 0, 1]
+    assert tf.sigma_delta_bits(0.0, 5) == [0] * 5
+    assert tf.sigma_delta_bits(1.0, 5) == [1] * 5
+
+
+@pytest.mark.parametrize("frac", [0.002, 0.1, 0.37, 0.5, 0.93])
+def test_sigma_delta_mean(frac):
+    count = 400
+    bits = tf.sigma_delta_bits(frac, count)
+    assert abs(sum(bits) / count - frac) <= 1.0 / count + 1e-12
+
+
+def test_sigma_delta_rejects_garbage():
+    with pytest.raises(tf.FitError):
+        tf.sigma_delta_bits(1.5, 10)
+    with pytest.raises(tf.FitError):
+        tf.sigma_delta_bits(-0.1, 10)
+
+
+def test_fine_waveforms_carry():
+    levels = tf.fine_waveforms(37, [0, 1, 0, 1])
+    # 37 = 100101, 38 = 100110
+    assert levels[0] == [1, 0, 1, 0]
+    assert levels[1] == [0, 1, 0, 1]
+    assert levels[2] == [1, 1, 1, 1]
+    assert levels[5] == [1, 1, 1, 1]
+    with pytest.raises(tf.FitError):
+        tf.fine_waveforms(63, [0, 1])
+
+
+def test_pwl_edges():
+    text = tf.pwl([0, 1, 1, 0], 5e-9, 20e-9, 1.2)
+    assert text.startswith("PWL(0 0 ")
+    assert "2.5e-08 0 2.51e-08 1.2" in text
+    assert "6.5e-08 1.2 6.51e-08 0" in text
+
+
+def test_expected_frequency():
+    known = {100: 48e6, 140: 52e6}
+    assert tf.expected_frequency(known, 120) == pytest.approx(50e6)
+    assert tf.expected_frequency(known, 100) == 48e6
+    assert tf.expected_frequency(known, 150) > 52e6
+    assert tf.expected_frequency({}, 10) is None
+
+
+def test_correct_frac():
+    # 30 ppm slow with 75 ppm steps: move up 0.4 of a step
+    assert tf.correct_frac(15, 0.5, -30.0, 75.0) == (15, pytest.approx(0.9))
+    fine, frac = tf.correct_frac(15, 0.8, -30.0, 75.0)
+    assert fine == 16 and frac == pytest.approx(0.2)
+    fine, frac = tf.correct_frac(0, 0.1, 30.0, 75.0)
+    assert fine == 0 and frac == 0.0
+    fine, frac = tf.correct_frac(62, 0.9, -300.0, 75.0)
+    assert fine == 62 and frac == 1.0
+    with pytest.raises(tf.FitError):
+        tf.correct_frac(10, 0.5, 10.0, 0.0)
