@@ -1,0 +1,88 @@
+* osc: main ring with v2i and bias, one band and one control point
+.include corner.spice
+.include cells.spice
+
+.param band=8 vinp=0.012 vinn=0.012
+.param fest=400e6 t_en=5n nskip=6 ncyc=12
+.param rsrc=1k rfilt=50k redge=100p
+
+* fest is only a rough guess, to size the step and the run
+.param tstop={t_en + 1.6*(nskip+ncyc+2)/fest} tstep={1/(75*fest)}
+
+.func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
+
+* supplies, the chain on vdd and its loads on vload
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* enables
+vbias_en bias_ens 0 {vdd}
+rbias_en bias_ens bias_en {rsrc}
+ven ens 0 pwl(0 0 {t_en} 0 {t_en+redge} {vdd})
+ren ens en {rsrc}
+
+* band code
+vb3 b3s 0 {bit(band, 8)}
+vb2 b2s 0 {bit(band, 4)}
+vb1 b1s 0 {bit(band, 2)}
+vb0 b0s 0 {bit(band, 1)}
+rb3 b3s band3 {rsrc}
+rb2 b2s band2 {rsrc}
+rb1 b1s band1 {rsrc}
+rb0 b0s band0 {rsrc}
+
+* control inputs through the ripple filter's output resistance
+vinp inps 0 {vinp}
+vinn inns 0 {vinn}
+rinp inps inp {rfilt}
+rinn inns inn {rfilt}
+
+* chain under test
+xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xv2i vdd 0 ib_v2i inp inn ictl_p ictl_n v2i
+xring vdd 0 ictl_p ictl_n band3 band2 band1 band0 en outp outn main_ring
+
+* other bias consumers, diode loads on vload
+xl_iring ib_iring ib_iring vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_vcdl ib_vcdl ib_vcdl vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_pgen ib_pgen ib_pgen vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_buf ib_buf ib_buf vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* output buffer as the ring's load, divider clock input as 10 fF
+xbuf vload 0 outp outn en clk_out div_clk out_buffer
+cout clk_out 0 100f
+cdiv div_clk 0 10f
+
+.csparam nskip={nskip}
+.csparam nstop={nskip+ncyc}
+.csparam ncyc={ncyc}
+.csparam t_off={t_en-1n}
+
+.options method=trap
+.tran {tstep} {tstop}
+
+.control
+set num_threads=1
+run
+
+* ring held when off
+meas tran outp_off find v(outp) at=$&t_off
+meas tran outn_off find v(outn) at=$&t_off
+
+* frequency over ncyc cycles after nskip
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(outp)=v(outn) rise=$&nskip
+meas tran t2 when v(outp)=v(outn) rise=$&nstop
+if t2 > t1
+  let f_mhz = ncyc/(t2 - t1)/1e6
+  let i_dd = 0
+  meas tran i_dd avg i(vdd) from=t1 to=t2
+  let i_ma = -i_dd*1e3
+  print f_mhz i_ma
+else
+  echo "osc_failed = 1"
+end
+print outp_off outn_off
+.endc
+.end
