@@ -1,0 +1,3 @@
+# pfd: DN 25 ps late at zero phase error
+
+At dt = 0 the DN pulse came out 25 ps longer than UP because `fb` also drives the input of the `lead` flop and the `refc` clock also drives that flop. We added a dummy inverter on `ref` and a dummy load on `fbc` to balance the two paths, which leaves 13 ps at the typical corner.
