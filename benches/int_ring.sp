@@ -21,9 +21,17 @@
 * supplies
 Vring vdd_ring 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
+Vbias vdd_bias 0 {vdd}
 
-* bias, an ideal 10 uA sink until the bias block is in
-Iib ib 0 10u
+* bias block, spare sinks held at a diode level
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xbias vdd_bias 0 en ib ib_vcdl ib_v2i ib_pgen ib_buf bias
+Vspare spare 0 0.6
+Rsp1 ib_vcdl spare 1k
+Rsp2 ib_v2i spare 1k
+Rsp3 ib_pgen spare 1k
+Rsp4 ib_buf spare 1k
 
 * trim codes
 .param t7={floor(trim/128)-2*floor(trim/256)} t6={floor(trim/64)-2*floor(trim/128)}
@@ -77,8 +85,8 @@ Xring vdd_ring 0 ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
 
 * loads: vcdl first stage inverter and 10 fF of logic
-XNload dload out 0 0 sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNload dload out 0 0 sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Cdload dload 0 300f
 Clogic out 0 10f
 

@@ -19,10 +19,16 @@
 Vring vdd_ring 0 {vdd}
 Vline vdd_line 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
+Vbias vdd_bias 0 {vdd}
 
-* bias, ideal 10 uA sinks until the bias block is in
-Iib_ring ib_ring 0 10u
-Iib_line ib_line 0 10u
+* bias block, spare sinks held at a diode level
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf bias
+Vspare spare 0 0.6
+Rsp1 ib_v2i spare 1k
+Rsp2 ib_pgen spare 1k
+Rsp3 ib_buf spare 1k
 
 * trim codes, one code for ring and line
 .param t7={floor(trim/128)-2*floor(trim/256)} t6={floor(trim/64)-2*floor(trim/128)}

@@ -281,7 +281,7 @@ def main(argv=None):
     header = cells = None
     if args.corner:
         header = sim.hand_header(args.corner, args.vdd, args.temp)
-        cells = sim.hand_cells(["int_ring"])
+        cells = sim.hand_cells(["int_ring", "bias"])
         rundir = Path(args.dir or f"build/hand/trim_fit_{args.corner}")
     else:
         base = os.environ.get("SIGNOFF_DIR")

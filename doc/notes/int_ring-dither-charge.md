@@ -1,3 +1,3 @@
 # Dithered fine code runs slow
 
-A run with the fine code dithered between 15 and 16 came out 75 ppm below the mean of the two static codes, about one fine step. Each fine bit that toggles moves a little switch channel charge from pb to the dump node, about 13 ppm per toggling bit, and a carry toggles five bits at once. Minimum-size switches halved the effect. The trim fit now repeats its dithered check once with a corrected fraction when the first check is more than 15 ppm off.
+A run with the fine code dithered between 15 and 16 came out 75 ppm below the mean of the two static codes, about one fine step. Each fine bit that toggled moved switch channel charge from pb to the dump node, about 13 ppm per toggling bit, and a carry toggles five bits at once. The fine legs now have no switch at the bias node. Each leg takes its source from its fine bit, so the driver supplies the switching charge, and the first dithered check of the trim fit landed within 3 ppm at typical. The trim fit still repeats its check once with a corrected fraction when it is more than 15 ppm off.
