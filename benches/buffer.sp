@@ -51,8 +51,8 @@ Cload out 0 100f
 Xdiv vdiv 0 div_clk ratio3 ratio2 ratio1 ratio0 rst div divider
 Cdiv div 0 10f
 
-* Off-state stack nodes make the ss -40 C operating point singular, because
-* the PSP models add no gmin. A 1 Tohm shunt on every node is enough.
+* The PSP models add no gmin, so a 1 Tohm shunt on every node guards the
+* operating point at cold corners.
 .options method=trap rshunt=1e12
 .tran {tclk/200} {tstop}
 

@@ -4,7 +4,8 @@
 
 .param fclk=0.8e9
 .param ratio=12
-* ratio_next is applied for one output period, tshift after the third out edge
+* ratio_next is applied tshift after the third out rising edge and held for
+* one output period, so it sets the length of that period alone
 .param ratio_next=12
 .param tedge=100p
 .param tshift=1n
@@ -13,7 +14,7 @@
 .param tdel=2n
 .param trel={tdel+4.6*tclk}
 .param tstep1={tdel+(4+3*ratio)*tclk+tshift}
-.param tstep2={tstep1+ratio*tclk}
+.param tstep2={tstep1+ratio_next*tclk}
 .param tstop={tdel+(8+6*ratio+ratio_next)*tclk}
 
 * ratio bits, now and for the one changed cycle
@@ -35,13 +36,13 @@
 Vdd vdd 0 {vdd}
 Vdiv vdiv 0 {vdd}
 
-* clock through a buffer-like driver
+* clock through the output buffer's divider clock stage
 Vclk clks 0 PULSE(0 {vdd} {tdel} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rclk clks clkin 200
 Xp1 clkm clkin vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xn1 clkm clkin 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xp2 clk clkm vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xn2 clk clkm 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp2 clk clkm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xn2 clk clkm 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cclk clk 0 3f
 
 * reset and ratio through 1 kohm
@@ -59,8 +60,8 @@ Rb3 b3s ratio3 1k
 Xdiv vdiv 0 clk ratio3 ratio2 ratio1 ratio0 rst out divider
 Cload out 0 10f
 
-* Off-state stack nodes make the ss -40 C operating point singular, because
-* the PSP models add no gmin. A 1 Tohm shunt on every node is enough.
+* The PSP models add no gmin, so a 1 Tohm shunt on every node guards the
+* operating point at cold corners.
 .options method=trap rshunt=1e12
 .tran {tclk/50} {tstop}
 
@@ -77,7 +78,9 @@ while k <= 6
   let tr = -1
   let tf = -1
   meas tran tr when v(out)=$&half rise=$&k
-  meas tran tf when v(out)=$&half fall=$&k
+  if tr > 0
+    meas tran tf when v(out)=$&half fall=1 td=$&tr
+  end
   if tr < 0 or tf < tr
     let ok = 0
   end
@@ -90,11 +93,11 @@ if ok
   let lat = floor((rise1 - te1)/tclk) + 1
   let c2q = (rise1 - te1 - (lat - 1)*tclk)*1e9
   let cyc = (rise3 - rise2)/tclk
-  let cyc_step = (rise5 - rise4)/tclk
-  let cyc_after = (rise6 - rise5)/tclk
+  let cyc_step = (rise4 - rise3)/tclk
+  let cyc_after = (rise5 - rise4)/tclk
   let high = (fall2 - rise2)*1e9
   let iavg = -1
-  meas tran iavg avg i(Vdiv) from=$&rise2 to=$&rise3
+  meas tran iavg avg i(Vdiv) from=$&rise1 to=$&rise2
   let ima = -iavg*1e3
   let pmw = ima*supply
   echo "div_cycles = $&cyc"
