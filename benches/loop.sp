@@ -4,7 +4,7 @@
 .include top.spice
 
 .param ratio=12 band=8 code=5 trim=128 fine=32 frac=0
-.param t_run=100n t_div=95n tstop=4.1u tstep=30p
+.param t_run=100n t_div=95n tstop=4.1u tstep=50p
 .param t_en=2n t_pfd2=125n t_main=90n
 .param rsrc=1k redge=100p
 
@@ -17,7 +17,9 @@ vdd vdd 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} 20n {redge} {redge} {10n-redge} 20n)
 rref refsrc ref 200
 
-* sequence of the controller
+* sequence of the controller, bias already running as after standby
+vbias bias_ens 0 {vdd}
+rbias bias_ens bias_en {rsrc}
 ven ens 0 pwl(0 0 {t_en} 0 {t_en+redge} {vdd})
 vrun runs 0 pwl(0 0 {t_run} 0 {t_run+redge} {vdd})
 vrstm rstms 0 pwl(0 {vdd} {t_main} {vdd} {t_main+redge} 0)
@@ -126,7 +128,7 @@ rf1 f1s fine1 {rsrc}
 rf0 f0s fine0 {rsrc}
 
 * the IP
-xdut vdd 0 ref en run gear rst_main rst_pfd2 rst_div
+xdut vdd 0 ref bias_en en run gear rst_main rst_pfd2 rst_div
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0
@@ -143,9 +145,13 @@ cwide2 wide2 0 5f
 
 .control
 set num_threads=1
+* XSPICE bridges would cut trtol to 1 for the whole circuit and double the
+* time points; the bridges here carry only logic levels, so keep the default.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+rusage time totiter traniter tranpoints
 let idd = -i(vdd)
 let ref_p = xdut.ref_p
 wrdata loop_wave.txt ref_p div clk_out idd fine0 xdut.vf_p xdut.vf_n xdut.iring xdut.delayed

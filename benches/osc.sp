@@ -1,13 +1,17 @@
-* osc: main ring with v2i and bias, one band and one control point
+* osc: main ring with v2i and bias, one band at one control point and optionally both ends
 .include corner.spice
 .include cells.spice
 
-.param band=8 vinp=0.012 vinn=0.012
-.param fest=400e6 t_en=5n nskip=6 ncyc=12
+.param band=8 vinp=0.012 vinn=0.012 ends=0
+.param vend=0.43 vrest=0.01
+.param fest=400e6 t_en=2n tsettle=15n ncyc=4
 .param rsrc=1k rfilt=50k redge=100p
 
-* fest is only a rough guess, to size the step and the run
-.param tstop={t_en + 1.6*(nskip+ncyc+2)/fest} tstep={1/(75*fest)}
+* fest is only a rough guess, to size the step and the run of each point
+.param tstep={1/(50*fest)} tcount={t_en + tsettle}
+.param tstop={tcount + 1.35*(ncyc+2)/fest}
+.param tstop_low={tcount + 1.35*(ncyc+2)/(0.8*fest)}
+.param tstop_high={tcount + 1.35*(ncyc+2)/(1.1*fest)}
 
 .func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
 
@@ -53,36 +57,68 @@ xbuf vload 0 outp outn en clk_out div_clk out_buffer
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 
-.csparam nskip={nskip}
-.csparam nstop={nskip+ncyc}
-.csparam ncyc={ncyc}
-.csparam t_off={t_en-1n}
+.csparam ends={ends} ncyc={ncyc} nstop={ncyc+1} tcount={tcount} t_off={t_en-1n}
+.csparam tstep={tstep} tstop={tstop} tstop_low={tstop_low} tstop_high={tstop_high}
+.csparam vend={vend} vrest={vrest}
 
 .options method=trap
-.tran {tstep} {tstop}
 
 .control
 set num_threads=1
-run
 
-* ring held when off
+* The ring needs about 15 ns after en rises before its frequency is within 0.1 %,
+* because the start kicks ictl_p and ictl_n, so every point counts ncyc cycles after tcount.
+
+* given point
+tran $&tstep $&tstop
 meas tran outp_off find v(outp) at=$&t_off
 meas tran outn_off find v(outn) at=$&t_off
-
-* frequency over ncyc cycles after nskip
+print outp_off outn_off
 let t1 = 0
 let t2 = 0
-meas tran t1 when v(outp)=v(outn) rise=$&nskip
-meas tran t2 when v(outp)=v(outn) rise=$&nstop
+meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
+meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
 if t2 > t1
   let f_mhz = ncyc/(t2 - t1)/1e6
-  let i_dd = 0
   meas tran i_dd avg i(vdd) from=t1 to=t2
   let i_ma = -i_dd*1e3
   print f_mhz i_ma
 else
   echo "osc_failed = 1"
 end
-print outp_off outn_off
+
+* low end, inn high
+if ends > 0
+  alter vinp dc=$&vrest
+  alter vinn dc=$&vend
+  tran $&tstep $&tstop_low
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
+  meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
+  if t2 > t1
+    let f_low_mhz = ncyc/(t2 - t1)/1e6
+    print f_low_mhz
+  else
+    echo "low_failed = 1"
+  end
+end
+
+* high end, inp high
+if ends > 0
+  alter vinp dc=$&vend
+  alter vinn dc=$&vrest
+  tran $&tstep $&tstop_high
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
+  meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
+  if t2 > t1
+    let f_high_mhz = ncyc/(t2 - t1)/1e6
+    print f_high_mhz
+  else
+    echo "high_failed = 1"
+  end
+end
 .endc
 .end

@@ -1,12 +1,12 @@
 * spanlock analog core
-.subckt spanlock vdd vss ref en run gear rst_main rst_pfd2 rst_div
+.subckt spanlock vdd vss ref bias_en en run gear rst_main rst_pfd2 rst_div
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0
 + clk_out div lead wide lead2 wide2
 
 * bias
-xbias vdd vss en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd vss bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
 
 * reference
 xref vdd vss ref ref_p ref_n ref_buffer

@@ -9,7 +9,7 @@ XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m
 * input pair, wells tied to sources for headroom
 XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
 XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
-Xrdeg s1 s2 vss rppd w=0.5u l=62u b=0 $ sets the fine span
+Xrdeg s1 s2 vss rppd w=0.5u l=112u b=0 $ sets the fine span
 
 * pair loads, weak inversion to keep the drains low
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u m=12

@@ -16,20 +16,17 @@ DECK = ROOT / "benches" / "osc.sp"
 CELLS = ["bias", "v2i", "main_ring", "out_buffer"]
 BANDS = 16
 
-# v2i inputs (vinp, vinn) at the three control points
-POINTS = {
-    "low": (0.01, 0.43),
-    "mid": (0.012, 0.012),
-    "high": (0.43, 0.01),
-}
+# v2i inputs (vinp, vinn) at mid-range, the deck adds both ends with ends=1
+MID = (0.012, 0.012)
 
 # Reference range of DR-8, for the spread the bands can absorb
 REF_LOW_GHZ = 0.27
 REF_HIGH_GHZ = 0.66
 
 # Rough mid-range frequency of band 0 and the band step, for run lengths only
-EST_BAND0_HZ = 750e6
-EST_STEP = 1.077
+EST_BAND0_HZ = 830e6
+EST_STEP = 1.076
+RETRIES = 2
 
 
 class FigureError(ValueError):
@@ -102,22 +99,26 @@ def figures(bands):
     return result
 
 
-def estimate_hz(band, point):
-    """Rough frequency of a run, only used to size its time step and length."""
-    scale = {"low": 0.85, "mid": 1.0, "high": 1.15}[point]
-    return EST_BAND0_HZ * EST_STEP ** (-band) * scale
+def estimate_hz(band):
+    """Rough mid-range frequency of a band, only used to size its time step and run."""
+    return EST_BAND0_HZ * EST_STEP ** (-band)
 
 
-def run_one(base, band, point, prepared):
-    vinp, vinn = POINTS[point]
-    rundir = Path(base) / f"band{band:02d}_{point}"
+def run_band(base, band, prepared):
+    """Mid-range and both ends of one band in one ngspice run, in Hz, and the mid-range current."""
+    rundir = Path(base) / f"band{band:02d}"
     sim.prepare(rundir, *prepared)
-    params = dict(band=band, vinp=vinp, vinn=vinn, fest=f"{estimate_hz(band, point):.4g}")
-    deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), params)
-    values = sim.run(rundir, deck)
-    if "f_mhz" not in values or "i_ma" not in values:
-        raise sim.SimError(f"band {band} {point}: no oscillation measured, see {rundir}")
-    return band, point, values["f_mhz"] * 1e6, values["i_ma"]
+    fest = estimate_hz(band)
+    for _ in range(RETRIES + 1):
+        params = dict(band=band, vinp=MID[0], vinn=MID[1], ends=1, fest=f"{fest:.4g}")
+        deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), params)
+        values = sim.run(rundir, deck)
+        names = ("f_low_mhz", "f_mhz", "f_high_mhz")
+        if all(name in values for name in names) and "i_ma" in values:
+            return band, tuple(values[name] * 1e6 for name in names), values["i_ma"]
+        # A run too short for the cycles it counts: the guess was too high, so retry longer
+        fest /= 2
+    raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
 
 
 def main(argv=None):
@@ -133,24 +134,22 @@ def main(argv=None):
     else:
         prepared = (None, None)
 
-    jobs = [(band, point) for band in range(BANDS) for point in POINTS]
     freqs = {}
     currents = {}
     try:
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            runs = [pool.submit(run_one, base, band, point, prepared) for band, point in jobs]
+            runs = [pool.submit(run_band, base, band, prepared) for band in range(BANDS)]
             for future in runs:
-                band, point, freq, current = future.result()
-                freqs[band, point] = freq
-                currents[band, point] = current
-        bands = [tuple(freqs[band, point] for point in POINTS) for band in range(BANDS)]
-        result = figures(bands)
+                band, triple, current = future.result()
+                freqs[band] = triple
+                currents[band] = current
+        result = figures([freqs[band] for band in range(BANDS)])
     except (sim.SimError, FigureError, KeyError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
     for band in range(BANDS):
-        result[f"band_{band}_mid_ma"] = currents[band, "mid"]
+        result[f"band_{band}_mid_ma"] = currents[band]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
