@@ -140,7 +140,7 @@ cwide wide 0 5f
 clead2 lead2 0 5f
 cwide2 wide2 0 5f
 
-.options method=trap
+.options method=trap vntol=1e-5 abstol=1e-10
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -40,7 +40,7 @@ First review
      - fatal
      - PFD2 compares on the reference falling edge, half a period away from
        the pulses.
-     - vcdl bench prints D/T: RESULT_DR2. The model runs at D = 0.9T and
+     - vcdl bench prints D/T: D/T = 1.029 at tt, 1.012 slow, 1.025 fast (``benches/vcdl.sp`` by hand, schematic); the loop bench prints it again at each corner as ``loop.d_over_t``. The model runs at D = 0.9T and
        1.1T wait for the model.
    * - DR-3
      - In a noiseless run ``lead`` keeps one sign while a static error
@@ -79,28 +79,28 @@ First review
      - serious
      - A ``gear`` leg doubles r_I for the first microsecond.
      - int_ring bench prints the first-edge time and r_I with and without
-       gear: RESULT_DR7. The relock row waits for the model.
+       gear: first edge 9.957 ns after ``run`` at tt (error -0.043 ns), -0.063 ns slow, -0.115 ns fast; r_I 0.0161 and 0.0321 with gear at tt (``benches/int_ring.sp`` by hand, schematic). The relock row waits for the model.
    * - DR-8
      - A binary band bank has its largest step at the top, so 8 % steps allow
        a coarse range of only 2.2, too little for the corner spread.
      - fatal
      - Fifteen thermometer cap_cmim units graded for equal steps.
      - osc bench prints every band, the step ratios and the range:
-       RESULT_DR8.
+       at tt the band steps are 7.03 to 7.39 %, at slow at most 7.90 %, at fast at most 7.16 %; the centre frequency is 0.425 GHz slow and 0.535 GHz fast, so P = 1.26 between those corners, against 1.54 and 1.46 that the ranges absorb (``scripts/osc.py`` by hand, schematic).
    * - DR-9
      - Three equal RC sections do not give three poles at the same frequency,
        and the rppd and cmim spread moves the filter.
      - serious
      - The filter is specified by its loaded poles, at or below 13.5 MHz at
        every corner, with at most 100 kΩ in series.
-     - Filter bench prints the loaded poles: RESULT_DR9. The spur rows at
+     - Filter bench prints the loaded poles: two loaded poles 7.66 and 15.8 MHz at tt, 6.41 and 13.0 MHz slow, 9.21 and 19.2 MHz fast, group delay 31, 37 and 26 ns (``benches/filter.sp`` by hand, schematic). The fast corner's upper pole is above 13.5 MHz and the latency is over the 30 ns budget, both still open. The spur rows at
        every corner come from the lock run.
    * - DR-10
      - One transistor run carrying the lock, phase step and frequency step
        takes 32 to 40 minutes a corner.
      - serious
      - Separate lock and frequency-step benches, each under 15 minutes.
-     - The loop bench prints its CPU seconds: RESULT_DR10.
+     - The loop bench prints its CPU seconds: RESULT_CPU.
    * - DR-11
      - The plan's L(s) carried a stray factor of 2π f_ref.
      - minor
@@ -112,7 +112,7 @@ First review
      - serious
      - Presets fitted at 400 or more steps per ring cycle with the ring's real
        loads, within 25 ppm.
-     - The loop bench prints the preset error: RESULT_DR12.
+     - The loop bench prints the preset error: -2.6 ppm at tt (``scripts/trim_fit.py`` inside the loop bench, 400 steps a ring cycle, schematic).
 
 Second review
 -------------
@@ -135,7 +135,12 @@ Second review
        the tracker carries into the coarse trim when the fine code leaves
        its middle window.
      - int_ring has six fine bits. The Icarus bench checks the carry both
-       ways. Ring drift over temperature: RESULT_R21. The model run that
+       ways. The case holds and is worse than stated: at one trim (114, 16) the
+       first-cut ring runs at 41.2 MHz at -40 °C and 62.5 MHz at 125 °C, about
+       2,600 ppm/°C (``benches/int_ring.sp`` at tt with ``--temp``,
+       schematic). The tracker can follow that with the carry, but the ring's
+       bias needs a low temperature coefficient before standby relock can
+       hold (R2-2). Listed as open. The model run that
        calibrates at one end of the temperature range and drifts to the other
        waits for the model.
    * - R2-2
@@ -152,7 +157,7 @@ Second review
      - serious
      - ``wide`` is set when the UP or DN pulse is longer than 0.5 ns,
        whichever edge came first.
-     - pfd bench at ±3 ns: RESULT_R23. Lock detection with both signs of
+     - pfd bench at ±3 ns: wide set for +3 ns and -3 ns, lead follows the sign (``benches/pfd.sp`` at tt, slow and fast, schematic). Lock detection with both signs of
        error waits for the controller.
    * - R2-4
      - Gain trim needs single cycles of N - 1 and N + 1, which at the ends of
@@ -160,7 +165,7 @@ Second review
      - serious
      - The divider is designed and benched for 5 to 13 with single-cycle
        changes. The user's ratio stays 6 to 12.
-     - divider bench: RESULT_R24.
+     - divider bench: every N from 5 to 13 counts exactly at slow and 0.8 GHz and at tt and fast at 0.6 GHz, with single-period changes to N+1 and N-1 (``benches/divider.sp`` by hand, schematic).
    * - R2-5
      - Logic clocked at 50 MHz cannot count 50 MHz ring and divider signals
        through synchronisers, and a count captured on the reference rising
