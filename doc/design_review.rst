@@ -100,7 +100,9 @@ First review
        takes 32 to 40 minutes a corner.
      - serious
      - Separate lock and frequency-step benches, each under 15 minutes.
-     - The loop bench prints its CPU seconds: RESULT_CPU.
+     - The loop bench prints its CPU seconds: 3,276 s at tt for 4.1 µs in
+       the first full run (``scripts/loop.py --corner tt`` by hand,
+       schematic), over the 15-minute budget. Still open.
    * - DR-11
      - The plan's L(s) carried a stray factor of 2π f_ref.
      - minor

@@ -22,7 +22,30 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-RESULTS_TABLE
+The first cut of every block is in, and the whole loop runs on transistors at the typical corner with the integrator trim logic acting through `d_cosim`. It does not yet lock within the 4 µs run: the phase error swings slowly around a static error of about 0.7 ns and is still moving by ±0.33 ns in the last microsecond, against a 100 ps window. The oscillator meets its tuning rows at all three corners. Every figure below is from the schematic (nothing is drawn yet), and each names its run. "by hand" means the same script or deck that CI runs, started from the command line at that corner.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| tuning range, tt | 0.237 to 0.892 GHz | 0.3 to 0.6 GHz | `scripts/osc.py --corner tt` by hand |
+| tuning range, slow / fast | 0.225 to 0.802 / 0.276 to 1.039 GHz | 0.3 to 0.6 GHz | `scripts/osc.py` by hand |
+| least band overlap, tt / slow / fast | 22.9 / 11.4 / 31.3 % | at least 8 % | `scripts/osc.py` by hand |
+| largest band step, tt / slow / fast | 7.39 / 7.90 / 7.16 % | 8 % (DR-8) | `scripts/osc.py` by hand |
+| lock at tt | not locked, 333 ps of swing in the last 1 µs | within 100 ps | `scripts/loop.py --corner tt` by hand |
+| static phase error at tt | 742 ps (not locked) | 150 ps (stretch) | same |
+| power at 0.6 GHz, tt | 3.44 mW | at most 10 mW | same |
+| reference spur at tt | -44.1 dBc (not locked) | at most -32 dBc | same |
+| integrator trim preset error, tt | -2.6 ppm | within 25 ppm (DR-12) | same, its trim fit |
+| line delay over ring period, tt | 1.029 | 1 ± 0.1 (DR-2) | same, its vcdl run |
+| loaded filter poles, tt | 7.66 and 15.8 MHz, 31 ns group delay | at or below 13.5 MHz (DR-9) | `benches/filter.sp` by hand |
+| CPU of the transistor lock run, tt | 3,276 s for 4.1 µs (592 devices, before the PFD was cut to 44) | 15 minutes (DR-10) | `scripts/loop.py --corner tt` by hand |
+
+The lock transient of that run (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt are below.
+
+![lock transient](doc/lock_transient.png)
+
+![tuning curves](doc/tuning_curves.png)
+
+Everything that is not met or not built yet is listed in `signoff/pending` with its reason. The review of the plan and its status are in `doc/design_review.rst`, and the failures met on the way, each with its cause and fix, are in `doc/notes/`.
 
 ## Running
 
