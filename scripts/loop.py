@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -37,11 +36,6 @@ PHASE_STEP = 2e-9
 
 BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_filter",
           "v2i", "main_ring", "out_buffer", "divider"]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 class PresetError(RuntimeError):
@@ -101,7 +95,6 @@ def corner_presets(rundir, header, cells, log):
     """Block runs at the corner: integrator trim fit, line delay and share, band
     nearest N f_ref at mid-range, oscillator gain there, and the gain code."""
     prepared = (header, cells)
-    vdd = None
 
     def trim_and_line():
         fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF, log=log)
@@ -236,13 +229,13 @@ def main(argv=None):
         cells = swap_standins(cells, standins)
 
     overrides = dict(item.split("=", 1) for item in args.preset)
-    before = cpu_seconds()
+    before = trim_fit.cpu_seconds()
     if args.no_blocks:
         presets = {"ratio": RATIO, "band": 8, "code": 5, "trim": 128, "fine": 32, "frac": 0}
         figures, f_band = {}, RATIO * F_REF
     else:
         presets, figures, f_band = corner_presets(rundir, header, cells, log=lambda line: print(line, file=sys.stderr))
-    figures["preset_cpu_s"] = cpu_seconds() - before
+    figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO
     f_out = f_band
 
@@ -252,10 +245,10 @@ def main(argv=None):
     params = loop_params(presets, div_latency, f_out)
     params.update(overrides)
     deck = sim.write_deck(loopdir, "loop.sp", DECK.read_text(), params)
-    before = cpu_seconds()
+    before = trim_fit.cpu_seconds()
     started = time.time()
     sim.run(loopdir, deck)
-    cpu = cpu_seconds() - before
+    cpu = trim_fit.cpu_seconds() - before
     loop_figures, _ = figures_from_wave(loopdir / "loop_wave.txt", vdd)
     figures.update(loop_figures)
     figures["cpu_s"] = cpu

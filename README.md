@@ -22,7 +22,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The first cut of every block is in, and the whole loop runs on transistors at the typical corner with the integrator trim logic acting through `d_cosim`. It does not yet lock within the 4 µs run: the phase error swings slowly around a static error of about 0.7 ns and is still moving by ±0.33 ns in the last microsecond, against a 100 ps window. The oscillator meets its tuning rows at all three corners. Every figure below is from the schematic (nothing is drawn yet), and each names its run. "by hand" means the same script or deck that CI runs, started from the command line at that corner.
+The first cut of every block is in, and the whole loop runs on transistors at the typical corner with the integrator trim logic acting through `d_cosim`. It does not yet lock within the 4 µs run: the phase error swings slowly around a static error of about 0.7 ns and is still moving by ±0.33 ns in the last microsecond, against a 100 ps window. The same run with only the pulse generator replaced by its behavioural stand-in settles within 100 ps by 1.1 µs, so that block is the one to mend (see `doc/notes/loop-slow-settling.md`). The oscillator meets its tuning rows at all three corners. Every figure below is from the schematic (nothing is drawn yet), and each names its run. "by hand" means the same script or deck that CI runs, started from the command line at that corner.
 
 | figure | value | limit | run |
 |---|---|---|---|
