@@ -184,3 +184,31 @@ Second review
        released on a reference falling edge before the first divider edge.
      - The lock run releases the main PFD this way. The relock runs with
        fast and slow bands wait for the model.
+
+Changes to the plan made while building
+---------------------------------------
+
+These changes came out of the block work and were not reviewed by anyone
+outside it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - reason
+   * - Six fine trim bits (``fine5`` to ``fine0``) in place of five
+     - R2-1, so that the fine range spans about two coarse steps and the
+       tracker can carry into the coarse trim.
+   * - The delay line has nine starved stages and one plain inverter
+     - Fewer devices for the simulation budget; its delay still equals one
+       ring period within 3 % at the three corners.
+   * - The bias block has its own enable pin on the top (``bias_en``)
+     - The bias must keep running through standby, or the integrating ring's
+       mirrors settle for hundreds of nanoseconds after every restart and the
+       first delayed edges arrive nanoseconds late.
+   * - The divider reads its ratio during the count, within four clock
+       cycles of an output rising edge
+     - Ratio latches did not fit the device budget of the lock run.
+   * - A reference input buffer (``ref_buffer``) gives both PFDs their edges
+     - PFD2 needs the inverted reference, and both detectors need equal edges.
