@@ -100,9 +100,9 @@ First review
        takes 32 to 40 minutes a corner.
      - serious
      - Separate lock and frequency-step benches, each under 15 minutes.
-     - The loop bench prints its CPU seconds: 3,276 s at tt for 4.1 µs in
-       the first full run (``scripts/loop.py --corner tt`` by hand,
-       schematic), over the 15-minute budget. Still open.
+     - The loop bench prints its CPU seconds: 2,388 s at tt, 2,094 s slow and
+       2,557 s fast for 4.1 µs (loop bench in the CI run, schematic), over the
+       15-minute budget. Still open.
    * - DR-11
      - The plan's L(s) carried a stray factor of 2π f_ref.
      - minor

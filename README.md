@@ -22,24 +22,27 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The first cut of every block is in, and the whole loop runs on transistors at the typical corner with the integrator trim logic acting through `d_cosim`. It does not yet lock within the 4 µs run: the phase error swings slowly around a static error of about 0.7 ns and is still moving by ±0.33 ns in the last microsecond, against a 100 ps window. The same run with only the pulse generator replaced by its behavioural stand-in settles within 100 ps by 1.1 µs, so that block is the one to mend (see `doc/notes/loop-slow-settling.md`). The oscillator meets its tuning rows at all three corners. Every figure below is from the schematic (nothing is drawn yet), and each names its run. "by hand" means the same script or deck that CI runs, started from the command line at that corner.
+The first cut of every block is in, and the whole loop runs on transistors with the integrator trim logic acting through `d_cosim`. At the typical and fast corners it locks within the 4 µs run from preset codes, but with a large static phase error. At the slow corner it is still swinging by 243 ps at the end. The oscillator meets its tuning rows at all three corners. Every figure below comes from the schematic (nothing is drawn yet). "CI run" is `.ci/run` in a clean clone, whose `signoff run` ran the osc and loop benches at each corner. "By hand" means the same deck or script started from the command line at that corner.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| tuning range, tt | 0.237 to 0.892 GHz | 0.3 to 0.6 GHz | `scripts/osc.py --corner tt` by hand |
-| tuning range, slow / fast | 0.225 to 0.802 / 0.276 to 1.039 GHz | 0.3 to 0.6 GHz | `scripts/osc.py` by hand |
-| least band overlap, tt / slow / fast | 22.9 / 11.4 / 31.3 % | at least 8 % | `scripts/osc.py` by hand |
-| largest band step, tt / slow / fast | 7.39 / 7.90 / 7.16 % | 8 % (DR-8) | `scripts/osc.py` by hand |
-| lock at tt | not locked, 333 ps of swing in the last 1 µs | within 100 ps | `scripts/loop.py --corner tt` by hand |
-| static phase error at tt | 742 ps (not locked) | 150 ps (stretch) | same |
-| power at 0.6 GHz, tt | 3.44 mW | at most 10 mW | same |
-| reference spur at tt | -44.1 dBc (not locked) | at most -32 dBc | same |
-| integrator trim preset error, tt | -2.6 ppm | within 25 ppm (DR-12) | same, its trim fit |
-| line delay over ring period, tt | 1.029 | 1 ± 0.1 (DR-2) | same, its vcdl run |
-| loaded filter poles, tt | 7.66 and 15.8 MHz, 31 ns group delay | at or below 13.5 MHz (DR-9) | `benches/filter.sp` by hand |
-| CPU of the transistor lock run, tt | 3,276 s for 4.1 µs (592 devices, before the PFD was cut to 44) | 15 minutes (DR-10) | `scripts/loop.py --corner tt` by hand |
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| tuning range (GHz) | 0.237 to 0.892 | 0.225 to 0.802 | 0.276 to 1.039 | 0.3 to 0.6 | osc bench, CI run |
+| least band overlap | 22.9 % | 11.4 % | 31.3 % | at least 8 % | osc bench, CI run |
+| largest band step | 7.39 % | 7.90 % | 7.16 % | 8 % (DR-8) | osc bench, CI run |
+| lock (swing in the last 1 µs) | locked (36 ps) | not locked (243 ps) | locked (23 ps) | within 100 ps | loop bench, CI run |
+| settled by | 1.72 µs | not settled | 1.70 µs | | loop bench, CI run |
+| static phase error | 1,413 ps | 1,073 ps | 764 ps | 150 ps (stretch) | loop bench, CI run |
+| power at 0.6 GHz | 3.49 mW | 3.22 mW | 4.12 mW | 10 mW at tt | loop bench, CI run |
+| reference spur | -47.5 dBc | -56.1 dBc | -34.6 dBc | -32 dBc (stretch -35) | loop bench, CI run |
+| integrator preset error | -2.6 ppm | -2.7 ppm | -2.8 ppm | 25 ppm (DR-12) | trim fit inside the loop bench, CI run |
+| line delay over ring period | 1.029 | 1.008 | 1.022 | 1 ± 0.1 (DR-2) | vcdl deck inside the loop bench, CI run |
+| loaded filter poles (MHz) | 7.7, 15.8 | 6.4, 13.0 | 9.2, 19.2 | at or below 13.5 (DR-9) | filter deck inside the loop bench, CI run |
+| oscillator gain K_t (MHz/ns) | 11.5 | 7.0 | 15.1 | | loop bench, CI run |
+| CPU of the transistor lock run | 2,388 s | 2,094 s | 2,557 s | 15 min (DR-10) | loop bench, CI run |
 
-The lock transient of that run (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt are below.
+The static error comes from the pulse generator: its common offset of about 1.3 ns on both channels does not cancel in the integrating ring. A hand run at tt with only the pulse generator replaced by its behavioural stand-in settled by 1.1 µs to a static error of about 10 ps (see `doc/notes/loop-slow-settling.md`), so that block is the next one to mend. The lock run also starts from 1.6 ns of phase error at the main PFD rather than the intended 2 ns.
+
+The lock transient of the CI run at tt (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt (osc deck by hand, seven control points a band) are below.
 
 ![lock transient](doc/lock_transient.png)
 
