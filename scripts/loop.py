@@ -205,7 +205,7 @@ def figures_from_wave(path, vdd):
         "f_out_mhz": (len(out_edges[(out_edges >= start) & (out_edges <= stop)]) - 1)
         / (out_edges[out_edges <= stop][-1] - out_edges[out_edges >= start][0]) / 1e6,
     }
-    return figures, (times, errors)
+    return figures
 
 
 def main(argv=None):
@@ -249,8 +249,7 @@ def main(argv=None):
     started = time.time()
     sim.run(loopdir, deck)
     cpu = trim_fit.cpu_seconds() - before
-    loop_figures, _ = figures_from_wave(loopdir / "loop_wave.txt", vdd)
-    figures.update(loop_figures)
+    figures.update(figures_from_wave(loopdir / "loop_wave.txt", vdd))
     figures["cpu_s"] = cpu
     figures["wall_s"] = time.time() - started
     for key, value in figures.items():
