@@ -15,9 +15,8 @@ unit:
 
 # whole sign-off, then the open items
 signoff:
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@signoff run $(CONFIG); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit rtl-test signoff
 
