@@ -11,8 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "osc.sp"
+DECK = sim.ROOT / "benches" / "osc.sp"
 CELLS = ["bias", "v2i", "main_ring", "out_buffer"]
 BANDS = 16
 

@@ -113,7 +113,7 @@ def write_deck(rundir, name, text, params=None):
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 
 
-def run(rundir, deck, timeout_steps=None, log=None):
+def run(rundir, deck, log=None):
     """Run ngspice in batch on deck inside rundir; return the printed 'name = value' pairs."""
     rundir = Path(rundir)
     log = log or rundir / (Path(deck).stem + ".log")

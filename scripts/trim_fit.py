@@ -17,8 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "int_ring.sp"
+BENCH = sim.ROOT / "benches" / "int_ring.sp"
 
 COARSE_CODES = 256
 FINE_CODES = 64
