@@ -3,7 +3,7 @@
 .include cells.spice
 .include top.spice
 
-.param ratio=12 band=8 code=5 trim=128 fine=32 frac=0
+.param ratio=12 band=8 code=5 trim=128 fine=32 frac=0 center=1024
 .param t_run=100n t_div=95n tstop=4.1u tstep=50p
 .param t_en=2n t_pfd2=125n t_main=90n
 .param rsrc=1k redge=100p
@@ -56,6 +56,29 @@ vc0 c0s 0 {bit(code, 1)}
 rc2 c2s code2 {rsrc}
 rc1 c1s code1 {rsrc}
 rc0 c0s code0 {rsrc}
+* centering code
+vce10 ce10s 0 {bit(center, 1024)}
+vce9 ce9s 0 {bit(center, 512)}
+vce8 ce8s 0 {bit(center, 256)}
+vce7 ce7s 0 {bit(center, 128)}
+vce6 ce6s 0 {bit(center, 64)}
+vce5 ce5s 0 {bit(center, 32)}
+vce4 ce4s 0 {bit(center, 16)}
+vce3 ce3s 0 {bit(center, 8)}
+vce2 ce2s 0 {bit(center, 4)}
+vce1 ce1s 0 {bit(center, 2)}
+vce0 ce0s 0 {bit(center, 1)}
+rce10 ce10s center10 {rsrc}
+rce9 ce9s center9 {rsrc}
+rce8 ce8s center8 {rsrc}
+rce7 ce7s center7 {rsrc}
+rce6 ce6s center6 {rsrc}
+rce5 ce5s center5 {rsrc}
+rce4 ce4s center4 {rsrc}
+rce3 ce3s center3 {rsrc}
+rce2 ce2s center2 {rsrc}
+rce1 ce1s center1 {rsrc}
+rce0 ce0s center0 {rsrc}
 * integrator trim logic through d_cosim, clocked by the reference
 .param image="int_trim.vvp"
 vpc7 pc7 0 {bit(trim, 128)}
@@ -132,13 +155,15 @@ xdut vdd 0 ref bias_en en run gear rst_main rst_pfd2 rst_div
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0
-+ clk_out div lead wide lead2 wide2 spanlock
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ clk_out div lead wide lead2 wide2 iring spanlock
 
 * loads of the logic inputs
 clead lead 0 5f
 cwide wide 0 5f
 clead2 lead2 0 5f
 cwide2 wide2 0 5f
+ciring iring 0 5f
 
 .options method=trap vntol=1e-5 abstol=1e-10
 .tran {tstep} {tstop} 0 {tstep}
@@ -154,7 +179,7 @@ run
 rusage time totiter traniter tranpoints
 let idd = -i(vdd)
 let ref_p = xdut.ref_p
-wrdata loop_wave.txt ref_p div clk_out idd fine0 xdut.vf_p xdut.vf_n xdut.iring xdut.delayed
+wrdata loop_wave.txt ref_p div clk_out idd fine0 xdut.vf_p xdut.vf_n iring xdut.delayed
 print length(time)
 .endc
 .end

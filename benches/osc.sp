@@ -2,7 +2,7 @@
 .include corner.spice
 .include cells.spice
 
-.param band=8 vinp=0.012 vinn=0.012 ends=0
+.param band=8 vinp=0.012 vinn=0.012 ends=0 center=1024
 .param vend=0.43 vrest=0.01
 .param fest=400e6 t_en=2n tsettle=15n ncyc=4
 .param rsrc=1k rfilt=50k redge=100p
@@ -34,6 +34,29 @@ rb3 b3s band3 {rsrc}
 rb2 b2s band2 {rsrc}
 rb1 b1s band1 {rsrc}
 rb0 b0s band0 {rsrc}
+* centering code
+vce10 ce10s 0 {bit(center, 1024)}
+vce9 ce9s 0 {bit(center, 512)}
+vce8 ce8s 0 {bit(center, 256)}
+vce7 ce7s 0 {bit(center, 128)}
+vce6 ce6s 0 {bit(center, 64)}
+vce5 ce5s 0 {bit(center, 32)}
+vce4 ce4s 0 {bit(center, 16)}
+vce3 ce3s 0 {bit(center, 8)}
+vce2 ce2s 0 {bit(center, 4)}
+vce1 ce1s 0 {bit(center, 2)}
+vce0 ce0s 0 {bit(center, 1)}
+rce10 ce10s center10 {rsrc}
+rce9 ce9s center9 {rsrc}
+rce8 ce8s center8 {rsrc}
+rce7 ce7s center7 {rsrc}
+rce6 ce6s center6 {rsrc}
+rce5 ce5s center5 {rsrc}
+rce4 ce4s center4 {rsrc}
+rce3 ce3s center3 {rsrc}
+rce2 ce2s center2 {rsrc}
+rce1 ce1s center1 {rsrc}
+rce0 ce0s center0 {rsrc}
 
 * control inputs through the ripple filter's output resistance
 vinp inps 0 {vinp}
@@ -43,7 +66,9 @@ rinn inns inn {rfilt}
 
 * chain under test
 xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
-xv2i vdd 0 ib_v2i inp inn ictl_p ictl_n v2i
+xv2i vdd 0 ib_v2i inp inn
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ ictl_p ictl_n v2i
 xring vdd 0 ictl_p ictl_n band3 band2 band1 band0 en outp outn main_ring
 
 * other bias consumers, diode loads on vload

@@ -3,7 +3,8 @@
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0
-+ clk_out div lead wide lead2 wide2
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ clk_out div lead wide lead2 wide2 iring
 
 * bias
 xbias vdd vss bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
@@ -25,7 +26,9 @@ xvcdl vdd vss ib_vcdl trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 xpfd2 vdd vss delayed ref_n rst_pfd2 up2 dn2 up2b dn2b lead2 wide2 pfd
 xfilt_p vdd vss up2 vf_p ripple_filter
 xfilt_n vdd vss dn2 vf_n ripple_filter
-xv2i vdd vss ib_v2i vf_p vf_n ictl_p ictl_n v2i
+xv2i vdd vss ib_v2i vf_p vf_n
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ ictl_p ictl_n v2i
 
 * main ring, buffer, divider
 xring vdd vss ictl_p ictl_n band3 band2 band1 band0 en outp outn main_ring

@@ -1,5 +1,7 @@
 * V-to-I for the main ring control
-.subckt v2i vdd vss ib inp inn ictl_p ictl_n
+.subckt v2i vdd vss ib inp inn
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ ictl_p ictl_n
 
 * bias input and tails, 20 uA each
 XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ long L so the tails hold their current
