@@ -1,34 +1,51 @@
 # spanlock build and checks
 
-PYTHON ?= python3
 CONFIG := signoff/spanlock.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all test unit rtl signoff lock osc plots pending clean
+# benches under signoff call python3, so the project's environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test unit rtl signoff lock lock-offband osc plots pending venv clean
 
 all: rtl
 
 -include rtl/rtl.mk
 
+# Python environment from requirements.txt, made once and reused
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
 # unit tests of the measurements and fits
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, then the open items
-signoff:
+signoff: venv
 	@signoff run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit rtl-test signoff
 
 # transistor lock run at the typical corner
-lock:
+lock: venv
 	signoff sim $(CONFIG) loop --corner tt
 
-osc:
+# the same with the band one step off its best (reference spur off centre)
+lock-offband: venv
+	$(PYTHON) scripts/loop.py --corner tt --band-offset 1 --dir build/hand/lock_offband
+
+osc: venv
 	signoff sim $(CONFIG) osc --corner tt
 
 # plots for the README from the last lock and osc runs
-plots:
+plots: venv
 	$(PYTHON) scripts/plots.py
 
 clean:
