@@ -1,4 +1,4 @@
-# Logic: cosim image, Icarus testbench, synthesis check
+# Logic: cosim image, Icarus testbenches, synthesis check
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -6,29 +6,46 @@ YOSYS ?= yosys
 
 RTL_BUILD := build/rtl
 INT_TRIM_IMAGE := $(RTL_BUILD)/int_trim.vvp
+INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv
+CTRL_SOURCES := rtl/spanlock_ctrl.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/edge_count.sv \
+	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv
 
-.PHONY: rtl rtl-test rtl-synth cosim-check
+.PHONY: rtl rtl-test rtl-synth rtl-reset rtl-bench cosim-check
 
 rtl: $(INT_TRIM_IMAGE)
 
 # image that d_cosim loads (simulation="ivlng")
-$(INT_TRIM_IMAGE): rtl/int_trim.sv
+$(INT_TRIM_IMAGE): $(INT_TRIM_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -s int_trim -o $@ $<
+	$(IVERILOG) -g2012 -s int_trim -o $@ $^
 
-$(RTL_BUILD)/int_trim_tb.vvp: rtl/int_trim.sv rtl/tb/int_trim_tb.sv
+$(RTL_BUILD)/int_trim_tb.vvp: $(INT_TRIM_SOURCES) rtl/tb/int_trim_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s int_trim_tb -o $@ $^
 
-rtl-test: $(RTL_BUILD)/int_trim_tb.vvp
+$(RTL_BUILD)/reset_tb.vvp: $(CTRL_SOURCES) rtl/tb/reset_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s reset_tb -o $@ $^
+
+$(RTL_BUILD)/ctrl_tb.vvp: $(CTRL_SOURCES) rtl/tb/core_standin.sv rtl/tb/ctrl_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $^
+
+rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 	$(VVP) -n $<
 
-# fails on any latch
+rtl-bench: $(RTL_BUILD)/ctrl_tb.vvp
+	$(VVP) -n $<
+
+rtl-test: $(RTL_BUILD)/int_trim_tb.vvp rtl-reset rtl-bench
+	$(VVP) -n $<
+
+# fails on any latch or a failed check
 rtl-synth:
 	@mkdir -p $(RTL_BUILD)
-	$(YOSYS) -q -l $(RTL_BUILD)/int_trim_synth.log \
-		-p "read_slang rtl/int_trim.sv; synth -top int_trim; select -assert-none t:*DLATCH*; tee -o $(RTL_BUILD)/int_trim_stat.txt stat"
-	@grep -E "cells$$" $(RTL_BUILD)/int_trim_stat.txt
+	$(YOSYS) -q -l $(RTL_BUILD)/ctrl_synth.log \
+		-p "read_slang $(CTRL_SOURCES); synth -top spanlock_ctrl; select -assert-none t:*DLATCH* t:$$dlatch*; check -assert; tee -o $(RTL_BUILD)/ctrl_stat.txt stat"
+	@grep -E "cells$$" $(RTL_BUILD)/ctrl_stat.txt
 
 cosim-check: $(INT_TRIM_IMAGE)
 	$(PYTHON) scripts/sim.py benches/cosim_check.sp --corner tt --cells '' \

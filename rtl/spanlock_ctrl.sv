@@ -34,17 +34,118 @@ module spanlock_ctrl (
     output logic        locked
 );
 
-    assign prdata = '0;
-    assign pready = 1'b1;
-    assign pslverr = 1'b0;
-    assign {bias_en, en, run, gear} = '0;
-    assign {rst_main, rst_pfd2, rst_div} = '1;
-    assign ratio = 4'd12;
-    assign band = 4'd8;
-    assign code = 3'd4;
-    assign trim = 8'd128;
-    assign fine = 6'd32;
-    assign center = 11'd1024;
-    assign locked = 1'b0;
+    logic        enable, standby, calibrate;
+    logic [3:0]  ratio_request, lock_windows, lose_windows;
+    logic        itrim_load;
+    logic [7:0]  itrim_coarse;
+    logic [5:0]  itrim_fine;
+    logic [17:0] itrim_frac, trim_frac;
+    logic        busy, band_failed, gain_failed, itrim_failed, center_end;
+    logic        store_band_we, store_gain_we;
+    logic [2:0]  store_band_slot, store_gain_slot, store_gain;
+    logic [3:0]  store_band;
+    logic [10:0] store_center;
+    logic [3:0]  band_of [7];
+    logic [10:0] center_of [7];
+    logic [2:0]  gain_of [7];
+    logic [11:0] div_count, ring_count, center_frac;
+    logic        lead_seen, wide_seen, lead2_seen, wide2_seen;
+    logic        trim_load, trim_track, trim_fast, trim_boost;
+    logic [7:0]  trim_preset;
+    logic        center_load, center_track, center_fast;
+    logic [10:0] center_preset, center_held;
+    logic        lock_enable, loop_locked;
+
+    ctrl_regs regs (
+        .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .enable, .standby, .calibrate, .ratio(ratio_request), .lock_windows, .lose_windows,
+        .itrim_load, .itrim_coarse, .itrim_fine, .itrim_frac,
+        .locked, .busy, .band_failed, .gain_failed, .itrim_failed, .center_end,
+        .trim_coarse(trim), .trim_fine(fine), .trim_frac,
+        .center_code(center_held), .center_frac,
+        .store_band_we, .store_band_slot, .store_band, .store_center,
+        .store_gain_we, .store_gain_slot, .store_gain,
+        .band_of, .center_of, .gain_of
+    );
+
+    // PFD flags, each sampled half a period after its comparison
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lead_seen <= 1'b0;
+            wide_seen <= 1'b0;
+        end else begin
+            lead_seen <= lead;
+            wide_seen <= wide;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lead2_seen <= 1'b0;
+            wide2_seen <= 1'b0;
+        end else begin
+            lead2_seen <= lead2;
+            wide2_seen <= wide2;
+        end
+    end
+
+    // counters in the counted clocks
+    edge_count #(.WIDTH(12)) div_counter (.clk, .rst_n, .sig(div), .count(div_count));
+    edge_count #(.WIDTH(12)) ring_counter (.clk, .rst_n, .sig(iring), .count(ring_count));
+
+    ctrl_seq seq (
+        .clk, .rst_n,
+        .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
+        .div_count, .ring_count, .lead_seen, .wide_seen, .lead2_seen, .wide2_seen,
+        .center_held, .center_at_end(center_end),
+        .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
+        .trim_load, .trim_preset, .trim_track, .trim_fast, .trim_boost,
+        .center_load, .center_preset, .center_track, .center_fast,
+        .store_band_we, .store_band_slot, .store_band, .store_center,
+        .store_gain_we, .store_gain_slot, .store_gain,
+        .busy, .band_failed, .gain_failed, .itrim_failed, .lock_enable
+    );
+
+    // integrator trim, the register write wins over the sequencer
+    trim_tracker integrator_trim (
+        .clk, .rst_n,
+        .lead(lead_seen),
+        .track_en(trim_track),
+        .fast_gear(trim_fast),
+        .boost(trim_boost),
+        .load(itrim_load || trim_load),
+        .preset_coarse(itrim_load ? itrim_coarse : trim_preset),
+        .preset_fine(itrim_load ? itrim_fine : 6'd32),
+        .preset_frac(itrim_load ? itrim_frac : 18'd0),
+        .coarse(trim),
+        .fine,
+        .frac(trim_frac)
+    );
+
+    center_track centering (
+        .clk, .rst_n,
+        .lead2(lead2_seen),
+        .track_en(center_track),
+        .fast_gear(center_fast),
+        .load(center_load),
+        .preset(center_preset),
+        .code(center),
+        .held(center_held),
+        .frac(center_frac),
+        .at_end(center_end)
+    );
+
+    lock_detect lock (
+        .clk, .rst_n,
+        .enable(lock_enable),
+        .div_count,
+        .wide_seen,
+        .lock_windows,
+        .lose_windows,
+        .locked(loop_locked)
+    );
+
+    // a failed calibration never reports lock
+    assign locked = loop_locked && !(band_failed || gain_failed || itrim_failed);
 
 endmodule

@@ -1,0 +1,72 @@
+`timescale 1ns / 1ps
+
+// The centering code is held with a fraction and moved by a small step each
+// reference cycle against the sign of PFD2 (lead2), so that the loop settles
+// at zero PFD2 offset and its ripple stays at two reset-width pulses. A
+// first-order sigma-delta modulator adds its carry to the integer code, so
+// only the least bit of the DAC toggles and its average is the fraction.
+module center_track #(
+    parameter int FRAC_BITS = 12,
+    // One LSB of the DAC moves the output by about 0.02 %, which is 25 to
+    // 39 ps of phase. Slow 2^-12 LSB a cycle keeps each step near 0.01 ps;
+    // fast 2^-4 slews half a band step (256 LSB) in about 80 us.
+    parameter int SLOW_STEP = 1,
+    parameter int FAST_STEP = 256
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 lead2,
+    input  logic                 track_en,
+    input  logic                 fast_gear,
+    input  logic                 load,
+    input  logic [10:0]          preset,
+    output logic [10:0]          code,
+    output logic [10:0]          held,
+    output logic [FRAC_BITS-1:0] frac,
+    output logic                 at_end
+);
+
+    localparam int LEVEL_BITS = 11 + FRAC_BITS;
+    localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
+
+    logic [LEVEL_BITS-1:0] level_q, level_d, step;
+    logic [FRAC_BITS-1:0]  sd_q, sd_d;
+    logic                  dither;
+    logic [11:0]           code_sum;
+
+    assign step = fast_gear ? LEVEL_BITS'(FAST_STEP) : LEVEL_BITS'(SLOW_STEP);
+
+    // lead2 high means the delayed edge is late, so the band runs fast
+    always_comb begin
+        level_d = level_q;
+        if (load)
+            level_d = {preset, {FRAC_BITS{1'b0}}};
+        else if (track_en) begin
+            if (lead2)
+                level_d = (level_q < step) ? '0 : level_q - step;
+            else
+                level_d = (LEVEL_MAX - level_q < step) ? LEVEL_MAX : level_q + step;
+        end
+    end
+
+    // first-order modulator
+    assign {dither, sd_d} = {1'b0, load ? '0 : sd_q} + {1'b0, level_d[FRAC_BITS-1:0]};
+    assign code_sum = {1'b0, level_d[LEVEL_BITS-1 -: 11]} + 12'(dither);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_q <= LEVEL_BITS'(1024) << FRAC_BITS;
+            sd_q <= '0;
+            code <= 11'd1024;
+        end else begin
+            level_q <= level_d;
+            sd_q <= sd_d;
+            code <= code_sum[11] ? 11'd2047 : code_sum[10:0];
+        end
+    end
+
+    assign held = level_q[LEVEL_BITS-1 -: 11];
+    assign frac = level_q[FRAC_BITS-1:0];
+    assign at_end = (held == 11'd0) || (held == 11'd2047);
+
+endmodule

@@ -1,0 +1,664 @@
+`timescale 1ns / 1ps
+
+// Sequencer of the loop. After enable it starts the bias, sets the coarse
+// integrator trim by counting the free-running ring, and calibrates every
+// ratio in turn (band search, loop closed with fast trackers, gain trim),
+// then runs at the requested ratio. In run it handles standby, wake and ratio
+// hops, each of which restarts the integrating ring at a reference rising
+// edge so that the control starts at mid-range.
+module ctrl_seq #(
+    parameter int BIAS_CYCLES = 500,
+    parameter int SETTLE_CYCLES = 16,
+    parameter int RING_WINDOW = 1024,
+    parameter int RING_TOLERANCE = 6,
+    parameter int BAND_WINDOW = 256,
+    parameter int BAND_TOLERANCE = 20,
+    parameter int GEAR_CYCLES = 50,
+    parameter int WAKE_CYCLES = 1024,
+    parameter int CONVERGE_WINDOW = 256,
+    parameter int CONVERGE_TOGGLES = 4,
+    parameter int CONVERGE_TRIES = 64,
+    parameter int GAIN_SETTLE = 256,
+    parameter int GAIN_LIMIT = 255,
+    // cycles from a one-count step to the first sign change of lead
+    parameter int GAIN_TARGET = 12
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // register fields
+    input  logic        enable,
+    input  logic        standby,
+    input  logic        calibrate,
+    input  logic [3:0]  ratio_request,
+    input  logic [3:0]  band_of [7],
+    input  logic [10:0] center_of [7],
+    input  logic [2:0]  gain_of [7],
+
+    // loop observations
+    input  logic [11:0] div_count,
+    input  logic [11:0] ring_count,
+    input  logic        lead_seen,
+    input  logic        wide_seen,
+    input  logic        lead2_seen,
+    input  logic        wide2_seen,
+    input  logic [10:0] center_held,
+    input  logic        center_at_end,
+
+    // core pins
+    output logic        bias_en,
+    output logic        en,
+    output logic        run,
+    output logic        gear,
+    output logic        rst_main,
+    output logic        rst_pfd2,
+    output logic        rst_div,
+    output logic [3:0]  ratio,
+    output logic [3:0]  band,
+    output logic [2:0]  code,
+
+    // trackers
+    output logic        trim_load,
+    output logic [7:0]  trim_preset,
+    output logic        trim_track,
+    output logic        trim_fast,
+    output logic        trim_boost,
+    output logic        center_load,
+    output logic [10:0] center_preset,
+    output logic        center_track,
+    output logic        center_fast,
+
+    // code store and status
+    output logic        store_band_we,
+    output logic [2:0]  store_band_slot,
+    output logic [3:0]  store_band,
+    output logic [10:0] store_center,
+    output logic        store_gain_we,
+    output logic [2:0]  store_gain_slot,
+    output logic [2:0]  store_gain,
+    output logic        busy,
+    output logic        band_failed,
+    output logic        gain_failed,
+    output logic        itrim_failed,
+    output logic        lock_enable
+);
+
+    typedef enum logic [4:0] {
+        OFF,
+        BIAS,
+        TRIM_TRY,
+        TRIM_DECIDE,
+        BAND_TRY,
+        BAND_DECIDE,
+        MEASURE,
+        RESTART_STOP,
+        RESTART_GO,
+        RESTART_PFD2,
+        CONVERGE,
+        GAIN_SETTLE_WAIT,
+        GAIN_STEP,
+        GAIN_RESTORE,
+        GAIN_COUNT,
+        GAIN_DECIDE,
+        NEXT_RATIO,
+        RUN,
+        STANDBY,
+        HOP_SAVE,
+        LOAD_WAIT,
+        HOP_LOAD,
+        FAIL
+    } state_t;
+
+    state_t state, after_measure, after_restart;
+
+    logic [15:0] timer;
+    logic [11:0] start_count, measured;
+    logic        measure_ring;
+    logic [15:0] measure_window;
+
+    // search
+    logic [7:0]  search_bit, search_code, search_best;
+    logic [11:0] search_best_error;
+    logic [1:0]  search_phase;
+    logic [11:0] error_now;
+
+    // calibration
+    logic [2:0]  slot;
+    logic [3:0]  running_ratio;
+    logic [2:0]  gain_code, gain_previous;
+    logic [11:0] gain_sum, gain_previous_sum;
+    logic [2:0]  gain_step;
+    logic        gain_first, gain_up, gain_armed;
+    logic [7:0]  gain_cycles;
+    logic [6:0]  converge_tries;
+    logic [8:0]  toggles, toggles2;
+    logic        last_lead, last_lead2, quiet;
+
+    // run
+    logic [15:0] since_restart;
+    logic        rst_main_request;
+    logic [3:0]  ratio_request_q, ratio_next;
+    logic        calibrating, hop_carry;
+    logic signed [12:0] drift, shifted;
+    logic [2:0]  target_slot;
+
+    localparam logic [11:0] RING_TARGET = 12'(RING_WINDOW);
+    localparam logic [11:0] BAND_TARGET = 12'(BAND_WINDOW);
+    localparam logic [11:0] GAIN_TARGET_SUM = 12'(8 * GAIN_TARGET);
+
+    logic too_slow, move_up, gain_done, take_previous;
+
+    function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
+        return (a > b) ? a - b : b - a;
+    endfunction
+
+    assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
+    assign busy = !(state == OFF || state == RUN || state == STANDBY || state == FAIL);
+    assign lock_enable = state == RUN;
+    assign trim_boost = state == RUN && !calibrating && since_restart >= 16'(GEAR_CYCLES)
+                        && since_restart < 16'(WAKE_CYCLES) && wide_seen;
+
+    // gain walk
+    assign too_slow = gain_sum > GAIN_TARGET_SUM;
+    assign move_up = gain_first ? too_slow : gain_up;
+    assign gain_done = gain_sum == GAIN_TARGET_SUM || (!gain_first && too_slow != gain_up);
+    assign take_previous = !gain_first && gain_sum != GAIN_TARGET_SUM
+                           && distance(gain_previous_sum, GAIN_TARGET_SUM)
+                              < distance(gain_sum, GAIN_TARGET_SUM);
+
+    // drift of the running ratio's centering code, carried into a hop
+    assign drift = 13'(center_held) - 13'(center_of[slot]);
+    assign target_slot = 3'(ratio_request_q - 4'd6);
+    assign shifted = 13'(center_of[target_slot]) + drift;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= OFF;
+            after_measure <= OFF;
+            after_restart <= OFF;
+            timer <= '0;
+            start_count <= '0;
+            measured <= '0;
+            measure_ring <= 1'b0;
+            measure_window <= '0;
+            search_bit <= '0;
+            search_code <= '0;
+            search_best <= '0;
+            search_best_error <= '1;
+            search_phase <= '0;
+            slot <= '0;
+            running_ratio <= 4'd12;
+            gain_code <= 3'd4;
+            gain_previous <= 3'd4;
+            gain_sum <= '0;
+            gain_previous_sum <= '0;
+            gain_step <= '0;
+            gain_first <= 1'b1;
+            gain_up <= 1'b0;
+            gain_armed <= 1'b0;
+            gain_cycles <= '0;
+            converge_tries <= '0;
+            toggles <= '0;
+            toggles2 <= '0;
+            last_lead <= 1'b0;
+            last_lead2 <= 1'b0;
+            quiet <= 1'b1;
+            since_restart <= '0;
+            calibrating <= 1'b0;
+            ratio_request_q <= 4'd12;
+            ratio_next <= 4'd12;
+            hop_carry <= 1'b0;
+            bias_en <= 1'b0;
+            en <= 1'b0;
+            run <= 1'b0;
+            gear <= 1'b0;
+            rst_main_request <= 1'b1;
+            rst_pfd2 <= 1'b1;
+            rst_div <= 1'b1;
+            band <= 4'd8;
+            code <= 3'd4;
+            trim_load <= 1'b0;
+            trim_preset <= 8'd128;
+            trim_track <= 1'b0;
+            trim_fast <= 1'b0;
+            center_load <= 1'b0;
+            center_preset <= 11'd1024;
+            center_track <= 1'b0;
+            center_fast <= 1'b0;
+            store_band_we <= 1'b0;
+            store_band_slot <= '0;
+            store_band <= '0;
+            store_center <= '0;
+            store_gain_we <= 1'b0;
+            store_gain_slot <= '0;
+            store_gain <= '0;
+            band_failed <= 1'b0;
+            gain_failed <= 1'b0;
+            itrim_failed <= 1'b0;
+        end else begin
+            timer <= timer + 1'b1;
+            trim_load <= 1'b0;
+            center_load <= 1'b0;
+            store_band_we <= 1'b0;
+            store_gain_we <= 1'b0;
+            ratio_request_q <= ratio_request;
+            if (since_restart != '1)
+                since_restart <= since_restart + 1'b1;
+            if (since_restart == 16'(GEAR_CYCLES))
+                gear <= 1'b0;
+
+            case (state)
+                OFF: begin
+                    {bias_en, en, run, gear} <= '0;
+                    {rst_main_request, rst_pfd2, rst_div} <= '1;
+                    {trim_track, center_track} <= '0;
+                    if (enable) begin
+                        bias_en <= 1'b1;
+                        timer <= '0;
+                        state <= BIAS;
+                    end
+                end
+
+                // bias settles, then the coarse trim search starts
+                BIAS:
+                    if (timer == 16'(BIAS_CYCLES)) begin
+                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        calibrating <= 1'b1;
+                        search_bit <= 8'h80;
+                        search_code <= 8'h00;
+                        search_best_error <= '1;
+                        search_phase <= 2'd0;
+                        state <= TRIM_TRY;
+                    end
+
+                // Coarse trim, free-running ring with the main PFD in reset.
+                // A higher code runs faster, so the search keeps a bit while
+                // the count stays at or below the window.
+                TRIM_TRY: begin
+                    {en, rst_div} <= 2'b01;
+                    {rst_main_request, rst_pfd2} <= 2'b11;
+                    run <= 1'b1;
+                    {trim_track, center_track, gear} <= '0;
+                    trim_load <= 1'b1;
+                    trim_preset <= (search_phase == 2'd0) ? (search_code | search_bit) : search_code;
+                    measure_ring <= 1'b1;
+                    measure_window <= 16'(RING_WINDOW);
+                    after_measure <= TRIM_DECIDE;
+                    timer <= '0;
+                    state <= MEASURE;
+                end
+
+                TRIM_DECIDE: begin
+                    if (error_now < search_best_error) begin
+                        search_best_error <= error_now;
+                        search_best <= trim_preset;
+                    end
+                    state <= TRIM_TRY;
+                    case (search_phase)
+                        2'd0: begin
+                            if (measured <= RING_TARGET)
+                                search_code <= search_code | search_bit;
+                            search_bit <= search_bit >> 1;
+                            if (search_bit == 8'h01)
+                                search_phase <= 2'd1;
+                        end
+                        2'd1: begin
+                            search_phase <= 2'd2;
+                            if (search_code == 8'hff)
+                                search_phase <= 2'd3;
+                            else
+                                search_code <= search_code + 1'b1;
+                        end
+                        default: search_phase <= 2'd3;
+                    endcase
+                    if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'hff)) begin
+                        trim_load <= 1'b1;
+                        trim_preset <= (error_now < search_best_error) ? trim_preset : search_best;
+                        run <= 1'b0;
+                        if (error_now >= 12'(RING_TOLERANCE) && search_best_error >= 12'(RING_TOLERANCE)) begin
+                            itrim_failed <= 1'b1;
+                            state <= FAIL;
+                        end else begin
+                            slot <= '0;
+                            state <= NEXT_RATIO;
+                        end
+                    end
+                end
+
+                // count over a window after a settling time
+                MEASURE: begin
+                    if (timer == 16'(SETTLE_CYCLES))
+                        start_count <= measure_ring ? ring_count : div_count;
+                    if (timer == 16'(SETTLE_CYCLES) + measure_window) begin
+                        measured <= (measure_ring ? ring_count : div_count) - start_count;
+                        state <= after_measure;
+                    end
+                end
+
+                // start the calibration of one ratio
+                NEXT_RATIO: begin
+                    search_bit <= 8'h08;
+                    search_code <= 8'h00;
+                    search_best_error <= '1;
+                    search_phase <= 2'd0;
+                    center_load <= 1'b1;
+                    center_preset <= center_of[slot];
+                    state <= BAND_TRY;
+                end
+
+                // Band search with PFD2 in reset, so the control sits at
+                // mid-range. A higher band code runs slower, so the search
+                // keeps a bit while the count stays at or above the window.
+                BAND_TRY: begin
+                    {en, run, rst_div} <= 3'b100;
+                    {rst_main_request, rst_pfd2} <= 2'b11;
+                    {trim_track, center_track, gear} <= '0;
+                    running_ratio <= 4'(slot) + 4'd6;
+                    ratio_next <= 4'(slot) + 4'd6;
+                    band <= 4'((search_phase == 2'd0) ? (search_code | search_bit) : search_code);
+                    measure_ring <= 1'b0;
+                    measure_window <= 16'(BAND_WINDOW);
+                    after_measure <= BAND_DECIDE;
+                    timer <= '0;
+                    state <= MEASURE;
+                end
+
+                BAND_DECIDE: begin
+                    if (error_now < search_best_error) begin
+                        search_best_error <= error_now;
+                        search_best <= 8'(band);
+                    end
+                    state <= BAND_TRY;
+                    case (search_phase)
+                        2'd0: begin
+                            if (measured >= BAND_TARGET)
+                                search_code <= search_code | search_bit;
+                            search_bit <= search_bit >> 1;
+                            if (search_bit == 8'h01)
+                                search_phase <= 2'd1;
+                        end
+                        2'd1: begin
+                            search_phase <= 2'd2;
+                            if (search_code != 8'h0f)
+                                search_code <= search_code + 1'b1;
+                        end
+                        default: ;
+                    endcase
+                    if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'h0f)) begin
+                        band <= (error_now < search_best_error) ? band : search_best[3:0];
+                        if (error_now > 12'(BAND_TOLERANCE) && search_best_error > 12'(BAND_TOLERANCE)) begin
+                            band_failed <= 1'b1;
+                            state <= FAIL;
+                        end else begin
+                            code <= gain_of[slot];
+                            gain_code <= gain_of[slot];
+                            after_restart <= CONVERGE;
+                            converge_tries <= '0;
+                            timer <= '0;
+                            state <= RESTART_STOP;
+                        end
+                    end
+                end
+
+                // Restart. Ring, main ring and divider start together at a
+                // rising edge, the main PFD follows at the falling edge (set
+                // on the output side), and PFD2 at the next rising edge. That
+                // is half a period before the first delayed ring edge, so PFD2
+                // never sees a reference edge without its partner.
+                RESTART_STOP: begin
+                    {run, gear} <= '0;
+                    {rst_main_request, rst_pfd2, rst_div} <= '1;
+                    {trim_track, center_track} <= '0;
+                    if (timer >= 16'd2) begin
+                        en <= 1'b1;
+                        run <= 1'b1;
+                        rst_div <= 1'b0;
+                        rst_main_request <= 1'b0;
+                        gear <= 1'b1;
+                        since_restart <= '0;
+                        state <= RESTART_GO;
+                    end
+                end
+
+                RESTART_GO: begin
+                    rst_pfd2 <= 1'b0;
+                    timer <= '0;
+                    state <= RESTART_PFD2;
+                end
+
+                // trackers start once each PFD has made its first comparison
+                RESTART_PFD2: begin
+                    trim_track <= 1'b1;
+                    center_track <= 1'b1;
+                    timer <= '0;
+                    toggles <= '0;
+                    toggles2 <= '0;
+                    quiet <= 1'b1;
+                    state <= after_restart;
+                end
+
+                // Both trackers in fast gear until wide and wide2 stay clear
+                // and both signs toggle over a whole window.
+                CONVERGE: begin
+                    trim_fast <= 1'b1;
+                    center_fast <= 1'b1;
+                    last_lead <= lead_seen;
+                    last_lead2 <= lead2_seen;
+                    if (lead_seen != last_lead && toggles != '1)
+                        toggles <= toggles + 1'b1;
+                    if (lead2_seen != last_lead2 && toggles2 != '1)
+                        toggles2 <= toggles2 + 1'b1;
+                    if (wide_seen || wide2_seen)
+                        quiet <= 1'b0;
+                    if (timer == 16'(CONVERGE_WINDOW)) begin
+                        timer <= '0;
+                        toggles <= '0;
+                        toggles2 <= '0;
+                        quiet <= 1'b1;
+                        converge_tries <= converge_tries + 1'b1;
+                        if (quiet && toggles >= 9'(CONVERGE_TOGGLES)
+                            && toggles2 >= 9'(CONVERGE_TOGGLES)) begin
+                            trim_fast <= 1'b0;
+                            center_fast <= 1'b0;
+                            store_band_we <= 1'b1;
+                            store_band_slot <= slot;
+                            store_band <= band;
+                            store_center <= center_held;
+                            gain_first <= 1'b1;
+                            gain_step <= '0;
+                            gain_sum <= '0;
+                            state <= GAIN_SETTLE_WAIT;
+                        end else if (converge_tries == 7'(CONVERGE_TRIES - 1)) begin
+                            band_failed <= 1'b1;
+                            state <= FAIL;
+                        end
+                    end
+                end
+
+                // Gain trim. Each step holds the ratio at N + 1 or N - 1 for
+                // one reference period, from one falling edge to the next,
+                // so exactly one divider count is longer or shorter.
+                GAIN_SETTLE_WAIT:
+                    if (timer >= 16'(GAIN_SETTLE))
+                        state <= GAIN_STEP;
+
+                GAIN_STEP: begin
+                    ratio_next <= gain_step[0] ? running_ratio - 4'd1 : running_ratio + 4'd1;
+                    state <= GAIN_RESTORE;
+                end
+
+                GAIN_RESTORE: begin
+                    ratio_next <= running_ratio;
+                    gain_armed <= 1'b0;
+                    gain_cycles <= '0;
+                    state <= GAIN_COUNT;
+                end
+
+                // a longer count makes the divider late, so lead goes low
+                // first and the count ends when it comes back high
+                GAIN_COUNT: begin
+                    gain_cycles <= gain_cycles + 1'b1;
+                    if (!gain_armed && gain_cycles != '0 && lead_seen == gain_step[0])
+                        gain_armed <= 1'b1;
+                    if (gain_armed && lead_seen != gain_step[0]) begin
+                        gain_sum <= gain_sum + 12'(gain_cycles);
+                        gain_step <= gain_step + 1'b1;
+                        timer <= '0;
+                        if (gain_step == 3'd7)
+                            state <= GAIN_DECIDE;
+                        else
+                            state <= GAIN_SETTLE_WAIT;
+                    end else if (gain_cycles == 8'(GAIN_LIMIT)) begin
+                        gain_failed <= 1'b1;
+                        state <= FAIL;
+                    end
+                end
+
+                // Too many cycles means too little gain, so the code moves
+                // up. The walk stops when the sum crosses the target and
+                // keeps the nearer of the last two codes.
+                GAIN_DECIDE: begin
+                    gain_previous <= gain_code;
+                    gain_previous_sum <= gain_sum;
+                    gain_first <= 1'b0;
+                    gain_sum <= '0;
+                    gain_step <= '0;
+                    timer <= '0;
+                    state <= GAIN_SETTLE_WAIT;
+                    if (gain_first)
+                        gain_up <= too_slow;
+                    if (gain_done) begin
+                        store_gain_we <= 1'b1;
+                        store_gain_slot <= slot;
+                        store_gain <= take_previous ? gain_previous : gain_code;
+                        code <= take_previous ? gain_previous : gain_code;
+                        slot <= slot + 1'b1;
+                        state <= NEXT_RATIO;
+                        if (slot == 3'd6) begin
+                            calibrating <= 1'b0;
+                            hop_carry <= 1'b0;
+                            state <= LOAD_WAIT;
+                        end
+                    end else if (move_up ? gain_code == 3'd7 : gain_code == 3'd0) begin
+                        gain_failed <= 1'b1;
+                        state <= FAIL;
+                    end else begin
+                        gain_code <= move_up ? gain_code + 1'b1 : gain_code - 1'b1;
+                        code <= move_up ? gain_code + 1'b1 : gain_code - 1'b1;
+                    end
+                end
+
+                RUN: begin
+                    trim_fast <= 1'b0;
+                    center_fast <= 1'b0;
+                    if (!enable)
+                        state <= OFF;
+                    else if (calibrate) begin
+                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        calibrating <= 1'b1;
+                        search_bit <= 8'h80;
+                        search_code <= 8'h00;
+                        search_best_error <= '1;
+                        search_phase <= 2'd0;
+                        state <= TRIM_TRY;
+                    end else if (standby) begin
+                        {en, run, gear} <= '0;
+                        {rst_main_request, rst_pfd2, rst_div} <= '1;
+                        {trim_track, center_track} <= '0;
+                        state <= STANDBY;
+                    end else if (ratio_request_q != running_ratio)
+                        state <= HOP_SAVE;
+                end
+
+                // Everything stops and every code and tracker state is kept.
+                // The bias keeps running, or the ring's mirrors would settle
+                // for hundreds of nanoseconds after every restart.
+                STANDBY: begin
+                    if (!enable)
+                        state <= OFF;
+                    else if (!standby) begin
+                        after_restart <= RUN;
+                        timer <= '0;
+                        state <= RESTART_STOP;
+                    end
+                end
+
+                // A hop writes the running ratio's present centering code
+                // back and starts the target from its own code plus the same
+                // drift, which is written too, so that drift is never counted
+                // twice.
+                HOP_SAVE: begin
+                    store_band_we <= 1'b1;
+                    store_band_slot <= slot;
+                    store_band <= band_of[slot];
+                    store_center <= center_held;
+                    hop_carry <= 1'b1;
+                    state <= LOAD_WAIT;
+                    if (shifted < 0)
+                        center_preset <= 11'd0;
+                    else if (shifted > 13'sd2047)
+                        center_preset <= 11'd2047;
+                    else
+                        center_preset <= 11'(shifted);
+                end
+
+                // the store takes its write on this edge
+                LOAD_WAIT:
+                    state <= HOP_LOAD;
+
+                HOP_LOAD: begin
+                    slot <= target_slot;
+                    running_ratio <= ratio_request_q;
+                    ratio_next <= ratio_request_q;
+                    band <= band_of[target_slot];
+                    code <= gain_of[target_slot];
+                    center_load <= 1'b1;
+                    if (hop_carry) begin
+                        store_band_we <= 1'b1;
+                        store_band_slot <= target_slot;
+                        store_band <= band_of[target_slot];
+                        store_center <= center_preset;
+                    end else
+                        center_preset <= center_of[target_slot];
+                    hop_carry <= 1'b0;
+                    after_restart <= RUN;
+                    timer <= '0;
+                    state <= RESTART_STOP;
+                end
+
+                FAIL: begin
+                    {en, run, gear} <= '0;
+                    {rst_main_request, rst_pfd2, rst_div} <= '1;
+                    {trim_track, center_track, trim_fast, center_fast} <= '0;
+                    calibrating <= 1'b0;
+                    if (!enable)
+                        state <= OFF;
+                    else if (calibrate) begin
+                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        calibrating <= 1'b1;
+                        bias_en <= 1'b1;
+                        search_bit <= 8'h80;
+                        search_code <= 8'h00;
+                        search_best_error <= '1;
+                        search_phase <= 2'd0;
+                        state <= TRIM_TRY;
+                    end
+                end
+
+                default: state <= OFF;
+            endcase
+        end
+    end
+
+    // main PFD reset and ratio change on the falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_main <= 1'b1;
+            ratio <= 4'd12;
+        end else begin
+            rst_main <= rst_main_request;
+            ratio <= ratio_next;
+        end
+    end
+
+endmodule
