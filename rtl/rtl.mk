@@ -44,7 +44,7 @@ rtl-test: $(RTL_BUILD)/int_trim_tb.vvp rtl-reset rtl-bench
 rtl-synth:
 	@mkdir -p $(RTL_BUILD)
 	$(YOSYS) -q -l $(RTL_BUILD)/ctrl_synth.log \
-		-p "read_slang $(CTRL_SOURCES); synth -top spanlock_ctrl; select -assert-none t:*DLATCH* t:$$dlatch*; check -assert; tee -o $(RTL_BUILD)/ctrl_stat.txt stat"
+		-p "read_slang $(CTRL_SOURCES); synth -top spanlock_ctrl; select -assert-none t:*DLATCH* t:\$$dlatch*; check -assert; tee -o $(RTL_BUILD)/ctrl_stat.txt stat"
 	@grep -E "cells$$" $(RTL_BUILD)/ctrl_stat.txt
 
 cosim-check: $(INT_TRIM_IMAGE)
