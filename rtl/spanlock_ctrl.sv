@@ -1,7 +1,11 @@
 `timescale 1ns / 1ps
 
 // Controller of the spanlock loop, clocked by the 50 MHz reference.
-module spanlock_ctrl (
+module spanlock_ctrl #(
+    parameter int BIAS_CYCLES = 500,
+    parameter int GAIN_TARGET = 12,
+    parameter int CENTER_SLOW_STEP = 1
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        psel,
@@ -93,7 +97,10 @@ module spanlock_ctrl (
     edge_count #(.WIDTH(12)) div_counter (.clk, .rst_n, .sig(div), .count(div_count));
     edge_count #(.WIDTH(12)) ring_counter (.clk, .rst_n, .sig(iring), .count(ring_count));
 
-    ctrl_seq seq (
+    ctrl_seq #(
+        .BIAS_CYCLES(BIAS_CYCLES),
+        .GAIN_TARGET(GAIN_TARGET)
+    ) seq (
         .clk, .rst_n,
         .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
         .div_count, .ring_count, .lead_seen, .wide_seen, .lead2_seen, .wide2_seen,
@@ -122,7 +129,7 @@ module spanlock_ctrl (
         .frac(trim_frac)
     );
 
-    center_track centering (
+    center_track #(.SLOW_STEP(CENTER_SLOW_STEP)) centering (
         .clk, .rst_n,
         .lead2(lead2_seen),
         .track_en(center_track),
