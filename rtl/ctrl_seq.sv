@@ -14,6 +14,7 @@ module ctrl_seq #(
     parameter int BAND_WINDOW = 256,
     parameter int BAND_TOLERANCE = 20,
     parameter int GEAR_CYCLES = 50,
+    parameter int WAKE_FROM = 4,
     parameter int WAKE_CYCLES = 1024,
     parameter int CONVERGE_WINDOW = 256,
     parameter int CONVERGE_TOGGLES = 4,
@@ -138,7 +139,7 @@ module ctrl_seq #(
     logic [15:0] since_restart;
     logic        rst_main_request;
     logic [3:0]  ratio_request_q, ratio_next;
-    logic        calibrating, hop_carry;
+    logic        calibrating, hop_carry, waking;
     logic signed [12:0] drift, shifted;
     logic [2:0]  target_slot;
 
@@ -155,7 +156,7 @@ module ctrl_seq #(
     assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
     assign busy = !(state == OFF || state == RUN || state == STANDBY || state == FAIL);
     assign lock_enable = state == RUN;
-    assign trim_boost = state == RUN && !calibrating && since_restart >= 16'(GEAR_CYCLES)
+    assign trim_boost = state == RUN && waking && since_restart >= 16'(WAKE_FROM)
                         && since_restart < 16'(WAKE_CYCLES) && wide_seen;
 
     // gain walk
@@ -208,6 +209,7 @@ module ctrl_seq #(
             ratio_request_q <= 4'd12;
             ratio_next <= 4'd12;
             hop_carry <= 1'b0;
+            waking <= 1'b0;
             bias_en <= 1'b0;
             en <= 1'b0;
             run <= 1'b0;
@@ -244,7 +246,7 @@ module ctrl_seq #(
             ratio_request_q <= ratio_request;
             if (since_restart != '1)
                 since_restart <= since_restart + 1'b1;
-            if (since_restart == 16'(GEAR_CYCLES))
+            if (since_restart == 16'(GEAR_CYCLES - 1))
                 gear <= 1'b0;
 
             case (state)
@@ -577,6 +579,7 @@ module ctrl_seq #(
                     if (!enable)
                         state <= OFF;
                     else if (!standby) begin
+                        waking <= 1'b1;
                         after_restart <= RUN;
                         timer <= '0;
                         state <= RESTART_STOP;
@@ -588,6 +591,10 @@ module ctrl_seq #(
                 // drift, which is written too, so that drift is never counted
                 // twice.
                 HOP_SAVE: begin
+                    waking <= 1'b0;
+                    {run, gear} <= '0;
+                    {rst_main_request, rst_pfd2, rst_div} <= '1;
+                    {trim_track, center_track} <= '0;
                     store_band_we <= 1'b1;
                     store_band_slot <= slot;
                     store_band <= band_of[slot];

@@ -19,6 +19,7 @@ module int_trim #(
     output logic [5:0]           fine
 );
 
+    logic [5:0]           held_fine;
     logic [FRAC_BITS-1:0] frac;
 
     trim_tracker #(
@@ -29,7 +30,7 @@ module int_trim #(
         .clk, .rst_n, .lead, .track_en, .fast_gear,
         .boost(1'b0),
         .load, .preset_coarse, .preset_fine, .preset_frac,
-        .coarse, .fine, .frac
+        .coarse, .fine, .held_fine, .frac
     );
 
 endmodule

@@ -4,7 +4,9 @@
 module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
     parameter int GAIN_TARGET = 12,
-    parameter int CENTER_SLOW_STEP = 1
+    parameter int CENTER_SLOW_STEP = 1,
+    parameter int WAKE_STEP = 1 << 15,
+    parameter int WAKE_FROM = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -44,6 +46,7 @@ module spanlock_ctrl #(
     logic [7:0]  itrim_coarse;
     logic [5:0]  itrim_fine;
     logic [17:0] itrim_frac, trim_frac;
+    logic [5:0]  trim_fine;
     logic        busy, band_failed, gain_failed, itrim_failed, center_end;
     logic        store_band_we, store_gain_we;
     logic [2:0]  store_band_slot, store_gain_slot, store_gain;
@@ -65,7 +68,7 @@ module spanlock_ctrl #(
         .enable, .standby, .calibrate, .ratio(ratio_request), .lock_windows, .lose_windows,
         .itrim_load, .itrim_coarse, .itrim_fine, .itrim_frac,
         .locked, .busy, .band_failed, .gain_failed, .itrim_failed, .center_end,
-        .trim_coarse(trim), .trim_fine(fine), .trim_frac,
+        .trim_coarse(trim), .trim_fine(trim_fine), .trim_frac,
         .center_code(center_held), .center_frac,
         .store_band_we, .store_band_slot, .store_band, .store_center,
         .store_gain_we, .store_gain_slot, .store_gain,
@@ -99,7 +102,8 @@ module spanlock_ctrl #(
 
     ctrl_seq #(
         .BIAS_CYCLES(BIAS_CYCLES),
-        .GAIN_TARGET(GAIN_TARGET)
+        .GAIN_TARGET(GAIN_TARGET),
+        .WAKE_FROM(WAKE_FROM)
     ) seq (
         .clk, .rst_n,
         .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
@@ -114,7 +118,7 @@ module spanlock_ctrl #(
     );
 
     // integrator trim, the register write wins over the sequencer
-    trim_tracker integrator_trim (
+    trim_tracker #(.BOOST_STEP(WAKE_STEP)) integrator_trim (
         .clk, .rst_n,
         .lead(lead_seen),
         .track_en(trim_track),
@@ -126,6 +130,7 @@ module spanlock_ctrl #(
         .preset_frac(itrim_load ? itrim_frac : 18'd0),
         .coarse(trim),
         .fine,
+        .held_fine(trim_fine),
         .frac(trim_frac)
     );
 
@@ -153,6 +158,6 @@ module spanlock_ctrl #(
     );
 
     // a failed calibration never reports lock
-    assign locked = loop_locked && !(band_failed || gain_failed || itrim_failed);
+    assign locked = loop_locked && lock_enable && !(band_failed || gain_failed || itrim_failed);
 
 endmodule

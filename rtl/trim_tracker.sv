@@ -32,6 +32,7 @@ module trim_tracker #(
     input  logic [FRAC_BITS-1:0] preset_frac,
     output logic [7:0]           coarse,
     output logic [5:0]           fine,
+    output logic [5:0]           held_fine,
     output logic [FRAC_BITS-1:0] frac
 );
 
@@ -116,6 +117,7 @@ module trim_tracker #(
     end
 
     assign coarse = coarse_q;
+    assign held_fine = level_q[LEVEL_BITS-1 -: 6];
     assign frac = level_q[FRAC_BITS-1:0];
 
 endmodule

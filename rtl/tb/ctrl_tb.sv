@@ -66,7 +66,7 @@ module ctrl_tb;
         checks++;
         if (!ok) begin
             failures++;
-            $display("FAIL %s at %0t ns", name, $time);
+            $display("FAIL %s at %t", name, $realtime);
         end
     endtask
 
@@ -125,9 +125,11 @@ module ctrl_tb;
     // sequence of every restart, timed from run
     real run_rise = -1.0, div_release = -1.0, en_rise = -1.0, main_release = -1.0;
     real pfd2_release = -1.0, gear_fall = -1.0;
+    bit  run_on_rise = 1'b0;
 
     always @(posedge run) begin
         run_rise = $realtime;
+        run_on_rise = clk === 1'b1 && last_rise == $realtime;
         restart_at = $realtime;
         first_taken = 1'b0;
         div_release = -1.0;
@@ -143,7 +145,7 @@ module ctrl_tb;
 
     task automatic check_restart(input string name);
         check({name, ": ring and divider start together"}, div_release == run_rise);
-        check({name, ": start on a rising edge"}, clk === 1'b1 && last_rise == run_rise);
+        check({name, ": start on a rising edge"}, run_on_rise);
         check({name, ": main PFD half a period later"}, main_release == run_rise + PERIOD / 2.0);
         check({name, ": PFD2 one period later"}, pfd2_release == run_rise + PERIOD);
         check({name, ": first main pulse under 3 ns"}, first_taken
@@ -187,30 +189,293 @@ module ctrl_tb;
         cycles(4);
     endtask
 
-    initial begin
-        logic [31:0] status, word;
-        logic        error;
-        real         settled;
+    // lock must never show while calibrating or after a failure
+    bit  no_lock_expected = 1'b0;
+    int  wrong_lock_cycles = 0;
+    int  lost_lock_cycles = 0;
+    bit  lock_watch = 1'b0;
 
+    always @(posedge clk) begin
+        if (locked && (dut.seq.busy || no_lock_expected))
+            wrong_lock_cycles++;
+        if (lock_watch && !locked)
+            lost_lock_cycles++;
+    end
+
+    // mean phase error over the divider edges since the last clear
+    real error_sum = 0.0;
+    int  error_count = 0;
+
+    always @(posedge div) begin
+        #0;
+        error_sum += error_ns;
+        error_count++;
+    end
+
+    task automatic mean_error(input int count, output real mean);
+        error_sum = 0.0;
+        error_count = 0;
+        cycles(count);
+        mean = (error_count > 0) ? error_sum / real'(error_count) : 1.0e9;
+    endtask
+
+    task automatic wait_lock(input int limit, output bit got);
+        int waited;
+        waited = 0;
+        while (!locked && waited < limit) begin
+            cycles(1);
+            waited++;
+        end
+        got = locked;
+    endtask
+
+`ifdef STANDIN
+    // band whose mid-range frequency is nearest N x 50 MHz in the stand-in
+    function automatic int nearest_band(input int n);
+        real best, distance_now;
+        nearest_band = 0;
+        best = 1.0e9;
+        for (int b = 0; b < 16; b++) begin
+            distance_now = 0.83 * 1.075 ** (-real'(b)) - 0.05 * real'(n);
+            if (distance_now < 0.0)
+                distance_now = -distance_now;
+            if (distance_now < best) begin
+                best = distance_now;
+                nearest_band = b;
+            end
+        end
+    endfunction
+`endif
+
+    task automatic wait_restart(input int limit, output bit seen);
+        real previous;
+        previous = run_rise;
+        seen = 1'b0;
+        repeat (limit) begin
+            cycles(1);
+            if (run_rise != previous) begin
+                seen = 1'b1;
+                break;
+            end
+        end
+        cycles(4);
+    endtask
+
+    initial begin
+        logic [31:0] status, word, band_word, gain_word, center_word, ctrl_read;
+        logic [31:0] before_itrim, before_center, running_word, target_word, after_word;
+        logic        error;
+        real         settled, mean;
+        bit          got, seen;
+        int          running, expected_center, present_center;
+        logic [3:0]  held_band;
+        logic [2:0]  held_code;
+
+        $timeformat(-9, 1, " ns", 12);
         restart_all();
 
-        // start-up and calibration at every ratio
+        // start-up and calibration of every ratio
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
         check("enable write accepted", !error);
-        wait_idle(600000, status);
-        $display("calibration done at %0t ns, status %h", $time, status);
+        cycles(100);
+        apb_read(STATUS, status);
+        check("busy while calibrating", status[BUSY]);
+        wait_idle(1000000, status);
+        $display("calibration done at %t", $realtime);
+        check("calibration finished", !status[BUSY]);
+        check("no calibration failed", status[4:2] == 3'b000);
+        check("centering inside its range", !status[5]);
+        apb_read(ITRIM, word);
+        $display("integrator trim coarse %0d fine %0d", word[7:0], word[13:8]);
+`ifdef STANDIN
+        check("coarse trim at 50 MHz", word[7:0] >= 8'd127 && word[7:0] <= 8'd129);
+`endif
         for (int n = 6; n <= 12; n++) begin
-            logic [31:0] band_word, gain_word;
             apb_read(BAND0 + 6'(n - 6), band_word);
             apb_read(GAIN0 + 6'(n - 6), gain_word);
             $display("N = %0d: band %0d center %0d gain %0d", n, band_word[3:0],
                      band_word[14:4], gain_word[2:0]);
+`ifdef STANDIN
+            check($sformatf("band nearest at N = %0d", n), band_word[3:0] == 4'(nearest_band(n)));
+`endif
+            check($sformatf("gain code inside 1 to 6 at N = %0d", n),
+                  gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
         end
-        apb_read(ITRIM, word);
-        $display("itrim coarse %0d fine %0d", word[7:0], word[13:8]);
-        cycles(2000);
-        $display("locked %b error %.3f ns", locked, error_ns);
+        wait_lock(1000, got);
+        check("lock after calibration", got);
+        check("running at the requested ratio", ratio == 4'd12);
+        apb_read(BAND0 + 6'd6, band_word);
+        apb_read(GAIN0 + 6'd6, gain_word);
+        check("running with the stored codes", band == band_word[3:0] && code == gain_word[2:0]);
+        mean_error(256, mean);
+        $display("static error after calibration %.3f ns", mean);
+        check("static error under 100 ps", mean < 0.1 && mean > -0.1);
 
+`ifdef STANDIN
+        // lock holds with a small static error of either sign
+        lock_watch = 1'b1;
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            lost_lock_cycles = 0;
+            core.ring_drift = 2.0e-4 * real'(sign);
+            cycles(256);
+            mean_error(512, mean);
+            $display("ring drift %.0e: static error %.3f ns", core.ring_drift, mean);
+            check($sformatf("static error follows the ring, drift %0d", sign),
+                  (sign > 0) ? (mean < -0.1 && mean > -0.5) : (mean > 0.1 && mean < 0.5));
+            check($sformatf("lock kept with a small error, drift %0d", sign), lost_lock_cycles == 0);
+        end
+        lock_watch = 1'b0;
+
+        // lock lost with a large static error of either sign, and found again
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            core.ring_drift = 1.5e-3 * real'(sign);
+            cycles(512);
+            $display("ring drift %.0e: error %.3f ns, locked %b", core.ring_drift, error_ns, locked);
+            check($sformatf("lock lost with a large error, drift %0d", sign), !locked);
+            check($sformatf("large error has the ring's sign, drift %0d", sign),
+                  (sign > 0) ? error_ns < -0.5 : error_ns > 0.5);
+            core.ring_drift = 0.0;
+            wait_lock(1000, got);
+            check($sformatf("lock found again, drift %0d", sign), got);
+        end
+`endif
+
+        // refused ratios keep the old one
+        for (int n = 0; n < 16; n += 5) begin
+            int bad;
+            bad = (n == 10) ? 13 : n;
+            apb_write(CTRL, ctrl_word(1, 0, 0, bad), error);
+            check($sformatf("ratio %0d write flagged on the bus", bad), error);
+            apb_read(CTRL, ctrl_read);
+            check($sformatf("ratio %0d refused, old ratio kept", bad), ctrl_read[7:4] == 4'd12);
+        end
+        apb_read(STATUS, status);
+        check("refused write in status", status[REFUSED]);
+        cycles(100);
+        check("no hop after a refused ratio", ratio == 4'd12 && locked);
+        apb_write(STATUS, 32'h40, error);
+        apb_read(STATUS, status);
+        check("refused flag cleared", !status[REFUSED]);
+
+        // standby keeps every code
+        held_band = band;
+        held_code = code;
+        apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
+        cycles(4);
+        apb_read(ITRIM, before_itrim);
+        apb_read(CENTER, before_center);
+        check("standby stops both rings", !en && !run);
+        check("standby holds both PFDs and the divider", rst_main && rst_pfd2 && rst_div);
+        check("bias runs through standby", bias_en);
+        check("no lock in standby", !locked);
+        cycles(500);
+        apb_read(ITRIM, word);
+        apb_read(CENTER, center_word);
+        check("integrator trim kept", word == before_itrim);
+        check("centering code kept", center_word == before_center);
+        check("band and gain kept", band == held_band && code == held_code);
+
+        // wake with kept codes
+        apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+        wait_restart(100, seen);
+        check("wake restarts the ring", seen);
+        check("main ring enabled with the ring", en_rise == run_rise);
+        check_restart("wake");
+        settle_time(400, settled);
+        $display("wake: within 100 ps after %.0f ns", settled);
+        check("wake settles within 3 us", settled >= 0.0 && settled <= 3000.0);
+        check("gear on for 1 us", gear_fall == run_rise + 1000.0);
+        wait_lock(1000, got);
+        check("lock after wake", got);
+
+`ifdef STANDIN
+        // wake after the ring drifted in standby, both signs
+        for (int step = 0; step < 2; step++) begin
+            apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
+            cycles(200);
+            core.ring_drift = (step == 0) ? 1.0e-3 : 0.0;
+            apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            wait_restart(100, seen);
+            settle_time(1000, settled);
+            $display("wake after a ring step of %s0.1 %%: within 100 ps after %.0f ns",
+                     (step == 0) ? "+" : "-", settled);
+            check($sformatf("wake after ring drift settles within 5 us, step %0d", step),
+                  settled >= 0.0 && settled <= 5000.0);
+            wait_lock(1000, got);
+            check($sformatf("lock after drift in standby, step %0d", step), got);
+        end
+
+        // Temperature drift moves the centering code before the hops. It
+        // comes after the wake window, whose boost would take the step for
+        // a trim error.
+        cycles(1000);
+        core.vco_drift = 0.01;
+        cycles(8000);
+`endif
+
+        // hops to every ratio and back
+        running = 12;
+        for (int step = 0; step < 7; step++) begin
+            int target;
+            target = (step < 6) ? 6 + step : 12;
+            apb_read(CENTER, center_word);
+            apb_read(BAND0 + 6'(running - 6), running_word);
+            apb_read(BAND0 + 6'(target - 6), target_word);
+            present_center = int'(center_word[10:0]);
+            expected_center = int'(target_word[14:4]) + present_center - int'(running_word[14:4]);
+            apb_write(CTRL, ctrl_word(1, 0, 0, target), error);
+            wait_restart(100, seen);
+            check($sformatf("hop %0d to %0d restarts the ring", running, target), seen);
+            check_restart($sformatf("hop %0d to %0d", running, target));
+            check($sformatf("hop to %0d loads the codes", target),
+                  ratio == 4'(target) && band == target_word[3:0]);
+            apb_read(GAIN0 + 6'(target - 6), gain_word);
+            check($sformatf("hop to %0d loads the gain", target), code == gain_word[2:0]);
+            apb_read(BAND0 + 6'(running - 6), after_word);
+            check($sformatf("hop from %0d writes its centering code back", running),
+                  int'(after_word[14:4]) - present_center <= 1
+                  && present_center - int'(after_word[14:4]) <= 1);
+            apb_read(BAND0 + 6'(target - 6), after_word);
+            check($sformatf("hop to %0d carries the drift", target),
+                  int'(after_word[14:4]) - expected_center <= 1
+                  && expected_center - int'(after_word[14:4]) <= 1);
+            settle_time(500, settled);
+            $display("hop %0d to %0d: within 100 ps after %.0f ns", running, target, settled);
+            check($sformatf("hop to %0d settles within 5 us", target),
+                  settled >= 0.0 && settled <= 5000.0);
+            wait_lock(1000, got);
+            check($sformatf("lock after the hop to %0d", target), got);
+            running = target;
+        end
+        check("no lock while calibrating", wrong_lock_cycles == 0);
+
+`ifdef STANDIN
+        // a ring that never reaches 50 MHz
+        restart_all();
+        wrong_lock_cycles = 0;
+        no_lock_expected = 1'b1;
+        core.ring_scale = 0.6;
+        apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+        wait_idle(1000000, status);
+        cycles(2000);
+        apb_read(STATUS, status);
+        check("slow ring: integrator trim failed", status[ITRIM_FAILED] && !status[BUSY]);
+        check("slow ring: loop stopped", !run && !en);
+        check("slow ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
+
+        // a main ring that never reaches 300 MHz
+        restart_all();
+        core.vco_scale = 0.3;
+        apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+        wait_idle(1000000, status);
+        cycles(2000);
+        apb_read(STATUS, status);
+        check("slow main ring: band search failed", status[BAND_FAILED] && !status[BUSY]);
+        check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
+        no_lock_expected = 1'b0;
+`endif
+
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         if (checks == 0 || failures > 0)
             $fatal(1, "controller bench");
