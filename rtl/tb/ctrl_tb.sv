@@ -62,6 +62,15 @@ module ctrl_tb;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
+`ifndef STANDIN
+    // the model reads its block parameters from the corner's file
+    initial begin
+        string path;
+        if (!$value$plusargs("params=%s", path) || spanlock_params::load(path) < 0)
+            $fatal(1, "ctrl_tb: no usable +params file for the model");
+    end
+`endif
+
     task automatic check(input string name, input bit ok);
         checks++;
         if (!ok) begin

@@ -1,0 +1,81 @@
+# spanlock controller registers
+
+The controller has 32-bit registers on an APB-style port with word addresses (`paddr`). Every access completes in one cycle (`pready` is tied high). `pslverr` is asserted for an unmapped address, a write to a read-only register and a write to `CTRL` with a ratio outside 6 to 12. Unlisted bits read as 0.
+
+## Map
+
+| address | register | access |
+|---|---|---|
+| 0x00 | `CTRL` | read, write |
+| 0x01 | `STATUS` | read, write 1 to clear `refused` |
+| 0x02 | `LOCKCFG` | read, write |
+| 0x03 | `ITRIM` | read, write |
+| 0x04 | `CENTER` | read only |
+| 0x08 to 0x0E | `BAND0` to `BAND6` | read, write |
+| 0x10 to 0x16 | `GAIN0` to `GAIN6` | read, write |
+
+Slot k of `BAND` and `GAIN` holds the codes of ratio N = 6 + k.
+
+## CTRL
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 0 | `enable` | 0 | start-up and calibration when set, everything off when clear |
+| 1 | `standby` | 0 | standby while set, wake when cleared |
+| 2 | `calibrate` | 0 | write 1 to calibrate every ratio again, reads 0 |
+| 7:4 | `ratio` | 12 | running ratio N, a change hops the loop |
+
+A write with a ratio outside 6 to 12 keeps the old ratio and sets `refused`. Its other fields are taken.
+
+## STATUS
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 0 | `locked` | 0 | loop in lock |
+| 1 | `busy` | 0 | start-up, calibration, hop or restart in progress |
+| 2 | `band_failed` | 0 | no band within 8 % of N · f_ref, or the loop did not converge |
+| 3 | `gain_failed` | 0 | gain code needed outside 0 to 7, or no sign change of `lead` after a step |
+| 4 | `itrim_failed` | 0 | the coarse trim cannot bring the integrating ring to the reference |
+| 5 | `center_end` | 0 | centering code at 0 or 2047 |
+| 6 | `refused` | 0 | a ratio outside 6 to 12 was written |
+
+The failed flags are cleared when a calibration starts. While one is set, `locked` stays low.
+
+## LOCKCFG
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 3:0 | `lock_windows` | 4 | good 64-cycle windows in a row to declare lock |
+| 7:4 | `lose_windows` | 2 | failing windows in a row to drop lock |
+
+## ITRIM
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 7:0 | `coarse` | 128 | coarse trim of the integrating ring |
+| 13:8 | `fine` | 32 | fine trim, integer part |
+| 31:14 | `fraction` | 0 | fine trim fraction, in 2^-18 fine steps |
+
+A read returns the tracker's present state. A write loads the tracker.
+
+## CENTER
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 10:0 | `code` | 1024 | present centering code, integer part |
+| 23:12 | `fraction` | 0 | centering fraction, in 2^-12 LSB |
+
+## BAND0 to BAND6
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 3:0 | `band` | 8 | band code of the ratio |
+| 14:4 | `center` | 1024 | centering code of the ratio |
+
+Band search and calibration write both fields. A hop writes the running ratio's present centering code back to its slot and writes the target's starting code, which is its stored code plus the running ratio's drift since its own code was stored.
+
+## GAIN0 to GAIN6
+
+| bits | field | reset | meaning |
+|---|---|---|---|
+| 2:0 | `code` | 4 | pulse-width gain code of the ratio |
