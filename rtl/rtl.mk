@@ -10,7 +10,7 @@ INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv
 CTRL_SOURCES := rtl/spanlock_ctrl.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/edge_count.sv \
 	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv
 
-.PHONY: rtl rtl-test rtl-synth rtl-reset rtl-bench cosim-check
+.PHONY: rtl rtl-test rtl-synth rtl-reset rtl-bench rtl-bench-model cosim-check
 
 rtl: $(INT_TRIM_IMAGE)
 
@@ -30,6 +30,19 @@ $(RTL_BUILD)/reset_tb.vvp: $(CTRL_SOURCES) rtl/tb/reset_tb.sv
 $(RTL_BUILD)/ctrl_tb.vvp: $(CTRL_SOURCES) rtl/tb/core_standin.sv rtl/tb/ctrl_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $^
+
+# the same bench around the real-number model, with a corner's parameter file
+MODEL_DIR ?= model
+MODEL_PARAMS ?=
+
+$(RTL_BUILD)/ctrl_model_tb.vvp: $(CTRL_SOURCES) rtl/tb/ctrl_tb.sv $(MODEL_DIR)/files.f
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -DCORE=spanlock_core -s ctrl_tb -o $@ \
+		$(addprefix $(MODEL_DIR)/,$(shell cat $(MODEL_DIR)/files.f)) $(CTRL_SOURCES) rtl/tb/ctrl_tb.sv
+
+rtl-bench-model: $(RTL_BUILD)/ctrl_model_tb.vvp
+	@test -n "$(MODEL_PARAMS)" || { echo "rtl-bench-model: set MODEL_PARAMS to a parameter file"; exit 1; }
+	$(VVP) -n $< +params=$(abspath $(MODEL_PARAMS))
 
 rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 	$(VVP) -n $<

@@ -114,7 +114,7 @@ module ctrl_tb;
 
     // phase error at every divider edge, from the pins
     real last_rise = 0.0, error_ns = 0.0, restart_at = 0.0, first_error_ns = 0.0;
-    real last_outside = 0.0;
+    real last_outside = 0.0, locked_phase_ns = 0.0;
     bit  first_taken = 1'b1;
 
     always @(posedge clk) last_rise = $realtime;
@@ -127,7 +127,7 @@ module ctrl_tb;
             first_error_ns = error_ns;
             first_taken = 1'b1;
         end
-        if (error_ns > 0.1 || error_ns < -0.1)
+        if (error_ns - locked_phase_ns > 0.1 || error_ns - locked_phase_ns < -0.1)
             last_outside = $realtime;
     end
 
@@ -165,7 +165,16 @@ module ctrl_tb;
 `endif
     endtask
 
-    // settling to 100 ps after the latest restart, in ns, or -1
+    // The phase in lock is taken before a wake or hop, because the pins see
+    // the reference ahead of the core's own buffer.
+    task automatic take_locked_phase();
+        real mean;
+        mean_error(128, mean);
+        locked_phase_ns = mean;
+    endtask
+
+    // settling to within 100 ps of the locked phase after the latest
+    // restart, in ns, or -1
     task automatic settle_time(input int window, output real settled);
         real start;
         start = restart_at;
@@ -367,6 +376,7 @@ module ctrl_tb;
         check("refused flag cleared", !status[REFUSED]);
 
         // standby keeps every code
+        take_locked_phase();
         held_band = band;
         held_code = code;
         apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
@@ -400,6 +410,7 @@ module ctrl_tb;
 `ifdef STANDIN
         // wake after the ring drifted in standby, both signs
         for (int step = 0; step < 2; step++) begin
+            take_locked_phase();
             apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
             cycles(200);
             core.ring_drift = (step == 0) ? 1.0e-3 : 0.0;
@@ -427,6 +438,7 @@ module ctrl_tb;
         for (int step = 0; step < 7; step++) begin
             int target;
             target = (step < 6) ? 6 + step : 12;
+            take_locked_phase();
             apb_read(CENTER, center_word);
             apb_read(BAND0 + 6'(running - 6), running_word);
             apb_read(BAND0 + 6'(target - 6), target_word);
@@ -482,6 +494,10 @@ module ctrl_tb;
         check("slow main ring: band search failed", status[BAND_FAILED] && !status[BUSY]);
         check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
         no_lock_expected = 1'b0;
+`endif
+
+`ifndef STANDIN
+        check("model's own checks", core.failures == 0);
 `endif
 
         $display("checks = %0d", checks);
