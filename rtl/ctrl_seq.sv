@@ -18,7 +18,7 @@ module ctrl_seq #(
     parameter int WAKE_CYCLES = 1024,
     parameter int CONVERGE_WINDOW = 256,
     parameter int CONVERGE_TOGGLES = 4,
-    parameter int CONVERGE_TRIES = 64,
+    parameter int CONVERGE_TRIES = 128,
     parameter int GAIN_SETTLE = 256,
     parameter int GAIN_LIMIT = 255,
     // cycles from a one-count step to the first sign change of lead
@@ -131,7 +131,7 @@ module ctrl_seq #(
     logic [2:0]  gain_step;
     logic        gain_first, gain_up, gain_armed;
     logic [7:0]  gain_cycles;
-    logic [6:0]  converge_tries;
+    logic [7:0]  converge_tries;
     logic [8:0]  toggles, toggles2;
     logic        last_lead, last_lead2, quiet;
 
@@ -470,7 +470,7 @@ module ctrl_seq #(
                             gain_step <= '0;
                             gain_sum <= '0;
                             state <= GAIN_SETTLE_WAIT;
-                        end else if (converge_tries == 7'(CONVERGE_TRIES - 1)) begin
+                        end else if (converge_tries == 8'(CONVERGE_TRIES - 1)) begin
                             band_failed <= 1'b1;
                             state <= FAIL;
                         end

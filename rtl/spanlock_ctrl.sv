@@ -5,6 +5,10 @@ module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
     parameter int GAIN_TARGET = 12,
     parameter int CENTER_SLOW_STEP = 1,
+    // Fast gear of the integrator trim during calibration, 2^-8 fine step a
+    // cycle. The coarse count leaves up to about 30 fine steps, which this
+    // removes in 8k cycles, against 31k at the loop deck's 2^-10.
+    parameter int TRIM_FAST_STEP = 1 << 10,
     parameter int WAKE_STEP = 1 << 15,
     parameter int WAKE_FROM = 4
 ) (
@@ -118,7 +122,10 @@ module spanlock_ctrl #(
     );
 
     // integrator trim, the register write wins over the sequencer
-    trim_tracker #(.BOOST_STEP(WAKE_STEP)) integrator_trim (
+    trim_tracker #(
+        .FAST_STEP(TRIM_FAST_STEP),
+        .BOOST_STEP(WAKE_STEP)
+    ) integrator_trim (
         .clk, .rst_n,
         .lead(lead_seen),
         .track_en(trim_track),

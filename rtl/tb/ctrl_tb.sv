@@ -288,9 +288,14 @@ module ctrl_tb;
         int          running, expected_center, present_center;
         logic [3:0]  held_band;
         logic [2:0]  held_code;
+        logic [2:0]  first_gain [7];
 
         $timeformat(-9, 1, " ns", 12);
         restart_all();
+`ifdef STANDIN
+        // ring half a coarse step off, the worst that the coarse count leaves
+        core.ring_scale = 1.0 + 0.5 * 0.3 / 128.0;
+`endif
 
         // start-up and calibration of every ratio
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
@@ -318,6 +323,7 @@ module ctrl_tb;
 `endif
             check($sformatf("gain code inside 1 to 6 at N = %0d", n),
                   gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
+            first_gain[n - 6] = gain_word[2:0];
         end
         wait_lock(1000, got);
         check("lock after calibration", got);
@@ -469,6 +475,26 @@ module ctrl_tb;
             running = target;
         end
         check("no lock while calibrating", wrong_lock_cycles == 0);
+
+`ifdef STANDIN
+        // Calibration again with the ring off the other way. The gain trim
+        // waits for the tracker, so the static error at the loop's closing
+        // must not move any gain code.
+        core.vco_drift = 0.0;
+        core.ring_scale = 1.0 - 0.4 * 0.3 / 128.0;
+        apb_write(CTRL, ctrl_word(1, 0, 1, 12), error);
+        cycles(100);
+        wait_idle(1000000, status);
+        check("second calibration finished", !status[BUSY] && status[4:2] == 3'b000);
+        for (int n = 6; n <= 12; n++) begin
+            apb_read(GAIN0 + 6'(n - 6), gain_word);
+            check($sformatf("gain code independent of the ring offset at N = %0d", n),
+                  gain_word[2:0] == first_gain[n - 6]);
+        end
+        wait_lock(1000, got);
+        check("lock after the second calibration", got);
+        check("no lock during the second calibration", wrong_lock_cycles == 0);
+`endif
 
 `ifdef STANDIN
         // a ring that never reaches 50 MHz
