@@ -112,12 +112,19 @@ module ctrl_tb;
         return {24'd0, 4'(n), 1'b0, calibrate, standby, enable};
     endfunction
 
-    // phase error at every divider edge, from the pins
-    real last_rise = 0.0, error_ns = 0.0, restart_at = 0.0, first_error_ns = 0.0;
+    // Phase error at every divider edge. Around the model it is taken at the
+    // main PFD's own reference, behind the core's reference buffer.
+`ifdef STANDIN
+    wire pfd_ref = clk;
+`else
+    wire pfd_ref = core.ref_p;
+`endif
+    real last_rise = 0.0, clock_rise = 0.0, error_ns = 0.0, restart_at = 0.0, first_error_ns = 0.0;
     real last_outside = 0.0, locked_phase_ns = 0.0;
     bit  first_taken = 1'b1;
 
-    always @(posedge clk) last_rise = $realtime;
+    always @(posedge pfd_ref) last_rise = $realtime;
+    always @(posedge clk) clock_rise = $realtime;
 
     always @(posedge div) begin
         error_ns = $realtime - last_rise;
@@ -138,7 +145,7 @@ module ctrl_tb;
 
     always @(posedge run) begin
         run_rise = $realtime;
-        run_on_rise = clk === 1'b1 && last_rise == $realtime;
+        run_on_rise = clk === 1'b1 && clock_rise == $realtime;
         restart_at = $realtime;
         first_taken = 1'b0;
         div_release = -1.0;
@@ -219,6 +226,12 @@ module ctrl_tb;
         if (lock_watch && !locked)
             lost_lock_cycles++;
     end
+
+    // gain trim counts, for setting the target from a core
+    always @(posedge clk)
+        if (dut.seq.state == dut.seq.GAIN_DECIDE)
+            $display("gain trim at N = %0d: code %0d, mean count %.2f", dut.seq.running_ratio,
+                     dut.seq.gain_code, real'(dut.seq.gain_sum) / 8.0);
 
     // mean phase error over the divider edges since the last clear
     real error_sum = 0.0;
