@@ -23,6 +23,10 @@ $(RTL_BUILD)/int_trim_tb.vvp: $(INT_TRIM_SOURCES) rtl/tb/int_trim_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s int_trim_tb -o $@ $^
 
+$(RTL_BUILD)/edge_count_tb.vvp: rtl/edge_count.sv rtl/tb/edge_count_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s edge_count_tb -o $@ $^
+
 $(RTL_BUILD)/reset_tb.vvp: $(CTRL_SOURCES) rtl/tb/reset_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s reset_tb -o $@ $^
@@ -50,8 +54,9 @@ rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 rtl-bench: $(RTL_BUILD)/ctrl_tb.vvp
 	$(VVP) -n $<
 
-rtl-test: $(RTL_BUILD)/int_trim_tb.vvp rtl-reset rtl-bench
-	$(VVP) -n $<
+rtl-test: $(RTL_BUILD)/int_trim_tb.vvp $(RTL_BUILD)/edge_count_tb.vvp rtl-reset rtl-bench
+	$(VVP) -n $(RTL_BUILD)/int_trim_tb.vvp
+	$(VVP) -n $(RTL_BUILD)/edge_count_tb.vvp
 
 # fails on any latch or a failed check
 rtl-synth:
