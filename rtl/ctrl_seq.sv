@@ -44,7 +44,6 @@ module ctrl_seq #(
     input  logic        lead2_seen,
     input  logic        wide2_seen,
     input  logic [10:0] center_held,
-    input  logic        center_at_end,
 
     // core pins
     output logic        bias_en,
@@ -306,12 +305,10 @@ module ctrl_seq #(
                         end
                         2'd1: begin
                             search_phase <= 2'd2;
-                            if (search_code == 8'hff)
-                                search_phase <= 2'd3;
-                            else
+                            if (search_code != 8'hff)
                                 search_code <= search_code + 1'b1;
                         end
-                        default: search_phase <= 2'd3;
+                        default: ;
                     endcase
                     if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'hff)) begin
                         trim_load <= 1'b1;

@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-// Controller of the spanlock loop, clocked by the 50 MHz reference.
+// Controller of the spanlock loop, clocked by the 50 MHz reference. It holds
+// the registers, the sequencer, both trim trackers and the lock detector. The
+// divider and the integrating ring are counted in their own clocks and read
+// on the reference falling edge.
 module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
     parameter int GAIN_TARGET = 12,
@@ -112,7 +115,7 @@ module spanlock_ctrl #(
         .clk, .rst_n,
         .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
         .div_count, .ring_count, .lead_seen, .wide_seen, .lead2_seen, .wide2_seen,
-        .center_held, .center_at_end(center_end),
+        .center_held,
         .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
         .trim_load, .trim_preset, .trim_track, .trim_fast, .trim_boost,
         .center_load, .center_preset, .center_track, .center_fast,
