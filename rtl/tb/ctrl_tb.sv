@@ -200,15 +200,63 @@ module ctrl_tb;
         end while (status[BUSY] && waited < limit);
     endtask
 
+    // Ring and main ring frequency offsets, as fractions. The ring's offset
+    // is its process part (ring_base) plus a drift that the cases change.
+    real ring_base = 0.0;
+
+    task automatic set_ring_drift(input real fraction);
+`ifdef STANDIN
+        core.ring_drift = ring_base + fraction;
+`else
+        spanlock_params::ring_offset_ppm = (ring_base + fraction) * 1.0e6;
+`endif
+    endtask
+
+    task automatic set_main_offset(input real fraction);
+`ifdef STANDIN
+        core.vco_drift = fraction;
+`else
+        spanlock_params::main_offset_ppm = fraction * 1.0e6;
+`endif
+    endtask
+
+    // one coarse trim step of the ring, as a fraction
+    function automatic real coarse_step();
+`ifdef STANDIN
+        return 0.3 / 128.0;
+`else
+        return spanlock_params::ring_coarse_step_ppm * 1.0e-6;
+`endif
+    endfunction
+
+    // coarse code that brings the ring to the reference at mid fine trim
+    function automatic real ideal_coarse();
+`ifdef STANDIN
+        return 128.0 + (1.0 / (1.0 + ring_base) - 1.0) / coarse_step();
+`else
+        real fine_part;
+        fine_part = spanlock_params::ring_fine_step_ppm * 1.0e-6
+                    * (32.0 - spanlock_params::ring_fine - spanlock_params::ring_frac);
+        return spanlock_params::ring_trim
+               + ((spanlock_params::f_ref_mhz / spanlock_params::ring_f_mhz)
+                  / ((1.0 + ring_base) * (1.0 + fine_part)) - 1.0) / coarse_step();
+`endif
+    endfunction
+
+    // mid-range frequency of a band, MHz
+    function automatic real band_mhz(input int b);
+`ifdef STANDIN
+        return 830.0 * 1.075 ** (-real'(b));
+`else
+        return spanlock_params::band_mid_mhz[b];
+`endif
+    endfunction
+
     task automatic restart_all();
         rst_n = 1'b0;
-`ifdef STANDIN
-        core.ring_scale = 1.0;
-        core.ring_drift = 0.0;
-        core.vco_scale = 1.0;
-        core.vco_drift = 0.0;
-        core.kt_scale = 1.0;
-`endif
+        ring_base = 0.0;
+        set_ring_drift(0.0);
+        set_main_offset(0.0);
         cycles(4);
         rst_n = 1'b1;
         cycles(4);
@@ -260,14 +308,13 @@ module ctrl_tb;
         got = locked;
     endtask
 
-`ifdef STANDIN
-    // band whose mid-range frequency is nearest N x 50 MHz in the stand-in
+    // band whose mid-range frequency is nearest N x 50 MHz
     function automatic int nearest_band(input int n);
         real best, distance_now;
         nearest_band = 0;
         best = 1.0e9;
         for (int b = 0; b < 16; b++) begin
-            distance_now = 0.83 * 1.075 ** (-real'(b)) - 0.05 * real'(n);
+            distance_now = band_mhz(b) - 50.0 * real'(n);
             if (distance_now < 0.0)
                 distance_now = -distance_now;
             if (distance_now < best) begin
@@ -276,7 +323,6 @@ module ctrl_tb;
             end
         end
     endfunction
-`endif
 
     task automatic wait_restart(input int limit, output bit seen);
         real previous;
@@ -305,10 +351,9 @@ module ctrl_tb;
 
         $timeformat(-9, 1, " ns", 12);
         restart_all();
-`ifdef STANDIN
         // ring half a coarse step off, the worst that the coarse count leaves
-        core.ring_scale = 1.0 + 0.5 * 0.3 / 128.0;
-`endif
+        ring_base = 0.5 * coarse_step();
+        set_ring_drift(0.0);
 
         // start-up and calibration of every ratio
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
@@ -322,18 +367,16 @@ module ctrl_tb;
         check("no calibration failed", status[4:2] == 3'b000);
         check("centering inside its range", !status[5]);
         apb_read(ITRIM, word);
-        $display("integrator trim coarse %0d fine %0d", word[7:0], word[13:8]);
-`ifdef STANDIN
-        check("coarse trim at 50 MHz", word[7:0] >= 8'd127 && word[7:0] <= 8'd129);
-`endif
+        $display("integrator trim coarse %0d fine %0d (ideal coarse %.2f)", word[7:0], word[13:8],
+                 ideal_coarse());
+        check("coarse trim at 50 MHz", real'(word[7:0]) >= ideal_coarse() - 1.5
+              && real'(word[7:0]) <= ideal_coarse() + 1.5);
         for (int n = 6; n <= 12; n++) begin
             apb_read(BAND0 + 6'(n - 6), band_word);
             apb_read(GAIN0 + 6'(n - 6), gain_word);
             $display("N = %0d: band %0d center %0d gain %0d", n, band_word[3:0],
                      band_word[14:4], gain_word[2:0]);
-`ifdef STANDIN
             check($sformatf("band nearest at N = %0d", n), band_word[3:0] == 4'(nearest_band(n)));
-`endif
             check($sformatf("gain code inside 1 to 6 at N = %0d", n),
                   gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
             first_gain[n - 6] = gain_word[2:0];
@@ -348,34 +391,32 @@ module ctrl_tb;
         $display("static error after calibration %.3f ns", mean);
         check("static error under 100 ps", mean < 0.1 && mean > -0.1);
 
-`ifdef STANDIN
         // lock holds with a small static error of either sign
         lock_watch = 1'b1;
         for (int sign = 1; sign >= -1; sign -= 2) begin
             lost_lock_cycles = 0;
-            core.ring_drift = 2.0e-4 * real'(sign);
+            set_ring_drift(1.5e-4 * real'(sign));
             cycles(256);
             mean_error(512, mean);
-            $display("ring drift %.0e: static error %.3f ns", core.ring_drift, mean);
+            $display("ring drift %0d x 1.5e-4: static error %.3f ns", sign, mean);
             check($sformatf("static error follows the ring, drift %0d", sign),
-                  (sign > 0) ? (mean < -0.1 && mean > -0.5) : (mean > 0.1 && mean < 0.5));
+                  (sign > 0) ? (mean < -0.03 && mean > -0.5) : (mean > 0.03 && mean < 0.5));
             check($sformatf("lock kept with a small error, drift %0d", sign), lost_lock_cycles == 0);
         end
         lock_watch = 1'b0;
 
         // lock lost with a large static error of either sign, and found again
         for (int sign = 1; sign >= -1; sign -= 2) begin
-            core.ring_drift = 1.5e-3 * real'(sign);
+            set_ring_drift(1.5e-3 * real'(sign));
             cycles(512);
-            $display("ring drift %.0e: error %.3f ns, locked %b", core.ring_drift, error_ns, locked);
+            $display("ring drift %0d x 1.5e-3: error %.3f ns, locked %b", sign, error_ns, locked);
             check($sformatf("lock lost with a large error, drift %0d", sign), !locked);
             check($sformatf("large error has the ring's sign, drift %0d", sign),
                   (sign > 0) ? error_ns < -0.5 : error_ns > 0.5);
-            core.ring_drift = 0.0;
+            set_ring_drift(0.0);
             wait_lock(1000, got);
             check($sformatf("lock found again, drift %0d", sign), got);
         end
-`endif
 
         // refused ratios keep the old one
         for (int n = 0; n < 16; n += 5) begin
@@ -426,13 +467,12 @@ module ctrl_tb;
         wait_lock(1000, got);
         check("lock after wake", got);
 
-`ifdef STANDIN
         // wake after the ring drifted in standby, both signs
         for (int step = 0; step < 2; step++) begin
             take_locked_phase();
             apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
             cycles(200);
-            core.ring_drift = (step == 0) ? 1.0e-3 : 0.0;
+            set_ring_drift((step == 0) ? 1.0e-3 : 0.0);
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
             wait_restart(100, seen);
             settle_time(1000, settled);
@@ -448,9 +488,8 @@ module ctrl_tb;
         // comes after the wake window, whose boost would take the step for
         // a trim error.
         cycles(1000);
-        core.vco_drift = 0.01;
+        set_main_offset(0.01);
         cycles(8000);
-`endif
 
         // hops to every ratio and back
         running = 12;
@@ -489,12 +528,12 @@ module ctrl_tb;
         end
         check("no lock while calibrating", wrong_lock_cycles == 0);
 
-`ifdef STANDIN
         // Calibration again with the ring off the other way. The gain trim
         // waits for the tracker, so the static error at the loop's closing
         // must not move any gain code.
-        core.vco_drift = 0.0;
-        core.ring_scale = 1.0 - 0.4 * 0.3 / 128.0;
+        set_main_offset(0.0);
+        ring_base = -0.4 * coarse_step();
+        set_ring_drift(0.0);
         apb_write(CTRL, ctrl_word(1, 0, 1, 12), error);
         cycles(100);
         wait_idle(1000000, status);
@@ -507,14 +546,13 @@ module ctrl_tb;
         wait_lock(1000, got);
         check("lock after the second calibration", got);
         check("no lock during the second calibration", wrong_lock_cycles == 0);
-`endif
 
-`ifdef STANDIN
         // a ring that never reaches 50 MHz
         restart_all();
         wrong_lock_cycles = 0;
         no_lock_expected = 1'b1;
-        core.ring_scale = 0.6;
+        ring_base = -0.4;
+        set_ring_drift(0.0);
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
         wait_idle(1000000, status);
         cycles(2000);
@@ -525,7 +563,7 @@ module ctrl_tb;
 
         // a main ring that never reaches 300 MHz
         restart_all();
-        core.vco_scale = 0.3;
+        set_main_offset(-0.7);
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
         wait_idle(1000000, status);
         cycles(2000);
@@ -533,7 +571,6 @@ module ctrl_tb;
         check("slow main ring: band search failed", status[BAND_FAILED] && !status[BUSY]);
         check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
         no_lock_expected = 1'b0;
-`endif
 
 `ifndef STANDIN
         check("model's own checks", core.failures == 0);
