@@ -204,11 +204,16 @@ module ctrl_tb;
     // is its process part (ring_base) plus a drift that the cases change.
     real ring_base = 0.0;
 
+`ifndef STANDIN
+    import spanlock_params::ring_offset_ppm;
+    import spanlock_params::main_offset_ppm;
+`endif
+
     task automatic set_ring_drift(input real fraction);
 `ifdef STANDIN
         core.ring_drift = ring_base + fraction;
 `else
-        spanlock_params::ring_offset_ppm = (ring_base + fraction) * 1.0e6;
+        ring_offset_ppm = (ring_base + fraction) * 1.0e6;
 `endif
     endtask
 
@@ -216,7 +221,7 @@ module ctrl_tb;
 `ifdef STANDIN
         core.vco_drift = fraction;
 `else
-        spanlock_params::main_offset_ppm = fraction * 1.0e6;
+        main_offset_ppm = fraction * 1.0e6;
 `endif
     endtask
 
