@@ -120,7 +120,7 @@ module ctrl_tb;
     wire pfd_ref = core.ref_p;
 `endif
     real last_rise = 0.0, clock_rise = 0.0, error_ns = 0.0, restart_at = 0.0, first_error_ns = 0.0;
-    real last_outside = 0.0, locked_phase_ns = 0.0;
+    real last_outside = 0.0;
     bit  first_taken = 1'b1;
 
     always @(posedge pfd_ref) last_rise = $realtime;
@@ -134,7 +134,7 @@ module ctrl_tb;
             first_error_ns = error_ns;
             first_taken = 1'b1;
         end
-        if (error_ns - locked_phase_ns > 0.1 || error_ns - locked_phase_ns < -0.1)
+        if (error_ns > 0.1 || error_ns < -0.1)
             last_outside = $realtime;
     end
 
@@ -172,16 +172,7 @@ module ctrl_tb;
 `endif
     endtask
 
-    // The phase in lock is taken before a wake or hop, because the pins see
-    // the reference ahead of the core's own buffer.
-    task automatic take_locked_phase();
-        real mean;
-        mean_error(128, mean);
-        locked_phase_ns = mean;
-    endtask
-
-    // settling to within 100 ps of the locked phase after the latest
-    // restart, in ns, or -1
+    // settling to within 100 ps after the latest restart, in ns, or -1
     task automatic settle_time(input int window, output real settled);
         real start;
         start = restart_at;
@@ -441,7 +432,6 @@ module ctrl_tb;
         check("refused flag cleared", !status[REFUSED]);
 
         // standby keeps every code
-        take_locked_phase();
         held_band = band;
         held_code = code;
         apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
@@ -474,8 +464,7 @@ module ctrl_tb;
 
         // wake after the ring drifted in standby, both signs
         for (int step = 0; step < 2; step++) begin
-            take_locked_phase();
-            apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
+                apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
             cycles(200);
             set_ring_drift((step == 0) ? 1.0e-3 : 0.0);
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
@@ -501,8 +490,7 @@ module ctrl_tb;
         for (int step = 0; step < 7; step++) begin
             int target;
             target = (step < 6) ? 6 + step : 12;
-            take_locked_phase();
-            apb_read(CENTER, center_word);
+                apb_read(CENTER, center_word);
             apb_read(BAND0 + 6'(running - 6), running_word);
             apb_read(BAND0 + 6'(target - 6), target_word);
             present_center = int'(center_word[10:0]);
