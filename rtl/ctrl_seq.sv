@@ -138,7 +138,7 @@ module ctrl_seq #(
     logic [15:0] since_restart;
     logic        rst_main_request;
     logic [3:0]  ratio_request_q, ratio_next;
-    logic        calibrating, hop_carry, waking;
+    logic        hop_carry, waking;
     logic signed [12:0] drift, shifted;
     logic [2:0]  target_slot;
 
@@ -204,7 +204,6 @@ module ctrl_seq #(
             last_lead2 <= 1'b0;
             quiet <= 1'b1;
             since_restart <= '0;
-            calibrating <= 1'b0;
             ratio_request_q <= 4'd12;
             ratio_next <= 4'd12;
             hop_carry <= 1'b0;
@@ -264,7 +263,6 @@ module ctrl_seq #(
                 BIAS:
                     if (timer == 16'(BIAS_CYCLES)) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
-                        calibrating <= 1'b1;
                         search_bit <= 8'h80;
                         search_code <= 8'h00;
                         search_best_error <= '1;
@@ -534,7 +532,6 @@ module ctrl_seq #(
                         slot <= slot + 1'b1;
                         state <= NEXT_RATIO;
                         if (slot == 3'd6) begin
-                            calibrating <= 1'b0;
                             hop_carry <= 1'b0;
                             state <= LOAD_WAIT;
                         end
@@ -554,7 +551,6 @@ module ctrl_seq #(
                         state <= OFF;
                     else if (calibrate) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
-                        calibrating <= 1'b1;
                         search_bit <= 8'h80;
                         search_code <= 8'h00;
                         search_best_error <= '1;
@@ -634,12 +630,10 @@ module ctrl_seq #(
                     {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
                     {trim_track, center_track, trim_fast, center_fast} <= '0;
-                    calibrating <= 1'b0;
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
-                        calibrating <= 1'b1;
                         bias_en <= 1'b1;
                         search_bit <= 8'h80;
                         search_code <= 8'h00;

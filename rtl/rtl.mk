@@ -3,6 +3,7 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
+VERILATOR ?= verilator
 
 RTL_BUILD := build/rtl
 INT_TRIM_IMAGE := $(RTL_BUILD)/int_trim.vvp
@@ -10,7 +11,7 @@ INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv
 CTRL_SOURCES := rtl/spanlock_ctrl.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/edge_count.sv \
 	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv
 
-.PHONY: rtl rtl-test rtl-synth rtl-reset rtl-bench rtl-bench-model cosim-check
+.PHONY: rtl rtl-test rtl-lint rtl-synth rtl-reset rtl-bench rtl-bench-model cosim-check
 
 rtl: $(INT_TRIM_IMAGE)
 
@@ -57,6 +58,9 @@ rtl-bench: $(RTL_BUILD)/ctrl_tb.vvp
 rtl-test: $(RTL_BUILD)/int_trim_tb.vvp $(RTL_BUILD)/edge_count_tb.vvp rtl-reset rtl-bench
 	$(VVP) -n $(RTL_BUILD)/int_trim_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/edge_count_tb.vvp
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module spanlock_ctrl $(CTRL_SOURCES)
 
 # fails on any latch or a failed check
 rtl-synth:
