@@ -146,7 +146,8 @@ module ctrl_seq #(
     localparam logic [11:0] BAND_TARGET = 12'(BAND_WINDOW);
     localparam logic [11:0] GAIN_TARGET_SUM = 12'(8 * GAIN_TARGET);
 
-    logic too_slow, move_up, gain_done, take_previous;
+    logic        too_slow, move_up, gain_done, take_previous;
+    logic [11:0] previous_error, present_error;
 
     function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
         return (a > b) ? a - b : b - a;
@@ -162,9 +163,12 @@ module ctrl_seq #(
     assign too_slow = gain_sum > GAIN_TARGET_SUM;
     assign move_up = gain_first ? too_slow : gain_up;
     assign gain_done = gain_sum == GAIN_TARGET_SUM || (!gain_first && too_slow != gain_up);
+    // a tie keeps the lower code, so that the walk's direction never matters
+    assign previous_error = distance(gain_previous_sum, GAIN_TARGET_SUM);
+    assign present_error = distance(gain_sum, GAIN_TARGET_SUM);
     assign take_previous = !gain_first && gain_sum != GAIN_TARGET_SUM
-                           && distance(gain_previous_sum, GAIN_TARGET_SUM)
-                              < distance(gain_sum, GAIN_TARGET_SUM);
+                           && (previous_error < present_error
+                               || (previous_error == present_error && gain_previous < gain_code));
 
     // drift of the running ratio's centering code, carried into a hop
     assign drift = 13'(center_held) - 13'(center_of[slot]);
@@ -544,8 +548,12 @@ module ctrl_seq #(
                     end
                 end
 
+                // The trim runs in its fast gear for a while after every
+                // restart, so that what the wake boost leaves (up to about
+                // 0.15 ns) is gone in microseconds, not in the slow gear's
+                // tens of microseconds.
                 RUN: begin
-                    trim_fast <= 1'b0;
+                    trim_fast <= since_restart < 16'(WAKE_CYCLES);
                     center_fast <= 1'b0;
                     if (!enable)
                         state <= OFF;

@@ -383,6 +383,9 @@ module ctrl_tb;
         apb_read(BAND0 + 6'd6, band_word);
         apb_read(GAIN0 + 6'd6, gain_word);
         check("running with the stored codes", band == band_word[3:0] && code == gain_word[2:0]);
+
+        // the trim leaves its fast gear 1024 cycles after the restart
+        cycles(1100);
         mean_error(256, mean);
         $display("static error after calibration %.3f ns", mean);
         check("static error under 100 ps", mean < 0.1 && mean > -0.1);
