@@ -153,6 +153,7 @@ module ctrl_seq #(
         return (a > b) ? a - b : b - a;
     endfunction
 
+    assign measure_window = measure_ring ? 16'(RING_WINDOW) : 16'(BAND_WINDOW);
     assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
     assign busy = !(state == OFF || state == RUN || state == STANDBY || state == FAIL);
     assign lock_enable = state == RUN;
@@ -184,7 +185,6 @@ module ctrl_seq #(
             start_count <= '0;
             measured <= '0;
             measure_ring <= 1'b0;
-            measure_window <= '0;
             search_bit <= '0;
             search_code <= '0;
             search_best <= '0;
@@ -285,7 +285,6 @@ module ctrl_seq #(
                     trim_load <= 1'b1;
                     trim_preset <= (search_phase == 2'd0) ? (search_code | search_bit) : search_code;
                     measure_ring <= 1'b1;
-                    measure_window <= 16'(RING_WINDOW);
                     after_measure <= TRIM_DECIDE;
                     timer <= '0;
                     state <= MEASURE;
@@ -358,7 +357,6 @@ module ctrl_seq #(
                     ratio_next <= 4'(slot) + 4'd6;
                     band <= 4'((search_phase == 2'd0) ? (search_code | search_bit) : search_code);
                     measure_ring <= 1'b0;
-                    measure_window <= 16'(BAND_WINDOW);
                     after_measure <= BAND_DECIDE;
                     timer <= '0;
                     state <= MEASURE;

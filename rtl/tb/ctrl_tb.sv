@@ -271,6 +271,14 @@ module ctrl_tb;
             lost_lock_cycles++;
     end
 
+    // the ring is counted only while it runs free, both PFDs held
+    int  ring_counted_steered = 0;
+
+    always @(posedge clk)
+        if (dut.seq.state == dut.seq.MEASURE && dut.seq.measure_ring
+            && (!run || !rst_main || !rst_pfd2))
+            ring_counted_steered++;
+
     // gain trim counts, for setting the target from a core
     always @(posedge clk)
         if (dut.seq.state == dut.seq.GAIN_DECIDE)
@@ -523,6 +531,7 @@ module ctrl_tb;
             running = target;
         end
         check("no lock while calibrating", wrong_lock_cycles == 0);
+        check("ring counted only while free", ring_counted_steered == 0);
 
         // Calibration again with the ring off the other way. The gain trim
         // waits for the tracker, so the static error at the loop's closing
