@@ -14,7 +14,9 @@ module ctrl_seq #(
     parameter int BAND_WINDOW = 256,
     parameter int BAND_TOLERANCE = 20,
     parameter int GEAR_CYCLES = 50,
-    parameter int WAKE_FROM = 4,
+    // The wake boost waits for the pull-in, which sets wide for many cycles
+    // when the main ring has drifted, with the ring's own trim still right.
+    parameter int WAKE_FROM = 50,
     parameter int WAKE_CYCLES = 1024,
     parameter int CONVERGE_WINDOW = 256,
     parameter int CONVERGE_TOGGLES = 4,

@@ -13,7 +13,7 @@ module spanlock_ctrl #(
     // removes in 8k cycles, against 31k at the loop deck's 2^-10.
     parameter int TRIM_FAST_STEP = 1 << 10,
     parameter int WAKE_STEP = 1 << 15,
-    parameter int WAKE_FROM = 4
+    parameter int WAKE_FROM = 50
 ) (
     input  logic        clk,
     input  logic        rst_n,

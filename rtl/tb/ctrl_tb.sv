@@ -475,7 +475,7 @@ module ctrl_tb;
 
         // wake after the ring drifted in standby, both signs
         for (int step = 0; step < 2; step++) begin
-                apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
+            apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
             cycles(200);
             set_ring_drift((step == 0) ? 1.0e-3 : 0.0);
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
@@ -488,6 +488,30 @@ module ctrl_tb;
             wait_lock(1000, got);
             check($sformatf("lock after drift in standby, step %0d", step), got);
         end
+
+        // Wake after the main ring drifted in standby, both signs. The
+        // pull-in sets wide for many cycles with the ring's trim right, and
+        // must not leave a static error behind.
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            cycles(1100);
+            apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
+            cycles(200);
+            set_main_offset(0.02 * real'(sign));
+            apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            wait_restart(100, seen);
+            settle_time(400, settled);
+            $display("wake after a main ring step of %0d x 2 %%: within 100 ps after %.0f ns",
+                     sign, settled);
+            check($sformatf("wake after a main ring step settles within 3 us, sign %0d", sign),
+                  settled >= 0.0 && settled <= 3000.0);
+            cycles(1100);
+            mean_error(256, mean);
+            $display("static error after the wake window %.3f ns", mean);
+            check($sformatf("no static error after a main ring step, sign %0d", sign),
+                  mean < 0.05 && mean > -0.05);
+        end
+        set_main_offset(0.0);
+        wait_lock(2000, got);
 
         // Temperature drift moves the centering code before the hops. It
         // comes after the wake window, whose boost would take the step for
