@@ -6,11 +6,14 @@
 // on the reference falling edge.
 module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
+    // Mean cycles from a one-count phase step to the first sign change of
+    // lead at a 2 MHz closed-loop bandwidth. It must be taken from the model.
     parameter int GAIN_TARGET = 12,
     parameter int CENTER_SLOW_STEP = 1,
-    // Fast gear of the integrator trim during calibration, 2^-8 fine step a
-    // cycle. The coarse count leaves up to about 30 fine steps, which this
-    // removes in 8k cycles, against 31k at the loop deck's 2^-10.
+    // Fast gear of the integrator trim in calibration and after a restart,
+    // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine
+    // steps, which this removes in 8k cycles, against 31k at the loop deck's
+    // 2^-10.
     parameter int TRIM_FAST_STEP = 1 << 10,
     parameter int WAKE_STEP = 1 << 15,
     parameter int WAKE_FROM = 50
