@@ -28,6 +28,10 @@ $(RTL_BUILD)/edge_count_tb.vvp: rtl/edge_count.sv rtl/tb/edge_count_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s edge_count_tb -o $@ $^
 
+$(RTL_BUILD)/center_track_tb.vvp: rtl/center_track.sv rtl/tb/center_track_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s center_track_tb -o $@ $^
+
 $(RTL_BUILD)/reset_tb.vvp: $(CTRL_SOURCES) rtl/tb/reset_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s reset_tb -o $@ $^
@@ -55,9 +59,11 @@ rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 rtl-bench: $(RTL_BUILD)/ctrl_tb.vvp
 	$(VVP) -n $<
 
-rtl-test: $(RTL_BUILD)/int_trim_tb.vvp $(RTL_BUILD)/edge_count_tb.vvp rtl-reset rtl-bench
+rtl-test: $(RTL_BUILD)/int_trim_tb.vvp $(RTL_BUILD)/edge_count_tb.vvp \
+		$(RTL_BUILD)/center_track_tb.vvp rtl-reset rtl-bench
 	$(VVP) -n $(RTL_BUILD)/int_trim_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/edge_count_tb.vvp
+	$(VVP) -n $(RTL_BUILD)/center_track_tb.vvp
 
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module spanlock_ctrl $(CTRL_SOURCES)
