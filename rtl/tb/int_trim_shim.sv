@@ -1,0 +1,36 @@
+`timescale 1ns / 1ps
+
+// int_trim's ports on trim_tracker, so that int_trim_tb also checks the copy
+module int_trim #(
+    parameter int FRAC_BITS = 18,
+    parameter int SLOW_STEP = 1,
+    parameter int FAST_STEP = 256
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 lead,
+    input  logic                 track_en,
+    input  logic                 fast_gear,
+    input  logic                 load,
+    input  logic [7:0]           preset_coarse,
+    input  logic [5:0]           preset_fine,
+    input  logic [FRAC_BITS-1:0] preset_frac,
+    output logic [7:0]           coarse,
+    output logic [5:0]           fine
+);
+
+    logic [5:0]           held_fine;
+    logic [FRAC_BITS-1:0] frac;
+
+    trim_tracker #(
+        .FRAC_BITS(FRAC_BITS),
+        .SLOW_STEP(SLOW_STEP),
+        .FAST_STEP(FAST_STEP)
+    ) tracker (
+        .clk, .rst_n, .lead, .track_en, .fast_gear,
+        .boost(1'b0),
+        .load, .preset_coarse, .preset_fine, .preset_frac,
+        .coarse, .fine, .held_fine, .frac
+    );
+
+endmodule
