@@ -1,0 +1,176 @@
+`timescale 1ns / 1ps
+
+// Controller of the spanlock loop, clocked by the 50 MHz reference. It holds
+// the registers, the sequencer, both trim trackers and the lock detector. The
+// divider and the integrating ring are counted in their own clocks and read
+// on the reference falling edge.
+module spanlock_ctrl #(
+    parameter int BIAS_CYCLES = 500,
+    // Mean cycles from a one-count phase step to the first sign change of
+    // lead at a 2 MHz closed-loop bandwidth. It must be taken from the model.
+    parameter int GAIN_TARGET = 12,
+    parameter int CENTER_SLOW_STEP = 1,
+    // Fast gear of the integrator trim in calibration and after a restart,
+    // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine
+    // steps, which this removes in 8k cycles, against 31k at the loop deck's
+    // 2^-10.
+    parameter int TRIM_FAST_STEP = 1 << 10,
+    parameter int WAKE_STEP = 1 << 15,
+    parameter int WAKE_FROM = 50
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [5:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    input  logic        lead,
+    input  logic        wide,
+    input  logic        lead2,
+    input  logic        wide2,
+    input  logic        div,
+    input  logic        iring,
+    output logic        bias_en,
+    output logic        en,
+    output logic        run,
+    output logic        gear,
+    output logic        rst_main,
+    output logic        rst_pfd2,
+    output logic        rst_div,
+    output logic [3:0]  ratio,
+    output logic [3:0]  band,
+    output logic [2:0]  code,
+    output logic [7:0]  trim,
+    output logic [5:0]  fine,
+    output logic [10:0] center,
+    output logic        locked
+);
+
+    logic        enable, standby, calibrate;
+    logic [3:0]  ratio_request, lock_windows, lose_windows;
+    logic        itrim_load;
+    logic [7:0]  itrim_coarse;
+    logic [5:0]  itrim_fine;
+    logic [17:0] itrim_frac, trim_frac;
+    logic [5:0]  trim_fine;
+    logic        busy, band_failed, gain_failed, itrim_failed, center_end;
+    logic        store_band_we, store_gain_we;
+    logic [2:0]  store_band_slot, store_gain_slot, store_gain;
+    logic [3:0]  store_band;
+    logic [10:0] store_center;
+    logic [3:0]  band_of [7];
+    logic [10:0] center_of [7];
+    logic [2:0]  gain_of [7];
+    logic [11:0] div_count, ring_count, center_frac;
+    logic        lead_seen, wide_seen, lead2_seen, wide2_seen;
+    logic        trim_load, trim_track, trim_fast, trim_boost;
+    logic [7:0]  trim_preset;
+    logic        center_load, center_track, center_fast;
+    logic [10:0] center_preset, center_held;
+    logic        lock_enable, loop_locked;
+
+    ctrl_regs regs (
+        .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .enable, .standby, .calibrate, .ratio(ratio_request), .lock_windows, .lose_windows,
+        .itrim_load, .itrim_coarse, .itrim_fine, .itrim_frac,
+        .locked, .busy, .band_failed, .gain_failed, .itrim_failed, .center_end,
+        .trim_coarse(trim), .trim_fine(trim_fine), .trim_frac,
+        .center_code(center_held), .center_frac,
+        .store_band_we, .store_band_slot, .store_band, .store_center,
+        .store_gain_we, .store_gain_slot, .store_gain,
+        .band_of, .center_of, .gain_of
+    );
+
+    // PFD flags, each sampled half a period after its comparison
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lead_seen <= 1'b0;
+            wide_seen <= 1'b0;
+        end else begin
+            lead_seen <= lead;
+            wide_seen <= wide;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lead2_seen <= 1'b0;
+            wide2_seen <= 1'b0;
+        end else begin
+            lead2_seen <= lead2;
+            wide2_seen <= wide2;
+        end
+    end
+
+    // counters in the counted clocks
+    edge_count #(.WIDTH(12)) div_counter (.clk, .rst_n, .sig(div), .count(div_count));
+    edge_count #(.WIDTH(12)) ring_counter (.clk, .rst_n, .sig(iring), .count(ring_count));
+
+    ctrl_seq #(
+        .BIAS_CYCLES(BIAS_CYCLES),
+        .GAIN_TARGET(GAIN_TARGET),
+        .WAKE_FROM(WAKE_FROM)
+    ) seq (
+        .clk, .rst_n,
+        .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
+        .div_count, .ring_count, .lead_seen, .wide_seen, .lead2_seen, .wide2_seen,
+        .center_held,
+        .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
+        .trim_load, .trim_preset, .trim_track, .trim_fast, .trim_boost,
+        .center_load, .center_preset, .center_track, .center_fast,
+        .store_band_we, .store_band_slot, .store_band, .store_center,
+        .store_gain_we, .store_gain_slot, .store_gain,
+        .busy, .band_failed, .gain_failed, .itrim_failed, .lock_enable
+    );
+
+    // integrator trim, the register write wins over the sequencer
+    trim_tracker #(
+        .FAST_STEP(TRIM_FAST_STEP),
+        .BOOST_STEP(WAKE_STEP)
+    ) integrator_trim (
+        .clk, .rst_n,
+        .lead(lead_seen),
+        .track_en(trim_track),
+        .fast_gear(trim_fast),
+        .boost(trim_boost),
+        .load(itrim_load || trim_load),
+        .preset_coarse(itrim_load ? itrim_coarse : trim_preset),
+        .preset_fine(itrim_load ? itrim_fine : 6'd32),
+        .preset_frac(itrim_load ? itrim_frac : 18'd0),
+        .coarse(trim),
+        .fine,
+        .held_fine(trim_fine),
+        .frac(trim_frac)
+    );
+
+    center_track #(.SLOW_STEP(CENTER_SLOW_STEP)) centering (
+        .clk, .rst_n,
+        .lead2(lead2_seen),
+        .track_en(center_track),
+        .fast_gear(center_fast),
+        .load(center_load),
+        .preset(center_preset),
+        .code(center),
+        .held(center_held),
+        .frac(center_frac),
+        .at_end(center_end)
+    );
+
+    lock_detect lock (
+        .clk, .rst_n,
+        .enable(lock_enable),
+        .div_count,
+        .wide_seen,
+        .lock_windows,
+        .lose_windows,
+        .locked(loop_locked)
+    );
+
+    // a failed calibration never reports lock
+    assign locked = loop_locked && lock_enable && !(band_failed || gain_failed || itrim_failed);
+
+endmodule
