@@ -127,6 +127,11 @@ def isf_from_kicks(edges, kick_times, charge, skip=1):
     kicks = np.asarray(kick_times, dtype=float)
     if charge == 0 or edges.size < 4 or kicks.size < 2:
         raise JitterError("too few edges or kicks, or no kick charge")
+    # Edges from the start-up drift too far for the fit, so only the last
+    # three cycles before the first kick are kept.
+    later = np.diff(edges[edges > kicks[0]])
+    if later.size:
+        edges = edges[edges > kicks[0] - 3.5 * np.median(later)]
     if kicks[0] <= edges[1] or kicks[-1] >= edges[-1 - skip]:
         raise JitterError("every kick needs settled edges on both sides")
     index = np.arange(edges.size)
@@ -168,7 +173,8 @@ def frozen_points(time_axis, node, edges, count):
 
 # ring phase noise (Hajimiri and Lee, with cyclostationary sources)
 
-def ring_phase_noise(isf_x, isf_g, point_x, currents, spectra, frequency, f0, nodes, classify):
+def ring_phase_noise(isf_x, isf_g, point_x, currents, spectra, frequency, f0, nodes, classify,
+                     per_device=None):
     """One-sided phase PSD S_phi(f) of a ring by source group.
 
     Per bias point j along the cycle, spectra[j] maps a device to its (total,
@@ -176,7 +182,8 @@ def ring_phase_noise(isf_x, isf_g, point_x, currents, spectra, frequency, f0, no
     kicked node and have an uncorrelated copy on each of the ring's nodes:
     their white part goes in through Gamma_rms, their flicker through the
     effective Gamma_dc. Devices of any other group reach every node together,
-    so their noise adds coherently over the nodes.
+    so their noise adds coherently over the nodes. per_device, if given, is
+    filled with each device's slow-noise share of S_phi.
     """
     if len(spectra) != len(point_x) or len(currents) != len(point_x):
         raise JitterError("one current and one spectrum set are needed per bias point")
@@ -197,16 +204,25 @@ def ring_phase_noise(isf_x, isf_g, point_x, currents, spectra, frequency, f0, no
             white_part = np.clip(total[:, white_index] - flick[:, white_index], 0, None)
             white += np.mean(g ** 2 * white_part)
             coherent = np.mean((g * sign)[:, None] * np.sqrt(flick), axis=0)
-            groups["local_flicker"] = groups.get("local_flicker", 0) + nodes * coherent ** 2
+            share = nodes * coherent ** 2
+            group = "local_flicker"
         else:
             coherent = nodes * np.mean((g * sign)[:, None] * np.sqrt(total), axis=0)
-            groups[group] = groups.get(group, 0) + coherent ** 2
+            share = coherent ** 2
+        groups[group] = groups.get(group, 0) + share
+        if per_device is not None:
+            per_device[device] = share / omega2
     groups["local_white"] = nodes * white * np.ones_like(omega2)
     return {name: value / omega2 for name, value in groups.items()}
 
 
 def current_sensitivity(isf_x, isf_g, point_x, currents, f0, nodes):
-    """d ln f / d ln I of a ring from its sensitivity and the held node currents."""
+    """d ln f / d ln I of a ring from its sensitivity and the held node currents.
+
+    Moving every edge by dt needs each node's own charging current times dt,
+    so this is also a check of the kicks: it comes out near 1 when the kicked
+    nodes hold the whole state, and lower when internal nodes hold a share.
+    """
     g = periodic_interp(point_x, isf_x, isf_g)
     return nodes * np.mean(g * np.asarray(currents)) / (2 * np.pi * f0)
 
@@ -365,7 +381,7 @@ RINGS = {
                      start=("trun", 5e-9, "settle", 6), group=_int_ring_group),
     "main_ring": dict(isf="isf_main_ring.sp", noise="noise_main_ring.sp", kicked="v(xring.p2)",
                       held=["v(xring.p1)", "v(xring.n1)", "v(xring.p2)", "v(xring.n2)", "v(outp)", "v(outn)"],
-                      supply="i(vdd)", nodes=6, kicks=32, spacing=3, charge=0.5e-15, width=16e-12, edge=8e-12,
+                      supply="i(vdd)", nodes=6, kicks=24, spacing=5, charge=10e-15, width=16e-12, edge=8e-12,
                       start=("ten", 2e-9, "settle", 60e-9), group=_main_ring_group),
 }
 FROZEN_POINTS = 20
@@ -428,12 +444,17 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
         currents.append(values["held_current"])
         spectra.append((totals, flicker))
     f0 = 1 / period
+    devices = {}
     sources = ring_phase_noise(x, g, point_x, np.array(currents), spectra, frequency, f0,
-                               spec["nodes"], spec["group"])
+                               spec["nodes"], spec["group"], per_device=devices)
+    at = int(np.argmin(np.abs(np.log(frequency / 100e3))))
+    ranked = sorted(devices, key=lambda d: -devices[d][at])[:6]
+    log(f"{name}: largest slow sources at 100 kHz (dBc/Hz): "
+        + ", ".join(f"{d} {10 * np.log10(devices[d][at] / 2):.1f}" for d in ranked))
     return {
         "f0": f0, "isf_x": x, "isf_g": g, "point_x": point_x, "currents": np.array(currents),
         "frequency": frequency, "sources": sources,
-        "dlnf_dlni": current_sensitivity(x, g, point_x, currents, f0, spec["nodes"]),
+        "isf_sum_check": current_sensitivity(x, g, point_x, currents, f0, spec["nodes"]),
         "supply_current": -float(np.mean(wave[spec["supply"]][inside])),
     }
 
@@ -441,7 +462,7 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
 
 # budget
 
-def line_psd(ring, frequency, delay):
+def line_psd(ring, frequency, delay, bias_weight=1.0):
     """Edge time PSD of the delay line, taken as one ring period of the same stage.
 
     White noise gives the ring's period jitter on each edge. Slow noise moves
@@ -451,7 +472,9 @@ def line_psd(ring, frequency, delay):
     white = loglog_interp(frequency, ring["frequency"], ring["sources"]["local_white"]) * frequency ** 2
     period_variance = white / (2 * ring["f0"] ** 3)
     slow = sum(loglog_interp(frequency, ring["frequency"], ring["sources"][key])
-               for key in ("local_flicker", "int_ring_mirror", "int_ring_bias") if key in ring["sources"])
+               for key in ("local_flicker", "int_ring_mirror") if key in ring["sources"])
+    if "int_ring_bias" in ring["sources"]:
+        slow = slow + bias_weight * loglog_interp(frequency, ring["frequency"], ring["sources"]["int_ring_bias"])
     return edge_psd(np.sqrt(period_variance), 1 / delay) + delay ** 2 * (frequency / ring["f0"]) ** 2 * slow
 
 
@@ -466,15 +489,15 @@ def contributions(ring, main, p, frequency, bias_filter_hz=None, reference_dbc=R
                     for key in keys if key in result["sources"])
         return phase_to_time(total, result["f0"])
 
-    bias = ring_time(ring, "int_ring_bias")
-    if bias_filter_hz:
-        bias = bias / (1 + (frequency / bias_filter_hz) ** 2)
+    bias_weight = 1 / (1 + (frequency / bias_filter_hz) ** 2) if bias_filter_hz else 1.0
+    bias = ring_time(ring, "int_ring_bias") * bias_weight
     reference = phase_to_time(2 * 10 ** (reference_dbc / 10), p["f_ref"]) * np.ones_like(frequency)
     main_side = sum(edge_psd(edge_jitter[key], p["f_ref"]) for key in ("main_pfd", "pulse_gen", "divider"))
     return {
-        "int_ring": ring_time(ring, "local_white", "local_flicker", "int_ring_mirror") * h["pfd2"],
+        "int_ring": ring_time(ring, "local_white", "local_flicker") * h["pfd2"],
+        "int_ring_mirror": ring_time(ring, "int_ring_mirror") * h["pfd2"],
         "int_ring_bias": bias * h["pfd2"],
-        "line": line_psd(ring, frequency, 1 / p["f_ref"]) * h["pfd2"],
+        "line": line_psd(ring, frequency, 1 / p["f_ref"], bias_weight) * h["pfd2"],
         "v2i_filter": ring_time(main, "v2i", "filter") * h["oscillator"],
         "main_ring": ring_time(main, "local_white", "local_flicker") * h["oscillator"],
         "other_bias": ring_time(main, "other_bias") * h["oscillator"],
@@ -494,8 +517,8 @@ def summarize(ring, main, p, bias_filter_hz=3e3):
     figures["jitter_int_ring_bias_filtered_ps"] = rms_jitter(grid, filtered["int_ring_bias"]) * 1e12
 
     offsets = np.array([10e3, 100e3, 1e6])
-    for key, total in (("int_ring", ("local_white", "local_flicker", "int_ring_mirror")),
-                       ("int_ring_with_bias", ("local_white", "local_flicker", "int_ring_mirror", "int_ring_bias"))):
+    for key, total in (("int_ring_stages", ("local_white", "local_flicker")),
+                       ("int_ring_mirror", ("int_ring_mirror",)), ("int_ring_bias", ("int_ring_bias",))):
         s_phi = sum(loglog_interp(offsets, ring["frequency"], ring["sources"][k]) for k in total)
         for offset, value in zip(("10k", "100k", "1m"), 10 * np.log10(s_phi / 2)):
             figures[f"{key}_pn_{offset}_dbc"] = value
@@ -507,13 +530,15 @@ def summarize(ring, main, p, bias_filter_hz=3e3):
     figures["main_ring_mhz"] = main["f0"] / 1e6
     figures["int_ring_supply_ua"] = ring["supply_current"] * 1e6
     figures["main_ring_supply_ua"] = main["supply_current"] * 1e6
-    figures["int_ring_dlnf_dlni"] = ring["dlnf_dlni"]
-    figures["main_ring_dlnf_dlni"] = main["dlnf_dlni"]
+    figures["int_ring_isf_sum_check"] = ring["isf_sum_check"]
+    figures["main_ring_isf_sum_check"] = main["isf_sum_check"]
     figures["crossover_mhz"] = crossover(p) / 1e6
     figures["in_band_factor"] = 1 / (p["k_s"] * p["r_d"])
-    # The ring's own noise falls as 1/P when every device and capacitor is scaled up together.
-    own = figures["jitter_int_ring_ps"]
-    figures["int_ring_scale_for_budget"] = (own / BUDGET_PS["int_ring"]) ** 2
+    # The stages' noise falls as 1/P when every device and capacitor is scaled up together.
+    # The scale leaves out the mirror, whose noise a filter on its gate line can remove.
+    scale = (figures["jitter_int_ring_ps"] / BUDGET_PS["int_ring"]) ** 2
+    figures["int_ring_scale_for_budget"] = scale
+    figures["int_ring_supply_for_budget_ua"] = scale * figures["int_ring_supply_ua"]
     return figures, parts
 
 
@@ -532,19 +557,35 @@ def estimate(presets, rundir, prepared, log=print, bias_filter_hz=3e3):
     main = ring_noise("main_ring", rundir / "main_ring", prepared, 1 / f_out,
                       dict(band=int(presets.get("preset_band", 4))), log=log)
     figures, parts = summarize(ring, main, p, bias_filter_hz)
-    grid = band_grid()
-    spectra = {
-        "frequency": grid.tolist(), "f_out": f_out,
-        "output_dbc": {name: dbc(psd, f_out).tolist() for name, psd in parts.items()},
-        "int_ring": {"frequency": ring["frequency"].tolist(), "f0": ring["f0"],
-                     "isf_x": ring["isf_x"].tolist(), "isf_g": ring["isf_g"].tolist(),
-                     "sources": {k: v.tolist() for k, v in ring["sources"].items()}},
-        "main_ring": {"frequency": main["frequency"].tolist(), "f0": main["f0"],
-                      "isf_x": main["isf_x"].tolist(), "isf_g": main["isf_g"].tolist(),
-                      "sources": {k: v.tolist() for k, v in main["sources"].items()}},
-    }
+    spectra = {"frequency": band_grid().tolist(), "f_out": f_out,
+               "output_dbc": {name: dbc(psd, f_out).tolist() for name, psd in parts.items()},
+               "int_ring": saved(ring), "main_ring": saved(main)}
     (rundir / "spectra.json").write_text(json.dumps(spectra))
     return figures
+
+
+def saved(result):
+    return {key: (value.tolist() if isinstance(value, np.ndarray) else
+                  {k: v.tolist() for k, v in value.items()} if isinstance(value, dict) else value)
+            for key, value in result.items()}
+
+
+def restored(result):
+    return {key: (np.asarray(value) if isinstance(value, list) else
+                  {k: np.asarray(v) for k, v in value.items()} if isinstance(value, dict) else value)
+            for key, value in result.items()}
+
+
+def read_spectra(path):
+    """Ring results saved by an earlier run, to refer them through another loop."""
+    path = Path(path)
+    if not path.is_file():
+        raise JitterError(f"spectra file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+        return restored(data["int_ring"]), restored(data["main_ring"])
+    except (json.JSONDecodeError, KeyError, TypeError) as err:
+        raise JitterError(f"spectra file {path} is garbled: {err}") from None
 
 
 def read_presets(path):
@@ -567,9 +608,16 @@ def main(argv=None):
     parser.add_argument("--dir", default="build/jitter", help="run folder")
     parser.add_argument("--bias-filter-hz", type=float, default=3e3,
                         help="corner of the bias low-pass assumed for the filtered figure")
+    parser.add_argument("--from", dest="saved", help="spectra.json of an earlier run: no simulation")
     args = parser.parse_args(argv)
 
     presets = read_presets(args.params)
+    if args.saved:
+        ring, main_ring = read_spectra(args.saved)
+        figures, _ = summarize(ring, main_ring, loop_parameters(presets), args.bias_filter_hz)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        return 0
     if args.corner:
         prepared = (sim.hand_header(args.corner), sim.hand_cells())
     else:
