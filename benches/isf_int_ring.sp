@@ -10,6 +10,8 @@
 .param tstop={trun+(settle+2)*period+kicks*kick_period}
 .param kick_amp={kick_charge/(kick_width+kick_edge)}
 .param kick_start={trun+settle*period}
+* extra current drawn from the bias input, for d ln f / d ln I
+.param probe=0
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -73,6 +75,9 @@ XNload dload out 0 0 sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.6
 XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Cdload dload 0 300f
 Clogic out 0 10f
+
+* probe on the bias input, a bench source
+Iprobe ib 0 {probe}
 
 * kick into stage 3, reached by its flattened name
 * The kick is a bench probe, not part of the IP. Its charge is about 1 % of

@@ -11,6 +11,8 @@
 .param kick_amp={kick_charge/(kick_width+kick_edge)}
 .param kick_start={ten+settle}
 .param rsrc=1k redge=100p
+* extra current drawn from the control line, for d ln f / d ln I
+.param probe=0
 
 .func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
 
@@ -84,9 +86,13 @@ xbuf vload 0 outp outn en clk_out div_clk out_buffer
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 
+* probe on the control line, a bench source
+iprobe ictl_p 0 {probe}
+
 * kick into p2, reached by its flattened name
-* The kick is a bench probe, not part of the IP. Its charge is about 1 % of
-* the node's swing so the phase answer stays linear.
+* The kick is a bench probe, not part of the IP. Its charge is a few percent
+* of the node's swing, large enough to stand above the step noise of the
+* transient and small enough to keep the phase answer linear.
 ikick xring.p2 0 PULSE(0 {-kick_amp} {kick_start} {kick_edge} {kick_edge} {kick_width} {kick_period})
 
 .options method=trap

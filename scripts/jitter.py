@@ -378,11 +378,11 @@ RINGS = {
     "int_ring": dict(isf="isf_int_ring.sp", noise="noise_int_ring.sp", kicked="v(xring.s3)",
                      held=["v(xring.s1)", "v(xring.s2)", "v(xring.s3)", "v(xring.s4)", "v(xring.s5)"],
                      supply="i(vring)", nodes=5, kicks=40, spacing=4, charge=5e-15, width=0.4e-9, edge=50e-12,
-                     start=("trun", 5e-9, "settle", 6), group=_int_ring_group),
+                     start=("trun", 5e-9, "settle", 6), probe=0.2e-6, group=_int_ring_group),
     "main_ring": dict(isf="isf_main_ring.sp", noise="noise_main_ring.sp", kicked="v(xring.p2)",
                       held=["v(xring.p1)", "v(xring.n1)", "v(xring.p2)", "v(xring.n2)", "v(outp)", "v(outn)"],
                       supply="i(vdd)", nodes=6, kicks=24, spacing=5, charge=10e-15, width=16e-12, edge=8e-12,
-                      start=("ten", 2e-9, "settle", 60e-9), group=_main_ring_group),
+                      start=("ten", 2e-9, "settle", 60e-9), probe=1e-6, group=_main_ring_group),
 }
 FROZEN_POINTS = 20
 NOISE_DECADE_POINTS = 5
@@ -447,6 +447,19 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
     devices = {}
     sources = ring_phase_noise(x, g, point_x, np.array(currents), spectra, frequency, f0,
                                spec["nodes"], spec["group"], per_device=devices)
+
+    # Shared sources move every stage current together, so they are scaled to
+    # the ring's measured d ln f / d ln I. The kicked nodes alone see only part
+    # of it where internal nodes (the main ring's shared starver nodes) hold
+    # a share of the state.
+    check = current_sensitivity(x, g, point_x, currents, f0, spec["nodes"])
+    measured = current_gain(rundir, prepared, spec, deck_params, period, kick_start)
+    if not 0.05 < check < 2 or not 0.2 < measured < 5:
+        raise JitterError(f"{name}: d ln f / d ln I is {measured:.3g} measured and {check:.3g} "
+                          f"from the kicks, see {rundir}")
+    for group in sources:
+        if not group.startswith("local"):
+            sources[group] = sources[group] * (measured / check) ** 2
     at = int(np.argmin(np.abs(np.log(frequency / 100e3))))
     ranked = sorted(devices, key=lambda d: -devices[d][at])[:6]
     log(f"{name}: largest slow sources at 100 kHz (dBc/Hz): "
@@ -454,10 +467,34 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
     return {
         "f0": f0, "isf_x": x, "isf_g": g, "point_x": point_x, "currents": np.array(currents),
         "frequency": frequency, "sources": sources,
-        "isf_sum_check": current_sensitivity(x, g, point_x, currents, f0, spec["nodes"]),
+        "isf_sum_check": check, "dlnf_dlni": measured,
         "supply_current": -float(np.mean(wave[spec["supply"]][inside])),
     }
 
+
+
+def current_gain(rundir, prepared, spec, deck_params, period, kick_start, cycles=12):
+    """d ln f / d ln I of a ring from two runs with a small current drawn
+    from its bias or control line, one of each sign."""
+    found = {}
+    for sign in (-1, 1):
+        rundir_probe = sim.prepare(Path(rundir) / f"probe{'+' if sign > 0 else '-'}", *prepared)
+        params = dict(deck_params, period=f"{period:.6g}", kicks=2, kick_charge=0,
+                      kick_period=f"{cycles / 2 * period:.6g}", probe=sign * spec["probe"])
+        deck = sim.write_deck(rundir_probe, spec["isf"], (BENCHES / spec["isf"]).read_text(), params)
+        sim.run(rundir_probe, deck)
+        wave = measure.read_wrdata(rundir_probe / "isf.txt", [spec["kicked"], spec["supply"]])
+        vdd = sim.corner_vdd(rundir_probe)
+        edges = measure.crossings(wave["time"], wave[spec["kicked"]], vdd / 2, rising=True)
+        edges = edges[edges > kick_start]
+        if edges.size < cycles // 2:
+            raise JitterError(f"probe run in {rundir_probe} has too few edges")
+        inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+        found[sign] = ((edges.size - 1) / (edges[-1] - edges[0]), -np.mean(wave[spec["supply"]][inside]))
+    (f_low, i_low), (f_high, i_high) = found[-1], found[1]
+    if i_high == i_low:
+        raise JitterError("the probe did not move the supply current")
+    return math.log(f_high / f_low) / math.log(i_high / i_low)
 
 
 # budget
@@ -532,6 +569,8 @@ def summarize(ring, main, p, bias_filter_hz=3e3):
     figures["main_ring_supply_ua"] = main["supply_current"] * 1e6
     figures["int_ring_isf_sum_check"] = ring["isf_sum_check"]
     figures["main_ring_isf_sum_check"] = main["isf_sum_check"]
+    figures["int_ring_dlnf_dlni"] = ring["dlnf_dlni"]
+    figures["main_ring_dlnf_dlni"] = main["dlnf_dlni"]
     figures["crossover_mhz"] = crossover(p) / 1e6
     figures["in_band_factor"] = 1 / (p["k_s"] * p["r_d"])
     # The stages' noise falls as 1/P when every device and capacitor is scaled up together.

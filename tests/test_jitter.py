@@ -249,3 +249,28 @@ def test_raw_file_garbled_or_missing(tmp_path):
     bad.write_text(text.replace("4.0e-12", "four", 1))
     with pytest.raises(jitter.JitterError):
         jitter.read_raw(bad)
+
+
+# routing of each source
+
+def flat_ring(f0, groups):
+    frequency = np.geomspace(100, 1e9, 36)
+    return {"frequency": frequency, "f0": f0,
+            "sources": {name: level * np.ones_like(frequency) for name, level in groups.items()}}
+
+
+def test_each_source_takes_its_own_transfer():
+    p = jitter.loop_parameters(json.loads(Path(jitter.PRESETS).read_text()))
+    ring = flat_ring(50e6, {"local_white": 1e-10, "local_flicker": 0.0, "int_ring_mirror": 0.0,
+                            "int_ring_bias": 3e-10})
+    main = flat_ring(600e6, {"local_white": 2e-10, "local_flicker": 0.0, "v2i": 0.0, "filter": 0.0,
+                             "other_bias": 0.0})
+    frequency = np.array([1e4, 1e5, 1e6, 1e7])
+    parts = jitter.contributions(ring, main, p, frequency)
+    h = jitter.transfers(frequency, p)
+    assert np.allclose(parts["int_ring"], 1e-10 / (2 * np.pi * 50e6) ** 2 * h["pfd2"])
+    assert np.allclose(parts["int_ring_bias"], 3e-10 / (2 * np.pi * 50e6) ** 2 * h["pfd2"])
+    assert np.allclose(parts["main_ring"], 2e-10 / (2 * np.pi * 600e6) ** 2 * h["oscillator"])
+    filtered = jitter.contributions(ring, main, p, frequency, bias_filter_hz=1e4)
+    assert filtered["int_ring_bias"][0] == pytest.approx(parts["int_ring_bias"][0] / 2)
+    assert filtered["int_ring"][0] == pytest.approx(parts["int_ring"][0])
