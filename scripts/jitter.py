@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -24,6 +25,10 @@ PRESETS = Path(__file__).resolve().parent / "loop_presets_tt.json"
 REFERENCE_FLOOR_DBC = -150.0
 EDGE_JITTER_S = {"main_pfd": 0.2e-12, "pulse_gen": 0.3e-12, "divider": 0.3e-12, "pfd2": 0.2e-12}
 DETECTOR_DELAY = 1e-9
+
+# Architecture budget by source (ps)
+BUDGET_PS = {"int_ring": 8, "int_ring_bias": 3, "line": 4, "v2i_filter": 4, "main_ring": 3,
+             "detectors": 2, "other_bias": 2, "reference": 1}
 
 
 class JitterError(ValueError):
@@ -162,7 +167,7 @@ def periodic_interp(x, xp, fp):
     return np.interp(np.asarray(x) % 1, np.concatenate([xp - 1, xp, xp + 1]), np.tile(fp, 3))
 
 
-def frozen_points(time_axis, node, edges, count):
+def frozen_points(time_axis, edges, count):
     """Times of count evenly spaced points over the last full cycle before edges[-1]."""
     start, stop = edges[-2], edges[-1]
     if not (time_axis[0] <= start < stop <= time_axis[-1]):
@@ -378,11 +383,11 @@ RINGS = {
     "int_ring": dict(isf="isf_int_ring.sp", noise="noise_int_ring.sp", kicked="v(xring.s3)",
                      held=["v(xring.s1)", "v(xring.s2)", "v(xring.s3)", "v(xring.s4)", "v(xring.s5)"],
                      supply="i(vring)", nodes=5, kicks=40, spacing=4, charge=5e-15, width=0.4e-9, edge=50e-12,
-                     start=("trun", 5e-9, "settle", 6), probe=0.2e-6, group=_int_ring_group),
+                     start=(5e-9, 6), probe=0.2e-6, group=_int_ring_group),
     "main_ring": dict(isf="isf_main_ring.sp", noise="noise_main_ring.sp", kicked="v(xring.p2)",
                       held=["v(xring.p1)", "v(xring.n1)", "v(xring.p2)", "v(xring.n2)", "v(outp)", "v(outn)"],
                       supply="i(vdd)", nodes=6, kicks=24, spacing=5, charge=10e-15, width=16e-12, edge=8e-12,
-                      start=("ten", 2e-9, "settle", 60e-9), probe=1e-6, group=_main_ring_group),
+                      start=(2e-9, 60e-9), probe=1e-6, group=_main_ring_group),
 }
 FROZEN_POINTS = 20
 NOISE_DECADE_POINTS = 5
@@ -392,39 +397,40 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
     """Kick transient, frozen bias points and .noise of one ring; returns its sensitivity and sources."""
     spec = RINGS[name]
     rundir = Path(rundir)
+    start, settle = spec["start"]
+
+    def kick_start(period):
+        return start + (settle * period if isinstance(settle, int) else settle)
+
+    # The probe runs come first and give the period, so the kicks walk
+    # through the cycle in even steps.
+    measured, f_probe = current_gain(rundir, prepared, spec, deck_params, period_guess,
+                                     kick_start(period_guess))
+    period = 1 / f_probe
+    kick_period = (spec["spacing"] + 1 / spec["kicks"]) * period
     isf_dir = sim.prepare(rundir / "isf", *prepared)
     vdd = sim.corner_vdd(isf_dir)
-    start_name, start_value, settle_name, settle_value = spec["start"]
-    settle = settle_value * period_guess if isinstance(settle_value, int) else settle_value
-    kick_start = start_value + settle
+    params = dict(deck_params, period=f"{period:.6g}", kicks=spec["kicks"],
+                  kick_period=f"{kick_period:.6g}", kick_charge=spec["charge"],
+                  kick_width=spec["width"], kick_edge=spec["edge"])
+    deck = sim.write_deck(isf_dir, spec["isf"], (BENCHES / spec["isf"]).read_text(), params)
+    values = sim.run(isf_dir, deck)
+    if values.get("isf_done") != 1:
+        raise JitterError(f"{name} kick run did not finish, see {isf_dir}")
+    wave = measure.read_wrdata(isf_dir / "isf.txt", spec["held"] + [spec["supply"]])
+    edges = measure.crossings(wave["time"], wave[spec["kicked"]], vdd / 2, rising=True)
+    kicks = (kick_start(period) + np.arange(spec["kicks"]) * kick_period
+             + spec["edge"] + spec["width"] / 2)
+    x, g, period = isf_from_kicks(edges, kicks, spec["charge"])
+    gaps = np.diff(np.concatenate([x, [x[0] + 1]]))
+    if gaps.max() > 2.5 / spec["kicks"]:
+        raise JitterError(f"{name}: kicks left a gap of {gaps.max():.3f} cycle, see {isf_dir}")
 
-    period = period_guess
-    for attempt in range(2):
-        kick_period = (spec["spacing"] + 1 / spec["kicks"]) * period
-        params = dict(deck_params, period=f"{period:.6g}", kicks=spec["kicks"],
-                      kick_period=f"{kick_period:.6g}", kick_charge=spec["charge"],
-                      kick_width=spec["width"], kick_edge=spec["edge"])
-        deck = sim.write_deck(isf_dir, spec["isf"], (BENCHES / spec["isf"]).read_text(), params)
-        values = sim.run(isf_dir, deck)
-        if values.get("isf_done") != 1:
-            raise JitterError(f"{name} kick run did not finish, see {isf_dir}")
-        wave = measure.read_wrdata(isf_dir / "isf.txt", spec["held"] + [spec["supply"]])
-        edges = measure.crossings(wave["time"], wave[spec["kicked"]], vdd / 2, rising=True)
-        kicks = (kick_start + np.arange(spec["kicks"]) * kick_period
-                 + spec["edge"] + spec["width"] / 2)
-        x, g, period = isf_from_kicks(edges, kicks, spec["charge"])
-        gaps = np.diff(np.concatenate([x, [x[0] + 1]]))
-        if gaps.max() < 2.5 / spec["kicks"]:
-            break
-        log(f"{name}: kicks left a gap of {gaps.max():.3f} cycle, rerun at the measured period")
-    else:
-        raise JitterError(f"{name}: kick positions do not cover the cycle, see {isf_dir}")
-
-    settled = edges[edges < kick_start]
+    settled = edges[edges < kick_start(1 / f_probe)]
     if settled.size < 2:
         raise JitterError(f"{name}: no full cycle before the first kick, see {isf_dir}")
     inside = (wave["time"] >= settled[0]) & (wave["time"] <= settled[-1])
-    point_x, point_t = frozen_points(wave["time"], wave[spec["kicked"]], settled, FROZEN_POINTS)
+    point_x, point_t = frozen_points(wave["time"], settled, FROZEN_POINTS)
     currents = []
     spectra = []
     frequency = None
@@ -453,7 +459,6 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
     # of it where internal nodes (the main ring's shared starver nodes) hold
     # a share of the state.
     check = current_sensitivity(x, g, point_x, currents, f0, spec["nodes"])
-    measured = current_gain(rundir, prepared, spec, deck_params, period, kick_start)
     if not 0.05 < check < 2 or not 0.2 < measured < 5:
         raise JitterError(f"{name}: d ln f / d ln I is {measured:.3g} measured and {check:.3g} "
                           f"from the kicks, see {rundir}")
@@ -474,8 +479,8 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
 
 
 def current_gain(rundir, prepared, spec, deck_params, period, kick_start, cycles=12):
-    """d ln f / d ln I of a ring from two runs with a small current drawn
-    from its bias or control line, one of each sign."""
+    """d ln f / d ln I of a ring and its mean frequency, from two runs with a
+    small current drawn from its bias or control line, one of each sign."""
     found = {}
     for sign in (-1, 1):
         rundir_probe = sim.prepare(Path(rundir) / f"probe{'+' if sign > 0 else '-'}", *prepared)
@@ -494,7 +499,7 @@ def current_gain(rundir, prepared, spec, deck_params, period, kick_start, cycles
     (f_low, i_low), (f_high, i_high) = found[-1], found[1]
     if i_high == i_low:
         raise JitterError("the probe did not move the supply current")
-    return math.log(f_high / f_low) / math.log(i_high / i_low)
+    return math.log(f_high / f_low) / math.log(i_high / i_low), math.sqrt(f_low * f_high)
 
 
 # budget
@@ -580,9 +585,6 @@ def summarize(ring, main, p, bias_filter_hz=3e3):
     figures["int_ring_supply_for_budget_ua"] = scale * figures["int_ring_supply_ua"]
     return figures, parts
 
-
-BUDGET_PS = {"int_ring": 8, "int_ring_bias": 3, "line": 4, "v2i_filter": 4, "main_ring": 3,
-             "detectors": 2, "other_bias": 2, "reference": 1}
 
 
 def estimate(presets, rundir, prepared, log=print, bias_filter_hz=3e3):
@@ -671,7 +673,6 @@ def main(argv=None):
 
 
 def cpu_seconds():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
