@@ -36,28 +36,28 @@ These are estimates from the schematic at tt, integrating ring at mid trim (51.8
 
 | source | first loop (ps) | revised loop (ps) | budget (ps) |
 |---|---|---|---|
-| integrating ring stages | 62.8 | 33.2 | 8 |
-| its mirror | 223 | 118 | within the 8 |
-| its bias (behind 3 kHz) | 952 (73) | 501 (46) | 3 |
+| integrating ring stages | 62.6 | 33.1 | 8 |
+| its mirror | 221 | 116 | within the 8 |
+| its bias (behind 3 kHz) | 941 (73) | 496 (46) | 3 |
 | delay line | 51 | 22 | 4 |
-| filter and V-to-I | 81 | 68 | 4 |
-| main ring | 1.3 | 1.1 | 3 |
-| other bias (V-to-I) | 143 | 120 | 2 |
+| filter and V-to-I | 80 | 67 | 4 |
+| main ring | 2.1 | 1.8 | 3 |
+| other bias (V-to-I) | 138 | 116 | 2 |
 | detectors and divider | 0.24 | 0.17 | 2 |
 | reference | 0.52 | 0.13 | 1 |
-| total (ring and line bias behind 3 kHz) | 995 (294) | 535 (190) | 15 |
+| total (ring and line bias behind 3 kHz) | 983 (289) | 528 (186) | 15 |
 
 The integrating ring alone, at 51.8 MHz:
 
 | offset | stages (dBc/Hz) | mirror (dBc/Hz) | bias (dBc/Hz) |
 |---|---|---|---|
-| 10 kHz | -65.9 | -54.9 | -42.4 |
-| 100 kHz | -94.2 | -83.1 | -70.5 |
-| 1 MHz | -117.8 | -106.9 | -94.3 |
+| 10 kHz | -65.9 | -55.1 | -42.5 |
+| 100 kHz | -94.2 | -83.2 | -70.6 |
+| 1 MHz | -117.8 | -107.0 | -94.4 |
 
 The first loop's presets are K_t 11.5 MHz/ns, k_s 0.75, r_I 0.016 and r_D 0.34 (crossover 0.84 MHz, in-band factor 3.9). The revised loop has K_t 6 MHz/ns, r_D 0.9 and r_I 0.025 (crossover 1.08 MHz, in-band factor 1.5). The centering DAC is not built and has no row yet.
 
-The bias block's flicker noise dominates everything, in the integrating ring through T/(k_s r_I) below the zero and in the main ring through the V-to-I (`doc/notes/jitter-bias-flicker.md`). Next come the integrating ring's own mirror (`doc/notes/jitter-ring-mirror.md`) and the V-to-I's output mirror (XMpp, XMpm, XMnn). In the revised loop the ring's stages give 20.7 ps of white and 25.9 ps of flicker jitter at 0.42 mW. Their noise falls as 1/P when every device and capacitor is scaled together, so 8 ps needs 17 times the current (6.1 mA, 7.3 mW) with the present device areas. With the flicker of the stage devices (mainly XNl and XPi) cut by a factor of 10 through gate area, 2.7 mA (3.3 mW) will do, and white noise alone sets a floor of 2.4 mA (2.8 mW). The −129 dBc/Hz at 1 MHz of the plan is right for 8 ps, but this stage needs about 4.7 mW to reach it.
+The bias block's flicker noise dominates everything, in the integrating ring through T/(k_s r_I) below the zero and in the main ring through the V-to-I (`doc/notes/jitter-bias-flicker.md`). Next come the integrating ring's own mirror (`doc/notes/jitter-ring-mirror.md`) and the V-to-I's output mirror (XMpp, XMpm, XMnn). In the revised loop the ring's stages give 20.6 ps of white and 25.9 ps of flicker jitter at 0.42 mW. Their noise falls as 1/P when every device and capacitor is scaled together, so 8 ps needs 17 times the current (6.0 mA, 7.3 mW) with the present device areas. With the flicker of the stage devices (mainly XNl and XPi) cut by a factor of 10 through gate area, 2.7 mA (3.3 mW) will do, and white noise alone sets a floor of 2.4 mA (2.8 mW). The −129 dBc/Hz at 1 MHz of the plan is right for 8 ps, but this stage needs about 4.7 mW to reach it.
 
 ![output phase noise by source](phase_noise.png)
 
@@ -69,4 +69,4 @@ python3 scripts/jitter.py --from build/jitter/spectra.json --params scripts/loop
 python3 scripts/plot_noise.py build/jitter
 ```
 
-The first line runs both rings' benches (about 4 minutes of CPU) and writes `spectra.json` into its run folder. The model bench can call `jitter.estimate(presets, rundir, (header, cells))` with its own parameter table. Under signoff the corner header and cells come from the runner.
+The first line runs both rings' benches (about 5.5 minutes of CPU) and writes `spectra.json` into its run folder. The model bench can call `jitter.estimate(presets, rundir, (header, cells))` with its own parameter table. Under signoff the corner header and cells come from the runner.
