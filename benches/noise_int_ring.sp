@@ -79,13 +79,12 @@ Vh2 xring.s2 0 {v2}
 Vh3 xring.s3 h3 {v3}
 Vs3 h3 0 0
 Hs3 sense 0 Vs3 1
-
+Vh4 xring.s4 0 {v4}
+Vh5 xring.s5 0 {v5}
 
 * input for the noise analysis, not connected to the circuit
 Vnin nin 0 0 ac 1
 Rnin nin 0 1k
-Vh4 xring.s4 0 {v4}
-Vh5 xring.s5 0 {v5}
 
 .control
 set num_threads=1
