@@ -1,40 +1,94 @@
-* beta-multiplier bias, 10 uA sinks
+* temperature-compensated bias, 10 uA sinks
 .subckt bias vdd vss en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf
 
 * enable inverter
 XMpen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMnen enb en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* core, 5 uA a branch
-XMn1 vn vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long L for mirror accuracy
-XMn2 vp vn rs vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=4 $ 4x Mn1
-XMp1 vn vp vdd vdd sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMp2 vp vp vdd vdd sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-Xr1 rs vss vss rppd w=0.5u l=40u b=0 $ sets the core current
+* PTAT core, 5 uA a branch
+XMn1 vn vn vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, weak inversion
+XMn2 vp vn rs vss sg13_lv_nmos w=8u l=1u m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x Mn1, n VT ln 8 across r1
+XMp1 vn vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mirror units
+XMp2 vp vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr1 rs vss vss rppd w=1u l=70u b=0 $ sets the PTAT current
+
+* CTAT core, I = VGS(Mn3)/r2
+* Mn3 runs on a copy of the PTAT current, so this loop needs no start-up of its own.
+XMp3 cb vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn3 cb ca vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, steep VGS
+XMn4 vc cb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp4 vc vc vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mirror units
+XMp5 ca vc vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr2 ca vss vss rppd w=0.5u l=115u b=0 $ sets the CTAT current
+* Without the Miller capacitor the loop oscillated near 2 MHz after a few hundred
+* microseconds. It splits the poles at cb and ca.
+XCc cb ca cap_cmim w=18u l=18u $ 0.5 pF
 
 * start-up
-XMpsu su enb vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ weak pull-up
-XMnsu su vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpsu su enb vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ weak pull-up
+XMnsu su vn vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mn1, wins at low vn
 XMnsd su enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMnst vp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * shutdown
-XMpoff vp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMnoff vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMpoffp vp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMpoffc vc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMnoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMnoffb cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* output sinks, 2x Mn1
-XMn_iring ib_iring vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMn_vcdl ib_vcdl vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMn_v2i ib_v2i vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMn_pgen ib_pgen vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMn_buf ib_buf vn vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
+* flat mix for ring, line, pulse generator and buffer
+* Units are eighths of each core current. The ratio of PTAT to CTAT units sets
+* the drift of the outputs, the sum their level.
+XMpa sa vp vdd vdd sg13_lv_pmos w=1u l=2u m=7 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 7 PTAT units, Mpg adds the 8th
+XMca sa vc vdd vdd sg13_lv_pmos w=1u l=2u m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 11 CTAT units
+XMna sa sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 with the sinks
+
+* falling mix for the V-to-I, offsets the main ring's own rise
+XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 PTAT units
+XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 CTAT units
+XMnb sb sb vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* low-pass for ring and line
+* The series devices get their gate from a diode stacked on sa, so their
+* resistance tracks the diode current and they carry little gate current. With
+* the gates at vdd they leaked enough to move the output by 15 % at fast.
+XMpg vg vp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one PTAT unit
+XMdg vg vg sa vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.35 V above sa
+XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.8 to 2.2 kHz
+XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr5 f4 vg f5 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* The capacitor is a PMOS with its well at vss. An NMOS gate capacitor of the
+* same value leaked about 3 nA, which dropped 20 mV or more across the series devices.
+XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
+
+* outputs, 10 uA sinks
+XMo_iring ib_iring nf vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for flicker, small gate for leakage
+XMo_vcdl ib_vcdl nf vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_pgen ib_pgen sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_buf ib_buf sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_v2i ib_v2i sb vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire
 Cw_enb enb vss 2f $ wire
-Cw_vn vn vss 2f $ wire
-Cw_vp vp vss 2f $ wire
-Cw_rs rs vss 2f $ wire
+Cw_vn vn vss 5f $ wire
+Cw_vp vp vss 10f $ wire
+Cw_rs rs vss 3f $ wire
+Cw_cb cb vss 2f $ wire
+Cw_ca ca vss 3f $ wire
+Cw_vc vc vss 10f $ wire
 Cw_su su vss 2f $ wire
+Cw_sa sa vss 5f $ wire
+Cw_sb sb vss 3f $ wire
+Cw_vg vg vss 3f $ wire
+Cw_f1 f1 vss 1f $ wire
+Cw_f2 f2 vss 1f $ wire
+Cw_f3 f3 vss 1f $ wire
+Cw_f4 f4 vss 1f $ wire
+Cw_f5 f5 vss 1f $ wire
+Cw_nf nf vss 3f $ wire
 Cw_iring ib_iring vss 10f $ wire
 Cw_vcdl ib_vcdl vss 10f $ wire
 Cw_v2i ib_v2i vss 10f $ wire
