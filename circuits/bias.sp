@@ -40,13 +40,15 @@ XMnoffb cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u 
 * Units are eighths of each core current. The ratio of PTAT to CTAT units sets
 * the drift of the outputs, the sum their level.
 XMpa sa vp vdd vdd sg13_lv_pmos w=1u l=2u m=7 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 7 PTAT units, Mpg adds the 8th
-XMca sa vc vdd vdd sg13_lv_pmos w=1u l=2u m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 11 CTAT units
-XMna sa sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 with the sinks
+XMca sa vc vdd vdd sg13_lv_pmos w=1u l=2u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 CTAT units
+XMna sa sa src_a vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 with the sinks
+Xrs_a src_a vss vss rppd w=0.5u l=38u b=0 $ 0.2 V, a third of the sink noise and gate sensitivity
 
 * falling mix for the V-to-I, offsets the main ring's own rise
-XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 PTAT units
+XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 PTAT units
 XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 CTAT units
-XMnb sb sb vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMnb sb sb src_b vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrs_b src_b vss vss rppd w=0.5u l=38u b=0
 
 * low-pass for ring and line
 * The series devices get their gate from a diode stacked on sa, so their
@@ -54,22 +56,27 @@ XMnb sb sb vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the gates at vdd they leaked enough to move the output by 15 % at fast.
 XMpg vg vp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one PTAT unit
 XMdg vg vg sa vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.35 V above sa
-XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.8 to 2.2 kHz
-XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr5 f4 vg f5 vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=30u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.5 to 2.2 kHz
+XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr5 f4 vg f5 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * The capacitor is a PMOS with its well at vss. An NMOS gate capacitor of the
 * same value leaked about 3 nA, which dropped 20 mV or more across the series devices.
 XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
 
-* outputs, 10 uA sinks
-XMo_iring ib_iring nf vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for flicker, small gate for leakage
-XMo_vcdl ib_vcdl nf vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo_pgen ib_pgen sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo_buf ib_buf sa vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo_v2i ib_v2i sb vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* outputs, 10 uA sinks, degenerated as Mna and Mnb
+XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for flicker, small gate for leakage
+Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0
+XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrs_vcdl src_vcdl vss vss rppd w=0.5u l=38u b=0
+XMo_pgen ib_pgen sa src_pgen vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrs_pgen src_pgen vss vss rppd w=0.5u l=38u b=0
+XMo_buf ib_buf sa src_buf vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrs_buf src_buf vss vss rppd w=0.5u l=38u b=0
+XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrs_v2i src_v2i vss vss rppd w=0.5u l=38u b=0
 
 * wire
 Cw_enb enb vss 2f $ wire
@@ -89,6 +96,13 @@ Cw_f3 f3 vss 1f $ wire
 Cw_f4 f4 vss 1f $ wire
 Cw_f5 f5 vss 1f $ wire
 Cw_nf nf vss 3f $ wire
+Cw_src_a src_a vss 2f $ wire
+Cw_src_b src_b vss 2f $ wire
+Cw_src_iring src_iring vss 2f $ wire
+Cw_src_vcdl src_vcdl vss 2f $ wire
+Cw_src_pgen src_pgen vss 2f $ wire
+Cw_src_buf src_buf vss 2f $ wire
+Cw_src_v2i src_v2i vss 2f $ wire
 Cw_iring ib_iring vss 10f $ wire
 Cw_vcdl ib_vcdl vss 10f $ wire
 Cw_v2i ib_v2i vss 10f $ wire
