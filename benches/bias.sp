@@ -41,7 +41,7 @@ iinject 0 xbias.sa dc 0 ac 1u
 hsense_iring sense_iring 0 vm_iring 1
 hsense_pgen sense_pgen 0 vm_pgen 1
 
-.csparam tstop={tstop} tmax={tmax} ten={ten} ten_edge={ten+100p} fref={fref} vdd={vdd}
+.csparam tstop={tstop} tmax={tmax} ten={ten} ten_edge={ten+100p} fref={fref} vsupply={vdd}
 
 .options method=trap
 
@@ -57,8 +57,8 @@ let i_pgen_ua = i(vm_pgen)*1e6
 let i_buf_ua = i(vm_buf)*1e6
 let i_own = -i(vdd)
 let i_sinks = i(vm_iring) + i(vm_vcdl) + i(vm_v2i) + i(vm_pgen) + i(vm_buf)
-let p_own_uw = i_own*vdd*1e6
-let p_uw = (i_own + i_sinks)*vdd*1e6
+let p_own_uw = i_own*vsupply*1e6
+let p_uw = (i_own + i_sinks)*vsupply*1e6
 print i_iring_ua i_vcdl_ua i_v2i_ua i_pgen_ua i_buf_ua
 print p_own_uw p_uw
 let final_iring = i(vm_iring)
@@ -140,8 +140,8 @@ let ramp_iring_us = t_iring*1e6
 print ramp_v2i_us ramp_iring_us
 
 * enable step with the supply already up; the op before it sees en low
-alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd ]
-alter @ven[pwl] = [ 0 0 $&ten 0 $&ten_edge $&vdd ]
+alter @vdd[pwl] = [ 0 $&vsupply 1 $&vsupply ]
+alter @ven[pwl] = [ 0 0 $&ten 0 $&ten_edge $&vsupply ]
 alter ven dc = 0
 tran $&tmax $&tstop 0 $&tmax
 let err_iring = abs(i(vm_iring)/op1.final_iring - 1)
