@@ -1,23 +1,31 @@
-* vcdl testbench: line delay over ring period, steering share
+* vcdl testbench: line delay over ring period, steering shares through the pulse generator
 .include corner.spice
 .include cells.spice
 
 .param trim=128 fine=32
-.param steps=400 period=20n expect=20n
+.param steps=400 expect=20n
 .param trun=5n
-* steering pulse, placed half a period after its edge enters the line
-.param pulse_width=2n min_width=0.2n
+.param code=5 gear=0
+* input pulse widths of the share pairs and of the coincident pair
+.param w_short=1n w_long=4n w_min=0.2n
+* UP or DN rises this long before the middle of the edge's transit
+.param lead_in=1n
+.param edge=100p
 
-.param tstep={period/steps}
-* ring rising edges used: 4 plain, 6 with su, 8 with sd, 10 with both
-.param t_su={trun+(6-0.5)*expect+expect/2}
-.param t_sd={trun+(8-0.5)*expect+expect/2}
-.param t_both={trun+(10-0.5)*expect+expect/2}
-.param tstop={trun+14*expect}
+.param tstep={expect/steps}
+.param tstop={trun+22*expect}
+.param c2={floor(code/4)} c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
+
+* ring edges that carry a pulse in the line: up short, up long, dn short, dn long, both
+.param e_us=6 e_ul=9 e_ds=12 e_dl=15 e_both=18
+.param p_us={trun+e_us*expect-lead_in} p_ul={trun+e_ul*expect-lead_in}
+.param p_ds={trun+e_ds*expect-lead_in} p_dl={trun+e_dl*expect-lead_in}
+.param p_both={trun+e_both*expect-lead_in}
 
 * supplies
 Vring vdd_ring 0 {vdd}
 Vline vdd_line 0 {vdd}
+Vpgen vdd_pgen 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
@@ -27,7 +35,6 @@ Ren ens en 1k
 Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf bias
 Vspare spare 0 0.6
 Rsp1 ib_v2i spare 1k
-Rsp2 ib_pgen spare 1k
 Rsp3 ib_buf spare 1k
 
 * trim codes, one code for ring and line
@@ -67,30 +74,49 @@ Rf2 f2s fine2 1k
 Rf1 f1s fine1 1k
 Rf0 f0s fine0 1k
 
-* run and steering pulses
+* width code and gear
+Vc2 c2s 0 {c2*vdd}
+Vc1 c1s 0 {c1*vdd}
+Vc0 c0s 0 {c0*vdd}
+Rc2 c2s code2 1k
+Rc1 c1s code1 1k
+Rc0 c0s code0 1k
+Vgear gears 0 {gear*vdd}
+Rgear gears gear 1k
+
+* run and detector pulses
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
-Vsu sus 0 PWL(0 0 {t_su} 0 {t_su+100p} {vdd} {t_su+pulse_width} {vdd} {t_su+pulse_width+100p} 0
-+ {t_both} 0 {t_both+100p} {vdd} {t_both+min_width} {vdd} {t_both+min_width+100p} 0)
-Rsu sus su 200
-Vsd sds 0 PWL(0 0 {t_sd} 0 {t_sd+100p} {vdd} {t_sd+pulse_width} {vdd} {t_sd+pulse_width+100p} 0
-+ {t_both} 0 {t_both+100p} {vdd} {t_both+min_width} {vdd} {t_both+min_width+100p} 0)
-Rsd sds sd 200
-Vquiet quiets 0 0
-Rquiet quiets quiet 1k
-Rgear quiets gear 1k
+Vup ups 0 PWL(0 0
++ {p_us} 0 {p_us+edge} {vdd} {p_us+w_short} {vdd} {p_us+w_short+edge} 0
++ {p_ul} 0 {p_ul+edge} {vdd} {p_ul+w_long} {vdd} {p_ul+w_long+edge} 0
++ {p_both} 0 {p_both+edge} {vdd} {p_both+w_min} {vdd} {p_both+w_min+edge} 0)
+Rup ups up 200
+Vdn dns 0 PWL(0 0
++ {p_ds} 0 {p_ds+edge} {vdd} {p_ds+w_short} {vdd} {p_ds+w_short+edge} 0
++ {p_dl} 0 {p_dl+edge} {vdd} {p_dl+w_long} {vdd} {p_dl+w_long+edge} 0
++ {p_both} 0 {p_both+edge} {vdd} {p_both+w_min} {vdd} {p_both+w_min+edge} 0)
+Rdn dns dn 200
 
-* ring as the source, steering held off
+* pulse generator driving both steering legs, as in the top
+Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
+
+* ring
 Xring vdd_ring 0 ib_ring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 quiet quiet gear run ring_out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run ring_out int_ring
 Clogic ring_out 0 10f
 
-* line under test, PFD2 input stand-in
+* line under test, PFD2 input as its load
 Xline vdd_line 0 ib_line trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd ring_out out vcdl
-Cpfd out 0 5f
+XNpfd pfd_in out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPpfd pfd_in out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cpfd out 0 3f
 
-.csparam trun={trun} expect={expect} pulse_width={pulse_width} min_width={min_width} vdd={vdd}
+.csparam trun={trun} expect={expect} vdd={vdd} code={code} lead_in={lead_in}
+.csparam w_short={w_short} w_long={w_long}
+.csparam e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl} e_both={e_both}
+.csparam p_us={p_us} p_ul={p_ul} p_ds={p_ds} p_dl={p_dl} p_both={p_both}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -99,49 +125,84 @@ Cpfd out 0 5f
 set num_threads=1
 run
 
-* ring period over edges 3 to 11
-let t3 = -1
-let t11 = -1
-meas tran t3 when v(ring_out)=0.6 rise=3
-meas tran t11 when v(ring_out)=0.6 rise=11
-if t3 < 0 or t11 < 0
-  echo measure_failed = 1
-  quit 1
-end
-let t_ring = (t11 - t3)/8
-
-* line delay of edges 4, 6, 8 and 10
-let d4 = -1
-let d6 = -1
-let d8 = -1
-let d10 = -1
-foreach k 4 6 8 10
-  let tin = -1
-  let tout = -1
-  meas tran tin when v(ring_out)=0.6 rise=$k
-  let tfrom = tin + 0.5*t_ring
-  meas tran tout when v(out)=0.6 rise=1 td=$&tfrom
-  if tin < 0 or tout < 0
+* ring rising edges 3 to 21
+let edges = vector(22)
+let k = 3
+while k <= 21
+  let t_edge = -1
+  meas tran t_edge when v(ring_out)=0.6 rise=$&k
+  if t_edge < 0
     echo measure_failed = 1
     quit 1
   end
-  let d$k = tout - tin
+  let edges[k] = t_edge
+  let k = k + 1
+end
+let t_ring = (edges[6] - edges[3])/3
+
+* line delay of an edge, and its pulse inside the transit window
+let delay = vector(22)
+let pulse_at = vector(22)
+let pulse_at[e_us] = p_us
+let pulse_at[e_ul] = p_ul
+let pulse_at[e_ds] = p_ds
+let pulse_at[e_dl] = p_dl
+let pulse_at[e_both] = p_both
+foreach k 5 $&e_us $&e_ul $&e_ds $&e_dl $&e_both
+  let tin = edges[$k]
+  let tfrom = tin + 0.5*t_ring
+  let tout = -1
+  meas tran tout when v(out)=0.6 rise=1 td=$&tfrom
+  if tout < 0
+    echo measure_failed = 1
+    quit 1
+  end
+  let delay[$k] = tout - tin
+  if $k > 5
+    let place = (pulse_at[$k] + lead_in - tin)/delay[$k]
+    if place < 0.3 or place > 0.7
+      echo pulse_outside_transit = $k
+      echo measure_failed = 1
+      quit 1
+    end
+  end
 end
 
-let f_mhz = 1e-6/t_ring
-let d_ns = d4*1e9
-let d_over_t = d4/t_ring
-let r_d_su = (d4 - d6)/pulse_width
-let r_d_sd = (d8 - d4)/pulse_width
-let r_d = (r_d_su + r_d_sd)/2
-let both_shift_ps = (d4 - d10)*1e12
-print f_mhz d_ns d_over_t r_d_su r_d_sd r_d both_shift_ps
+* shares: shift per unit of steering width, over the long-short difference
+let step = (code + 1)/8*(w_long - w_short)
+let r_d_up = (delay[e_us] - delay[e_ul])/step
+let r_d_dn = (delay[e_dl] - delay[e_ds])/step
+let r_d = (r_d_up + r_d_dn)/2
+let span_us = edges[e_us+3] - edges[e_us]
+let span_ul = edges[e_ul+3] - edges[e_ul]
+let span_ds = edges[e_ds+3] - edges[e_ds]
+let span_dl = edges[e_dl+3] - edges[e_dl]
+let r_i_up = (span_us - span_ul)/step
+let r_i_dn = (span_dl - span_ds)/step
+let r_i = (r_i_up + r_i_dn)/2
+let ri_over_rd = r_i/r_d
 
-* line supply current over the same edges
-let i_avg = -1
-meas tran i_avg avg i(vline) from=$&t3 to=$&t11
-let p_line_uw = -i_avg*vdd*1e6
-print p_line_uw
+* what the short pulses and the coincident pair leave beside the shares
+let f_mhz = 1e-6/t_ring
+let d_ns = delay[5]*1e9
+let d_over_t = delay[5]/t_ring
+let offset_up_ns = ((delay[5] - delay[e_us])/r_d_up - (code + 1)/8*w_short)*1e9
+let offset_dn_ns = ((delay[e_ds] - delay[5])/r_d_dn - (code + 1)/8*w_short)*1e9
+let both_shift_ps = (delay[5] - delay[e_both])*1e12
+print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
+print offset_up_ns offset_dn_ns both_shift_ps
+
+* supply currents over the plain cycles
+let from = edges[3]
+let to = edges[6]
+let i_line = -1
+let i_ring = -1
+meas tran i_line avg i(vline) from=$&from to=$&to
+meas tran i_ring avg i(vring) from=$&from to=$&to
+let i_line_ua = -i_line*1e6
+let i_ring_ua = -i_ring*1e6
+let p_line_uw = -i_line*vdd*1e6
+print i_line_ua i_ring_ua p_line_uw
 quit 0
 .endc
 .end
