@@ -8,8 +8,9 @@
 .param code=5 gear=0
 * input pulse widths of the share pairs and of the coincident pair
 .param w_short=1n w_long=4n w_min=0.2n
-* UP or DN rises this long before the middle of the edge's transit
-.param lead_in=1n
+* UP or DN falls this long before the middle of the edge's transit, because
+* the steering pulse starts when the detector pulse ends
+.param lead_in=1.5n
 .param edge=100p
 
 .param tstep={expect/steps}
@@ -18,9 +19,9 @@
 
 * ring edges that carry a pulse in the line: up short, up long, dn short, dn long, both
 .param e_us=6 e_ul=9 e_ds=12 e_dl=15 e_both=18
-.param p_us={trun+e_us*expect-lead_in} p_ul={trun+e_ul*expect-lead_in}
-.param p_ds={trun+e_ds*expect-lead_in} p_dl={trun+e_dl*expect-lead_in}
-.param p_both={trun+e_both*expect-lead_in}
+.param p_us={trun+e_us*expect-lead_in-w_short} p_ul={trun+e_ul*expect-lead_in-w_long}
+.param p_ds={trun+e_ds*expect-lead_in-w_short} p_dl={trun+e_dl*expect-lead_in-w_long}
+.param p_both={trun+e_both*expect-lead_in-w_min}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -114,7 +115,7 @@ XPpfd pfd_in out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p
 Cpfd out 0 3f
 
 .csparam trun={trun} expect={expect} vdd={vdd} code={code} lead_in={lead_in}
-.csparam w_short={w_short} w_long={w_long}
+.csparam w_short={w_short} w_long={w_long} w_min={w_min}
 .csparam e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl} e_both={e_both}
 .csparam p_us={p_us} p_ul={p_ul} p_ds={p_ds} p_dl={p_dl} p_both={p_both}
 
@@ -140,8 +141,9 @@ while k <= 21
 end
 let t_ring = (edges[6] - edges[3])/3
 
-* line delay of an edge, and its pulse inside the transit window
+* line delay of an edge, and the width and place of its steering pulse
 let delay = vector(22)
+let width = vector(22)
 let pulse_at = vector(22)
 let pulse_at[e_us] = p_us
 let pulse_at[e_ul] = p_ul
@@ -159,7 +161,22 @@ foreach k 5 $&e_us $&e_ul $&e_ds $&e_dl $&e_both
   end
   let delay[$k] = tout - tin
   if $k > 5
-    let place = (pulse_at[$k] + lead_in - tin)/delay[$k]
+    let tpulse = pulse_at[$k]
+    let s_rise = -1
+    let s_fall = -1
+    if $k = e_us or $k = e_ul
+      meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
+      meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
+    else
+      meas tran s_rise when v(sd)=0.6 rise=1 td=$&tpulse
+      meas tran s_fall when v(sd)=0.6 fall=1 td=$&tpulse
+    end
+    if s_rise < 0 or s_fall < s_rise
+      echo measure_failed = 1
+      quit 1
+    end
+    let width[$k] = s_fall - s_rise
+    let place = (0.5*(s_rise + s_fall) - tin)/delay[5]
     if place < 0.3 or place > 0.7
       echo pulse_outside_transit = $k
       echo measure_failed = 1
@@ -168,29 +185,33 @@ foreach k 5 $&e_us $&e_ul $&e_ds $&e_dl $&e_both
   end
 end
 
-* shares: shift per unit of steering width, over the long-short difference
-let step = (code + 1)/8*(w_long - w_short)
-let r_d_up = (delay[e_us] - delay[e_ul])/step
-let r_d_dn = (delay[e_dl] - delay[e_ds])/step
+* shares: shift per unit of steering width, from the long-short difference
+let step_up = width[e_ul] - width[e_us]
+let step_dn = width[e_dl] - width[e_ds]
+let r_d_up = (delay[e_us] - delay[e_ul])/step_up
+let r_d_dn = (delay[e_dl] - delay[e_ds])/step_dn
 let r_d = (r_d_up + r_d_dn)/2
 let span_us = edges[e_us+3] - edges[e_us]
 let span_ul = edges[e_ul+3] - edges[e_ul]
 let span_ds = edges[e_ds+3] - edges[e_ds]
 let span_dl = edges[e_dl+3] - edges[e_dl]
-let r_i_up = (span_us - span_ul)/step
-let r_i_dn = (span_dl - span_ds)/step
+let r_i_up = (span_us - span_ul)/step_up
+let r_i_dn = (span_dl - span_ds)/step_dn
 let r_i = (r_i_up + r_i_dn)/2
 let ri_over_rd = r_i/r_d
 
-* what the short pulses and the coincident pair leave beside the shares
+* pulse generator slope against (code+1)/8, for the record
+let k_s = (code + 1)/8
+let gain_su = step_up/(k_s*(w_long - w_short))
+let gain_sd = step_dn/(k_s*(w_long - w_short))
+
+* line delay, and what the coincident pair leaves
 let f_mhz = 1e-6/t_ring
 let d_ns = delay[5]*1e9
 let d_over_t = delay[5]/t_ring
-let offset_up_ns = ((delay[5] - delay[e_us])/r_d_up - (code + 1)/8*w_short)*1e9
-let offset_dn_ns = ((delay[e_ds] - delay[5])/r_d_dn - (code + 1)/8*w_short)*1e9
 let both_shift_ps = (delay[5] - delay[e_both])*1e12
 print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
-print offset_up_ns offset_dn_ns both_shift_ps
+print gain_su gain_sd both_shift_ps
 
 * supply currents over the plain cycles
 let from = edges[3]

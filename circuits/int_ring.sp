@@ -48,11 +48,11 @@ XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd
 * are diodes beside Ppb and slow only the PMOS side, so they are twice the
 * share. Every leg is driven from its pulse through its source and is off
 * between pulses, so gear never moves the free-running frequency.
-XPsu nb pb su vdd sg13_lv_pmos w=0.73u l=1u as=0.2482p ad=0.2482p ps=2.14u pd=2.14u $ r_I of pb current
-XPsug eu pb su vdd sg13_lv_pmos w=0.73u l=1u as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+XPsu nb pb su vdd sg13_lv_pmos w=1.85u l=1u as=0.629p ad=0.629p ps=4.38u pd=4.38u $ r_I of pb current
+XPsug eu pb su vdd sg13_lv_pmos w=1.85u l=1u as=0.629p ad=0.629p ps=4.38u pd=4.38u
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
-XPsd pb pb sd vdd sg13_lv_pmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u $ 2 r_I, PMOS side only
-XPsdg ed pb sd vdd sg13_lv_pmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XPsd pb pb sd vdd sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 2 r_I, PMOS side only
+XPsdg ed pb sd vdd sg13_lv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XEd ed gear pb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * run delay
