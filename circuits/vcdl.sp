@@ -80,103 +80,103 @@ XCkp pb nsd cap_cmim w=9.3u l=9.3u $ 130 fF, Pl gate charge
 * line
 * 9 ring stages and one inverter, so the line does not invert.
 * stage 1
-XNi1 s1 in xn1 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 2x min L for flicker
-XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi1 s1 in xn1 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x ring width, room for su current
+XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl1 xn1 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
 XNs1 xn1 psu yn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu1 yn1 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1.6x, stage is not fully current-limited
 XPl1 xp1 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu1 yp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC1 s1 vss cap_cmim w=13.2u l=13.2u $ sets the stage delay
+XC1 s1 vss cap_cmim w=12.8u l=12.8u $ sets the stage delay
 
 * stage 2
-XNi2 s2 s1 xn2 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl2 xn2 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs2 xn2 psu yn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu2 yn2 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl2 xp2 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu2 yp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC2 s2 vss cap_cmim w=13.2u l=13.2u
+XC2 s2 vss cap_cmim w=12.8u l=12.8u
 
 * stage 3
-XNi3 s3 s2 xn3 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl3 xn3 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs3 xn3 psu yn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu3 yn3 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl3 xp3 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu3 yp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC3 s3 vss cap_cmim w=13.2u l=13.2u
+XC3 s3 vss cap_cmim w=12.8u l=12.8u
 
 * stage 4
-XNi4 s4 s3 xn4 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl4 xn4 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs4 xn4 psu yn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu4 yn4 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl4 xp4 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu4 yp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC4 s4 vss cap_cmim w=13.2u l=13.2u
+XC4 s4 vss cap_cmim w=12.8u l=12.8u
 
 * stage 5
-XNi5 s5 s4 xn5 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl5 xn5 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs5 xn5 psu yn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu5 yn5 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl5 xp5 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu5 yp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC5 s5 vss cap_cmim w=13.2u l=13.2u
+XC5 s5 vss cap_cmim w=12.8u l=12.8u
 
 * stage 6
-XNi6 s6 s5 xn6 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl6 xn6 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs6 xn6 psu yn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu6 yn6 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl6 xp6 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu6 yp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC6 s6 vss cap_cmim w=13.2u l=13.2u
+XC6 s6 vss cap_cmim w=12.8u l=12.8u
 
 * stage 7
-XNi7 s7 s6 xn7 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl7 xn7 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs7 xn7 psu yn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu7 yn7 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl7 xp7 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu7 yp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC7 s7 vss cap_cmim w=13.2u l=13.2u
+XC7 s7 vss cap_cmim w=12.8u l=12.8u
 
 * stage 8
-XNi8 s8 s7 xn8 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl8 xn8 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs8 xn8 psu yn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu8 yn8 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl8 xp8 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu8 yp8 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC8 s8 vss cap_cmim w=13.2u l=13.2u
+XC8 s8 vss cap_cmim w=12.8u l=12.8u
 
 * stage 9
-XNi9 s9 s8 xn9 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl9 xn9 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs9 xn9 psu yn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNu9 yn9 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl9 xp9 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu9 yp9 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC9 s9 vss cap_cmim w=13.2u l=13.2u
+XC9 s9 vss cap_cmim w=12.8u l=12.8u
 
 * output buffer
 XNob out s9 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
