@@ -1,4 +1,4 @@
-* int_ring testbench: frequency, restart edge, steering share
+* int_ring testbench: frequency, first edge after run, supply current
 .include corner.spice
 .include cells.spice
 
@@ -8,15 +8,11 @@
 * expected ring period and margin, which set the run length
 .param expect=20n slack=1.5
 .param trun=5n
-* steer: 0 free run, 1 su, 2 sd, 3 su with gear, 4 su and sd, 5 su and sd with gear
-.param steer=0 pulse_width=5n settle=3
+* The steering shares are measured by the vcdl bench, through the pulse
+* generator with both legs loaded.
 
 .param tstep={period/steps}
-.param tsteer={trun+(skip+cycles+2)*expect*slack}
-.param tstop={steer==0 ? trun+(skip+cycles+1)*expect*slack : tsteer+(settle+cycles+2)*expect*slack}
-.param su_amp={(steer==1 || steer>=3) ? vdd : 0}
-.param sd_amp={(steer==2 || steer>=4) ? vdd : 0}
-.param gear_amp={(steer==3 || steer==5) ? vdd : 0}
+.param tstop={trun+(skip+cycles+1)*expect*slack}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -70,28 +66,25 @@ Rf2 f2s fine2 1k
 Rf1 f1s fine1 1k
 Rf0 f0s fine0 1k
 
-* run, steering pulses and gear
+* run, idle steering and gear
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
-Vsu sus 0 PULSE(0 {su_amp} {tsteer} 100p 100p {pulse_width} {period})
-Rsu sus su 200
-Vsd sds 0 PULSE(0 {sd_amp} {tsteer} 100p 100p {pulse_width} {period})
-Rsd sds sd 200
-Vgear gears 0 {gear_amp}
-Rgear gears gear 1k
+Vquiet quiets 0 0
+Rsu quiets su 200
+Rsd quiets sd 200
+Rgear quiets gear 1k
 
 * ring under test
 Xring vdd_ring 0 ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
 
 * loads: vcdl first stage inverter and 10 fF of logic
-XNload dload out 0 0 sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNload dload out 0 0 sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPload dload out vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Cdload dload 0 300f
 Clogic out 0 10f
 
-.csparam trun={trun} period={period} skip={skip} cycles={cycles}
-.csparam steer={steer} tsteer={tsteer} settle={settle} pulse_width={pulse_width} vdd={vdd}
+.csparam trun={trun} period={period} skip={skip} cycles={cycles} vdd={vdd}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -126,23 +119,6 @@ let i_ring_ua = -i_avg*1e6
 let p_ring_uw = -i_avg*vdd*1e6
 print i_ring_ua p_ring_uw
 
-* frequency while steered
-if steer > 0
-  let t_from = tsteer + settle*period
-  let s_start = -1
-  let s_end = -1
-  meas tran s_start when v(out)=0.6 rise=1 td=$&t_from
-  meas tran s_end when v(out)=0.6 rise=$&cycles td=$&t_from
-  if s_start < 0 or s_end < 0
-    echo measure_failed = 1
-    quit 1
-  end
-  let f_steer_mhz = (cycles-1)/(s_end - s_start)/1e6
-  let duty = pulse_width/period
-  let steer_ppm = (f_steer_mhz/f_mhz - 1)*1e6
-  let r_i = abs(f_steer_mhz/f_mhz - 1)/duty
-  print f_steer_mhz steer_ppm r_i
-end
 quit 0
 .endc
 .end

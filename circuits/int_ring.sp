@@ -58,7 +58,7 @@ XEd ed gear pb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * run delay
 * The run edge is slowed to the ramp of a ring node, or stage 1 starts early.
 XRrun run runs vss rppd w=1u l=6u b=0
-XCrun runs vss cap_cmim w=10u l=10u
+XCrun runs vss cap_cmim w=7u l=7u
 
 * ring
 * stage 1
@@ -68,35 +68,35 @@ XPr1 s1 runs vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XPi1 s1 s5 xp1 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x min L for flicker
 XNl1 xn1 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
 XPl1 xp1 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ same as pb diode
-XC1 s1 vss cap_cmim w=13.3u l=13.3u $ sets the stage delay
+XC1 s1 vss cap_cmim w=12.8u l=12.8u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl2 xn2 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPl2 xp2 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC2 s2 vss cap_cmim w=13.3u l=13.3u
+XC2 s2 vss cap_cmim w=12.8u l=12.8u
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl3 xn3 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPl3 xp3 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC3 s3 vss cap_cmim w=13.3u l=13.3u
+XC3 s3 vss cap_cmim w=12.8u l=12.8u
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl4 xn4 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPl4 xp4 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC4 s4 vss cap_cmim w=13.3u l=13.3u
+XC4 s4 vss cap_cmim w=12.8u l=12.8u
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl5 xn5 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPl5 xp5 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC5 s5 vss cap_cmim w=13.3u l=13.3u
+XC5 s5 vss cap_cmim w=12.8u l=12.8u
 
 * output buffer
 XNob out s5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -88,7 +88,7 @@ XNu1 yn1 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl1 xp1 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu1 yp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC1 s1 vss cap_cmim w=12.8u l=12.8u $ sets the stage delay
+XC1 s1 vss cap_cmim w=12.3u l=12.3u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -99,7 +99,7 @@ XNu2 yn2 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl2 xp2 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu2 yp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC2 s2 vss cap_cmim w=12.8u l=12.8u
+XC2 s2 vss cap_cmim w=12.3u l=12.3u
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -110,7 +110,7 @@ XNu3 yn3 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl3 xp3 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu3 yp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC3 s3 vss cap_cmim w=12.8u l=12.8u
+XC3 s3 vss cap_cmim w=12.3u l=12.3u
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -121,7 +121,7 @@ XNu4 yn4 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl4 xp4 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu4 yp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC4 s4 vss cap_cmim w=12.8u l=12.8u
+XC4 s4 vss cap_cmim w=12.3u l=12.3u
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -132,7 +132,7 @@ XNu5 yn5 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl5 xp5 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu5 yp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC5 s5 vss cap_cmim w=12.8u l=12.8u
+XC5 s5 vss cap_cmim w=12.3u l=12.3u
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -143,7 +143,7 @@ XNu6 yn6 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl6 xp6 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu6 yp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC6 s6 vss cap_cmim w=12.8u l=12.8u
+XC6 s6 vss cap_cmim w=12.3u l=12.3u
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -154,7 +154,7 @@ XNu7 yn7 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl7 xp7 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu7 yp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC7 s7 vss cap_cmim w=12.8u l=12.8u
+XC7 s7 vss cap_cmim w=12.3u l=12.3u
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -165,7 +165,7 @@ XNu8 yn8 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl8 xp8 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu8 yp8 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC8 s8 vss cap_cmim w=12.8u l=12.8u
+XC8 s8 vss cap_cmim w=12.3u l=12.3u
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -176,7 +176,7 @@ XNu9 yn9 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u
 XPl9 xp9 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu9 yp9 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
-XC9 s9 vss cap_cmim w=12.8u l=12.8u
+XC9 s9 vss cap_cmim w=12.3u l=12.3u
 
 * output buffer
 XNob out s9 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

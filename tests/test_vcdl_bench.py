@@ -1,0 +1,84 @@
+"""Known-answer runs of the vcdl bench on the behavioural stand-ins."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import sim  # noqa: E402
+
+BENCH = sim.ROOT / "benches" / "vcdl.sp"
+STANDIN = sim.ROOT / "benches" / "standin"
+BLOCKS = ["bias", "pulse_gen", "int_ring", "vcdl"]
+
+
+def standin_cells(edits=()):
+    text = "\n".join((STANDIN / f"{name}.sp").read_text() for name in BLOCKS)
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
+
+
+def run_bench(name, edits=(), params=None):
+    rundir = sim.prepare(sim.ROOT / "build" / "test" / "vcdl_bench" / name,
+                         sim.hand_header("tt"), standin_cells(edits))
+    deck = sim.write_deck(rundir, BENCH.name, BENCH.read_text(), params or {})
+    return sim.run(rundir, deck)
+
+
+def test_known_shares():
+    values = run_bench("nominal")
+    assert values["r_d_up"] == pytest.approx(0.5, rel=0.05)
+    assert values["r_d_dn"] == pytest.approx(0.5, rel=0.05)
+    assert values["r_d"] == pytest.approx(0.5, rel=0.05)
+    assert values["r_i_up"] == pytest.approx(1 / 60, rel=0.05)
+    assert values["r_i_dn"] == pytest.approx(1 / 60, rel=0.05)
+    assert values["d_over_t"] == pytest.approx(1.0, abs=0.1)
+    assert values["f_mhz"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_halved_line_and_doubled_ring_share():
+    values = run_bench("scaled", [(".param rd=0.5", ".param rd=0.25"),
+                                  (".param f0=50e6 ri={1/60}", ".param f0=50e6 ri={1/30}")])
+    assert values["r_d_up"] == pytest.approx(0.25, rel=0.05)
+    assert values["r_d_dn"] == pytest.approx(0.25, rel=0.05)
+    assert values["r_i_up"] == pytest.approx(1 / 30, rel=0.05)
+    assert values["r_i_dn"] == pytest.approx(1 / 30, rel=0.05)
+
+
+def test_gear_doubles_ring_share():
+    values = run_bench("gear", params={"gear": 1})
+    assert values["r_i_up"] == pytest.approx(2 / 60, rel=0.05)
+    assert values["r_i_dn"] == pytest.approx(2 / 60, rel=0.05)
+    assert values["r_d"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_swapped_steering_reads_negative():
+    swap = ("(v(su)-v(sd))", "(v(sd)-v(su))")
+    values = run_bench("swapped", [swap, swap])
+    assert values["r_d_up"] == pytest.approx(-0.5, rel=0.05)
+    assert values["r_d_dn"] == pytest.approx(-0.5, rel=0.05)
+    assert values["r_i_up"] == pytest.approx(-1 / 60, rel=0.05)
+    assert values["r_i_dn"] == pytest.approx(-1 / 60, rel=0.05)
+
+
+def test_one_sided_line_share():
+    # the line moves only on sd, so su reads zero and sd full
+    values = run_bench("sd_only", [("*(1+{rd}*(v(su)-v(sd))/v(vdd))",
+                                    "*(1+{rd}*(0-v(sd))/v(vdd))")])
+    assert abs(values["r_d_up"]) < 0.02
+    assert values["r_d_dn"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_dead_pulse_generator_fails():
+    with pytest.raises(sim.SimError):
+        run_bench("no_su", [("bsu su1 vss v = ((v(cu)>1m) && (v(up)<0.6)) ? v(vdd) : 0",
+                             "bsu su1 vss v = 0")])
+
+
+def test_wrong_ring_period_fails():
+    # pulses placed for a 25 ns ring miss the transit window of a 20 ns ring
+    with pytest.raises(sim.SimError):
+        run_bench("late_pulses", params={"expect": "25n"})
