@@ -44,16 +44,19 @@ XNmp pb nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.
 XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ 1:1 with stage legs
 
 * steering legs
-* The su legs copy pb into nb, which moves both starver sides. The sd legs
-* are diodes beside Ppb and slow only the PMOS side, so they are twice the
-* share. Every leg is driven from its pulse through its source and is off
-* between pulses, so gear never moves the free-running frequency.
+* Both signs act on nb and the PMOS side follows through Nmp. su copies pb
+* into nb, and sd opens a small diode beside Nnb whose source is the inverted
+* pulse. With both on pb, the slow pb node made each sign's share depend on
+* the other's recent pulse. Every leg is off between pulses, so gear never
+* moves the free-running frequency.
 XPsu nb pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u $ r_I of pb current
 XPsug eu pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
-XPsd pb pb sd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 2 r_I, PMOS side only
-XPsdg ed pb sd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XEd ed gear pb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pb near 0.6 V, wide for gate drive
+XPsdi sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNsdi sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNsd nb nb sdn vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ r_I of nb current
+XNsdg ed nb sdn vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XEd ed gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * run delay
 * The run edge is slowed to the ramp of a ring node, or stage 1 starts early.
@@ -117,6 +120,7 @@ Cw_nb nb vss 10f $ wire
 Cw_pb pb vss 10f $ wire
 Cw_eu eu vss 1f $ wire
 Cw_ed ed vss 1f $ wire
+Cw_sdn sdn vss 2f $ wire
 Cw_runs runs vss 2f $ wire
 Cw_r1 r1 vss 1f $ wire
 Cw_xn1 xn1 vss 2f $ wire
