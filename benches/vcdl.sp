@@ -6,22 +6,27 @@
 .param steps=400 expect=20n
 .param trun=5n
 .param code=5 gear=0
-* input pulse widths of the share pairs and of the coincident pair
-.param w_short=1n w_long=4n w_min=0.2n
-* UP or DN falls this long before the middle of the edge's transit, because
-* the steering pulse starts when the detector pulse ends
-.param lead_in=1.5n
+* Detector pulses as in lock: both end together, the leading one is longer by
+* the phase error. The reset-width pair alone is the reference.
+.param w_min=0.2n e_short=0.5n e_long=3n
+* Each steering pair is centred on the middle of its edge's transit. It starts
+* when the detector pulses end and lasts about (code+1)/8 of them plus the
+* generator's own offset.
+.param pgen_offset=1.9n
 .param edge=100p
 
 .param tstep={expect/steps}
 .param tstop={trun+22*expect}
 .param c2={floor(code/4)} c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
+.param k_s={(code+1)/8}
 
-* ring edges that carry a pulse in the line: up short, up long, dn short, dn long, both
-.param e_us=6 e_ul=9 e_ds=12 e_dl=15 e_both=18
-.param p_us={trun+e_us*expect-lead_in-w_short} p_ul={trun+e_ul*expect-lead_in-w_long}
-.param p_ds={trun+e_ds*expect-lead_in-w_short} p_dl={trun+e_dl*expect-lead_in-w_long}
-.param p_both={trun+e_both*expect-lead_in-w_min}
+* ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
+.param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
+.param q_ref={trun+e_ref*expect-(k_s*w_min+pgen_offset)/2}
+.param q_us={trun+e_us*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
+.param q_ul={trun+e_ul*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
+.param q_ds={trun+e_ds*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
+.param q_dl={trun+e_dl*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -89,14 +94,18 @@ Rgear gears gear 1k
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
 Vup ups 0 PWL(0 0
-+ {p_us} 0 {p_us+edge} {vdd} {p_us+w_short} {vdd} {p_us+w_short+edge} 0
-+ {p_ul} 0 {p_ul+edge} {vdd} {p_ul+w_long} {vdd} {p_ul+w_long+edge} 0
-+ {p_both} 0 {p_both+edge} {vdd} {p_both+w_min} {vdd} {p_both+w_min+edge} 0)
++ {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
++ {q_us-w_min-e_short-edge} 0 {q_us-w_min-e_short} {vdd} {q_us-edge} {vdd} {q_us} 0
++ {q_ul-w_min-e_long-edge} 0 {q_ul-w_min-e_long} {vdd} {q_ul-edge} {vdd} {q_ul} 0
++ {q_ds-w_min-edge} 0 {q_ds-w_min} {vdd} {q_ds-edge} {vdd} {q_ds} 0
++ {q_dl-w_min-edge} 0 {q_dl-w_min} {vdd} {q_dl-edge} {vdd} {q_dl} 0)
 Rup ups up 200
 Vdn dns 0 PWL(0 0
-+ {p_ds} 0 {p_ds+edge} {vdd} {p_ds+w_short} {vdd} {p_ds+w_short+edge} 0
-+ {p_dl} 0 {p_dl+edge} {vdd} {p_dl+w_long} {vdd} {p_dl+w_long+edge} 0
-+ {p_both} 0 {p_both+edge} {vdd} {p_both+w_min} {vdd} {p_both+w_min+edge} 0)
++ {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
++ {q_us-w_min-edge} 0 {q_us-w_min} {vdd} {q_us-edge} {vdd} {q_us} 0
++ {q_ul-w_min-edge} 0 {q_ul-w_min} {vdd} {q_ul-edge} {vdd} {q_ul} 0
++ {q_ds-w_min-e_short-edge} 0 {q_ds-w_min-e_short} {vdd} {q_ds-edge} {vdd} {q_ds} 0
++ {q_dl-w_min-e_long-edge} 0 {q_dl-w_min-e_long} {vdd} {q_dl-edge} {vdd} {q_dl} 0)
 Rdn dns dn 200
 
 * pulse generator driving both steering legs, as in the top
@@ -114,10 +123,9 @@ XNpfd pfd_in out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XPpfd pfd_in out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cpfd out 0 3f
 
-.csparam trun={trun} expect={expect} vdd={vdd} code={code} lead_in={lead_in}
-.csparam w_short={w_short} w_long={w_long} w_min={w_min}
-.csparam e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl} e_both={e_both}
-.csparam p_us={p_us} p_ul={p_ul} p_ds={p_ds} p_dl={p_dl} p_both={p_both}
+.csparam trun={trun} expect={expect} vdd={vdd} code={code} k_s={k_s}
+.csparam e_ref={e_ref} e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl}
+.csparam q_ref={q_ref} q_us={q_us} q_ul={q_ul} q_ds={q_ds} q_dl={q_dl} e_short={e_short} e_long={e_long}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -141,16 +149,16 @@ while k <= 21
 end
 let t_ring = (edges[6] - edges[3])/3
 
-* line delay of an edge, and the width and place of its steering pulse
+* line delay of an edge, and the width and place of its leading steering pulse
 let delay = vector(22)
 let width = vector(22)
 let pulse_at = vector(22)
-let pulse_at[e_us] = p_us
-let pulse_at[e_ul] = p_ul
-let pulse_at[e_ds] = p_ds
-let pulse_at[e_dl] = p_dl
-let pulse_at[e_both] = p_both
-foreach k 5 $&e_us $&e_ul $&e_ds $&e_dl $&e_both
+let pulse_at[e_ref] = q_ref
+let pulse_at[e_us] = q_us
+let pulse_at[e_ul] = q_ul
+let pulse_at[e_ds] = q_ds
+let pulse_at[e_dl] = q_dl
+foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
   let tin = edges[$k]
   let tfrom = tin + 0.5*t_ring
   let tout = -1
@@ -161,17 +169,17 @@ foreach k 5 $&e_us $&e_ul $&e_ds $&e_dl $&e_both
   end
   let delay[$k] = tout - tin
   if $k > 5
-    let tpulse = pulse_at[$k]
+    let tpulse = pulse_at[$k] - 0.5n
     let s_rise = -1
     let s_fall = -1
-    if $k = e_us or $k = e_ul
-      meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
-      meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
-    else
+    if $k = e_ds or $k = e_dl
       meas tran s_rise when v(sd)=0.6 rise=1 td=$&tpulse
       meas tran s_fall when v(sd)=0.6 fall=1 td=$&tpulse
+    else
+      meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
+      meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
     end
-    if s_rise < 0 or s_fall < s_rise
+    if s_rise < 0 or s_fall < s_rise or s_rise > pulse_at[$k] + 2n
       echo measure_failed = 1
       quit 1
     end
@@ -201,15 +209,14 @@ let r_i = (r_i_up + r_i_dn)/2
 let ri_over_rd = r_i/r_d
 
 * pulse generator slope against (code+1)/8, for the record
-let k_s = (code + 1)/8
-let gain_su = step_up/(k_s*(w_long - w_short))
-let gain_sd = step_dn/(k_s*(w_long - w_short))
+let gain_su = step_up/(k_s*(e_long - e_short))
+let gain_sd = step_dn/(k_s*(e_long - e_short))
 
 * line delay, and what the coincident pair leaves
 let f_mhz = 1e-6/t_ring
 let d_ns = delay[5]*1e9
 let d_over_t = delay[5]/t_ring
-let both_shift_ps = (delay[5] - delay[e_both])*1e12
+let both_shift_ps = (delay[5] - delay[e_ref])*1e12
 print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
 print gain_su gain_sd both_shift_ps
 
