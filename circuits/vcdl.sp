@@ -84,10 +84,10 @@ XNi1 s1 in xn1 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl1 xn1 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
 XNs1 xn1 psu yn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu1 yn1 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1.6x, stage is not fully current-limited
+XNu1 yn1 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 0.8 of the stage starver, su share matches the stopped stage
 XPl1 xp1 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu1 yp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu1 yp1 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC1 s1 vss cap_cmim w=12.3u l=12.3u $ sets the stage delay
 
 * stage 2
@@ -95,10 +95,10 @@ XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl2 xn2 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs2 xn2 psu yn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu2 yn2 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu2 yn2 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl2 xp2 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu2 yp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu2 yp2 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC2 s2 vss cap_cmim w=12.3u l=12.3u
 
 * stage 3
@@ -106,10 +106,10 @@ XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl3 xn3 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs3 xn3 psu yn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu3 yn3 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu3 yn3 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl3 xp3 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu3 yp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu3 yp3 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC3 s3 vss cap_cmim w=12.3u l=12.3u
 
 * stage 4
@@ -117,10 +117,10 @@ XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl4 xn4 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs4 xn4 psu yn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu4 yn4 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu4 yn4 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl4 xp4 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu4 yp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu4 yp4 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC4 s4 vss cap_cmim w=12.3u l=12.3u
 
 * stage 5
@@ -128,10 +128,10 @@ XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl5 xn5 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs5 xn5 psu yn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu5 yn5 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu5 yn5 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl5 xp5 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu5 yp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu5 yp5 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC5 s5 vss cap_cmim w=12.3u l=12.3u
 
 * stage 6
@@ -139,10 +139,10 @@ XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl6 xn6 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs6 xn6 psu yn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu6 yn6 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu6 yn6 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl6 xp6 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu6 yp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu6 yp6 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC6 s6 vss cap_cmim w=12.3u l=12.3u
 
 * stage 7
@@ -150,10 +150,10 @@ XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl7 xn7 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs7 xn7 psu yn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu7 yn7 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu7 yn7 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl7 xp7 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu7 yp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu7 yp7 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC7 s7 vss cap_cmim w=12.3u l=12.3u
 
 * stage 8
@@ -161,10 +161,10 @@ XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl8 xn8 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs8 xn8 psu yn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu8 yn8 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu8 yn8 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl8 xp8 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu8 yp8 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu8 yp8 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC8 s8 vss cap_cmim w=12.3u l=12.3u
 
 * stage 9
@@ -172,10 +172,10 @@ XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNl9 xn9 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs9 xn9 psu yn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu9 yn9 nb vss vss sg13_lv_nmos w=6.4u l=0.5u m=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+XNu9 yn9 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
 XPl9 xp9 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu9 yp9 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u m=5 as=2.394p ad=2.394p ps=14.76u pd=14.76u
+XPu9 yp9 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
 XC9 s9 vss cap_cmim w=12.3u l=12.3u
 
 * output buffer
