@@ -1,23 +1,37 @@
-* vcdl testbench: line delay over ring period, steering share
+* vcdl testbench: line delay over ring period, steering shares through the pulse generator
 .include corner.spice
 .include cells.spice
 
 .param trim=128 fine=32
-.param steps=400 period=20n expect=20n
+.param steps=400 expect=20n
 .param trun=5n
-* steering pulse, placed half a period after its edge enters the line
-.param pulse_width=2n min_width=0.2n
+.param code=5 gear=0
+* Detector pulses as in lock: both end together, the leading one is longer by
+* the phase error. The reset-width pair alone is the reference.
+.param w_min=0.2n e_short=0.5n e_long=3n
+* Each steering pair is centred on the middle of its edge's transit. It starts
+* when the detector pulses end and lasts about (code+1)/8 of them plus the
+* generator's own offset.
+.param pgen_offset=1.9n
+.param edge=100p
 
-.param tstep={period/steps}
-* ring rising edges used: 4 plain, 6 with su, 8 with sd, 10 with both
-.param t_su={trun+(6-0.5)*expect+expect/2}
-.param t_sd={trun+(8-0.5)*expect+expect/2}
-.param t_both={trun+(10-0.5)*expect+expect/2}
-.param tstop={trun+14*expect}
+.param tstep={expect/steps}
+.param tstop={trun+22*expect}
+.param c2={floor(code/4)} c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
+.param k_s={(code+1)/8}
+
+* ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
+.param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
+.param q_ref={trun+e_ref*expect-(k_s*w_min+pgen_offset)/2}
+.param q_us={trun+e_us*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
+.param q_ul={trun+e_ul*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
+.param q_ds={trun+e_ds*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
+.param q_dl={trun+e_dl*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
 
 * supplies
 Vring vdd_ring 0 {vdd}
 Vline vdd_line 0 {vdd}
+Vpgen vdd_pgen 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
@@ -27,7 +41,6 @@ Ren ens en 1k
 Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf bias
 Vspare spare 0 0.6
 Rsp1 ib_v2i spare 1k
-Rsp2 ib_pgen spare 1k
 Rsp3 ib_buf spare 1k
 
 * trim codes, one code for ring and line
@@ -67,30 +80,52 @@ Rf2 f2s fine2 1k
 Rf1 f1s fine1 1k
 Rf0 f0s fine0 1k
 
-* run and steering pulses
+* width code and gear
+Vc2 c2s 0 {c2*vdd}
+Vc1 c1s 0 {c1*vdd}
+Vc0 c0s 0 {c0*vdd}
+Rc2 c2s code2 1k
+Rc1 c1s code1 1k
+Rc0 c0s code0 1k
+Vgear gears 0 {gear*vdd}
+Rgear gears gear 1k
+
+* run and detector pulses
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
-Vsu sus 0 PWL(0 0 {t_su} 0 {t_su+100p} {vdd} {t_su+pulse_width} {vdd} {t_su+pulse_width+100p} 0
-+ {t_both} 0 {t_both+100p} {vdd} {t_both+min_width} {vdd} {t_both+min_width+100p} 0)
-Rsu sus su 200
-Vsd sds 0 PWL(0 0 {t_sd} 0 {t_sd+100p} {vdd} {t_sd+pulse_width} {vdd} {t_sd+pulse_width+100p} 0
-+ {t_both} 0 {t_both+100p} {vdd} {t_both+min_width} {vdd} {t_both+min_width+100p} 0)
-Rsd sds sd 200
-Vquiet quiets 0 0
-Rquiet quiets quiet 1k
-Rgear quiets gear 1k
+Vup ups 0 PWL(0 0
++ {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
++ {q_us-w_min-e_short-edge} 0 {q_us-w_min-e_short} {vdd} {q_us-edge} {vdd} {q_us} 0
++ {q_ul-w_min-e_long-edge} 0 {q_ul-w_min-e_long} {vdd} {q_ul-edge} {vdd} {q_ul} 0
++ {q_ds-w_min-edge} 0 {q_ds-w_min} {vdd} {q_ds-edge} {vdd} {q_ds} 0
++ {q_dl-w_min-edge} 0 {q_dl-w_min} {vdd} {q_dl-edge} {vdd} {q_dl} 0)
+Rup ups up 200
+Vdn dns 0 PWL(0 0
++ {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
++ {q_us-w_min-edge} 0 {q_us-w_min} {vdd} {q_us-edge} {vdd} {q_us} 0
++ {q_ul-w_min-edge} 0 {q_ul-w_min} {vdd} {q_ul-edge} {vdd} {q_ul} 0
++ {q_ds-w_min-e_short-edge} 0 {q_ds-w_min-e_short} {vdd} {q_ds-edge} {vdd} {q_ds} 0
++ {q_dl-w_min-e_long-edge} 0 {q_dl-w_min-e_long} {vdd} {q_dl-edge} {vdd} {q_dl} 0)
+Rdn dns dn 200
 
-* ring as the source, steering held off
+* pulse generator driving both steering legs, as in the top
+Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
+
+* ring
 Xring vdd_ring 0 ib_ring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 quiet quiet gear run ring_out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run ring_out int_ring
 Clogic ring_out 0 10f
 
-* line under test, PFD2 input stand-in
+* line under test, PFD2 input as its load
 Xline vdd_line 0 ib_line trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd ring_out out vcdl
-Cpfd out 0 5f
+XNpfd pfd_in out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPpfd pfd_in out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cpfd out 0 3f
 
-.csparam trun={trun} expect={expect} pulse_width={pulse_width} min_width={min_width} vdd={vdd}
+.csparam trun={trun} expect={expect} vdd={vdd} code={code} k_s={k_s}
+.csparam e_ref={e_ref} e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl}
+.csparam q_ref={q_ref} q_us={q_us} q_ul={q_ul} q_ds={q_ds} q_dl={q_dl} e_short={e_short} e_long={e_long}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -99,49 +134,103 @@ Cpfd out 0 5f
 set num_threads=1
 run
 
-* ring period over edges 3 to 11
-let t3 = -1
-let t11 = -1
-meas tran t3 when v(ring_out)=0.6 rise=3
-meas tran t11 when v(ring_out)=0.6 rise=11
-if t3 < 0 or t11 < 0
-  echo measure_failed = 1
-  quit 1
-end
-let t_ring = (t11 - t3)/8
-
-* line delay of edges 4, 6, 8 and 10
-let d4 = -1
-let d6 = -1
-let d8 = -1
-let d10 = -1
-foreach k 4 6 8 10
-  let tin = -1
-  let tout = -1
-  meas tran tin when v(ring_out)=0.6 rise=$k
-  let tfrom = tin + 0.5*t_ring
-  meas tran tout when v(out)=0.6 rise=1 td=$&tfrom
-  if tin < 0 or tout < 0
+* ring rising edges 3 to 21
+let edges = vector(22)
+let k = 3
+while k <= 21
+  let t_edge = -1
+  meas tran t_edge when v(ring_out)=0.6 rise=$&k
+  if t_edge < 0
     echo measure_failed = 1
     quit 1
   end
-  let d$k = tout - tin
+  let edges[k] = t_edge
+  let k = k + 1
+end
+let t_ring = (edges[6] - edges[3])/3
+
+* line delay of an edge, and the width and place of its leading steering pulse
+let delay = vector(22)
+let width = vector(22)
+let pulse_at = vector(22)
+let pulse_at[e_ref] = q_ref
+let pulse_at[e_us] = q_us
+let pulse_at[e_ul] = q_ul
+let pulse_at[e_ds] = q_ds
+let pulse_at[e_dl] = q_dl
+foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
+  let tin = edges[$k]
+  let tfrom = tin + 0.5*t_ring
+  let tout = -1
+  meas tran tout when v(out)=0.6 rise=1 td=$&tfrom
+  if tout < 0
+    echo measure_failed = 1
+    quit 1
+  end
+  let delay[$k] = tout - tin
+  if $k > 5
+    let tpulse = pulse_at[$k] - 0.5n
+    let s_rise = -1
+    let s_fall = -1
+    if $k = e_ds or $k = e_dl
+      meas tran s_rise when v(sd)=0.6 rise=1 td=$&tpulse
+      meas tran s_fall when v(sd)=0.6 fall=1 td=$&tpulse
+    else
+      meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
+      meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
+    end
+    if s_rise < 0 or s_fall < s_rise or s_rise > pulse_at[$k] + 2n
+      echo measure_failed = 1
+      quit 1
+    end
+    let width[$k] = s_fall - s_rise
+    let place = (0.5*(s_rise + s_fall) - tin)/delay[5]
+    if place < 0.3 or place > 0.7
+      echo pulse_outside_transit = $k
+      echo measure_failed = 1
+      quit 1
+    end
+  end
 end
 
-let f_mhz = 1e-6/t_ring
-let d_ns = d4*1e9
-let d_over_t = d4/t_ring
-let r_d_su = (d4 - d6)/pulse_width
-let r_d_sd = (d8 - d4)/pulse_width
-let r_d = (r_d_su + r_d_sd)/2
-let both_shift_ps = (d4 - d10)*1e12
-print f_mhz d_ns d_over_t r_d_su r_d_sd r_d both_shift_ps
+* shares: shift per unit of steering width, from the long-short difference
+let step_up = width[e_ul] - width[e_us]
+let step_dn = width[e_dl] - width[e_ds]
+let r_d_up = (delay[e_us] - delay[e_ul])/step_up
+let r_d_dn = (delay[e_dl] - delay[e_ds])/step_dn
+let r_d = (r_d_up + r_d_dn)/2
+let span_us = edges[e_us+3] - edges[e_us]
+let span_ul = edges[e_ul+3] - edges[e_ul]
+let span_ds = edges[e_ds+3] - edges[e_ds]
+let span_dl = edges[e_dl+3] - edges[e_dl]
+let r_i_up = (span_us - span_ul)/step_up
+let r_i_dn = (span_dl - span_ds)/step_dn
+let r_i = (r_i_up + r_i_dn)/2
+let ri_over_rd = r_i/r_d
 
-* line supply current over the same edges
-let i_avg = -1
-meas tran i_avg avg i(vline) from=$&t3 to=$&t11
-let p_line_uw = -i_avg*vdd*1e6
-print p_line_uw
+* pulse generator slope against (code+1)/8, for the record
+let gain_su = step_up/(k_s*(e_long - e_short))
+let gain_sd = step_dn/(k_s*(e_long - e_short))
+
+* line delay, and what the coincident pair leaves
+let f_mhz = 1e-6/t_ring
+let d_ns = delay[5]*1e9
+let d_over_t = delay[5]/t_ring
+let both_shift_ps = (delay[5] - delay[e_ref])*1e12
+print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
+print gain_su gain_sd both_shift_ps
+
+* supply currents over the plain cycles
+let from = edges[3]
+let to = edges[6]
+let i_line = -1
+let i_ring = -1
+meas tran i_line avg i(vline) from=$&from to=$&to
+meas tran i_ring avg i(vring) from=$&from to=$&to
+let i_line_ua = -i_line*1e6
+let i_ring_ua = -i_ring*1e6
+let p_line_uw = -i_line*vdd*1e6
+print i_line_ua i_ring_ua p_line_uw
 quit 0
 .endc
 .end
