@@ -1,84 +1,141 @@
 * pulse-width scaler, (code+1)/8 of the input width
 .subckt pulse_gen vdd vss up dn code2 code1 code0 ib su sd sub sdb
 
-* bias and code DAC
-XMp1 ib ib vdd vdd sg13_lv_pmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5u units, long L for CLM
-XMp2 vcode ib vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the +1 of code+1
-XMp3 bit0 ib vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp4 bit1 ib vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp5 bit2 ib vdd vdd sg13_lv_pmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn1 vcode code0 bit0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn2 vcode code1 bit1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn3 vcode code2 bit2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn4 vcode vcode vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate, tap steps couple in
-XCib ib vss cap_cmim w=20u l=20u $ holds the bias against the switching legs
-XCcode vcode vss cap_cmim w=20u l=20u
-Cwire1 ib vss 3f $ wire
-Cwire2 vcode vss 3f $ wire
-Cwire3 bit0 vss 1f $ wire
-Cwire4 bit1 vss 1f $ wire
-Cwire5 bit2 vss 1f $ wire
+* bias and width code
+XPib ib ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA units from the 10 uA sink
+XPd0 vcode ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the +1 of code+1
+XPd1 bit0 ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPd2 bit1 ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPd3 bit2 ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSd1 vcode code0 bit0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd2 vcode code1 bit1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd3 vcode code2 bit2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNcode vcode vcode vss vss sg13_lv_nmos w=4.3u l=2u m=4 as=1.462p ad=1.462p ps=9.28u pd=9.28u $ 7 % wider than the sinks, trims the ratio for their higher drain
+Cw_ib ib vss 5f $ wire
+Cw_vcode vcode vss 5f $ wire
+Cw_bit0 bit0 vss 1f $ wire
+Cw_bit1 bit1 vss 1f $ wire
+Cw_bit2 bit2 vss 1f $ wire
 
 * up ramp
-* The ramp is pulled down while up is high and back by eight units while su is
-* high. It rests wherever the comparator stopped it, so the threshold drops
-* out of the width. up_tap is emptied during su and shares with the ramp at the
-* next rising edge, a fixed pedestal that lifts short pulses clear of the
-* comparator and sets the common offset of about 1.4 ns. up_src gives a smaller
-* packet back at the start of su, which trims that offset.
-XMn5 up_ramp up up_tap vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ shares the tap within 0.1 ns
-XMn6 up_tap vcode vss vss sg13_lv_nmos w=5.2u l=1u as=1.768p ad=1.768p ps=11.08u pd=11.08u $ 1.3x, tap rides on the ramp
-XCtap_up up_tap vss cap_cmim w=12u l=12u $ pedestal, about 60 mV
-XMn7 up_tap su vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp6 up_src ib vdd vdd sg13_lv_pmos w=2u l=4u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
-XMp7 up_ramp sub up_src vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCsrc_up up_src vss cap_cmim w=4u l=4u $ offset trim
-XCramp_up up_ramp vss cap_cmim w=28u l=28u $ 0.11 V at 8 ns full code
-XChyst_up sub up_ramp cap_cmim w=1.8u l=1.8u $ positive feedback, about 4 mV
-Cwire6 up_ramp vss 3f $ wire
-Cwire7 up_tap vss 1f $ wire
-Cwire8 up_src vss 1f $ wire
+* The ramp is pulled down by code+1 units while the input is high and charged
+* back by eight units until the comparator trips, so it rests where it stopped
+* and the threshold and the comparator delay drop out of the width. Both
+* current sources stay on between pulses, so ib and vcode are not kicked.
+XNsu tapu vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to 0.2 V
+XSsu rampu up tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNfu vdd upb tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
+XPsu srcu ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
+XPonu onu sub srcu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPenu rampu bu onu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stops the charge two stages after the ramp crosses
+XPoffu vss su srcu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCru rampu vss cap_cmim w=17u l=17u $ 0.37 V at 8 ns and full code
 
-* up comparator and drivers
-XMp8 up_mid up vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMp9 up_busy up_ramp up_mid vdd sg13_lv_pmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR input is the comparator
-XMn8 up_busy up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn9 up_busy up_ramp vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong, fast end of su
-XMp10 sub up_busy vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn10 sub up_busy vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp11 su sub vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources the steering legs
-XMn11 su sub vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwire9 up_mid vss 1f $ wire
-Cwire10 up_busy vss 1f $ wire
-Cwire11 sub vss 2f $ wire
-Cwire12 su vss 3f $ wire
+* up pedestal
+* pedu is emptied between pulses and joins the ramp from the rising edge of up
+* to the end of su, so even a 0.1 ns input trips the comparator. The shared
+* charge does not depend on the input width because it has until the end of su
+* to settle. rstu rises slowly so that it cannot empty pedu in the gap between
+* a short input and the comparator trip.
+XSnu rampu up pedu vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSpu rampu sub pedu vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNru pedu rstu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCpu pedu vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
+XPr1u mru up vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPr2u rstu cu mru vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, rst rises in about 1 ns
+XNr1u rstu up vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNr2u rstu cu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCtu rstu vss cap_cmim w=2u l=2u
+
+* up comparator
+XPau au rampu vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, trips within a few mV at 40 mV/ns
+XNau au rampu vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XPbu bu au vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNbu bu au vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcu cu bu vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNcu cu bu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCfu cu au cap_cmim w=1.5u l=1.5u $ speeds up the trip
+
+* up gate and driver
+XPvu upb up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNvu upb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPg1u sub upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPg2u sub cu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg1u sub upb mgu vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg2u mgu cu vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPdu su sub vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sources both steering legs within 10 mV
+XNdu su sub vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* up wire
+Cw_tapu tapu vss 2f $ wire
+Cw_rampu rampu vss 5f $ wire
+Cw_pedu pedu vss 2f $ wire
+Cw_srcu srcu vss 2f $ wire
+Cw_onu onu vss 1f $ wire
+Cw_mru mru vss 1f $ wire
+Cw_rstu rstu vss 1f $ wire
+Cw_au au vss 2f $ wire
+Cw_bu bu vss 1f $ wire
+Cw_cu cu vss 2f $ wire
+Cw_upb upb vss 3f $ wire
+Cw_mgu mgu vss 1f $ wire
+Cw_sub sub vss 5f $ wire
+Cw_su su vss 10f $ wire
 
 * dn ramp
-XMn12 dn_ramp dn dn_tap vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMn13 dn_tap vcode vss vss sg13_lv_nmos w=5.2u l=1u as=1.768p ad=1.768p ps=11.08u pd=11.08u
-XCtap_dn dn_tap vss cap_cmim w=12u l=12u
-XMn14 dn_tap sd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp12 dn_src ib vdd vdd sg13_lv_pmos w=2u l=4u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
-XMp13 dn_ramp sdb dn_src vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCsrc_dn dn_src vss cap_cmim w=4u l=4u
-XCramp_dn dn_ramp vss cap_cmim w=28u l=28u
-XChyst_dn sdb dn_ramp cap_cmim w=1.8u l=1.8u
-Cwire13 dn_ramp vss 3f $ wire
-Cwire14 dn_tap vss 1f $ wire
-Cwire15 dn_src vss 1f $ wire
+XNsd tapd vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to 0.2 V
+XSsd rampd dn tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNfd vdd dnb tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
+XPsd srcd ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
+XPond ond sdb srcd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPend rampd bd ond vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stops the charge two stages after the ramp crosses
+XPoffd vss sd srcd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCrd rampd vss cap_cmim w=17u l=17u $ 0.37 V at 8 ns and full code
 
-* dn comparator and drivers
-XMp14 dn_mid dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMp15 dn_busy dn_ramp dn_mid vdd sg13_lv_pmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMn15 dn_busy dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn16 dn_busy dn_ramp vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMp16 sdb dn_busy vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn17 sdb dn_busy vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp17 sd sdb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMn18 sd sdb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwire16 dn_mid vss 1f $ wire
-Cwire17 dn_busy vss 1f $ wire
-Cwire18 sdb vss 2f $ wire
-Cwire19 sd vss 3f $ wire
+* dn pedestal
+XSnd rampd dn pedd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSpd rampd sdb pedd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNrd pedd rstd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCpd pedd vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
+XPr1d mrd dn vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPr2d rstd cd mrd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, rst rises in about 1 ns
+XNr1d rstd dn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNr2d rstd cd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCtd rstd vss cap_cmim w=2u l=2u
+
+* dn comparator
+XPad ad rampd vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, trips within a few mV at 40 mV/ns
+XNad ad rampd vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XPbd bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNbd bd ad vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcd cd bd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNcd cd bd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCfd cd ad cap_cmim w=1.5u l=1.5u $ speeds up the trip
+
+* dn gate and driver
+XPvd dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNvd dnb dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPg1d sdb dnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPg2d sdb cd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg1d sdb dnb mgd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg2d mgd cd vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPdd sd sdb vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sources both steering legs within 10 mV
+XNdd sd sdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* dn wire
+Cw_tapd tapd vss 2f $ wire
+Cw_rampd rampd vss 5f $ wire
+Cw_pedd pedd vss 2f $ wire
+Cw_srcd srcd vss 2f $ wire
+Cw_ond ond vss 1f $ wire
+Cw_mrd mrd vss 1f $ wire
+Cw_rstd rstd vss 1f $ wire
+Cw_ad ad vss 2f $ wire
+Cw_bd bd vss 1f $ wire
+Cw_cd cd vss 2f $ wire
+Cw_dnb dnb vss 3f $ wire
+Cw_mgd mgd vss 1f $ wire
+Cw_sdb sdb vss 5f $ wire
+Cw_sd sd vss 10f $ wire
 
 .ends pulse_gen
