@@ -1,19 +1,24 @@
-* osc: main ring with v2i and bias, one band at one control point and optionally both ends
+* osc: main ring with v2i and bias, one band at up to four control points
 .include corner.spice
 .include cells.spice
 
-.param band=8 vinp=0.012 vinn=0.012 ends=0 center=1024
-.param vend=0.43 vrest=0.01
-.param fest=400e6 t_en=2n tsettle=15n ncyc=4
+.param band=8 npoints=1
+.param center_a=1024 offset_a=0 center_b=1024 offset_b=0
+.param center_c=1024 offset_c=0 center_d=1024 offset_d=0
+.param vinp=0.012 vinn=0.012 tref=20n
+.param fest=400e6
+.param fest_a={fest} fest_b={fest} fest_c={fest} fest_d={fest}
+.param t_en=2n tsettle=15n ncyc=4
 .param rsrc=1k rfilt=50k redge=100p
 
-* fest is only a rough guess, to size the step and the run of each point
-.param tstep={1/(50*fest)} tcount={t_en + tsettle}
-.param tstop={tcount + 1.35*(ncyc+2)/fest}
-.param tstop_low={tcount + 1.35*(ncyc+2)/(0.8*fest)}
-.param tstop_high={tcount + 1.35*(ncyc+2)/(1.1*fest)}
+* each fest is only a rough guess, to size the step and the run of its point
+.param tcount={t_en + tsettle}
+.param tstep_a={1/(50*fest_a)} tstop_a={tcount + 1.35*(ncyc+2)/fest_a}
+.param tstep_b={1/(50*fest_b)} tstop_b={tcount + 1.35*(ncyc+2)/fest_b}
+.param tstep_c={1/(50*fest_c)} tstop_c={tcount + 1.35*(ncyc+2)/fest_c}
+.param tstep_d={1/(50*fest_d)} tstop_d={tcount + 1.35*(ncyc+2)/fest_d}
 
-.func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
+.func bit(value, weight) {vdd*(floor(value/weight + 1e-6) - 2*floor(value/(2*weight) + 1e-6))}
 
 * supplies, the chain on vdd and its loads on vload
 vdd vdd 0 {vdd}
@@ -34,18 +39,20 @@ rb3 b3s band3 {rsrc}
 rb2 b2s band2 {rsrc}
 rb1 b1s band1 {rsrc}
 rb0 b0s band0 {rsrc}
-* centering code
-vce10 ce10s 0 {bit(center, 1024)}
-vce9 ce9s 0 {bit(center, 512)}
-vce8 ce8s 0 {bit(center, 256)}
-vce7 ce7s 0 {bit(center, 128)}
-vce6 ce6s 0 {bit(center, 64)}
-vce5 ce5s 0 {bit(center, 32)}
-vce4 ce4s 0 {bit(center, 16)}
-vce3 ce3s 0 {bit(center, 8)}
-vce2 ce2s 0 {bit(center, 4)}
-vce1 ce1s 0 {bit(center, 2)}
-vce0 ce0s 0 {bit(center, 1)}
+
+* centering code, decoded from one source so that each point can alter it
+vcode code 0 {center_a}
+bce10 ce10s 0 v={bit(v(code), 1024)}
+bce9 ce9s 0 v={bit(v(code), 512)}
+bce8 ce8s 0 v={bit(v(code), 256)}
+bce7 ce7s 0 v={bit(v(code), 128)}
+bce6 ce6s 0 v={bit(v(code), 64)}
+bce5 ce5s 0 v={bit(v(code), 32)}
+bce4 ce4s 0 v={bit(v(code), 16)}
+bce3 ce3s 0 v={bit(v(code), 8)}
+bce2 ce2s 0 v={bit(v(code), 4)}
+bce1 ce1s 0 v={bit(v(code), 2)}
+bce0 ce0s 0 v={bit(v(code), 1)}
 rce10 ce10s center10 {rsrc}
 rce9 ce9s center9 {rsrc}
 rce8 ce8s center8 {rsrc}
@@ -59,8 +66,10 @@ rce1 ce1s center1 {rsrc}
 rce0 ce0s center0 {rsrc}
 
 * control inputs through the ripple filter's output resistance
-vinp inps 0 {vinp}
-vinn inns 0 {vinn}
+* PFD2 offset in seconds, UP2 filtered on inp for a positive offset
+voffset offset 0 {offset_a}
+binp inps 0 v={vinp + vdd*max(v(offset), 0)/tref}
+binn inns 0 v={vinn + vdd*max(-v(offset), 0)/tref}
 rinp inps inp {rfilt}
 rinn inns inn {rfilt}
 
@@ -82,9 +91,11 @@ xbuf vload 0 outp outn en clk_out div_clk out_buffer
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 
-.csparam ends={ends} ncyc={ncyc} nstop={ncyc+1} tcount={tcount} t_off={t_en-1n}
-.csparam tstep={tstep} tstop={tstop} tstop_low={tstop_low} tstop_high={tstop_high}
-.csparam vend={vend} vrest={vrest}
+.csparam npoints={npoints} ncyc={ncyc} nstop={ncyc+1} tcount={tcount} t_off={t_en-1n}
+.csparam tstep_a={tstep_a} tstop_a={tstop_a} tstep_b={tstep_b} tstop_b={tstop_b}
+.csparam tstep_c={tstep_c} tstop_c={tstop_c} tstep_d={tstep_d} tstop_d={tstop_d}
+.csparam center_b={center_b} offset_b={offset_b} center_c={center_c} offset_c={offset_c}
+.csparam center_d={center_d} offset_d={offset_d}
 
 .options method=trap
 
@@ -94,8 +105,8 @@ set num_threads=1
 * The ring needs about 15 ns after en rises before its frequency is within 0.1 %,
 * because the start kicks ictl_p and ictl_n, so every point counts ncyc cycles after tcount.
 
-* given point
-tran $&tstep $&tstop
+* point a
+tran $&tstep_a $&tstop_a
 meas tran outp_off find v(outp) at=$&t_off
 meas tran outn_off find v(outn) at=$&t_off
 print outp_off outn_off
@@ -109,40 +120,63 @@ if t2 > t1
   let i_ma = -i_dd*1e3
   print f_mhz i_ma
 else
-  echo "osc_failed = 1"
+  echo "point_a_failed = 1"
 end
 
-* low end, inn high
-if ends > 0
-  alter vinp dc=$&vrest
-  alter vinn dc=$&vend
-  tran $&tstep $&tstop_low
+* point b
+if npoints > 1
+  alter vcode dc=$&center_b
+  alter voffset dc=$&offset_b
+  tran $&tstep_b $&tstop_b
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
   meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
   if t2 > t1
-    let f_low_mhz = ncyc/(t2 - t1)/1e6
-    print f_low_mhz
+    let f_b_mhz = ncyc/(t2 - t1)/1e6
+    meas tran i_dd avg i(vdd) from=t1 to=t2
+    let i_b_ma = -i_dd*1e3
+    print f_b_mhz i_b_ma
   else
-    echo "low_failed = 1"
+    echo "point_b_failed = 1"
   end
 end
 
-* high end, inp high
-if ends > 0
-  alter vinp dc=$&vend
-  alter vinn dc=$&vrest
-  tran $&tstep $&tstop_high
+* point c
+if npoints > 2
+  alter vcode dc=$&center_c
+  alter voffset dc=$&offset_c
+  tran $&tstep_c $&tstop_c
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
   meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
   if t2 > t1
-    let f_high_mhz = ncyc/(t2 - t1)/1e6
-    print f_high_mhz
+    let f_c_mhz = ncyc/(t2 - t1)/1e6
+    meas tran i_dd avg i(vdd) from=t1 to=t2
+    let i_c_ma = -i_dd*1e3
+    print f_c_mhz i_c_ma
   else
-    echo "high_failed = 1"
+    echo "point_c_failed = 1"
+  end
+end
+
+* point d
+if npoints > 3
+  alter vcode dc=$&center_d
+  alter voffset dc=$&offset_d
+  tran $&tstep_d $&tstop_d
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(outp)=v(outn) rise=1 td=$&tcount
+  meas tran t2 when v(outp)=v(outn) rise=$&nstop td=$&tcount
+  if t2 > t1
+    let f_d_mhz = ncyc/(t2 - t1)/1e6
+    meas tran i_dd avg i(vdd) from=t1 to=t2
+    let i_d_ma = -i_dd*1e3
+    print f_d_mhz i_d_ma
+  else
+    echo "point_d_failed = 1"
   end
 end
 .endc

@@ -1,32 +1,69 @@
-* V-to-I for the main ring control
+* V-to-I for the main ring control, with centering DAC
 .subckt v2i vdd vss ib inp inn
 + center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
 + ictl_p ictl_n
 
-* bias input and tails, 20 uA each
-XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ long L so the tails hold their current
-XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8
-XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8
+* PMOS mirror, 2.5 uA a finger
+XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ takes the 10 uA sink, long L so the copies hold their current
+XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ 5 uA tail, same mirror as the floor
+XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
 
 * input pair, wells tied to sources for headroom
-XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
-XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
-Xrdeg s1 s2 vss rppd w=0.5u l=112u b=0 $ sets the fine span
+XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+Xrdeg s1 s2 vss rppd w=0.5u l=183u b=0 $ about 93k, sets the fine span
+XMnd1 d1 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ dummy load, keeps the pair symmetric
+XMnd2 d2 d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2
+XMnm ictl_p d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ copies the inn-side drain
 
-* pair loads, weak inversion to keep the drains low
-XMnd1 d1 d1 vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u m=12
-XMnd2 d2 d2 vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u m=12
+* floor, 22.5 uA, keeps the ring running at any input and code
+XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=9
+XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=9
+XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=9
 
-* floor current, 10 uA
-XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
-XMnf nf nf vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
+* DAC reference, 2.5 uA into 256 units, so one unit is the 9.8 nA LSB
+XMpr nr ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMnr nr nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256
 
-* control current, floor plus inn-side drain
-XMnfx ictl_p nf vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u m=2
-XMnm ictl_p d2 vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u m=12
-XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1/24 of the ring's starving PMOS
+* common cascode of floor and DAC
+* The units run in weak inversion, where 0.3 V more on the drain adds about
+* 20 % of current. The cascode holds every unit drain near the reference's
+* own drain, so the ratios and the 1023 to 1024 step stay true.
+XMcas ictl_p vcas dac vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
+XMpcb vcas ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMcb vcas vcas vb vss sg13_lv_nmos w=1.6u l=0.5u as=0.464p ad=0.464p ps=3.78u pd=3.78u $ cascode density at mid code
+XMdb vb vb vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256 $ copy of the reference
+
+* DAC, binary-weighted units switched at the drain
+* Every switch has the multiplier of its sinks, so each unit sees the same drop
+* and the same off leakage, and both stay linear in the code.
+XMc10 c10 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024
+XMs10 dac center10 c10 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024
+XMc9 c9 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512
+XMs9 dac center9 c9 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512
+XMc8 c8 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256
+XMs8 dac center8 c8 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256
+XMc7 c7 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128
+XMs7 dac center7 c7 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128
+XMc6 c6 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64
+XMs6 dac center6 c6 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64
+XMc5 c5 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32
+XMs5 dac center5 c5 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32
+XMc4 c4 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16
+XMs4 dac center4 c4 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16
+XMc3 c3 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8
+XMs3 dac center3 c3 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8
+XMc2 c2 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4
+XMs2 dac center2 c2 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4
+XMc1 c1 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2
+XMs1 dac center1 c1 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2
+XMc0 c0 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMs0 dac center0 c0 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* control outputs, 1/24 of the ring's starving devices
+XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMpm ictl_n ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1/24 of the ring's starving NMOS
+XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * wire
 Cw_ib ib vss 2f $ wire
@@ -35,6 +72,21 @@ Cw_s2 s2 vss 2f $ wire
 Cw_d1 d1 vss 2f $ wire
 Cw_d2 d2 vss 2f $ wire
 Cw_nf nf vss 2f $ wire
-Cw_ictl_p ictl_p vss 20f $ wire
+Cw_nr nr vss 5f $ wire
+Cw_dac dac vss 3f $ wire
+Cw_vcas vcas vss 2f $ wire
+Cw_vb vb vss 1f $ wire
+Cw_c10 c10 vss 0.5f $ wire
+Cw_c9 c9 vss 0.5f $ wire
+Cw_c8 c8 vss 0.5f $ wire
+Cw_c7 c7 vss 0.5f $ wire
+Cw_c6 c6 vss 0.5f $ wire
+Cw_c5 c5 vss 0.5f $ wire
+Cw_c4 c4 vss 0.5f $ wire
+Cw_c3 c3 vss 0.5f $ wire
+Cw_c2 c2 vss 0.5f $ wire
+Cw_c1 c1 vss 0.5f $ wire
+Cw_c0 c0 vss 0.5f $ wire
+Cw_ictl_p ictl_p vss 30f $ wire
 Cw_ictl_n ictl_n vss 20f $ wire
 .ends v2i

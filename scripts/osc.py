@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning range of the main ring: every band at both control ends and mid-range."""
+"""Main ring with V-to-I and centering DAC: tuning range, oscillator gain, DAC steps."""
 
 import argparse
 import math
@@ -12,24 +12,60 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 DECK = sim.ROOT / "benches" / "osc.sp"
+DAC_DECK = sim.ROOT / "benches" / "v2i.sp"
 CELLS = ["bias", "v2i", "main_ring", "out_buffer"]
 BANDS = 16
 
-# v2i inputs (vinp, vinn) at mid-range, the deck adds both ends with ends=1
+# v2i inputs (vinp, vinn) at zero PFD2 offset, a reset-width pulse each
 MID = (0.012, 0.012)
+
+# Centering code and PFD2 offset
+CODE_MID = 1024
+CODE_MAX = 2047
+OFFSET_END = 7e-9
+REF_PERIOD = 20e-9
+
+# (code, offset) of each point. A band's range is what the centering code and
+# the V-to-I reach together, so its ends take both at their ends.
+BAND_POINTS = [(CODE_MID, 0.0), (0, -OFFSET_END), (CODE_MAX, OFFSET_END)]
+GAIN_POINTS = [(CODE_MID, -OFFSET_END), (CODE_MID, OFFSET_END), (0, 0.0), (CODE_MAX, 0.0)]
+
+# Oscillator gain is taken at the band nearest each ratio's output at mid code
+GAIN_TARGETS = {"n6": 300e6, "n12": 600e6}
+POWER_TARGET_HZ = 600e6
 
 # Reference range of DR-8, for the spread the bands can absorb
 REF_LOW_GHZ = 0.27
 REF_HIGH_GHZ = 0.66
 
-# Rough mid-range frequency of band 0 and the band step, for run lengths only
+# Rough frequencies, for run lengths only: band 0 at mid code, the band step,
+# and each point over its band's mid, a little low so that the run is long enough
 EST_BAND0_HZ = 830e6
 EST_STEP = 1.076
+EST_POINT = {(CODE_MID, 0.0): 0.9, (0, -OFFSET_END): 0.6, (CODE_MAX, OFFSET_END): 1.15,
+             (CODE_MID, -OFFSET_END): 0.8, (CODE_MID, OFFSET_END): 0.95,
+             (0, 0.0): 0.7, (CODE_MAX, 0.0): 1.05}
 RETRIES = 2
+SLOTS = "abcd"
 
 
 class FigureError(ValueError):
     pass
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FigureError(f"{what}: non-numeric value {value!r}")
+    if not math.isfinite(value):
+        raise FigureError(f"{what}: bad value {value!r}")
+    return float(value)
+
+
+def _frequency(value, what):
+    value = _number(value, what)
+    if value <= 0:
+        raise FigureError(f"{what}: bad frequency {value!r}")
+    return value
 
 
 def _check(bands):
@@ -40,17 +76,10 @@ def _check(bands):
     for index, band in enumerate(bands):
         if band is None or len(band) != 3:
             raise FigureError(f"band {index}: expected (low, mid, high)")
-        values = []
-        for value in band:
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise FigureError(f"band {index}: non-numeric value {value!r}")
-            if not math.isfinite(value) or value <= 0:
-                raise FigureError(f"band {index}: bad frequency {value!r}")
-            values.append(float(value))
-        low, mid, high = values
+        low, mid, high = (_frequency(value, f"band {index}") for value in band)
         if not low < mid < high:
             raise FigureError(f"band {index}: low, mid, high out of order ({low}, {mid}, {high})")
-        checked.append(tuple(values))
+        checked.append((low, mid, high))
     return checked
 
 
@@ -98,26 +127,160 @@ def figures(bands):
     return result
 
 
+def nearest_band(mids, target):
+    """Band whose mid frequency is nearest target in ratio; mids maps band to Hz."""
+    if not mids:
+        raise FigureError("no bands to choose from")
+    return min(mids, key=lambda band: abs(math.log(_frequency(mids[band], f"band {band}") / target)))
+
+
+def gain_figures(mid, low, high, code_low, code_high, offset=OFFSET_END):
+    """Oscillator gain over +-offset of PFD2 at mid code, and the centering span at
+    zero offset, from frequencies in Hz. K_t is the chord over the whole offset."""
+    mid = _frequency(mid, "mid")
+    low, high = _frequency(low, "offset low"), _frequency(high, "offset high")
+    code_low, code_high = _frequency(code_low, "code low"), _frequency(code_high, "code high")
+    if not low < mid < high:
+        raise FigureError(f"frequency does not rise with PFD2 offset ({low}, {mid}, {high})")
+    if not code_low < mid < code_high:
+        raise FigureError(f"frequency does not rise with the centering code ({code_low}, {mid}, {code_high})")
+    k_t = (high - low) / (2 * offset)
+    return {
+        "kt_mhz_per_ns": k_t * 1e-15,
+        "kt_frac_pct_per_ns": k_t / mid * 1e-9 * 100,
+        "fine_low_pct": (low / mid - 1) * 100,
+        "fine_high_pct": (high / mid - 1) * 100,
+        "center_span_low_pct": (1 - code_low / mid) * 100,
+        "center_span_high_pct": (code_high / mid - 1) * 100,
+    }
+
+
+def power_at(points, target, vdd):
+    """Supply power in mW at target Hz, linear between the two measured points
+    that bracket it; points are (f Hz, current mA)."""
+    checked = sorted((_frequency(f, "point"), _number(i, "current")) for f, i in points)
+    for (f1, i1), (f2, i2) in zip(checked, checked[1:]):
+        if f1 <= target <= f2 and f2 > f1:
+            return vdd * (i1 + (i2 - i1) * (target - f1) / (f2 - f1))
+    raise FigureError(f"{target / 1e6:.0f} MHz is outside the measured points")
+
+
+def read_columns(path, count=2):
+    """Numeric columns of an ngspice wrdata file with a header line."""
+    path = Path(path)
+    if not path.exists():
+        raise FigureError(f"missing {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()):
+        fields = line.split()
+        if number == 0 or not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError(f"{path}: unparsed line {number + 1}: {line!r}") from None
+        if len(values) != count or not all(math.isfinite(v) for v in values):
+            raise FigureError(f"{path}: bad line {number + 1}: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise FigureError(f"{path}: no data")
+    return [list(column) for column in zip(*rows)]
+
+
+def dac_figures(codes, currents):
+    """Steps of the centering DAC from the control current at every code."""
+    if len(codes) != CODE_MAX + 1 or len(currents) != CODE_MAX + 1:
+        raise FigureError(f"expected {CODE_MAX + 1} codes, got {len(codes)}")
+    if any(round(code) != index or abs(code - index) > 1e-6 for index, code in enumerate(codes)):
+        raise FigureError("codes are not 0 to 2047 in order")
+    currents = [_number(value, "DAC current") for value in currents]
+    lsb = (currents[-1] - currents[0]) / CODE_MAX
+    if lsb <= 0:
+        raise FigureError("control current does not rise with the centering code")
+    dnl = [(b - a) / lsb - 1 for a, b in zip(currents, currents[1:])]
+    worst = max(range(len(dnl)), key=lambda index: abs(dnl[index]))
+    return {
+        "center_dnl_lsb": abs(dnl[worst]),
+        "center_dnl_code": worst + 1,
+        "center_monotonic": 1.0 if min(dnl) > -1 else 0.0,
+        "center_lsb_ppm": lsb / currents[CODE_MID] * 1e6,
+    }
+
+
 def estimate_hz(band):
     """Rough mid-range frequency of a band, only used to size its time step and run."""
     return EST_BAND0_HZ * EST_STEP ** (-band)
 
 
-def run_band(base, band, prepared):
-    """Mid-range and both ends of one band in one ngspice run, in Hz, and the mid-range current."""
-    rundir = Path(base) / f"band{band:02d}"
+def run_points(rundir, band, points, prepared):
+    """Frequency in Hz and supply current in mA at up to four (code, offset) points
+    of one band, in one ngspice run."""
     sim.prepare(rundir, *prepared)
-    fest = estimate_hz(band)
+    scale = 1.0
     for _ in range(RETRIES + 1):
-        params = dict(band=band, vinp=MID[0], vinn=MID[1], ends=1, fest=f"{fest:.4g}")
+        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1])
+        for slot, (code, offset) in zip(SLOTS, points):
+            params[f"center_{slot}"] = code
+            params[f"offset_{slot}"] = f"{offset:.4g}"
+            params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT[(code, offset)]:.4g}"
         deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), params)
         values = sim.run(rundir, deck)
-        names = ("f_low_mhz", "f_mhz", "f_high_mhz")
-        if all(name in values for name in names) and "i_ma" in values:
-            return band, tuple(values[name] * 1e6 for name in names), values["i_ma"]
+        names = [("f_mhz", "i_ma")] + [(f"f_{s}_mhz", f"i_{s}_ma") for s in SLOTS[1:len(points)]]
+        if all(f in values and i in values for f, i in names):
+            return [(values[f] * 1e6, values[i]) for f, i in names]
         # A run too short for the cycles it counts: the guess was too high, so retry longer
-        fest /= 2
+        scale /= 2
     raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
+
+
+def run_dac(rundir, prepared):
+    """Control current at every centering code (v2i deck)."""
+    sim.prepare(rundir, *prepared)
+    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text())
+    sim.run(rundir, deck)
+    return read_columns(Path(rundir) / "center_dac.txt")
+
+
+def tuning(base, prepared, pool):
+    """Every band at mid code and at both ends."""
+    runs = {band: pool.submit(run_points, base / f"band{band:02d}", band, BAND_POINTS, prepared)
+            for band in range(BANDS)}
+    measured = {band: run.result() for band, run in runs.items()}
+    bands = []
+    for band in range(BANDS):
+        (mid, _), (low, _), (high, _) = measured[band]
+        bands.append((low, mid, high))
+    result = figures(bands)
+    for band in range(BANDS):
+        result[f"band_{band}_mid_ma"] = measured[band][0][1]
+    return result, {band: measured[band][0] for band in range(BANDS)}
+
+
+def gains(base, prepared, pool, mids, vdd):
+    """Oscillator gain and centering span at the bands nearest 300 and 600 MHz."""
+    chosen = {name: nearest_band({b: f for b, (f, _) in mids.items()}, target)
+              for name, target in GAIN_TARGETS.items()}
+    runs = {name: pool.submit(run_points, base / f"gain_{name}", band, GAIN_POINTS, prepared)
+            for name, band in chosen.items()}
+    result = {}
+    spans_low, spans_high = [], []
+    for name, band in chosen.items():
+        (low, i_low), (high, i_high), (code_low, i_code_low), (code_high, i_code_high) = runs[name].result()
+        mid, i_mid = mids[band]
+        one = gain_figures(mid, low, high, code_low, code_high)
+        result[f"band_{name}"] = band
+        result[f"kt_mhz_per_ns_{name}"] = one["kt_mhz_per_ns"]
+        result[f"kt_frac_{name}_pct_per_ns"] = one["kt_frac_pct_per_ns"]
+        result[f"fine_low_{name}_pct"] = one["fine_low_pct"]
+        result[f"fine_high_{name}_pct"] = one["fine_high_pct"]
+        spans_low.append(one["center_span_low_pct"])
+        spans_high.append(one["center_span_high_pct"])
+        if name == "n12":
+            points = [(mid, i_mid), (low, i_low), (high, i_high), (code_low, i_code_low), (code_high, i_code_high)]
+            result["power_600_mw"] = power_at(points, POWER_TARGET_HZ, vdd)
+    result["center_span_low_pct"] = min(spans_low)
+    result["center_span_high_pct"] = min(spans_high)
+    return result
 
 
 def main(argv=None):
@@ -133,22 +296,18 @@ def main(argv=None):
     else:
         prepared = (None, None)
 
-    freqs = {}
-    currents = {}
     try:
+        codes, currents = run_dac(base / "dac", prepared)
+        result = dac_figures(codes, currents)
+        vdd = sim.corner_vdd(base / "dac")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            runs = [pool.submit(run_band, base, band, prepared) for band in range(BANDS)]
-            for future in runs:
-                band, triple, current = future.result()
-                freqs[band] = triple
-                currents[band] = current
-        result = figures([freqs[band] for band in range(BANDS)])
+            tuned, mids = tuning(base, prepared, pool)
+            result.update(tuned)
+            result.update(gains(base, prepared, pool, mids, vdd))
     except (sim.SimError, FigureError, KeyError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
-    for band in range(BANDS):
-        result[f"band_{band}_mid_ma"] = currents[band]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

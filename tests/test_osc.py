@@ -109,3 +109,119 @@ def test_garbled_value_raises(bad):
     bands[8] = (low, bad, high)
     with pytest.raises(osc.FigureError):
         osc.figures(bands)
+
+
+def test_nearest_band_in_ratio():
+    mids = {band: 750e6 / 1.08 ** band for band in range(osc.BANDS)}
+    assert osc.nearest_band(mids, 600e6) == 3  # 595 MHz
+    assert osc.nearest_band(mids, 300e6) == 12  # 298 MHz
+    with pytest.raises(osc.FigureError):
+        osc.nearest_band({}, 600e6)
+    with pytest.raises(osc.FigureError):
+        osc.nearest_band({0: math.nan}, 600e6)
+
+
+def test_gain_known_answer():
+    # 600 MHz, -7 % and +7 % over -7 and +7 ns, centering -20 % and +18 %
+    result = osc.gain_figures(600e6, 558e6, 642e6, 480e6, 708e6)
+    assert result["kt_mhz_per_ns"] == pytest.approx(6.0, rel=1e-9)
+    assert result["kt_frac_pct_per_ns"] == pytest.approx(1.0, rel=1e-9)
+    assert result["fine_low_pct"] == pytest.approx(-7.0)
+    assert result["fine_high_pct"] == pytest.approx(7.0)
+    assert result["center_span_low_pct"] == pytest.approx(20.0)
+    assert result["center_span_high_pct"] == pytest.approx(18.0)
+
+
+def test_gain_swapped_offset_raises():
+    with pytest.raises(osc.FigureError):
+        osc.gain_figures(600e6, 642e6, 558e6, 480e6, 708e6)
+
+
+def test_gain_swapped_code_raises():
+    with pytest.raises(osc.FigureError):
+        osc.gain_figures(600e6, 558e6, 642e6, 708e6, 480e6)
+
+
+@pytest.mark.parametrize("bad", [math.nan, -1.0, 0.0, None, "6e8"])
+def test_gain_garbled_raises(bad):
+    with pytest.raises(osc.FigureError):
+        osc.gain_figures(bad, 558e6, 642e6, 480e6, 708e6)
+
+
+def test_power_interpolates_between_bracketing_points():
+    points = [(500e6, 1.0), (700e6, 2.0), (550e6, 1.2), (650e6, 1.6)]
+    # 600 MHz lies between 550 (1.2 mA) and 650 MHz (1.6 mA), so 1.4 mA at 1.2 V
+    assert osc.power_at(points, 600e6, 1.2) == pytest.approx(1.68)
+    assert osc.power_at(points[::-1], 600e6, 1.2) == pytest.approx(1.68)
+
+
+def test_power_outside_points_raises():
+    with pytest.raises(osc.FigureError):
+        osc.power_at([(500e6, 1.0), (550e6, 1.1)], 600e6, 1.2)
+    with pytest.raises(osc.FigureError):
+        osc.power_at([(500e6, math.nan), (700e6, 1.1)], 600e6, 1.2)
+
+
+def dac_line(lsb=0.01, offset=20.0):
+    return list(range(osc.CODE_MAX + 1)), [offset + lsb * code for code in range(osc.CODE_MAX + 1)]
+
+
+def test_dac_ideal_line():
+    codes, currents = dac_line()
+    result = osc.dac_figures(codes, currents)
+    assert result["center_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["center_monotonic"] == 1.0
+    assert result["center_lsb_ppm"] == pytest.approx(0.01 / 30.24 * 1e6)
+
+
+@pytest.mark.parametrize("where, size", [(32, 0.5), (1024, -1.5), (1500, 2.0)])
+def test_dac_worst_step_is_picked(where, size):
+    codes, currents = dac_line()
+    # one step of (1 + size) LSB, all codes from there on shifted
+    currents = [value + (size * 0.01 if code >= where else 0.0) for code, value in zip(codes, currents)]
+    result = osc.dac_figures(codes, currents)
+    lsb = (currents[-1] - currents[0]) / osc.CODE_MAX
+    assert result["center_dnl_code"] == where
+    assert result["center_dnl_lsb"] == pytest.approx(abs((1 + size) * 0.01 / lsb - 1), rel=1e-6)
+    assert result["center_monotonic"] == (0.0 if size < -1 else 1.0)
+
+
+def test_dac_falling_current_raises():
+    codes, currents = dac_line()
+    with pytest.raises(osc.FigureError):
+        osc.dac_figures(codes, currents[::-1])
+
+
+def test_dac_short_or_garbled_raises():
+    codes, currents = dac_line()
+    with pytest.raises(osc.FigureError):
+        osc.dac_figures(codes[:-1], currents[:-1])
+    with pytest.raises(osc.FigureError):
+        osc.dac_figures(codes[::-1], currents)
+    currents[7] = math.nan
+    with pytest.raises(osc.FigureError):
+        osc.dac_figures(codes, currents)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "dac.txt"
+    path.write_text(" v-sweep  i_code_ua\n 0.0 1.5\n 1.0 2.5e+00\n")
+    assert osc.read_columns(path) == [[0.0, 1.0], [1.5, 2.5]]
+
+
+def test_read_columns_fails(tmp_path):
+    with pytest.raises(osc.FigureError):
+        osc.read_columns(tmp_path / "missing.txt")
+    path = tmp_path / "dac.txt"
+    path.write_text(" v-sweep  i_code_ua\n")
+    with pytest.raises(osc.FigureError):
+        osc.read_columns(path)
+    path.write_text(" v-sweep  i_code_ua\n 0.0 1.5\n 1.0 nan\n")
+    with pytest.raises(osc.FigureError):
+        osc.read_columns(path)
+    path.write_text(" v-sweep  i_code_ua\n 0.0 1.5\n 1.0 abc\n")
+    with pytest.raises(osc.FigureError):
+        osc.read_columns(path)
+    path.write_text(" v-sweep  i_code_ua\n 0.0 1.5 7.0\n")
+    with pytest.raises(osc.FigureError):
+        osc.read_columns(path)
