@@ -1,14 +1,10 @@
-* PFD2 ripple filter, two-section rppd and cmim ladder
+* PFD2 ripple filter, one rppd and cmim section
 .subckt ripple_filter vdd vss in out
 
-* first section, low impedance
-XR1 in mid vss rppd w=1u l=20.6u b=0 $ 5.4k, with C1 sets the low pole
-XC1 mid vss cap_cmim w=34.6u l=34.6u $ 1.8p, bulk of the area
-Cwire1 mid vss 3f $ wire
-
-* second section, high impedance
-XR2 mid out vss rppd w=1u l=363u b=0 $ 94.6k, keeps series R under 100k
-XC2 out vss cap_cmim w=9.6u l=9.6u $ 138f, v2i gate adds about 20f
-Cwire2 out vss 2f $ wire
+* One section only. Two poles at or below 13.5 MHz would add at least 24 ns of
+* delay, and the loop's latency budget leaves the filter about 15 ns.
+XR1 in out vss rppd w=0.5u l=76u b=0 $ about 40k, 20 times the detector's own output resistance
+XC1 out vss cap_cmim w=14.35u l=14.35u $ 0.32p, with the v2i gate puts the pole at 11 MHz at tt
+Cw_out out vss 3f $ wire
 
 .ends ripple_filter
