@@ -14,25 +14,25 @@ XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m
 Xrdeg s1 s2 vss rppd w=0.5u l=183u b=0 $ about 93k, sets the fine span
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ dummy load, keeps the pair symmetric
 XMnd2 d2 d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2
-XMnm ictl_p d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half the inn-side drain
+XMnm ictl_p d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ copies the inn-side drain
 
-* floor, 11.25 uA, keeps the ring running at any input and code
-XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=5
-XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=10
-XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=9
+* floor, 20 uA, keeps the ring running at any input and code
+XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3
+XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=3
+XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8 $ 8/3 of its diode to save supply current
 
-* DAC reference, 2.5 uA into 512 units, so one unit is the 4.9 nA LSB
+* DAC reference, 2.5 uA into 205 units, so one unit is the 12.2 nA LSB
 XMpr nr ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMnr nr nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512
+XMnr nr nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=205 $ code 2047 reaches +16 % at slow
 
 * common cascode of floor and DAC
 * The units run in weak inversion, where 0.3 V more on the drain adds about
 * 20 % of current. The cascode holds every unit drain near the reference's
 * own drain, so the ratios and the 1023 to 1024 step stay true.
-XMcas ictl_p vcas dac vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+XMcas ictl_p vcas dac vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
 XMpcb vcas ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMcb vcas vcas vb vss sg13_lv_nmos w=1.6u l=0.5u as=0.464p ad=0.464p ps=3.78u pd=3.78u $ cascode density at mid code
-XMdb vb vb vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512 $ copy of the reference
+XMdb vb vb vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=205 $ copy of the reference
 
 * DAC, binary-weighted units switched at the drain
 * Every switch has the multiplier of its sinks, so each unit sees the same drop
@@ -60,10 +60,12 @@ XMs1 dac center1 c1 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u
 XMc0 c0 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMs0 dac center0 c0 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* control outputs, 1/48 of the ring's starving devices
-XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpm ictl_n ictl_p vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=1u l=0.26u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* control outputs, 1/24 of the ring's starving devices
+* Keep these copies at 1/24. At 1/48 the ring's start kicks ictl_p and ictl_n
+* for over 15 ns and the osc bench reads 2.7 % high.
+XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMpm ictl_n ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * wire
 Cw_ib ib vss 2f $ wire

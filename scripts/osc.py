@@ -152,6 +152,7 @@ def gain_figures(mid, low, high, code_low, code_high, offset=OFFSET_END):
         "fine_high_pct": (high / mid - 1) * 100,
         "center_span_low_pct": (1 - code_low / mid) * 100,
         "center_span_high_pct": (code_high / mid - 1) * 100,
+        "center_lsb_ppm": math.log(code_high / code_low) / CODE_MAX * 1e6,
     }
 
 
@@ -203,7 +204,7 @@ def dac_figures(codes, currents):
         "center_dnl_lsb": abs(dnl[worst]),
         "center_dnl_code": worst + 1,
         "center_monotonic": 1.0 if min(dnl) > -1 else 0.0,
-        "center_lsb_ppm": lsb / currents[CODE_MID] * 1e6,
+        "center_lsb_current_ppm": lsb / currents[CODE_MID] * 1e6,
     }
 
 
@@ -273,6 +274,7 @@ def gains(base, prepared, pool, mids, vdd):
         result[f"kt_frac_{name}_pct_per_ns"] = one["kt_frac_pct_per_ns"]
         result[f"fine_low_{name}_pct"] = one["fine_low_pct"]
         result[f"fine_high_{name}_pct"] = one["fine_high_pct"]
+        result[f"center_lsb_{name}_ppm"] = one["center_lsb_ppm"]
         spans_low.append(one["center_span_low_pct"])
         spans_high.append(one["center_span_high_pct"])
         if name == "n12":

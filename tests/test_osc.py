@@ -130,6 +130,7 @@ def test_gain_known_answer():
     assert result["fine_high_pct"] == pytest.approx(7.0)
     assert result["center_span_low_pct"] == pytest.approx(20.0)
     assert result["center_span_high_pct"] == pytest.approx(18.0)
+    assert result["center_lsb_ppm"] == pytest.approx(math.log(708 / 480) / 2047 * 1e6)
 
 
 def test_gain_swapped_offset_raises():
@@ -171,7 +172,7 @@ def test_dac_ideal_line():
     result = osc.dac_figures(codes, currents)
     assert result["center_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert result["center_monotonic"] == 1.0
-    assert result["center_lsb_ppm"] == pytest.approx(0.01 / 30.24 * 1e6)
+    assert result["center_lsb_current_ppm"] == pytest.approx(0.01 / 30.24 * 1e6)
 
 
 @pytest.mark.parametrize("where, size", [(32, 0.5), (1024, -1.5), (1500, 2.0)])
