@@ -5,7 +5,7 @@
 
 .param ratio=12 band=8 code=5 trim=128 fine=32 frac=0 center=1024
 .param t_run=100n t_div=95n tstop=4.1u tstep=50p
-.param t_en=2n t_pfd2=125n t_main=90n
+.param t_en=10n t_pfd2=125n t_main=130n
 .param rsrc=1k redge=100p
 
 * bit of a code
@@ -179,7 +179,9 @@ run
 rusage time totiter traniter tranpoints
 let idd = -i(vdd)
 let ref_p = xdut.ref_p
-wrdata loop_wave.txt ref_p div clk_out idd fine0 xdut.vf_p xdut.vf_n iring xdut.delayed
+let up_main = xdut.up
+let dn_main = xdut.dn
+wrdata loop_wave.txt ref_p div clk_out idd up_main dn_main fine0 xdut.vf_p xdut.vf_n iring xdut.delayed
 print length(time)
 .endc
 .end

@@ -30,9 +30,11 @@ STANDIN = sim.ROOT / "benches" / "standin"
 # loop timing: the integrating ring starts on a reference rising edge, its
 # delayed edge meets the reference falling edge 1.5 periods later
 T_RUN = 100e-9
+T_EN = 10e-9
 RUN_TIME = 4e-6
 SETTLED = 1e-6
 PHASE_STEP = 2e-9
+FIRST_PULSE_MAX = 3e-9
 
 BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_filter",
           "v2i", "main_ring", "out_buffer", "divider"]
@@ -84,14 +86,28 @@ def nearest_band(measure_mid, target, first):
 
 def gain_code(k_t, r_d, crossover=1.1e6, ratio=RATIO):
     """Pulse-width code that puts the loop crossover at crossover: the proportional
-    path gives |L| = K_t k_s r_D / (N f_ref w) there, and k_s = (code+1)/8."""
+    path gives |L| = K_t k_s r_D / (N f_ref w) there, and k_s = (code+1)/8.
+    The code is not clamped, so a loop that needs more than 0 to 7 shows it."""
     if k_t <= 0 or r_d <= 0:
         raise PresetError(f"no loop gain from K_t {k_t} and r_D {r_d}")
     k_s = ratio * F_REF * 2 * math.pi * crossover / (k_t * r_d)
-    return min(7, max(0, round(8 * k_s - 1)))
+    return round(8 * k_s - 1)
 
 
-def corner_presets(rundir, header, cells, log):
+def line_share(line):
+    """Proportional share r_D of the line bench: the mean of both signs where it
+    prints them, else its single figure."""
+    signs = [key for key in ("r_d_up", "r_d_dn") if key in line]
+    if len(signs) == 1:
+        raise PresetError(f"vcdl bench printed {signs[0]} without its other sign")
+    if signs:
+        return (line["r_d_up"] + line["r_d_dn"]) / 2
+    if "r_d" not in line:
+        raise PresetError("vcdl bench printed no r_d")
+    return line["r_d"]
+
+
+def corner_presets(rundir, header, cells, log, band_offset=0):
     """Block runs at the corner: integrator trim fit, line delay and share, band
     nearest N f_ref at mid-range, oscillator gain there, and the gain code."""
     prepared = (header, cells)
@@ -102,9 +118,9 @@ def corner_presets(rundir, header, cells, log):
         deck = sim.write_deck(linedir, VCDL.name, VCDL.read_text(),
                               dict(trim=fit["trim"], fine=fit["fine"]))
         line = sim.run(linedir, deck)
-        for key in ("d_over_t", "r_d"):
-            if key not in line:
-                raise PresetError(f"vcdl bench printed no {key}, see {linedir}")
+        if "d_over_t" not in line:
+            raise PresetError(f"vcdl bench printed no d_over_t, see {linedir}")
+        line["r_d"] = line_share(line)
         return fit, line
 
     def band_and_gain():
@@ -135,20 +151,25 @@ def corner_presets(rundir, header, cells, log):
     vdd = sim.corner_vdd(rundir / "vcdl")
     offset = 2 * KT_SWING / vdd * T_REF
     k_t = (high - low) / offset
-    code = gain_code(k_t, line["r_d"])
+    wanted = gain_code(k_t, line["r_d"])
+    code = min(7, max(0, wanted))
+    best = band
+    band += band_offset
+    if not 0 <= band < osc.BANDS:
+        raise PresetError(f"band {best} moved by {band_offset} leaves the bank")
     figures = {
         "preset_trim": fit["trim"], "preset_fine": fit["fine"], "preset_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
         "trim_fit_runs": fit["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
-        "preset_band": band, "band_mid_mhz": mids[band] / 1e6,
-        "k_t_mhz_per_ns": k_t * 1e-15, "preset_code": code,
+        "preset_band": band, "band_offset": band_offset, "band_mid_mhz": mids[best] / 1e6,
+        "k_t_mhz_per_ns": k_t * 1e-15, "gain_code_wanted": wanted, "preset_code": code,
         "filter_pole1_mhz": poles["pole1_mhz"], "filter_pole2_mhz": poles["pole2_mhz"],
         "filter_h50_db": poles["h50_db"], "filter_delay_ns": poles["delay_ns"],
     }
     presets = {"ratio": RATIO, "band": band, "code": code, "trim": fit["trim"],
                "fine": fit["fine"], "frac": round(fit["frac"] * 2 ** FRAC_BITS)}
-    return presets, figures, mids[band]
+    return presets, figures, mids[best]
 
 
 def build_logic(rundir):
@@ -168,29 +189,52 @@ def swap_standins(cells_text, names):
     return cells_text
 
 
-def loop_params(presets, div_latency_cycles, f_out):
-    """Deck parameters for the sequence: the first divider edge is placed PHASE_STEP
-    after the reference edge two periods after the ring start."""
-    first_edge = T_RUN + 2 * T_REF
-    t_div = first_edge + PHASE_STEP - div_latency_cycles / f_out
+FIRST_EDGE = T_RUN + 2 * T_REF
+
+
+def loop_params(presets, div_latency_cycles, f_out, shift=0.0, run_time=RUN_TIME):
+    """Deck parameters for the sequence. The first divider edge is placed PHASE_STEP
+    after the reference edge two periods after the ring start, and shift moves the
+    main ring's start and the divider's release together.
+
+    The main PFD is released on the reference falling edge before that divider edge.
+    Released earlier, the reference edge before it would set UP for a whole cycle."""
+    t_div = FIRST_EDGE + PHASE_STEP - div_latency_cycles / f_out + shift
     params = dict(presets)
     params.update({
+        "t_en": f"{T_EN + shift:.6g}",
         "t_run": f"{T_RUN:.4g}",
         "t_div": f"{t_div:.6g}",
-        "t_main": f"{T_RUN + T_REF / 2:.4g}",
+        "t_main": f"{T_RUN + 1.5 * T_REF:.4g}",
         "t_pfd2": f"{T_RUN + 1.25 * T_REF:.4g}",
-        "tstop": f"{T_RUN + RUN_TIME:.4g}",
+        "tstop": f"{T_RUN + run_time:.6g}",
     })
     return params
 
 
-def figures_from_wave(path, vdd):
-    wave = measure.read_wrdata(path, ["ref_p", "div", "clk_out", "idd"])
+def first_divider_error(path, vdd):
+    """Error of the first divider edge against its reference edge, from a run that
+    stops soon after it."""
+    wave = measure.read_wrdata(path, ["ref_p", "div"])
+    ref_edges = measure.crossings(wave["time"], wave["ref_p"], vdd / 2, rising=True)
+    div_edges = measure.crossings(wave["time"], wave["div"], vdd / 2, rising=True)
+    if div_edges.size == 0:
+        raise measure.MeasureError(f"no divider edge in {path}")
+    times, errors = measure.phase_errors(ref_edges, div_edges[:1], T_REF)
+    if errors.size == 0:
+        raise measure.MeasureError(f"first divider edge of {path} is far from every reference edge")
+    return float(errors[0])
+
+
+def figures_from_wave(path, vdd, run_time=RUN_TIME):
+    wave = measure.read_wrdata(path, ["ref_p", "div", "clk_out", "idd", "up_main", "dn_main"])
     half = vdd / 2
     ref_edges = measure.crossings(wave["time"], wave["ref_p"], half, rising=True)
     div_edges = measure.crossings(wave["time"], wave["div"], half, rising=True)
     out_edges = measure.crossings(wave["time"], wave["clk_out"], half, rising=True)
-    stop = T_RUN + RUN_TIME
+    _, first_width = measure.first_pulse(wave["time"], wave["up_main"], wave["dn_main"], half,
+                                         T_RUN + 1.5 * T_REF)
+    stop = T_RUN + run_time
     start = stop - SETTLED
     times, errors = measure.phase_errors(ref_edges, div_edges, T_REF)
     lock = measure.lock_figures(ref_edges, times, errors, start, stop)
@@ -199,6 +243,7 @@ def figures_from_wave(path, vdd):
         "static_phase_error_ps": abs(lock["mean_s"]) * 1e12,
         "phase_deviation_ps": lock["deviation_s"] * 1e12,
         "initial_phase_error_ps": errors[0] * 1e12 if errors.size else math.nan,
+        "first_pulse_ns": first_width * 1e9,
         "settling_us": (measure.settling_time(times, errors, lock["mean_s"]) - T_RUN) * 1e6,
         "spur_dbc": measure.spur_dbc(out_edges, F_REF, start, stop),
         "power_mw": measure.average_power(wave["time"], wave["idd"], vdd, start, stop) * 1e3,
@@ -215,7 +260,12 @@ def main(argv=None):
     parser.add_argument("--standin", default="", help="bring-up: blocks replaced by stand-ins")
     parser.add_argument("--preset", action="append", default=[], help="bring-up: NAME=VALUE deck parameter")
     parser.add_argument("--no-blocks", action="store_true", help="bring-up: skip the block runs, fixed presets")
+    parser.add_argument("--band-offset", type=int, default=0, help="run with the band K steps off its best")
+    parser.add_argument("--run-time", type=float, default=RUN_TIME * 1e6, help="loop run after the ring start, in us")
     args = parser.parse_args(argv)
+    run_time = args.run_time * 1e-6
+    if run_time < SETTLED + 5 * T_REF:
+        parser.error(f"a run of {args.run_time} us leaves no settled window of {SETTLED * 1e6:g} us")
 
     rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/loop")
     standins = [name for name in args.standin.split(",") if name]
@@ -231,30 +281,56 @@ def main(argv=None):
     overrides = dict(item.split("=", 1) for item in args.preset)
     before = trim_fit.cpu_seconds()
     if args.no_blocks:
-        presets = {"ratio": RATIO, "band": 8, "code": 5, "trim": 128, "fine": 32, "frac": 0}
+        presets = {"ratio": RATIO, "band": 8 + args.band_offset, "code": 5, "trim": 128, "fine": 32, "frac": 0}
         figures, f_band = {}, RATIO * F_REF
     else:
-        presets, figures, f_band = corner_presets(rundir, header, cells, log=lambda line: print(line, file=sys.stderr))
+        presets, figures, f_band = corner_presets(rundir, header, cells, band_offset=args.band_offset,
+                                                  log=lambda line: print(line, file=sys.stderr))
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO
     f_out = f_band
 
-    loopdir = sim.prepare(rundir / "loop", header, cells)
-    vdd = sim.corner_vdd(loopdir)
-    build_logic(loopdir)
+    # The divider's first edge lands at an unknown phase of its clock. A short run
+    # finds it, then the main ring's start and the divider's release move together
+    # by the difference and the rest of the sequence stays where it was.
+    before = trim_fit.cpu_seconds()
+    aligndir = sim.prepare(rundir / "align", header, cells)
+    vdd = sim.corner_vdd(aligndir)
+    build_logic(aligndir)
     params = loop_params(presets, div_latency, f_out)
+    params.update(overrides)
+    params["tstop"] = f"{FIRST_EDGE + T_REF / 2:.6g}"
+    sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", DECK.read_text(), params))
+    unaligned = first_divider_error(aligndir / "loop_wave.txt", vdd)
+    shift = PHASE_STEP - unaligned
+    figures["unaligned_error_ps"] = unaligned * 1e12
+    figures["align_cpu_s"] = trim_fit.cpu_seconds() - before
+
+    loopdir = sim.prepare(rundir / "loop", header, cells)
+    build_logic(loopdir)
+    params = loop_params(presets, div_latency, f_out, shift=shift, run_time=run_time)
     params.update(overrides)
     deck = sim.write_deck(loopdir, "loop.sp", DECK.read_text(), params)
     before = trim_fit.cpu_seconds()
     started = time.time()
     sim.run(loopdir, deck)
     cpu = trim_fit.cpu_seconds() - before
-    figures.update(figures_from_wave(loopdir / "loop_wave.txt", vdd))
+    figures.update(figures_from_wave(loopdir / "loop_wave.txt", vdd, run_time))
     figures["cpu_s"] = cpu
+    figures["cpu_s_per_us"] = cpu / (T_RUN + run_time) * 1e-6
     figures["wall_s"] = time.time() - started
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0
+
+    failures = []
+    if not figures["first_pulse_ns"] <= FIRST_PULSE_MAX * 1e9:
+        failures.append(f"first main PFD pulse of {figures['first_pulse_ns']:.3g} ns is a kick, not a phase step")
+    wanted = figures.get("gain_code_wanted")
+    if wanted is not None and not 0 <= wanted <= 7:
+        failures.append(f"the loop wants gain code {wanted:g}, outside 0 to 7")
+    for failure in failures:
+        print(f"loop bench: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
