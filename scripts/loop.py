@@ -299,7 +299,7 @@ def main(argv=None):
     build_logic(aligndir)
     params = loop_params(presets, div_latency, f_out)
     params.update(overrides)
-    params["tstop"] = f"{FIRST_EDGE + T_REF / 2:.6g}"
+    params["tstop"] = f"{FIRST_EDGE + T_REF / 4:.6g}"
     sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", DECK.read_text(), params))
     unaligned = first_divider_error(aligndir / "loop_wave.txt", vdd)
     shift = PHASE_STEP - unaligned
