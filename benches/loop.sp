@@ -165,7 +165,12 @@ clead2 lead2 0 5f
 cwide2 wide2 0 5f
 ciring iring 0 5f
 
-.options method=trap vntol=1e-5 abstol=1e-10
+* Keep only what the bench reads, because every node over a 4 us run holds
+* about 2 GB and six runs share a machine in CI.
+.save v(xdut.ref_p) v(div) v(clk_out) i(vdd) v(xdut.up) v(xdut.dn) v(fine0)
++ v(xdut.vf_p) v(xdut.vf_n) v(iring) v(xdut.delayed)
+
+.options klu method=trap vntol=1e-5 abstol=1e-10
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
