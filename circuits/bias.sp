@@ -41,13 +41,13 @@ XMnoffb cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u 
 * the drift of the outputs, the sum their level.
 XMpa sa vp vdd vdd sg13_lv_pmos w=1u l=2u m=7 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 7 PTAT units, Mpg adds the 8th
 XMca sa vc vdd vdd sg13_lv_pmos w=1u l=2u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 CTAT units
-XMna sa sa src_a vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 with the sinks
+XMna sa sa src_a vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with the sinks
 Xrs_a src_a vss vss rppd w=0.5u l=38u b=0 $ 0.2 V, a third of the sink noise and gate sensitivity
 
 * falling mix for the V-to-I, offsets the main ring's own rise
-XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 PTAT units
-XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 CTAT units
-XMnb sb sb src_b vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 PTAT units
+XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 18 CTAT units
+XMnb sb sb src_b vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_b src_b vss vss rppd w=0.5u l=38u b=0
 
 * low-pass for ring and line
@@ -67,15 +67,15 @@ XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0
 XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
 
 * outputs, 10 uA sinks, degenerated as Mna and Mnb
-XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for flicker, small gate for leakage
+XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long L for flicker, small gate for leakage
 Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0
-XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_vcdl src_vcdl vss vss rppd w=0.5u l=38u b=0
-XMo_pgen ib_pgen sa src_pgen vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_pgen ib_pgen sa src_pgen vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_pgen src_pgen vss vss rppd w=0.5u l=38u b=0
-XMo_buf ib_buf sa src_buf vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_buf ib_buf sa src_buf vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_buf src_buf vss vss rppd w=0.5u l=38u b=0
-XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_v2i src_v2i vss vss rppd w=0.5u l=38u b=0
 
 * wire
