@@ -67,7 +67,7 @@ XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0
 XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
 
 * outputs, 10 uA sinks, degenerated as Mna and Mnb
-XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long L for flicker, small gate for leakage
+XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ W/L 4 keeps sa low, 16 um2 of gate leaks little
 Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0
 XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrs_vcdl src_vcdl vss vss rppd w=0.5u l=38u b=0
