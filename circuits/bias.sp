@@ -56,7 +56,7 @@ Xrs_b src_b vss vss rppd w=0.5u l=38u b=0
 * the gates at vdd they leaked enough to move the output by 15 % at fast.
 XMpg vg vp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one PTAT unit
 XMdg vg vg sa vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.35 V above sa
-XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.5 to 2.2 kHz
+XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.8 to 2.5 kHz
 XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
