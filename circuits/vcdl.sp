@@ -43,24 +43,22 @@ XNnb nb nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XNmp pb nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPpb pb pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ 1:1 with stage legs
 
-* steering rails
-* sd stops the starvers by lifting their source rails, which carry the stage
-* current in between. su switches in a second starver pair in every stage.
-* Each acts only while the other is low, so overlapping su and sd cancel
-* exactly. A stopped starver conducts backwards from its rail and would
-* otherwise stall the su pair during the overlap.
+* steering switches
+* sd opens a switch above every starver and su closes one to a second starver
+* pair, so the starvers' gates and sources never swing. Each acts only while
+* the other is low, so overlapping su and sd cancel exactly.
 XPsn sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNsn sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPun sun0 su vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNun sun0 su vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sd only
-XPra psd sd vdd vdd sg13_lv_pmos w=5u l=0.13u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 mV at the stage current
+XPra psd sd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPra2 psd sun0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNra psd sd na vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNra2 na sun0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPrb nsd psd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNrb nsd psd vss vss sg13_lv_nmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 mV at the stage current
+XNra psd sd na vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNra2 na sun0 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPrb nsd psd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNrb nsd psd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * su only
 XPrc sun su vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -70,113 +68,124 @@ XNrc2 nc sdn vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.6
 XPrd psu sun vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNrd psu sun vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* kick cancellation
-* Lifting the starver sources couples charge into nb and pb, which recover
-* only after the pulse and stretch its effect. Each rail's opposite swing is
-* fed back through a capacitor of the same charge.
-XCkn nb psd cap_cmim w=6u l=6u $ 55 fF, Nl gate charge
-XCkp pb nsd cap_cmim w=9.3u l=9.3u $ 130 fF, Pl gate charge
-
 * line
 * 9 ring stages and one inverter, so the line does not invert.
 * stage 1
 XNi1 s1 in xn1 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x ring width, room for su current
 XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl1 xn1 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
+XNt1 xn1 psd zn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ opens while sd
+XNl1 zn1 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
 XNs1 xn1 psu yn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu1 yn1 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 0.8 of the stage starver, su share matches the stopped stage
-XPl1 xp1 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
+XNu1 yn1 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u $ 1.1 of the stage starver, su share matches the stopped stage
+XPt1 xp1 nsd zp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl1 zp1 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu1 yp1 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC1 s1 vss cap_cmim w=12.3u l=12.3u $ sets the stage delay
+XPu1 yp1 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC1 s1 vss cap_cmim w=13.1u l=13.1u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl2 xn2 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt2 xn2 psd zn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl2 zn2 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs2 xn2 psu yn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu2 yn2 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl2 xp2 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu2 yn2 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt2 xp2 nsd zp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl2 zp2 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu2 yp2 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC2 s2 vss cap_cmim w=12.3u l=12.3u
+XPu2 yp2 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC2 s2 vss cap_cmim w=13.1u l=13.1u
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl3 xn3 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt3 xn3 psd zn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl3 zn3 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs3 xn3 psu yn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu3 yn3 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl3 xp3 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu3 yn3 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt3 xp3 nsd zp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl3 zp3 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu3 yp3 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC3 s3 vss cap_cmim w=12.3u l=12.3u
+XPu3 yp3 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC3 s3 vss cap_cmim w=13.1u l=13.1u
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl4 xn4 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt4 xn4 psd zn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl4 zn4 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs4 xn4 psu yn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu4 yn4 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl4 xp4 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu4 yn4 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt4 xp4 nsd zp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl4 zp4 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu4 yp4 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC4 s4 vss cap_cmim w=12.3u l=12.3u
+XPu4 yp4 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC4 s4 vss cap_cmim w=13.1u l=13.1u
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl5 xn5 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt5 xn5 psd zn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl5 zn5 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs5 xn5 psu yn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu5 yn5 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl5 xp5 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu5 yn5 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt5 xp5 nsd zp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl5 zp5 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu5 yp5 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC5 s5 vss cap_cmim w=12.3u l=12.3u
+XPu5 yp5 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC5 s5 vss cap_cmim w=13.1u l=13.1u
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl6 xn6 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt6 xn6 psd zn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl6 zn6 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs6 xn6 psu yn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu6 yn6 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl6 xp6 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu6 yn6 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt6 xp6 nsd zp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl6 zp6 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu6 yp6 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC6 s6 vss cap_cmim w=12.3u l=12.3u
+XPu6 yp6 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC6 s6 vss cap_cmim w=13.1u l=13.1u
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl7 xn7 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt7 xn7 psd zn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl7 zn7 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs7 xn7 psu yn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu7 yn7 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl7 xp7 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu7 yn7 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt7 xp7 nsd zp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl7 zp7 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu7 yp7 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC7 s7 vss cap_cmim w=12.3u l=12.3u
+XPu7 yp7 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC7 s7 vss cap_cmim w=13.1u l=13.1u
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl8 xn8 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt8 xn8 psd zn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl8 zn8 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs8 xn8 psu yn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu8 yn8 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl8 xp8 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu8 yn8 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt8 xp8 nsd zp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl8 zp8 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu8 yp8 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC8 s8 vss cap_cmim w=12.3u l=12.3u
+XPu8 yp8 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC8 s8 vss cap_cmim w=13.1u l=13.1u
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl9 xn9 nb nsd vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNt9 xn9 psd zn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNl9 zn9 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNs9 xn9 psu yn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu9 yn9 nb vss vss sg13_lv_nmos w=6.4u l=0.5u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-XPl9 xp9 pb psd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XNu9 yn9 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XPt9 xp9 nsd zp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPl9 zp9 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu9 yp9 pb vdd vdd sg13_lv_pmos w=5.867u l=0.5u m=3 as=1.995p ad=1.995p ps=12.41u pd=12.41u
-XC9 s9 vss cap_cmim w=12.3u l=12.3u
+XPu9 yp9 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XC9 s9 vss cap_cmim w=13.1u l=13.1u
 
 * output buffer
 XNob out s9 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -207,46 +216,64 @@ Cw_xn1 xn1 vss 2f $ wire
 Cw_xp1 xp1 vss 2f $ wire
 Cw_s1 s1 vss 5f $ wire
 Cw_yn1 yn1 vss 1f $ wire
+Cw_zn1 zn1 vss 1f $ wire
+Cw_zp1 zp1 vss 1f $ wire
 Cw_yp1 yp1 vss 1f $ wire
 Cw_xn2 xn2 vss 2f $ wire
 Cw_xp2 xp2 vss 2f $ wire
 Cw_s2 s2 vss 5f $ wire
 Cw_yn2 yn2 vss 1f $ wire
+Cw_zn2 zn2 vss 1f $ wire
+Cw_zp2 zp2 vss 1f $ wire
 Cw_yp2 yp2 vss 1f $ wire
 Cw_xn3 xn3 vss 2f $ wire
 Cw_xp3 xp3 vss 2f $ wire
 Cw_s3 s3 vss 5f $ wire
 Cw_yn3 yn3 vss 1f $ wire
+Cw_zn3 zn3 vss 1f $ wire
+Cw_zp3 zp3 vss 1f $ wire
 Cw_yp3 yp3 vss 1f $ wire
 Cw_xn4 xn4 vss 2f $ wire
 Cw_xp4 xp4 vss 2f $ wire
 Cw_s4 s4 vss 5f $ wire
 Cw_yn4 yn4 vss 1f $ wire
+Cw_zn4 zn4 vss 1f $ wire
+Cw_zp4 zp4 vss 1f $ wire
 Cw_yp4 yp4 vss 1f $ wire
 Cw_xn5 xn5 vss 2f $ wire
 Cw_xp5 xp5 vss 2f $ wire
 Cw_s5 s5 vss 5f $ wire
 Cw_yn5 yn5 vss 1f $ wire
+Cw_zn5 zn5 vss 1f $ wire
+Cw_zp5 zp5 vss 1f $ wire
 Cw_yp5 yp5 vss 1f $ wire
 Cw_xn6 xn6 vss 2f $ wire
 Cw_xp6 xp6 vss 2f $ wire
 Cw_s6 s6 vss 5f $ wire
 Cw_yn6 yn6 vss 1f $ wire
+Cw_zn6 zn6 vss 1f $ wire
+Cw_zp6 zp6 vss 1f $ wire
 Cw_yp6 yp6 vss 1f $ wire
 Cw_xn7 xn7 vss 2f $ wire
 Cw_xp7 xp7 vss 2f $ wire
 Cw_s7 s7 vss 5f $ wire
 Cw_yn7 yn7 vss 1f $ wire
+Cw_zn7 zn7 vss 1f $ wire
+Cw_zp7 zp7 vss 1f $ wire
 Cw_yp7 yp7 vss 1f $ wire
 Cw_xn8 xn8 vss 2f $ wire
 Cw_xp8 xp8 vss 2f $ wire
 Cw_s8 s8 vss 5f $ wire
 Cw_yn8 yn8 vss 1f $ wire
+Cw_zn8 zn8 vss 1f $ wire
+Cw_zp8 zp8 vss 1f $ wire
 Cw_yp8 yp8 vss 1f $ wire
 Cw_xn9 xn9 vss 2f $ wire
 Cw_xp9 xp9 vss 2f $ wire
 Cw_s9 s9 vss 5f $ wire
 Cw_yn9 yn9 vss 1f $ wire
+Cw_zn9 zn9 vss 1f $ wire
+Cw_zp9 zp9 vss 1f $ wire
 Cw_yp9 yp9 vss 1f $ wire
 Cw_out out vss 3f $ wire
 .ends
