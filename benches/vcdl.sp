@@ -7,8 +7,10 @@
 .param trun=5n
 .param code=5 gear=0
 * Detector pulses as in lock: both end together, the leading one is longer by
-* the phase error. The reset-width pair alone is the reference.
-.param w_min=0.2n e_short=0.5n e_long=3n
+* the phase error. The reset-width pair alone is the reference. The long-short
+* difference spans about two stage delays, which averages over where the edge
+* sits. A one-stage difference moved the line shares by up to 15 %.
+.param w_min=0.2n e_short=0.5n e_long=6n
 * Each steering pair is centred on the middle of its edge's transit. It starts
 * when the detector pulses end and lasts about (code+1)/8 of them plus the
 * generator's own offset.
