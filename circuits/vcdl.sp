@@ -44,8 +44,9 @@ XNmp pb nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XPpb pb pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ 1:1 with stage legs
 
 * steering switches
-* sd opens a switch above every starver and su closes one to a second starver
-* pair, so the starvers' gates and sources never swing. Each acts only while
+* sd opens a switch above 0.9 of every starver and su closes one to a second
+* starver pair of the same size, so both signs move the same share of the
+* stage current and the starvers' gates and sources never swing. Each acts only while
 * the other is low, so overlapping su and sd cancel exactly.
 XPsn sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNsn sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -74,117 +75,135 @@ XNrd psu sun vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XNi1 s1 in xn1 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x ring width, room for su current
 XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt1 xn1 psd zn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ opens while sd
-XNl1 zn1 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as nb diode
+XNl1 zn1 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 0.9 of the nb diode, stops while sd
+XNk1 xn1 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.1, keeps running
 XNs1 xn1 psu yn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu1 yn1 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u $ 1.1 of the stage starver, su share matches the stopped stage
+XNu1 yn1 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 0.9, same as the stopping part
 XPt1 xp1 nsd zp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl1 zp1 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u $ same as pb diode
+XPl1 zp1 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk1 xp1 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu1 yp1 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC1 s1 vss cap_cmim w=13.1u l=13.1u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt2 xn2 psd zn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl2 zn2 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl2 zn2 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk2 xn2 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs2 xn2 psu yn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu2 yn2 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu2 yn2 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt2 xp2 nsd zp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl2 zp2 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl2 zp2 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk2 xp2 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu2 yp2 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu2 yp2 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC2 s2 vss cap_cmim w=13.1u l=13.1u
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt3 xn3 psd zn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl3 zn3 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl3 zn3 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk3 xn3 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs3 xn3 psu yn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu3 yn3 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu3 yn3 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt3 xp3 nsd zp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl3 zp3 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl3 zp3 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk3 xp3 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu3 yp3 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu3 yp3 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC3 s3 vss cap_cmim w=13.1u l=13.1u
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt4 xn4 psd zn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl4 zn4 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl4 zn4 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk4 xn4 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs4 xn4 psu yn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu4 yn4 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu4 yn4 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt4 xp4 nsd zp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl4 zp4 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl4 zp4 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk4 xp4 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu4 yp4 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu4 yp4 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC4 s4 vss cap_cmim w=13.1u l=13.1u
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt5 xn5 psd zn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl5 zn5 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl5 zn5 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk5 xn5 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs5 xn5 psu yn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu5 yn5 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu5 yn5 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt5 xp5 nsd zp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl5 zp5 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl5 zp5 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk5 xp5 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu5 yp5 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu5 yp5 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC5 s5 vss cap_cmim w=13.1u l=13.1u
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt6 xn6 psd zn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl6 zn6 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl6 zn6 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk6 xn6 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs6 xn6 psu yn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu6 yn6 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu6 yn6 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt6 xp6 nsd zp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl6 zp6 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl6 zp6 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk6 xp6 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu6 yp6 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu6 yp6 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC6 s6 vss cap_cmim w=13.1u l=13.1u
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt7 xn7 psd zn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl7 zn7 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl7 zn7 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk7 xn7 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs7 xn7 psu yn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu7 yn7 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu7 yn7 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt7 xp7 nsd zp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl7 zp7 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl7 zp7 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk7 xp7 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu7 yp7 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu7 yp7 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC7 s7 vss cap_cmim w=13.1u l=13.1u
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt8 xn8 psd zn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl8 zn8 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl8 zn8 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk8 xn8 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs8 xn8 psu yn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu8 yn8 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu8 yn8 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt8 xp8 nsd zp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl8 zp8 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl8 zp8 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk8 xp8 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu8 yp8 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu8 yp8 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC8 s8 vss cap_cmim w=13.1u l=13.1u
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNt9 xn9 psd zn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNl9 zn9 nb vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNl9 zn9 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XNk9 xn9 nb vss vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNs9 xn9 psu yn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNu9 yn9 nb vss vss sg13_lv_nmos w=8.8u l=0.5u as=2.992p ad=2.992p ps=18.28u pd=18.28u
+XNu9 yn9 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XPt9 xp9 nsd zp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPl9 zp9 pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35u pd=15.35u
+XPl9 zp9 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XPk9 xp9 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPu9 yp9 pb vdd vdd sg13_lv_pmos w=8.067u l=0.5u m=3 as=2.743p ad=2.743p ps=16.81u pd=16.81u
+XPu9 yp9 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XC9 s9 vss cap_cmim w=13.1u l=13.1u
 
 * output buffer
