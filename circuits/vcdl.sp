@@ -84,7 +84,7 @@ XPl1 zp1 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk1 xp1 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC1 s1 vss cap_cmim w=13.1u l=13.1u $ sets the stage delay
+XC1 s1 vss cap_cmim w=12.9u l=12.9u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -99,7 +99,7 @@ XPl2 zp2 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk2 xp2 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu2 yp2 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC2 s2 vss cap_cmim w=13.1u l=13.1u
+XC2 s2 vss cap_cmim w=12.9u l=12.9u
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -114,7 +114,7 @@ XPl3 zp3 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk3 xp3 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu3 yp3 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC3 s3 vss cap_cmim w=13.1u l=13.1u
+XC3 s3 vss cap_cmim w=12.9u l=12.9u
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -129,7 +129,7 @@ XPl4 zp4 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk4 xp4 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu4 yp4 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC4 s4 vss cap_cmim w=13.1u l=13.1u
+XC4 s4 vss cap_cmim w=12.9u l=12.9u
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -144,7 +144,7 @@ XPl5 zp5 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk5 xp5 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu5 yp5 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC5 s5 vss cap_cmim w=13.1u l=13.1u
+XC5 s5 vss cap_cmim w=12.9u l=12.9u
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -159,7 +159,7 @@ XPl6 zp6 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk6 xp6 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu6 yp6 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC6 s6 vss cap_cmim w=13.1u l=13.1u
+XC6 s6 vss cap_cmim w=12.9u l=12.9u
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -174,7 +174,7 @@ XPl7 zp7 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk7 xp7 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu7 yp7 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC7 s7 vss cap_cmim w=13.1u l=13.1u
+XC7 s7 vss cap_cmim w=12.9u l=12.9u
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -189,7 +189,7 @@ XPl8 zp8 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk8 xp8 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu8 yp8 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC8 s8 vss cap_cmim w=13.1u l=13.1u
+XC8 s8 vss cap_cmim w=12.9u l=12.9u
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -204,7 +204,7 @@ XPl9 zp9 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u
 XPk9 xp9 pb vdd vdd sg13_lv_pmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPu9 yp9 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-XC9 s9 vss cap_cmim w=13.1u l=13.1u
+XC9 s9 vss cap_cmim w=12.9u l=12.9u
 
 * output buffer
 XNob out s9 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
