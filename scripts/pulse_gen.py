@@ -28,11 +28,11 @@ DIFFERENCE = [9, 10]
 MARGIN = 0.5e-9
 
 
-def pulse_widths(time, value, level, periods, t0=T0, tref=TREF):
-    """Width of the single pulse that starts in each period, from level crossings."""
+def pulse_edges(time, value, level, periods, t0=T0, tref=TREF):
+    """Start and width of the single pulse that starts in each period, from level crossings."""
     rises = crossings(time, value, level, rising=True)
     falls = crossings(time, value, level, rising=False)
-    widths = []
+    starts, widths = [], []
     for index in range(periods):
         start = t0 + index * tref - 1e-9
         stop = start + tref
@@ -42,8 +42,14 @@ def pulse_widths(time, value, level, periods, t0=T0, tref=TREF):
         after = falls[falls > inside[0]]
         if after.size == 0 or after[0] >= stop:
             raise MeasureError(f"pulse of period {index} does not end within its period")
+        starts.append(inside[0])
         widths.append(after[0] - inside[0])
-    return np.array(widths)
+    return np.array(starts), np.array(widths)
+
+
+def pulse_widths(time, value, level, periods, t0=T0, tref=TREF):
+    """Width of the single pulse that starts in each period."""
+    return pulse_edges(time, value, level, periods, t0, tref)[1]
 
 
 def code_figures(wave, code, vdd):
@@ -57,8 +63,8 @@ def code_figures(wave, code, vdd):
     for measured, expected in ((up, UP_WIDTHS), (dn, DN_WIDTHS)):
         if np.any(np.abs(measured / np.array(expected) - 1) > 0.05):
             raise MeasureError("input pulses do not follow the train of the deck")
-    su = pulse_widths(time, wave["v(su)"], half, periods)
-    sd = pulse_widths(time, wave["v(sd)"], half, periods)
+    su_start, su = pulse_edges(time, wave["v(su)"], half, periods)
+    sd_start, sd = pulse_edges(time, wave["v(sd)"], half, periods)
 
     # slope of each channel from the shortest pulse
     slopes = []
@@ -72,13 +78,12 @@ def code_figures(wave, code, vdd):
     differences = [100 * ((su[i] - sd[i]) / (k * (up[i] - dn[i])) - 1) for i in DIFFERENCE]
     memory = [100 * (out[AFTER_LONG] / out[SHORT] - 1) for out in (su, sd)]
 
-    # levels held through the long pulse and through the quiet time after it
+    # levels held through the long pulse and in the quiet time before it
     droop = []
-    for high, low, inp in (("v(su)", "v(sub)", up), ("v(sd)", "v(sdb)", dn)):
-        start = T0 + LONG * TREF + inp[LONG] + MARGIN
-        stop = start + k * inp[LONG] - 2 * MARGIN
-        busy = (time >= start) & (time <= stop)
-        quiet = (time >= stop + 3e-9) & (time <= T0 + (LONG + 1) * TREF - 2e-9)
+    for high, low, start, width in (("v(su)", "v(sub)", su_start, su), ("v(sd)", "v(sdb)", sd_start, sd)):
+        busy = (time >= start[LONG] + MARGIN) & (time <= start[LONG] + width[LONG] - MARGIN)
+        before = LONG - 1
+        quiet = (time >= start[before] + width[before] + 2e-9) & (time <= T0 + LONG * TREF - 0.2e-9)
         if busy.sum() < 3 or quiet.sum() < 3:
             raise MeasureError("too few samples to judge the output levels")
         droop += [vdd - wave[high][busy].min(), wave[low][busy].max(),
