@@ -79,7 +79,8 @@ Xline vdd_line 0 ib_line high low low low low low low low high low low low low l
 Cring ring_out 0 10f
 Cline line_out 0 5f
 
-.options method=trap
+* Shunts of 1 Gohm on every node let the operating point converge at ss and -40 C.
+.options method=trap rshunt=1e9
 .tran 5p {tstop} 0 10p
 
 .control
