@@ -22,7 +22,7 @@ Cw_bit2 bit2 vss 1f $ wire
 * back by eight units until the comparator trips, so it rests where it stopped
 * and the threshold and the comparator delay drop out of the width. Both
 * current sources stay on between pulses, so ib and vcode are not kicked.
-XNsu tapu vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to 0.2 V
+XNsu tapu vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to about 0.25 V
 XSsu rampu up tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNfu vdd upb tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
 XPsu srcu ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
@@ -42,13 +42,13 @@ XSpu rampu sub pedu vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 XNru pedu rstu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCpu pedu vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
 XPr1u mru up vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPr2u rstu cu mru vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, rst rises in about 1 ns
+XPr2u rstu cu mru vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the reset turns on late
 XNr1u rstu up vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNr2u rstu cu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCtu rstu vss cap_cmim w=2u l=2u
 
 * up comparator
-XPau au rampu vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, trips within a few mV at 40 mV/ns
+XPau au rampu vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, for speed at the trip point
 XNau au rampu vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XPbu bu au vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNbu bu au vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -63,7 +63,7 @@ XPg1u sub upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 XPg2u sub cu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNg1u sub upb mgu vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNg2u mgu cu vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPdu su sub vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sources both steering legs within 10 mV
+XPdu su sub vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ both steering legs cost it under 10 mV
 XNdu su sub vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * up wire
@@ -83,7 +83,7 @@ Cw_sub sub vss 5f $ wire
 Cw_su su vss 10f $ wire
 
 * dn ramp
-XNsd tapd vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to 0.2 V
+XNsd tapd vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to about 0.25 V
 XSsd rampd dn tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNfd vdd dnb tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
 XPsd srcd ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
@@ -98,13 +98,13 @@ XSpd rampd sdb pedd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 XNrd pedd rstd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCpd pedd vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
 XPr1d mrd dn vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPr2d rstd cd mrd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, rst rises in about 1 ns
+XPr2d rstd cd mrd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the reset turns on late
 XNr1d rstd dn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNr2d rstd cd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCtd rstd vss cap_cmim w=2u l=2u
 
 * dn comparator
-XPad ad rampd vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, trips within a few mV at 40 mV/ns
+XPad ad rampd vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, for speed at the trip point
 XNad ad rampd vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XPbd bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNbd bd ad vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -119,7 +119,7 @@ XPg1d sdb dnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 XPg2d sdb cd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNg1d sdb dnb mgd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XNg2d mgd cd vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPdd sd sdb vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sources both steering legs within 10 mV
+XPdd sd sdb vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ both steering legs cost it under 10 mV
 XNdd sd sdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * dn wire
