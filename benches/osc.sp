@@ -9,7 +9,7 @@
 .param fest=400e6
 .param fest_a={fest} fest_b={fest} fest_c={fest} fest_d={fest}
 .param t_en=2n tsettle=15n ncyc=4
-.param rsrc=1k rfilt=50k redge=100p
+.param rsrc=1k rfilt=40k redge=100p
 
 * each fest is only a rough guess, to size the step and the run of its point
 .param tcount={t_en + tsettle}
