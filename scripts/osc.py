@@ -223,7 +223,7 @@ def run_points(rundir, band, points, prepared):
         for slot, (code, offset) in zip(SLOTS, points):
             params[f"center_{slot}"] = code
             params[f"offset_{slot}"] = f"{offset:.4g}"
-            params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT[(code, offset)]:.4g}"
+            params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT.get((code, offset), 0.6):.4g}"
         deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), params)
         values = sim.run(rundir, deck)
         names = [("f_mhz", "i_ma")] + [(f"f_{s}_mhz", f"i_{s}_ma") for s in SLOTS[1:len(points)]]
