@@ -208,6 +208,38 @@ def dac_figures(codes, currents):
     }
 
 
+def center_code(measure, target, steps=8):
+    """Centering code whose zero-offset frequency is nearest target in ratio.
+    measure(code) gives Hz and must rise with the code; the bracket is narrowed
+    by interpolation in log frequency, which the DAC and ring follow closely."""
+    low, high = 0, CODE_MAX
+    f_low, f_high = _frequency(measure(low), "code 0"), _frequency(measure(high), "code 2047")
+    if not f_low < f_high:
+        raise FigureError(f"frequency does not rise with the centering code ({f_low}, {f_high})")
+    if target <= f_low:
+        return low
+    if target >= f_high:
+        return high
+    for _ in range(steps):
+        if high - low <= 1:
+            break
+        guess = low + (high - low) * math.log(target / f_low) / math.log(f_high / f_low)
+        code = min(high - 1, max(low + 1, round(guess)))
+        f = _frequency(measure(code), f"code {code}")
+        if f < target:
+            low, f_low = code, f
+        else:
+            high, f_high = code, f
+    return low if math.log(target / f_low) <= math.log(f_high / target) else high
+
+
+def zero_offset_code(rundir, band, target, prepared):
+    """Centering code that puts target at zero PFD2 offset in one band (osc deck)."""
+    def measure(code):
+        return run_points(Path(rundir) / f"code{code:04d}", band, [(code, 0.0)], prepared)[0][0]
+    return center_code(measure, target)
+
+
 def estimate_hz(band):
     """Rough mid-range frequency of a band, only used to size its time step and run."""
     return EST_BAND0_HZ * EST_STEP ** (-band)

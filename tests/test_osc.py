@@ -226,3 +226,38 @@ def test_read_columns_fails(tmp_path):
     path.write_text(" v-sweep  i_code_ua\n 0.0 1.5 7.0\n")
     with pytest.raises(osc.FigureError):
         osc.read_columns(path)
+
+
+def ring(code):
+    """Zero-offset frequency of a band against the centering code, in Hz."""
+    return 500e6 * (1 + code / 3000) ** 0.7
+
+
+def nearest_code(target):
+    return min(range(osc.CODE_MAX + 1), key=lambda code: abs(math.log(ring(code) / target)))
+
+
+@pytest.mark.parametrize("target", [520e6, 600e6, 640e6, 681e6])
+def test_center_code_known_answer(target):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return ring(code)
+
+    assert abs(osc.center_code(measure, target) - nearest_code(target)) <= 1
+    assert len(calls) <= 10
+
+
+def test_center_code_ends():
+    assert osc.center_code(ring, 400e6) == 0
+    assert osc.center_code(ring, 900e6) == osc.CODE_MAX
+
+
+def test_center_code_falling_or_garbled_raises():
+    with pytest.raises(osc.FigureError):
+        osc.center_code(lambda code: ring(osc.CODE_MAX - code), 600e6)
+    with pytest.raises(osc.FigureError):
+        osc.center_code(lambda code: math.nan if code == 0 else ring(code), 600e6)
+    with pytest.raises(osc.FigureError):
+        osc.center_code(lambda code: ring(code) if code in (0, osc.CODE_MAX) else None, 600e6)
