@@ -4,7 +4,7 @@ The lock run released the main PFD at 110 ns, while the divider was still held i
 
 The start error itself was 1.58 ns at tt, 1.30 ns at fast and 0.86 ns at slow instead of 2 ns. The divider's first edge comes a fixed number of its clock cycles after the reset is released, but the release falls at an unknown phase of that clock. The bench now runs the deck once up to 145 ns and measures where the first divider edge lands. It then moves the main ring's enable and the divider's release by the difference, so the divider clock keeps its phase against the release and the first edge lands 2 ns after the reference edge. Nothing else in the sequence moves. The short run costs about 4 % of the lock run's CPU.
 
-| corner | start error before | start error after | first pulse |
+| corner | start error of the short run | start error after the shift | first pulse |
 |---|---|---|---|
 | tt | 1.30 ns | 2.00 ns | 2.18 ns |
 | slow | 0.57 ns | 2.01 ns | 2.27 ns |
