@@ -1,0 +1,163 @@
+`timescale 1ns / 1fs
+
+// Block parameters of one corner, read at run time from the flat file that
+// scripts/params.py writes (one "name value" pair a line, times in ns,
+// frequencies in MHz, shares and fractions bare).
+package spanlock_params;
+
+    real f_ref_mhz;
+    real vdd;
+    real ref_p_delay_ns;
+    real ref_n_delay_ns;
+    real pfd_reset_ns;
+    real pfd_wide_ns;
+    real pgen_gain;
+    real pgen_offset_up_ns;
+    real pgen_offset_dn_ns;
+    real ring_f_mhz;
+    real ring_trim;
+    real ring_fine;
+    real ring_frac;
+    real ring_coarse_step_ppm;
+    real ring_fine_step_ppm;
+    real ring_first_edge_err_ns;
+    real r_i_up;
+    real r_i_dn;
+    real r_d_up;
+    real r_d_dn;
+    real d_over_t;
+    real filter_pole1_mhz;
+    real filter_pole2_mhz;
+    real kt_mhz_per_ns_n6;
+    real kt_mhz_per_ns_n12;
+    real f_n6_mhz;
+    real f_n12_mhz;
+    real center_span_low_pct;
+    real center_span_high_pct;
+    real band_mid_mhz[16];
+
+    // scale factors for the model's own sweeps, 1 unless a run sets them
+    real line_scale = 1.0;
+    real ring_offset_ppm = 0.0;
+
+    int missing;
+
+    function automatic void set(string name, real value);
+        case (name)
+            "f_ref_mhz": f_ref_mhz = value;
+            "vdd": vdd = value;
+            "ref_p_delay_ns": ref_p_delay_ns = value;
+            "ref_n_delay_ns": ref_n_delay_ns = value;
+            "pfd_reset_ns": pfd_reset_ns = value;
+            "pfd_wide_ns": pfd_wide_ns = value;
+            "pgen_gain": pgen_gain = value;
+            "pgen_offset_up_ns": pgen_offset_up_ns = value;
+            "pgen_offset_dn_ns": pgen_offset_dn_ns = value;
+            "ring_f_mhz": ring_f_mhz = value;
+            "ring_trim": ring_trim = value;
+            "ring_fine": ring_fine = value;
+            "ring_frac": ring_frac = value;
+            "ring_coarse_step_ppm": ring_coarse_step_ppm = value;
+            "ring_fine_step_ppm": ring_fine_step_ppm = value;
+            "ring_first_edge_err_ns": ring_first_edge_err_ns = value;
+            "r_i_up": r_i_up = value;
+            "r_i_dn": r_i_dn = value;
+            "r_d_up": r_d_up = value;
+            "r_d_dn": r_d_dn = value;
+            "d_over_t": d_over_t = value;
+            "filter_pole1_mhz": filter_pole1_mhz = value;
+            "filter_pole2_mhz": filter_pole2_mhz = value;
+            "kt_mhz_per_ns_n6": kt_mhz_per_ns_n6 = value;
+            "kt_mhz_per_ns_n12": kt_mhz_per_ns_n12 = value;
+            "f_n6_mhz": f_n6_mhz = value;
+            "f_n12_mhz": f_n12_mhz = value;
+            "center_span_low_pct": center_span_low_pct = value;
+            "center_span_high_pct": center_span_high_pct = value;
+            default: begin
+                for (int band = 0; band < 16; band++)
+                    if (name == $sformatf("band_%0d_mid_mhz", band)) begin
+                        band_mid_mhz[band] = value;
+                        return;
+                    end
+                $display("params: unknown name %s ignored", name);
+            end
+        endcase
+    endfunction
+
+    // Every value starts as -1e30 so that a name left out of the file is found.
+    function automatic int load(string path);
+        int fd, count, got;
+        string name;
+        real value;
+        real unset;
+
+        unset = -1e30;
+        f_ref_mhz = unset; vdd = unset; ref_p_delay_ns = unset; ref_n_delay_ns = unset;
+        pfd_reset_ns = unset; pfd_wide_ns = unset; pgen_gain = unset;
+        pgen_offset_up_ns = unset; pgen_offset_dn_ns = unset; ring_f_mhz = unset;
+        ring_trim = unset; ring_fine = unset; ring_frac = unset;
+        ring_coarse_step_ppm = unset; ring_fine_step_ppm = unset;
+        ring_first_edge_err_ns = unset; r_i_up = unset; r_i_dn = unset;
+        r_d_up = unset; r_d_dn = unset; d_over_t = unset;
+        filter_pole1_mhz = unset; filter_pole2_mhz = unset;
+        kt_mhz_per_ns_n6 = unset; kt_mhz_per_ns_n12 = unset; f_n6_mhz = unset; f_n12_mhz = unset;
+        center_span_low_pct = unset; center_span_high_pct = unset;
+        for (int band = 0; band < 16; band++) band_mid_mhz[band] = unset;
+
+        fd = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("params: cannot open %s", path);
+            return -1;
+        end
+        count = 0;
+        while (!$feof(fd)) begin
+            got = $fscanf(fd, "%s %f\n", name, value);
+            if (got == 2) begin
+                set(name, value);
+                count++;
+            end else if (got > 0) begin
+                $display("params: unreadable line after %0d values in %s", count, path);
+                $fclose(fd);
+                return -1;
+            end
+        end
+        $fclose(fd);
+
+        missing = 0;
+        check("f_ref_mhz", f_ref_mhz); check("vdd", vdd);
+        check("ref_p_delay_ns", ref_p_delay_ns); check("ref_n_delay_ns", ref_n_delay_ns);
+        check("pfd_reset_ns", pfd_reset_ns); check("pfd_wide_ns", pfd_wide_ns);
+        check("pgen_gain", pgen_gain);
+        check("pgen_offset_up_ns", pgen_offset_up_ns); check("pgen_offset_dn_ns", pgen_offset_dn_ns);
+        check("ring_f_mhz", ring_f_mhz); check("ring_trim", ring_trim);
+        check("ring_fine", ring_fine); check("ring_frac", ring_frac);
+        check("ring_coarse_step_ppm", ring_coarse_step_ppm);
+        check("ring_fine_step_ppm", ring_fine_step_ppm);
+        check("ring_first_edge_err_ns", ring_first_edge_err_ns);
+        check("r_i_up", r_i_up); check("r_i_dn", r_i_dn);
+        check("r_d_up", r_d_up); check("r_d_dn", r_d_dn); check("d_over_t", d_over_t);
+        check("filter_pole1_mhz", filter_pole1_mhz); check("filter_pole2_mhz", filter_pole2_mhz);
+        check("kt_mhz_per_ns_n6", kt_mhz_per_ns_n6); check("kt_mhz_per_ns_n12", kt_mhz_per_ns_n12);
+        check("f_n6_mhz", f_n6_mhz); check("f_n12_mhz", f_n12_mhz);
+        check("center_span_low_pct", center_span_low_pct);
+        check("center_span_high_pct", center_span_high_pct);
+        for (int band = 0; band < 16; band++)
+            check($sformatf("band_%0d_mid_mhz", band), band_mid_mhz[band]);
+        return missing == 0 ? count : -1;
+    endfunction
+
+    // Free-running integrating ring; the line's stages follow the same trim
+    function automatic real ring_mhz(int trim, int fine);
+        return ring_f_mhz * (1.0 + ring_offset_ppm * 1e-6)
+            * (1.0 + ring_coarse_step_ppm * 1e-6 * (trim - ring_trim))
+            * (1.0 + ring_fine_step_ppm * 1e-6 * (fine - ring_fine - ring_frac));
+    endfunction
+
+    function automatic void check(string name, real value);
+        if (value < -1e29) begin
+            $display("params: %s missing", name);
+            missing++;
+        end
+    endfunction
+
+endpackage
