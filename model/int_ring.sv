@@ -76,7 +76,7 @@ module int_ring (
         end
     end
 
-    always @(toggles) begin
+    always @(toggles) if (toggles != 0) begin
         out = ~out;
         phase = 0.0;
         banked_at = $realtime;

@@ -63,8 +63,8 @@ module spanlock_core (
     // checks
     localparam real V2I_MAX = 0.6;
     int failures, first_pulses, range_events;
-    real first_pulse_ns, pulse2_start;
-    logic first_armed, in_range;
+    real first_pulse_ns, pulse2_start, steered_ns, su_start, sd_start;
+    logic first_armed, in_range, up2_first;
 
     initial begin
         failures = 0;
@@ -72,9 +72,22 @@ module spanlock_core (
         range_events = 0;
         first_pulse_ns = 0.0;
         pulse2_start = 0.0;
+        steered_ns = 0.0;
+        up2_first = 1'b0;
+        su_start = 0.0;
+        sd_start = 0.0;
         first_armed = 1'b0;
         in_range = 1'b1;
     end
+
+    // The line moves its first edge by r_D times the steering that the main
+    // PFD's first pulses give, which is the loop's own answer to the start
+    // error. DR-6 is about the unpaired edge, so that shift is taken off.
+    always @(posedge run) steered_ns = 0.0;
+    always @(posedge su) su_start = $realtime;
+    always @(posedge sd) sd_start = $realtime;
+    always @(negedge su) steered_ns = steered_ns + r_d_up * ($realtime - su_start);
+    always @(negedge sd) steered_ns = steered_ns - r_d_dn * ($realtime - sd_start);
 
     always @(negedge rst_pfd2) first_armed = 1'b1;
 
@@ -87,14 +100,18 @@ module spanlock_core (
         if (first_armed && !up2 && !dn2) begin
             first_armed = 1'b0;
             first_pulses = first_pulses + 1;
-            first_pulse_ns = $realtime - pulse2_start;
-            if (first_pulse_ns >= 1.0) begin
+            first_pulse_ns = $realtime - pulse2_start - pfd_reset_ns;
+            if (!up2_first) first_pulse_ns = -first_pulse_ns;
+            if (first_pulse_ns - steered_ns >= 1.0 || first_pulse_ns - steered_ns <= -1.0) begin
                 failures = failures + 1;
-                $error("DR-6: first PFD2 pulse after restart %.3f ns at %.1f ns",
-                       first_pulse_ns, $realtime);
+                $display("ERROR: DR-6: first PFD2 pulse after restart %.3f ns with %.3f ns steered at %.1f ns",
+                         first_pulse_ns, steered_ns, $realtime);
             end
         end
     end
+
+    always @(posedge up2) if (!dn2) up2_first = 1'b1;
+    always @(posedge dn2) if (!up2) up2_first = 1'b0;
 
     // V-to-I inputs within 0 to 0.6 V while the loop is closed
     always @(vf_p or vf_n) begin
@@ -112,7 +129,7 @@ module spanlock_core (
     always @(negedge rst_div) begin
         if (ratio < 4'd6 || ratio > 4'd12) begin
             failures = failures + 1;
-            $error("divider released with ratio %0d", ratio);
+            $display("ERROR: " , "divider released with ratio %0d", ratio);
         end
     end
 

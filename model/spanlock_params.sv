@@ -39,49 +39,48 @@ package spanlock_params;
     // scale factors for the model's own sweeps, 1 unless a run sets them
     real line_scale = 1.0;
     real ring_offset_ppm = 0.0;
+    real main_offset_ppm = 0.0;
 
     int missing;
 
     function automatic void set(string name, real value);
-        case (name)
-            "f_ref_mhz": f_ref_mhz = value;
-            "vdd": vdd = value;
-            "ref_p_delay_ns": ref_p_delay_ns = value;
-            "ref_n_delay_ns": ref_n_delay_ns = value;
-            "pfd_reset_ns": pfd_reset_ns = value;
-            "pfd_wide_ns": pfd_wide_ns = value;
-            "pgen_gain": pgen_gain = value;
-            "pgen_offset_up_ns": pgen_offset_up_ns = value;
-            "pgen_offset_dn_ns": pgen_offset_dn_ns = value;
-            "ring_f_mhz": ring_f_mhz = value;
-            "ring_trim": ring_trim = value;
-            "ring_fine": ring_fine = value;
-            "ring_frac": ring_frac = value;
-            "ring_coarse_step_ppm": ring_coarse_step_ppm = value;
-            "ring_fine_step_ppm": ring_fine_step_ppm = value;
-            "ring_first_edge_err_ns": ring_first_edge_err_ns = value;
-            "r_i_up": r_i_up = value;
-            "r_i_dn": r_i_dn = value;
-            "r_d_up": r_d_up = value;
-            "r_d_dn": r_d_dn = value;
-            "d_over_t": d_over_t = value;
-            "filter_pole1_mhz": filter_pole1_mhz = value;
-            "filter_pole2_mhz": filter_pole2_mhz = value;
-            "kt_mhz_per_ns_n6": kt_mhz_per_ns_n6 = value;
-            "kt_mhz_per_ns_n12": kt_mhz_per_ns_n12 = value;
-            "f_n6_mhz": f_n6_mhz = value;
-            "f_n12_mhz": f_n12_mhz = value;
-            "center_span_low_pct": center_span_low_pct = value;
-            "center_span_high_pct": center_span_high_pct = value;
-            default: begin
-                for (int band = 0; band < 16; band++)
-                    if (name == $sformatf("band_%0d_mid_mhz", band)) begin
-                        band_mid_mhz[band] = value;
-                        return;
-                    end
-                $display("params: unknown name %s ignored", name);
-            end
-        endcase
+        if (name == "f_ref_mhz") f_ref_mhz = value;
+        else if (name == "vdd") vdd = value;
+        else if (name == "ref_p_delay_ns") ref_p_delay_ns = value;
+        else if (name == "ref_n_delay_ns") ref_n_delay_ns = value;
+        else if (name == "pfd_reset_ns") pfd_reset_ns = value;
+        else if (name == "pfd_wide_ns") pfd_wide_ns = value;
+        else if (name == "pgen_gain") pgen_gain = value;
+        else if (name == "pgen_offset_up_ns") pgen_offset_up_ns = value;
+        else if (name == "pgen_offset_dn_ns") pgen_offset_dn_ns = value;
+        else if (name == "ring_f_mhz") ring_f_mhz = value;
+        else if (name == "ring_trim") ring_trim = value;
+        else if (name == "ring_fine") ring_fine = value;
+        else if (name == "ring_frac") ring_frac = value;
+        else if (name == "ring_coarse_step_ppm") ring_coarse_step_ppm = value;
+        else if (name == "ring_fine_step_ppm") ring_fine_step_ppm = value;
+        else if (name == "ring_first_edge_err_ns") ring_first_edge_err_ns = value;
+        else if (name == "r_i_up") r_i_up = value;
+        else if (name == "r_i_dn") r_i_dn = value;
+        else if (name == "r_d_up") r_d_up = value;
+        else if (name == "r_d_dn") r_d_dn = value;
+        else if (name == "d_over_t") d_over_t = value;
+        else if (name == "filter_pole1_mhz") filter_pole1_mhz = value;
+        else if (name == "filter_pole2_mhz") filter_pole2_mhz = value;
+        else if (name == "kt_mhz_per_ns_n6") kt_mhz_per_ns_n6 = value;
+        else if (name == "kt_mhz_per_ns_n12") kt_mhz_per_ns_n12 = value;
+        else if (name == "f_n6_mhz") f_n6_mhz = value;
+        else if (name == "f_n12_mhz") f_n12_mhz = value;
+        else if (name == "center_span_low_pct") center_span_low_pct = value;
+        else if (name == "center_span_high_pct") center_span_high_pct = value;
+        else begin
+            for (int band = 0; band < 16; band++)
+                if (name == $sformatf("band_%0d_mid_mhz", band)) begin
+                    band_mid_mhz[band] = value;
+                    return;
+                end
+            $display("params: unknown name %s ignored", name);
+        end
     endfunction
 
     // Every value starts as -1e30 so that a name left out of the file is found.

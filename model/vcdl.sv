@@ -69,7 +69,7 @@ module vcdl (
     always @(in) begin
         bank();
         if (held == SLOTS) begin
-            $error("vcdl: more than %0d edges in transit", SLOTS);
+            $display("ERROR: " , "vcdl: more than %0d edges in transit", SLOTS);
         end else begin
             entered[tail] = progress;
             level[tail] = in;
@@ -88,7 +88,7 @@ module vcdl (
         schedule();
     end
 
-    always @(exits) begin
+    always @(exits) if (exits != 0) begin
         bank();
         out = level[head];
         if (level[head]) rising_inside = rising_inside - 1;

@@ -1,0 +1,239 @@
+`timescale 1ns / 1fs
+
+// Testbench of the analog core model. The pin sequences here stand in for the
+// controller: presets come in as plusargs, the integrator trim runs through
+// int_trim, and restarts follow the standby exit of the architecture. Every
+// reference and divider rising edge is written to the +edges file, which the
+// model bench turns into phase errors.
+module core_tb;
+    import spanlock_params::*;
+
+    logic ref_clk, bias_en, en, run, gear, rst_main, rst_pfd2, rst_div;
+    logic [3:0] ratio, band;
+    logic [2:0] code;
+    logic [7:0] trim;
+    logic [5:0] fine;
+    logic [10:0] center;
+    logic clk_out, div, lead, wide, lead2, wide2, iring;
+
+    spanlock_core core (
+        .\ref (ref_clk), .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div,
+        .ratio, .band, .code, .trim, .fine, .center,
+        .clk_out, .div, .lead, .wide, .lead2, .wide2, .iring
+    );
+
+    // integrator trim tracker, clocked half a period after lead is sampled
+    logic trim_rst_n, track_en, fast_gear, trim_load;
+    logic [7:0] preset_trim;
+    logic [5:0] preset_fine;
+    logic [17:0] preset_frac;
+
+    int_trim tracker (
+        .clk(~ref_clk), .rst_n(trim_rst_n), .lead, .track_en, .fast_gear, .load(trim_load),
+        .preset_coarse(preset_trim), .preset_fine, .preset_frac, .coarse(trim), .fine
+    );
+
+    // run settings
+    string params_path, edges_path;
+    int edges_fd;
+    real stop_us, main_delay_ns, gear_us, fast_us;
+    real fstep_ppm, fstep_at_us, pm_khz, pm_ps;
+    real hop_at_us;
+    int  preset_ratio, preset_band, preset_center, preset_code, track;
+    int  hop_ratio, hop_band, hop_center, hop_code, standby_at_us_x10, wake_after_ns;
+    int  frac_value, trim_value, fine_value, ref_edges, div_edges, restarts;
+    real period_ns;
+
+    function automatic real real_arg(string name, real fallback);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value)) return value;
+        return fallback;
+    endfunction
+
+    function automatic int int_arg(string name, int fallback);
+        int value;
+        if ($value$plusargs({name, "=%d"}, value)) return value;
+        return fallback;
+    endfunction
+
+    // reference source: period steps at fstep_at_us, phase modulated by pm_ps
+    real ref_phase_ns;
+    initial begin
+        ref_clk = 1'b0;
+        ref_phase_ns = 0.0;
+        #1;
+        forever begin
+            real now, next_edge, pm_now, pm_next;
+            now = $realtime;
+            if (fstep_at_us > 0.0 && now >= fstep_at_us * 1e3)
+                period_ns = 1e3 / f_ref_mhz / (1.0 + fstep_ppm * 1e-6);
+            pm_now = pm_ps * 1e-3 * $sin(6.283185307179586 * pm_khz * 1e-6 * ref_phase_ns);
+            ref_phase_ns = ref_phase_ns + period_ns;
+            pm_next = pm_ps * 1e-3 * $sin(6.283185307179586 * pm_khz * 1e-6 * ref_phase_ns);
+            next_edge = period_ns + pm_next - pm_now;
+            ref_clk = 1'b1;
+            ref_edges = ref_edges + 1;
+            if (edges_fd != 0) $fdisplay(edges_fd, "r %.6f", now);
+            #(next_edge / 2.0);
+            ref_clk = 1'b0;
+            #(next_edge / 2.0);
+        end
+    end
+
+    always @(posedge div) begin
+        div_edges = div_edges + 1;
+        if (edges_fd != 0) $fdisplay(edges_fd, "d %.6f", $realtime);
+    end
+
+    task wait_ref_rise();
+        @(posedge ref_clk);
+    endtask
+
+    // Leave standby at a reference rising edge: main ring, divider and
+    // integrating ring together, main PFD on the next falling edge, PFD2 a
+    // quarter period before the first delayed ring edge, gear for gear_us.
+    // main_delay_ns holds the main ring and divider back to set a start error.
+    task restart(real main_delay_ns);
+        wait_ref_rise();
+        restarts = restarts + 1;
+        $display("restart_%0d_ns = %.6f", restarts, $realtime);
+        run = 1'b1;
+        gear = gear_us > 0.0;
+        fork
+            begin #(main_delay_ns); en = 1'b1; rst_div = 1'b0; end
+            begin #(period_ns / 2.0); rst_main = 1'b0; end
+            begin #(1.25 * period_ns); rst_pfd2 = 1'b0; end
+            begin
+                if (gear_us > 0.0) begin #(gear_us * 1e3); gear = 1'b0; end
+            end
+            begin
+                if (track != 0) begin
+                    #(period_ns / 2.0);
+                    track_en = 1'b1;
+                    fast_gear = 1'b1;
+                    #(fast_us * 1e3);
+                    fast_gear = 1'b0;
+                end
+            end
+        join_none
+    endtask
+
+    task stop();
+        rst_main = 1'b1;
+        rst_pfd2 = 1'b1;
+        rst_div = 1'b1;
+        run = 1'b0;
+        en = 1'b0;
+        gear = 1'b0;
+        track_en = 1'b0;
+    endtask
+
+    initial begin
+        ref_edges = 0;
+        div_edges = 0;
+        restarts = 0;
+        edges_fd = 0;
+        if (!$value$plusargs("params=%s", params_path)) begin
+            $display("core_tb: no +params file");
+            $fatal(1);
+        end
+        if (spanlock_params::load(params_path) < 0) begin
+            $display("core_tb: parameter file %s incomplete", params_path);
+            $fatal(1);
+        end
+        period_ns = 1e3 / f_ref_mhz;
+
+        stop_us = real_arg("stop_us", 4.0);
+        main_delay_ns = real_arg("main_delay_ns", 0.0);
+        gear_us = real_arg("gear_us", 1.0);
+        fast_us = real_arg("fast_us", 1.0);
+        fstep_ppm = real_arg("fstep_ppm", 0.0);
+        fstep_at_us = real_arg("fstep_at_us", 0.0);
+        pm_khz = real_arg("pm_khz", 0.0);
+        pm_ps = real_arg("pm_ps", 0.0);
+        hop_at_us = real_arg("hop_at_us", 0.0);
+        main_offset_ppm = real_arg("main_offset_ppm", 0.0);
+        line_scale = real_arg("line_scale", 1.0);
+        ring_offset_ppm = real_arg("ring_offset_ppm", 0.0);
+        preset_ratio = int_arg("ratio", 12);
+        preset_band = int_arg("band", 8);
+        preset_center = int_arg("center", 1024);
+        preset_code = int_arg("code", 5);
+        trim_value = int_arg("trim", 128);
+        fine_value = int_arg("fine", 32);
+        frac_value = int_arg("frac", 0);
+        track = int_arg("track", 1);
+        hop_ratio = int_arg("hop_ratio", 0);
+        hop_band = int_arg("hop_band", 0);
+        hop_center = int_arg("hop_center", 1024);
+        hop_code = int_arg("hop_code", 5);
+        wake_after_ns = int_arg("standby_ns", 0);
+        if ($value$plusargs("edges=%s", edges_path)) begin
+            edges_fd = $fopen(edges_path, "w");
+            if (edges_fd == 0) begin
+                $display("core_tb: cannot write %s", edges_path);
+                $fatal(1);
+            end
+        end
+
+        // presets in standby
+        bias_en = 1'b1;
+        stop();
+        ratio = 4'(preset_ratio);
+        band = 4'(preset_band);
+        center = 11'(preset_center);
+        code = 3'(preset_code);
+        preset_trim = 8'(trim_value);
+        preset_fine = 6'(fine_value);
+        preset_frac = 18'(frac_value);
+        track_en = 1'b0;
+        fast_gear = 1'b0;
+        trim_load = 1'b0;
+        trim_rst_n = 1'b0;
+        #2 trim_rst_n = 1'b1;
+        trim_load = 1'b1;
+        @(negedge ref_clk);
+        @(negedge ref_clk);
+        trim_load = 1'b0;
+
+        // first start
+        repeat (2) wait_ref_rise();
+        restart(main_delay_ns);
+
+        // standby and wake with kept codes
+        if (wake_after_ns > 0) begin
+            #(real_arg("standby_at_us", 2.0) * 1e3);
+            wait_ref_rise();
+            #(period_ns / 4.0);
+            stop();
+            #(wake_after_ns);
+            main_offset_ppm = real_arg("wake_offset_ppm", 0.0);
+            restart(0.0);
+        end
+
+        // ratio hop with the target's stored codes
+        if (hop_at_us > 0.0) begin
+            #(hop_at_us * 1e3 - $realtime);
+            wait_ref_rise();
+            #(period_ns / 4.0);
+            stop();
+            ratio = 4'(hop_ratio);
+            band = 4'(hop_band);
+            center = 11'(hop_center);
+            code = 3'(hop_code);
+            restart(0.0);
+        end
+
+        #(stop_us * 1e3 - $realtime);
+        if (edges_fd != 0) $fclose(edges_fd);
+        $display("ref_edges = %0d", ref_edges);
+        $display("div_edges = %0d", div_edges);
+        $display("dr6_first_pulses = %0d", core.first_pulses);
+        $display("dr6_last_pulse_ns = %.4f", core.first_pulse_ns);
+        $display("v2i_range_events = %0d", core.range_events);
+        $display("line_rising_most = %0d", core.xvcdl.most_rising);
+        $display("assert_failures = %0d", core.failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,538 @@
+"""Model bench: block parameters at the corner, then the real-number model of the loop."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import params as block_params  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+TRIM_RTL = ROOT / "rtl" / "int_trim.sv"
+FRAC_BITS = 18
+RATIOS = range(6, 13)
+WINDOW = 100e-12
+TARGET_CROSSOVER = 1.0e6
+
+# reference phase modulation sweep, MHz
+PM_FREQUENCIES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0)
+PM_AMPLITUDE_PS = 100.0
+PM_SETTLE_US = 2.0
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Presets -------------------------------------------------------------------
+
+def kt_mhz_per_ns(params, f_mhz):
+    """K_t at an output frequency, with K_t/f interpolated in log f as main_ring.sv does."""
+    g6 = params["kt_mhz_per_ns_n6"] / params["f_n6_mhz"]
+    g12 = params["kt_mhz_per_ns_n12"] / params["f_n12_mhz"]
+    x = math.log(f_mhz / params["f_n6_mhz"]) / math.log(params["f_n12_mhz"] / params["f_n6_mhz"])
+    x = min(1.0, max(0.0, x))
+    return (g6 + (g12 - g6) * x) * f_mhz
+
+
+def band_and_center(params, ratio):
+    """Band whose mid-range frequency is nearest N f_ref, and the centering code
+    that puts N f_ref at zero PFD2 offset in it."""
+    target = ratio * params["f_ref_mhz"]
+    mids = [params[f"band_{band}_mid_mhz"] for band in range(16)]
+    band = min(range(16), key=lambda b: abs(math.log(mids[b] / target)))
+    shift = target / mids[band] - 1.0
+    if shift >= 0:
+        code = 1024 + shift / (params["center_span_high_pct"] * 1e-2) * 1023
+    else:
+        code = 1024 + shift / (params["center_span_low_pct"] * 1e-2) * 1024
+    code = int(round(code))
+    if not 0 <= code <= 2047:
+        raise ModelError(f"ratio {ratio}: band {band} needs centering code {code}, outside 0 to 2047")
+    return band, code
+
+
+def shares(params):
+    r_i = (params["r_i_up"] + params["r_i_dn"]) / 2
+    r_d = (params["r_d_up"] + params["r_d_dn"]) / 2
+    return r_i, r_d
+
+
+def gain_code(params, ratio, crossover=TARGET_CROSSOVER):
+    """Width code whose crossover of the small-signal loop lies nearest the target."""
+    best = None
+    for code in range(8):
+        found = crossover_hz(params, ratio, code)
+        if found is None:
+            continue
+        distance = abs(math.log(found / crossover))
+        if best is None or distance < best[0]:
+            best = (distance, code)
+    if best is None:
+        raise ModelError(f"ratio {ratio}: no width code gives a crossover")
+    return best[1]
+
+
+def center_shift(params, code):
+    if code >= 1024:
+        return (code - 1024) / 1023 * params["center_span_high_pct"] * 1e-2
+    return (code - 1024) / 1024 * params["center_span_low_pct"] * 1e-2
+
+
+def main_delay_ns(params, preset, error_ns):
+    """Hold-back of the main ring and divider that puts the first divider edge
+    error_ns after its reference edge. The ring's first rising edge comes half
+    its period after en, so that half period is taken off."""
+    f_mhz = params[f"band_{preset['band']}_mid_mhz"] * (1 + center_shift(params, preset["center"]))
+    delay = error_ns + 0.5e3 / f_mhz
+    if delay < 0:
+        raise ModelError(f"a start error of {error_ns} ns needs the main ring to start early")
+    return delay
+
+
+def presets(params, ratio):
+    band, center = band_and_center(params, ratio)
+    return {
+        "ratio": ratio, "band": band, "center": center, "code": gain_code(params, ratio),
+        "trim": int(round(params["ring_trim"])), "fine": int(round(params["ring_fine"])),
+        "frac": int(round(params["ring_frac"] * 2 ** FRAC_BITS)),
+    }
+
+
+# Small-signal loop ---------------------------------------------------------
+
+def loop_gain(params, ratio, code, freqs_hz):
+    """L(jw) = K_t k_s (r_I/(s T) + r_D) H_f(s) exp(-s t_d) / (N f_ref s)."""
+    s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
+    f_ref = params["f_ref_mhz"] * 1e6
+    period = 1 / f_ref
+    f_out = ratio * params["f_ref_mhz"]
+    k_t = kt_mhz_per_ns(params, f_out) * 1e15
+    k_s = params["pgen_gain"] * (code + 1) / 8
+    r_i, r_d = shares(params)
+    p1 = 2 * math.pi * params["filter_pole1_mhz"] * 1e6
+    p2 = 2 * math.pi * params["filter_pole2_mhz"] * 1e6
+    h_f = 1 / ((1 + s / p1) * (1 + s / p2))
+    t_d = period / 2 + params["pfd_reset_ns"] * 1e-9
+    return k_t * k_s * (r_i / (s * period) + r_d) * h_f * np.exp(-s * t_d) / (ratio * f_ref * s)
+
+
+def crossover_hz(params, ratio, code):
+    freqs = np.logspace(4, 8, 2000)
+    magnitude = np.abs(loop_gain(params, ratio, code, freqs))
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        return None
+    i = below[0]
+    return float(np.exp(np.interp(0.0, [-math.log(magnitude[i]), -math.log(magnitude[i + 1])],
+                                  [math.log(freqs[i]), math.log(freqs[i + 1])])))
+
+
+def closed_loop(params, ratio, code, freqs_hz):
+    gain = loop_gain(params, ratio, code, freqs_hz)
+    return gain / (1 + gain)
+
+
+# Measurements --------------------------------------------------------------
+
+def response_figures(freqs_hz, transfer):
+    """Peaking (dB) and -3 dB bandwidth (Hz) of a closed-loop response sampled
+    at rising frequencies. The bandwidth is the first fall below -3 dB after
+    the peak, interpolated in log frequency."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    gain_db = 20 * np.log10(np.abs(np.asarray(transfer)))
+    if freqs.size < 3 or freqs.shape != gain_db.shape:
+        raise ModelError("a response needs three or more points, one gain per frequency")
+    if np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(gain_db)):
+        raise ModelError("response frequencies must rise and gains be finite")
+    peak = int(np.argmax(gain_db))
+    level = -10 * math.log10(2)
+    after = np.nonzero(gain_db[peak:] < level)[0]
+    if after.size == 0:
+        raise ModelError("the response never falls below -3 dB in the sweep")
+    i = peak + after[0]
+    if i == 0:
+        raise ModelError("the response starts below -3 dB")
+    x = np.log([freqs[i - 1], freqs[i]])
+    bandwidth = math.exp(np.interp(-level, [-gain_db[i - 1], -gain_db[i]], x))
+    return {"peaking_db": max(0.0, float(gain_db[peak])), "bandwidth_hz": bandwidth}
+
+
+def sine_phasor(times, index, frequency):
+    """Complex amplitude at frequency of edge times after a straight line fit in index."""
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.ones_like(times), index, np.cos(omega * times), np.sin(omega * times)])
+    solution, *_ = np.linalg.lstsq(basis, times, rcond=None)
+    return complex(solution[2], -solution[3])
+
+
+def pm_transfer(ref_edges, div_edges, frequency, start, stop):
+    """Closed-loop transfer from reference to divider phase at one modulation frequency."""
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    div = div[(div >= start) & (div <= stop)]
+    if ref.size < 16 or div.size < 16 or abs(ref.size - div.size) > 2:
+        raise ModelError(f"{ref.size} reference and {div.size} divider edges in the window: not locked")
+    ref_phasor = sine_phasor(ref, np.arange(ref.size, dtype=float), frequency)
+    div_phasor = sine_phasor(div, np.arange(div.size, dtype=float), frequency)
+    if abs(ref_phasor) == 0:
+        raise ModelError("no reference modulation found")
+    return div_phasor / ref_phasor
+
+
+def read_edges(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"edge file {path} is missing")
+    ref, div = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if len(parts) != 2 or parts[0] not in ("r", "d"):
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            value = float(parts[1]) * 1e-9
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable time {parts[1]!r}") from None
+        (ref if parts[0] == "r" else div).append(value)
+    if not ref or not div:
+        raise ModelError(f"edge file {path} has no reference or no divider edges")
+    return np.array(ref), np.array(div)
+
+
+def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
+    """Time from start until the phase error stays within window of its mean over
+    the last settled seconds before stop; inf when the loop never gets there."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    final = (times >= stop - settled) & (times <= stop)
+    if np.count_nonzero(final) < 8:
+        return math.inf, math.nan, math.inf
+    mean = float(np.mean(errors[final]))
+    swing = float(np.max(errors[final]) - np.min(errors[final]))
+    if np.max(np.abs(errors[final] - mean)) > window:
+        return math.inf, mean, swing
+    after = times >= start
+    outside = np.nonzero(np.abs(errors[after] - mean) > window)[0]
+    if outside.size == 0:
+        return 0.0, mean, swing
+    return float(times[after][outside[-1]] - start), mean, swing
+
+
+def step_error_pct(model, transistor, span=None):
+    """Difference of two phase-error sequences taken at the same reference edges,
+    each about its own final value, as a share of the transistor run's excursion:
+    100 rms(model - transistor) / rms(transistor). A loop gain off by 2 or a
+    swapped sign gives far more than 20 %."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or transistor.ndim != 1 or model.size < 16 or transistor.size < 16:
+        raise ModelError("step comparison needs two sequences of 16 edges or more")
+    count = min(model.size, transistor.size) if span is None else span
+    if count > min(model.size, transistor.size):
+        raise ModelError("a sequence is shorter than the compared span")
+    tail = max(4, count // 8)
+    m = model[:count] - np.mean(model[count - tail:count])
+    t = transistor[:count] - np.mean(transistor[count - tail:count])
+    scale = math.sqrt(float(np.mean(t ** 2)))
+    if not all(np.isfinite(model[:count])) or not all(np.isfinite(transistor[:count])) or scale == 0:
+        raise ModelError("step comparison got non-finite values or a flat transistor run")
+    return 100 * math.sqrt(float(np.mean((m - t) ** 2))) / scale
+
+
+# Simulators ----------------------------------------------------------------
+
+def sources():
+    listed = [line.strip() for line in (MODEL / "files.f").read_text().splitlines() if line.strip()]
+    return [MODEL / name for name in listed] + [TRIM_RTL, MODEL / "tb" / "core_tb.sv"]
+
+
+class Simulator:
+    """One build of the model testbench, run many times with plusargs."""
+
+    def __init__(self, kind, builddir):
+        self.kind = kind
+        self.dir = Path(builddir).resolve() / kind
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.runs = 0
+        if kind == "icarus":
+            self.image = self.dir / "core_tb.vvp"
+            command = ["iverilog", "-g2012", "-s", "core_tb", "-o", str(self.image)]
+            command += [str(path) for path in sources()]
+        elif kind == "verilator":
+            self.image = self.dir / "obj" / "core_tb"
+            command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                       "--top-module", "core_tb", "--Mdir", str(self.dir / "obj"), "-o", "core_tb",
+                       "-O2", "-CFLAGS", "-O1"] + [str(path) for path in sources()]
+        else:
+            raise ModelError(f"unknown simulator {kind}")
+        build = subprocess.run(command, capture_output=True, text=True)
+        (self.dir / "build.log").write_text(build.stdout + build.stderr)
+        if build.returncode != 0 or not self.image.exists():
+            raise ModelError(f"{kind} build failed, see {self.dir / 'build.log'}")
+
+    def run(self, name, params_path, **args):
+        """Run one case; returns the printed figures and the edge file."""
+        self.runs += 1
+        edges = self.dir / f"{name}.edges"
+        plusargs = [f"+params={Path(params_path).resolve()}", f"+edges={edges}"]
+        plusargs += [f"+{key}={value}" for key, value in args.items()]
+        if self.kind == "icarus":
+            command = ["vvp", "-n", str(self.image)] + plusargs
+        else:
+            command = [str(self.image)] + plusargs
+        proc = subprocess.run(command, capture_output=True, text=True, cwd=self.dir)
+        log = self.dir / f"{name}.log"
+        log.write_text(proc.stdout + proc.stderr)
+        if proc.returncode != 0 or "$finish" not in proc.stdout + proc.stderr and self.kind == "icarus":
+            raise ModelError(f"{self.kind} run {name} failed, see {log}")
+        figures = {}
+        for line in proc.stdout.splitlines():
+            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+        for key in ("ref_edges", "div_edges", "assert_failures"):
+            if key not in figures:
+                raise ModelError(f"{self.kind} run {name} printed no {key}, see {log}")
+        if re.search(r"^(ERROR|%Error)", proc.stdout + proc.stderr, re.M):
+            figures["assert_failures"] = max(1.0, figures["assert_failures"])
+        ref, div = read_edges(edges)
+        return figures, ref, div
+
+
+def run_args(preset, **extra):
+    args = {key: preset[key] for key in ("ratio", "band", "center", "code", "trim", "fine", "frac")}
+    args.update(extra)
+    return args
+
+
+def errors_at_edges(ref, div, f_ref_mhz):
+    return measure.phase_errors(ref, div, 1e-6 / f_ref_mhz)
+
+
+# Cases ---------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, params, params_path, simulator):
+        self.params = params
+        self.path = params_path
+        self.sim = simulator
+        self.failures = 0
+        self.presets = {ratio: presets(params, ratio) for ratio in RATIOS}
+
+    def run(self, name, preset, **extra):
+        figures, ref, div = self.sim.run(name, self.path, **run_args(preset, **extra))
+        self.failures += int(figures["assert_failures"])
+        return figures, ref, div
+
+    def bandwidth(self, ratio):
+        preset = self.presets[ratio]
+        gains = []
+        for fm in PM_FREQUENCIES:
+            period_us = 1 / fm
+            cycles = max(3, math.ceil(3.0 / period_us))
+            stop = PM_SETTLE_US + cycles * period_us
+            _, ref, div = self.run(f"pm_n{ratio}_{fm:g}", preset, pm_khz=fm * 1e3, pm_ps=PM_AMPLITUDE_PS,
+                                   stop_us=stop + 0.05, track=0)
+            gains.append(pm_transfer(ref, div, fm * 1e6, PM_SETTLE_US * 1e-6, stop * 1e-6))
+        freqs = np.array(PM_FREQUENCIES) * 1e6
+        model = response_figures(freqs, gains)
+        dense = np.logspace(5, 7.3, 400)
+        linear = response_figures(dense, closed_loop(self.params, ratio, preset["code"], dense))
+        return model, linear
+
+    def settle(self, name, preset, stop_us=6.0, **extra):
+        figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        start = restart_time(figures, 1)
+        settle, mean, swing = settle_figures(times, errors, start, stop_us * 1e-6)
+        return settle, mean, swing, times, errors
+
+    def relock(self, offset_ppm, gear_us=1.0, ratio=12):
+        """Standby and wake with kept codes, the main ring restarting offset_ppm off."""
+        preset = self.presets[ratio]
+        stop = 9.0
+        figures, ref, div = self.run(f"relock_{offset_ppm:+.0f}_{gear_us:g}", preset, stop_us=stop,
+                                     standby_at_us=3.0, standby_ns=2000,
+                                     wake_offset_ppm=offset_ppm, gear_us=gear_us)
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        wake = restart_time(figures, 2)
+        settle, _, _ = settle_figures(times, errors, wake, stop * 1e-6)
+        return settle
+
+    def hop(self, source, target):
+        preset = self.presets[source]
+        goal = self.presets[target]
+        stop = 9.0
+        figures, ref, div = self.run(f"hop_{source}_{target}", preset, stop_us=stop, hop_at_us=3.0,
+                                     hop_ratio=target, hop_band=goal["band"], hop_center=goal["center"],
+                                     hop_code=goal["code"])
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        settle, _, _ = settle_figures(times, errors, restart_time(figures, 2), stop * 1e-6)
+        return settle
+
+
+def restart_time(figures, number):
+    key = f"restart_{number}_ns"
+    if key not in figures:
+        raise ModelError(f"the run printed no {key}")
+    return figures[key] * 1e-9
+
+
+def phase_step(params_path, preset, start_error_ns=2.0, stop_us=4.0, simulator="icarus", builddir=None):
+    """Model run from the transistor run's presets and start: returns the reference
+    edge times and the phase error at each (seconds)."""
+    params = block_params.read(params_path)
+    sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
+    delay = main_delay_ns(params, preset, start_error_ns)
+    _, ref, div = sim.run("phase_step", params_path, **run_args(preset, main_delay_ns=delay, stop_us=stop_us))
+    return errors_at_edges(ref, div, params["f_ref_mhz"])
+
+
+def frequency_step(params_path, preset, step_ppm, at_us, stop_us, simulator="icarus", builddir=None):
+    """Model run through a reference frequency step of step_ppm at at_us."""
+    params = block_params.read(params_path)
+    sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
+    _, ref, div = sim.run("frequency_step", params_path, **run_args(preset, fstep_ppm=step_ppm,
+                                                                    fstep_at_us=at_us, stop_us=stop_us))
+    return errors_at_edges(ref, div, params["f_ref_mhz"])
+
+
+# Bench ---------------------------------------------------------------------
+
+def cpu_seconds():
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
+def run_bench(params, params_path, builddir, log):
+    figures = {}
+    sim = Simulator("icarus", builddir)
+    bench = Bench(params, params_path, sim)
+
+    for ratio in (6, 12):
+        preset = bench.presets[ratio]
+        model, linear = bench.bandwidth(ratio)
+        figures[f"gain_code_n{ratio}"] = preset["code"]
+        figures[f"bandwidth_n{ratio}_mhz"] = model["bandwidth_hz"] / 1e6
+        figures[f"peaking_n{ratio}_db"] = model["peaking_db"]
+        figures[f"lsig_bandwidth_n{ratio}_mhz"] = linear["bandwidth_hz"] / 1e6
+        figures[f"lsig_peaking_n{ratio}_db"] = linear["peaking_db"]
+        figures[f"crossover_n{ratio}_mhz"] = crossover_hz(params, ratio, preset["code"]) / 1e6
+        log(f"# bandwidth at N = {ratio} done")
+
+    # relock from standby, band started fast and slow (R2-6), gear on and off (DR-7)
+    fast = bench.relock(+20000)
+    slow = bench.relock(-20000)
+    figures["relock_fast_us"] = fast * 1e6
+    figures["relock_slow_us"] = slow * 1e6
+    figures["relock_us"] = max(fast, slow) * 1e6
+    figures["relock_nogear_us"] = max(bench.relock(+20000, gear_us=0), bench.relock(-20000, gear_us=0)) * 1e6
+    log("# relock done")
+
+    # every ordered pair of ratios
+    worst = (0.0, None)
+    for source in RATIOS:
+        for target in RATIOS:
+            if source != target:
+                settle = bench.hop(source, target)
+                if settle >= worst[0]:
+                    worst = (settle, (source, target))
+    figures["hop_us"] = worst[0] * 1e6
+    figures["hop_worst_from"] = worst[1][0]
+    figures["hop_worst_to"] = worst[1][1]
+    log("# hops done")
+
+    # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets
+    preset = bench.presets[12]
+    gain = kt_mhz_per_ns(params, 12 * params["f_ref_mhz"]) / (12 * params["f_ref_mhz"])
+    dr2 = []
+    for scale in (0.9, 1.1):
+        for offset_ns in (-5.0, 0.0, 5.0):
+            settle, _, swing, _, _ = bench.settle(f"dr2_{scale:g}_{offset_ns:+g}", preset, stop_us=6.0,
+                                                  line_scale=scale, main_offset_ppm=-gain * offset_ns * 1e6)
+            dr2.append(swing if math.isfinite(settle) else math.inf)
+    figures["dr2_swing_ps"] = max(dr2) * 1e12
+
+    # DR-5: dither fraction sweep with the ring exactly at f_ref at that fraction
+    dr5 = []
+    for fraction in (0.002, 0.01, 0.03, 0.1):
+        offset = (fraction - params["ring_frac"]) * params["ring_fine_step_ppm"]
+        run = dict(preset, frac=int(round(fraction * 2 ** FRAC_BITS)))
+        _, mean, swing, times, errors = bench.settle(f"dr5_{fraction:g}", run, stop_us=8.0, fast_us=0,
+                                                     ring_offset_ppm=offset)
+        last = times > 6e-6
+        dr5.append(float(np.max(np.abs(errors[last] - np.mean(errors[last])))))
+    figures["dr5_worst_ps"] = max(dr5) * 1e12
+
+    # R3-12: noiseless wander of a long locked run
+    _, _, _, times, errors = bench.settle("wander", preset, stop_us=12.0)
+    last = times > 6e-6
+    figures["wander_pp_ps"] = float(np.ptp(errors[last])) * 1e12
+
+    figures["model_runs"] = sim.runs
+    figures["assert_failures"] = bench.failures
+    return figures, bench
+
+
+def agreement(params, params_path, preset, builddir):
+    """The same lock case under Icarus and Verilator: edge counts and settling times."""
+    result = {}
+    delay = main_delay_ns(params, preset, 2.0)
+    for kind in ("icarus", "verilator"):
+        sim = Simulator(kind, builddir)
+        figures, ref, div = sim.run("agree", params_path, **run_args(preset, main_delay_ns=delay, stop_us=4.0))
+        times, errors = measure.phase_errors(ref, div, 20e-9)
+        settle, _, _ = settle_figures(times, errors, restart_time(figures, 1), 4e-6)
+        result[kind] = (int(figures["div_edges"]), settle)
+    (n_i, s_i), (n_v, s_v) = result["icarus"], result["verilator"]
+    return {"agree_div_edges_icarus": n_i, "agree_div_edges_verilator": n_v,
+            "agree_settle_icarus_us": s_i * 1e6, "agree_settle_verilator_us": s_v * 1e6,
+            "agree_ok": int(n_i == n_v and abs(s_i - s_v) <= 20e-9)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=["tt", "slow", "fast"], help="block runs by hand at this corner")
+    parser.add_argument("--from", dest="source", help="reuse a saved parameter file (.txt or .json)")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--no-agreement", action="store_true", help="skip the Verilator build")
+    args = parser.parse_args(argv)
+
+    rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/model").resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
+    before = cpu_seconds()
+    try:
+        if args.source:
+            params = block_params.read(args.source)
+        else:
+            params = block_params.measure(rundir / "blocks", args.corner, log=log)
+        params_path = rundir / "params.txt"
+        block_params.write(params, params_path, rundir / "params.json")
+        figures = {"params_cpu_s": cpu_seconds() - before}
+        bench_figures, bench = run_bench(params, params_path, rundir / "sim", log)
+        figures.update(bench_figures)
+        if not args.no_agreement:
+            figures.update(agreement(params, params_path, bench.presets[12], rundir / "sim"))
+    except (ModelError, block_params.ParamsError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_seconds() - before
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 1 if figures["assert_failures"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

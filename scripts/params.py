@@ -1,0 +1,273 @@
+"""Parameters of the loop model from the block benches at one corner.
+
+The corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff, or
+from --corner for a run by hand. The result is written twice, as JSON and as
+a flat text file of "name value" lines that the model reads with $fscanf.
+Times are in ns, frequencies in MHz, shares and fractions bare.
+
+| key | meaning | bench and figure |
+|---|---|---|
+| f_ref_mhz | reference frequency | the specification |
+| vdd | supply | corner header |
+| ref_p_delay_ns, ref_n_delay_ns | reference buffer delays | pfd: ref_p_ps, ref_n_ps |
+| pfd_reset_ns | detector reset pulse | pfd: reset_ps |
+| pfd_wide_ns | threshold of wide | the architecture (0.5 ns) |
+| pgen_gain, pgen_offset_up_ns, pgen_offset_dn_ns | su = gain (code+1)/8 up + offset, same for sd | pulse_gen: in_ns_j, su_ns_j, sd_ns_j fitted, or slope_err_pct, offset_up_ps, offset_dn_ps |
+| ring_trim, ring_fine, ring_frac | integrator trim preset | trim fit |
+| ring_f_mhz | ring frequency at the preset, dithered | trim fit: f_mhz |
+| ring_coarse_step_ppm, ring_fine_step_ppm | trim steps | trim fit |
+| ring_first_edge_err_ns | first edge after run, less T/2 | int_ring: first_edge_err_ns |
+| r_i_up, r_i_dn | ring steering shares | vcdl: r_i_up, r_i_dn, else int_ring: r_i at steer 1 and 2 |
+| r_d_up, r_d_dn | line steering shares | vcdl: r_d_up, r_d_dn, else r_d_su, r_d_sd |
+| d_over_t | line delay over ring period | vcdl: d_over_t |
+| filter_pole1_mhz, filter_pole2_mhz | loaded filter poles | filter: pole1_mhz, pole2_mhz |
+| band_K_mid_mhz | band K at mid-range control and centering | osc deck per band: f_mhz |
+| f_n6_mhz, f_n12_mhz, kt_mhz_per_ns_n6, kt_mhz_per_ns_n12 | K_t at the bands nearest 300 and 600 MHz | osc deck at mid-range and 50 mV either side |
+| center_span_low_pct, center_span_high_pct | centering DAC reach below and above code 1024 | osc deck at center 0 and 2047 |
+
+A figure that a bench does not print stops the run with its name.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+F_REF_MHZ = 50.0
+WIDE_NS = 0.5
+BANDS = 16
+KT_SWING = 0.05
+MID = 0.012
+PULSE_FIT_MAX_NS = 4.6
+
+REQUIRED = [
+    "f_ref_mhz", "vdd", "ref_p_delay_ns", "ref_n_delay_ns", "pfd_reset_ns", "pfd_wide_ns",
+    "pgen_gain", "pgen_offset_up_ns", "pgen_offset_dn_ns",
+    "ring_f_mhz", "ring_trim", "ring_fine", "ring_frac", "ring_coarse_step_ppm", "ring_fine_step_ppm",
+    "ring_first_edge_err_ns", "r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "d_over_t",
+    "filter_pole1_mhz", "filter_pole2_mhz",
+    "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz",
+    "center_span_low_pct", "center_span_high_pct",
+] + [f"band_{band}_mid_mhz" for band in range(BANDS)]
+
+
+class ParamsError(RuntimeError):
+    pass
+
+
+def check(params):
+    """Every required key present, finite and numeric; returns a plain dict of floats."""
+    if not isinstance(params, dict):
+        raise ParamsError("parameters must be a mapping of name to value")
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ParamsError(f"parameters missing: {', '.join(missing)}")
+    result = {}
+    for key, value in params.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParamsError(f"parameter {key} is not a finite number: {value!r}")
+        result[key] = float(value)
+    for key in ("f_ref_mhz", "vdd", "ring_f_mhz", "d_over_t", "filter_pole1_mhz", "filter_pole2_mhz",
+                "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz", "pgen_gain",
+                "r_d_up", "r_d_dn", "r_i_up", "r_i_dn"):
+        if result[key] <= 0:
+            raise ParamsError(f"parameter {key} must be positive, got {result[key]}")
+    return result
+
+
+def read(path):
+    """Read a parameter file written by write(), JSON or flat text."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"parameter file {path} is missing")
+    text = path.read_text()
+    if path.suffix == ".json":
+        try:
+            return check(json.loads(text))
+        except json.JSONDecodeError as error:
+            raise ParamsError(f"{path}: not JSON ({error})") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            params[parts[0]] = float(parts[1])
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: expected 'name value', got {line!r}") from None
+    return check(params)
+
+
+def write(params, text_path, json_path=None):
+    params = check(params)
+    Path(text_path).write_text("".join(f"{key} {value:.10g}\n" for key, value in params.items()))
+    if json_path:
+        Path(json_path).write_text(json.dumps(params, indent=1) + "\n")
+
+
+def need(values, key, bench):
+    if key not in values:
+        raise ParamsError(f"{bench} bench printed no {key}")
+    return values[key]
+
+
+def pulse_fit(values):
+    """Gain against (code+1)/8 and offsets of the two channels, from the pulse_gen
+    bench's per-pulse widths, or from its summary figures when only those exist."""
+    code = values.get("code")
+    pulses = []
+    j = 1
+    while f"in_ns_{j}" in values:
+        pulses.append((values[f"in_ns_{j}"], values.get(f"su_ns_{j}"), values.get(f"sd_ns_{j}")))
+        j += 1
+    if pulses:
+        if code is None:
+            raise ParamsError("pulse_gen bench printed widths but no code")
+        k = (code + 1) / 8
+        used = [p for p in pulses if p[1] is not None and p[2] is not None and 0 < p[0] <= PULSE_FIT_MAX_NS
+                and p[1] > 0 and p[2] > 0]
+        if len(used) < 4:
+            raise ParamsError(f"pulse_gen bench gave only {len(used)} usable pulses")
+        width = np.array([p[0] for p in used])
+        su = np.array([p[1] for p in used])
+        sd = np.array([p[2] for p in used])
+        slope_up, offset_up = np.polyfit(width, su, 1)
+        slope_dn, offset_dn = np.polyfit(width, sd, 1)
+        return {"pgen_gain": (slope_up + slope_dn) / 2 / k,
+                "pgen_offset_up_ns": float(offset_up), "pgen_offset_dn_ns": float(offset_dn)}
+    return {"pgen_gain": 1 + need(values, "slope_err_pct", "pulse_gen") / 100,
+            "pgen_offset_up_ns": need(values, "offset_up_ps", "pulse_gen") * 1e-3,
+            "pgen_offset_dn_ns": need(values, "offset_dn_ps", "pulse_gen") * 1e-3}
+
+
+def span_pct(f_end, f_mid):
+    return abs(f_end / f_mid - 1) * 100
+
+
+def measure(rundir, corner=None, log=print):
+    """Run the block benches at the corner and return the parameters."""
+    import osc
+    import trim_fit
+
+    rundir = Path(rundir)
+    if corner:
+        header, cells = sim.hand_header(corner), sim.hand_cells()
+    else:
+        if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+            raise ParamsError("no corner: give --corner or run under signoff")
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+    def bench(name, deck, **params):
+        folder = sim.prepare(rundir / name, header, cells)
+        path = sim.write_deck(folder, Path(deck).name, (sim.ROOT / deck).read_text(), params)
+        try:
+            return sim.run(folder, path)
+        except sim.SimError as error:
+            raise ParamsError(str(error)) from None
+
+    result = {"f_ref_mhz": F_REF_MHZ, "pfd_wide_ns": WIDE_NS}
+    prepared = sim.prepare(rundir / "corner", header, cells)
+    result["vdd"] = sim.corner_vdd(prepared)
+
+    # integrator trim and the ring's own figures
+    fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF_MHZ * 1e6, log=log)
+    result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
+                  ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
+    ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"])
+    result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
+
+    # line and steering shares
+    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"])
+    result["d_over_t"] = need(line, "d_over_t", "vcdl")
+    if "r_d_up" in line or "r_d_dn" in line:
+        result["r_d_up"] = need(line, "r_d_up", "vcdl")
+        result["r_d_dn"] = need(line, "r_d_dn", "vcdl")
+    else:
+        result["r_d_up"] = need(line, "r_d_su", "vcdl")
+        result["r_d_dn"] = need(line, "r_d_sd", "vcdl")
+    if "r_i_up" in line or "r_i_dn" in line:
+        result["r_i_up"] = need(line, "r_i_up", "vcdl")
+        result["r_i_dn"] = need(line, "r_i_dn", "vcdl")
+    else:
+        log("# vcdl bench prints no r_i_up, r_i_dn: taking them from the int_ring bench")
+        up = bench("int_ring_su", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=1)
+        dn = bench("int_ring_sd", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=2)
+        result["r_i_up"] = abs(need(up, "r_i", "int_ring"))
+        result["r_i_dn"] = abs(need(dn, "r_i", "int_ring"))
+
+    # detectors and pulse generator
+    pfd = bench("pfd", "benches/pfd.sp")
+    result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd") * 1e-3
+    result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd") * 1e-3
+    result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd") * 1e-3
+    pulse = bench("pulse_gen", "benches/pulse_gen.sp", code=5)
+    pulse.setdefault("code", 5)
+    result.update(pulse_fit(pulse))
+
+    # filter
+    poles = bench("filter", "benches/filter.sp")
+    result["filter_pole1_mhz"] = need(poles, "pole1_mhz", "filter")
+    result["filter_pole2_mhz"] = need(poles, "pole2_mhz", "filter")
+
+    # main ring bands, gain and centering span
+    def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6):
+        values = bench(name, "benches/osc.sp", band=band, vinp=vinp, vinn=vinn, center=center,
+                       fest=f"{fest:.4g}")
+        return need(values, "f_mhz", f"osc ({name})")
+
+    mids = {}
+    for band in range(BANDS):
+        mids[band] = frequency(f"osc_band{band:02d}", band, fest=osc.estimate_hz(band))
+        result[f"band_{band}_mid_mhz"] = mids[band]
+    log("# bands measured")
+    offset_ns = 2 * KT_SWING / result["vdd"] * 1e3 / F_REF_MHZ
+    for ratio in (6, 12):
+        target = ratio * F_REF_MHZ
+        band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
+        high = frequency(f"osc_kt{ratio}_high", band, vinp=MID + KT_SWING, fest=target * 1e6)
+        low = frequency(f"osc_kt{ratio}_low", band, vinn=MID + KT_SWING, fest=target * 1e6)
+        result[f"f_n{ratio}_mhz"] = mids[band]
+        result[f"kt_mhz_per_ns_n{ratio}"] = (high - low) / offset_ns
+    band = min(mids, key=lambda b: abs(math.log(mids[b] / (12 * F_REF_MHZ))))
+    low = frequency("osc_center_low", band, center=0, fest=mids[band] * 1e6)
+    high = frequency("osc_center_high", band, center=2047, fest=mids[band] * 1e6)
+    result["center_span_low_pct"] = span_pct(low, mids[band])
+    result["center_span_high_pct"] = span_pct(high, mids[band])
+    return check(result)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="block runs by hand at this corner")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR or build/hand/params)")
+    parser.add_argument("--from", dest="source", help="check and rewrite a saved parameter file")
+    args = parser.parse_args(argv)
+
+    rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/params")
+    rundir.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.source:
+            params = read(args.source)
+        else:
+            params = measure(rundir, args.corner, log=lambda line: print(line, file=sys.stderr))
+        write(params, rundir / "params.txt", rundir / "params.json")
+    except ParamsError as error:
+        print(f"params: {error}", file=sys.stderr)
+        return 1
+    for key, value in params.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
