@@ -335,21 +335,27 @@ class Bench:
         self.failures += int(figures["assert_failures"])
         return figures, ref, div
 
-    def bandwidth(self, ratio):
+    def sweep(self, ratio, rise_only):
         preset = self.presets[ratio]
         gains = []
         for fm in PM_FREQUENCIES:
             period_us = 1 / fm
             cycles = max(3, math.ceil(3.0 / period_us))
             stop = PM_SETTLE_US + cycles * period_us
-            _, ref, div = self.run(f"pm_n{ratio}_{fm:g}", preset, pm_khz=fm * 1e3, pm_ps=PM_AMPLITUDE_PS,
+            _, ref, div = self.run(f"pm_n{ratio}_{fm:g}_{int(rise_only)}", preset, pm_khz=fm * 1e3,
+                                   pm_ps=PM_AMPLITUDE_PS, pm_rise_only=int(rise_only),
                                    stop_us=stop + 0.05, track=0)
             gains.append(pm_transfer(ref, div, fm * 1e6, PM_SETTLE_US * 1e-6, stop * 1e-6))
-        freqs = np.array(PM_FREQUENCIES) * 1e6
-        model = response_figures(freqs, gains)
+        return response_figures(np.array(PM_FREQUENCIES) * 1e6, gains)
+
+    def bandwidth(self, ratio):
+        """Reference modulated on both edges (what the output sees), on the rising
+        edge alone (the main loop, L/(1+L)), and the small-signal L(s)."""
+        whole = self.sweep(ratio, rise_only=False)
+        main_loop = self.sweep(ratio, rise_only=True)
         dense = np.logspace(5, 7.3, 400)
-        linear = response_figures(dense, closed_loop(self.params, ratio, preset["code"], dense))
-        return model, linear
+        linear = response_figures(dense, closed_loop(self.params, ratio, self.presets[ratio]["code"], dense))
+        return whole, main_loop, linear
 
     def settle(self, name, preset, stop_us=6.0, **extra):
         figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)
@@ -422,10 +428,12 @@ def run_bench(params, params_path, builddir, log):
 
     for ratio in (6, 12):
         preset = bench.presets[ratio]
-        model, linear = bench.bandwidth(ratio)
+        whole, main_loop, linear = bench.bandwidth(ratio)
         figures[f"gain_code_n{ratio}"] = preset["code"]
-        figures[f"bandwidth_n{ratio}_mhz"] = model["bandwidth_hz"] / 1e6
-        figures[f"peaking_n{ratio}_db"] = model["peaking_db"]
+        figures[f"bandwidth_n{ratio}_mhz"] = whole["bandwidth_hz"] / 1e6
+        figures[f"peaking_n{ratio}_db"] = whole["peaking_db"]
+        figures[f"main_loop_bandwidth_n{ratio}_mhz"] = main_loop["bandwidth_hz"] / 1e6
+        figures[f"main_loop_peaking_n{ratio}_db"] = main_loop["peaking_db"]
         figures[f"lsig_bandwidth_n{ratio}_mhz"] = linear["bandwidth_hz"] / 1e6
         figures[f"lsig_peaking_n{ratio}_db"] = linear["peaking_db"]
         figures[f"crossover_n{ratio}_mhz"] = crossover_hz(params, ratio, preset["code"]) / 1e6

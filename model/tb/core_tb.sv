@@ -41,7 +41,7 @@ module core_tb;
     real hop_at_us;
     int  preset_ratio, preset_band, preset_center, preset_code, track;
     int  hop_ratio, hop_band, hop_center, hop_code, standby_at_us_x10, wake_after_ns;
-    int  frac_value, trim_value, fine_value, ref_edges, div_edges, restarts;
+    int  pm_rise_only, frac_value, trim_value, fine_value, ref_edges, div_edges, restarts;
     real period_ns;
 
     function automatic real real_arg(string name, real fallback);
@@ -74,9 +74,16 @@ module core_tb;
             ref_clk = 1'b1;
             ref_edges = ref_edges + 1;
             if (edges_fd != 0) $fdisplay(edges_fd, "r %.6f", now);
-            #(next_edge / 2.0);
-            ref_clk = 1'b0;
-            #(next_edge / 2.0);
+            // +pm_rise_only keeps the falling edges on the unmodulated grid
+            if (pm_rise_only != 0) begin
+                #(period_ns / 2.0 - pm_now);
+                ref_clk = 1'b0;
+                #(period_ns / 2.0 + pm_next);
+            end else begin
+                #(next_edge / 2.0);
+                ref_clk = 1'b0;
+                #(next_edge / 2.0);
+            end
         end
     end
 
@@ -151,6 +158,7 @@ module core_tb;
         fstep_at_us = real_arg("fstep_at_us", 0.0);
         pm_khz = real_arg("pm_khz", 0.0);
         pm_ps = real_arg("pm_ps", 0.0);
+        pm_rise_only = int_arg("pm_rise_only", 0);
         hop_at_us = real_arg("hop_at_us", 0.0);
         main_offset_ppm = real_arg("main_offset_ppm", 0.0);
         line_scale = real_arg("line_scale", 1.0);
@@ -230,6 +238,7 @@ module core_tb;
         $display("div_edges = %0d", div_edges);
         $display("dr6_first_pulses = %0d", core.first_pulses);
         $display("dr6_last_pulse_ns = %.4f", core.first_pulse_ns);
+        $display("dr6_last_expected_ns = %.4f", core.expected_ns);
         $display("v2i_range_events = %0d", core.range_events);
         $display("line_rising_most = %0d", core.xvcdl.most_rising);
         $display("assert_failures = %0d", core.failures);
