@@ -229,6 +229,17 @@ def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
     return float(times[after][outside[-1]] - start), mean, swing
 
 
+def worst_case(results):
+    """Key and value of the largest result; a run that never settled (inf) wins."""
+    if not results:
+        raise ModelError("no results to pick the worst from")
+    for key, value in results.items():
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise ModelError(f"result {key} is not a number: {value!r}")
+    key = max(results, key=lambda k: results[k])
+    return key, results[key]
+
+
 def step_error_pct(model, transistor, span=None):
     """Difference of two phase-error sequences taken at the same reference edges,
     each about its own final value, as a share of the transistor run's excursion:
@@ -444,21 +455,17 @@ def run_bench(params, params_path, builddir, log):
     slow = bench.relock(-20000)
     figures["relock_fast_us"] = fast * 1e6
     figures["relock_slow_us"] = slow * 1e6
-    figures["relock_us"] = max(fast, slow) * 1e6
-    figures["relock_nogear_us"] = max(bench.relock(+20000, gear_us=0), bench.relock(-20000, gear_us=0)) * 1e6
+    figures["relock_us"] = worst_case({"fast": fast, "slow": slow})[1] * 1e6
+    nogear = {"fast": bench.relock(+20000, gear_us=0), "slow": bench.relock(-20000, gear_us=0)}
+    figures["relock_nogear_us"] = worst_case(nogear)[1] * 1e6
     log("# relock done")
 
     # every ordered pair of ratios
-    worst = (0.0, None)
-    for source in RATIOS:
-        for target in RATIOS:
-            if source != target:
-                settle = bench.hop(source, target)
-                if settle >= worst[0]:
-                    worst = (settle, (source, target))
-    figures["hop_us"] = worst[0] * 1e6
-    figures["hop_worst_from"] = worst[1][0]
-    figures["hop_worst_to"] = worst[1][1]
+    hops = {(source, target): bench.hop(source, target)
+            for source in RATIOS for target in RATIOS if source != target}
+    pair, settle = worst_case(hops)
+    figures["hop_us"] = settle * 1e6
+    figures["hop_worst_from"], figures["hop_worst_to"] = pair
     log("# hops done")
 
     # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets

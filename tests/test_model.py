@@ -1,0 +1,214 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import model  # noqa: E402
+import params as block_params  # noqa: E402
+
+
+def second_order(freqs, fn, zeta):
+    """Type-2 PLL response (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    s = 2j * math.pi * np.asarray(freqs)
+    wn = 2 * math.pi * fn
+    return (2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+
+
+def bandwidth_formula(fn, zeta):
+    a = 1 + 2 * zeta ** 2
+    return fn * math.sqrt(a + math.sqrt(a ** 2 + 1))
+
+
+def test_bandwidth_known_answer():
+    freqs = np.logspace(4, 8, 3000)
+    figures = model.response_figures(freqs, second_order(freqs, 1e6, 0.707))
+    assert figures["bandwidth_hz"] == pytest.approx(bandwidth_formula(1e6, 0.707), rel=2e-3)
+    # a factor of 2 in the natural frequency moves the bandwidth by 2
+    double = model.response_figures(freqs, second_order(freqs, 2e6, 0.707))
+    assert double["bandwidth_hz"] / figures["bandwidth_hz"] == pytest.approx(2.0, rel=5e-3)
+
+
+def test_peaking_known_answer():
+    # |H|^2 = (1 + 4 z^2 x) / ((1 - x)^2 + 4 z^2 x) with x = (w/wn)^2 peaks at
+    # x = (sqrt(1 + 8 z^2) - 1) / (4 z^2): 3.33 dB for z = 0.5
+    zeta = 0.5
+    x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    expected = 10 * math.log10((1 + 4 * zeta ** 2 * x) / ((1 - x) ** 2 + 4 * zeta ** 2 * x))
+    assert expected == pytest.approx(3.334, abs=1e-3)
+    coarse = np.logspace(4, 8, 4000)
+    figures = model.response_figures(coarse, second_order(coarse, 1e6, 0.5))
+    assert figures["peaking_db"] == pytest.approx(expected, abs=0.01)
+    # heavier damping peaks less
+    damped = model.response_figures(coarse, second_order(coarse, 1e6, 1.0))
+    assert damped["peaking_db"] < figures["peaking_db"] - 1
+
+
+def test_response_rejects_bad_input():
+    freqs = np.logspace(5, 7, 50)
+    gains = second_order(freqs, 1e6, 0.7)
+    with pytest.raises(model.ModelError):
+        model.response_figures(freqs[::-1], gains[::-1])
+    with pytest.raises(model.ModelError):
+        model.response_figures(freqs[:10], gains[:10])  # never reaches -3 dB
+    broken = gains.copy()
+    broken[3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.response_figures(freqs, broken)
+
+
+def modulated_edges(count, period, amplitude, frequency, gain=1.0, shift_deg=0.0, start=0.0):
+    k = np.arange(count)
+    base = start + k * period
+    phase = 2 * math.pi * frequency * base
+    ref = base + amplitude * np.sin(phase)
+    div = base + gain * amplitude * np.sin(phase + math.radians(shift_deg)) + 30e-12
+    return ref, div
+
+
+def test_pm_transfer_known_answer():
+    ref, div = modulated_edges(2000, 20e-9, 100e-12, 1e6, gain=0.5, shift_deg=-30)
+    h = model.pm_transfer(ref, div, 1e6, 2e-6, 38e-6)
+    assert abs(h) == pytest.approx(0.5, rel=1e-3)
+    assert math.degrees(cmath.phase(h)) == pytest.approx(-30, abs=0.2)
+    # a swapped sign shows as a phase half a turn away
+    ref, div = modulated_edges(2000, 20e-9, 100e-12, 1e6, gain=-0.5, shift_deg=-30)
+    h = model.pm_transfer(ref, div, 1e6, 2e-6, 38e-6)
+    assert math.degrees(cmath.phase(h)) == pytest.approx(150, abs=0.2)
+
+
+def test_pm_transfer_needs_lock():
+    ref, div = modulated_edges(2000, 20e-9, 100e-12, 1e6)
+    with pytest.raises(model.ModelError):
+        model.pm_transfer(ref, div[::2], 1e6, 2e-6, 38e-6)
+
+
+def test_settle_known_answer():
+    period = 20e-9
+    times = np.arange(400) * period
+    tau = 0.5e-6
+    errors = 2e-9 * np.exp(-times / tau) + 40e-12
+    settle, mean, swing = model.settle_figures(times, errors, 0.0, times[-1])
+    expected = tau * math.log(2e-9 / 100e-12)
+    assert settle == pytest.approx(expected, abs=period)
+    assert mean == pytest.approx(40e-12, abs=1e-12)
+    # twice the time constant takes twice as long
+    slow, _, _ = model.settle_figures(times, 2e-9 * np.exp(-times / (2 * tau)) + 40e-12, 0.0, times[-1])
+    assert slow == pytest.approx(2 * expected, abs=period)
+
+
+def test_settle_never():
+    times = np.arange(400) * 20e-9
+    errors = 300e-12 * np.sin(2 * math.pi * times / 1e-6)
+    settle, _, swing = model.settle_figures(times, errors, 0.0, times[-1])
+    assert settle == math.inf
+    assert swing == pytest.approx(600e-12, rel=0.01)
+
+
+def test_worst_case_both_orders():
+    assert model.worst_case({(6, 12): 1.0, (12, 6): 2.0}) == ((12, 6), 2.0)
+    assert model.worst_case({(12, 6): 2.0, (6, 12): 1.0}) == ((12, 6), 2.0)
+    assert model.worst_case({"a": 1.0, "b": math.inf}) == ("b", math.inf)
+    with pytest.raises(model.ModelError):
+        model.worst_case({})
+    with pytest.raises(model.ModelError):
+        model.worst_case({"a": math.nan})
+
+
+def sampled_loop(gain, steps=200, start=2e-9):
+    """Phase error of a sampled second-order loop after a phase step."""
+    error, integral, out = [], 0.0, []
+    phase = -start
+    for _ in range(steps):
+        e = -phase
+        error.append(e)
+        integral += 0.02 * gain * e
+        phase += gain * 0.2 * e + integral
+    return np.array(error)
+
+
+def test_step_error_catches_gain_and_sign():
+    reference = sampled_loop(1.0)
+    assert model.step_error_pct(reference, reference) == pytest.approx(0.0, abs=1e-9)
+    assert model.step_error_pct(sampled_loop(1.05), reference) < 20
+    assert model.step_error_pct(sampled_loop(2.0), reference) > 20
+    assert model.step_error_pct(sampled_loop(0.5), reference) > 20
+    assert model.step_error_pct(-reference, reference) > 150
+
+
+def test_step_error_rejects_bad_input():
+    reference = sampled_loop(1.0)
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(reference[:8], reference)
+    broken = reference.copy()
+    broken[5] = np.nan
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(broken, reference)
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(reference, reference, span=len(reference) + 1)
+
+
+def test_read_edges(tmp_path):
+    good = tmp_path / "good.edges"
+    good.write_text("r 1.0\nd 1.5\nr 21.0\nd 21.5\n")
+    ref, div = model.read_edges(good)
+    assert ref.tolist() == pytest.approx([1e-9, 21e-9])
+    assert div.tolist() == pytest.approx([1.5e-9, 21.5e-9])
+    bad = tmp_path / "bad.edges"
+    bad.write_text("r 1.0\nd one\n")
+    with pytest.raises(model.ModelError):
+        model.read_edges(bad)
+    with pytest.raises(model.ModelError):
+        model.read_edges(tmp_path / "missing.edges")
+    only = tmp_path / "only.edges"
+    only.write_text("r 1.0\nr 21.0\n")
+    with pytest.raises(model.ModelError):
+        model.read_edges(only)
+
+
+def example_params():
+    values = {
+        "f_ref_mhz": 50.0, "vdd": 1.2, "ref_p_delay_ns": 0.1, "ref_n_delay_ns": 0.1,
+        "pfd_reset_ns": 0.2, "pfd_wide_ns": 0.5, "pgen_gain": 1.0,
+        "pgen_offset_up_ns": 0.0, "pgen_offset_dn_ns": 0.0, "ring_f_mhz": 50.0,
+        "ring_trim": 128, "ring_fine": 32, "ring_frac": 0.3, "ring_coarse_step_ppm": 2500,
+        "ring_fine_step_ppm": 80, "ring_first_edge_err_ns": 0.0, "r_i_up": 0.025, "r_i_dn": 0.025,
+        "r_d_up": 0.9, "r_d_dn": 0.9, "d_over_t": 1.0, "filter_pole1_mhz": 8.0, "filter_pole2_mhz": 13.0,
+        "kt_mhz_per_ns_n6": 3.0, "kt_mhz_per_ns_n12": 6.0, "f_n6_mhz": 300.0, "f_n12_mhz": 600.0,
+        "center_span_low_pct": 16.0, "center_span_high_pct": 16.0,
+    }
+    for band in range(16):
+        values[f"band_{band}_mid_mhz"] = 900 * 1.076 ** (-band)
+    return block_params.check(values)
+
+
+def test_loop_gain_crossover():
+    params = example_params()
+    code = 5
+    crossover = model.crossover_hz(params, 12, code)
+    assert abs(model.loop_gain(params, 12, code, [crossover])[0]) == pytest.approx(1.0, rel=1e-3)
+    # proportional path: K_t k_s r_D / (2 pi N f_ref) with the filter and zero about it
+    k_s = (code + 1) / 8
+    simple = 6e15 * k_s * 0.9 / (2 * math.pi * 12 * 50e6)
+    assert crossover == pytest.approx(simple, rel=0.15)
+    doubled = dict(params, kt_mhz_per_ns_n12=12.0, kt_mhz_per_ns_n6=6.0)
+    assert model.crossover_hz(doubled, 12, code) > 1.6 * crossover
+
+
+def test_gain_code_follows_gain():
+    params = example_params()
+    low = model.gain_code(params, 12)
+    halved = dict(params, kt_mhz_per_ns_n12=3.0, kt_mhz_per_ns_n6=1.5)
+    assert model.gain_code(halved, 12) > low
+
+
+def test_band_and_center():
+    params = example_params()
+    band, center = model.band_and_center(params, 12)
+    mid = params[f"band_{band}_mid_mhz"]
+    assert mid * (1 + model.center_shift(params, center)) == pytest.approx(600.0, rel=2e-4)
+    band6, _ = model.band_and_center(params, 6)
+    assert params[f"band_{band6}_mid_mhz"] < mid
