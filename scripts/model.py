@@ -222,7 +222,7 @@ def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
     swing = float(np.max(errors[final]) - np.min(errors[final]))
     if np.max(np.abs(errors[final] - mean)) > window:
         return math.inf, mean, swing
-    after = times >= start
+    after = (times >= start) & (times <= stop)
     outside = np.nonzero(np.abs(errors[after] - mean) > window)[0]
     if outside.size == 0:
         return 0.0, mean, swing
@@ -263,34 +263,49 @@ def step_error_pct(model, transistor, span=None):
 
 # Simulators ----------------------------------------------------------------
 
-def sources():
+CTRL_FILES = ["spanlock_ctrl.sv", "ctrl_regs.sv", "ctrl_seq.sv", "edge_count.sv", "lock_detect.sv",
+              "center_track.sv", "trim_tracker.sv"]
+
+
+def core_sources():
     listed = [line.strip() for line in (MODEL / "files.f").read_text().splitlines() if line.strip()]
-    return [MODEL / name for name in listed] + [TRIM_RTL, MODEL / "tb" / "core_tb.sv"]
+    return [MODEL / name for name in listed]
+
+
+def controller_sources(folder):
+    """The controller's RTL files in folder, or None when it holds no controller."""
+    folder = Path(folder)
+    if not (folder / "spanlock_ctrl.sv").is_file():
+        return None
+    missing = [name for name in CTRL_FILES if not (folder / name).is_file()]
+    if missing:
+        raise ModelError(f"controller in {folder} lacks {', '.join(missing)}")
+    return [folder / name for name in CTRL_FILES]
 
 
 class Simulator:
-    """One build of the model testbench, run many times with plusargs."""
+    """One build of a model testbench, run many times with plusargs."""
 
-    def __init__(self, kind, builddir):
+    def __init__(self, kind, builddir, top="core_tb", extra=None):
         self.kind = kind
-        self.dir = Path(builddir).resolve() / kind
+        self.top = top
+        self.dir = Path(builddir).resolve() / f"{kind}_{top}"
         self.dir.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        files = core_sources() + list(extra or [TRIM_RTL]) + [MODEL / "tb" / f"{top}.sv"]
         if kind == "icarus":
-            self.image = self.dir / "core_tb.vvp"
-            command = ["iverilog", "-g2012", "-s", "core_tb", "-o", str(self.image)]
-            command += [str(path) for path in sources()]
+            self.image = self.dir / f"{top}.vvp"
+            command = ["iverilog", "-g2012", "-s", top, "-o", str(self.image)]
         elif kind == "verilator":
-            self.image = self.dir / "obj" / "core_tb"
+            self.image = self.dir / "obj" / top
             command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                       "--top-module", "core_tb", "--Mdir", str(self.dir / "obj"), "-o", "core_tb",
-                       "-O2", "-CFLAGS", "-O1"] + [str(path) for path in sources()]
+                       "--top-module", top, "--Mdir", str(self.dir / "obj"), "-o", top, "-CFLAGS", "-O1"]
         else:
             raise ModelError(f"unknown simulator {kind}")
-        build = subprocess.run(command, capture_output=True, text=True)
+        build = subprocess.run(command + [str(path) for path in files], capture_output=True, text=True)
         (self.dir / "build.log").write_text(build.stdout + build.stderr)
         if build.returncode != 0 or not self.image.exists():
-            raise ModelError(f"{kind} build failed, see {self.dir / 'build.log'}")
+            raise ModelError(f"{kind} build of {top} failed, see {self.dir / 'build.log'}")
 
     def run(self, name, params_path, **args):
         """Run one case; returns the printed figures and the edge file."""
@@ -305,11 +320,11 @@ class Simulator:
         proc = subprocess.run(command, capture_output=True, text=True, cwd=self.dir)
         log = self.dir / f"{name}.log"
         log.write_text(proc.stdout + proc.stderr)
-        if proc.returncode != 0 or "$finish" not in proc.stdout + proc.stderr and self.kind == "icarus":
+        if proc.returncode != 0 or not re.search(r"\$finish|Verilog \$finish", proc.stdout + proc.stderr):
             raise ModelError(f"{self.kind} run {name} failed, see {log}")
         figures = {}
         for line in proc.stdout.splitlines():
-            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+            found = re.match(r"^(\w+) = ([-+0-9.eE]+|inf|nan)$", line.strip())
             if found:
                 figures[found.group(1)] = float(found.group(2))
         for key in ("ref_edges", "div_edges", "assert_failures"):
@@ -425,6 +440,38 @@ def frequency_step(params_path, preset, step_ppm, at_us, stop_us, simulator="ica
     return errors_at_edges(ref, div, params["f_ref_mhz"])
 
 
+def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000, hold_us=7.0):
+    """Start-up, calibration, wake fast and slow and every ordered hop, all by the
+    controller in one Verilator run. Returns the codes it stored and the settling
+    time of each restart until the next step."""
+    sim = Simulator("verilator", builddir, top="ctrl_core_tb", extra=ctrl_files)
+    figures, ref, div = sim.run("controller", params_path, offset_ppm=offset_ppm, hold_us=hold_us)
+    times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
+    settles = {}
+    for key, end in figures.items():
+        if not key.endswith("_end_ns"):
+            continue
+        name = key[:-len("_end_ns")]
+        if name + "_ns" not in figures:
+            raise ModelError(f"controller run printed {key} but no {name}_ns")
+        settle, _, _ = settle_figures(times, errors, figures[name + "_ns"] * 1e-9, end * 1e-9)
+        settles[name] = settle
+    for name in ("wake_fast", "wake_slow"):
+        if name not in settles:
+            raise ModelError(f"controller run has no {name} step")
+    hops = {key: value for key, value in settles.items() if key.startswith("hop_")}
+    if len(hops) != 42:
+        raise ModelError(f"controller run made {len(hops)} hops, not 42")
+    codes = {}
+    for ratio in RATIOS:
+        for field in ("band", "center", "gain"):
+            key = f"{field}_n{ratio}"
+            if key not in figures:
+                raise ModelError(f"controller run printed no {key}")
+            codes[key] = int(figures[key])
+    return figures, codes, settles, hops
+
+
 # Bench ---------------------------------------------------------------------
 
 def cpu_seconds():
@@ -432,10 +479,31 @@ def cpu_seconds():
     return own.user + own.system + own.children_user + own.children_system
 
 
-def run_bench(params, params_path, builddir, log):
+def run_bench(params, params_path, builddir, log, ctrl_files=None):
     figures = {}
     sim = Simulator("icarus", builddir)
     bench = Bench(params, params_path, sim)
+
+    # Start-up, calibration, wake and hops by the controller when it is there;
+    # its gain codes are then the ones the bandwidth runs use.
+    figures["sequence_controller"] = int(ctrl_files is not None)
+    if ctrl_files:
+        ctrl, codes, settles, hops = controller_cases(params, params_path, ctrl_files, builddir)
+        figures["ctrl_status"] = ctrl.get("status", math.nan)
+        figures["ctrl_locked_after_calibration"] = ctrl.get("locked_after_calibration", math.nan)
+        figures["ctrl_calibrated_us"] = ctrl.get("calibrated_ns", math.nan) * 1e-3
+        for ratio in RATIOS:
+            bench.presets[ratio]["code"] = codes[f"gain_n{ratio}"]
+            figures[f"ctrl_band_n{ratio}"] = codes[f"band_n{ratio}"]
+            figures[f"ctrl_center_n{ratio}"] = codes[f"center_n{ratio}"]
+        figures["relock_fast_us"] = settles["wake_fast"] * 1e6
+        figures["relock_slow_us"] = settles["wake_slow"] * 1e6
+        figures["relock_us"] = worst_case({"fast": settles["wake_fast"], "slow": settles["wake_slow"]})[1] * 1e6
+        pair, settle = worst_case(hops)
+        figures["hop_us"] = settle * 1e6
+        figures["hop_worst_from"], figures["hop_worst_to"] = (int(x) for x in pair.split("_")[1:])
+        bench.failures += int(ctrl["assert_failures"])
+        log("# controller run done")
 
     for ratio in (6, 12):
         preset = bench.presets[ratio]
@@ -447,50 +515,49 @@ def run_bench(params, params_path, builddir, log):
         figures[f"main_loop_peaking_n{ratio}_db"] = main_loop["peaking_db"]
         figures[f"lsig_bandwidth_n{ratio}_mhz"] = linear["bandwidth_hz"] / 1e6
         figures[f"lsig_peaking_n{ratio}_db"] = linear["peaking_db"]
-        figures[f"crossover_n{ratio}_mhz"] = crossover_hz(params, ratio, preset["code"]) / 1e6
+        crossover = crossover_hz(params, ratio, preset["code"])
+        figures[f"crossover_n{ratio}_mhz"] = crossover / 1e6 if crossover else math.nan
         log(f"# bandwidth at N = {ratio} done")
 
-    # relock from standby, band started fast and slow (R2-6), gear on and off (DR-7)
-    fast = bench.relock(+20000)
-    slow = bench.relock(-20000)
-    figures["relock_fast_us"] = fast * 1e6
-    figures["relock_slow_us"] = slow * 1e6
-    figures["relock_us"] = worst_case({"fast": fast, "slow": slow})[1] * 1e6
+    # relock from standby with the band started fast and slow (R2-6), own sequence
+    tb_relock = {"fast": bench.relock(+20000), "slow": bench.relock(-20000)}
+    figures["tb_relock_us"] = worst_case(tb_relock)[1] * 1e6
     nogear = {"fast": bench.relock(+20000, gear_us=0), "slow": bench.relock(-20000, gear_us=0)}
     figures["relock_nogear_us"] = worst_case(nogear)[1] * 1e6
-    log("# relock done")
-
-    # every ordered pair of ratios
-    hops = {(source, target): bench.hop(source, target)
-            for source in RATIOS for target in RATIOS if source != target}
-    pair, settle = worst_case(hops)
-    figures["hop_us"] = settle * 1e6
-    figures["hop_worst_from"], figures["hop_worst_to"] = pair
-    log("# hops done")
+    if not ctrl_files:
+        figures["relock_fast_us"] = tb_relock["fast"] * 1e6
+        figures["relock_slow_us"] = tb_relock["slow"] * 1e6
+        figures["relock_us"] = figures["tb_relock_us"]
+        hops = {(source, target): bench.hop(source, target)
+                for source in RATIOS for target in RATIOS if source != target}
+        pair, settle = worst_case(hops)
+        figures["hop_us"] = settle * 1e6
+        figures["hop_worst_from"], figures["hop_worst_to"] = pair
+    log("# relock and hops done")
 
     # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets
     preset = bench.presets[12]
     gain = kt_mhz_per_ns(params, 12 * params["f_ref_mhz"]) / (12 * params["f_ref_mhz"])
-    dr2 = []
+    dr2 = {}
     for scale in (0.9, 1.1):
         for offset_ns in (-5.0, 0.0, 5.0):
             settle, _, swing, _, _ = bench.settle(f"dr2_{scale:g}_{offset_ns:+g}", preset, stop_us=6.0,
                                                   line_scale=scale, main_offset_ppm=-gain * offset_ns * 1e6)
-            dr2.append(swing if math.isfinite(settle) else math.inf)
-    figures["dr2_swing_ps"] = max(dr2) * 1e12
+            dr2[(scale, offset_ns)] = swing if math.isfinite(settle) else math.inf
+    figures["dr2_swing_ps"] = worst_case(dr2)[1] * 1e12
 
     # DR-5: dither fraction sweep with the ring exactly at f_ref at that fraction
-    dr5 = []
+    dr5 = {}
     for fraction in (0.002, 0.01, 0.03, 0.1):
         offset = (fraction - params["ring_frac"]) * params["ring_fine_step_ppm"]
         run = dict(preset, frac=int(round(fraction * 2 ** FRAC_BITS)))
         _, mean, swing, times, errors = bench.settle(f"dr5_{fraction:g}", run, stop_us=8.0, fast_us=0,
                                                      ring_offset_ppm=offset)
         last = times > 6e-6
-        dr5.append(float(np.max(np.abs(errors[last] - np.mean(errors[last])))))
-    figures["dr5_worst_ps"] = max(dr5) * 1e12
+        dr5[fraction] = float(np.max(np.abs(errors[last] - np.mean(errors[last]))))
+    figures["dr5_worst_ps"] = worst_case(dr5)[1] * 1e12
 
-    # R3-12: noiseless wander of a long locked run
+    # noiseless wander of a long locked run, integrator trim dither only
     _, _, _, times, errors = bench.settle("wander", preset, stop_us=12.0)
     last = times > 6e-6
     figures["wander_pp_ps"] = float(np.ptp(errors[last])) * 1e12
@@ -521,7 +588,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=["tt", "slow", "fast"], help="block runs by hand at this corner")
     parser.add_argument("--from", dest="source", help="reuse a saved parameter file (.txt or .json)")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--no-agreement", action="store_true", help="skip the Verilator build")
+    parser.add_argument("--no-agreement", action="store_true", help="skip the Icarus and Verilator comparison")
+    parser.add_argument("--ctrl-rtl", help="folder of the controller RTL (default rtl/ when it holds one)")
     args = parser.parse_args(argv)
 
     rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/model").resolve()
@@ -536,7 +604,10 @@ def main(argv=None):
         params_path = rundir / "params.txt"
         block_params.write(params, params_path, rundir / "params.json")
         figures = {"params_cpu_s": cpu_seconds() - before}
-        bench_figures, bench = run_bench(params, params_path, rundir / "sim", log)
+        ctrl_files = controller_sources(args.ctrl_rtl or ROOT / "rtl")
+        if args.ctrl_rtl and ctrl_files is None:
+            raise ModelError(f"no spanlock_ctrl.sv in {args.ctrl_rtl}")
+        bench_figures, bench = run_bench(params, params_path, rundir / "sim", log, ctrl_files)
         figures.update(bench_figures)
         if not args.no_agreement:
             figures.update(agreement(params, params_path, bench.presets[12], rundir / "sim"))
