@@ -143,6 +143,19 @@ def closed_loop(params, ratio, code, freqs_hz):
     return gain / (1 + gain)
 
 
+def closed_loop_whole(params, ratio, code, freqs_hz):
+    """Reference to output when the reference also reaches PFD2 through its
+    falling edge: (L - G)/(1 + L), where G is L without the steering
+    k_s (r_I/(s T) + r_D), the path from a PFD2 offset to the output."""
+    gain = loop_gain(params, ratio, code, freqs_hz)
+    s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
+    r_i, r_d = shares(params)
+    k_s = params["pgen_gain"] * (code + 1) / 8
+    period = 1e-6 / params["f_ref_mhz"]
+    direct = gain / (k_s * (r_i / (s * period) + r_d))
+    return (gain - direct) / (1 + gain)
+
+
 # Measurements --------------------------------------------------------------
 
 def response_figures(freqs_hz, transfer):
@@ -227,6 +240,24 @@ def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
     if outside.size == 0:
         return 0.0, mean, swing
     return float(times[after][outside[-1]] - start), mean, swing
+
+
+def sign_change_count(times, errors, step_time):
+    """Reference cycles from the first edge after step_time to the first edge
+    whose phase error has the other sign, as the gain trim counts lead."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    after = np.nonzero(times > step_time)[0]
+    if after.size < 2:
+        raise ModelError("no edges after the step")
+    first = after[0]
+    sign = np.sign(errors[first])
+    if sign == 0:
+        raise ModelError("the step left no phase error")
+    flipped = np.nonzero(np.sign(errors[first:]) == -sign)[0]
+    if flipped.size == 0:
+        raise ModelError("the phase error never changed sign after the step")
+    return int(flipped[0])
 
 
 def worst_case(results):
@@ -380,8 +411,20 @@ class Bench:
         whole = self.sweep(ratio, rise_only=False)
         main_loop = self.sweep(ratio, rise_only=True)
         dense = np.logspace(5, 7.3, 400)
-        linear = response_figures(dense, closed_loop(self.params, ratio, self.presets[ratio]["code"], dense))
-        return whole, main_loop, linear
+        code = self.presets[ratio]["code"]
+        linear = response_figures(dense, closed_loop(self.params, ratio, code, dense))
+        linear_whole = response_figures(dense, closed_loop_whole(self.params, ratio, code, dense))
+        return whole, main_loop, linear, linear_whole
+
+    def gain_step(self, ratio, code, sign):
+        """Cycles to the first sign change of lead after a one-count divider step."""
+        preset = dict(self.presets[ratio], code=code)
+        figures, ref, div = self.run(f"dstep_n{ratio}_c{code}_{sign:+d}", preset, stop_us=5.0, dstep_at_us=3.0,
+                                     dstep_sign=sign, track=0)
+        if "dstep_ns" not in figures:
+            raise ModelError("the step run printed no dstep_ns")
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        return sign_change_count(times, errors, figures["dstep_ns"] * 1e-9)
 
     def settle(self, name, preset, stop_us=6.0, **extra):
         figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)
@@ -507,7 +550,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
 
     for ratio in (6, 12):
         preset = bench.presets[ratio]
-        whole, main_loop, linear = bench.bandwidth(ratio)
+        whole, main_loop, linear, linear_whole = bench.bandwidth(ratio)
         figures[f"gain_code_n{ratio}"] = preset["code"]
         figures[f"bandwidth_n{ratio}_mhz"] = whole["bandwidth_hz"] / 1e6
         figures[f"peaking_n{ratio}_db"] = whole["peaking_db"]
@@ -515,9 +558,21 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         figures[f"main_loop_peaking_n{ratio}_db"] = main_loop["peaking_db"]
         figures[f"lsig_bandwidth_n{ratio}_mhz"] = linear["bandwidth_hz"] / 1e6
         figures[f"lsig_peaking_n{ratio}_db"] = linear["peaking_db"]
+        figures[f"lsig_whole_bandwidth_n{ratio}_mhz"] = linear_whole["bandwidth_hz"] / 1e6
         crossover = crossover_hz(params, ratio, preset["code"])
         figures[f"crossover_n{ratio}_mhz"] = crossover / 1e6 if crossover else math.nan
         log(f"# bandwidth at N = {ratio} done")
+
+    # gain trim counts, the model's target at the code nearest a 1 MHz crossover
+    for ratio in (6, 12):
+        code = gain_code(params, ratio)
+        counts = [bench.gain_step(ratio, code, sign) for sign in (+1, -1)]
+        figures[f"gain_target_n{ratio}_code"] = code
+        figures[f"gain_target_n{ratio}_cycles"] = sum(counts) / 2
+        if ctrl_files:
+            used = bench.presets[ratio]["code"]
+            counts = [bench.gain_step(ratio, used, sign) for sign in (+1, -1)]
+            figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = sum(counts) / 2
 
     # relock from standby with the band started fast and slow (R2-6), own sequence
     tb_relock = {"fast": bench.relock(+20000), "slow": bench.relock(-20000)}

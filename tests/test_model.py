@@ -212,3 +212,27 @@ def test_band_and_center():
     assert mid * (1 + model.center_shift(params, center)) == pytest.approx(600.0, rel=2e-4)
     band6, _ = model.band_and_center(params, 6)
     assert params[f"band_{band6}_mid_mhz"] < mid
+
+
+def test_whole_reference_transfer():
+    # with the reference at PFD2 the in-band response falls below the main loop's
+    params = example_params()
+    freqs = np.logspace(4.5, 7.3, 600)
+    main = model.response_figures(freqs, model.closed_loop(params, 12, 5, freqs))
+    whole = model.response_figures(freqs, model.closed_loop_whole(params, 12, 5, freqs))
+    assert whole["bandwidth_hz"] < 0.5 * main["bandwidth_hz"]
+    # both tend to 1 well inside the loop, where the integral path holds
+    low = model.closed_loop_whole(params, 12, 5, [1e3])[0]
+    assert abs(low) == pytest.approx(1.0, abs=0.01)
+
+
+def test_sign_change_count():
+    times = np.arange(40) * 20e-9
+    errors = np.where(np.arange(40) < 17, 1e-9, -1e-9)
+    assert model.sign_change_count(times, errors, 5.5 * 20e-9) == 11
+    # either sign of step counts the same way
+    assert model.sign_change_count(times, -errors, 5.5 * 20e-9) == 11
+    with pytest.raises(model.ModelError):
+        model.sign_change_count(times, np.full(40, 1e-9), 0.0)
+    with pytest.raises(model.ModelError):
+        model.sign_change_count(times, errors, 1.0)

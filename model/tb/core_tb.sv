@@ -219,6 +219,16 @@ module core_tb;
             restart(0.0);
         end
 
+        // one divider cycle of ratio + dstep_sign, as the gain trim's step
+        if (real_arg("dstep_at_us", 0.0) > 0.0) begin
+            #(real_arg("dstep_at_us", 0.0) * 1e3 - $realtime);
+            @(posedge div);
+            ratio = 4'(preset_ratio + int_arg("dstep_sign", 1));
+            @(posedge div);
+            $display("dstep_ns = %.6f", $realtime);
+            ratio = 4'(preset_ratio);
+        end
+
         // ratio hop with the target's stored codes
         if (hop_at_us > 0.0) begin
             #(hop_at_us * 1e3 - $realtime);
