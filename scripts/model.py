@@ -23,6 +23,7 @@ FRAC_BITS = 18
 RATIOS = range(6, 13)
 WINDOW = 100e-12
 TARGET_CROSSOVER = 1.0e6
+CENTER_SPAN_MIN_PCT = 1.0
 
 # reference phase modulation sweep, MHz
 PM_FREQUENCIES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0)
@@ -52,6 +53,9 @@ def band_and_center(params, ratio):
     mids = [params[f"band_{band}_mid_mhz"] for band in range(16)]
     band = min(range(16), key=lambda b: abs(math.log(mids[b] / target)))
     shift = target / mids[band] - 1.0
+    if min(params["center_span_low_pct"], params["center_span_high_pct"]) < CENTER_SPAN_MIN_PCT:
+        # no working centering DAC: PFD2 holds the whole offset
+        return band, 1024
     if shift >= 0:
         code = 1024 + shift / (params["center_span_high_pct"] * 1e-2) * 1023
     else:
@@ -89,12 +93,13 @@ def center_shift(params, code):
     return (code - 1024) / 1024 * params["center_span_low_pct"] * 1e-2
 
 
-def main_delay_ns(params, preset, error_ns):
+def main_delay_ns(params, preset, error_ns, first_periods=1):
     """Hold-back of the main ring and divider that puts the first divider edge
-    error_ns after its reference edge. The ring's first rising edge comes half
-    its period after en, so that half period is taken off."""
+    error_ns after the reference edge first_periods after the restart. The
+    ring's first rising edge comes half its period after en, and the divider's
+    first edge N - 1 periods after that."""
     f_mhz = params[f"band_{preset['band']}_mid_mhz"] * (1 + center_shift(params, preset["center"]))
-    delay = error_ns + 0.5e3 / f_mhz
+    delay = first_periods * 1e3 / params["f_ref_mhz"] + error_ns - (preset["ratio"] - 0.5) * 1e3 / f_mhz
     if delay < 0:
         raise ModelError(f"a start error of {error_ns} ns needs the main ring to start early")
     return delay
@@ -464,23 +469,37 @@ def restart_time(figures, number):
     return figures[key] * 1e-9
 
 
-def phase_step(params_path, preset, start_error_ns=2.0, stop_us=4.0, simulator="icarus", builddir=None):
-    """Model run from the transistor run's presets and start: returns the reference
-    edge times and the phase error at each (seconds)."""
+def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_release_periods=0.5,
+               stop_us=4.0, simulator="icarus", builddir=None):
+    """Model run from the transistor run's presets and start. The ring starts on
+    a reference rising edge, the main PFD is released main_release_periods later
+    and the first divider edge comes start_error_ns after the reference edge
+    first_periods after the start. preset holds ratio, band, center, code, trim,
+    fine and frac (in 2^-18 fine steps), as the loop bench uses them. Returns the
+    reference edge times and the phase error at each (seconds), from the start."""
     params = block_params.read(params_path)
     sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
-    delay = main_delay_ns(params, preset, start_error_ns)
-    _, ref, div = sim.run("phase_step", params_path, **run_args(preset, main_delay_ns=delay, stop_us=stop_us))
-    return errors_at_edges(ref, div, params["f_ref_mhz"])
+    delay = main_delay_ns(params, preset, start_error_ns, first_periods)
+    period_ns = 1e3 / params["f_ref_mhz"]
+    figures, ref, div = sim.run("phase_step", params_path,
+                                **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
+                                           main_release_ns=main_release_periods * period_ns))
+    times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
+    start = restart_time(figures, 1)
+    return times[times >= start] - start, errors[times >= start]
 
 
 def frequency_step(params_path, preset, step_ppm, at_us, stop_us, simulator="icarus", builddir=None):
-    """Model run through a reference frequency step of step_ppm at at_us."""
+    """Model run locked from its own start, then through a reference frequency step
+    of step_ppm at at_us. Returns the reference edge times from the step and the
+    phase error at each (seconds)."""
     params = block_params.read(params_path)
     sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
-    _, ref, div = sim.run("frequency_step", params_path, **run_args(preset, fstep_ppm=step_ppm,
-                                                                    fstep_at_us=at_us, stop_us=stop_us))
-    return errors_at_edges(ref, div, params["f_ref_mhz"])
+    figures, ref, div = sim.run("frequency_step", params_path,
+                                **run_args(preset, fstep_ppm=step_ppm, fstep_at_us=at_us, stop_us=stop_us))
+    times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
+    start = at_us * 1e-6
+    return times[times >= start] - start, errors[times >= start]
 
 
 def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000, hold_us=7.0):
@@ -496,15 +515,17 @@ def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000
             continue
         name = key[:-len("_end_ns")]
         if name + "_ns" not in figures:
-            raise ModelError(f"controller run printed {key} but no {name}_ns")
+            continue
         settle, _, _ = settle_figures(times, errors, figures[name + "_ns"] * 1e-9, end * 1e-9)
         settles[name] = settle
-    for name in ("wake_fast", "wake_slow"):
-        if name not in settles:
-            raise ModelError(f"controller run has no {name} step")
     hops = {key: value for key, value in settles.items() if key.startswith("hop_")}
-    if len(hops) != 42:
-        raise ModelError(f"controller run made {len(hops)} hops, not 42")
+    calibrated = figures.get("locked_after_calibration") == 1 and int(figures.get("status", 0)) & 0b11100 == 0
+    if calibrated:
+        for name in ("wake_fast", "wake_slow"):
+            if name + "_ns" not in figures:
+                raise ModelError(f"controller run has no {name} restart")
+        if len(hops) != 42 or any(key + "_ns" not in figures for key in hops):
+            raise ModelError(f"controller run made {len(hops)} hops, not 42")
     codes = {}
     for ratio in RATIOS:
         for field in ("band", "center", "gain"):
@@ -512,7 +533,7 @@ def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000
             if key not in figures:
                 raise ModelError(f"controller run printed no {key}")
             codes[key] = int(figures[key])
-    return figures, codes, settles, hops
+    return figures, codes, settles, hops, calibrated
 
 
 # Bench ---------------------------------------------------------------------
@@ -531,22 +552,26 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     # its gain codes are then the ones the bandwidth runs use.
     figures["sequence_controller"] = int(ctrl_files is not None)
     if ctrl_files:
-        ctrl, codes, settles, hops = controller_cases(params, params_path, ctrl_files, builddir)
+        ctrl, codes, settles, hops, calibrated = controller_cases(params, params_path, ctrl_files, builddir)
         figures["ctrl_status"] = ctrl.get("status", math.nan)
         figures["ctrl_locked_after_calibration"] = ctrl.get("locked_after_calibration", math.nan)
         figures["ctrl_calibrated_us"] = ctrl.get("calibrated_ns", math.nan) * 1e-3
         for ratio in RATIOS:
-            bench.presets[ratio]["code"] = codes[f"gain_n{ratio}"]
             figures[f"ctrl_band_n{ratio}"] = codes[f"band_n{ratio}"]
             figures[f"ctrl_center_n{ratio}"] = codes[f"center_n{ratio}"]
-        figures["relock_fast_us"] = settles["wake_fast"] * 1e6
-        figures["relock_slow_us"] = settles["wake_slow"] * 1e6
-        figures["relock_us"] = worst_case({"fast": settles["wake_fast"], "slow": settles["wake_slow"]})[1] * 1e6
-        pair, settle = worst_case(hops)
-        figures["hop_us"] = settle * 1e6
-        figures["hop_worst_from"], figures["hop_worst_to"] = (int(x) for x in pair.split("_")[1:])
+            figures[f"ctrl_gain_n{ratio}"] = codes[f"gain_n{ratio}"]
         bench.failures += int(ctrl["assert_failures"])
-        log("# controller run done")
+        if calibrated:
+            for ratio in RATIOS:
+                bench.presets[ratio]["code"] = codes[f"gain_n{ratio}"]
+            figures["relock_fast_us"] = settles["wake_fast"] * 1e6
+            figures["relock_slow_us"] = settles["wake_slow"] * 1e6
+            figures["relock_us"] = worst_case({"fast": settles["wake_fast"],
+                                               "slow": settles["wake_slow"]})[1] * 1e6
+            pair, settle = worst_case(hops)
+            figures["hop_us"] = settle * 1e6
+            figures["hop_worst_from"], figures["hop_worst_to"] = (int(x) for x in pair.split("_")[1:])
+        log(f"# controller run done, calibration {'passed' if calibrated else 'failed'}")
 
     for ratio in (6, 12):
         preset = bench.presets[ratio]
@@ -559,6 +584,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         figures[f"lsig_bandwidth_n{ratio}_mhz"] = linear["bandwidth_hz"] / 1e6
         figures[f"lsig_peaking_n{ratio}_db"] = linear["peaking_db"]
         figures[f"lsig_whole_bandwidth_n{ratio}_mhz"] = linear_whole["bandwidth_hz"] / 1e6
+        figures[f"lsig_whole_peaking_n{ratio}_db"] = linear_whole["peaking_db"]
         crossover = crossover_hz(params, ratio, preset["code"])
         figures[f"crossover_n{ratio}_mhz"] = crossover / 1e6 if crossover else math.nan
         log(f"# bandwidth at N = {ratio} done")
@@ -625,7 +651,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
 def agreement(params, params_path, preset, builddir):
     """The same lock case under Icarus and Verilator: edge counts and settling times."""
     result = {}
-    delay = main_delay_ns(params, preset, 2.0)
+    delay = main_delay_ns(params, preset, 2.0, first_periods=2)
     for kind in ("icarus", "verilator"):
         sim = Simulator(kind, builddir)
         figures, ref, div = sim.run("agree", params_path, **run_args(preset, main_delay_ns=delay, stop_us=4.0))
