@@ -24,6 +24,7 @@ RATIOS = range(6, 13)
 WINDOW = 100e-12
 TARGET_CROSSOVER = 1.0e6
 CENTER_SPAN_MIN_PCT = 1.0
+WANDER_SPAN = 10e-6
 
 # reference phase modulation sweep, MHz
 PM_FREQUENCIES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0)
@@ -533,6 +534,10 @@ def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000
             if key not in figures:
                 raise ModelError(f"controller run printed no {key}")
             codes[key] = int(figures[key])
+    if "final_hold_ns" in figures and "final_hold_end_ns" in figures:
+        end = figures["final_hold_end_ns"] * 1e-9
+        last = (times > end - WANDER_SPAN) & (times <= end)
+        figures["wander_pp_s"] = float(np.ptp(errors[last])) if np.count_nonzero(last) > 8 else math.inf
     return figures, codes, settles, hops, calibrated
 
 
@@ -571,6 +576,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
             pair, settle = worst_case(hops)
             figures["hop_us"] = settle * 1e6
             figures["hop_worst_from"], figures["hop_worst_to"] = (int(x) for x in pair.split("_")[1:])
+            figures["ctrl_wander_pp_ps"] = ctrl["wander_pp_s"] * 1e12
         log(f"# controller run done, calibration {'passed' if calibrated else 'failed'}")
 
     for ratio in (6, 12):

@@ -183,7 +183,8 @@ def measure(rundir, corner=None, log=print):
     fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF_MHZ * 1e6, log=log)
     result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
                   ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
-    ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"])
+    # a few cycles are enough for the first edge
+    ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
 
     # line and steering shares

@@ -38,7 +38,7 @@ module core_tb;
     int edges_fd;
     real stop_us, main_delay_ns, gear_us, fast_us;
     real fstep_ppm, fstep_at_us, pm_khz, pm_ps;
-    real hop_at_us;
+    real hop_at_us, main_release_ns;
     int  preset_ratio, preset_band, preset_center, preset_code, track;
     int  hop_ratio, hop_band, hop_center, hop_code, standby_at_us_x10, wake_after_ns;
     int  pm_rise_only, frac_value, trim_value, fine_value, ref_edges, div_edges, restarts;
@@ -108,7 +108,7 @@ module core_tb;
         gear = gear_us > 0.0;
         fork
             begin #(main_delay_ns); en = 1'b1; rst_div = 1'b0; end
-            begin #(period_ns / 2.0); rst_main = 1'b0; end
+            begin #(main_release_ns); rst_main = 1'b0; end
             begin #(1.25 * period_ns); rst_pfd2 = 1'b0; end
             begin
                 if (gear_us > 0.0) begin #(gear_us * 1e3); gear = 1'b0; end
@@ -149,6 +149,7 @@ module core_tb;
             $fatal(1);
         end
         period_ns = 1e3 / f_ref_mhz;
+        main_release_ns = real_arg("main_release_ns", period_ns / 2.0);
 
         stop_us = real_arg("stop_us", 4.0);
         main_delay_ns = real_arg("main_delay_ns", 0.0);

@@ -38,7 +38,7 @@ module ctrl_core_tb;
 
     string params_path, edges_path;
     int    edges_fd, restarts, ref_edges, div_edges;
-    real   period_ns, offset_ppm, hold_us;
+    real   period_ns, offset_ppm, hold_us, final_us;
 
     initial begin
         clk = 1'b0;
@@ -118,6 +118,7 @@ module ctrl_core_tb;
         period_ns = 1e3 / f_ref_mhz;
         if (!$value$plusargs("offset_ppm=%f", offset_ppm)) offset_ppm = 20000.0;
         if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 7.0;
+        if (!$value$plusargs("final_us=%f", final_us)) final_us = 20.0;
         if ($value$plusargs("edges=%s", edges_path)) edges_fd = $fopen(edges_path, "w");
 
         // start-up and calibration at N = 12
@@ -175,6 +176,11 @@ module ctrl_core_tb;
                 running = target;
             end
         end
+
+        // long locked run for the wander with the centering tracker acting
+        $display("final_hold_ns = %.6f", $realtime);
+        #(final_us * 1e3);
+        $display("final_hold_end_ns = %.6f", $realtime);
 
         if (edges_fd != 0) $fclose(edges_fd);
         $display("ref_edges = %0d", ref_edges);

@@ -1,0 +1,58 @@
+# Real-number model of the analog core
+
+The model is one SystemVerilog module for each analog block, wired in `spanlock_core` exactly as `circuits/spanlock.sp` wires the subcircuits, with the same ports less `vdd` and `vss`. Analog nets are `real` and logic nets are `logic`. It runs under Icarus Verilog (`-g2012`) and Verilator (`--binary --timing`), either around the controller (`tb/ctrl_core_tb.sv`) or with a testbench that drives the pins itself (`tb/core_tb.sv`). Every parameter comes at run time from a flat file that `scripts/params.py` writes from the block benches at one corner, so nothing in the model is fitted by hand.
+
+## Blocks
+
+The oscillators are phase accumulators. Each keeps its phase at the last control change and the rate since then. When a control changes it banks the phase at the old rate and schedules its next toggle from the new rate, so an edge is never late or early by a time step. The delay line works the same way on progress instead of phase: every edge that enters is stamped with the line's progress at that moment and leaves when the progress has grown by one. Steering changes the speed of whatever is inside at that moment, which is what makes the proportional path act on one edge in transit and lets the DR-2 cases (line at 0.9 T and 1.1 T) show up in the model.
+
+| block | model |
+|---|---|
+| `bias` | every sink 10 µA while `en` is high, 0 otherwise |
+| `ref_buffer` | `ref_p` and `ref_n` follow `ref` after the measured buffer delays |
+| `pfd` | tri-state detector with the measured reset pulse. `lead` samples `fb` at the `ref` edge. `wide` is set when `up` or `dn` is still high 0.5 ns after the earlier edge and is cleared by the reset of a shorter pulse |
+| `pulse_gen` | each output pulse starts as its input pulse ends and lasts `pgen_gain` (code+1)/8 of the input width plus the channel's offset |
+| `int_ring` | runs at the trimmed frequency, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear`. The first rising edge comes T/2 plus the measured error after `run` rises |
+| `vcdl` | delay `d_over_t` ring periods on the same trim, speed raised by `r_d_up` and lowered by `r_d_dn` while steered |
+| `ripple_filter` | the loaded ladder as its two measured poles, stepped every 1 ns with the input's mean level over the step, so no pulse charge is lost |
+| `v2i` | `ictl_p` carries the PFD2 offset in ns that the filtered difference stands for, `ictl_n` the centering DAC's fractional shift |
+| `main_ring` | runs at the band's mid-range frequency times (1 + `ictl_n`) (1 + g `ictl_p`), where g = K_t/f is interpolated in log frequency between the bands nearest 300 and 600 MHz |
+| `out_buffer`, `divider` | logic. The divider takes a new ratio when a cycle ends, and its first rising edge comes N input edges after `rst` falls |
+
+`spanlock_core` also checks three rules and counts each failure in `failures`, which every testbench prints as `assert_failures`. The first PFD2 pulse after a restart must be under 1 ns (DR-6), after taking off the shift that the loop itself gives that edge (the line's response to the main PFD's first pulses and any line delay error). The V-to-I inputs must stay below 0.6 V while PFD2 runs, and the divider may only be released with a ratio from 6 to 12.
+
+## Parameter file
+
+Each line holds a name and a value, with times in ns, frequencies in MHz and shares bare. The names and the bench figure each comes from are listed in the docstring of `scripts/params.py`. A name missing from the file stops the testbench at time zero. Three values in `spanlock_params` are not read from the file but set by a testbench for its own sweeps: `line_scale` (DR-2), `ring_offset_ppm` (DR-5) and `main_offset_ppm` (a main ring started fast or slow, R2-6).
+
+## Running
+
+The model bench is `scripts/model.py`. Under signoff it measures the blocks at the corner first, and by hand `--from FILE` reuses a saved parameter file, for example:
+
+```
+python3 scripts/model.py --from build/hand/params_tt/params.txt --dir build/hand/model_tt
+```
+
+It builds each testbench once and runs every case by plusargs. The controller is taken from `rtl/` when `rtl/spanlock_ctrl.sv` is there, or from `--ctrl-rtl DIR`. Without it the bench drives the pins from `core_tb.sv` and prints `sequence_controller = 0`.
+
+| figure | case |
+|---|---|
+| `bandwidth_nN_mhz`, `peaking_nN_db` | reference phase modulation of 100 ps on both edges, 0.2 to 6 MHz, gain code from the controller's calibration |
+| `main_loop_bandwidth_nN_mhz`, `main_loop_peaking_nN_db` | the same with only the rising edge modulated, which is the main loop's L/(1+L) |
+| `lsig_*` | the same figures from the small-signal L(s) of the architecture, for DR-11 |
+| `relock_us`, `relock_fast_us`, `relock_slow_us` | controller's standby and wake with kept codes, main ring restarted 2 % fast and 2 % slow |
+| `hop_us`, `hop_worst_from`, `hop_worst_to` | controller's hops through all 42 ordered pairs of ratios 6 to 12, 7 µs each |
+| `tb_relock_us`, `relock_nogear_us` | the testbench's own wake, with the gear on and off (DR-7) |
+| `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs |
+| `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −5, 0 and +5 ns |
+| `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
+| `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
+| `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
+
+A settling time is the time from the restart to the last reference edge whose phase error lies more than 100 ps from the mean of the step's last microsecond. A step that has not settled by its end prints `inf`.
+
+Note that the reference's falling edge is PFD2's reference, so a reference phase change reaches the output both through the main loop and directly through PFD2 (`doc/notes/model-reference-at-pfd2.md`). That is why the bandwidth from the whole reference differs from the main loop's.
+
+## Calling the model from the transistor benches
+
+`model.phase_step(params_path, preset, start_error_ns, first_periods, main_release_periods, stop_us)` starts the model as the transistor lock run starts (ring on a reference rising edge, main PFD released `main_release_periods` later, first divider edge `start_error_ns` after the reference edge `first_periods` after the start) and returns the reference edge times from the start and the phase error at each. `model.frequency_step(params_path, preset, step_ppm, at_us, stop_us)` does the same through a reference frequency step. `preset` holds `ratio`, `band`, `center`, `code`, `trim`, `fine` and `frac` (in 2^-18 fine steps), as the loop bench keeps them. `model.step_error_pct(model_errors, transistor_errors)` then gives the agreement: the rms difference of the two sequences, each about its own final value, over the rms of the transistor run's. A loop gain off by 2 gives more than 20 % and a swapped sign more than 150 %.
