@@ -627,7 +627,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     gain = kt_mhz_per_ns(params, 12 * params["f_ref_mhz"]) / (12 * params["f_ref_mhz"])
     dr2 = {}
     for scale in (0.9, 1.1):
-        for offset_ns in (-5.0, 0.0, 5.0):
+        for offset_ns in (-7.0, 0.0, 7.0):
             settle, _, swing, _, _ = bench.settle(f"dr2_{scale:g}_{offset_ns:+g}", preset, stop_us=6.0,
                                                   line_scale=scale, main_offset_ppm=-gain * offset_ns * 1e6)
             dr2[(scale, offset_ns)] = swing if math.isfinite(settle) else math.inf

@@ -44,7 +44,7 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `hop_us`, `hop_worst_from`, `hop_worst_to` | controller's hops through all 42 ordered pairs of ratios 6 to 12, 7 µs each |
 | `tb_relock_us`, `relock_nogear_us` | the testbench's own wake, with the gear on and off (DR-7) |
 | `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs |
-| `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −5, 0 and +5 ns |
+| `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns |
 | `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
 | `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
 | `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
