@@ -704,7 +704,10 @@ def main(argv=None):
     figures["cpu_s"] = cpu_seconds() - before
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 1 if figures["assert_failures"] else 0
+    if figures["assert_failures"] or figures.get("agree_ok", 1) != 1:
+        print("model: an assertion failed or the two simulators disagree", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -236,3 +236,23 @@ def test_sign_change_count():
         model.sign_change_count(times, np.full(40, 1e-9), 0.0)
     with pytest.raises(model.ModelError):
         model.sign_change_count(times, errors, 1.0)
+
+
+def test_testbench_reads_parameters(tmp_path):
+    values = example_params()
+    good = tmp_path / "good.txt"
+    block_params.write(values, good)
+    sim = model.Simulator("icarus", tmp_path / "sim")
+    preset = model.presets(values, 12)
+    figures, ref, div = sim.run("lock", good, **model.run_args(preset, stop_us=1.0))
+    # 1 us at 50 MHz, the divider starting one period after the restart
+    assert figures["ref_edges"] == 50
+    assert 44 <= figures["div_edges"] <= 48
+    assert figures["assert_failures"] == 0
+
+    # a file without one value stops the testbench
+    lines = [line for line in good.read_text().splitlines() if not line.startswith("r_d_dn ")]
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        sim.run("short", short, **model.run_args(preset, stop_us=1.0))
