@@ -374,7 +374,11 @@ class Simulator:
 
 
 def run_args(preset, **extra):
-    args = {key: preset[key] for key in ("ratio", "band", "center", "code", "trim", "fine", "frac")}
+    names = ("ratio", "band", "center", "code", "trim", "fine", "frac")
+    missing = [name for name in names if name not in preset]
+    if missing:
+        raise ModelError(f"preset lacks {', '.join(missing)}")
+    args = {key: int(preset[key]) for key in names}
     args.update(extra)
     return args
 
