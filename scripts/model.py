@@ -581,6 +581,10 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
             figures["hop_us"] = settle * 1e6
             figures["hop_worst_from"], figures["hop_worst_to"] = (int(x) for x in pair.split("_")[1:])
             figures["ctrl_wander_pp_ps"] = ctrl["wander_pp_s"] * 1e12
+            drift = {name: settles[name] for name in ("wake_ring_up", "wake_ring_back") if name in settles}
+            if len(drift) != 2:
+                raise ModelError("controller run lacks the wakes after a ring drift")
+            figures["relock_ring_drift_us"] = worst_case(drift)[1] * 1e6
         log(f"# controller run done, calibration {'passed' if calibrated else 'failed'}")
 
     for ratio in (6, 12):

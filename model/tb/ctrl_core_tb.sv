@@ -38,7 +38,7 @@ module ctrl_core_tb;
 
     string params_path, edges_path;
     int    edges_fd, restarts, ref_edges, div_edges;
-    real   period_ns, offset_ppm, hold_us, final_us;
+    real   period_ns, offset_ppm, hold_us, final_us, ring_step_ppm;
 
     initial begin
         clk = 1'b0;
@@ -119,6 +119,7 @@ module ctrl_core_tb;
         if (!$value$plusargs("offset_ppm=%f", offset_ppm)) offset_ppm = 20000.0;
         if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 7.0;
         if (!$value$plusargs("final_us=%f", final_us)) final_us = 20.0;
+        if (!$value$plusargs("ring_step_ppm=%f", ring_step_ppm)) ring_step_ppm = 1000.0;
         if ($value$plusargs("edges=%s", edges_path)) edges_fd = $fopen(edges_path, "w");
 
         // start-up and calibration at N = 12
@@ -175,6 +176,17 @@ module ctrl_core_tb;
                 $display("%s_end_ns = %.6f", step_name, $realtime);
                 running = target;
             end
+        end
+
+        // wake after the integrating ring moved in standby, up and back (R2-2)
+        for (int step = 0; step < 2; step++) begin
+            apb_write(CTRL, ctrl_word(1, running));
+            cycles(100);
+            ring_offset_ppm = step == 0 ? ring_step_ppm : 0.0;
+            step_name = step == 0 ? "wake_ring_up" : "wake_ring_back";
+            apb_write(CTRL, ctrl_word(0, running));
+            #(hold_us * 1e3);
+            $display("%s_end_ns = %.6f", step_name, $realtime);
         end
 
         // long locked run for the wander with the centering tracker acting

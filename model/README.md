@@ -42,6 +42,8 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `lsig_*` | the same figures from the small-signal L(s) of the architecture, for DR-11 |
 | `relock_us`, `relock_fast_us`, `relock_slow_us` | controller's standby and wake with kept codes, main ring restarted 2 % fast and 2 % slow |
 | `hop_us`, `hop_worst_from`, `hop_worst_to` | controller's hops through all 42 ordered pairs of ratios 6 to 12, 7 µs each |
+| `relock_ring_drift_us` | controller's wake after the integrating ring moved by +1,000 ppm in standby, and back (R2-2) |
+| `ctrl_wander_pp_ps` | peak-to-peak phase error over the last 10 µs of a 20 µs locked run with the controller's trackers, no noise (R3-12) |
 | `tb_relock_us`, `relock_nogear_us` | the testbench's own wake, with the gear on and off (DR-7) |
 | `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs |
 | `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns |
