@@ -256,3 +256,23 @@ def test_testbench_reads_parameters(tmp_path):
     short.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError):
         sim.run("short", short, **model.run_args(preset, stop_us=1.0))
+
+
+def test_phase_step_entry_point(tmp_path):
+    values = example_params()
+    nominal = tmp_path / "nominal.txt"
+    block_params.write(values, nominal)
+    doubled = tmp_path / "doubled.txt"
+    block_params.write(dict(values, kt_mhz_per_ns_n6=6.0, kt_mhz_per_ns_n12=12.0), doubled)
+    preset = model.presets(values, 12)
+
+    times, errors = model.phase_step(nominal, preset, 2.0, stop_us=3.0, builddir=tmp_path / "a")
+    assert times[0] == pytest.approx(40e-9, abs=1e-12)
+    assert errors[0] == pytest.approx(2e-9, abs=5e-12)
+    again_times, again = model.phase_step(nominal, preset, 2.0, stop_us=3.0, builddir=tmp_path / "b")
+    assert model.step_error_pct(again, errors) == pytest.approx(0.0, abs=1e-6)
+
+    # a loop gain twice as high, or the sign swapped, fails the 20 % limit
+    _, fast = model.phase_step(doubled, preset, 2.0, stop_us=3.0, builddir=tmp_path / "c")
+    assert model.step_error_pct(fast, errors) > 20
+    assert model.step_error_pct(-errors, errors) > 150
