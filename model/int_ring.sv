@@ -67,7 +67,7 @@ module int_ring (
         armed = 1'b0;
     end
 
-    always @(su or sd or gear or trim or fine or ib) begin
+    always @(su or sd or gear or trim or fine or ib or ring_offset_ppm) begin
         if (run) begin
             phase = phase + ($realtime - banked_at) * rate;
             banked_at = $realtime;

@@ -25,6 +25,7 @@ WINDOW = 100e-12
 TARGET_CROSSOVER = 1.0e6
 CENTER_SPAN_MIN_PCT = 1.0
 WANDER_SPAN = 10e-6
+RING_FM_SETTLE_US = 3.0
 
 # reference phase modulation sweep, MHz
 PM_FREQUENCIES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0)
@@ -131,6 +132,19 @@ def loop_gain(params, ratio, code, freqs_hz):
     h_f = 1 / ((1 + s / p1) * (1 + s / p2))
     t_d = period / 2 + params["pfd_reset_ns"] * 1e-9
     return k_t * k_s * (r_i / (s * period) + r_d) * h_f * np.exp(-s * t_d) / (ratio * f_ref * s)
+
+
+def ring_to_output(params, ratio, code, freqs_hz):
+    """Divider edge shift (s) per unit fractional frequency offset of the
+    integrating ring: its phase (1/s) enters PFD2 and reaches the output through
+    G/(1 + L), with an advance, so -G/(s (1 + L))."""
+    gain = loop_gain(params, ratio, code, freqs_hz)
+    s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
+    r_i, r_d = shares(params)
+    k_s = params["pgen_gain"] * (code + 1) / 8
+    period = 1e-6 / params["f_ref_mhz"]
+    direct = gain / (k_s * (r_i / (s * period) + r_d))
+    return -direct / (s * (1 + gain))
 
 
 def crossover_hz(params, ratio, code):
@@ -426,6 +440,22 @@ class Bench:
         linear_whole = response_figures(dense, closed_loop_whole(self.params, ratio, code, dense))
         return whole, main_loop, linear, linear_whole
 
+    def ring_modulation(self, ratio, frequency_hz, fraction):
+        """Divider edge shift per unit of ring frequency modulation, measured and
+        computed, at one modulation frequency (R3-8)."""
+        preset = self.presets[ratio]
+        period_us = 1e6 / frequency_hz
+        stop = RING_FM_SETTLE_US + 3 * period_us
+        _, ref, div = self.run(f"ring_fm_n{ratio}", preset, ring_fm_khz=frequency_hz * 1e-3,
+                               ring_fm_ppm=fraction * 1e6, stop_us=stop + 0.05, track=0)
+        start, end = RING_FM_SETTLE_US * 1e-6, stop * 1e-6
+        inside = (div >= start) & (div <= end)
+        edges = div[inside]
+        # the modulation is A sin(w t), whose phasor is A/j
+        measured = sine_phasor(edges, np.arange(edges.size, dtype=float), frequency_hz) / (fraction / 1j)
+        computed = ring_to_output(self.params, ratio, preset["code"], [frequency_hz])[0]
+        return measured, computed
+
     def gain_step(self, ratio, code, sign):
         """Cycles to the first sign change of lead after a one-count divider step."""
         preset = dict(self.presets[ratio], code=code)
@@ -602,6 +632,12 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         crossover = crossover_hz(params, ratio, preset["code"])
         figures[f"crossover_n{ratio}_mhz"] = crossover / 1e6 if crossover else math.nan
         log(f"# bandwidth at N = {ratio} done")
+
+    # ring frequency modulated by 1e-4 at 50 kHz against the computed transfer (R3-8)
+    measured, computed = bench.ring_modulation(12, 50e3, 1e-4)
+    figures["ring_fm_shift_ps"] = abs(measured) * 1e-4 * 1e12
+    figures["ring_fm_computed_ps"] = abs(computed) * 1e-4 * 1e12
+    figures["ring_fm_error_pct"] = abs(measured - computed) / abs(computed) * 100
 
     # gain trim counts, the model's target at the code nearest a 1 MHz crossover
     for ratio in (6, 12):

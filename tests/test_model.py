@@ -276,3 +276,16 @@ def test_phase_step_entry_point(tmp_path):
     _, fast = model.phase_step(doubled, preset, 2.0, stop_us=3.0, builddir=tmp_path / "c")
     assert model.step_error_pct(fast, errors) > 20
     assert model.step_error_pct(-errors, errors) > 150
+
+
+def test_ring_transfer_below_the_zero():
+    # well below the zero the ring's fractional offset reaches the output times T/(k_s r_I)
+    params = example_params()
+    code = 5
+    k_s = (code + 1) / 8
+    value = model.ring_to_output(params, 12, code, [1e3])[0]
+    assert abs(value) == pytest.approx(20e-9 / (k_s * 0.025), rel=0.01)
+    # a faster ring moves the divider edges earlier
+    assert value.real < 0
+    doubled = dict(params, r_i_up=0.05, r_i_dn=0.05)
+    assert abs(model.ring_to_output(doubled, 12, code, [1e3])[0]) == pytest.approx(abs(value) / 2, rel=0.02)

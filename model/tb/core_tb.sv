@@ -8,6 +8,8 @@
 module core_tb;
     import spanlock_params::*;
 
+    localparam real RING_FM_STEP_NS = 5.0;
+
     logic ref_clk, bias_en, en, run, gear, rst_main, rst_pfd2, rst_div;
     logic [3:0] ratio, band;
     logic [2:0] code;
@@ -83,6 +85,21 @@ module core_tb;
                 #(next_edge / 2.0);
                 ref_clk = 1'b0;
                 #(next_edge / 2.0);
+            end
+        end
+    end
+
+    // integrating ring frequency modulated by ring_fm_ppm at ring_fm_khz
+    initial begin
+        real amplitude, frequency, base;
+        #2;
+        amplitude = real_arg("ring_fm_ppm", 0.0);
+        frequency = real_arg("ring_fm_khz", 0.0);
+        base = ring_offset_ppm;
+        if (amplitude != 0.0 && frequency > 0.0) begin
+            forever begin
+                #(RING_FM_STEP_NS);
+                ring_offset_ppm = base + amplitude * $sin(6.283185307179586 * frequency * 1e-6 * $realtime);
             end
         end
     end
