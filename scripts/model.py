@@ -680,12 +680,13 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     # DR-5: dither fraction sweep with the ring exactly at f_ref at that fraction
     dr5 = {}
     for fraction in (0.002, 0.01, 0.03, 0.1):
-        offset = (fraction - params["ring_frac"]) * params["ring_fine_step_ppm"]
+        offset = (params["ring_frac"] - fraction) * params["ring_fine_step_ppm"]
         run = dict(preset, frac=int(round(fraction * 2 ** FRAC_BITS)))
         _, mean, swing, times, errors = bench.settle(f"dr5_{fraction:g}", run, stop_us=8.0, fast_us=0,
                                                      ring_offset_ppm=offset)
         last = times > 6e-6
         dr5[fraction] = float(np.max(np.abs(errors[last] - np.mean(errors[last]))))
+        figures[f"dr5_mean_{fraction:g}_ps"] = mean * 1e12
     figures["dr5_worst_ps"] = worst_case(dr5)[1] * 1e12
 
     # noiseless wander of a long locked run, integrator trim dither only
@@ -705,7 +706,7 @@ def agreement(params, params_path, preset, builddir):
     for kind in ("icarus", "verilator"):
         sim = Simulator(kind, builddir)
         figures, ref, div = sim.run("agree", params_path, **run_args(preset, main_delay_ns=delay, stop_us=4.0))
-        times, errors = measure.phase_errors(ref, div, 20e-9)
+        times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
         settle, _, _ = settle_figures(times, errors, restart_time(figures, 1), 4e-6)
         result[kind] = (int(figures["div_edges"]), settle)
     (n_i, s_i), (n_v, s_v) = result["icarus"], result["verilator"]
