@@ -169,20 +169,12 @@ def test_read_edges(tmp_path):
         model.read_edges(only)
 
 
+EXAMPLE = Path(__file__).resolve().parent / "cases" / "model_params_example.txt"
+
+
 def example_params():
-    values = {
-        "f_ref_mhz": 50.0, "vdd": 1.2, "ref_p_delay_ns": 0.1, "ref_n_delay_ns": 0.1,
-        "pfd_reset_ns": 0.2, "pfd_wide_ns": 0.5, "pgen_gain": 1.0,
-        "pgen_offset_up_ns": 0.0, "pgen_offset_dn_ns": 0.0, "ring_f_mhz": 50.0,
-        "ring_trim": 128, "ring_fine": 32, "ring_frac": 0.3, "ring_coarse_step_ppm": 2500,
-        "ring_fine_step_ppm": 80, "ring_first_edge_err_ns": 0.0, "r_i_up": 0.025, "r_i_dn": 0.025,
-        "r_d_up": 0.9, "r_d_dn": 0.9, "d_over_t": 1.0, "filter_pole1_mhz": 8.0, "filter_pole2_mhz": 13.0,
-        "kt_mhz_per_ns_n6": 3.0, "kt_mhz_per_ns_n12": 6.0, "f_n6_mhz": 300.0, "f_n12_mhz": 600.0,
-        "center_span_low_pct": 16.0, "center_span_high_pct": 16.0,
-    }
-    for band in range(16):
-        values[f"band_{band}_mid_mhz"] = 900 * 1.076 ** (-band)
-    return block_params.check(values)
+    """Hand-written parameters near the revised plan's targets, not from a bench."""
+    return block_params.read(EXAMPLE)
 
 
 def test_loop_gain_crossover():
