@@ -459,8 +459,9 @@ class Bench:
     def gain_step(self, ratio, code, sign):
         """Cycles to the first sign change of lead after a one-count divider step."""
         preset = dict(self.presets[ratio], code=code)
-        figures, ref, div = self.run(f"dstep_n{ratio}_c{code}_{sign:+d}", preset, stop_us=5.0, dstep_at_us=3.0,
-                                     dstep_sign=sign, track=0)
+        # the trim tracker runs fast first, so that the step starts from no static error (DR-4)
+        figures, ref, div = self.run(f"dstep_n{ratio}_c{code}_{sign:+d}", preset, stop_us=6.0, dstep_at_us=4.0,
+                                     dstep_sign=sign, fast_us=3.5)
         if "dstep_ns" not in figures:
             raise ModelError("the step run printed no dstep_ns")
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
@@ -640,15 +641,21 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     figures["ring_fm_error_pct"] = abs(measured - computed) / abs(computed) * 100
 
     # gain trim counts, the model's target at the code nearest a 1 MHz crossover
+    # A step whose error never changes sign is the gain trim's own failure, so
+    # it prints nan with its reason rather than stopping the bench.
+    def mean_count(ratio, code):
+        try:
+            return sum(bench.gain_step(ratio, code, sign) for sign in (+1, -1)) / 2
+        except ModelError as error:
+            log(f"# gain step at N = {ratio}, code {code}: {error}")
+            return math.nan
+
     for ratio in (6, 12):
         code = gain_code(params, ratio)
-        counts = [bench.gain_step(ratio, code, sign) for sign in (+1, -1)]
         figures[f"gain_target_n{ratio}_code"] = code
-        figures[f"gain_target_n{ratio}_cycles"] = sum(counts) / 2
+        figures[f"gain_target_n{ratio}_cycles"] = mean_count(ratio, code)
         if ctrl_files:
-            used = bench.presets[ratio]["code"]
-            counts = [bench.gain_step(ratio, used, sign) for sign in (+1, -1)]
-            figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = sum(counts) / 2
+            figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = mean_count(ratio, bench.presets[ratio]["code"])
 
     # relock from standby with the band started fast and slow (R2-6), own sequence
     tb_relock = {"fast": bench.relock(+20000), "slow": bench.relock(-20000)}
