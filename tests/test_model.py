@@ -281,3 +281,21 @@ def test_ring_transfer_below_the_zero():
     assert value.real < 0
     doubled = dict(params, r_i_up=0.05, r_i_dn=0.05)
     assert abs(model.ring_to_output(doubled, 12, code, [1e3])[0]) == pytest.approx(abs(value) / 2, rel=0.02)
+
+
+def test_phase_step_agreement_with_itself(tmp_path):
+    path = tmp_path / "p.txt"
+    block_params.write(example_params(), path)
+    preset = model.presets(example_params(), 12)
+    times, errors = model.phase_step(path, preset, 1.5, first_periods=2, main_release_periods=1.5,
+                                     stop_us=2.0, builddir=tmp_path / "a")
+    start = 100e-9
+    pct, _, _ = model.phase_step_agreement(path, preset, times + start, errors, start, builddir=tmp_path / "b")
+    # the rerun starts from the first error as measured, a few fs off the request
+    assert pct < 1.0
+    # a transistor run with twice the excursion does not agree
+    pct, _, _ = model.phase_step_agreement(path, preset, times + start, 2 * errors, start,
+                                           builddir=tmp_path / "c")
+    assert pct > 20
+    with pytest.raises(model.ModelError):
+        model.phase_step_agreement(path, preset, times + start + 10e-9, errors, start, builddir=tmp_path / "d")
