@@ -293,9 +293,9 @@ def test_phase_step_agreement_with_itself(tmp_path):
     pct, _, _ = model.phase_step_agreement(path, preset, times + start, errors, start, builddir=tmp_path / "b")
     # the rerun starts from the first error as measured, a few fs off the request
     assert pct < 1.0
-    # a transistor run with twice the excursion does not agree
-    pct, _, _ = model.phase_step_agreement(path, preset, times + start, 2 * errors, start,
-                                           builddir=tmp_path / "c")
+    # a transistor run that settles at half the speed from the same first error does not agree
+    slow = np.repeat(errors, 2)[:errors.size]
+    pct, _, _ = model.phase_step_agreement(path, preset, times + start, slow, start, builddir=tmp_path / "c")
     assert pct > 20
     with pytest.raises(model.ModelError):
         model.phase_step_agreement(path, preset, times + start + 10e-9, errors, start, builddir=tmp_path / "d")
