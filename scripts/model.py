@@ -528,22 +528,26 @@ def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_re
 def phase_step_agreement(params_path, preset, times, errors, start, main_release_periods=1.5,
                          first_periods=2, builddir=None):
     """Agreement of the model with a transistor lock run given as its phase error
-    at each reference edge (times, errors in seconds) and its ring start time.
-    The model starts from the same presets and the transistor run's first error,
-    and both sequences are compared edge by edge from that first error on."""
+    at each reference edge (times, errors in seconds, against ref_p as the loop
+    bench measures them) and its ring start time. The model starts from the same
+    presets and the same first error at its main PFD, and both sequences are
+    compared edge by edge from that first error on."""
     times = np.asarray(times, dtype=float) - start
     errors = np.asarray(errors, dtype=float)
     keep = times >= 0
     times, errors = times[keep], errors[keep]
     if times.size < 16:
         raise ModelError("the transistor run has too few edges after its start")
-    period = 1e-6 / block_params.read(params_path)["f_ref_mhz"]
+    params = block_params.read(params_path)
+    period = 1e-6 / params["f_ref_mhz"]
+    buffer = params["ref_p_delay_ns"] * 1e-9
     if abs(times[0] - first_periods * period) > period / 4:
         raise ModelError(f"the transistor run's first error is at {times[0] * 1e9:.2f} ns, "
                          f"not {first_periods} periods after its start")
     stop_us = (times[-1] + period) * 1e6
-    model_times, model_errors = phase_step(params_path, preset, errors[0] * 1e9, first_periods,
+    model_times, model_errors = phase_step(params_path, preset, (errors[0] + buffer) * 1e9, first_periods,
                                            main_release_periods, stop_us, builddir=builddir)
+    model_errors = model_errors - buffer
     count = min(times.size, model_times.size)
     if np.max(np.abs(model_times[:count] - times[:count])) > period / 4:
         raise ModelError("the model's and the transistor run's reference edges do not line up")

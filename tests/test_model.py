@@ -290,6 +290,8 @@ def test_phase_step_agreement_with_itself(tmp_path):
     times, errors = model.phase_step(path, preset, 1.5, first_periods=2, main_release_periods=1.5,
                                      stop_us=2.0, builddir=tmp_path / "a")
     start = 100e-9
+    # a transistor run measures against ref_p, one buffer delay after the reference
+    errors = errors - example_params()["ref_p_delay_ns"] * 1e-9
     pct, _, _ = model.phase_step_agreement(path, preset, times + start, errors, start, builddir=tmp_path / "b")
     # the rerun starts from the first error as measured, a few fs off the request
     assert pct < 1.0
