@@ -751,6 +751,22 @@ def agreement(params, params_path, preset, builddir):
             "agree_ok": int(n_i == n_v and abs(s_i - s_v) <= 20e-9)}
 
 
+def jitter_presets(params, preset):
+    """The loop figures that scripts/jitter.py reads, for the N = 12 preset."""
+    f_out = preset["ratio"] * params["f_ref_mhz"]
+    return dict(params, k_t_mhz_per_ns=kt_mhz_per_ns(params, f_out), code=preset["code"],
+                ratio=preset["ratio"], preset_trim=preset["trim"], preset_fine=preset["fine"],
+                preset_band=preset["band"], f_ref_hz=params["f_ref_mhz"] * 1e6)
+
+
+def jitter_figures(params, preset, rundir, prepared, log):
+    """Jitter estimate of scripts/jitter.py at this corner, when the project has it."""
+    if not (ROOT / "scripts" / "jitter.py").is_file():
+        return {}
+    import jitter
+    return jitter.estimate(jitter_presets(params, preset), rundir, prepared, log=log)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=["tt", "slow", "fast"], help="block runs by hand at this corner")
@@ -758,6 +774,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--no-agreement", action="store_true", help="skip the Icarus and Verilator comparison")
     parser.add_argument("--ctrl-rtl", help="folder of the controller RTL (default rtl/ when it holds one)")
+    parser.add_argument("--no-jitter", action="store_true", help="skip the jitter estimate at tt")
     args = parser.parse_args(argv)
 
     rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/model").resolve()
@@ -779,6 +796,11 @@ def main(argv=None):
         figures.update(bench_figures)
         if not args.no_agreement:
             figures.update(agreement(params, params_path, bench.presets[12], rundir / "sim"))
+        # the jitter row is the typical corner's only
+        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+        if corner == "tt" and not args.no_jitter:
+            figures.update(jitter_figures(params, bench.presets[12], rundir / "jitter",
+                                          block_params.corner_inputs(args.corner), log))
     except (ModelError, block_params.ParamsError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -153,19 +153,22 @@ def span_pct(f_end, f_mid):
     return abs(f_end / f_mid - 1) * 100
 
 
+def corner_inputs(corner=None):
+    """Corner header and cell netlist: by hand at a named corner, else from signoff."""
+    if corner:
+        return sim.hand_header(corner), sim.hand_cells()
+    if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+        raise ParamsError("no corner: give --corner or run under signoff")
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
 def measure(rundir, corner=None, log=print):
     """Run the block benches at the corner and return the parameters."""
     import osc
     import trim_fit
 
     rundir = Path(rundir)
-    if corner:
-        header, cells = sim.hand_header(corner), sim.hand_cells()
-    else:
-        if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
-            raise ParamsError("no corner: give --corner or run under signoff")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header, cells = corner_inputs(corner)
 
     def bench(name, deck, **params):
         folder = sim.prepare(rundir / name, header, cells)

@@ -301,3 +301,16 @@ def test_phase_step_agreement_with_itself(tmp_path):
     assert pct > 20
     with pytest.raises(model.ModelError):
         model.phase_step_agreement(path, preset, times + start + 10e-9, errors, start, builddir=tmp_path / "d")
+
+
+def test_jitter_presets_names():
+    params = example_params()
+    preset = model.presets(params, 12)
+    presets = model.jitter_presets(params, preset)
+    # the names scripts/jitter.py reads
+    assert presets["k_t_mhz_per_ns"] == pytest.approx(6.0)
+    assert presets["code"] == preset["code"]
+    assert presets["ratio"] == 12
+    assert presets["preset_band"] == preset["band"]
+    for name in ("r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "filter_pole1_mhz", "filter_pole2_mhz"):
+        assert name in presets
