@@ -456,6 +456,21 @@ class Bench:
         computed = ring_to_output(self.params, ratio, preset["code"], [frequency_hz])[0]
         return measured, computed
 
+    def center_step(self, ratio):
+        """Largest phase excursion after a one-LSB centering step, against the
+        mean before it (R3-12)."""
+        preset = self.presets[ratio]
+        figures, ref, div = self.run(f"center_step_n{ratio}", preset, stop_us=8.0, center_step_at_us=4.0, track=0)
+        if "center_step_ns" not in figures:
+            raise ModelError("the centering step run printed no center_step_ns")
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        step = figures["center_step_ns"] * 1e-9
+        before = (times > step - 1e-6) & (times < step)
+        after = times >= step
+        if np.count_nonzero(before) < 8 or np.count_nonzero(after) < 8:
+            raise ModelError("too few edges around the centering step")
+        return float(np.max(np.abs(errors[after] - np.mean(errors[before]))))
+
     def gain_step(self, ratio, code, sign):
         """Cycles to the first sign change of lead after a one-count divider step."""
         preset = dict(self.presets[ratio], code=code)
@@ -724,6 +739,9 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         dr5[fraction] = float(np.max(np.abs(errors[last] - np.mean(errors[last]))))
         figures[f"dr5_mean_{fraction:g}_ps"] = mean * 1e12
     figures["dr5_worst_ps"] = worst_case(dr5)[1] * 1e12
+
+    # one centering LSB, the step a whole-LSB tracker would take (R3-12)
+    figures["center_lsb_step_ps"] = bench.center_step(12) * 1e12
 
     # noiseless wander of a long locked run, integrator trim dither only
     _, _, _, times, errors = bench.settle("wander", preset, stop_us=12.0)

@@ -237,6 +237,13 @@ module core_tb;
             restart(0.0);
         end
 
+        // one centering LSB up, as a tracker that steps whole LSBs would
+        if (real_arg("center_step_at_us", 0.0) > 0.0) begin
+            #(real_arg("center_step_at_us", 0.0) * 1e3 - $realtime);
+            center = 11'(preset_center + 1);
+            $display("center_step_ns = %.6f", $realtime);
+        end
+
         // one divider cycle of ratio + dstep_sign, as the gain trim's step
         if (real_arg("dstep_at_us", 0.0) > 0.0) begin
             #(real_arg("dstep_at_us", 0.0) * 1e3 - $realtime);

@@ -49,6 +49,7 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs |
 | `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns |
 | `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
+| `center_lsb_step_ps` | largest phase excursion after a one-LSB step of the centering code at N = 12, against the mean before it (R3-12) |
 | `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
 | `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
 
