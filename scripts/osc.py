@@ -9,11 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import drift  # noqa: E402
 import sim  # noqa: E402
 
 DECK = sim.ROOT / "benches" / "osc.sp"
 DAC_DECK = sim.ROOT / "benches" / "v2i.sp"
-CELLS = ["bias", "v2i", "main_ring", "out_buffer"]
+CELLS = ["bias", "v2i", "main_ring", "out_buffer", "int_ring"]
 BANDS = 16
 
 # v2i inputs (vinp, vinn) at zero PFD2 offset, a reset-width pulse each
@@ -338,7 +339,12 @@ def main(argv=None):
             tuned, mids = tuning(base, prepared, pool)
             result.update(tuned)
             result.update(gains(base, prepared, pool, mids, vdd))
-    except (sim.SimError, FigureError, KeyError) as error:
+        header, cells = prepared
+        if header is None:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        result.update(drift.drift(header, cells, base / "drift"))
+    except (sim.SimError, FigureError, drift.DriftError, KeyError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
