@@ -4,53 +4,53 @@
 * count bit 0
 * The series pmos keeps the stage off while tc holds bit0 low.
 XMp1 bit0_x_s0 bit0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2x for series clocked pmos
-XMp2 bit0_x clk bit0_x_s0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn1 bit0_x bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp2 bit0_x clk bit0_x_s0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair with the data pmos
+XMn1 bit0_x bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the series pmos
 XMp3 bit0_y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge within half clock
-XMn2 bit0_y bit0_x bit0_y_s0 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMn3 bit0_y_s0 clk vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMn2 bit0_y bit0_x bit0_y_s0 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ stacked, evaluates within half clock
+XMn3 bit0_y_s0 clk vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ stacked, evaluates within half clock
 XMp4 bit0_s0 tc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack, tc at the rail side
-XMp5 bit0 bit0_y bit0_s0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn4 bit0 clk bit0_s1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn5 bit0_s1 bit0_y vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp5 bit0 bit0_y bit0_s0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two-high stack with the tc pmos
+XMn4 bit0 clk bit0_s1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, full rate edge
+XMn5 bit0_s1 bit0_y vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, full rate edge
 XMn6 bit0 tc vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ hold low
 
 * count bit 1
 XMp6 bit1_x_s0 bit1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ripple stage, half rate or less
-XMp7 bit1_x bit0 bit1_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn7 bit1_x bit1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMp8 bit1_y bit0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn8 bit1_y bit1_x bit1_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn9 bit1_y_s0 bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMp9 bit1 bit1_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn10 bit1 bit0 bit1_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn11 bit1_s1 bit1_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMp7 bit1_x bit0 bit1_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair with the data pmos
+XMn7 bit1_x bit1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, ripple rate
+XMp8 bit1_y bit0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, ripple rate
+XMn8 bit1_y bit1_x bit1_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMn9 bit1_y_s0 bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMp9 bit1 bit1_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the next stage and tc
+XMn10 bit1 bit0 bit1_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
+XMn11 bit1_s1 bit1_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
 * Set from tc_y, low only while tc is high and clk is high, so the
 * stage is left as if it had been clocked with bit1 high.
 XMp10 bit1 tc_y vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ hold high
 
 * count bit 2
 XMp11 bit2_x_s0 bit2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ripple stage, half rate or less
-XMp12 bit2_x bit1 bit2_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn12 bit2_x bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMp13 bit2_y bit1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn13 bit2_y bit2_x bit2_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn14 bit2_y_s0 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMp14 bit2 bit2_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn15 bit2 bit1 bit2_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn16 bit2_s1 bit2_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMp12 bit2_x bit1 bit2_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair with the data pmos
+XMn12 bit2_x bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, ripple rate
+XMp13 bit2_y bit1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, ripple rate
+XMn13 bit2_y bit2_x bit2_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMn14 bit2_y_s0 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMp14 bit2 bit2_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the next stage and tc
+XMn15 bit2 bit1 bit2_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
+XMn16 bit2_s1 bit2_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
 XMn17 bit2_y tc vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ hold high
 
 * count bit 3
 XMp15 bit3_x_s0 bit3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ripple stage, half rate or less
-XMp16 bit3_x bit2 bit3_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn18 bit3_x bit3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMp17 bit3_y bit2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn19 bit3_y bit3_x bit3_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn20 bit3_y_s0 bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMp18 bit3 bit3_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn21 bit3 bit2 bit3_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn22 bit3_s1 bit3_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMp16 bit3_x bit2 bit3_x_s0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair with the data pmos
+XMn18 bit3_x bit3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, ripple rate
+XMp17 bit3_y bit2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, ripple rate
+XMn19 bit3_y bit3_x bit3_y_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMn20 bit3_y_s0 bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, ripple rate
+XMp18 bit3 bit3_y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the next stage and tc
+XMn21 bit3 bit2 bit3_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
+XMn22 bit3_s1 bit3_y vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, ripple rate
 XMn23 bit3_y tc vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ hold high
 
 * terminal count
@@ -63,50 +63,50 @@ XMn23 bit3_y tc vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 * rst holds tc, the count and out high. rst must fall while clk is low,
 * and the first out rising edge then comes on the Nth clk rising edge.
 XMp19 tc_x clk vdd vdd sg13_lv_pmos w=0.22u l=0.2u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u $ weak load
-XMn24 tc_x ratio3 tc_x_s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn25 tc_x_s3 bit3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn26 tc_x ratio2 tc_x_s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn27 tc_x_s2 bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn28 tc_x ratio1 tc_x_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn29 tc_x_s1 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn30 tc_x ratio0 tc_x_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn31 tc_x_s0 bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMp20 tc_y_s0 rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMn24 tc_x ratio3 tc_x_s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ratio device on top shields tc_x
+XMn25 tc_x_s3 bit3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked with the ratio device
+XMn26 tc_x ratio2 tc_x_s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ratio device on top shields tc_x
+XMn27 tc_x_s2 bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked with the ratio device
+XMn28 tc_x ratio1 tc_x_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ratio device on top shields tc_x
+XMn29 tc_x_s1 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked with the ratio device
+XMn30 tc_x ratio0 tc_x_s0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ ratio device on top shields tc_x
+XMn31 tc_x_s0 bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked with the ratio device
+XMp20 tc_y_s0 rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ series with the clocked pmos
 XMp21 tc_y clk tc_y_s0 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ precharge within half clock
-XMn32 tc_y tc_x tc_y_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMn33 tc_y_s1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMn32 tc_y tc_x tc_y_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, evaluates within half clock
+XMn33 tc_y_s1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, evaluates within half clock
 XMn34 tc_y rst vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ static reset, not timed
 XMp22 tc tc_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives the holds
-XMn35 tc clk tc_s1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn36 tc_s1 tc_y vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn35 tc clk tc_s1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair under the tc pmos
+XMn36 tc_s1 tc_y vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair under the tc pmos
 
 * output
 * out is tc or bit3 and bit2, high for three cycles. The bit3 and bit2
 * branch is weak, so the short 1111 state on the 8 to 7 borrow does not
 * reach out.
 XMp23 out_b vss vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak load
-XMn37 out_b tc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn37 out_b tc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outvotes the weak load at terminal count
 XMn38 out_b bit3 out_b_s0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, filters the borrow
-XMn39 out_b_s0 bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMn39 out_b_s0 bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, filters the borrow
 XMp24 out out_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PFD input
-XMn40 out out_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn40 out out_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pmos
 
 * wire
-Cw1 bit0 vss 1f
-Cw2 bit0_x vss 0.5f
-Cw3 bit0_y vss 0.5f
-Cw4 bit1 vss 0.5f
-Cw5 bit1_x vss 0.5f
-Cw6 bit1_y vss 0.5f
-Cw7 bit2 vss 0.5f
-Cw8 bit2_x vss 0.5f
-Cw9 bit2_y vss 0.5f
-Cw10 bit3 vss 0.5f
-Cw11 bit3_x vss 0.5f
-Cw12 bit3_y vss 0.5f
-Cw13 out vss 2f
-Cw14 out_b vss 0.5f
-Cw15 tc vss 1f
-Cw16 tc_x vss 0.5f
-Cw17 tc_y vss 0.5f
+Cw1 bit0 vss 1f $ wire
+Cw2 bit0_x vss 0.5f $ wire
+Cw3 bit0_y vss 0.5f $ wire
+Cw4 bit1 vss 0.5f $ wire
+Cw5 bit1_x vss 0.5f $ wire
+Cw6 bit1_y vss 0.5f $ wire
+Cw7 bit2 vss 0.5f $ wire
+Cw8 bit2_x vss 0.5f $ wire
+Cw9 bit2_y vss 0.5f $ wire
+Cw10 bit3 vss 0.5f $ wire
+Cw11 bit3_x vss 0.5f $ wire
+Cw12 bit3_y vss 0.5f $ wire
+Cw13 out vss 2f $ wire
+Cw14 out_b vss 0.5f $ wire
+Cw15 tc vss 1f $ wire
+Cw16 tc_x vss 0.5f $ wire
+Cw17 tc_y vss 0.5f $ wire
 .ends divider
