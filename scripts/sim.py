@@ -25,6 +25,9 @@ HAND_CORNERS = {
     "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.26, temp=-40),
 }
 
+# Passive corners for crossings by hand (--res, --cap)
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -39,14 +42,19 @@ def pdk_root():
     return Path(root) / "ihp-sg13g2"
 
 
-def hand_header(corner, vdd=None, temp=None):
+def hand_header(corner, vdd=None, temp=None, res=None, cap=None):
     c = HAND_CORNERS[corner]
+    for passive in (res, cap):
+        if passive is not None and passive not in PASSIVE_CORNERS:
+            raise SimError(f"unknown passive corner '{passive}', expected one of {PASSIVE_CORNERS}")
+    res_lib = c["res"] if res is None else f"res_{res}"
+    cap_lib = c["cap"] if cap is None else f"cap_{cap}"
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     lines = [
         f"* {corner} (by hand)",
         f".lib {models}/cornerMOSlv.lib {c['mos']}",
-        f".lib {models}/cornerRES.lib {c['res']}",
-        f".lib {models}/cornerCAP.lib {c['cap']}",
+        f".lib {models}/cornerRES.lib {res_lib}",
+        f".lib {models}/cornerCAP.lib {cap_lib}",
         f".temp {c['temp'] if temp is None else temp}",
         f".param vdd={c['vdd'] if vdd is None else vdd}",
     ]
@@ -142,6 +150,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(HAND_CORNERS), help="corner for a run by hand")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=PASSIVE_CORNERS, help="rppd corner in place of the corner's own")
+    parser.add_argument("--cap", choices=PASSIVE_CORNERS, help="cmim corner in place of the corner's own")
     parser.add_argument("--dir", default=None, help="run folder")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--cells", help="comma-separated blocks for a run by hand (default: all)")
@@ -151,7 +161,7 @@ def main(argv=None):
     rundir = Path(args.dir or f"build/hand/{deck.stem}")
     if args.corner:
         cells = args.cells.split(",") if args.cells else None
-        prepare(rundir, hand_header(args.corner, args.vdd, args.temp), hand_cells(cells))
+        prepare(rundir, hand_header(args.corner, args.vdd, args.temp, args.res, args.cap), hand_cells(cells))
     else:
         prepare(rundir)
     params = dict(p.split("=", 1) for p in args.param)
