@@ -130,7 +130,11 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
             target, first=4)
         high = osc_frequency(rundir / "osc_kt_high", prepared, band, MID + KT_SWING, MID, target)
         low = osc_frequency(rundir / "osc_kt_low", prepared, band, MID, MID + KT_SWING, target)
-        return band, mids, high, low
+        run_band = band + band_offset
+        if not 0 <= run_band < osc.BANDS:
+            raise PresetError(f"band {band} moved by {band_offset} leaves the bank")
+        center = osc.zero_offset_code(rundir / "center", run_band, target, prepared)
+        return band, mids, high, low, center
 
     def filter_poles():
         filterdir = sim.prepare(rundir / "filter", header, cells)
@@ -144,7 +148,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(trim_and_line)
         second = pool.submit(band_and_gain)
-        band, mids, high, low = second.result()
+        band, mids, high, low, center = second.result()
         poles = filter_poles()
         fit, line = first.result()
 
@@ -155,19 +159,17 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
     code = min(7, max(0, wanted))
     best = band
     band += band_offset
-    if not 0 <= band < osc.BANDS:
-        raise PresetError(f"band {best} moved by {band_offset} leaves the bank")
     figures = {
         "preset_trim": fit["trim"], "preset_fine": fit["fine"], "preset_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
         "trim_fit_runs": fit["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
-        "preset_band": band, "band_offset": band_offset, "band_mid_mhz": mids[best] / 1e6,
+        "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
         "k_t_mhz_per_ns": k_t * 1e-15, "gain_code_wanted": wanted, "preset_code": code,
         "filter_pole1_mhz": poles["pole1_mhz"], "filter_pole2_mhz": poles["pole2_mhz"],
         "filter_h50_db": poles["h50_db"], "filter_delay_ns": poles["delay_ns"],
     }
-    presets = {"ratio": RATIO, "band": band, "code": code, "trim": fit["trim"],
+    presets = {"ratio": RATIO, "band": band, "center": center, "code": code, "trim": fit["trim"],
                "fine": fit["fine"], "frac": round(fit["frac"] * 2 ** FRAC_BITS)}
     return presets, figures, mids[best]
 
