@@ -31,8 +31,9 @@ First review
      - The integrating ring is sized as the jitter-critical block, the fine
        span is kept narrow to hold K_t down, the filter has at most 100 kΩ in
        series, and every source is referred through its own transfer.
-     - Open. Needs the jitter script of the model bench and the ring's phase
-       noise. First-cut ring power is recorded in the README.
+     - ``scripts/jitter.py`` refers every source through its own transfer,
+       with known-answer tests of the transfers. The estimate is far over the
+       row (``spanlock:spec:jitter``, ``dr1_ring_noise``).
    * - DR-2
      - With PFD2 on the reference rising edge, the hand-over between edges in
        the line falls under the steering pulses, so a line 5 % short or long
@@ -40,8 +41,8 @@ First review
      - fatal
      - PFD2 compares on the reference falling edge, half a period away from
        the pulses.
-     - vcdl bench prints D/T: D/T = 1.029 at tt, 1.012 slow, 1.025 fast (``benches/vcdl.sp`` by hand, schematic); the loop bench prints it again at each corner as ``loop.d_over_t``. The model runs at D = 0.9T and
-       1.1T wait for the model.
+     - vcdl bench prints D/T: D/T = 1.029 at tt, 1.012 slow, 1.025 fast (``benches/vcdl.sp`` by hand, schematic); the loop bench prints it again at each corner as ``loop.d_over_t``. The model bench runs the line at 0.9 T and 1.1 T with PFD2 at -7, 0 and
+       +7 ns (``dr2_swing_ps``).
    * - DR-3
      - In a noiseless run ``lead`` keeps one sign while a static error
        remains, so a lock rule on sign runs never fires and a tracker that
@@ -50,13 +51,16 @@ First review
      - The tracker runs from the first closed-loop state on. Lock is the exact
        divider count over four windows and a clear ``wide`` flag.
      - Tracker and modulator built (``rtl/int_trim.sv``, Icarus bench). The
-       lock detector and its logic bench case wait for the controller.
+       controller bench calibrates with the ring half a coarse step off in a
+       noiseless loop and declares lock.
    * - DR-4
      - Gain trim counts cycles to the first sign change of ``lead``. A static
        error of 200 ps biases the count by 10 %.
      - serious
      - Gain trim starts only after the tracker has converged.
-     - Open, waits for the gain-trim logic and the model.
+     - Controller bench: a second calibration with the ring offset the
+       other way keeps every gain count within 5 %. The bandwidth and peaking
+       rows come from the model bench.
    * - DR-5
      - Dithering a 0.25 % trim step moves the ring phase 50 ps a cycle, so
        fractions near an integer give 100 to 250 ps of phase wander.
@@ -64,22 +68,24 @@ First review
      - Fine steps of 1/32 coarse step (about 80 ppm) and only the finest bit
        dithered.
      - Modulator built and checked in the Icarus bench and through d_cosim.
-       The fraction sweep waits for the model.
+       The model bench sweeps the fraction over 0.002, 0.01, 0.03 and 0.1
+       (``dr5_worst_ps``).
    * - DR-6
      - On leaving standby PFD2 sees an unpaired reference edge and latches,
        which kicks the loop by 7 to 12 ns.
      - serious
      - PFD2 is held in reset until just before the first delayed ring edge.
      - The lock run uses this sequence (PFD2 released 25 ns after the ring
-       start, 5 ns before its first delayed edge). The model assertion waits
-       for the model.
+       start, 5 ns before its first delayed edge). The model's core checks that the first
+       UP2 or DN2 pulse after a restart is under 1 ns; the controller releases
+       PFD2 one period after ``run``.
    * - DR-7
      - Relock from a mid-range restart is limited by the slow root near the
        zero, 2.8 to 3.2 µs against a 3 µs limit.
      - serious
      - A ``gear`` leg doubles r_I for the first microsecond.
      - int_ring bench prints the first-edge time and r_I with and without
-       gear: first edge 9.957 ns after ``run`` at tt (error -0.043 ns), -0.063 ns slow, -0.115 ns fast; r_I 0.0161 and 0.0321 with gear at tt (``benches/int_ring.sp`` by hand, schematic). The relock row waits for the model.
+       gear: first edge 9.957 ns after ``run`` at tt (error -0.043 ns), -0.063 ns slow, -0.115 ns fast; r_I 0.0161 and 0.0321 with gear at tt (``benches/int_ring.sp`` by hand, schematic). The model bench prints relock with the gear on and off.
    * - DR-8
      - A binary band bank has its largest step at the top, so 8 % steps allow
        a coarse range of only 2.2, too little for the corner spread.
@@ -107,7 +113,8 @@ First review
      - The plan's L(s) carried a stray factor of 2π f_ref.
      - minor
      - Corrected.
-     - The check of L(s) against a step transient waits for the model.
+     - Model bench: the main loop's modulation sweep against the small-signal
+       L(s) (``lsig_*`` figures).
    * - DR-12
      - The lock run cannot wait for the tracker, and a trim preset fitted at
        50 steps a cycle carries about 1300 ppm of integration error.
@@ -151,16 +158,19 @@ Second review
      - serious
      - On waking, the controller must correct the trim from the size of the
        phase error, not only its sign, within the relock time.
-     - Not built. Waits for the standby controller and the model relock run
-       with temperature and supply changed in standby.
+     - The controller corrects the trim on waking while ``wide`` is set,
+       then runs the tracker's fast gear. With the integrating ring moved by
+       0.1 % in standby the wake takes 3.6 and 6.2 µs for the two signs in
+       the model against 3 µs (``r2_2_wake_trim``): the logic sees only the
+       sign and whether the error is over 0.5 ns.
    * - R2-3
      - ``wide`` defined as UP or DN still high 0.5 ns after the reference
        edge misses a divider edge that leads by nanoseconds.
      - serious
      - ``wide`` is set when the UP or DN pulse is longer than 0.5 ns,
        whichever edge came first.
-     - pfd bench at ±3 ns: wide set for +3 ns and -3 ns, lead follows the sign (``benches/pfd.sp`` at tt, slow and fast, schematic). Lock detection with both signs of
-       error waits for the controller.
+     - pfd bench at ±3 ns: wide set for +3 ns and -3 ns, lead follows the sign (``benches/pfd.sp`` at tt, slow and fast, schematic). The controller bench keeps lock with
+       ±0.24 ns of static error and loses it with ±2.4 ns, both signs.
    * - R2-4
      - Gain trim needs single cycles of N - 1 and N + 1, which at the ends of
        the range are 5 and 13.
@@ -175,15 +185,168 @@ Second review
      - serious
      - Counters are clocked by the counted signals, and the divider count is
        captured on the reference falling edge.
-     - Not built. Waits for the controller.
+     - ``rtl/edge_count.sv`` counts with Gray counters clocked by ``div`` and
+       ``iring`` and captures on the reference falling edge; its testbench
+       checks the counts in lock and free-running.
    * - R2-6
      - In standby the main PFD is not reset, so it wakes with UP set and a
        band that starts fast slips a cycle.
      - serious
      - The main PFD is held in reset during standby and coarse trim and is
        released on a reference falling edge before the first divider edge.
-     - The lock run releases the main PFD this way. The relock runs with
-       fast and slow bands wait for the model.
+     - The lock run releases the main PFD this way. The controller holds
+       both PFDs in reset through standby, and the model bench wakes with the
+       main ring 2 % fast and 2 % slow.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was reviewed by reading its netlists, benches
+and the CI waveforms, with short block runs at one corner. The revised plan
+then went to one more reader (R3-8 to R3-12). Figures in the last column are
+schematic, from the runs named there, by hand unless CI is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R3-1
+     - Both rings sped up by 50 to 63 % from -40 to 125 °C at fixed codes, and
+       the integrating ring could not reach 50 MHz at two crossings.
+     - fatal
+     - Temperature-compensated bias: a weak-inversion PTAT core and a VGS/R
+       CTAT core summed, a flat mix for the rings and a falling mix for the
+       V-to-I.
+     - osc bench prints ``osc.drift_pct`` (project row, ±5 %): by hand
+       +0.90 % at tt, +1.73 % slow, -1.22 % fast, +2.30 % with ss devices and
+       bcs passives (``scripts/drift.py``). Integrating ring trim ends with
+       this bias bracket 50 MHz at every crossing, but at ss, 1.14 V, 125 °C
+       full trim reaches 52.44 MHz, 0.1 % short of the 5 % margin
+       (``int_ring_trim_span`` in ``signoff/pending``).
+   * - R3-2
+     - The zero sat at 370 kHz, peaking was over 2 dB at every gain code and
+       the gain code clamped at slow.
+     - serious
+     - Narrow fine span (about ±7 %), centering path for the slow part,
+       per-stage line steering for r_D near 0.9 to 1.0, ring legs resized.
+     - osc bench: fine span -7.3/+6.4 % and K_t 5.75 MHz/ns at N = 12 (tt).
+       vcdl bench through the transistor pulse generator: r_D 0.95/1.01 at
+       tt, 0.84/1.00 slow, 1.02/0.93 fast; r_I/r_D 0.029, 0.025, 0.033. The
+       signs are 18 % apart at slow (``vcdl_share_balance``). The loop bench
+       prints the wanted gain code and fails outside 0 to 7.
+   * - R3-3
+     - The lock run's main PFD was released before a reference edge with the
+       divider held, so its first pulse was a 21.5 ns kick.
+     - serious
+     - The main PFD is released after that edge, and a short alignment run
+       places the first divider edge 2 ns after the reference.
+     - loop bench prints ``first_pulse_ns`` and fails over 3 ns.
+   * - R3-4
+     - At fast a lock half a band step from the band's centre gave -31.1 dBc.
+     - serious
+     - Centering DAC (11 bits, ±16 %) so PFD2 locks near zero offset; the
+       loop bench presets the centering code for the run's band. Ripple
+       filter as one section near 11 MHz with 15 ns of delay.
+     - Filter bench: pole 10.9 MHz tt, 9.0 slow, 13.2 fast, delay 14.7, 17.7
+       and 12.1 ns. Spur rows at every corner from the loop bench;
+       ``make lock-offband`` records the lock with the band one step off.
+   * - R3-5
+     - The shares were measured from ideal sources and differed from the
+       loop's by 24 to 41 %.
+     - serious
+     - Shares measured through the transistor pulse generator with both legs
+       loaded, for each sign.
+     - vcdl bench (``r_i_up``, ``r_i_dn``, ``r_d_up``, ``r_d_dn``) with a unit
+       test that catches a halved or doubled share and swapped signs.
+   * - R3-6
+     - The pulse generator's 1.3 ns common offset did not cancel, it
+       remembered long pulses and its drivers sagged.
+     - serious
+     - Rebuilt: both ramps rest where their comparator stopped them, current
+       sources stay on, 16 µm drivers.
+     - pulse_gen bench with the real ring and line loads: offsets equal
+       within 1.3 ps and droop 8.3 mV at tt, memory within 2.7 % for codes 0
+       to 6. Still open: the common offset grew to 1.7 ns, 0.1 ns inputs do
+       not scale, and short inputs fail at slow (``pulse_gen_memory``).
+   * - R3-7
+     - The lock run took about 2,400 s of CPU a corner.
+     - serious
+     - Only the vectors the bench reads are saved, KLU. Looser tolerances
+       were tried and rejected because they moved the phase error.
+     - Loop bench prints ``cpu_s``. Still over 30 minutes a corner
+       (``dr10_cpu``), attempts in ``doc/notes/loop-cpu.md``.
+   * - R3-8
+     - The 10 µA bias sink's noise reaches the output times about 1.2 µs.
+     - fatal
+     - Ring and line bias low-passed at 0.8 to 2.5 kHz.
+     - bias bench prints the corner. The jitter estimate
+       (``scripts/jitter.py``) shows the fix is not enough: flicker of the
+       bias core and of the ring's own mirror dominate (``bias_noise``,
+       ``int_ring_mirror_noise``). Model case with the ring current modulated
+       by 1e-4 at 50 kHz agrees with the transfer within 0.6 % at tt.
+   * - R3-9
+     - Five fine bits with no carry could not follow 600 ppm/°C.
+     - fatal
+     - Six fine bits, carry into coarse, coarse count of 1,024 ring cycles,
+       wake correction.
+     - Icarus carry test both ways; controller bench lands the coarse count
+       within ±1.5 codes. The drift run from -40 to 125 °C in the model is
+       not built (``r2_1_drift_run``).
+   * - R3-10
+     - Stored centering codes date from calibration, so a hop after a
+       temperature change lands outside the fine span.
+     - serious
+     - Hops carry the running drift and write the present code back; DAC
+       span ±16 %.
+     - Controller bench checks the carry through the registers. osc bench
+       prints the DAC span: at least +16.2/-23.0 % at every corner.
+   * - R3-11
+     - K_t spread by 2.16 over the corners.
+     - serious
+     - V-to-I tails ratioed to the ring's floor current, fed by the bias's
+       falling mix.
+     - osc bench prints ``kt_frac_n12_pct_per_ns`` per corner.
+   * - R3-12
+     - A centering tracker stepping whole LSBs wanders by 65 to 77 ps.
+     - serious
+     - Fractional centering code, least bit dithered at the reference rate.
+     - Centering tracker testbench; model bench prints the wander of a
+       locked run with the controller's trackers.
+
+Found while building the revision
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - B-1
+     - The reference's falling edge is PFD2's input, so a reference phase
+       change reaches the output through PFD2 as well as through the main
+       loop. The transfer from the reference is (L - G)/(1 + L), not
+       L/(1 + L), and its peaking is 4.4 to 9.7 dB in the model.
+     - serious
+     - None yet. It needs a change of architecture and its own review.
+     - Model bench prints both the whole-reference and the main-loop
+       figures (``doc/notes/model-reference-at-pfd2.md``); listed as
+       ``reference_at_pfd2``.
+   * - B-2
+     - The PFD's reset pulse cannot sit in 150 to 250 ps at both slow and
+       fast, because gate delays move by 1.85 and an rppd RC by 1.54.
+     - minor
+     - A bias-fed reset delay, which changes the PFD's and the bias's ports.
+     - pfd bench at every corner and crossing (``doc/notes/crossings.md``);
+       listed as ``pfd_reset_fast``.
 
 Changes to the plan made while building
 ---------------------------------------
