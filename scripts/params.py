@@ -40,6 +40,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
+PGEN_CODE = 5
 F_REF_MHZ = 50.0
 WIDE_NS = 0.5
 BANDS = 16
@@ -149,6 +150,29 @@ def pulse_fit(values):
             "pgen_offset_dn_ns": need(values, "offset_dn_ps", "pulse_gen") * 1e-3}
 
 
+def pulse_widths(folder, vdd):
+    """Per-pulse input and output widths of the pulse_gen bench's train, in ns,
+    named as pulse_fit reads them."""
+    import pulse_gen
+    from measure import MeasureError, read_wrdata
+
+    try:
+        wave = read_wrdata(Path(folder) / "pulse_gen.dat", pulse_gen.SIGNALS)
+        periods = len(pulse_gen.UP_WIDTHS)
+        half = vdd / 2
+        widths = {name: pulse_gen.pulse_widths(wave["time"], wave[f"v({name})"], half, periods)
+                  for name in ("up", "dn", "su", "sd")}
+    except MeasureError as error:
+        raise ParamsError(f"pulse_gen bench: {error}") from None
+    values = {}
+    # equal pulses on both inputs only, so each output is its own channel's
+    for number, index in enumerate(pulse_gen.EQUAL, start=1):
+        values[f"in_ns_{number}"] = widths["up"][index] * 1e9
+        values[f"su_ns_{number}"] = widths["su"][index] * 1e9
+        values[f"sd_ns_{number}"] = widths["sd"][index] * 1e9
+    return values
+
+
 def span_pct(f_end, f_mid):
     return abs(f_end / f_mid - 1) * 100
 
@@ -214,8 +238,9 @@ def measure(rundir, corner=None, log=print):
     result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd") * 1e-3
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd") * 1e-3
-    pulse = bench("pulse_gen", "benches/pulse_gen.sp", code=5)
-    pulse.setdefault("code", 5)
+    pulse = bench("pulse_gen", "benches/pulse_gen.sp", code=PGEN_CODE)
+    pulse.update(pulse_widths(rundir / "pulse_gen", result["vdd"]))
+    pulse.setdefault("code", PGEN_CODE)
     result.update(pulse_fit(pulse))
 
     # filter
