@@ -170,7 +170,7 @@ ciring iring 0 5f
 .save v(xdut.ref_p) v(div) v(clk_out) i(vdd) v(xdut.up) v(xdut.dn) v(fine0)
 + v(xdut.vf_p) v(xdut.vf_n) v(iring) v(xdut.delayed)
 
-.options klu method=trap vntol=1e-5 abstol=1e-10
+.options method=trap vntol=1e-5 abstol=1e-10
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
