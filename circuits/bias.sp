@@ -2,23 +2,23 @@
 .subckt bias vdd vss en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf
 
 * enable inverter
-XMpen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMnen enb en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMpen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only, twice Mnen
+XMnen enb en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum, static enable
 
 * PTAT core, 5 uA a branch
 XMn1 vn vn vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, weak inversion
 XMn2 vp vn rs vss sg13_lv_nmos w=8u l=1u m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x Mn1, n VT ln 8 across r1
 XMp1 vn vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mirror units
-XMp2 vp vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp2 vp vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Mp1, matched pair
 Xr1 rs vss vss rppd w=1u l=70u b=0 $ sets the PTAT current
 
 * CTAT core, I = VGS(Mn3)/r2
 * Mn3 runs on a copy of the PTAT current, so this loop needs no start-up of its own.
-XMp3 cb vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp3 cb vp vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Mp1, PTAT copy for Mn3
 XMn3 cb ca vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, steep VGS
-XMn4 vc cb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn4 vc cb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second loop stage, carries the r2 current
 XMp4 vc vc vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight mirror units
-XMp5 ca vc vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp5 ca vc vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Mp4, 1:1 into r2
 Xr2 ca vss vss rppd w=0.5u l=115u b=0 $ sets the CTAT current
 * Without the Miller capacitor the loop oscillated near 2 MHz after a few hundred
 * microseconds. It splits the poles at cb and ca.
@@ -27,14 +27,14 @@ XCc cb ca cap_cmim w=18u l=18u $ 0.5 pF
 * start-up
 XMpsu su enb vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ weak pull-up
 XMnsu su vn vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mn1, wins at low vn
-XMnsd su enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMnst vp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMnsd su enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum, holds su low when off
+XMnst vp su vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small injector, off once the core runs
 
 * shutdown
-XMpoffp vp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMpoffc vc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMnoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMnoffb cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMpoffp vp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum-length switch, static
+XMpoffc vc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as Mpoffp
+XMnoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum-length switch, static
+XMnoffb cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as Mnoffn
 
 * flat mix for ring, line, pulse generator and buffer
 * Units are eighths of each core current. The ratio of PTAT to CTAT units sets
@@ -47,8 +47,8 @@ Xrs_a src_a vss vss rppd w=0.5u l=38u b=0 $ 0.2 V, a third of the sink noise and
 * falling mix for the V-to-I, offsets the main ring's own rise
 XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3 PTAT units
 XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 18 CTAT units
-XMnb sb sb src_b vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrs_b src_b vss vss rppd w=0.5u l=38u b=0
+XMnb sb sb src_b vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mna, 1:1 with the sink
+Xrs_b src_b vss vss rppd w=0.5u l=38u b=0 $ as rs_a, 0.2 V
 
 * low-pass for ring and line
 * The series devices get their gate from a diode stacked on sa, so their
@@ -57,26 +57,26 @@ Xrs_b src_b vss vss rppd w=0.5u l=38u b=0
 XMpg vg vp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one PTAT unit
 XMdg vg vg sa vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.35 V above sa
 XMr1 sa vg f1 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ six in series, corner 0.8 to 2.5 kHz
-XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr5 f4 vg f5 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMr2 f1 vg f2 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as Mr1
+XMr3 f2 vg f3 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as Mr1
+XMr4 f3 vg f4 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as Mr1
+XMr5 f4 vg f5 vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as Mr1
+XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as Mr1
 * The capacitor is a PMOS with its well at vss. An NMOS gate capacitor of the
 * same value leaked about 3 nA, which dropped 20 mV or more across the series devices.
 XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
 
 * outputs, 10 uA sinks, degenerated as Mna and Mnb
 XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ W/L 4 keeps sa low, 16 um2 of gate leaks little
-Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0
-XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrs_vcdl src_vcdl vss vss rppd w=0.5u l=38u b=0
-XMo_pgen ib_pgen sa src_pgen vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrs_pgen src_pgen vss vss rppd w=0.5u l=38u b=0
-XMo_buf ib_buf sa src_buf vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrs_buf src_buf vss vss rppd w=0.5u l=38u b=0
-XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xrs_v2i src_v2i vss vss rppd w=0.5u l=38u b=0
+Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0 $ as rs_a, 0.2 V
+XMo_vcdl ib_vcdl nf src_vcdl vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mo_iring, same filtered gate
+Xrs_vcdl src_vcdl vss vss rppd w=0.5u l=38u b=0 $ as rs_a
+XMo_pgen ib_pgen sa src_pgen vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with Mna
+Xrs_pgen src_pgen vss vss rppd w=0.5u l=38u b=0 $ as rs_a
+XMo_buf ib_buf sa src_buf vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with Mna
+Xrs_buf src_buf vss vss rppd w=0.5u l=38u b=0 $ as rs_a
+XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with Mnb
+Xrs_v2i src_v2i vss vss rppd w=0.5u l=38u b=0 $ as rs_b
 
 * wire
 Cw_enb enb vss 2f $ wire
