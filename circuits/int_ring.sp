@@ -9,21 +9,21 @@ XPbase nb ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=194 as=0.17p ad=0.17p ps=1.68u p
 * Switch width follows the bit weight so that every leg sees the same drain
 * voltage. With equal switches the MSB came out 3 LSB short.
 XPc7 dc7 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight
-XSc7 nb trim7 dc7 vss sg13_lv_nmos w=7.68u l=0.13u m=2 as=2.611p ad=2.611p ps=16.04u pd=16.04u
-XPc6 dc6 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc6 nb trim6 dc6 vss sg13_lv_nmos w=7.68u l=0.13u as=2.611p ad=2.611p ps=16.04u pd=16.04u
-XPc5 dc5 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc5 nb trim5 dc5 vss sg13_lv_nmos w=3.84u l=0.13u as=1.306p ad=1.306p ps=8.36u pd=8.36u
-XPc4 dc4 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc4 nb trim4 dc4 vss sg13_lv_nmos w=1.92u l=0.13u as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
-XPc3 dc3 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc3 nb trim3 dc3 vss sg13_lv_nmos w=0.96u l=0.13u as=0.3264p ad=0.3264p ps=2.6u pd=2.6u
-XPc2 dc2 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc2 nb trim2 dc2 vss sg13_lv_nmos w=0.48u l=0.13u as=0.1632p ad=0.1632p ps=1.64u pd=1.64u
-XPc1 dc1 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc1 nb trim1 dc1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPc0 dc0 ib vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSc0 nb trim0 dc0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSc7 nb trim7 dc7 vss sg13_lv_nmos w=7.68u l=0.13u m=2 as=2.611p ad=2.611p ps=16.04u pd=16.04u $ 0.12 um per unit, 128 units in two fingers
+XPc6 dc6 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 64 units
+XSc6 nb trim6 dc6 vss sg13_lv_nmos w=7.68u l=0.13u as=2.611p ad=2.611p ps=16.04u pd=16.04u $ 0.12 um per unit, 64 units
+XPc5 dc5 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 32 units
+XSc5 nb trim5 dc5 vss sg13_lv_nmos w=3.84u l=0.13u as=1.306p ad=1.306p ps=8.36u pd=8.36u $ 0.12 um per unit, 32 units
+XPc4 dc4 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 16 units
+XSc4 nb trim4 dc4 vss sg13_lv_nmos w=1.92u l=0.13u as=0.6528p ad=0.6528p ps=4.52u pd=4.52u $ 0.12 um per unit, 16 units
+XPc3 dc3 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 8 units
+XSc3 nb trim3 dc3 vss sg13_lv_nmos w=0.96u l=0.13u as=0.3264p ad=0.3264p ps=2.6u pd=2.6u $ 0.12 um per unit, 8 units
+XPc2 dc2 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 4 units
+XSc2 nb trim2 dc2 vss sg13_lv_nmos w=0.48u l=0.13u as=0.1632p ad=0.1632p ps=1.64u pd=1.64u $ 0.12 um per unit, 4 units
+XPc1 dc1 ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, 2 units
+XSc1 nb trim1 dc1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum width 0.3 um
+XPc0 dc0 ib vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ binary weight, one unit
+XSc0 nb trim0 dc0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum width 0.3 um
 
 * fine bits
 * Each fine leg is a unit group whose source is the fine bit itself. A low bit
@@ -31,16 +31,16 @@ XSc0 nb trim0 dc0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * from the code driver and not from the bias.
 XPfc nf ib vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one coarse unit
 XNfd nf nf vss vss sg13_lv_nmos w=0.5u l=2u m=39 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fine step 1/32 of coarse step
-XNf5 nb nf fine5 vss sg13_lv_nmos w=0.5u l=2u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNf4 nb nf fine4 vss sg13_lv_nmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNf3 nb nf fine3 vss sg13_lv_nmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNf2 nb nf fine2 vss sg13_lv_nmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNf1 nb nf fine1 vss sg13_lv_nmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNf0 nb nf fine0 vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNf5 nb nf fine5 vss sg13_lv_nmos w=0.5u l=2u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 32 fine units
+XNf4 nb nf fine4 vss sg13_lv_nmos w=0.5u l=2u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 16 fine units
+XNf3 nb nf fine3 vss sg13_lv_nmos w=0.5u l=2u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 8 fine units
+XNf2 nb nf fine2 vss sg13_lv_nmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 fine units
+XNf1 nb nf fine1 vss sg13_lv_nmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2 fine units
+XNf0 nb nf fine0 vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one fine unit, the LSB
 
 * stage bias
 XNnb nb nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with stage legs
-XNmp pb nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNmp pb nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Nnb, copies nb into pb
 XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ 1:1 with stage legs
 
 * steering legs
@@ -50,22 +50,22 @@ XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd
 * the other's recent pulse. Every leg is off between pulses, so gear never
 * moves the free-running frequency.
 XPsu nb pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u $ r_I of pb current
-XPsug eu pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u
+XPsug eu pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u $ as Psu, doubles the su share in gear
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
-XPsdi sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNsdi sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPsdi sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local inverter, 2:1 for even edges
+XNsdi sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sinks only the small sd legs
 XNsd nb nb sdn vss sg13_lv_nmos w=0.68u l=1u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u $ r_I of nb current
-XNsdg ed nb sdn vss sg13_lv_nmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XNsdg ed nb sdn vss sg13_lv_nmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ close to Nsd, doubles the sd share in gear
 XEd ed gear nb vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ nb near 0.5 V, wide for gate drive
 
 * run delay
 * The run edge is slowed to the ramp of a ring node, or stage 1 starts early.
-XRrun run runs vss rppd w=1u l=6u b=0
-XCrun runs vss cap_cmim w=7u l=7u
+XRrun run runs vss rppd w=1u l=6u b=0 $ with Crun, run edge ramps like a ring node
+XCrun runs vss cap_cmim w=7u l=7u $ with Rrun, trimmed for the first edge
 
 * ring
 * stage 1
-XNi1 r1 s5 xn1 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNi1 r1 s5 xn1 vss sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stage 1 stays narrow for the first edge
 XNr1 s1 runs r1 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide, small drop
 XPr1 s1 runs vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds stop state
 XPi1 s1 s5 xp1 vdd sg13_lv_pmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x min L for flicker
@@ -74,36 +74,36 @@ XPl1 xp1 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u p
 XC1 s1 vss cap_cmim w=12.8u l=12.8u $ sets the stage delay
 
 * stage 2
-XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl2 xn2 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPl2 xp2 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC2 s2 vss cap_cmim w=12.8u l=12.8u
+XNi2 s2 s1 xn2 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XNl2 xn2 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as stage 1
+XPl2 xp2 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ as stage 1
+XC2 s2 vss cap_cmim w=12.8u l=12.8u $ as stage 1
 
 * stage 3
-XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl3 xn3 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPl3 xp3 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC3 s3 vss cap_cmim w=12.8u l=12.8u
+XNi3 s3 s2 xn3 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XNl3 xn3 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as stage 1
+XPl3 xp3 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ as stage 1
+XC3 s3 vss cap_cmim w=12.8u l=12.8u $ as stage 1
 
 * stage 4
-XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl4 xn4 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPl4 xp4 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC4 s4 vss cap_cmim w=12.8u l=12.8u
+XNi4 s4 s3 xn4 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XNl4 xn4 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as stage 1
+XPl4 xp4 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ as stage 1
+XC4 s4 vss cap_cmim w=12.8u l=12.8u $ as stage 1
 
 * stage 5
-XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNl5 xn5 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPl5 xp5 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
-XC5 s5 vss cap_cmim w=12.8u l=12.8u
+XNi5 s5 s4 xn5 vss sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.26u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2x stage 1, starvers set the current
+XNl5 xn5 nb vss vss sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as stage 1
+XPl5 xp5 pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ as stage 1
+XC5 s5 vss cap_cmim w=12.8u l=12.8u $ as stage 1
 
 * output buffer
-XNob out s5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPob out s5 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNob out s5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um puts the first edge on time
+XPob out s5 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice Nob
 
 * wire loads
 Cw_ib ib vss 10f $ wire
