@@ -6,66 +6,66 @@
 * PMOS mirror, 2.5 uA a finger
 XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ takes the 10 uA sink, long L so the copies hold their current
 XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ 5 uA tail, same mirror as the floor
-XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ as Mpt1
 
 * input pair, wells tied to sources for headroom
-XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ wide, 2/gm well below rdeg
+XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ as Mp1
 Xrdeg s1 s2 vss rppd w=0.5u l=183u b=0 $ about 93k, sets the fine span
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ dummy load, keeps the pair symmetric
-XMnd2 d2 d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2
+XMnd2 d2 d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ as Mnd1, copied by Mnm
 XMnm ictl_p d2 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ copies the inn-side drain
 
 * floor, 20 uA, keeps the ring running at any input and code
-XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3
-XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=3
+XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ 3/8 of the floor, saves supply current
+XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=3 $ three units, as Mpf
 XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8 $ 8/3 of its diode to save supply current
 
 * DAC reference, 2.5 uA into 205 units, so one unit is the 12.2 nA LSB
-XMpr nr ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMpr nr ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one finger, 2.5 uA for the DAC
 XMnr nr nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=205 $ code 2047 reaches +16 % at slow
 
 * common cascode of floor and DAC
 * The units run in weak inversion, where 0.3 V more on the drain adds about
 * 20 % of current. The cascode holds every unit drain near the reference's
 * own drain, so the ratios and the 1023 to 1024 step stay true.
-XMcas ictl_p vcas dac vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4
-XMpcb vcas ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMcas ictl_p vcas dac vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ carries the floor and up to 25 uA of DAC
+XMpcb vcas ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one finger, 2.5 uA into Mcb
 XMcb vcas vcas vb vss sg13_lv_nmos w=1.6u l=0.5u as=0.464p ad=0.464p ps=3.78u pd=3.78u $ cascode density at mid code
 XMdb vb vb vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=205 $ copy of the reference
 
 * DAC, binary-weighted units switched at the drain
 * Every switch has the multiplier of its sinks, so each unit sees the same drop
 * and the same off leakage, and both stay linear in the code.
-XMc10 c10 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024
-XMs10 dac center10 c10 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024
-XMc9 c9 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512
-XMs9 dac center9 c9 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512
-XMc8 c8 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256
-XMs8 dac center8 c8 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256
-XMc7 c7 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128
-XMs7 dac center7 c7 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128
-XMc6 c6 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64
-XMs6 dac center6 c6 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64
-XMc5 c5 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32
-XMs5 dac center5 c5 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32
-XMc4 c4 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16
-XMs4 dac center4 c4 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16
-XMc3 c3 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8
-XMs3 dac center3 c3 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8
-XMc2 c2 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4
-XMs2 dac center2 c2 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4
-XMc1 c1 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2
-XMs1 dac center1 c1 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2
-XMc0 c0 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMs0 dac center0 c0 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMc10 c10 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024 $ 1024 DAC units
+XMs10 dac center10 c10 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=1024 $ multiplier of its sinks
+XMc9 c9 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512 $ 512 DAC units
+XMs9 dac center9 c9 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=512 $ multiplier of its sinks
+XMc8 c8 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256 $ 256 DAC units
+XMs8 dac center8 c8 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=256 $ multiplier of its sinks
+XMc7 c7 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128 $ 128 DAC units
+XMs7 dac center7 c7 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=128 $ multiplier of its sinks
+XMc6 c6 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64 $ 64 DAC units
+XMs6 dac center6 c6 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=64 $ multiplier of its sinks
+XMc5 c5 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32 $ 32 DAC units
+XMs5 dac center5 c5 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=32 $ multiplier of its sinks
+XMc4 c4 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16 $ 16 DAC units
+XMs4 dac center4 c4 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=16 $ multiplier of its sinks
+XMc3 c3 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8 $ 8 DAC units
+XMs3 dac center3 c3 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=8 $ multiplier of its sinks
+XMc2 c2 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4 $ 4 DAC units
+XMs2 dac center2 c2 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=4 $ multiplier of its sinks
+XMc1 c1 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2 $ 2 DAC units
+XMs1 dac center1 c1 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u m=2 $ multiplier of its sinks
+XMc0 c0 nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ one DAC unit, the LSB
+XMs0 dac center0 c0 vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ multiplier of its sinks
 
 * control outputs, 1/24 of the ring's starving devices
 * Keep these copies at 1/24. At 1/48 the ring's start kicks ictl_p and ictl_n
 * for over 15 ns and the osc bench reads 2.7 % high.
-XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMpm ictl_n ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpp ictl_p ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1/24 of a stage PMOS starver
+XMpm ictl_n ictl_p vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as Mpp, copies ictl_p into ictl_n
+XMnn ictl_n ictl_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1/24 of a stage NMOS starver
 
 * wire
 Cw_ib ib vss 2f $ wire
