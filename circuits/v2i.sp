@@ -9,7 +9,7 @@ XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m
 XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ as Mpt1
 
 * input pair, wells tied to sources for headroom
-XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ wide, 2/gm well below rdeg
+XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ wide, so rdeg sets the span
 XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ as Mp1
 Xrdeg s1 s2 vss rppd w=0.5u l=183u b=0 $ about 93k, sets the fine span
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2 $ dummy load, keeps the pair symmetric
