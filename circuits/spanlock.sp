@@ -36,9 +36,9 @@ xbuf vdd vss outp outn en clk_out div_clk out_buffer
 xdiv vdd vss div_clk ratio3 ratio2 ratio1 ratio0 rst_div div divider
 
 * wire
-cw_iring iring vss 5f
-cw_delayed delayed vss 5f
-cw_div div vss 8f
-cw_ref_p ref_p vss 3f
-cw_ref_n ref_n vss 3f
+cw_iring iring vss 5f $ wire
+cw_delayed delayed vss 5f $ wire
+cw_div div vss 8f $ wire
+cw_ref_p ref_p vss 3f $ wire
+cw_ref_n ref_n vss 3f $ wire
 .ends spanlock
