@@ -18,7 +18,7 @@ HOT = 125.0
 # and mid centering code. Short runs, the drift is percent-sized.
 RINGS = {
     "int_ring": ("int_ring.sp", dict(trim=128, fine=32, steps=100, skip=2, cycles=10, slack=1.8)),
-    "main_ring": ("osc.sp", dict(band=8, vinp=0.012, vinn=0.012, center=1024, ends=0, fest="3.5e8")),
+    "main_ring": ("osc.sp", dict(band=8, vinp=0.012, vinn=0.012, center_a=1024, fest="3.5e8")),
 }
 
 TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.M | re.I)

@@ -250,7 +250,7 @@ def measure(rundir, corner=None, log=print):
 
     # main ring bands, gain and centering span
     def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6):
-        values = bench(name, "benches/osc.sp", band=band, vinp=vinp, vinn=vinn, center=center,
+        values = bench(name, "benches/osc.sp", band=band, vinp=vinp, vinn=vinn, center_a=center,
                        fest=f"{fest:.4g}")
         return need(values, "f_mhz", f"osc ({name})")
 
