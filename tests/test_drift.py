@@ -45,7 +45,7 @@ def test_known_answer():
     iring_params = [params for deck, _, params in calls if deck == "int_ring.sp"]
     assert all(p["trim"] == 128 and p["fine"] == 32 for p in iring_params)
     osc_params = [params for deck, _, params in calls if deck == "osc.sp"]
-    assert all(p["band"] == 8 and p["center"] == 1024 for p in osc_params)
+    assert all(p["band"] == 8 and p["center_a"] == 1024 for p in osc_params)
 
 
 def test_worst_is_picked_in_both_orders():
