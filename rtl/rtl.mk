@@ -7,7 +7,7 @@ VERILATOR ?= verilator
 
 RTL_BUILD := build/rtl
 INT_TRIM_IMAGE := $(RTL_BUILD)/int_trim.vvp
-INT_TRIM_SOURCES := rtl/int_trim.sv
+INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv
 CTRL_SOURCES := rtl/spanlock_ctrl.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/edge_count.sv \
 	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv
 
@@ -23,11 +23,6 @@ $(INT_TRIM_IMAGE): $(INT_TRIM_SOURCES)
 $(RTL_BUILD)/int_trim_tb.vvp: $(INT_TRIM_SOURCES) rtl/tb/int_trim_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s int_trim_tb -o $@ $^
-
-# the same testbench on the controller's copy of the tracker
-$(RTL_BUILD)/trim_tracker_tb.vvp: rtl/trim_tracker.sv rtl/tb/int_trim_shim.sv rtl/tb/int_trim_tb.sv
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -s int_trim_tb -o $@ $^
 
 $(RTL_BUILD)/edge_count_tb.vvp: rtl/edge_count.sv rtl/tb/edge_count_tb.sv
 	@mkdir -p $(RTL_BUILD)
@@ -64,10 +59,9 @@ rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 rtl-bench: $(RTL_BUILD)/ctrl_tb.vvp
 	$(VVP) -n $<
 
-rtl-test: $(RTL_BUILD)/int_trim_tb.vvp $(RTL_BUILD)/trim_tracker_tb.vvp \
+rtl-test: $(RTL_BUILD)/int_trim_tb.vvp \
 		$(RTL_BUILD)/edge_count_tb.vvp $(RTL_BUILD)/center_track_tb.vvp rtl-reset rtl-bench
 	$(VVP) -n $(RTL_BUILD)/int_trim_tb.vvp
-	$(VVP) -n $(RTL_BUILD)/trim_tracker_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/edge_count_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/center_track_tb.vvp
 

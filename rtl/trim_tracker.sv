@@ -5,9 +5,8 @@
 // the main phase error and carries into the coarse trim when it leaves the
 // middle of the fine range. A first-order sigma-delta modulator adds its carry
 // to the fine integer, so only the finest bit toggles and its average is the
-// fraction. This is int_trim with a wake boost and the held level as outputs.
-// The loop deck compiles int_trim.sv alone into a d_cosim image with a fixed
-// port vector, so the controller's version is kept in its own file.
+// fraction. A wake boost steps the level faster while the controller corrects
+// the trim after standby.
 module trim_tracker #(
     parameter int FRAC_BITS = 18,
     // Steps are in units of 2^-FRAC_BITS fine steps. One fine step (80 ppm) is

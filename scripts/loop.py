@@ -177,8 +177,8 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
 def build_logic(rundir):
     """Compile the integrator trim logic for d_cosim into the run folder."""
     image = Path(rundir) / "int_trim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "int_trim", "-o", str(image),
-                    str(sim.ROOT / "rtl" / "int_trim.sv")], check=True)
+    sources = [str(sim.ROOT / "rtl" / name) for name in ("int_trim.sv", "trim_tracker.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "int_trim", "-o", str(image), *sources], check=True)
     return image
 
 

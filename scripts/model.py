@@ -18,7 +18,7 @@ import params as block_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-TRIM_RTL = ROOT / "rtl" / "int_trim.sv"
+TRIM_RTL = [ROOT / "rtl" / "int_trim.sv", ROOT / "rtl" / "trim_tracker.sv"]
 FRAC_BITS = 18
 RATIOS = range(6, 13)
 WINDOW = 100e-12
@@ -351,7 +351,7 @@ class Simulator:
         self.dir = Path(builddir).resolve() / f"{kind}_{top}"
         self.dir.mkdir(parents=True, exist_ok=True)
         self.runs = 0
-        files = core_sources() + list(extra or [TRIM_RTL]) + [MODEL / "tb" / f"{top}.sv"]
+        files = core_sources() + list(extra or TRIM_RTL) + [MODEL / "tb" / f"{top}.sv"]
         if kind == "icarus":
             self.image = self.dir / f"{top}.vvp"
             command = ["iverilog", "-g2012", "-s", top, "-o", str(self.image)]
