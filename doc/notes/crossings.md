@@ -36,3 +36,19 @@ The divider bench (`benches/divider.sp`) was run at 0.8 GHz, the divider's clock
 | fast transistors, slow passives | 9 of 9 exact | 7 of 7 exact | 0.156 to 0.159 | 0.068 to 0.087 | pass |
 
 The divider bench keeps `rshunt=1e12` (see `divider-cold-op.md`), and every run at slow and cold found its operating point with it.
+
+## ripple_filter
+
+The filter bench (`benches/filter.sp`, the one-pole filter loaded by the V-to-I's input pair) gives the loaded pole, the attenuation at 50 MHz, the group delay and the ripple at the V-to-I input.
+
+| run | loaded pole (MHz) | at 50 MHz (dB) | group delay (ns) | ripple (mV) | result |
+|---|---|---|---|---|---|
+| tt | 10.87 | -13.5 | 14.7 | 359 | pass |
+| slow | 9.01 | -15.0 | 17.7 | 286 | pass |
+| fast | 13.19 | -11.9 | 12.1 | 450 | pass |
+| slow and cold | 9.24 | -14.8 | 17.2 | 293 | pass |
+| fast and hot at low supply | 12.86 | -12.1 | 12.4 | 399 | pass |
+| slow transistors, fast passives | 12.96 | -12.0 | 12.3 | 403 | pass |
+| fast transistors, slow passives | 9.18 | -14.9 | 17.3 | 321 | pass |
+
+The pole stays at or below 13.5 MHz and the delay under the 30 ns latency budget at every crossing. The rppd sets the pole, so the passive corner moves it and the transistor corner barely does.
