@@ -37,9 +37,9 @@ test: unit rtl-test signoff
 lock: venv
 	signoff sim $(CONFIG) loop --corner tt
 
-# the same with the band one step off its best (reference spur off centre)
+# fast corner with the band one step off its best (reference spur off centre)
 lock-offband: venv
-	$(PYTHON) scripts/loop.py --corner tt --band-offset 1 --dir build/hand/lock_offband
+	$(PYTHON) scripts/loop.py --corner fast --band-offset 1 --dir build/hand/lock_offband
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner tt
