@@ -52,3 +52,18 @@ The filter bench (`benches/filter.sp`, the one-pole filter loaded by the V-to-I'
 | fast transistors, slow passives | 9.18 | -14.9 | 17.3 | 321 | pass |
 
 The pole stays at or below 13.5 MHz and the delay under the 30 ns latency budget at every crossing. The rppd sets the pole, so the passive corner moves it and the transistor corner barely does.
+
+## int_ring trim ends
+
+The int_ring bench (`benches/int_ring.sp`, compensated bias, steering legs quiet) was run at trim 0 with fine 0 and at trim 255 with fine 63. The trim must bracket 50 MHz with 5 % to spare, so the low end must be at most 47.5 MHz and the high end at least 52.5 MHz.
+
+| run | trim 0, fine 0 (MHz) | trim 255, fine 63 (MHz) | result |
+|---|---|---|---|
+| slow | 31.97 | 62.42 | pass |
+| fast | 40.32 | 88.26 | pass |
+| slow and cold | 31.29 | 62.83 | pass |
+| fast and hot at low supply | 42.17 | 88.67 | pass |
+| slow transistors, fast passives | 45.59 | 84.37 | pass |
+| fast transistors, slow passives | 28.02 | 62.10 | pass |
+
+The tightest end is the low end with slow transistors and fast passives (45.6 MHz, 9 % below 50 MHz), because the bias's rppd sets the ring current there.
