@@ -49,8 +49,8 @@ XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd
 * pulse. With both on pb, the slow pb node made each sign's share depend on
 * the other's recent pulse. Every leg is off between pulses, so gear never
 * moves the free-running frequency.
-XPsu nb pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u $ r_I of pb current
-XPsug eu pb su vdd sg13_lv_pmos w=1.57u l=1u as=0.534p ad=0.534p ps=3.82u pd=3.82u $ as Psu, doubles the su share in gear
+XPsu nb pb su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u $ r_I of pb current
+XPsug eu pb su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u $ as Psu, doubles the su share in gear
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
 XPsdi sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local inverter, 2:1 for even edges
 XNsdi sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sinks only the small sd legs
