@@ -45,9 +45,9 @@ XPpb pb pb vdd vdd sg13_lv_pmos w=7.333u l=0.5u m=3 as=2.493p ad=2.493p ps=15.35
 
 * steering switches
 * sd opens a switch above 0.95 of every starver and su closes one to a second
-* starver pair of 0.9, so the starvers' gates and sources never swing. The su
+* starver pair of 0.92, so the starvers' gates and sources never swing. The su
 * pair is the smaller one because added current also overcomes the opposing
-* device's crowbar current, so equal pairs read su about 10 % above sd. Each acts only
+* device's crowbar current, so equal pairs read su up to 10 % above sd at fast. Each acts only
 * while the other is low, so overlapping su and sd cancel exactly.
 XPsn sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local inverter, 2:1 for even edges
 XNsn sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives only two NAND gates
@@ -74,137 +74,137 @@ XNrd psu sun vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * 9 ring stages and one inverter, so the line does not invert.
 * stage 1
 XNi1 s1 in xn1 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ short and twice the ring width, so su current is never input-limited
-XPi1 s1 in xp1 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ short, as Ni1; wider gave su too much at fast
+XPi1 s1 in xp1 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ short, as Ni1; a wider PMOS gave su too much at fast
 XNt1 xn1 psd zn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ opens while sd
 XNl1 zn1 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ 0.95 of the nb diode, stops while sd
 XNk1 xn1 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.05, keeps running
 XNs1 xn1 psu yn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ su switch, as Nt1
-XNu1 yn1 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 0.9, the su pair
+XNu1 yn1 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ 0.92, the su pair
 XPt1 xp1 nsd zp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ sd switch, twice Nt1
 XPl1 zp1 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ 0.95 of the pb diode, stops while sd
 XPk1 xp1 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 0.05, keeps running
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ su switch, as Pt1
-XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ 0.9, as Nu1
+XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ 0.92, as Nu1
 XC1 s1 vss cap_cmim w=12.9u l=12.9u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi2 s2 s1 xp2 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt2 xn2 psd zn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl2 zn2 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk2 xn2 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs2 xn2 psu yn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu2 yn2 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu2 yn2 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt2 xp2 nsd zp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl2 zp2 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk2 xp2 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu2 yp2 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu2 yp2 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC2 s2 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi3 s3 s2 xp3 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt3 xn3 psd zn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl3 zn3 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk3 xn3 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs3 xn3 psu yn3 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu3 yn3 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu3 yn3 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt3 xp3 nsd zp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl3 zp3 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk3 xp3 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu3 yp3 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu3 yp3 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC3 s3 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi4 s4 s3 xp4 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt4 xn4 psd zn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl4 zn4 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk4 xn4 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs4 xn4 psu yn4 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu4 yn4 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu4 yn4 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt4 xp4 nsd zp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl4 zp4 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk4 xp4 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu4 yp4 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu4 yp4 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC4 s4 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi5 s5 s4 xp5 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt5 xn5 psd zn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl5 zn5 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk5 xn5 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs5 xn5 psu yn5 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu5 yn5 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu5 yn5 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt5 xp5 nsd zp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl5 zp5 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk5 xp5 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu5 yp5 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu5 yp5 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC5 s5 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi6 s6 s5 xp6 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt6 xn6 psd zn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl6 zn6 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk6 xn6 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs6 xn6 psu yn6 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu6 yn6 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu6 yn6 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt6 xp6 nsd zp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl6 zp6 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk6 xp6 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu6 yp6 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu6 yp6 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC6 s6 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi7 s7 s6 xp7 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt7 xn7 psd zn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl7 zn7 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk7 xn7 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs7 xn7 psu yn7 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu7 yn7 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu7 yn7 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt7 xp7 nsd zp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl7 zp7 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk7 xp7 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu7 yp7 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu7 yp7 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC7 s7 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi8 s8 s7 xp8 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt8 xn8 psd zn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl8 zn8 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk8 xn8 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs8 xn8 psu yn8 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu8 yn8 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu8 yn8 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt8 xp8 nsd zp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl8 zp8 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk8 xp8 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu8 yp8 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu8 yp8 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC8 s8 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
-XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
+XPi9 s9 s8 xp9 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as stage 1
 XNt9 xn9 psd zn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
 XNl9 zn9 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ as stage 1
 XNk9 xn9 nb vss vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as stage 1
 XNs9 xn9 psu yn9 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as stage 1
-XNu9 yn9 nb vss vss sg13_lv_nmos w=7.2u l=0.5u as=2.448p ad=2.448p ps=15.08u pd=15.08u $ as stage 1
+XNu9 yn9 nb vss vss sg13_lv_nmos w=7.36u l=0.5u as=2.502p ad=2.502p ps=15.4u pd=15.4u $ as stage 1
 XPt9 xp9 nsd zp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPl9 zp9 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u pd=14.6u $ as stage 1
 XPk9 xp9 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
-XPu9 yp9 pb vdd vdd sg13_lv_pmos w=6.6u l=0.5u m=3 as=2.244p ad=2.244p ps=13.88u pd=13.88u $ as stage 1
+XPu9 yp9 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
 XC9 s9 vss cap_cmim w=12.9u l=12.9u $ as stage 1
 
 * output buffer
