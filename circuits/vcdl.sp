@@ -73,7 +73,7 @@ XNrd psu sun vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * line
 * 9 ring stages and one inverter, so the line does not invert.
 * stage 1
-XNi1 s1 in xn1 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ short and twice the ring width, so su current is never input-limited
+XNi1 s1 in xn1 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ short and twice the ring width, so it passes the su current at slow
 XPi1 s1 in xp1 vdd sg13_lv_pmos w=5u l=0.13u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ short, as Ni1; a wider PMOS gave su too much at fast
 XNt1 xn1 psd zn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ opens while sd
 XNl1 zn1 nb vss vss sg13_lv_nmos w=7.6u l=0.5u as=2.584p ad=2.584p ps=15.88u pd=15.88u $ 0.95 of the nb diode, stops while sd
