@@ -3,7 +3,9 @@
 // Sequencer of the loop. After enable it starts the bias, sets the coarse
 // integrator trim by counting the free-running ring, and calibrates every
 // ratio in turn (band search, loop closed with fast trackers, gain trim),
-// then runs at the requested ratio. In run it handles standby, wake and ratio
+// then runs at the requested ratio. When even the nearest band misses its
+// ratio, the centering code is searched in that band before the loop closes.
+// In run it handles standby, wake and ratio
 // hops, each of which restarts the integrating ring at a reference rising
 // edge so that the control starts at mid-range.
 module ctrl_seq #(
@@ -92,6 +94,8 @@ module ctrl_seq #(
         TRIM_DECIDE,
         BAND_TRY,
         BAND_DECIDE,
+        CENTER_TRY,
+        CENTER_DECIDE,
         MEASURE,
         RESTART_STOP,
         RESTART_GO,
@@ -123,6 +127,7 @@ module ctrl_seq #(
     logic [11:0] search_best_error;
     logic [1:0]  search_phase;
     logic [11:0] error_now;
+    logic [10:0] center_bit, center_code, center_best;
 
     // calibration
     logic [2:0]  slot;
@@ -192,6 +197,9 @@ module ctrl_seq #(
             search_best <= '0;
             search_best_error <= '1;
             search_phase <= '0;
+            center_bit <= '0;
+            center_code <= '0;
+            center_best <= 11'd1024;
             slot <= '0;
             running_ratio <= 4'd12;
             gain_code <= 3'd4;
@@ -387,6 +395,65 @@ module ctrl_seq #(
                     endcase
                     if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'h0f)) begin
                         band <= (error_now < search_best_error) ? band : search_best[3:0];
+                        if (error_now > 12'(BAND_TOLERANCE) && search_best_error > 12'(BAND_TOLERANCE)) begin
+                            center_bit <= 11'h400;
+                            center_code <= '0;
+                            center_best <= center_preset;
+                            search_best_error <= '1;
+                            search_phase <= 2'd0;
+                            state <= CENTER_TRY;
+                        end else begin
+                            code <= gain_of[slot];
+                            gain_code <= gain_of[slot];
+                            after_restart <= CONVERGE;
+                            converge_tries <= '0;
+                            timer <= '0;
+                            state <= RESTART_STOP;
+                        end
+                    end
+                end
+
+                // Centering search in the chosen band, when even that band
+                // misses the ratio at the stored code (an end band at an
+                // extreme corner). A higher code runs faster, so the search
+                // keeps a bit while the count stays at or below the window.
+                // The band tolerance still holds at the code found.
+                CENTER_TRY: begin
+                    {en, run, rst_div} <= 3'b100;
+                    {rst_main_request, rst_pfd2} <= 2'b11;
+                    {trim_track, center_track, gear} <= '0;
+                    center_load <= 1'b1;
+                    center_preset <= (search_phase == 2'd0) ? (center_code | center_bit) : center_code;
+                    measure_ring <= 1'b0;
+                    after_measure <= CENTER_DECIDE;
+                    timer <= '0;
+                    state <= MEASURE;
+                end
+
+                CENTER_DECIDE: begin
+                    if (error_now < search_best_error) begin
+                        search_best_error <= error_now;
+                        center_best <= center_preset;
+                    end
+                    state <= CENTER_TRY;
+                    case (search_phase)
+                        2'd0: begin
+                            if (measured <= BAND_TARGET)
+                                center_code <= center_code | center_bit;
+                            center_bit <= center_bit >> 1;
+                            if (center_bit == 11'h001)
+                                search_phase <= 2'd1;
+                        end
+                        2'd1: begin
+                            search_phase <= 2'd2;
+                            if (center_code != 11'h7ff)
+                                center_code <= center_code + 1'b1;
+                        end
+                        default: ;
+                    endcase
+                    if (search_phase != 2'd0 && (search_phase == 2'd2 || center_code == 11'h7ff)) begin
+                        center_load <= 1'b1;
+                        center_preset <= (error_now < search_best_error) ? center_preset : center_best;
                         if (error_now > 12'(BAND_TOLERANCE) && search_best_error > 12'(BAND_TOLERANCE)) begin
                             band_failed <= 1'b1;
                             state <= FAIL;

@@ -353,6 +353,28 @@ module ctrl_tb;
         end
     endfunction
 
+    // centering code that puts band b at target_mhz with the main ring offset
+    function automatic real center_for(input int b, input real target_mhz, input real offset);
+        real shift;
+        shift = target_mhz / (band_mhz(b) * (1.0 + offset)) - 1.0;
+`ifdef STANDIN
+        return 1024.0 + shift / 0.16 * 1024.0;
+`else
+        if (shift >= 0.0)
+            return 1024.0 + shift / (spanlock_params::center_span_high_pct * 1.0e-2) * 1023.0;
+        return 1024.0 + shift / (spanlock_params::center_span_low_pct * 1.0e-2) * 1024.0;
+`endif
+    endfunction
+
+    // centering codes in 0.5 % of frequency
+    function automatic real center_tolerance();
+`ifdef STANDIN
+        return 0.005 / 0.16 * 1024.0;
+`else
+        return 0.005 / (spanlock_params::center_span_low_pct * 1.0e-2) * 1024.0;
+`endif
+    endfunction
+
     task automatic wait_restart(input int limit, output bit seen);
         real previous;
         previous = run_rise;
@@ -371,7 +393,7 @@ module ctrl_tb;
         logic [31:0] status, word, band_word, gain_word, center_word, ctrl_read;
         logic [31:0] before_itrim, before_center, running_word, target_word, after_word;
         logic        error;
-        real         settled, mean;
+        real         settled, mean, fast_offset, wanted_center;
         bit          got, seen;
         int          running, expected_center, present_center;
         logic [3:0]  held_band;
@@ -630,6 +652,28 @@ module ctrl_tb;
         check("slow main ring: band search failed", status[BAND_FAILED] && !status[BUSY]);
         check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
         no_lock_expected = 1'b0;
+
+        // a main ring so fast that even the slowest band misses N = 6 at mid code
+        restart_all();
+        fast_offset = 351.0 / band_mhz(15) - 1.0;
+        wanted_center = center_for(15, 300.0, fast_offset);
+        set_main_offset(fast_offset);
+        apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+        wait_idle(1000000, status);
+        check("fast main ring: calibration finished", !status[BUSY] && status[4:2] == 3'b000);
+        apb_read(BAND0, band_word);
+        $display("fast main ring, N = 6: band %0d center %0d (expected %.1f)", band_word[3:0],
+                 band_word[14:4], wanted_center);
+        check("fast main ring: slowest band at N = 6", band_word[3:0] == 4'd15);
+        check("fast main ring: centering code found at N = 6",
+              real'(band_word[14:4]) >= wanted_center - center_tolerance()
+              && real'(band_word[14:4]) <= wanted_center + center_tolerance());
+        wait_lock(1000, got);
+        check("fast main ring: lock after calibration", got);
+        apb_write(CTRL, ctrl_word(1, 0, 0, 6), error);
+        wait_restart(100, seen);
+        wait_lock(20000, got);
+        check("fast main ring: lock at N = 6", seen && got && ratio == 4'd6);
 
 `ifndef STANDIN
         check("model's own checks", core.failures == 0);

@@ -33,7 +33,7 @@ A write with a ratio outside 6 to 12 keeps the old ratio and sets `refused`. Its
 |---|---|---|---|
 | 0 | `locked` | 0 | loop in lock |
 | 1 | `busy` | 0 | start-up, calibration, hop or restart in progress |
-| 2 | `band_failed` | 0 | no band within 8 % of N · f_ref, or the loop did not converge |
+| 2 | `band_failed` | 0 | no band within 8 % of N · f_ref, even with the centering code searched in the nearest band, or the loop did not converge |
 | 3 | `gain_failed` | 0 | gain code needed outside 0 to 7, or no sign change of `lead` after a step |
 | 4 | `itrim_failed` | 0 | the coarse trim cannot bring the integrating ring to the reference |
 | 5 | `center_end` | 0 | centering code at 0 or 2047 |
@@ -72,7 +72,7 @@ A read returns the tracker's present state. A write loads the tracker.
 | 3:0 | `band` | 8 | band code of the ratio |
 | 14:4 | `center` | 1024 | centering code of the ratio |
 
-Band search and calibration write both fields. A hop writes the running ratio's present centering code back to its slot and writes the target's starting code, which is its stored code plus the running ratio's drift since its own code was stored.
+Band search and calibration write both fields. The band search runs at the slot's stored centering code. When even the nearest band misses N · f_ref by more than 8 % there, the centering code is searched in that band too, so an end band at an extreme corner can reach its ratio through the centering DAC. A hop writes the running ratio's present centering code back to its slot and writes the target's starting code, which is its stored code plus the running ratio's drift since its own code was stored.
 
 ## GAIN0 to GAIN6
 
