@@ -26,6 +26,8 @@ TARGET_CROSSOVER = 1.0e6
 CENTER_SPAN_MIN_PCT = 1.0
 WANDER_SPAN = 10e-6
 RING_FM_SETTLE_US = 3.0
+RING_PROBE_PPM = 300.0
+STATIC_TOLERANCE = 20e-12
 
 # reference phase modulation sweep, MHz
 PM_FREQUENCIES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0)
@@ -288,6 +290,20 @@ def sign_change_count(times, errors, step_time, sign):
     return int(start + flipped[0])
 
 
+def null_offset(offsets, errors):
+    """Ring offset (ppm) at which the static error is zero, from two runs with
+    different offsets, by the straight line through both."""
+    if len(offsets) != 2 or len(errors) != 2:
+        raise ModelError("the null offset needs exactly two runs")
+    values = [float(x) for x in list(offsets) + list(errors)]
+    if not all(math.isfinite(x) for x in values):
+        raise ModelError(f"offsets and errors must be finite, got {values}")
+    (x0, x1), (y0, y1) = values[:2], values[2:]
+    if x0 == x1 or y0 == y1:
+        raise ModelError("the two runs do not move the static error")
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
 def worst_case(results):
     """Key and value of the largest result; a run that never settled (inf) wins."""
     if not results:
@@ -418,6 +434,7 @@ class Bench:
         self.sim = simulator
         self.failures = 0
         self.presets = {ratio: presets(params, ratio) for ratio in RATIOS}
+        self.trimmed = {}
 
     def run(self, name, preset, **extra):
         figures, ref, div = self.sim.run(name, self.path, **run_args(preset, **extra))
@@ -479,16 +496,51 @@ class Bench:
             raise ModelError("too few edges around the centering step")
         return float(np.max(np.abs(errors[after] - np.mean(errors[before]))))
 
+    def lead_error(self, times, errors):
+        """Phase error as lead sees it, the divider edge against ref_p."""
+        return errors - self.params["ref_p_delay_ns"] * 1e-9
+
+    def static_error(self, name, preset, ring_offset_ppm):
+        """Mean error at lead over the last microsecond of a 4 us lock without the tracker."""
+        _, mean, _, _, _ = self.settle(name, preset, stop_us=4.0, track=0, ring_offset_ppm=ring_offset_ppm)
+        if not math.isfinite(mean):
+            raise ModelError(f"run {name} did not lock")
+        return mean - self.params["ref_p_delay_ns"] * 1e-9
+
+    def trimmed_offset_ppm(self, ratio, code):
+        """Ring offset that leaves no static error at lead, which is where the
+        controller's tracker has the loop when its gain trim starts (DR-4)."""
+        key = (ratio, code)
+        if key in self.trimmed:
+            return self.trimmed[key]
+        preset = dict(self.presets[ratio], code=code)
+        offsets = [0.0, RING_PROBE_PPM]
+        errors = [self.static_error(f"trim_n{ratio}_c{code}_{i}", preset, x) for i, x in enumerate(offsets)]
+
+        # secant steps, as the ring's steering shares differ with the error's sign
+        for attempt in range(2, 5):
+            offset = null_offset(offsets[-2:], errors[-2:])
+            offsets.append(offset)
+            errors.append(self.static_error(f"trim_n{ratio}_c{code}_{attempt}", preset, offset))
+            if abs(errors[-1]) <= STATIC_TOLERANCE:
+                self.trimmed[key] = offset
+                return offset
+        raise ModelError(f"no ring offset brings the static error under {STATIC_TOLERANCE * 1e12:g} ps "
+                         f"at N = {ratio}, code {code}")
+
     def gain_step(self, ratio, code, sign):
         """Cycles to the first sign change of lead after a one-count divider step."""
         preset = dict(self.presets[ratio], code=code)
-        # the trim tracker runs fast first, so that the step starts from no static error (DR-4)
+        # The step starts from no static error, as the controller's does (DR-4).
+        # The tracker's own gear cannot remove the steering offsets' error (up
+        # to 0.45 ns at fast) in a short run, so the ring is offset instead.
+        offset = self.trimmed_offset_ppm(ratio, code)
         figures, ref, div = self.run(f"dstep_n{ratio}_c{code}_{sign:+d}", preset, stop_us=6.0, dstep_at_us=4.0,
-                                     dstep_sign=sign, fast_us=3.5)
+                                     dstep_sign=sign, fast_us=3.5, ring_offset_ppm=offset)
         if "dstep_ns" not in figures:
             raise ModelError("the step run printed no dstep_ns")
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
-        return sign_change_count(times, errors, figures["dstep_ns"] * 1e-9, sign)
+        return sign_change_count(times, self.lead_error(times, errors), figures["dstep_ns"] * 1e-9, sign)
 
     def settle(self, name, preset, stop_us=6.0, **extra):
         figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)

@@ -238,6 +238,21 @@ def test_sign_change_count():
         model.sign_change_count(times, errors, 4.5 * 20e-9, 0)
 
 
+def test_null_offset():
+    # static error of -450 ps at 0 ppm, falling by 0.75 ps a ppm
+    assert model.null_offset([0.0, 300.0], [-450e-12, -675e-12]) == pytest.approx(-600.0)
+    # the same line from the other side and in the other order
+    assert model.null_offset([-300.0, -900.0], [-225e-12, 225e-12]) == pytest.approx(-600.0)
+    assert model.null_offset([-900.0, -300.0], [225e-12, -225e-12]) == pytest.approx(-600.0)
+    # a slope off by 2 moves the answer by 2
+    assert model.null_offset([0.0, 300.0], [-450e-12, -900e-12]) == pytest.approx(-300.0)
+    for offsets, errors in (([0.0, 0.0], [1e-12, 2e-12]), ([0.0, 1.0], [1e-12, 1e-12]),
+                            ([0.0, 1.0], [math.nan, 1e-12]), ([0.0], [1e-12]),
+                            ([0.0, 1.0, 2.0], [1e-12, 2e-12, 3e-12])):
+        with pytest.raises(model.ModelError):
+            model.null_offset(offsets, errors)
+
+
 def test_testbench_reads_parameters(tmp_path):
     values = example_params()
     good = tmp_path / "good.txt"

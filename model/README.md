@@ -46,7 +46,7 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `ctrl_wander_pp_ps` | peak-to-peak phase error over the last 10 µs of a 20 µs locked run with the controller's trackers, no noise (R3-12) |
 | `tb_relock_us`, `relock_nogear_us` | the testbench's own wake, with the gear on and off (DR-7) |
 | `ring_fm_shift_ps`, `ring_fm_computed_ps`, `ring_fm_error_pct` | integrating ring frequency modulated by 1e-4 at 50 kHz, N = 12: divider edge modulation from the model and from the transfer −G/(s (1 + L)), and their difference (R3-8) |
-| `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs |
+| `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs, from no static error at `lead` (the ring offset that cancels it is found first by short lock runs) |
 | `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns |
 | `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
 | `center_lsb_step_ps` | largest phase excursion after a one-LSB step of the centering code at N = 12, against the mean before it (R3-12) |
