@@ -628,11 +628,12 @@ module ctrl_tb;
         check("lock after the second calibration", got);
         check("no lock during the second calibration", wrong_lock_cycles == 0);
 
-        // a ring that never reaches 50 MHz
+        // A ring that never reaches 50 MHz. Full trim gains up to 82 % at
+        // the fast corner's parameters, so the ring runs 60 % slow.
         restart_all();
         wrong_lock_cycles = 0;
         no_lock_expected = 1'b1;
-        ring_base = -0.4;
+        ring_base = -0.6;
         set_ring_drift(0.0);
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
         wait_idle(1000000, status);
