@@ -353,6 +353,14 @@ module ctrl_tb;
         end
     endfunction
 
+    // Distance of a band from N f_ref in counts of the 256-cycle window. Two
+    // bands within a count of each other are a tie for the band search.
+    function automatic real band_count_error(input int b, input int n);
+        real error;
+        error = 256.0 * band_mhz(b) / (50.0 * real'(n)) - 256.0;
+        return error < 0.0 ? -error : error;
+    endfunction
+
     // centering code that puts band b at target_mhz with the main ring offset
     function automatic real center_for(input int b, input real target_mhz, input real offset);
         real shift;
@@ -427,7 +435,8 @@ module ctrl_tb;
             apb_read(GAIN0 + 6'(n - 6), gain_word);
             $display("N = %0d: band %0d center %0d gain %0d", n, band_word[3:0],
                      band_word[14:4], gain_word[2:0]);
-            check($sformatf("band nearest at N = %0d", n), band_word[3:0] == 4'(nearest_band(n)));
+            check($sformatf("band nearest at N = %0d", n),
+                  band_count_error(band_word[3:0], n) <= band_count_error(nearest_band(n), n) + 1.0);
             check($sformatf("gain code inside 1 to 6 at N = %0d", n),
                   gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
             first_gain[n - 6] = gain_word[2:0];
