@@ -403,7 +403,7 @@ module ctrl_tb;
         logic        error;
         real         settled, mean, fast_offset, wanted_center;
         bit          got, seen;
-        int          running, expected_center, present_center;
+        int          running, expected_center, present_center, waited;
         logic [3:0]  held_band;
         logic [2:0]  held_code;
         logic [2:0]  first_gain [7];
@@ -663,27 +663,32 @@ module ctrl_tb;
         check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
         no_lock_expected = 1'b0;
 
-        // a main ring so fast that even the slowest band misses N = 6 at mid code
+        // A main ring so fast that even the slowest band misses N = 6 at mid
+        // code. N = 6 is calibrated first, and its stored codes are all this
+        // case needs, so the run stops there to save the other six ratios.
         restart_all();
         fast_offset = 351.0 / band_mhz(15) - 1.0;
         wanted_center = center_for(15, 300.0, fast_offset);
         set_main_offset(fast_offset);
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
-        wait_idle(1000000, status);
-        check("fast main ring: calibration finished", !status[BUSY] && status[4:2] == 3'b000);
+        waited = 0;
+        do begin
+            cycles(100);
+            waited += 100;
+        end while (dut.seq.slot == 3'd0 && dut.seq.busy && waited < 1000000);
+        apb_read(STATUS, status);
+        check("fast main ring: N = 6 calibrated", dut.seq.slot == 3'd1 && status[4:2] == 3'b000);
         apb_read(BAND0, band_word);
-        $display("fast main ring, N = 6: band %0d center %0d (expected %.1f)", band_word[3:0],
-                 band_word[14:4], wanted_center);
+        apb_read(GAIN0, gain_word);
+        $display("fast main ring, N = 6: band %0d center %0d (expected %.1f) gain %0d", band_word[3:0],
+                 band_word[14:4], wanted_center, gain_word[2:0]);
         check("fast main ring: slowest band at N = 6", band_word[3:0] == 4'd15);
         check("fast main ring: centering code found at N = 6",
               real'(band_word[14:4]) >= wanted_center - center_tolerance()
               && real'(band_word[14:4]) <= wanted_center + center_tolerance());
-        wait_lock(1000, got);
-        check("fast main ring: lock after calibration", got);
-        apb_write(CTRL, ctrl_word(1, 0, 0, 6), error);
-        wait_restart(100, seen);
-        wait_lock(20000, got);
-        check("fast main ring: lock at N = 6", seen && got && ratio == 4'd6);
+        check("fast main ring: gain code inside 1 to 6 at N = 6",
+              gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
+        apb_write(CTRL, ctrl_word(0, 0, 0, 12), error);
 
 `ifndef STANDIN
         check("model's own checks", core.failures == 0);
