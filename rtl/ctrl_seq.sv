@@ -5,9 +5,9 @@
 // ratio in turn (band search, loop closed with fast trackers, gain trim),
 // then runs at the requested ratio. When even the nearest band misses its
 // ratio, the centering code is searched in that band before the loop closes.
-// In run it handles standby, wake and ratio
-// hops, each of which restarts the integrating ring at a reference rising
-// edge so that the control starts at mid-range.
+// In run it handles standby, wake and ratio hops, each of which restarts the
+// integrating ring at a reference rising edge so that the control starts at
+// mid-range.
 module ctrl_seq #(
     parameter int BIAS_CYCLES = 500,
     parameter int SETTLE_CYCLES = 16,
