@@ -594,7 +594,8 @@ def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_re
     period_ns = 1e3 / params["f_ref_mhz"]
     figures, ref, div = sim.run("phase_step", params_path,
                                 **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
-                                           main_release_ns=main_release_periods * period_ns))
+                                           main_release_ns=main_release_periods * period_ns,
+                                           gear_us=0, fast_us=0))
     times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
     start = restart_time(figures, 1)
     return times[times >= start] - start, errors[times >= start]
