@@ -63,8 +63,8 @@ module spanlock_core (
     // checks
     localparam real V2I_MAX = 0.6;
     int failures, first_pulses, range_events;
-    real first_pulse_ns, pulse2_start, steered_ns, expected_ns, su_start, sd_start;
-    logic first_armed, in_range, up2_first;
+    real first_pulse_ns, pulse2_start, steered_ns, expected_ns, steer_at;
+    logic first_armed, in_range, up2_first, su_was, sd_was;
 
     initial begin
         failures = 0;
@@ -75,20 +75,25 @@ module spanlock_core (
         steered_ns = 0.0;
         expected_ns = 0.0;
         up2_first = 1'b0;
-        su_start = 0.0;
-        sd_start = 0.0;
+        steer_at = 0.0;
+        su_was = 1'b0;
+        sd_was = 1'b0;
         first_armed = 1'b0;
         in_range = 1'b1;
     end
 
     // The line moves its first edge by r_D times the steering of the main
-    // PFD's first pulses, and a line that is not one ring period long moves it
-    // too. Both are the loop's own doing, so DR-6 is checked on what is left.
+    // PFD's first pulses (overlapping su and sd cancel), and a line that is
+    // not one ring period long moves it too. Both are the loop's own doing,
+    // so DR-6 is checked on what is left.
     always @(posedge run) steered_ns = 0.0;
-    always @(posedge su) su_start = $realtime;
-    always @(posedge sd) sd_start = $realtime;
-    always @(negedge su) steered_ns = steered_ns + r_d_up * ($realtime - su_start);
-    always @(negedge sd) steered_ns = steered_ns - r_d_dn * ($realtime - sd_start);
+    always @(su or sd) begin
+        if (su_was && !sd_was) steered_ns = steered_ns + r_d_up * ($realtime - steer_at);
+        if (sd_was && !su_was) steered_ns = steered_ns - r_d_dn * ($realtime - steer_at);
+        steer_at = $realtime;
+        su_was = su;
+        sd_was = sd;
+    end
 
     always @(negedge rst_pfd2) first_armed = 1'b1;
 

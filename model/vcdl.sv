@@ -3,7 +3,8 @@
 // Delay line that keeps every edge in transit. progress is the integral of
 // the line's speed in units of its whole delay, so an edge leaves when
 // progress has grown by 1 since it entered. su and sd change the speed of
-// whatever is held at that moment and of nothing else.
+// whatever is held at that moment and of nothing else. Each acts only while
+// the other is low, as in the circuit.
 module vcdl (
     input  real        ib,
     input  logic [7:0] trim,
@@ -43,7 +44,8 @@ module vcdl (
         real delay_ns, share;
         if (ib <= 0.0) return 0.0;
         delay_ns = d_over_t * line_scale * 1e3 / ring_mhz(trim, fine);
-        share = (su ? r_d_up : 0.0) - (sd ? r_d_dn : 0.0);
+        // overlapping su and sd cancel in the line's steering gates
+        share = (su && !sd) ? r_d_up : (sd && !su) ? -r_d_dn : 0.0;
         return (1.0 + share) / delay_ns;
     endfunction
 
