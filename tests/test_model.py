@@ -1,5 +1,7 @@
 import cmath
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -337,3 +339,69 @@ def test_jitter_presets_names():
     assert presets["preset_band"] == preset["band"]
     for name in ("r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "filter_pole1_mhz", "filter_pole2_mhz"):
         assert name in presets
+
+
+LINE_TB = """`timescale 1ns / 1fs
+module line_tb;
+    import spanlock_params::*;
+    string path;
+    real su_ns, sd_ns, entered;
+    logic su, sd, in, out;
+    real ib;
+
+    vcdl line (.ib, .trim(8'd128), .fine(6'd32), .su, .sd, .in, .out);
+
+    initial begin
+        su = 1'b0;
+        sd = 1'b0;
+        in = 1'b0;
+        ib = 0.0;
+        if (!$value$plusargs("params=%s", path) || spanlock_params::load(path) < 0) $fatal(1);
+        if (!$value$plusargs("su_ns=%f", su_ns)) su_ns = 0.0;
+        if (!$value$plusargs("sd_ns=%f", sd_ns)) sd_ns = 0.0;
+        ib = 1e-5;
+        #1 in = 1'b1;
+        entered = $realtime;
+        #5;
+        su = su_ns > 0.0;
+        sd = sd_ns > 0.0;
+        fork
+            begin #(su_ns) su = 1'b0; end
+            begin #(sd_ns) sd = 1'b0; end
+        join_none
+        @(posedge out);
+        $display("delay_ns = %.6f", $realtime - entered);
+        $finish;
+    end
+endmodule
+"""
+
+
+def line_delay(tmp_path, params_path, su_ns, sd_ns):
+    bench = tmp_path / "line_tb.sv"
+    bench.write_text(LINE_TB)
+    image = tmp_path / "line_tb.vvp"
+    if not image.exists():
+        sources = [str(path) for path in model.core_sources()]
+        subprocess.run(["iverilog", "-g2012", "-s", "line_tb", "-o", str(image), *sources, str(bench)], check=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}", f"+su_ns={su_ns}", f"+sd_ns={sd_ns}"],
+                         capture_output=True, text=True, check=True)
+    found = re.search(r"^delay_ns = (\S+)$", run.stdout, re.M)
+    assert found, run.stdout
+    return float(found.group(1))
+
+
+def test_line_steering_known_answer(tmp_path):
+    # unequal shares, so a swapped pair or a share counted twice shows
+    values = dict(example_params(), r_d_up=0.8, r_d_dn=0.95)
+    path = tmp_path / "p.txt"
+    block_params.write(values, path)
+    plain = values["d_over_t"] * 1e3 / (values["ring_f_mhz"] * (1 + values["ring_fine_step_ppm"] * 1e-6
+                                                                  * (32 - values["ring_fine"] - values["ring_frac"])))
+    assert line_delay(tmp_path, path, 0, 0) == pytest.approx(plain, abs=1e-5)
+    assert line_delay(tmp_path, path, 2, 0) == pytest.approx(plain - 0.8 * 2, abs=1e-5)
+    assert line_delay(tmp_path, path, 0, 2) == pytest.approx(plain + 0.95 * 2, abs=1e-5)
+    # overlapping su and sd cancel, only the lone part of the longer one steers
+    assert line_delay(tmp_path, path, 2, 2) == pytest.approx(plain, abs=1e-5)
+    assert line_delay(tmp_path, path, 3, 2) == pytest.approx(plain - 0.8 * 1, abs=1e-5)
+    assert line_delay(tmp_path, path, 2, 3.5) == pytest.approx(plain + 0.95 * 1.5, abs=1e-5)
