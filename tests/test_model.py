@@ -405,3 +405,21 @@ def test_line_steering_known_answer(tmp_path):
     assert line_delay(tmp_path, path, 2, 2) == pytest.approx(plain, abs=1e-5)
     assert line_delay(tmp_path, path, 3, 2) == pytest.approx(plain - 0.8 * 1, abs=1e-5)
     assert line_delay(tmp_path, path, 2, 3.5) == pytest.approx(plain + 0.95 * 1.5, abs=1e-5)
+
+
+def test_phase_step_runs_without_gear(tmp_path):
+    # the transistor lock run holds gear and the tracker's fast gear low
+    values = example_params()
+    path = tmp_path / "p.txt"
+    block_params.write(values, path)
+    preset = model.presets(values, 12)
+    _, errors = model.phase_step(path, preset, 2.0, stop_us=2.0, builddir=tmp_path / "a")
+    delay = model.main_delay_ns(values, preset, 2.0, 2)
+    sim = model.Simulator("icarus", tmp_path / "b")
+    for gear_us, fast_us, same in ((0, 0, True), (1.0, 1.0, False)):
+        figures, ref, div = sim.run("step", path, **model.run_args(preset, main_delay_ns=delay, stop_us=2.0,
+                                                                   main_release_ns=10.0, gear_us=gear_us,
+                                                                   fast_us=fast_us))
+        times, direct = model.errors_at_edges(ref, div, values["f_ref_mhz"])
+        direct = direct[times >= model.restart_time(figures, 1)]
+        assert (model.step_error_pct(direct, errors) < 1e-6) == same
