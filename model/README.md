@@ -13,7 +13,7 @@ The oscillators are phase accumulators. Each keeps its phase at the last control
 | `pfd` | tri-state detector with the measured reset pulse. `lead` samples `fb` at the `ref` edge. `wide` is set when `up` or `dn` is still high 0.5 ns after the earlier edge and is cleared by the reset of a shorter pulse |
 | `pulse_gen` | each output pulse starts as its input pulse ends and lasts `pgen_gain` (code+1)/8 of the input width plus the channel's offset |
 | `int_ring` | runs at the trimmed frequency, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear`. The first rising edge comes T/2 plus the measured error after `run` rises |
-| `vcdl` | delay `d_over_t` ring periods on the same trim, speed raised by `r_d_up` and lowered by `r_d_dn` while steered |
+| `vcdl` | delay `d_over_t` ring periods on the same trim, speed raised by `r_d_up` while only `su` is high and lowered by `r_d_dn` while only `sd` is high (overlapping pulses cancel, as in the circuit) |
 | `ripple_filter` | the loaded ladder as its two measured poles, stepped every 1 ns with the input's mean level over the step, so no pulse charge is lost |
 | `v2i` | `ictl_p` carries the PFD2 offset in ns that the filtered difference stands for, `ictl_n` the centering DAC's fractional shift |
 | `main_ring` | runs at the band's mid-range frequency times (1 + `ictl_n`) (1 + g `ictl_p`), where g = K_t/f is interpolated in log frequency between the bands nearest 300 and 600 MHz |
@@ -59,4 +59,4 @@ Note that the reference's falling edge is PFD2's reference, so a reference phase
 
 ## Calling the model from the transistor benches
 
-`model.phase_step(params_path, preset, start_error_ns, first_periods, main_release_periods, stop_us)` starts the model as the transistor lock run starts (ring on a reference rising edge, main PFD released `main_release_periods` later, first divider edge `start_error_ns` after the reference edge `first_periods` after the start) and returns the reference edge times from the start and the phase error at each. `model.frequency_step(params_path, preset, step_ppm, at_us, stop_us)` does the same through a reference frequency step. `preset` holds `ratio`, `band`, `center`, `code`, `trim`, `fine` and `frac` (in 2^-18 fine steps), as the loop bench keeps them. `model.step_error_pct(model_errors, transistor_errors)` then gives the agreement: the rms difference of the two sequences, each about its own final value, over the rms of the transistor run's. A loop gain off by 2 gives more than 20 % and a swapped sign more than 150 %.
+`model.phase_step(params_path, preset, start_error_ns, first_periods, main_release_periods, stop_us)` starts the model as the transistor lock run starts (ring on a reference rising edge, main PFD released `main_release_periods` later, first divider edge `start_error_ns` after the reference edge `first_periods` after the start, gear and the tracker's fast gear off) and returns the reference edge times from the start and the phase error at each. `model.frequency_step(params_path, preset, step_ppm, at_us, stop_us)` does the same through a reference frequency step. `preset` holds `ratio`, `band`, `center`, `code`, `trim`, `fine` and `frac` (in 2^-18 fine steps), as the loop bench keeps them. `model.step_error_pct(model_errors, transistor_errors)` then gives the agreement: the rms difference of the two sequences, each about its own final value, over the rms of the transistor run's. A loop gain off by 2 gives more than 20 % and a swapped sign more than 150 %. The parameter file must be measured on the same netlist as the transistor run, because a block that changed in between (for example the V-to-I bias) moves the main ring's start frequency and the comparison with it.
