@@ -353,6 +353,36 @@ module ctrl_tb;
         end
     endfunction
 
+    // Distance of a band from N f_ref in counts of the 256-cycle window. Two
+    // bands within a count of each other are a tie for the band search.
+    function automatic real band_count_error(input int b, input int n);
+        real error;
+        error = 256.0 * band_mhz(b) / (50.0 * real'(n)) - 256.0;
+        return error < 0.0 ? -error : error;
+    endfunction
+
+    // centering code that puts band b at target_mhz with the main ring offset
+    function automatic real center_for(input int b, input real target_mhz, input real offset);
+        real shift;
+        shift = target_mhz / (band_mhz(b) * (1.0 + offset)) - 1.0;
+`ifdef STANDIN
+        return 1024.0 + shift / 0.16 * 1024.0;
+`else
+        if (shift >= 0.0)
+            return 1024.0 + shift / (spanlock_params::center_span_high_pct * 1.0e-2) * 1023.0;
+        return 1024.0 + shift / (spanlock_params::center_span_low_pct * 1.0e-2) * 1024.0;
+`endif
+    endfunction
+
+    // centering codes in 0.5 % of frequency
+    function automatic real center_tolerance();
+`ifdef STANDIN
+        return 0.005 / 0.16 * 1024.0;
+`else
+        return 0.005 / (spanlock_params::center_span_low_pct * 1.0e-2) * 1024.0;
+`endif
+    endfunction
+
     task automatic wait_restart(input int limit, output bit seen);
         real previous;
         previous = run_rise;
@@ -371,9 +401,9 @@ module ctrl_tb;
         logic [31:0] status, word, band_word, gain_word, center_word, ctrl_read;
         logic [31:0] before_itrim, before_center, running_word, target_word, after_word;
         logic        error;
-        real         settled, mean;
+        real         settled, mean, fast_offset, wanted_center;
         bit          got, seen;
-        int          running, expected_center, present_center;
+        int          running, expected_center, present_center, waited;
         logic [3:0]  held_band;
         logic [2:0]  held_code;
         logic [2:0]  first_gain [7];
@@ -405,7 +435,8 @@ module ctrl_tb;
             apb_read(GAIN0 + 6'(n - 6), gain_word);
             $display("N = %0d: band %0d center %0d gain %0d", n, band_word[3:0],
                      band_word[14:4], gain_word[2:0]);
-            check($sformatf("band nearest at N = %0d", n), band_word[3:0] == 4'(nearest_band(n)));
+            check($sformatf("band nearest at N = %0d", n),
+                  band_count_error(band_word[3:0], n) <= band_count_error(nearest_band(n), n) + 1.0);
             check($sformatf("gain code inside 1 to 6 at N = %0d", n),
                   gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
             first_gain[n - 6] = gain_word[2:0];
@@ -606,11 +637,12 @@ module ctrl_tb;
         check("lock after the second calibration", got);
         check("no lock during the second calibration", wrong_lock_cycles == 0);
 
-        // a ring that never reaches 50 MHz
+        // A ring that never reaches 50 MHz. Full trim gains up to 82 % at
+        // the fast corner's parameters, so the ring runs 60 % slow.
         restart_all();
         wrong_lock_cycles = 0;
         no_lock_expected = 1'b1;
-        ring_base = -0.4;
+        ring_base = -0.6;
         set_ring_drift(0.0);
         apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
         wait_idle(1000000, status);
@@ -630,6 +662,33 @@ module ctrl_tb;
         check("slow main ring: band search failed", status[BAND_FAILED] && !status[BUSY]);
         check("slow main ring: never locked", wrong_lock_cycles == 0 && !status[LOCKED]);
         no_lock_expected = 1'b0;
+
+        // A main ring so fast that even the slowest band misses N = 6 at mid
+        // code. N = 6 is calibrated first, and its stored codes are all this
+        // case needs, so the run stops there to save the other six ratios.
+        restart_all();
+        fast_offset = 351.0 / band_mhz(15) - 1.0;
+        wanted_center = center_for(15, 300.0, fast_offset);
+        set_main_offset(fast_offset);
+        apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+        waited = 0;
+        do begin
+            cycles(100);
+            waited += 100;
+        end while (dut.seq.slot == 3'd0 && dut.seq.busy && waited < 1000000);
+        apb_read(STATUS, status);
+        check("fast main ring: N = 6 calibrated", dut.seq.slot == 3'd1 && status[4:2] == 3'b000);
+        apb_read(BAND0, band_word);
+        apb_read(GAIN0, gain_word);
+        $display("fast main ring, N = 6: band %0d center %0d (expected %.1f) gain %0d", band_word[3:0],
+                 band_word[14:4], wanted_center, gain_word[2:0]);
+        check("fast main ring: slowest band at N = 6", band_word[3:0] == 4'd15);
+        check("fast main ring: centering code found at N = 6",
+              real'(band_word[14:4]) >= wanted_center - center_tolerance()
+              && real'(band_word[14:4]) <= wanted_center + center_tolerance());
+        check("fast main ring: gain code inside 1 to 6 at N = 6",
+              gain_word[2:0] >= 3'd1 && gain_word[2:0] <= 3'd6);
+        apb_write(CTRL, ctrl_word(0, 0, 0, 12), error);
 
 `ifndef STANDIN
         check("model's own checks", core.failures == 0);
