@@ -348,6 +348,77 @@ Found while building the revision
      - pfd bench at every corner and crossing (``doc/notes/crossings.md``);
        listed as ``pfd_reset_fast``.
 
+Review of a fix for B-1
+-----------------------
+
+One fix for B-1 keeps the architecture and sets the loop where the factor
+1 - 1/P becomes an all-pass, k_s r_D = 1/2 (r_D 0.80, code 4, K_t about
+7.5 MHz/ns at N = 12). It went to a reader who had no part in it, with the
+specification and the plan only. The reader worked it with a continuous-time
+loop model (two poles at 13.5 MHz, 40 ns of latency) and found it unsound as
+proposed. No circuit was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - P-1
+     - k_s r_D = 0.50 is the lower edge of the window that meets row 5 on the
+       whole reference (0.498 to 0.630 at a 1.0 MHz crossover). With K_t and
+       r_D each within ±10 %, 28 of 81 grid corners fail, for example K_t
+       +10 % and r_D +10 % trims to code 3 and peaks 3.7 dB.
+     - fatal
+     - Aim at k_s r_D about 0.56 (code 4 with r_D about 0.9, K_t about
+       6.7 MHz/ns), a fourth gain bit and K_t/f_out within ±5 %.
+     - Open. The V-to-I now gives 6.39 MHz/ns at tt, -15 % at slow and
+       +14 % at fast, and the line 0.85 to 0.97 (block benches by hand). The
+       3-bit code and the ±5 % are not built (``reference_at_pfd2``).
+   * - P-2
+     - PFD2 sees the reference's falling edge half a period before the main
+       loop carries the same phase there, so the transfer is
+       L (1 - exp(sT/2)/P)/(1 + L), which adds 0.2 dB of peaking at
+       k_s r_D = 0.5.
+     - serious
+     - Same move to about 0.56. Judge row 5 on the whole reference in the
+       model, half-period term included.
+     - The model bench modulates the whole reference, so the term is in its
+       figures.
+   * - P-3
+     - The gain trim counts cycles of the step response, one count is worth
+       7 to 8 % of loop gain, so codes tie or jump across the window.
+     - serious
+     - Break ties toward the higher code, or count with finer time.
+     - Open (``reference_at_pfd2``).
+   * - P-4
+     - Noise entering at PFD2 grows by 0.625/(k_s r_D); the budget's rss goes
+       from 11.3 to 13.6 ps at 0.5, and to 15.3 ps at 0.44.
+     - serious
+     - At 0.56 the rss is 12.4 ps.
+     - Jitter row open on other grounds (``spanlock:spec:jitter``).
+   * - P-5
+     - One fine trim step of the integrator holds 114 ps of static error at
+       k_s r_D = 0.5, over the 100 ps window of the relock and hop rows.
+     - minor
+     - Halve the fine step.
+     - Open.
+   * - P-6
+     - The fine span becomes about ±9 %, so the V-to-I and main ring ranges
+       must be restated.
+     - minor
+     - Restate them with the DAC's ±16 %.
+     - The osc bench's tuning and overlap rows hold with the present V-to-I.
+   * - P-7
+     - With r_I/r_D = 0.028 the zero sits at f_c/4.5, which adds 0.2 dB of
+       peaking.
+     - minor
+     - r_I/r_D about 0.025.
+     - Open. The line bench gives 0.028 to 0.034.
+
 Changes to the plan made while building
 ---------------------------------------
 
