@@ -5,27 +5,27 @@
 
 * PMOS mirror, 2.5 uA a finger
 XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ takes the 10 uA sink, long L so the copies hold their current
-XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ 20 uA tail, four times the rdeg swing at full offset
+XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ 20 uA tail, 2/gm at a fifth of rdeg
 XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ as Mpt1
 
 * input pair, wells tied to sources for headroom
 * The inputs rest near 12 mV, so the drains must sit well below the gates plus
 * |VT| or the pair drops into triode and loses a quarter of its gain at slow.
 * Wide long loads in weak inversion hold d1 and d2 near 0.2 V.
-XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ weak inversion, 2/gm small beside rdeg
-XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ as Mp1
+XMp1 d1 inp s1 s1 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=16 $ weak inversion, as much gm as the tail gives
+XMp2 d2 inn s2 s2 sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=16 $ as Mp1
 * rhigh falls by a fifth from 27 to 125 C, which makes up for the main ring's
 * lower current exponent at slow. An rppd here tracks the bias and left slow 25 % low.
-Xrdeg s1 s2 vss rhigh w=0.5u l=13.5u b=0 $ about 37k, sets K_t
+Xrdeg s1 s2 vss rhigh w=0.5u l=6.4u b=0 $ about 18k, sets K_t
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=16 $ dummy load, keeps the pair symmetric
 XMnd2 d2 d2 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=16 $ weak inversion, d2 near 0.2 V
-XMnm nmc d2 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=8 $ half of the inn-side drain
-XMnmc ictl_p vcas nmc vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2 $ holds Mnm's drain near d2, as Mcas
+XMnm nmc d2 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=4 $ a quarter of the inn-side drain, 5 uA at balance
+XMnmc ictl_p vcas nmc vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ wide, so Mnm's drain stays above 4 kT/q at 125 C
 
-* floor, 15 uA, keeps the ring running at any input and code
-XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ half of the floor, saves supply current
+* floor, 20 uA, keeps the ring running at any input and code
+XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ 3/8 of the floor, saves supply current
 XMnfd nf nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=3 $ three units, as Mpf
-XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=6 $ twice its diode, Mnm adds the other 10 uA
+XMnf dac nf vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8 $ 8/3 of its diode to save supply current
 
 * DAC reference, 2.5 uA into 205 units, so one unit is the 12.2 nA LSB
 XMpr nr ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one finger, 2.5 uA for the DAC
