@@ -5,7 +5,7 @@
 
 * PMOS mirror, 2.5 uA a finger
 XMpb ib ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ takes the 10 uA sink, long L so the copies hold their current
-XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ 20 uA tail, 2/gm at a fifth of rdeg
+XMpt1 s1 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ 20 uA tail, 2/gm about a quarter of rdeg
 XMpt2 s2 ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=8 $ as Mpt1
 
 * input pair, wells tied to sources for headroom
@@ -20,7 +20,7 @@ Xrdeg s1 s2 vss rhigh w=0.5u l=6.4u b=0 $ about 18k, sets K_t
 XMnd1 d1 d1 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=16 $ dummy load, keeps the pair symmetric
 XMnd2 d2 d2 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=16 $ weak inversion, d2 near 0.2 V
 XMnm nmc d2 vss vss sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u m=4 $ a quarter of the inn-side drain, 5 uA at balance
-XMnmc ictl_p vcas nmc vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ wide, so Mnm's drain stays above 4 kT/q at 125 C
+XMnmc ictl_p vcas nmc vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=4 $ wide, so Mnm keeps its drain voltage at 125 C
 
 * floor, 20 uA, keeps the ring running at any input and code
 XMpf nf ib vdd vdd sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=3 $ 3/8 of the floor, saves supply current
