@@ -36,6 +36,9 @@ SETTLED = 1e-6
 PHASE_STEP = 2e-9
 FIRST_PULSE_MAX = 3e-9
 
+# crossover after gain trim, the controller's 1 MHz gain count
+CROSSOVER = 1.0e6
+
 BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_filter",
           "v2i", "main_ring", "out_buffer", "divider"]
 
@@ -84,7 +87,7 @@ def nearest_band(measure_mid, target, first):
     return best, seen
 
 
-def gain_code(k_t, r_d, crossover=1.1e6, ratio=RATIO):
+def gain_code(k_t, r_d, crossover=CROSSOVER, ratio=RATIO):
     """Pulse-width code that puts the loop crossover at crossover: the proportional
     path gives |L| = K_t k_s r_D / (N f_ref w) there, and k_s = (code+1)/8.
     The code is not clamped, so a loop that needs more than 0 to 7 shows it."""
@@ -157,12 +160,20 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
     k_t = (high - low) / offset
     wanted = gain_code(k_t, line["r_d"])
     code = min(7, max(0, wanted))
+
+    # The quiet fit leaves the ring about 1,000 ppm off once the pulse generator
+    # drives both legs every cycle, and the loop would hold that as static error.
+    lock_runner = trim_fit.Runner(rundir / "trim_lock", header, cells,
+                                  bench=trim_fit.LOCK_BENCH, params=dict(code=code))
+    lock = trim_fit.fit_lock(lock_runner, F_REF, fit, log=log)
     best = band
     band += band_offset
     figures = {
-        "preset_trim": fit["trim"], "preset_fine": fit["fine"], "preset_frac": fit["frac"],
+        "preset_trim": fit["trim"], "preset_fine": lock["fine"], "preset_frac": lock["frac"],
+        "quiet_fine": fit["fine"], "quiet_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
-        "trim_fit_runs": fit["runs"],
+        "preset_lock_shift_ppm": lock["lock_shift_ppm"], "preset_lock_error_ppm": lock["lock_error_ppm"],
+        "trim_fit_runs": fit["runs"], "trim_lock_runs": lock["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
         "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
         "k_t_mhz_per_ns": k_t * 1e-15, "gain_code_wanted": wanted, "preset_code": code,
@@ -170,7 +181,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
         "filter_h50_db": poles["h50_db"], "filter_delay_ns": poles["delay_ns"],
     }
     presets = {"ratio": RATIO, "band": band, "center": center, "code": code, "trim": fit["trim"],
-               "fine": fit["fine"], "frac": round(fit["frac"] * 2 ** FRAC_BITS)}
+               "fine": lock["fine"], "frac": round(lock["frac"] * 2 ** FRAC_BITS)}
     return presets, figures, mids[best]
 
 
@@ -255,6 +266,20 @@ def figures_from_wave(path, vdd, run_time=RUN_TIME):
     return figures
 
 
+def bench_failures(figures):
+    """Checks of the bench itself, apart from the limits of the sign-off."""
+    failures = []
+    if not figures["first_pulse_ns"] <= FIRST_PULSE_MAX * 1e9:
+        failures.append(f"first main PFD pulse of {figures['first_pulse_ns']:.3g} ns is a kick, not a phase step")
+    wanted = figures.get("gain_code_wanted")
+    if wanted is not None and not 0 <= wanted <= 7:
+        failures.append(f"the loop wants gain code {wanted:g}, outside 0 to 7")
+    lock_error = figures.get("preset_lock_error_ppm")
+    if lock_error is not None and not abs(lock_error) <= trim_fit.LOCK_WINDOW_PPM:
+        failures.append(f"the trim preset is {lock_error:+.1f} ppm off in the lock state")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="run by hand at this corner")
@@ -324,12 +349,7 @@ def main(argv=None):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
-    failures = []
-    if not figures["first_pulse_ns"] <= FIRST_PULSE_MAX * 1e9:
-        failures.append(f"first main PFD pulse of {figures['first_pulse_ns']:.3g} ns is a kick, not a phase step")
-    wanted = figures.get("gain_code_wanted")
-    if wanted is not None and not 0 <= wanted <= 7:
-        failures.append(f"the loop wants gain code {wanted:g}, outside 0 to 7")
+    failures = bench_failures(figures)
     for failure in failures:
         print(f"loop bench: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 BENCH = sim.ROOT / "benches" / "int_ring.sp"
+LOCK_BENCH = sim.ROOT / "benches" / "int_ring_lock.sp"
 
 COARSE_CODES = 256
 FINE_CODES = 64
@@ -33,6 +34,12 @@ CHECK_RUN = dict(steps=400, skip=3, cycles=30)
 # Switch charge makes a dithered code run a little slow, worst where many fine
 # bits toggle on a carry. A check outside this window gets one corrected run.
 CHECK_WINDOW_PPM = 15.0
+
+# In lock the pulse generator drives both legs every reference cycle, which
+# moves the ring by about 1,000 ppm. The preset is moved by what the lock bench
+# measures until it is within this window, in at most LOCK_RUNS runs.
+LOCK_WINDOW_PPM = 25.0
+LOCK_RUNS = 3
 
 # Rough coarse slope and run-length margins. A run that is too short fails
 # its measure and is repeated with the first-probe margin.
@@ -156,6 +163,18 @@ def correct_frac(fine, frac, error_ppm, step_ppm):
     return fine, value - fine
 
 
+def shift_preset(fine, frac, error_ppm, step_ppm):
+    """correct_frac for the lock shift, which must stay inside the fine range
+    because the coarse code cannot move once the line shares are measured."""
+    if not step_ppm > 0 or not math.isfinite(error_ppm):
+        raise FitError(f"bad correction input error={error_ppm!r}, step={step_ppm!r}")
+    value = fine + frac - error_ppm / step_ppm
+    if not 0.0 <= value <= FINE_CODES - 1.0:
+        raise FitError(f"a shift of {error_ppm:+.0f} ppm takes fine {fine} + {frac:.3f} "
+                       f"to {value:.2f}, outside the fine range")
+    return correct_frac(fine, frac, error_ppm, step_ppm)
+
+
 def ppm(f, target):
     return (f / target - 1.0) * 1e6
 
@@ -171,12 +190,14 @@ def read_param(text, name):
 
 
 class Runner:
-    def __init__(self, rundir, header=None, cells=None):
+    def __init__(self, rundir, header=None, cells=None, bench=BENCH, params=None):
         self.rundir = Path(rundir)
         self.header = header
         self.cells = cells
         self.count = 0
-        self.bench = BENCH.read_text()
+        self.name = Path(bench).name
+        self.bench = Path(bench).read_text()
+        self.params = dict(params or {})
         self.trun = read_param(self.bench, "trun")
         self.vdd = None
 
@@ -190,7 +211,7 @@ class Runner:
         path = self.folder(name)
         if self.vdd is None:
             self.vdd = sim.corner_vdd(path)
-        params = dict(run, trim=trim, fine=fine)
+        params = dict(self.params, **run, trim=trim, fine=fine)
         if expect:
             params.update(expect=f"{1 / expect:.6g}", slack=SLACK)
         else:
@@ -204,7 +225,7 @@ class Runner:
                                          text, flags=re.M)
                     if hits != 1:
                         raise FitError(f"bench has no fine{i} source to dither")
-        deck = sim.write_deck(path, BENCH.name, text, params)
+        deck = sim.write_deck(path, self.name, text, params)
         self.count += 1
         try:
             values = sim.run(path, deck)
@@ -220,6 +241,14 @@ class Runner:
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def dithered_frequency(runner, trim, fine, frac, target):
+    """Ring frequency at trim and fine + frac, the fraction from the modulator."""
+    cycles = CHECK_RUN["skip"] + CHECK_RUN["cycles"] + 8
+    levels = fine_waveforms(fine, sigma_delta_bits(frac, cycles))
+    return _check_frequency(runner.frequency(trim, fine, CHECK_RUN, target, dither=levels),
+                            f"trim {trim} fine {fine} + {frac:.4f}")
 
 
 def fit(runner, target, log=print):
@@ -250,11 +279,9 @@ def fit(runner, target, log=print):
     frac = interpolate_frac(f_fine, f_next, target)
 
     step = ppm(f_next, f_fine)
-    cycles = CHECK_RUN["skip"] + CHECK_RUN["cycles"] + 8
 
     def check(fine, frac):
-        levels = fine_waveforms(fine, sigma_delta_bits(frac, cycles))
-        f = runner.frequency(trim, fine, CHECK_RUN, target, dither=levels)
+        f = dithered_frequency(runner, trim, fine, frac, target)
         log(f"# check {fine} + {frac:.4f}: {f / 1e6:.6f} MHz, {ppm(f, target):+.1f} ppm")
         return f
 
@@ -268,6 +295,47 @@ def fit(runner, target, log=print):
                 runs=runner.count, cpu_s=cpu_seconds() - cpu0)
 
 
+def fit_lock(runner, target, preset, log=print):
+    """Move the fine code and fraction of a quiet preset by the shift the ring
+    shows in the lock state. The runner runs the lock bench at the loop's code.
+
+    Returns the corrected fine and frac, the shift against the quiet check
+    (lock_shift_ppm), the corrected error (lock_error_ppm) and the runs."""
+    for key in ("trim", "fine", "frac", "preset_error_ppm", "fine_step_ppm"):
+        if key not in preset:
+            raise FitError(f"preset has no {key}")
+    target = _check_frequency(target, "target")
+    trim, fine, frac = preset["trim"], preset["fine"], preset["frac"]
+    quiet_ppm = preset["preset_error_ppm"]
+    if not math.isfinite(quiet_ppm):
+        raise FitError(f"bad quiet error {quiet_ppm!r}")
+    count = runner.count
+
+    def check(fine, frac):
+        f = dithered_frequency(runner, trim, fine, frac, target)
+        log(f"# lock {fine} + {frac:.4f}: {f / 1e6:.6f} MHz, {ppm(f, target):+.1f} ppm")
+        return ppm(f, target)
+
+    error = check(fine, frac)
+    shift = error - quiet_ppm
+    step = preset["fine_step_ppm"]
+    for _ in range(LOCK_RUNS - 1):
+        if abs(error) <= LOCK_WINDOW_PPM:
+            break
+        before = (fine + frac, error)
+        fine, frac = shift_preset(fine, frac, error, step)
+        error = check(fine, frac)
+
+        # The steering pulses may change the fine step, so a further run takes
+        # the step from the last two lock runs when they span a code or more.
+        moved = fine + frac - before[0]
+        slope = (error - before[1]) / moved if moved else 0.0
+        if abs(moved) >= 1.0 and slope > 0:
+            step = slope
+    return dict(fine=fine, frac=frac, lock_shift_ppm=shift, lock_error_ppm=error,
+                runs=runner.count - count)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="corner for a run by hand")
@@ -275,12 +343,14 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--target-mhz", type=float, default=50.0)
+    parser.add_argument("--lock-code", type=int, choices=range(8),
+                        help="then correct the preset in the lock state at this width code")
     args = parser.parse_args(argv)
 
     header = cells = None
     if args.corner:
         header = sim.hand_header(args.corner, args.vdd, args.temp)
-        cells = sim.hand_cells(["int_ring", "bias"])
+        cells = sim.hand_cells(["int_ring", "bias", "pfd", "pulse_gen", "vcdl"])
         rundir = Path(args.dir or f"build/hand/trim_fit_{args.corner}")
     else:
         base = os.environ.get("SIGNOFF_DIR")
@@ -288,9 +358,18 @@ def main(argv=None):
             raise SystemExit("give --corner (and --dir) or run under signoff")
         rundir = Path(args.dir or Path(base) / "trim_fit")
 
-    result = fit(Runner(rundir, header, cells), args.target_mhz * 1e6)
-    for key in ("trim", "fine", "frac", "f_mhz", "preset_error_ppm", "coarse_step_ppm",
-                "fine_step_ppm", "runs", "cpu_s"):
+    target = args.target_mhz * 1e6
+    result = fit(Runner(rundir, header, cells), target)
+    keys = ["trim", "fine", "frac", "f_mhz", "preset_error_ppm", "coarse_step_ppm",
+            "fine_step_ppm", "runs", "cpu_s"]
+    if args.lock_code is not None:
+        lock = fit_lock(Runner(rundir / "lock", header, cells, bench=LOCK_BENCH,
+                               params=dict(code=args.lock_code)), target, result)
+        result.update(lock_fine=lock["fine"], lock_frac=lock["frac"], lock_runs=lock["runs"],
+                      preset_lock_shift_ppm=lock["lock_shift_ppm"],
+                      preset_lock_error_ppm=lock["lock_error_ppm"], cpu_s=cpu_seconds())
+        keys += ["lock_fine", "lock_frac", "preset_lock_shift_ppm", "preset_lock_error_ppm", "lock_runs"]
+    for key in keys:
         value = result[key]
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
     return 0

@@ -13,13 +13,15 @@ import measure  # noqa: E402
 # gain code
 
 def test_gain_code_known_answer():
-    # K_t 6 MHz/ns and r_D 0.9 want k_s = 0.768 for 1.1 MHz at N = 12, code 5.1
-    assert loop.gain_code(6e15, 0.9) == 5
-    assert loop.gain_code(12e15, 0.9) == 2
+    # K_t 8 MHz/ns and r_D 0.9 want k_s = 0.524 for 1 MHz at N = 12, code 3.19;
+    # 1.1 MHz would give code 4
+    assert loop.gain_code(8e15, 0.9) == 3
+    assert loop.gain_code(16e15, 0.9) == 1
+    assert loop.gain_code(8e15, 0.9, crossover=1.1e6) == 4
 
 
 def test_gain_code_is_not_clamped():
-    assert loop.gain_code(2e15, 0.9) == 17
+    assert loop.gain_code(2e15, 0.9) == 16
     assert loop.gain_code(200e15, 0.9) == -1
 
 
@@ -83,3 +85,28 @@ def test_first_divider_error_both_signs(tmp_path):
 def test_first_divider_error_without_divider_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         loop.first_divider_error(write_wave(tmp_path / "none.txt", [20e-9, 40e-9], []), 1.2)
+
+
+# checks of the bench
+
+def test_bench_passes_a_clean_start():
+    figures = {"first_pulse_ns": 2.2, "gain_code_wanted": 4, "preset_lock_error_ppm": -12.0}
+    assert loop.bench_failures(figures) == []
+    assert loop.bench_failures({"first_pulse_ns": 2.2}) == []
+
+
+@pytest.mark.parametrize("change", [
+    {"first_pulse_ns": 8.3}, {"first_pulse_ns": math.nan},
+    {"gain_code_wanted": 8}, {"gain_code_wanted": -1},
+    {"preset_lock_error_ppm": 30.0}, {"preset_lock_error_ppm": -30.0},
+    {"preset_lock_error_ppm": math.nan},
+])
+def test_bench_fails_each_check(change):
+    figures = {"first_pulse_ns": 2.2, "gain_code_wanted": 4, "preset_lock_error_ppm": 5.0}
+    figures.update(change)
+    assert len(loop.bench_failures(figures)) == 1
+
+
+def test_bench_without_first_pulse_fails():
+    with pytest.raises(KeyError):
+        loop.bench_failures({"gain_code_wanted": 4})

@@ -140,3 +140,87 @@ def test_correct_frac():
     assert fine == 62 and frac == 1.0
     with pytest.raises(tf.FitError):
         tf.correct_frac(10, 0.5, 10.0, 0.0)
+
+
+# preset in the lock state
+
+class LockRing:
+    """Ring whose frequency follows the mean fine code of the dither, with a
+    fixed offset in ppm for the steering pulses of the lock state."""
+
+    def __init__(self, center, step_ppm, offset_ppm, reading="ring"):
+        self.center = center
+        self.step_ppm = step_ppm
+        self.offset_ppm = offset_ppm
+        self.reading = reading
+        self.count = 0
+
+    def frequency(self, trim, fine, run, expect=None, dither=None):
+        self.count += 1
+        if self.reading != "ring":
+            return self.reading
+        codes = [sum(bit[k] << i for i, bit in enumerate(dither)) for k in range(len(dither[0]))]
+        code = sum(codes) / len(codes)
+        return TARGET * (1 + ((code - self.center) * self.step_ppm + self.offset_ppm) * 1e-6)
+
+
+def quiet(fine=20, frac=0.5, error=0.0, step=80.0):
+    return dict(trim=120, fine=fine, frac=frac, preset_error_ppm=error, fine_step_ppm=step)
+
+
+@pytest.mark.parametrize("offset, corrected", [(1000.0, 8.0), (-600.0, 28.0)])
+def test_lock_shift_moves_preset_against_it(offset, corrected):
+    # 1,000 ppm fast at 80 ppm a fine step takes 12.5 codes off 20.5
+    ring = LockRing(20.5, 80.0, offset)
+    lock = tf.fit_lock(ring, TARGET, quiet(), log=lambda line: None)
+    assert lock["lock_shift_ppm"] == pytest.approx(offset, abs=3)
+    assert lock["fine"] + lock["frac"] == pytest.approx(corrected, abs=0.05)
+    assert abs(lock["lock_error_ppm"]) <= tf.LOCK_WINDOW_PPM
+    assert lock["runs"] == 2
+
+
+def test_lock_shift_is_counted_from_the_quiet_error():
+    ring = LockRing(20.5, 80.0, 12.0 + 800.0)
+    lock = tf.fit_lock(ring, TARGET, quiet(error=12.0), log=lambda line: None)
+    assert lock["lock_shift_ppm"] == pytest.approx(800.0, abs=3)
+    assert lock["fine"] + lock["frac"] == pytest.approx(20.5 - 812.0 / 80.0, abs=0.05)
+
+
+def test_lock_within_window_keeps_preset():
+    ring = LockRing(20.5, 80.0, 10.0)
+    lock = tf.fit_lock(ring, TARGET, quiet(), log=lambda line: None)
+    assert (lock["fine"], lock["frac"], lock["runs"]) == (20, 0.5, 1)
+
+
+def test_lock_step_off_by_a_quarter_still_converges():
+    ring = LockRing(20.5, 100.0, 1000.0)
+    lock = tf.fit_lock(ring, TARGET, quiet(step=80.0), log=lambda line: None)
+    assert abs(lock["lock_error_ppm"]) <= tf.LOCK_WINDOW_PPM
+    assert lock["runs"] == 3
+
+
+def test_lock_shift_outside_fine_range_raises():
+    ring = LockRing(20.5, 80.0, 3000.0)
+    with pytest.raises(tf.FitError):
+        tf.fit_lock(ring, TARGET, quiet(), log=lambda line: None)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, None])
+def test_lock_garbled_reading_raises(bad):
+    with pytest.raises(tf.FitError):
+        tf.fit_lock(LockRing(20.5, 80.0, 0.0, reading=bad), TARGET, quiet(), log=lambda line: None)
+
+
+@pytest.mark.parametrize("key", ["fine", "fine_step_ppm", "preset_error_ppm"])
+def test_lock_missing_preset_raises(key):
+    preset = quiet()
+    del preset[key]
+    with pytest.raises(tf.FitError):
+        tf.fit_lock(LockRing(20.5, 80.0, 0.0), TARGET, preset, log=lambda line: None)
+
+
+def test_shift_preset_known_answer():
+    assert tf.shift_preset(20, 0.5, 1000.0, 80.0) == (8, pytest.approx(0.0))
+    assert tf.shift_preset(20, 0.5, -600.0, 80.0) == (28, pytest.approx(0.0))
+    with pytest.raises(tf.FitError):
+        tf.shift_preset(20, 0.5, float("nan"), 80.0)
