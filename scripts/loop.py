@@ -110,7 +110,7 @@ def line_share(line):
     return line["r_d"]
 
 
-def corner_presets(rundir, header, cells, log, band_offset=0):
+def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2):
     """Block runs at the corner: integrator trim fit, line delay and share, band
     nearest N f_ref at mid-range, oscillator gain there, and the gain code."""
     prepared = (header, cells)
@@ -148,7 +148,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0):
                 raise PresetError(f"filter bench printed no {key}, see {filterdir}")
         return poles
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = pool.submit(trim_and_line)
         second = pool.submit(band_and_gain)
         band, mids, high, low, center = second.result()
@@ -289,6 +289,7 @@ def main(argv=None):
     parser.add_argument("--no-blocks", action="store_true", help="bring-up: skip the block runs, fixed presets")
     parser.add_argument("--band-offset", type=int, default=0, help="run with the band K steps off its best")
     parser.add_argument("--run-time", type=float, default=RUN_TIME * 1e6, help="loop run after the ring start, in us")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="block runs at once")
     args = parser.parse_args(argv)
     run_time = args.run_time * 1e-6
     if run_time < SETTLED + 5 * T_REF:
@@ -312,7 +313,8 @@ def main(argv=None):
         figures, f_band = {}, RATIO * F_REF
     else:
         presets, figures, f_band = corner_presets(rundir, header, cells, band_offset=args.band_offset,
-                                                  log=lambda line: print(line, file=sys.stderr))
+                                                  log=lambda line: print(line, file=sys.stderr),
+                                                  jobs=args.jobs)
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO
     f_out = f_band
