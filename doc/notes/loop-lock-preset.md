@@ -1,0 +1,14 @@
+# Integrator trim preset fitted with the steering legs quiet
+
+The trim fit sets the integrating ring to 50 MHz with `su` and `sd` held low. In lock, the main detector gives UP and DN pulses of its reset width (190 ps at tt) every reference cycle, and the pulse generator turns each of them into a steering pulse of about 1.8 ns on both legs, most of it the generator's common offset. The two legs do not cancel, so with the quiet preset the locked ring ran 579 ppm fast at tt and 689 ppm fast at fast. The loop holds such an offset as a static phase error of δ T_ref/(r_I k_s), which is several hundred picoseconds, and the trim tracker then takes microseconds to walk it out.
+
+The loop bench now corrects the preset in the lock state after the quiet fit. A second ring bench (`benches/int_ring_lock.sp`) holds the ring and the line on the same legs, driven by the transistor detector and pulse generator from a reference and a feedback clock in phase, at the loop's width code. It measures the ring over 30 cycles at 400 steps a cycle, with the fine code dithered as in the check run of the fit. The fine code and fraction are moved by the measured error with the fine step of the quiet fit, and the bench is run again. When the error is still outside 25 ppm, a third run takes the fine step from the first two lock runs. The loop bench prints the shift against the quiet check (`preset_lock_shift_ppm`) and the error that remains (`preset_lock_error_ppm`), and it fails when the error is outside 25 ppm.
+
+| corner | code | quiet preset | quiet error | lock shift | lock preset | lock error | lock runs |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 83 / 11 + 0.468 | +1.0 ppm | +578 ppm | 83 / 5 + 0.616 | +12.4 ppm | 2 |
+| fast | 4 | 48 / 29 + 0.363 | -0.4 ppm | +689 ppm | 48 / 22 + 0.578 | +0.3 ppm | 3 |
+
+Both rows come from the loop bench by hand (schematic). At fast the fine step in the lock state is about 101 ppm against 120 ppm with the legs quiet, so the first correction fell 105 ppm short and the third run was needed. The ring starts on a reference edge in this bench, so the steering pulses fall about half a ring cycle after its rising edge. In lock they fall within a few percent of a cycle from there, because D/T is close to 1, and the legs act on the shared bias node, so the place matters little.
+
+The gain code is now chosen for a 1.0 MHz crossover instead of 1.1 MHz. This is the crossover after gain trim in the architecture (Loop budgets) and the one the controller's gain target counts, so the bench and the controller start the loop from the same code. This gives code 6 at tt and code 4 at fast.
