@@ -9,6 +9,8 @@ The loop bench now corrects the preset in the lock state after the quiet fit. A 
 | tt | 6 | 83 / 11 + 0.468 | +1.0 ppm | +578 ppm | 83 / 5 + 0.616 | +12.4 ppm | 2 |
 | fast | 4 | 48 / 29 + 0.363 | -0.4 ppm | +689 ppm | 48 / 22 + 0.578 | +0.3 ppm | 3 |
 
-Both rows come from the loop bench by hand (schematic). At fast the fine step in the lock state is about 101 ppm against 120 ppm with the legs quiet, so the first correction fell 105 ppm short and the third run was needed. The ring starts on a reference edge in this bench, so the steering pulses fall about half a ring cycle after its rising edge. In lock they fall within a few percent of a cycle from there, because D/T is close to 1, and the legs act on the shared bias node, so the place matters little.
+Both rows come from the loop bench by hand (schematic). At fast the fine step in the lock state is about 101 ppm against 120 ppm with the legs quiet, so the first correction fell 105 ppm short and the third run was needed.
+
+Where the steering pulses fall in the ring's cycle matters. With UP arriving 0.27, 0.51 and 0.77 of a cycle after the ring's rising edge, the ring ran at +344, -46 and +274 ppm (fine 5 without dither, code 6, tt, lock bench by hand). The bench starts the ring on a reference rising edge, which puts UP at 0.51 of the cycle. In the tt lock run UP arrives at 0.509 of the cycle, because D/T is close to 1 and the delayed edge meets the reference falling edge, so the bench sits where the loop does. A line far from D/T = 1 would need the ring start moved in the bench.
 
 The gain code is now chosen for a 1.0 MHz crossover instead of 1.1 MHz. This is the crossover after gain trim in the architecture (Loop budgets) and the one the controller's gain target counts, so the bench and the controller start the loop from the same code. This gives code 6 at tt and code 4 at fast.
