@@ -262,22 +262,30 @@ def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
     return float(times[after][outside[-1]] - start), mean, swing
 
 
-def sign_change_count(times, errors, step_time):
+def sign_change_count(times, errors, step_time, sign):
     """Reference cycles from the first edge after step_time to the first edge
-    whose phase error has the other sign, as the gain trim counts lead."""
+    whose phase error is against the step, once it has been with it, as the
+    gain trim counts lead. sign is +1 for a longer count (divider late)."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
+    if sign not in (1, -1):
+        raise ModelError(f"step sign must be +1 or -1, not {sign!r}")
     after = np.nonzero(times > step_time)[0]
     if after.size < 2:
         raise ModelError("no edges after the step")
     first = after[0]
-    sign = np.sign(errors[first])
-    if sign == 0:
-        raise ModelError("the step left no phase error")
-    flipped = np.nonzero(np.sign(errors[first:]) == -sign)[0]
+    signs = np.sign(errors[first:])
+
+    # The long or short divider cycle starts at step_time, so the first edge
+    # can still carry the error from before it.
+    armed = np.nonzero(signs[1:] == sign)[0]
+    if armed.size == 0:
+        raise ModelError("the step left no phase error of its own sign")
+    start = armed[0] + 1
+    flipped = np.nonzero(signs[start:] == -sign)[0]
     if flipped.size == 0:
         raise ModelError("the phase error never changed sign after the step")
-    return int(flipped[0])
+    return int(start + flipped[0])
 
 
 def worst_case(results):
@@ -480,7 +488,7 @@ class Bench:
         if "dstep_ns" not in figures:
             raise ModelError("the step run printed no dstep_ns")
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
-        return sign_change_count(times, errors, figures["dstep_ns"] * 1e-9)
+        return sign_change_count(times, errors, figures["dstep_ns"] * 1e-9, sign)
 
     def settle(self, name, preset, stop_us=6.0, **extra):
         figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)

@@ -220,14 +220,22 @@ def test_whole_reference_transfer():
 
 def test_sign_change_count():
     times = np.arange(40) * 20e-9
+    # edge 5 still shows the error from before the step, edge 6 the step
     errors = np.where(np.arange(40) < 17, 1e-9, -1e-9)
-    assert model.sign_change_count(times, errors, 5.5 * 20e-9) == 11
+    errors[5] = -0.1e-9
+    assert model.sign_change_count(times, errors, 4.5 * 20e-9, +1) == 12
     # either sign of step counts the same way
-    assert model.sign_change_count(times, -errors, 5.5 * 20e-9) == 11
+    assert model.sign_change_count(times, -errors, 4.5 * 20e-9, -1) == 12
+    # the sign of the step matters: a wrong sign never arms
+    flat = np.where(np.arange(40) < 6, -0.1e-9, 1e-9)
     with pytest.raises(model.ModelError):
-        model.sign_change_count(times, np.full(40, 1e-9), 0.0)
+        model.sign_change_count(times, flat, 4.5 * 20e-9, -1)
     with pytest.raises(model.ModelError):
-        model.sign_change_count(times, errors, 1.0)
+        model.sign_change_count(times, np.full(40, 1e-9), 0.0, +1)
+    with pytest.raises(model.ModelError):
+        model.sign_change_count(times, errors, 1.0, +1)
+    with pytest.raises(model.ModelError):
+        model.sign_change_count(times, errors, 4.5 * 20e-9, 0)
 
 
 def test_testbench_reads_parameters(tmp_path):
