@@ -24,7 +24,7 @@ module ctrl_seq #(
     parameter int GAIN_SETTLE = 256,
     parameter int GAIN_LIMIT = 255,
     // cycles from a one-count step to the first sign change of lead
-    parameter int GAIN_TARGET = 12
+    parameter int GAIN_TARGET = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,

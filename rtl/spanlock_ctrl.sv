@@ -7,8 +7,9 @@
 module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
     // Mean cycles from a one-count phase step to the first sign change of
-    // lead at a 2 MHz closed-loop bandwidth. It must be taken from the model.
-    parameter int GAIN_TARGET = 12,
+    // lead at a 1 MHz crossover. The model bench prints it as
+    // gain_target_nN_cycles (16 and 16.5 at N = 6 and 12, tt).
+    parameter int GAIN_TARGET = 16,
     parameter int CENTER_SLOW_STEP = 1,
     // Fast gear of the integrator trim in calibration and after a restart,
     // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine

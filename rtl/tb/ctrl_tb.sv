@@ -9,7 +9,6 @@
 module ctrl_tb;
 
     localparam real PERIOD = 20.0;
-    localparam int GAIN_TARGET = 18;
 
     // register map
     localparam logic [5:0] CTRL = 6'h00;
@@ -46,9 +45,13 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
+    // The stand-in has a loop gain of its own. Around the model the
+    // controller keeps its own gain target, which was taken from the model.
     spanlock_ctrl #(
         .BIAS_CYCLES(500),
-        .GAIN_TARGET(GAIN_TARGET),
+`ifdef STANDIN
+        .GAIN_TARGET(18),
+`endif
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
         .CENTER_SLOW_STEP(64)
