@@ -1,117 +1,103 @@
-* out_buffer testbench
+* out_buffer driven by the main ring, one band at one control point
 .include corner.spice
 .include cells.spice
 
-.param fclk=0.6e9
-.param swing=0.9
-.param vcm={vdd-swing/2}
-.param tedge=100p
-.param nskip=6
-.param ncyc=10
+.param band=8 vinp=0.012 vinn=0.012 center=1024
+.param fest=400e6 t_en=2n tsettle=15n ncyc=12
+.param rsrc=1k rfilt=50k redge=100p
 
-.param tclk={1/fclk}
-.param tdel=2n
-.param vlow={vcm-swing/2}
-.param vhigh={vcm+swing/2}
-.param tstop={tdel+(nskip+ncyc+2)*tclk}
+* fest is only a rough guess, to size the run. The step stays at 33 ps at
+* every frequency, because at 0.3 GHz a step of 1/50 cycle moves duty by 0.2 %.
+.param tstep=33p tstop={t_en + tsettle + (ncyc+2)/(0.75*fest)}
 
-.csparam tclk={tclk}
-.csparam tdel={tdel}
-.csparam half={vdd/2}
-.csparam supply={vdd}
-.csparam swing={swing}
-.csparam nskip={nskip}
-.csparam ncyc={ncyc}
+.func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vbuf vbuf 0 {vdd}
-Vdiv vdiv 0 {vdd}
+* supplies, the buffer on its own so its current is seen alone
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+vload vload 0 {vdd}
 
-* ring outputs through 200 ohm
-Vinp ps 0 PULSE({vlow} {vhigh} {tdel} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vinn ns 0 PULSE({vhigh} {vlow} {tdel} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Rinp ps inp 200
-Rinn ns inn 200
+* enables and reset
+vbias_en bias_ens 0 {vdd}
+rbias_en bias_ens bias_en {rsrc}
+ven ens 0 pwl(0 0 {t_en} 0 {t_en+redge} {vdd})
+ren ens en {rsrc}
+vrst rsts 0 pwl(0 {vdd} {t_en} {vdd} {t_en+redge} 0)
+rrst rsts rst {rsrc}
 
-* enable, reset and ratio 12 through 1 kohm
-Ven ens 0 PWL(0 0 1n 0 1.1n {vdd})
-Ren ens en 1k
-Vrst rsts 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
-Rrst rsts rst 1k
-Rr3 vdd ratio3 1k
-Rr2 vdd ratio2 1k
-Rr1 0 ratio1 1k
-Rr0 0 ratio0 1k
+* band and ratio 12
+vb3 b3s 0 {bit(band, 8)}
+vb2 b2s 0 {bit(band, 4)}
+vb1 b1s 0 {bit(band, 2)}
+vb0 b0s 0 {bit(band, 1)}
+rb3 b3s band3 {rsrc}
+rb2 b2s band2 {rsrc}
+rb1 b1s band1 {rsrc}
+rb0 b0s band0 {rsrc}
+rr3 vdd ratio3 {rsrc}
+rr2 vdd ratio2 {rsrc}
+rr1 0 ratio1 {rsrc}
+rr0 0 ratio0 {rsrc}
 
-Xbuf vbuf 0 inp inn en out div_clk out_buffer
-Cload out 0 100f
+* centering code
+vce10 ce10s 0 {bit(center, 1024)}
+vce9 ce9s 0 {bit(center, 512)}
+vce8 ce8s 0 {bit(center, 256)}
+vce7 ce7s 0 {bit(center, 128)}
+vce6 ce6s 0 {bit(center, 64)}
+vce5 ce5s 0 {bit(center, 32)}
+vce4 ce4s 0 {bit(center, 16)}
+vce3 ce3s 0 {bit(center, 8)}
+vce2 ce2s 0 {bit(center, 4)}
+vce1 ce1s 0 {bit(center, 2)}
+vce0 ce0s 0 {bit(center, 1)}
+rce10 ce10s center10 {rsrc}
+rce9 ce9s center9 {rsrc}
+rce8 ce8s center8 {rsrc}
+rce7 ce7s center7 {rsrc}
+rce6 ce6s center6 {rsrc}
+rce5 ce5s center5 {rsrc}
+rce4 ce4s center4 {rsrc}
+rce3 ce3s center3 {rsrc}
+rce2 ce2s center2 {rsrc}
+rce1 ce1s center1 {rsrc}
+rce0 ce0s center0 {rsrc}
 
-* divider as the real div_clk load
-Xdiv vdiv 0 div_clk ratio3 ratio2 ratio1 ratio0 rst div divider
-Cdiv div 0 10f
+* control inputs through the ripple filter's output resistance
+vinp inps 0 {vinp}
+vinn inns 0 {vinn}
+rinp inps inp {rfilt}
+rinn inns inn {rfilt}
 
-* The PSP models add no gmin, so a 1 Tohm shunt on every node guards the
-* operating point at cold corners.
-.options method=trap rshunt=1e12
-.tran {tclk/200} {tstop}
+* oscillator chain
+xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xv2i vdd 0 ib_v2i inp inn
++ center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
++ ictl_p ictl_n v2i
+xring vdd 0 ictl_p ictl_n band3 band2 band1 band0 en outp outn main_ring
+
+* other bias consumers, diode loads on vload
+xl_iring ib_iring ib_iring vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_vcdl ib_vcdl ib_vcdl vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_pgen ib_pgen ib_pgen vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xl_buf ib_buf ib_buf vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* buffer under test, rated load and the real divider on div_clk
+xbuf vbuf 0 outp outn en clk_out div_clk out_buffer
+cout clk_out 0 100f
+xdiv vload 0 div_clk ratio3 ratio2 ratio1 ratio0 rst div divider
+cdiv div 0 10f
+
+.save v(clk_out) v(outp) v(outn) i(vbuf)
+.options method=trap
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-
-let ok = 1
-let dsum = 0
-let dmin = 100
-let dmax = 0
-let k = nskip
-while k < nskip + ncyc
-  let k1 = k + 1
-  let ra = -1
-  let rb = -1
-  let fa = -1
-  meas tran ra when v(out)=$&half rise=$&k
-  meas tran fa when v(out)=$&half fall=$&k
-  meas tran rb when v(out)=$&half rise=$&k1
-  if ra < 0 or fa < ra or rb < fa
-    let ok = 0
-  else
-    let duty = 100*(fa - ra)/(rb - ra)
-    let dsum = dsum + duty
-    if duty < dmin
-      let dmin = duty
-    end
-    if duty > dmax
-      let dmax = duty
-    end
-  end
-  let k = k + 1
-end
-
-* buffer current and input charge per edge over the same window
-let t0 = tdel + nskip*tclk
-let t1 = tdel + (nskip + ncyc)*tclk
-let t2 = t0 - 20e-12
-let t3 = t0 + tclk/2 - 20e-12
-let iavg = 0
-let qin = 0
-meas tran iavg avg i(Vbuf) from=$&t0 to=$&t1
-meas tran qin integ i(Vinp) from=$&t2 to=$&t3
-
-if ok
-  let dpct = dsum/ncyc
-  let ima = -iavg*1e3
-  let pmw = ima*supply
-  let cff = -qin/swing*1e15
-  echo "duty_pct = $&dpct"
-  echo "duty_min_pct = $&dmin"
-  echo "duty_max_pct = $&dmax"
-  echo "i_ma = $&ima"
-  echo "buffer_power_mw = $&pmw"
-  echo "cin_ff = $&cff"
-  echo "buffer_ok = 1"
-else
-  echo "buffer_ok = 0"
-end
+let ibuf = -i(vbuf)
+wrdata buffer_wave.txt clk_out outp outn ibuf
 .endc
 .end

@@ -59,6 +59,48 @@ def crossings(time, value, level, rising=True):
     return t0 + (t1 - t0) * (-v0) / (v1 - v0)
 
 
+def first_pulse(time, up, dn, level, after):
+    """Start and width of the first UP or DN pulse that rises after the time after.
+
+    Of a tri-state detector's two outputs the one that rises first carries the
+    phase error, so its width is taken. A pulse that never ends has infinite width.
+    """
+    time = np.asarray(time, dtype=float)
+    found = []
+    for name, value in (("up", up), ("dn", dn)):
+        value = np.asarray(value, dtype=float)
+        if time.shape != value.shape or time.size < 2:
+            raise MeasureError(f"{name} and time must be equal arrays of two points or more")
+        if after < time[0] or after >= time[-1]:
+            raise MeasureError(f"time {after} lies outside the waveform")
+        if np.interp(after, time, value) >= level:
+            raise MeasureError(f"{name} is already high at {after}")
+        rises = crossings(time, value, level, rising=True)
+        falls = crossings(time, value, level, rising=False)
+        rises = rises[rises > after]
+        if rises.size:
+            ends = falls[falls > rises[0]]
+            found.append((rises[0], ends[0] - rises[0] if ends.size else math.inf))
+    if not found:
+        raise MeasureError(f"no UP or DN pulse after {after}")
+    return min(found)
+
+
+def duty_cycles(rises, falls):
+    """High fraction of each whole cycle, from one rising edge to the next."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges, so no whole cycle")
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle from {start:.4g} s")
+        duties.append((inside[0] - start) / (end - start))
+    return np.array(duties)
+
+
 def phase_errors(ref_edges, div_edges, period):
     """Phase error of each divider edge against the nearest reference edge.
 

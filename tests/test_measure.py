@@ -179,3 +179,66 @@ def test_read_wrdata_garbled_fails(tmp_path, text):
 def test_read_wrdata_missing_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# first detector pulse
+
+def detector_pulses(up_edges, dn_edges, stop=60e-9):
+    time, up = square_wave(*up_edges, stop)
+    _, dn = square_wave(*dn_edges, stop)
+    return time, up, dn
+
+
+def test_first_pulse_takes_the_earlier_output():
+    time, up, dn = detector_pulses(([40e-9], [42.2e-9]), ([42e-9], [42.2e-9]))
+    start, width = measure.first_pulse(time, up, dn, 0.6, 30e-9)
+    assert start == pytest.approx(40e-9, abs=1e-12)
+    assert width == pytest.approx(2.2e-9, abs=1e-12)
+    start, width = measure.first_pulse(time, dn, up, 0.6, 30e-9)
+    assert width == pytest.approx(2.2e-9, abs=1e-12)
+
+
+def test_first_pulse_ignores_pulses_before_release():
+    time, up, dn = detector_pulses(([20e-9, 40e-9], [21.5e-9, 40.2e-9]), ([40.05e-9], [40.2e-9]))
+    start, width = measure.first_pulse(time, up, dn, 0.6, 30e-9)
+    assert width == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_first_pulse_that_never_ends_is_infinite():
+    time, up, dn = detector_pulses(([35e-9], []), ([], []))
+    assert measure.first_pulse(time, up, dn, 0.6, 30e-9)[1] == math.inf
+
+
+def test_first_pulse_missing_or_high_fails():
+    time, up, dn = detector_pulses(([], []), ([], []))
+    with pytest.raises(measure.MeasureError):
+        measure.first_pulse(time, up, dn, 0.6, 30e-9)
+    time, up, dn = detector_pulses(([20e-9], []), ([], []))
+    with pytest.raises(measure.MeasureError):
+        measure.first_pulse(time, up, dn, 0.6, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_pulse(time, up[:-5], dn, 0.6, 30e-9)
+
+
+# duty cycle
+
+def test_duty_known_answer_and_sense():
+    period = 1 / 0.6e9
+    rises = np.arange(6) * period + 0.1e-9
+    falls = rises + 0.42 * period
+    time, value = square_wave(rises, falls, rises[-1] + period)
+    found = measure.duty_cycles(measure.crossings(time, value, 0.6, True),
+                                measure.crossings(time, value, 0.6, False))
+    assert found.size == 5
+    assert np.allclose(found, 0.42, atol=1e-3)
+    swapped = measure.duty_cycles(measure.crossings(time, value, 0.6, False),
+                                  measure.crossings(time, value, 0.6, True))
+    assert np.allclose(swapped, 0.58, atol=1e-3)
+
+
+def test_duty_missing_edge_fails():
+    rises = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycles(rises, [0.5, 2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycles(rises[:1], [0.5])
