@@ -203,8 +203,14 @@ Review of the first transistor loop
 
 The first loop on transistors was reviewed by reading its netlists, benches
 and the CI waveforms, with short block runs at one corner. The revised plan
-then went to one more reader (R3-8 to R3-12). Figures in the last column are
-schematic, from the runs named there, by hand unless CI is named.
+then went to one more reader (R3-8 to R3-12). The controller's fixes (R3-9,
+R3-10, R3-12) are in the project. The circuit fixes (R3-1 to R3-6, R3-8,
+R3-11) and the lock bench's new start (R3-3) were built and measured block by
+block, but they are not in the signed-off netlist yet: the transistor loop
+with all of them missed lock at tt and wanted a gain code of 11 at slow
+(``doc/notes/loop-revision.md``, ``core_revision`` in ``signoff/pending``).
+Figures in the last column are schematic, from those revised blocks' benches
+run by hand, unless another run is named.
 
 .. list-table::
    :header-rows: 1
