@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 # benches under signoff call python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit rtl signoff lock lock-offband osc plots pending venv clean
+.PHONY: all test unit rtl signoff lock osc plots pending venv clean
 
 all: rtl
 
@@ -36,10 +36,6 @@ test: unit rtl-test signoff
 # transistor lock run at the typical corner
 lock: venv
 	signoff sim $(CONFIG) loop --corner tt
-
-# the same with the band one step off its best (reference spur off centre)
-lock-offband: venv
-	$(PYTHON) scripts/loop.py --corner tt --band-offset 1 --dir build/hand/lock_offband
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner tt

@@ -228,9 +228,9 @@ run by hand, unless another run is named.
      - Temperature-compensated bias: a weak-inversion PTAT core and a VGS/R
        CTAT core summed, a flat mix for the rings and a falling mix for the
        V-to-I.
-     - osc bench prints ``osc.drift_pct`` (project row, ±5 %): by hand
-       +0.90 % at tt, +1.73 % slow, -1.22 % fast, +2.30 % with ss devices and
-       bcs passives (``scripts/drift.py``). Integrating ring trim ends with
+     - Drift runs of the osc and int_ring decks at -40 and 125 °C with the
+       revised bias, by hand: largest change of either ring -0.83 % at tt,
+       -1.49 % slow, +2.93 % fast. Integrating ring trim ends with
        this bias bracket 50 MHz at every crossing, but at ss, 1.14 V, 125 °C
        full trim reaches 52.44 MHz, 0.1 % short of the 5 % margin
        (``int_ring_trim_span`` in ``signoff/pending``).
@@ -251,7 +251,8 @@ run by hand, unless another run is named.
      - serious
      - The main PFD is released after that edge, and a short alignment run
        places the first divider edge 2 ns after the reference.
-     - loop bench prints ``first_pulse_ns`` and fails over 3 ns.
+     - The revised loop bench prints ``first_pulse_ns`` (2.07 to 2.27 ns at
+       the three corners) and fails over 3 ns.
    * - R3-4
      - At fast a lock half a band step from the band's centre gave -31.1 dBc.
      - serious
@@ -259,8 +260,8 @@ run by hand, unless another run is named.
        loop bench presets the centering code for the run's band. Ripple
        filter as one section near 11 MHz with 15 ns of delay.
      - Filter bench: pole 10.9 MHz tt, 9.0 slow, 13.2 fast, delay 14.7, 17.7
-       and 12.1 ns. Spur rows at every corner from the loop bench;
-       ``make lock-offband`` records the lock with the band one step off.
+       and 12.1 ns. The revised loop gave -52.7 dBc at tt and -43.0 dBc at
+       slow. The off-band lock run has not been made on the revised core.
    * - R3-5
      - The shares were measured from ideal sources and differed from the
        loop's by 24 to 41 %.
@@ -316,7 +317,10 @@ run by hand, unless another run is named.
      - serious
      - V-to-I tails ratioed to the ring's floor current, fed by the bias's
        falling mix.
-     - osc bench prints ``kt_frac_n12_pct_per_ns`` per corner.
+     - Revised osc bench: K_t/f_out 0.96 %/ns at tt, 0.79 at slow and 1.11
+       at fast, within ±20 %, but the V-to-I's span still falls at slow and
+       the revised loop wanted gain code 11 there (``kt_spread`` in the
+       notes of the revision).
    * - R3-12
      - A centering tracker stepping whole LSBs wanders by 65 to 77 ps.
      - serious
