@@ -268,8 +268,9 @@ run by hand, unless another run is named.
      - serious
      - Shares measured through the transistor pulse generator with both legs
        loaded, for each sign.
-     - vcdl bench (``r_i_up``, ``r_i_dn``, ``r_d_up``, ``r_d_dn``) with a unit
-       test that catches a halved or doubled share and swapped signs.
+     - The revised vcdl bench prints ``r_i_up``, ``r_i_dn``, ``r_d_up`` and
+       ``r_d_dn``, with a unit test on the stand-ins that catches a halved or
+       doubled share and swapped signs.
    * - R3-6
      - The pulse generator's 1.3 ns common offset did not cancel, it
        remembered long pulses and its drivers sagged.
@@ -285,13 +286,14 @@ run by hand, unless another run is named.
      - serious
      - Only the vectors the bench reads are saved, KLU. Looser tolerances
        were tried and rejected because they moved the phase error.
-     - Loop bench prints ``cpu_s``. Still over 30 minutes a corner
-       (``dr10_cpu``), attempts in ``doc/notes/loop-cpu.md``.
+     - Loop bench prints ``cpu_s``. Still over 30 minutes a corner, and the
+       specification's two-run split is not built (``dr10_cpu``); attempts in
+       ``doc/notes/loop-cpu.md``.
    * - R3-8
      - The 10 µA bias sink's noise reaches the output times about 1.2 µs.
      - fatal
-     - Ring and line bias low-passed at 0.8 to 2.5 kHz.
-     - bias bench prints the corner. The jitter estimate
+     - Ring and line bias low-passed at 0.8 to 2.5 kHz in the revised bias.
+     - The revised bias bench prints the corner. The jitter estimate
        (``scripts/jitter.py``) shows the fix is not enough: flicker of the
        bias core and of the ring's own mirror dominate (``bias_noise``,
        ``int_ring_mirror_noise``). Model case with the ring current modulated
@@ -319,8 +321,7 @@ run by hand, unless another run is named.
        falling mix.
      - Revised osc bench: K_t/f_out 0.96 %/ns at tt, 0.79 at slow and 1.11
        at fast, within ±20 %, but the V-to-I's span still falls at slow and
-       the revised loop wanted gain code 11 there (``kt_spread`` in the
-       notes of the revision).
+       the revised loop wanted gain code 11 there.
    * - R3-12
      - A centering tracker stepping whole LSBs wanders by 65 to 77 ps.
      - serious

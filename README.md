@@ -18,37 +18,25 @@ spanlock is a per-tile PLL clock generator for IHP SG13G2 at 1.2 V. It multiplie
         +--- logic: integrator trim tracker and sigma-delta modulator (rtl/int_trim.sv)
 ```
 
-Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The integrator trim logic is SystemVerilog in `rtl/` and runs inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog.
+Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The controller is SystemVerilog in `rtl/` (sequencer, band search, gain trim, integrator trim and centering trackers, lock detector, standby and a register block, map in `rtl/registers.md`). Its integrator trim tracker runs inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog. A real-number SystemVerilog model of every analog block (`model/`) runs around the controller under Icarus Verilog and Verilator, with its parameters measured from the block benches at the same corner.
 
 ## Results
 
-The first cut of every block is in, and the whole loop runs on transistors with the integrator trim logic acting through `d_cosim`. At the typical and fast corners it locks within the 4 µs run from preset codes, but with a large static phase error. At the slow corner it is still swinging by 243 ps at the end. The oscillator meets its tuning rows at all three corners. Every figure below comes from the schematic (nothing is drawn yet). "CI run" is `.ci/run` in a clean clone, whose `signoff run` ran the osc and loop benches at each corner. "By hand" means the same deck or script started from the command line at that corner.
+The first cut of every analog block is in the signed-off netlist, and the whole loop runs on transistors with the integrator trim logic acting through `d_cosim`. At the typical and fast corners it locks within the 4 µs run from preset codes, with a large static phase error, and at the slow corner it is still swinging at the end. The controller passes its self-checking testbench around both a behavioural stand-in and the model, the output buffer meets its duty rows with mismatch, and the model rows and the jitter estimate are far from their limits on these blocks. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "CI run" is `.ci/run` in a clean clone; "by hand" means the bench's script started from the command line at that corner.
 
-| figure | tt | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| tuning range (GHz) | 0.237 to 0.892 | 0.225 to 0.802 | 0.276 to 1.039 | 0.3 to 0.6 | osc bench, CI run |
-| least band overlap | 22.9 % | 11.4 % | 31.3 % | at least 8 % | osc bench, CI run |
-| largest band step | 7.39 % | 7.90 % | 7.16 % | 8 % (DR-8) | osc bench, CI run |
-| lock (swing in the last 1 µs) | locked (36 ps) | not locked (243 ps) | locked (23 ps) | within 100 ps | loop bench, CI run |
-| settled by | 1.72 µs | not settled | 1.70 µs | | loop bench, CI run |
-| static phase error | 1,413 ps | 1,073 ps | 764 ps | 150 ps (stretch) | loop bench, CI run |
-| power at 0.6 GHz | 3.49 mW | 3.22 mW | 4.12 mW | 10 mW at tt | loop bench, CI run |
-| reference spur | -47.5 dBc | -56.1 dBc | -34.6 dBc | -32 dBc (stretch -35) | loop bench, CI run |
-| integrator preset error | -2.6 ppm | -2.7 ppm | -2.8 ppm | 25 ppm (DR-12) | trim fit inside the loop bench, CI run |
-| line delay over ring period | 1.029 | 1.008 | 1.022 | 1 ± 0.1 (DR-2) | vcdl deck inside the loop bench, CI run |
-| loaded filter poles (MHz) | 7.7, 15.8 | 6.4, 13.0 | 9.2, 19.2 | at or below 13.5 (DR-9) | filter deck inside the loop bench, CI run |
-| oscillator gain K_t (MHz/ns) | 11.5 | 7.0 | 15.1 | | loop bench, CI run |
-| CPU of the transistor lock run | 2,388 s | 2,094 s | 2,557 s | 15 min (DR-10) | loop bench, CI run |
+CI_TABLE
 
-The static error comes from the pulse generator: its common offset of about 1.3 ns on both channels does not cancel in the integrating ring. A hand run at tt with only the pulse generator replaced by its behavioural stand-in settled by 1.1 µs to a static error of about 10 ps (see `doc/notes/loop-slow-settling.md`), so that block is the next one to mend. The lock run also starts from 1.6 ns of phase error at the main PFD rather than the intended 2 ns.
+The review of the first loop (R3-1 to R3-12 in `doc/design_review.rst`) led to a revised bias, integrating ring, delay line, pulse generator, V-to-I with a centering DAC and ripple filter, and a new start for the lock bench. Each was measured block by block, and the revised bias holds both rings within ±3 % from -40 to 125 °C against +50 to +63 % for the first cut. The transistor loop with all of them, however, missed lock at tt by 8 ps of swing and wanted a gain code of 11 at slow, so they are not in the signed-off netlist yet (`doc/notes/loop-revision.md`). The model showed that the bandwidth row, measured on the whole reference as the specification asks, also depends on the reference reaching the output through PFD2 (design review B-1).
 
-The lock transient of the CI run at tt (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt (osc deck by hand, seven control points a band) are below.
+The lock transient of a CI run at tt (phase error at each reference edge and the filtered control), the tuning curves of every band at tt (osc deck by hand, seven control points a band) and the phase noise by source (jitter script by hand at tt, an estimate) are below.
 
 ![lock transient](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
 
-Everything that is not met or not built yet is listed in `signoff/pending` with its reason. The review of the plan and its status are in `doc/design_review.rst`, and the failures met on the way, each with its cause and fix, are in `doc/notes/`.
+![phase noise by source](doc/phase_noise.png)
+
+Everything that is not met or not built yet is listed in `signoff/pending` with its reason. The review of the plan and its status are in `doc/design_review.rst`, the jitter estimate in `doc/jitter.md`, the model in `model/README.md`, and the failures met on the way, each with its cause and fix, in `doc/notes/`.
 
 ## Running
 
@@ -58,13 +46,17 @@ The main job is the closed loop on transistors at the typical corner, which prin
 make lock
 ```
 
-The tests (measurement and fit unit tests, the logic testbench, then the whole sign-off on `signoff/spanlock.toml`):
+The tests (unit tests of the measurements and fits, the logic testbenches, then the whole sign-off on `signoff/spanlock.toml`):
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs the Python packages in `requirements.txt` into a fresh environment and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+Both create the project's Python environment in `build/venv` from `requirements.txt` on first use. `make osc` runs the oscillator bench at tt, `make rtl-synth` synthesises the controller with Yosys and fails on a latch, and `make plots` redraws the README plots. The model bench runs alone with `python3 scripts/model.py --corner tt`, and the jitter estimate with `python3 scripts/jitter.py --corner tt`.
+
+CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+
+CI_TIME
 
 ## Sign-off
 
@@ -76,7 +68,8 @@ CI runs `.ci/run`, which installs the Python packages in `requirements.txt` into
 |---|---|
 | `circuits/` | one subcircuit per block, and the top `spanlock.sp` |
 | `benches/` | ngspice decks of the blocks and of the closed loop; `benches/standin/` holds the behavioural blocks used to bring the loop up, never used in a signed-off run |
-| `scripts/` | the runner, the osc and loop command benches, the trim fit and the measurements |
-| `rtl/` | integrator trim tracker and modulator, its Icarus testbench |
-| `tests/` | unit tests of the measurements and fits |
-| `doc/` | design review, datasheet, design notes of failures met, plots |
+| `scripts/` | the runner, the osc, loop, buffer, model and logic command benches, the trim fit, the block parameters, the jitter estimate and the measurements |
+| `rtl/` | the controller and its testbenches |
+| `model/` | real-number models of the analog blocks and their testbenches |
+| `tests/` | unit tests of the measurements and fits; `tests/cases/` inputs we wrote, `tests/faults/` the planted bugs |
+| `doc/` | design review, jitter estimate, design notes of failures met, plots |
