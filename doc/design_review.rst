@@ -232,8 +232,8 @@ run by hand, unless another run is named.
        revised bias, by hand: largest change of either ring -0.83 % at tt,
        -1.49 % slow, +2.93 % fast. Integrating ring trim ends with
        this bias bracket 50 MHz at every crossing, but at ss, 1.14 V, 125 °C
-       full trim reaches 52.44 MHz, 0.1 % short of the 5 % margin
-       (``int_ring_trim_span`` in ``signoff/pending``).
+       full trim reaches 52.44 MHz, 0.1 % short of the 5 % margin.
+       Not in the signed-off netlist yet (``core_revision``).
    * - R3-2
      - The zero sat at 370 kHz, peaking was over 2 dB at every gain code and
        the gain code clamped at slow.
@@ -243,8 +243,9 @@ run by hand, unless another run is named.
      - osc bench: fine span -7.3/+6.4 % and K_t 5.75 MHz/ns at N = 12 (tt).
        vcdl bench through the transistor pulse generator: r_D 0.95/1.01 at
        tt, 0.84/1.00 slow, 1.02/0.93 fast; r_I/r_D 0.029, 0.025, 0.033. The
-       signs are 18 % apart at slow (``vcdl_share_balance``). The loop bench
-       prints the wanted gain code and fails outside 0 to 7.
+       signs are 18 % apart at slow. The revised loop bench prints the
+       wanted gain code and fails outside 0 to 7 (``core_revision``,
+       ``loop_bench_start``).
    * - R3-3
      - The lock run's main PFD was released before a reference edge with the
        divider held, so its first pulse was a 21.5 ns kick.
@@ -280,7 +281,7 @@ run by hand, unless another run is named.
      - pulse_gen bench with the real ring and line loads: offsets equal
        within 1.3 ps and droop 8.3 mV at tt, memory within 2.7 % for codes 0
        to 6. Still open: the common offset grew to 1.7 ns, 0.1 ns inputs do
-       not scale, and short inputs fail at slow (``pulse_gen_memory``).
+       not scale, and short inputs fail at slow (``core_revision``).
    * - R3-7
      - The lock run took about 2,400 s of CPU a corner.
      - serious
@@ -295,9 +296,9 @@ run by hand, unless another run is named.
      - Ring and line bias low-passed at 0.8 to 2.5 kHz in the revised bias.
      - The revised bias bench prints the corner. The jitter estimate
        (``scripts/jitter.py``) shows the fix is not enough: flicker of the
-       bias core and of the ring's own mirror dominate (``bias_noise``,
-       ``int_ring_mirror_noise``). Model case with the ring current modulated
-       by 1e-4 at 50 kHz agrees with the transfer within 0.6 % at tt.
+       bias core and of the ring's own mirror dominate (``jitter_sources``).
+       The model case with the ring current modulated by 1e-4 at 50 kHz
+       agreed with the transfer within 0.6 % at tt on the revised blocks.
    * - R3-9
      - Five fine bits with no carry could not follow 600 ppm/°C.
      - fatal
