@@ -16,7 +16,9 @@ import sim  # noqa: E402
 # controller on each corner's own block figures.
 MODEL_PARAMS = sim.ROOT / "tests" / "cases" / "model_params_example.txt"
 
-FIGURE = re.compile(r"^\s*(checks|failures|reset_unknown_outputs)\s*=\s*(\d+)\s*$")
+NAMES = "checks|failures|reset_unknown_outputs"
+FIGURE = re.compile(rf"^\s*({NAMES})\s*=\s*(\d+)\s*$")
+NAMED = re.compile(rf"^\s*({NAMES})\b")
 
 
 class LogicError(RuntimeError):
@@ -30,7 +32,7 @@ def bench_figures(text, wanted):
         match = FIGURE.match(line)
         if match:
             found[match.group(1)] = int(match.group(2))
-        elif re.match(r"^\s*(checks|failures|reset_unknown_outputs)\b", line):
+        elif NAMED.match(line):
             raise LogicError(f"garbled figure line: {line.strip()!r}")
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -39,12 +41,12 @@ def bench_figures(text, wanted):
 
 
 def run_target(target, build, log, extra=()):
-    """make one rtl target into build; the testbenches exit non-zero on a failed check,
-    so the exit code is kept and the printed figures decide."""
+    """make one rtl target into build and return its log. The testbenches exit
+    non-zero on a failed check, so the printed figures decide, not the exit code."""
     command = ["make", "-s", f"RTL_BUILD={build}", target, *extra]
     with open(log, "w") as out:
-        proc = subprocess.run(command, cwd=sim.ROOT, stdout=out, stderr=subprocess.STDOUT)
-    return proc.returncode, Path(log).read_text(errors="replace")
+        subprocess.run(command, cwd=sim.ROOT, stdout=out, stderr=subprocess.STDOUT)
+    return Path(log).read_text(errors="replace")
 
 
 def main(argv=None):
@@ -59,13 +61,13 @@ def main(argv=None):
 
     started = time.process_time()
     figures = {}
-    _, text = run_target("rtl-reset", build, rundir / "reset.log")
+    text = run_target("rtl-reset", build, rundir / "reset.log")
     figures.update(bench_figures(text, ["reset_unknown_outputs"]))
 
-    _, text = run_target("rtl-bench", build, rundir / "bench_standin.log")
+    text = run_target("rtl-bench", build, rundir / "bench_standin.log")
     standin = bench_figures(text, ["checks", "failures"])
 
-    _, text = run_target("rtl-bench-model", build, rundir / "bench_model.log",
+    text = run_target("rtl-bench-model", build, rundir / "bench_model.log",
                          [f"MODEL_PARAMS={MODEL_PARAMS}"])
     model = bench_figures(text, ["checks", "failures"])
 
