@@ -25,6 +25,6 @@ With the corrected presets both lock runs locked (loop bench by hand, schematic,
 | power | 3.67 mW | 4.59 mW |
 | CPU of the lock run | 2,833 s | 2,998 s |
 
-The preset leaves 12 ppm at tt, which accounts for about 10 ps, so most of the mean error comes from a difference between the lock bench and the loop. The lock bench with UP 124 ps longer than DN runs 156 ppm faster, so the tt loop behaves as if its ring were about 150 ppm slower than the bench, and the fast loop as if about 200 ppm faster. At fast the earlier place of the pulses explains the sign and most of the size. At tt the place is within 0.003 of a cycle, and neither the spare bias sinks (0.6 or 0.3 V, 12 ppm) nor the loop's looser `vntol` and `abstol` (12 ppm) explain it. The next step is to place the ring start in the lock bench from the line's D/T and to compare the pulse generator's outputs in the two decks.
+The preset leaves 12 ppm at tt, which accounts for about 10 ps, so most of the mean error comes from a difference between the lock bench and the loop. The lock bench with UP 124 ps longer than DN runs 156 ppm faster, so the tt loop behaves as if its ring were about 150 ppm slower than the bench, and the fast loop as if its ring were faster by a similar amount. Going by the tt curve, the earlier place of the pulses at fast gives that sign and most of that size. At tt the place is within 0.003 of a cycle, and neither the spare bias sinks (0.6 or 0.3 V, 12 ppm) nor the loop's looser `vntol` and `abstol` (12 ppm) explain it. The next step is to place the ring start in the lock bench from the line's D/T and to compare the pulse generator's outputs in the two decks.
 
 The gain code is now chosen for a 1.0 MHz crossover instead of 1.1 MHz. This is the crossover after gain trim in the architecture (Loop budgets) and the one the controller's gain target counts, so the bench and the controller start the loop from the same code. This gives code 6 at tt and code 4 at fast.
