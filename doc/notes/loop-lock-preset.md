@@ -1,6 +1,6 @@
 # Integrator trim preset fitted with the steering legs quiet
 
-The trim fit sets the integrating ring to 50 MHz with `su` and `sd` held low. In lock, the main detector gives UP and DN pulses of its reset width (190 ps at tt) every reference cycle, and the pulse generator turns each of them into a steering pulse of about 1.8 ns on both legs, most of it the generator's common offset. The two legs do not cancel, so with the quiet preset the locked ring ran 579 ppm fast at tt and 689 ppm fast at fast. The loop holds such an offset as a static phase error of δ T_ref/(r_I k_s), which is several hundred picoseconds, and the trim tracker then takes microseconds to walk it out.
+The trim fit sets the integrating ring to 50 MHz with `su` and `sd` held low. In lock, the main detector gives UP and DN pulses of its reset width (190 ps at tt in the lock bench) every reference cycle, and the pulse generator turns each of them into a steering pulse of about 1.8 ns on both legs, most of it the generator's common offset. The two legs do not cancel, so with the quiet preset the locked ring ran 579 ppm fast at tt and 689 ppm fast at fast. The loop holds such an offset as a static phase error of δ T_ref/(r_I k_s), which is several hundred picoseconds, and the trim tracker in its slow gear has a time constant of about 65 µs, far longer than the lock run.
 
 The loop bench now corrects the preset in the lock state after the quiet fit. A second ring bench (`benches/int_ring_lock.sp`) holds the ring and the line on the same legs, driven by the transistor detector and pulse generator from a reference and a feedback clock in phase, at the loop's width code. It measures the ring over 30 cycles at 400 steps a cycle, with the fine code dithered as in the check run of the fit. The fine code and fraction are moved by the measured error with the fine step of the quiet fit, and the bench is run again. When the error is still outside 25 ppm, a third run takes the fine step from the first two lock runs. The loop bench prints the shift against the quiet check (`preset_lock_shift_ppm`) and the error that remains (`preset_lock_error_ppm`), and it fails when the error is outside 25 ppm.
 
