@@ -203,14 +203,8 @@ Review of the first transistor loop
 
 The first loop on transistors was reviewed by reading its netlists, benches
 and the CI waveforms, with short block runs at one corner. The revised plan
-then went to one more reader (R3-8 to R3-12). The controller's fixes (R3-9,
-R3-10, R3-12) are in the project. The circuit fixes (R3-1 to R3-6, R3-8,
-R3-11) and the lock bench's new start (R3-3) were built and measured block by
-block, but they are not in the signed-off netlist yet: the transistor loop
-with all of them missed lock at tt and wanted a gain code of 11 at slow
-(``doc/notes/loop-revision.md``, ``core_revision`` in ``signoff/pending``).
-Figures in the last column are schematic, from those revised blocks' benches
-run by hand, unless another run is named.
+then went to one more reader (R3-8 to R3-12). Figures in the last column are
+schematic, from the runs named there, by hand unless CI is named.
 
 .. list-table::
    :header-rows: 1
@@ -228,32 +222,29 @@ run by hand, unless another run is named.
      - Temperature-compensated bias: a weak-inversion PTAT core and a VGS/R
        CTAT core summed, a flat mix for the rings and a falling mix for the
        V-to-I.
-     - Drift runs of the osc and int_ring decks at -40 and 125 °C with the
-       revised bias, by hand: largest change of either ring -0.83 % at tt,
-       -1.49 % slow, +2.93 % fast. Integrating ring trim ends with
-       this bias bracket 50 MHz at every crossing, but at ss, 1.14 V, 125 °C
-       full trim reaches 52.44 MHz, 0.1 % short of the 5 % margin.
-       Not in the signed-off netlist yet (``core_revision``).
+     - osc bench prints ``osc.drift_pct`` (project row, ±5 %): by hand
+       -0.73 % at tt, +1.74 % slow, +3.70 % fast (by hand). Integrating
+       ring trim ends bracket 50 MHz with at least 9 % to spare at every
+       corner and crossing (``doc/notes/crossings.md``).
    * - R3-2
      - The zero sat at 370 kHz, peaking was over 2 dB at every gain code and
        the gain code clamped at slow.
      - serious
      - Narrow fine span (about ±7 %), centering path for the slow part,
        per-stage line steering for r_D near 0.9 to 1.0, ring legs resized.
-     - osc bench: fine span -7.3/+6.4 % and K_t 5.75 MHz/ns at N = 12 (tt).
-       vcdl bench through the transistor pulse generator: r_D 0.95/1.01 at
-       tt, 0.84/1.00 slow, 1.02/0.93 fast; r_I/r_D 0.029, 0.025, 0.033. The
-       signs are 18 % apart at slow. The revised loop bench prints the
-       wanted gain code and fails outside 0 to 7 (``core_revision``,
-       ``loop_bench_start``).
+     - osc bench: fine span -7.6/+6.9 % and K_t 6.36 MHz/ns at N = 12 (tt).
+       vcdl bench through the transistor pulse generator: r_D 0.97/0.95 at
+       tt, 0.85/0.89 slow, 0.97/0.92 fast; r_I/r_D 0.029, 0.028, 0.034. The
+       loop bench prints the wanted gain code (4, 5 and 3 by hand) and fails
+       outside 0 to 7. The main loop alone peaks 1.2 to 1.3 dB (model bench
+       by hand); the whole-reference rows stay open (B-1).
    * - R3-3
      - The lock run's main PFD was released before a reference edge with the
        divider held, so its first pulse was a 21.5 ns kick.
      - serious
      - The main PFD is released after that edge, and a short alignment run
        places the first divider edge 2 ns after the reference.
-     - The revised loop bench prints ``first_pulse_ns`` (2.07 to 2.27 ns at
-       the three corners) and fails over 3 ns.
+     - loop bench prints ``first_pulse_ns`` and fails over 3 ns.
    * - R3-4
      - At fast a lock half a band step from the band's centre gave -31.1 dBc.
      - serious
@@ -261,17 +252,17 @@ run by hand, unless another run is named.
        loop bench presets the centering code for the run's band. Ripple
        filter as one section near 11 MHz with 15 ns of delay.
      - Filter bench: pole 10.9 MHz tt, 9.0 slow, 13.2 fast, delay 14.7, 17.7
-       and 12.1 ns. The revised loop gave -52.7 dBc at tt and -43.0 dBc at
-       slow. The off-band lock run has not been made on the revised core.
+       and 12.1 ns, and at most 13.0 MHz at the crossings. Spur rows at
+       every corner from the loop bench; ``make lock-offband`` at fast with
+       the band one step off locked with -45.1 dBc (by hand).
    * - R3-5
      - The shares were measured from ideal sources and differed from the
        loop's by 24 to 41 %.
      - serious
      - Shares measured through the transistor pulse generator with both legs
        loaded, for each sign.
-     - The revised vcdl bench prints ``r_i_up``, ``r_i_dn``, ``r_d_up`` and
-       ``r_d_dn``, with a unit test on the stand-ins that catches a halved or
-       doubled share and swapped signs.
+     - vcdl bench (``r_i_up``, ``r_i_dn``, ``r_d_up``, ``r_d_dn``) with a unit
+       test that catches a halved or doubled share and swapped signs.
    * - R3-6
      - The pulse generator's 1.3 ns common offset did not cancel, it
        remembered long pulses and its drivers sagged.
@@ -280,25 +271,28 @@ run by hand, unless another run is named.
        sources stay on, 16 µm drivers.
      - pulse_gen bench with the real ring and line loads: offsets equal
        within 1.3 ps and droop 8.3 mV at tt, memory within 2.7 % for codes 0
-       to 6. Still open: the common offset grew to 1.7 ns, 0.1 ns inputs do
-       not scale, and short inputs fail at slow (``core_revision``).
+       to 6. The common offset (1.65 ns) shifts the locked ring by 100 to
+       300 ppm, which the loop bench now takes into the trim preset
+       (``doc/notes/loop-lock-preset.md``). Still open: 0.1 ns inputs do not
+       scale, short inputs fail at slow (``pulse_gen_memory``), and the lock
+       runs hold 110 to 682 ps of static error (``loop_static_error``).
    * - R3-7
      - The lock run took about 2,400 s of CPU a corner.
      - serious
-     - Only the vectors the bench reads are saved, KLU. Looser tolerances
+     - Only the vectors the bench reads are saved; KLU was tried and dropped.
        were tried and rejected because they moved the phase error.
-     - Loop bench prints ``cpu_s``. Still over 30 minutes a corner, and the
-       specification's two-run split is not built (``dr10_cpu``); attempts in
-       ``doc/notes/loop-cpu.md``.
+     - Loop bench prints ``cpu_s``: 2,786, 2,534 and 3,066 s by hand. Still
+       over 30 minutes a corner, and the two-run split is not built
+       (``dr10_cpu``); attempts in ``doc/notes/loop-cpu.md``.
    * - R3-8
      - The 10 µA bias sink's noise reaches the output times about 1.2 µs.
      - fatal
-     - Ring and line bias low-passed at 0.8 to 2.5 kHz in the revised bias.
-     - The revised bias bench prints the corner. The jitter estimate
+     - Ring and line bias low-passed at 0.8 to 2.5 kHz.
+     - bias bench prints the corner. The jitter estimate
        (``scripts/jitter.py``) shows the fix is not enough: flicker of the
-       bias core and of the ring's own mirror dominate (``jitter_sources``).
-       The model case with the ring current modulated by 1e-4 at 50 kHz
-       agreed with the transfer within 0.6 % at tt on the revised blocks.
+       bias core and of the ring's own mirror dominate (``bias_noise``,
+       ``int_ring_mirror_noise``). Model case with the ring current modulated
+       by 1e-4 at 50 kHz agrees with the transfer within 0.6 % at tt.
    * - R3-9
      - Five fine bits with no carry could not follow 600 ppm/°C.
      - fatal
@@ -320,9 +314,9 @@ run by hand, unless another run is named.
      - serious
      - V-to-I tails ratioed to the ring's floor current, fed by the bias's
        falling mix.
-     - Revised osc bench: K_t/f_out 0.96 %/ns at tt, 0.79 at slow and 1.11
-       at fast, within ±20 %, but the V-to-I's span still falls at slow and
-       the revised loop wanted gain code 11 there.
+     - osc bench prints ``kt_frac_n12_pct_per_ns`` per corner: 1.04, 0.89
+       and 1.21 %/ns (by hand), after the pair was kept saturated at the
+       loop's operating point (``doc/notes/v2i-pair-headroom.md``).
    * - R3-12
      - A centering tracker stepping whole LSBs wanders by 65 to 77 ps.
      - serious

@@ -23,31 +23,41 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-LOOP_RESULTS_PARAGRAPH
-
-Every figure below comes from the schematic (nothing is drawn yet) or from the model, as the last column says. "By hand" means the bench's script started from the command line at that corner (`--corner`), which runs the same decks as `signoff run`.
+The revised blocks are in the signed-off netlist, and the whole loop locks on transistors at tt, slow and fast from preset codes, with the integrator trim logic acting through `d_cosim`. Around the model the controller calibrates at every corner, and relock from standby and the worst ratio hop settle within 2.7 µs. The bandwidth and peaking rows, measured on the whole reference, and the jitter estimate are still far from their limits. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script started from the command line at that corner (`--corner`), which runs the same decks as `signoff run`.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.179 to 0.995 | 0.142 to 0.772 | 0.222 to 1.207 | 0.3 to 0.6 | osc bench by hand, schematic |
-| least band overlap | 79.4 % | 64.7 % | 88.3 % | at least 8 % | osc bench by hand, schematic |
-| ring drift at fixed codes, -40 to 125 °C | -0.83 % | -1.49 % | +2.93 % | ±5 % (project row) | drift runs of the osc bench by hand, schematic |
-| K_t/f_out at N = 12 (%/ns) | 0.96 | 0.79 | 1.11 | within ±20 % of tt | osc bench by hand, schematic, first V-to-I mix |
-| centering span at zero offset | -26.6/+22.2 % | -24.0/+18.2 % | -27.0/+23.4 % | ±16 % | osc bench by hand, schematic |
-LOOP_ROWS
-| line delay over ring period | 1.001 | 1.013 | 0.984 | 1 ± 0.1 (DR-2) | vcdl bench by hand, schematic |
-| line shares r_D up/down | 0.95/1.01 | 0.84/1.00 | 1.02/0.93 | about 0.9, within 10 % | vcdl bench by hand, schematic |
+| tuning range (GHz) | 0.181 to 1.024 | 0.152 to 0.830 | 0.215 to 1.205 | 0.3 to 0.6 | osc bench by hand, schematic |
+| least band overlap | 82.6 % | 66.9 % | 94.4 % | at least 8 % | osc bench by hand, schematic |
+| ring drift at fixed codes, -40 to 125 °C | -0.73 % | +1.74 % | +3.70 % | ±5 % (project row) | osc bench by hand, schematic |
+| K_t/f_out at N = 12 (%/ns) | 1.04 | 0.89 | 1.21 | within ±20 % of tt | osc bench by hand, schematic |
+| centering span | -26.8/+22.3 % | -24.0/+17.7 % | -27.7/+24.0 % | ±16 % | osc bench by hand, schematic |
+| lock (worst distance from the mean in the last 1 µs) | locked (77 ps) | locked (26 ps) | locked (22 ps) | within 100 ps | loop bench by hand, schematic |
+| settled by | 2.58 µs | 2.52 µs | 1.94 µs | | loop bench by hand, schematic |
+| static phase error | 338 ps | 110 ps | 682 ps | 150 ps (stretch) | loop bench by hand, schematic |
+| power at 0.6 GHz | 3.68 mW | 3.11 mW | 4.62 mW | 10 mW at tt | loop bench by hand, schematic |
+| reference spur | -53.2 dBc | -52.8 dBc | -45.2 dBc | -32 dBc (stretch -35) | loop bench by hand, schematic |
+| reference spur, band one step off its best | | | -45.1 dBc (locked, 38 ps) | -32 dBc | `make lock-offband` by hand, schematic |
+| oscillator gain K_t at the loop's point, wanted gain code | 6.43 MHz/ns, 4 | 5.47 MHz/ns, 5 | 7.33 MHz/ns, 3 | code 0 to 7 | loop bench by hand, schematic |
+| integrator preset, lock-state shift and error | +148 ppm, -2.6 ppm | +96 ppm, +8.9 ppm | +300 ppm, -3.9 ppm | error within 25 ppm | loop bench by hand, schematic |
+| line shares r_D up/down, r_I/r_D | 0.97/0.95, 0.029 | 0.85/0.89, 0.028 | 0.97/0.92, 0.034 | about 0.9, within 10 % | vcdl bench by hand, schematic |
 | ripple filter pole, delay | 10.9 MHz, 14.7 ns | 9.0 MHz, 17.7 ns | 13.2 MHz, 12.1 ns | at most 13.5 MHz | filter deck by hand, schematic |
-| bandwidth N = 6 / 12, whole reference | 0.52 / 0.50 MHz | 0.36 / 0.52 MHz | model does not lock | 1 to 3 MHz | model bench by hand, model |
-| peaking N = 6 / 12, whole reference | 0 / 0 dB | 0 / 0 dB | model does not lock | at most 2 dB | model bench by hand, model |
-| main loop alone, N = 12 | 1.37 MHz, 1.55 dB | 3.14 dB | model does not lock | | model bench by hand, model |
-| standby relock, hop | not run, calibration fails | not run | not run | 3 µs, 5 µs | model bench by hand, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 184 ps (estimate) | | | 15 ps at tt | jitter script inside the model bench by hand, schematic |
-| controller bench | 180 checks, 0 failed (stand-in); 173 checks, 0 failed (model) | | | 0 failures | logic bench under `signoff sim`, Icarus |
-| reset test | 0 unknown outputs | | | 0 | logic bench under `signoff sim`, Icarus |
-| output duty cycle, 20 mismatch samples | 46.99 to 49.29 % | 46.75 to 48.74 % (nominal and 3 samples) | 47.79 to 48.54 % (nominal) | 45 to 55 % | buffer bench, tt under `signoff sim`, slow and fast by hand, schematic |
+| CPU of the transistor lock run | 2,786 s | 2,534 s | 3,066 s | 15 min (DR-10) | loop bench by hand |
+| gain code after trim, N = 6 / 12 | 4 / 4 | 5 / 5 | 3 / 3 | | model bench by hand, model |
+| bandwidth N = 6 / 12, whole reference | 0.92 / 0.91 MHz | 0.79 / 0.78 MHz | 1.63 / 1.61 MHz | 1 to 3 MHz | model bench by hand, model |
+| peaking N = 6 / 12, whole reference | 0.13 / 0.18 dB | 0 / 0.03 dB | 2.65 / 2.67 dB | at most 2 dB | model bench by hand, model |
+| main loop alone, N = 12 | 1.42 MHz, 1.22 dB | 1.32 MHz, 1.21 dB | 1.33 MHz, 1.33 dB | | model bench by hand, model |
+| standby relock | 1.66 µs | 1.86 µs | 1.70 µs | 3 µs | model bench by hand, model |
+| worst ratio hop | 1.96 µs | 1.74 µs | 2.64 µs (12 to 6) | 5 µs | model bench by hand, model |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 203 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
+| output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.7 % | 47.9 to 48.6 % | 45 to 55 % | buffer bench by hand, schematic |
+| output duty cycle, 3 mismatch samples at tt | 48.2 to 49.3 % | | | 45 to 55 % | buffer bench by hand, schematic |
+| controller testbench | 184 checks (stand-in) and 177 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
+| outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
 
-The bandwidth row is measured as the specification asks, by phase-modulating the whole reference. Because the reference's falling edge is PFD2's input, that transfer is (L - G)/(1 + L) rather than L/(1 + L), and it has a lower bandwidth than the main loop alone (`doc/notes/model-reference-at-pfd2.md`, design review B-1). The jitter estimate is far over its row: flicker noise of the integrating ring's own mirror, of the V-to-I and of the bias dominate, each multiplied by the integrator's transfer below the loop zero (`doc/jitter.md`). The controller's calibration around the model fails on the parameters measured at each corner, so the relock and hop rows have no figure yet.
+Two changes made the revised core lock. The integrator trim preset is now corrected with the ring and line driven by the transistor detector and pulse generator as in lock (`doc/notes/loop-lock-preset.md`), because the pulse generator's common offset shifts the locked ring by 100 to 700 ppm. The V-to-I's pair now stays saturated at the loop's operating point and its degeneration is an rhigh resistor, which brought K_t at slow from 3.6 to 5.5 MHz/ns (`doc/notes/v2i-pair-headroom.md`), and the line's inverters were resized so that both steering signs agree within 5 % (`doc/notes/vcdl-su-share-corners.md`). The start still swings from +2 ns to about -3.8 ns before it settles, and at tt the phase error drifts by about 120 ps/µs at the end of the run (`loop_start_transient` in `signoff/pending`).
+
+The bandwidth row is measured as the specification asks, by phase-modulating the whole reference. Because the reference's falling edge is PFD2's input, that transfer is L/(1 + L) times (1 - 1/P), which meets the row only for k_s r_D near 0.56 after trim. The 3-bit gain code lands at 0.60, 0.65 and 0.47 on these blocks (`doc/notes/model-reference-at-pfd2.md`, design review B-1 and P-1 to P-7). The jitter estimate is dominated by flicker of the integrating ring's own mirror, the V-to-I and the bias, each multiplied by the integrator's transfer below the loop zero (`doc/jitter.md`).
 
 The lock transient of a hand run at tt (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt (osc deck by hand, seven control points a band) are below, with the phase noise by source from the jitter estimate.
 
@@ -77,7 +87,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-CI_TIME_PARAGRAPH
+The CPU of the benches, from the hand runs of the revised core (8 cores, several runs side by side), adds up to about 280 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
+
+| bench | CPU (s) |
+|---|---|
+| loop, three transistor lock runs with their block runs | 10,940 (2,786, 2,534 and 3,066 for the runs alone) |
+| model, with the jitter estimate at tt | 2,270 |
+| osc | about 1,300 |
+| buffer, three corners and 20 mismatch samples | about 900 |
+| logic, and the two faults | about 1,300 (the buffer fault reruns the buffer bench) |
+
+The last clean-clone run of `.ci/run`, on the first-cut blocks, took 51 minutes on 8 cores.
 
 ## Sign-off
 
