@@ -280,7 +280,8 @@ schematic, from the runs named there, by hand unless CI is named.
      - The lock run took about 2,400 s of CPU a corner.
      - serious
      - Only the vectors the bench reads are saved; KLU was tried and dropped.
-       were tried and rejected because they moved the phase error.
+       Looser tolerances were tried and rejected because they moved the phase
+       error.
      - Loop bench prints ``cpu_s``: 2,786, 2,534 and 3,066 s by hand. Still
        over 30 minutes a corner, and the two-run split is not built
        (``dr10_cpu``); attempts in ``doc/notes/loop-cpu.md``.
