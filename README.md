@@ -23,7 +23,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The revised blocks are in the signed-off netlist, and the whole loop locks on transistors at tt, slow and fast from preset codes, with the integrator trim logic acting through `d_cosim`. Around the model the controller calibrates at every corner, and relock from standby and the worst ratio hop settle within 2.7 µs. The bandwidth and peaking rows, measured on the whole reference, and the jitter estimate are still far from their limits. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script started from the command line at that corner (`--corner`), which runs the same decks as `signoff run`.
+The revised blocks are in the signed-off netlist, and the whole loop locks on transistors at tt, slow and fast from preset codes, with the integrator trim logic acting through `d_cosim`. Around the model the controller calibrates at every corner, and relock from standby and the worst ratio hop settle within 2.7 µs. The bandwidth and peaking rows, measured on the whole reference, and the jitter estimate are still far from their limits. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script started from the command line at that corner (`--corner`), which runs the same decks as `signoff run`. The clean-clone CI run gave the same osc, loop and model figures as the hand runs, to every printed digit that was compared (lock, static error, spur, power, tuning, drift, relock, hop, bandwidth, peaking, jitter).
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -87,17 +87,14 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The CPU of the benches, from the hand runs of the revised core (8 cores, several runs side by side), adds up to about 280 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
+The last clean-clone run of `.ci/run` (empty HOME, 8 cores, with three other hand runs on the machine) took 80 minutes: 75 minutes for the sign-off's spec check and 3 minutes for its two faults. It ended `SIGNOFF OPEN`, with 16 of 28 spec items passed, every failure on the pending list, and both faults caught. The CPU of the whole run was 295 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
 
-| bench | CPU (s) |
+| bench | CPU in the CI run (s) |
 |---|---|
-| loop, three transistor lock runs with their block runs | 10,940 (2,786, 2,534 and 3,066 for the runs alone) |
-| model, with the jitter estimate at tt | 2,270 |
-| osc | about 1,300 |
-| buffer, three corners and 20 mismatch samples | about 900 |
-| logic, and the two faults | about 1,300 (the buffer fault reruns the buffer bench) |
-
-The last clean-clone run of `.ci/run`, on the first-cut blocks, took 51 minutes on 8 cores.
+| loop, three transistor lock runs with their block runs | 12,030 (3,122 at tt, 2,632 at slow and 3,359 at fast for the runs alone) |
+| model, with the jitter estimate at tt | 2,540 |
+| buffer, three corners and 20 mismatch samples | 1,040 |
+| osc, logic and the two faults | the rest, about 2,100 |
 
 ## Sign-off
 
