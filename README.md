@@ -51,7 +51,7 @@ The revised blocks are in the signed-off netlist, and the whole loop locks on tr
 | worst ratio hop | 1.96 µs | 1.74 µs | 2.64 µs (12 to 6) | 5 µs | model bench by hand, model |
 | random jitter, 10 kHz to 25 MHz at 0.6 GHz | 203 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
 | output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.7 % | 47.9 to 48.6 % | 45 to 55 % | buffer bench by hand, schematic |
-| output duty cycle, 3 mismatch samples at tt | 48.2 to 49.3 % | | | 45 to 55 % | buffer bench by hand, schematic |
+| output duty cycle, 20 mismatch samples at tt | 47.2 to 49.3 % | | | 45 to 55 % | buffer bench, CI run, schematic |
 | controller testbench | 184 checks (stand-in) and 177 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
 
