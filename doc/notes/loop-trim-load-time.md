@@ -9,4 +9,4 @@ The lock bench loads the integrator trim through `d_cosim` at about 40 ns and st
 | slow | start at 100 ns (signed off) | 26 ps | 110 ps | 2.52 µs | -52.8 dBc | 2,534 s |
 | slow | start at 400 ns | 23 ps | 119 ps | 2.02 µs | -53.6 dBc | 3,371 s |
 
-The fast run had not finished when this was written. The later start settles slow half a microsecond sooner but barely changes tt, whose tail still drifts, and it costs about 0.3 µs of simulation more. It is not in the bench yet.
+The fast run had not finished when this was written. The later start settles slow half a microsecond sooner but barely changes tt, whose tail still drifts, and it costs about 0.3 µs of simulation more. The later runs shared the machine with a CI run, so their CPU reads high. It is not in the bench yet.
