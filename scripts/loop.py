@@ -161,7 +161,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2):
     wanted = gain_code(k_t, line["r_d"])
     code = min(7, max(0, wanted))
 
-    # The quiet fit leaves the ring about 1,000 ppm off once the pulse generator
+    # The quiet fit leaves the ring 100 to 700 ppm off once the pulse generator
     # drives both legs every cycle, and the loop would hold that as static error.
     lock_runner = trim_fit.Runner(rundir / "trim_lock", header, cells,
                                   bench=trim_fit.LOCK_BENCH, params=dict(code=code))

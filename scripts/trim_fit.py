@@ -36,7 +36,7 @@ CHECK_RUN = dict(steps=400, skip=3, cycles=30)
 CHECK_WINDOW_PPM = 15.0
 
 # In lock the pulse generator drives both legs every reference cycle, which
-# moves the ring by about 1,000 ppm. The preset is moved by what the lock bench
+# moves the ring by 100 to 700 ppm. The preset is moved by what the lock bench
 # measures until it is within this window, in at most LOCK_RUNS runs.
 LOCK_WINDOW_PPM = 25.0
 LOCK_RUNS = 3
