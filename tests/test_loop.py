@@ -49,7 +49,8 @@ def test_line_share_missing_fails(line):
 def test_main_pfd_released_after_the_edge_before_the_step():
     params = loop.loop_params({}, 12, 600e6)
     t_main = float(params["t_main"])
-    assert loop.FIRST_EDGE - loop.T_REF < t_main < loop.FIRST_EDGE
+    edge = loop.first_edge(loop.T_RUN)
+    assert edge - loop.T_REF < t_main < edge
 
 
 def test_shift_moves_ring_start_and_divider_release_together():
@@ -110,3 +111,114 @@ def test_bench_fails_each_check(change):
 def test_bench_without_first_pulse_fails():
     with pytest.raises(KeyError):
         loop.bench_failures({"gain_code_wanted": 4})
+
+
+# reference with a frequency step
+
+def reference_edges(text):
+    numbers = [float(x) for line in text.splitlines()[1:-1] for x in line[2:].split()]
+    points = np.array(numbers).reshape(-1, 2)
+    rising = points[1:][(points[1:, 1] > 0.6) & (points[:-1, 1] < 0.6)]
+    return rising[:, 0] - 100e-12
+
+
+def test_reference_matches_pulse_source_and_steps():
+    text = loop.reference_source(1.2, 1e-6, step_at=0.5e-6, step_ppm=1000)
+    edges = reference_edges(text)
+    assert edges[0] == pytest.approx(20e-9, abs=1e-15)
+    periods = np.diff(edges)
+    before = edges[:-1] < 0.5e-6 - 1e-15
+    assert np.allclose(periods[before], 20e-9, atol=1e-15)
+    # 1000 ppm faster after the step, not 2000 and not slower
+    assert np.allclose(periods[~before], 20e-9 / 1.001, atol=1e-15)
+
+
+def test_reference_without_step_is_periodic():
+    edges = reference_edges(loop.reference_source(1.2, 0.3e-6))
+    assert np.allclose(np.diff(edges), 20e-9, atol=1e-15)
+
+
+def test_deck_without_pulse_reference_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\nvref refsrc 0 dc 0\n.tran 1n 10n\n.end\n")
+    monkeypatch.setattr(loop, "DECK", deck)
+    with pytest.raises(loop.PresetError):
+        loop.deck_text(1.2, 1e-6, step_at=0.5e-6)
+
+
+# stand-in tuning law
+
+def test_fitted_cells_sets_the_law():
+    text = loop.fitted_cells(loop.sim.hand_cells(loop.BLOCKS), {"f0": 6.1e8, "v0": 0.56, "k1": -3e12, "k2": 1e13})
+    assert ".param f0=610000000 v0=0.56 k1=-3e+12 k2=1e+13" in text
+    assert text.count(".subckt main_ring ") == 1
+    assert "sg13_lv_pmos w=4u l=0.26u" in text.split(".subckt main_ring ")[1].split(".ends")[0]
+
+
+def test_fitted_cells_without_law_fails(monkeypatch, tmp_path):
+    for name in loop.SETTLE_STANDINS:
+        (tmp_path / f"{name}.sp").write_text(f".subckt {name} a b\n.ends {name}\n")
+    monkeypatch.setattr(loop, "STANDIN", tmp_path)
+    with pytest.raises(loop.PresetError):
+        loop.fitted_cells("", {"f0": 1, "v0": 1, "k1": 1, "k2": 1})
+
+
+# ten transistor cycles
+
+def transistor_wave(errors, ratio=12, vdd=1.2, step=5e-12, extra_edge=None):
+    """Reference, divider and output edges with the given divider errors, and a flat supply current."""
+    start = 200e-9
+    stop = start + (len(errors) + 0.25) * 20e-9
+    time = np.arange(0, stop, step)
+    ref = np.array([start + 20e-9 * k for k in range(len(errors) + 1)])
+    div = ref[:len(errors)] + np.array(errors)
+    out = []
+    for a, b in zip(div[:-1], div[1:]):
+        out += list(np.linspace(a, b, ratio, endpoint=False))
+    out += list(np.arange(div[-1], stop, (div[-1] - div[-2]) / ratio))
+    if extra_edge is not None:
+        out.append(extra_edge)
+    def square(edges, width):
+        value = np.zeros_like(time)
+        for edge in edges:
+            value[(time >= edge) & (time < edge + width)] = vdd
+        return value
+    return {"time": time, "ref_p": square(ref, 10e-9), "div": square(div, 5e-9),
+            "clk_out": square(np.sort(out), 0.4e-9), "idd": np.full_like(time, 2e-3)}
+
+
+def test_transistor_run_known_answer():
+    errors = list(np.linspace(1.2e-9, 0.5e-9, 10))
+    figures = loop.transistor_figures(transistor_wave(errors), 1.2, 100e-9, 1e-9, 0.2e-9)
+    assert figures["transistor_count_min"] == figures["transistor_count_max"] == 12
+    assert figures["transistor_correction_ps"] == pytest.approx(700, abs=10)
+    assert figures["transistor_ok"] == 1
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_transistor_run_wrong_sign_fails():
+    errors = list(np.linspace(0.5e-9, 1.2e-9, 10))
+    figures = loop.transistor_figures(transistor_wave(errors), 1.2, 100e-9, 1e-9, 0.2e-9)
+    assert figures["transistor_correction_ps"] == pytest.approx(-700, abs=10)
+    assert figures["transistor_ok"] == 0
+
+
+def test_transistor_run_error_below_its_lock_fails():
+    # the run starts on the wrong side of the settled error
+    errors = list(np.linspace(-0.5e-9, -0.2e-9, 10))
+    figures = loop.transistor_figures(transistor_wave(errors), 1.2, 100e-9, 1e-9, 0.2e-9)
+    assert figures["transistor_ok"] == 0
+
+
+def test_transistor_run_extra_edge_fails():
+    errors = list(np.linspace(1.2e-9, 0.5e-9, 10))
+    wave = transistor_wave(errors, extra_edge=200e-9 + 3 * 20e-9 + 0.7e-9 + 0.05e-9)
+    figures = loop.transistor_figures(wave, 1.2, 100e-9, 1e-9, 0.2e-9)
+    assert figures["transistor_count_max"] == 13
+    assert figures["transistor_ok"] == 0
+
+
+def test_transistor_run_too_short_fails():
+    errors = list(np.linspace(1.2e-9, 0.5e-9, 6))
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_figures(transistor_wave(errors), 1.2, 100e-9, 1e-9, 0.2e-9)
