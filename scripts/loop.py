@@ -125,20 +125,26 @@ def line_share(line):
     return line["r_d"]
 
 
-def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2):
+def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2, blocks=None):
     """Block runs at the corner: integrator trim fit, line delay and share, band
-    nearest N f_ref at mid-range, oscillator gain there, and the gain code."""
+    nearest N f_ref at mid-range, oscillator gain there, and the gain code. The
+    trim fit, line and filter come from blocks when the model's block runs made
+    them already."""
     prepared = (header, cells)
+    blocks = blocks or {}
 
     def trim_and_line():
-        fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF, log=log)
-        linedir = sim.prepare(rundir / "vcdl", header, cells)
-        deck = sim.write_deck(linedir, VCDL.name, VCDL.read_text(),
-                              dict(trim=fit["trim"], fine=fit["fine"]))
-        line = sim.run(linedir, deck)
+        fit = blocks.get("trim_fit") or trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells),
+                                                     F_REF, log=log)
+        line = blocks.get("vcdl")
+        if line is None:
+            linedir = sim.prepare(rundir / "vcdl", header, cells)
+            deck = sim.write_deck(linedir, VCDL.name, VCDL.read_text(),
+                                  dict(trim=fit["trim"], fine=fit["fine"]))
+            line = sim.run(linedir, deck)
         if "d_over_t" not in line:
-            raise PresetError(f"vcdl bench printed no d_over_t, see {linedir}")
-        line["r_d"] = line_share(line)
+            raise PresetError("vcdl bench printed no d_over_t")
+        line = dict(line, r_d=line_share(line))
         return fit, line
 
     def band_and_gain():
@@ -155,12 +161,14 @@ def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2):
         return band, mids, high, low, center
 
     def filter_poles():
-        filterdir = sim.prepare(rundir / "filter", header, cells)
-        deck = sim.write_deck(filterdir, FILTER.name, FILTER.read_text())
-        poles = sim.run(filterdir, deck)
+        poles = blocks.get("filter")
+        if poles is None:
+            filterdir = sim.prepare(rundir / "filter", header, cells)
+            deck = sim.write_deck(filterdir, FILTER.name, FILTER.read_text())
+            poles = sim.run(filterdir, deck)
         for key in ("pole1_mhz", "pole2_mhz", "h50_db", "delay_ns"):
             if key not in poles:
-                raise PresetError(f"filter bench printed no {key}, see {filterdir}")
+                raise PresetError(f"filter bench printed no {key}")
         return poles
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -420,9 +428,9 @@ def bench_failures(figures):
     return failures
 
 
-def model_params(rundir, corner, log):
+def model_params(rundir, corner, log, keep=None):
     """Parameter file of the model from the block benches on this run's netlist."""
-    values = block_params.measure(rundir / "blocks", corner, log=log)
+    values = block_params.measure(rundir / "blocks", corner, log=log, keep=keep)
     path = rundir / "params.txt"
     block_params.write(values, path, rundir / "params.json")
     return path
@@ -446,8 +454,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="run by hand at this corner")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--bench", choices=("loop", "step"), default="loop",
-                        help="loop: lock and the transistor run; step: the frequency step")
     parser.add_argument("--standin", default="", help="bring-up: blocks replaced by stand-ins")
     parser.add_argument("--preset", action="append", default=[], help="bring-up: NAME=VALUE deck parameter")
     parser.add_argument("--no-blocks", action="store_true", help="bring-up: skip the block runs, fixed presets")
@@ -475,20 +481,24 @@ def main(argv=None):
 
     overrides = dict(item.split("=", 1) for item in args.preset)
     before = trim_fit.cpu_seconds()
+    params_path, blocks = None, {}
+    if not args.no_model:
+        params_path = model_params(rundir, args.corner, log, blocks)
+        if standins:
+            blocks = {}
     if args.no_blocks:
         presets = {"ratio": RATIO, "band": 8 + args.band_offset, "center": 1024, "code": 5, "trim": 128,
                    "fine": 32, "frac": 0}
         figures, f_band = {}, RATIO * F_REF
     else:
         presets, figures, f_band = corner_presets(rundir, header, cells, band_offset=args.band_offset,
-                                                  log=log, jobs=args.jobs)
+                                                  log=log, jobs=args.jobs, blocks=blocks)
     prepared = sim.prepare(rundir / "corner", header, cells)
     vdd = sim.corner_vdd(prepared)
     fit = ring_fit(rundir, header, cells, swap_standins(cells, SETTLE_STANDINS), presets["band"],
                    presets["center"], f_band, vdd)
     figures.update({f"ring_fit_{key}": value for key, value in fit.items()})
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
-    params_path = None if args.no_model else model_params(rundir, args.corner, log)
 
     # settling run, then the reference frequency step
     step_at = T_RUN + run_time
@@ -499,19 +509,6 @@ def main(argv=None):
     figures["settle_cpu_s"] = cpu
     wave = measure.read_wrdata(settledir / "loop_wave.txt", WAVE)
     settle, times, errors, mean = lock_window_figures(wave, vdd, T_RUN, step_at)
-
-    if args.bench == "step":
-        figures = {"settle_locked": settle["settle_locked"], "step_ppm": STEP_PPM}
-        if params_path is not None:
-            figures.update(step_figures(params_path, presets, times, errors, mean, step_at, step_time,
-                                        rundir / "model"))
-        figures["cpu_s"] = trim_fit.cpu_seconds() - before
-        for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
-        if not settle["settle_locked"]:
-            print("step bench: the loop was not in lock before the step", file=sys.stderr)
-            return 1
-        return 0
 
     figures.update(settle)
     failures = []

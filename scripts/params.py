@@ -186,8 +186,10 @@ def corner_inputs(corner=None):
     return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
-def measure(rundir, corner=None, log=print):
-    """Run the block benches at the corner and return the parameters."""
+def measure(rundir, corner=None, log=print, keep=None):
+    """Run the block benches at the corner and return the parameters. A dict given
+    as keep receives the whole trim fit, line and filter results, for a bench
+    that needs more of them than the parameters hold."""
     import osc
     import trim_fit
 
@@ -211,11 +213,15 @@ def measure(rundir, corner=None, log=print):
     result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
                   ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
     # a few cycles are enough for the first edge
+    if keep is not None:
+        keep["trim_fit"] = fit
     ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
 
     # line and steering shares
     line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"])
+    if keep is not None:
+        keep["vcdl"] = dict(line)
     result["d_over_t"] = need(line, "d_over_t", "vcdl")
     if "r_d_up" in line or "r_d_dn" in line:
         result["r_d_up"] = need(line, "r_d_up", "vcdl")
@@ -245,6 +251,8 @@ def measure(rundir, corner=None, log=print):
 
     # filter
     poles = bench("filter", "benches/filter.sp")
+    if keep is not None:
+        keep["filter"] = dict(poles)
     result["filter_pole1_mhz"] = need(poles, "pole1_mhz", "filter")
     result["filter_pole2_mhz"] = need(poles, "pole2_mhz", "filter")
 
