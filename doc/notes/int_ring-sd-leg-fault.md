@@ -10,4 +10,4 @@ The circuit fault that the model bench must catch is one slip in the integrating
 
 These are model bench runs by hand on a patched copy, with the jitter estimate off. Without the slip the same bench gives a relock of 1.66, 1.86 and 1.70 µs, so standby_relock (3 µs) fails at every corner while the hops stay inside their 5 µs. At tt and slow it is the wake with the main ring restarted 2 % fast that overruns. That wake is pulled in by sd pulses, which retard the integrating ring. At fast both wakes take 3.40 µs.
 
-We kept the slip moderate on purpose. In controller runs around the model with one share halved in the parameter file, tt and fast fail the relock as well, but at slow the gain trim fails (STATUS 8) and calibration stops. The model bench then prints no `relock_us` and no `hop_us` at all, so the row would fail only for a missing figure. With one share scaled by 0.6 or 0.7 the controller calibrates at tt and slow and the relock takes 3.7 to 4.6 µs.
+We kept the slip moderate on purpose. In controller runs around the model with one share halved in the parameter file, tt and fast fail the relock as well, but at slow the gain trim sets `gain_failed` and calibration stops. The model bench then prints no `relock_us` and no `hop_us` at all, so the row would fail only for a missing figure. With one share scaled by 0.6 or 0.7 the controller calibrates at tt and slow and the relock takes 3.7 to 4.6 µs.
