@@ -122,12 +122,21 @@ module ctrl_seq #(
     logic        measure_ring;
     logic [15:0] measure_window;
 
-    // search
-    logic [7:0]  search_bit, search_code, search_best;
-    logic [11:0] search_best_error;
-    logic [1:0]  search_phase;
+    // Search shared by the coarse trim, the band and the centering code. It
+    // tries one bit at a time from the top, then the code found and the code
+    // above it, and keeps the nearest count (the earliest on a tie).
+    typedef struct packed {
+        logic [10:0] step;
+        logic [10:0] code;
+        logic [10:0] best;
+        logic [11:0] best_error;
+        logic [1:0]  phase;
+    } search_t;
+
+    search_t     search, search_after;
     logic [11:0] error_now;
-    logic [10:0] center_bit, center_code, center_best;
+    logic        search_keep, search_done;
+    logic [10:0] search_last, search_trial;
 
     // calibration
     logic [2:0]  slot;
@@ -159,6 +168,64 @@ module ctrl_seq #(
     function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
         return (a > b) ? a - b : b - a;
     endfunction
+
+    function automatic search_t search_start(input logic [10:0] top);
+        search_t fresh;
+        fresh = '0;
+        fresh.step = top;
+        fresh.best_error = '1;
+        return fresh;
+    endfunction
+
+    // one decision, with the count of the code just tried
+    function automatic search_t search_next(input search_t present, input logic [10:0] trial,
+                                            input logic keep, input logic [11:0] error,
+                                            input logic [10:0] last);
+        search_t next;
+        next = present;
+        if (error < present.best_error) begin
+            next.best_error = error;
+            next.best = trial;
+        end
+        case (present.phase)
+            2'd0: begin
+                if (keep)
+                    next.code = present.code | present.step;
+                next.step = present.step >> 1;
+                if (present.step == 11'h001)
+                    next.phase = 2'd1;
+            end
+            2'd1: begin
+                next.phase = 2'd2;
+                if (present.code != last)
+                    next.code = present.code + 1'b1;
+            end
+            default: ;
+        endcase
+        return next;
+    endfunction
+
+    // A higher trim or centering code runs faster, a higher band slower, so
+    // a bit is kept while the count stays on the slow side of its window.
+    always_comb begin
+        search_keep = measured >= BAND_TARGET;
+        search_last = 11'h00f;
+        case (state)
+            TRIM_DECIDE: begin
+                search_keep = measured <= RING_TARGET;
+                search_last = 11'h0ff;
+            end
+            CENTER_DECIDE: begin
+                search_keep = measured <= BAND_TARGET;
+                search_last = 11'h7ff;
+            end
+            default: ;
+        endcase
+    end
+
+    assign search_trial = (search.phase == 2'd0) ? (search.code | search.step) : search.code;
+    assign search_after = search_next(search, search_trial, search_keep, error_now, search_last);
+    assign search_done = search.phase != 2'd0 && (search.phase == 2'd2 || search.code == search_last);
 
     assign measure_window = measure_ring ? 16'(RING_WINDOW) : 16'(BAND_WINDOW);
     assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
@@ -192,14 +259,7 @@ module ctrl_seq #(
             start_count <= '0;
             measured <= '0;
             measure_ring <= 1'b0;
-            search_bit <= '0;
-            search_code <= '0;
-            search_best <= '0;
-            search_best_error <= '1;
-            search_phase <= '0;
-            center_bit <= '0;
-            center_code <= '0;
-            center_best <= 11'd1024;
+            search <= search_start('0);
             slot <= '0;
             running_ratio <= 4'd12;
             gain_code <= 3'd4;
@@ -277,23 +337,18 @@ module ctrl_seq #(
                 BIAS:
                     if (timer == 16'(BIAS_CYCLES)) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
-                        search_bit <= 8'h80;
-                        search_code <= 8'h00;
-                        search_best_error <= '1;
-                        search_phase <= 2'd0;
+                        search <= search_start(11'h080);
                         state <= TRIM_TRY;
                     end
 
-                // Coarse trim, free-running ring with the main PFD in reset.
-                // A higher code runs faster, so the search keeps a bit while
-                // the count stays at or below the window.
+                // coarse trim, free-running ring with the main PFD in reset
                 TRIM_TRY: begin
                     {en, rst_div} <= 2'b01;
                     {rst_main_request, rst_pfd2} <= 2'b11;
                     run <= 1'b1;
                     {trim_track, center_track, gear} <= '0;
                     trim_load <= 1'b1;
-                    trim_preset <= (search_phase == 2'd0) ? (search_code | search_bit) : search_code;
+                    trim_preset <= 8'(search_trial);
                     measure_ring <= 1'b1;
                     after_measure <= TRIM_DECIDE;
                     timer <= '0;
@@ -301,31 +356,13 @@ module ctrl_seq #(
                 end
 
                 TRIM_DECIDE: begin
-                    if (error_now < search_best_error) begin
-                        search_best_error <= error_now;
-                        search_best <= trim_preset;
-                    end
+                    search <= search_after;
                     state <= TRIM_TRY;
-                    case (search_phase)
-                        2'd0: begin
-                            if (measured <= RING_TARGET)
-                                search_code <= search_code | search_bit;
-                            search_bit <= search_bit >> 1;
-                            if (search_bit == 8'h01)
-                                search_phase <= 2'd1;
-                        end
-                        2'd1: begin
-                            search_phase <= 2'd2;
-                            if (search_code != 8'hff)
-                                search_code <= search_code + 1'b1;
-                        end
-                        default: ;
-                    endcase
-                    if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'hff)) begin
+                    if (search_done) begin
                         trim_load <= 1'b1;
-                        trim_preset <= (error_now < search_best_error) ? trim_preset : search_best;
+                        trim_preset <= 8'(search_after.best);
                         run <= 1'b0;
-                        if (error_now >= 12'(RING_TOLERANCE) && search_best_error >= 12'(RING_TOLERANCE)) begin
+                        if (search_after.best_error >= 12'(RING_TOLERANCE)) begin
                             itrim_failed <= 1'b1;
                             state <= FAIL;
                         end else begin
@@ -347,25 +384,20 @@ module ctrl_seq #(
 
                 // start the calibration of one ratio
                 NEXT_RATIO: begin
-                    search_bit <= 8'h08;
-                    search_code <= 8'h00;
-                    search_best_error <= '1;
-                    search_phase <= 2'd0;
+                    search <= search_start(11'h008);
                     center_load <= 1'b1;
                     center_preset <= center_of[slot];
                     state <= BAND_TRY;
                 end
 
-                // Band search with PFD2 in reset, so the control sits at
-                // mid-range. A higher band code runs slower, so the search
-                // keeps a bit while the count stays at or above the window.
+                // band search with PFD2 in reset, so the control sits at mid-range
                 BAND_TRY: begin
                     {en, run, rst_div} <= 3'b100;
                     {rst_main_request, rst_pfd2} <= 2'b11;
                     {trim_track, center_track, gear} <= '0;
                     running_ratio <= 4'(slot) + 4'd6;
                     ratio_next <= 4'(slot) + 4'd6;
-                    band <= 4'((search_phase == 2'd0) ? (search_code | search_bit) : search_code);
+                    band <= 4'(search_trial);
                     measure_ring <= 1'b0;
                     after_measure <= BAND_DECIDE;
                     timer <= '0;
@@ -373,34 +405,12 @@ module ctrl_seq #(
                 end
 
                 BAND_DECIDE: begin
-                    if (error_now < search_best_error) begin
-                        search_best_error <= error_now;
-                        search_best <= 8'(band);
-                    end
+                    search <= search_after;
                     state <= BAND_TRY;
-                    case (search_phase)
-                        2'd0: begin
-                            if (measured >= BAND_TARGET)
-                                search_code <= search_code | search_bit;
-                            search_bit <= search_bit >> 1;
-                            if (search_bit == 8'h01)
-                                search_phase <= 2'd1;
-                        end
-                        2'd1: begin
-                            search_phase <= 2'd2;
-                            if (search_code != 8'h0f)
-                                search_code <= search_code + 1'b1;
-                        end
-                        default: ;
-                    endcase
-                    if (search_phase != 2'd0 && (search_phase == 2'd2 || search_code == 8'h0f)) begin
-                        band <= (error_now < search_best_error) ? band : search_best[3:0];
-                        if (error_now > 12'(BAND_TOLERANCE) && search_best_error > 12'(BAND_TOLERANCE)) begin
-                            center_bit <= 11'h400;
-                            center_code <= '0;
-                            center_best <= center_preset;
-                            search_best_error <= '1;
-                            search_phase <= 2'd0;
+                    if (search_done) begin
+                        band <= 4'(search_after.best);
+                        if (search_after.best_error > 12'(BAND_TOLERANCE)) begin
+                            search <= search_start(11'h400);
                             state <= CENTER_TRY;
                         end else begin
                             code <= gain_of[slot];
@@ -415,15 +425,14 @@ module ctrl_seq #(
 
                 // Centering search in the chosen band, when even that band
                 // misses the ratio at the stored code (an end band at an
-                // extreme corner). A higher code runs faster, so the search
-                // keeps a bit while the count stays at or below the window.
-                // The band tolerance still holds at the code found.
+                // extreme corner). The band tolerance still holds at the
+                // code found.
                 CENTER_TRY: begin
                     {en, run, rst_div} <= 3'b100;
                     {rst_main_request, rst_pfd2} <= 2'b11;
                     {trim_track, center_track, gear} <= '0;
                     center_load <= 1'b1;
-                    center_preset <= (search_phase == 2'd0) ? (center_code | center_bit) : center_code;
+                    center_preset <= search_trial;
                     measure_ring <= 1'b0;
                     after_measure <= CENTER_DECIDE;
                     timer <= '0;
@@ -431,30 +440,12 @@ module ctrl_seq #(
                 end
 
                 CENTER_DECIDE: begin
-                    if (error_now < search_best_error) begin
-                        search_best_error <= error_now;
-                        center_best <= center_preset;
-                    end
+                    search <= search_after;
                     state <= CENTER_TRY;
-                    case (search_phase)
-                        2'd0: begin
-                            if (measured <= BAND_TARGET)
-                                center_code <= center_code | center_bit;
-                            center_bit <= center_bit >> 1;
-                            if (center_bit == 11'h001)
-                                search_phase <= 2'd1;
-                        end
-                        2'd1: begin
-                            search_phase <= 2'd2;
-                            if (center_code != 11'h7ff)
-                                center_code <= center_code + 1'b1;
-                        end
-                        default: ;
-                    endcase
-                    if (search_phase != 2'd0 && (search_phase == 2'd2 || center_code == 11'h7ff)) begin
+                    if (search_done) begin
                         center_load <= 1'b1;
-                        center_preset <= (error_now < search_best_error) ? center_preset : center_best;
-                        if (error_now > 12'(BAND_TOLERANCE) && search_best_error > 12'(BAND_TOLERANCE)) begin
+                        center_preset <= search_after.best;
+                        if (search_after.best_error > 12'(BAND_TOLERANCE)) begin
                             band_failed <= 1'b1;
                             state <= FAIL;
                         end else begin
@@ -626,10 +617,7 @@ module ctrl_seq #(
                         state <= OFF;
                     else if (calibrate) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
-                        search_bit <= 8'h80;
-                        search_code <= 8'h00;
-                        search_best_error <= '1;
-                        search_phase <= 2'd0;
+                        search <= search_start(11'h080);
                         state <= TRIM_TRY;
                     end else if (standby) begin
                         {en, run, gear} <= '0;
@@ -710,10 +698,7 @@ module ctrl_seq #(
                     else if (calibrate) begin
                         {band_failed, gain_failed, itrim_failed} <= '0;
                         bias_en <= 1'b1;
-                        search_bit <= 8'h80;
-                        search_code <= 8'h00;
-                        search_best_error <= '1;
-                        search_phase <= 2'd0;
+                        search <= search_start(11'h080);
                         state <= TRIM_TRY;
                     end
                 end
