@@ -464,8 +464,13 @@ module ctrl_seq #(
                 // on the output side), and PFD2 at the next rising edge. That
                 // is half a period before the first delayed ring edge, so PFD2
                 // never sees a reference edge without its partner.
+                // The main ring is stopped here, not before. A ring left
+                // running meets the divider's release at any phase, which
+                // puts up to a whole output period (3.3 ns at N = 6) into the
+                // first main pulse. Stopped any earlier, a hop's new ratio
+                // would reach a divider with no clock to take it.
                 RESTART_STOP: begin
-                    {run, gear} <= '0;
+                    {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
                     {trim_track, center_track} <= '0;
                     if (timer >= 16'd2) begin

@@ -163,6 +163,7 @@ module ctrl_tb;
     always @(negedge gear) gear_fall = $realtime;
 
     task automatic check_restart(input string name);
+        $display("%s: first main pulse %.3f ns", name, first_error_ns);
         check({name, ": ring and divider start together"}, div_release == run_rise);
         check({name, ": start on a rising edge"}, run_on_rise);
         check({name, ": main PFD half a period later"}, main_release == run_rise + PERIOD / 2.0);
