@@ -205,8 +205,9 @@ module ctrl_seq #(
         return next;
     endfunction
 
-    // A higher trim or centering code runs faster, a higher band slower, so
-    // a bit is kept while the count stays on the slow side of its window.
+    // A higher trim or centering code runs faster, so its bit is kept while
+    // the count stays at or below the window. A higher band runs slower, so
+    // its bit is kept while the count stays at or above it.
     always_comb begin
         search_keep = measured >= BAND_TARGET;
         search_last = 11'h00f;
