@@ -232,8 +232,10 @@ module ctrl_seq #(
     assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
     assign busy = !(state == OFF || state == RUN || state == STANDBY || state == FAIL);
     assign lock_enable = state == RUN;
+    // The boost holds off while PFD2 is wide. The main ring is then far from
+    // its stored frequency and its pull-in, not the ring's trim, sets wide.
     assign trim_boost = state == RUN && waking && since_restart >= 16'(WAKE_FROM)
-                        && since_restart < 16'(WAKE_CYCLES) && wide_seen;
+                        && since_restart < 16'(WAKE_CYCLES) && wide_seen && !wide2_seen;
 
     // gain walk
     assign too_slow = gain_sum > GAIN_TARGET_SUM;
