@@ -118,9 +118,7 @@ if t2 > t1
   let f_mhz = ncyc/(t2 - t1)/1e6
   meas tran i_dd avg i(vdd) from=t1 to=t2
   let i_ma = -i_dd*1e3
-  meas tran vctl avg v(ictl_p) from=t1 to=t2
-  let vctl_v = vctl
-  print f_mhz i_ma vctl_v
+  print f_mhz i_ma
 else
   echo "point_a_failed = 1"
 end
@@ -138,9 +136,7 @@ if npoints > 1
     let f_b_mhz = ncyc/(t2 - t1)/1e6
     meas tran i_dd avg i(vdd) from=t1 to=t2
     let i_b_ma = -i_dd*1e3
-    meas tran vctl avg v(ictl_p) from=t1 to=t2
-    let vctl_b_v = vctl
-    print f_b_mhz i_b_ma vctl_b_v
+    print f_b_mhz i_b_ma
   else
     echo "point_b_failed = 1"
   end
@@ -159,9 +155,7 @@ if npoints > 2
     let f_c_mhz = ncyc/(t2 - t1)/1e6
     meas tran i_dd avg i(vdd) from=t1 to=t2
     let i_c_ma = -i_dd*1e3
-    meas tran vctl avg v(ictl_p) from=t1 to=t2
-    let vctl_c_v = vctl
-    print f_c_mhz i_c_ma vctl_c_v
+    print f_c_mhz i_c_ma
   else
     echo "point_c_failed = 1"
   end
@@ -180,9 +174,7 @@ if npoints > 3
     let f_d_mhz = ncyc/(t2 - t1)/1e6
     meas tran i_dd avg i(vdd) from=t1 to=t2
     let i_d_ma = -i_dd*1e3
-    meas tran vctl avg v(ictl_p) from=t1 to=t2
-    let vctl_d_v = vctl
-    print f_d_mhz i_d_ma vctl_d_v
+    print f_d_mhz i_d_ma
   else
     echo "point_d_failed = 1"
   end

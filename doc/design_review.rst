@@ -283,8 +283,10 @@ schematic, from the runs named there, by hand unless CI is named.
        Looser tolerances were tried and rejected because they moved the phase
        error.
      - Loop bench prints ``cpu_s``: 2,786, 2,534 and 3,066 s by hand. Still
-       over 30 minutes a corner, and the two-run split is not built
-       (``dr10_cpu``); attempts in ``doc/notes/loop-cpu.md``.
+       over 30 minutes a corner. The two-run split was built and run at every
+       corner by hand, and not kept: its settling run costs half the full run
+       and does not hold lock at tt (``dr10_cpu``; attempts in
+       ``doc/notes/loop-cpu.md`` and ``doc/notes/loop-two-run-split.md``).
    * - R3-8
      - The 10 µA bias sink's noise reaches the output times about 1.2 µs.
      - fatal

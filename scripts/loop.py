@@ -1,5 +1,4 @@
-"""Loop bench at N = 12: block runs for the presets, the settling run with the main ring,
-divider and output buffer fitted at the corner, then ten reference cycles on transistors."""
+"""Loop bench: block runs for the presets, then the whole transistor loop at N = 12."""
 
 import argparse
 import math
@@ -7,13 +6,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
-import numpy as np  # noqa: E402
 import params as block_params  # noqa: E402
 import osc  # noqa: E402
 import sim  # noqa: E402
@@ -28,28 +27,16 @@ FILTER = sim.ROOT / "benches" / "filter.sp"
 FRAC_BITS = 18
 MID = 0.012
 KT_SWING = 0.05
-# the osc deck's tref, which turns a PFD2 offset into a V-to-I input
-OSC_TREF = 20e-9
 STANDIN = sim.ROOT / "benches" / "standin"
 
 # loop timing: the integrating ring starts on a reference rising edge, its
 # delayed edge meets the reference falling edge 1.5 periods later
-T_RUN = 400e-9
+T_RUN = 100e-9
 T_EN = 10e-9
 RUN_TIME = 4e-6
 SETTLED = 1e-6
 PHASE_STEP = 2e-9
 FIRST_PULSE_MAX = 3e-9
-
-# two-run split: the settling run has a behavioural main ring, divider and
-# output buffer fitted at the corner, then a reference frequency step; the
-# transistor run starts in lock and lasts ten reference cycles
-SETTLE_STANDINS = ("main_ring", "divider", "out_buffer")
-STEP_PPM = 1000
-STEP_TIME = 2e-6
-T_RUN_TRANSISTOR = 100e-9
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_OFFSET = 1e-9
 
 # crossover after gain trim, the controller's 1 MHz gain count
 CROSSOVER = 1.0e6
@@ -225,58 +212,27 @@ def swap_standins(cells_text, names):
     return cells_text
 
 
-def first_edge(t_run):
-    return t_run + 2 * T_REF
+FIRST_EDGE = T_RUN + 2 * T_REF
 
 
-def loop_params(presets, div_latency_cycles, f_out, shift=0.0, run_time=RUN_TIME, t_run=T_RUN,
-                phase_step=PHASE_STEP):
-    """Deck parameters for the sequence. The first divider edge is placed phase_step
+def loop_params(presets, div_latency_cycles, f_out, shift=0.0, run_time=RUN_TIME):
+    """Deck parameters for the sequence. The first divider edge is placed PHASE_STEP
     after the reference edge two periods after the ring start, and shift moves the
     main ring's start and the divider's release together.
 
     The main PFD is released on the reference falling edge before that divider edge.
     Released earlier, the reference edge before it would set UP for a whole cycle."""
-    t_div = first_edge(t_run) + phase_step - div_latency_cycles / f_out + shift
+    t_div = FIRST_EDGE + PHASE_STEP - div_latency_cycles / f_out + shift
     params = dict(presets)
     params.update({
         "t_en": f"{T_EN + shift:.6g}",
-        "t_run": f"{t_run:.4g}",
+        "t_run": f"{T_RUN:.4g}",
         "t_div": f"{t_div:.6g}",
-        "t_main": f"{t_run + 1.5 * T_REF:.4g}",
-        "t_pfd2": f"{t_run + 1.25 * T_REF:.4g}",
-        "tstop": f"{t_run + run_time:.6g}",
+        "t_main": f"{T_RUN + 1.5 * T_REF:.4g}",
+        "t_pfd2": f"{T_RUN + 1.25 * T_REF:.4g}",
+        "tstop": f"{T_RUN + run_time:.6g}",
     })
     return params
-
-
-def reference_source(vdd, tstop, step_at=None, step_ppm=0.0, redge=100e-12):
-    """The deck's reference as a PWL source, edge for edge the same as its pulse
-    source, with the period shortened by step_ppm from the first edge at step_at."""
-    points = [(0.0, 0.0)]
-    edge, period = 20e-9, T_REF
-    while edge < tstop:
-        if step_at is not None and edge >= step_at:
-            period = T_REF / (1 + step_ppm * 1e-6)
-        half = period / 2
-        points += [(edge, 0.0), (edge + redge, vdd), (edge + half, vdd), (edge + half + redge, 0.0)]
-        edge += period
-    lines = ["vref refsrc 0 pwl("]
-    for index in range(0, len(points), 4):
-        lines.append("+ " + " ".join(f"{time:.12g} {value:.6g}" for time, value in points[index:index + 4]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
-def deck_text(vdd, tstop, step_at=None):
-    """Loop deck with the reference stepped at step_at."""
-    text = DECK.read_text()
-    if step_at is not None:
-        pulse = re.compile(r"^vref refsrc 0 pulse\(.*\)$", re.M)
-        if not pulse.search(text):
-            raise PresetError("loop deck has no pulse reference to replace")
-        text = pulse.sub(lambda _: reference_source(vdd, tstop, step_at, STEP_PPM), text, count=1)
-    return text
 
 
 def first_divider_error(path, vdd):
@@ -293,125 +249,39 @@ def first_divider_error(path, vdd):
     return float(errors[0])
 
 
-def aligned_run(rundir, header, cells, presets, f_out, overrides, t_run, phase_step, run_time,
-                step_at=None):
-    """A short run finds where the divider's first edge lands, then the main ring's
-    start and the divider's release move together by the difference and the rest
-    of the sequence stays where it was. Returns the run folder and its CPU."""
-    before = trim_fit.cpu_seconds()
-    stop = t_run + run_time
-    aligndir = sim.prepare(rundir / "align", header, cells)
-    vdd = sim.corner_vdd(aligndir)
-    text = deck_text(vdd, stop, step_at)
-    build_logic(aligndir)
-    params = loop_params(presets, RATIO, f_out, t_run=t_run, phase_step=phase_step)
-    params.update(overrides)
-    params["tstop"] = f"{first_edge(t_run) + T_REF / 4:.6g}"
-    sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", text, params))
-    unaligned = first_divider_error(aligndir / "loop_wave.txt", vdd)
-
-    loopdir = sim.prepare(rundir / "loop", header, cells)
-    build_logic(loopdir)
-    params = loop_params(presets, RATIO, f_out, shift=phase_step - unaligned, run_time=run_time,
-                         t_run=t_run, phase_step=phase_step)
-    params.update(overrides)
-    sim.run(loopdir, sim.write_deck(loopdir, "loop.sp", text, params))
-    return loopdir, vdd, unaligned, trim_fit.cpu_seconds() - before
-
-
-def ring_fit(rundir, header, cells, standin_cells, band, center, target, vdd):
-    """Main ring frequency against v(ictl_p) at the run's band and centering code.
-    The transistor ring gives the frequency at three V-to-I inputs (mid-range and
-    KT_SWING either side) and the stand-in, whose starvers load the V-to-I alike
-    but never kick it, gives v(ictl_p) at the same inputs. An exact quadratic
-    through the three pairs is the stand-in's tuning law."""
-    offset = KT_SWING * OSC_TREF / vdd
-    params = dict(band=band, npoints=3, vinp=MID, vinn=MID, fest=f"{target:.4g}",
-                  center_a=center, center_b=center, center_c=center,
-                  offset_a=0, offset_b=f"{offset:.4g}", offset_c=f"{-offset:.4g}")
-    points = {}
-    for name, netlist in (("ring_fit", cells), ("ring_fit_standin", standin_cells)):
-        folder = sim.prepare(rundir / name, header, netlist)
-        values = sim.run(folder, sim.write_deck(folder, osc.DECK.name, osc.DECK.read_text(), params))
-        keys = ["f_mhz", "vctl_v", "f_b_mhz", "vctl_b_v", "f_c_mhz", "vctl_c_v"]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise PresetError(f"osc deck printed no {', '.join(missing)}, see {folder}")
-        points[name] = values
-    freqs = np.array([points["ring_fit"][key] for key in ("f_mhz", "f_b_mhz", "f_c_mhz")]) * 1e6
-    volts = np.array([points["ring_fit_standin"][key] for key in ("vctl_v", "vctl_b_v", "vctl_c_v")])
-    if not (freqs[1] > freqs[0] > freqs[2]):
-        raise PresetError(f"ring frequency is not monotonic in the V-to-I input: {freqs / 1e6} MHz")
-    if np.min(np.abs(np.diff(np.sort(volts)))) < 1e-6:
-        raise PresetError(f"v(ictl_p) does not move with the V-to-I input: {volts} V")
-    k2, k1, f0 = np.polyfit(volts - volts[0], freqs, 2)
-    return {"f0": f0, "v0": volts[0], "k1": k1, "k2": k2}
-
-
-def fitted_cells(cells_text, fit):
-    """Cell netlist with the main ring, divider and output buffer replaced by stand-ins,
-    the main ring's tuning law set from fit."""
-    text = swap_standins(cells_text, SETTLE_STANDINS)
-    line = re.compile(r"^\.param f0=\S+ v0=\S+ k1=\S+ k2=\S+$", re.M)
-    if len(line.findall(text)) != 1:
-        raise PresetError("main ring stand-in has no single tuning-law .param line")
-    law = f".param f0={fit['f0']:.9g} v0={fit['v0']:.9g} k1={fit['k1']:.9g} k2={fit['k2']:.9g}"
-    return line.sub(law, text, count=1)
-
-
-def lock_window_figures(wave, vdd, t_run, stop):
-    """Lock verdict, phase errors and the first main pulse of a run, judged over
-    the SETTLED before stop."""
-    half = vdd / 2
-    ref_edges = measure.crossings(wave["time"], wave["ref_p"], half, rising=True)
-    div_edges = measure.crossings(wave["time"], wave["div"], half, rising=True)
-    _, first_width = measure.first_pulse(wave["time"], wave["up_main"], wave["dn_main"], half,
-                                         t_run + 1.5 * T_REF)
-    times, errors = measure.phase_errors(ref_edges, div_edges, T_REF)
-    before = times <= stop
-    lock = measure.lock_figures(ref_edges, times[before], errors[before], stop - SETTLED, stop)
-    figures = {
-        "settle_locked": lock["locked"],
-        "static_phase_error_ps": abs(lock["mean_s"]) * 1e12,
-        "phase_deviation_ps": lock["deviation_s"] * 1e12,
-        "initial_phase_error_ps": errors[0] * 1e12 if errors.size else math.nan,
-        "first_pulse_ns": first_width * 1e9,
-        "settling_us": (measure.settling_time(times[before], errors[before], lock["mean_s"]) - t_run) * 1e6,
-    }
-    return figures, times, errors, lock["mean_s"]
-
-
-WAVE = ["ref_p", "div", "clk_out", "idd", "up_main", "dn_main"]
-
-
-def transistor_figures(wave, vdd, t_run, offset, settled_mean):
-    """Ten reference cycles on transistors, started in lock with the divider offset
-    late: every cycle counts RATIO output edges, the loop pulls the error back
-    toward its settled value, and power and spur over the last half."""
+def figures_from_wave(path, vdd, run_time=RUN_TIME):
+    wave = measure.read_wrdata(path, ["ref_p", "div", "clk_out", "idd", "up_main", "dn_main"])
     half = vdd / 2
     ref_edges = measure.crossings(wave["time"], wave["ref_p"], half, rising=True)
     div_edges = measure.crossings(wave["time"], wave["div"], half, rising=True)
     out_edges = measure.crossings(wave["time"], wave["clk_out"], half, rising=True)
+    _, first_width = measure.first_pulse(wave["time"], wave["up_main"], wave["dn_main"], half,
+                                         T_RUN + 1.5 * T_REF)
+    stop = T_RUN + run_time
+    start = stop - SETTLED
     times, errors = measure.phase_errors(ref_edges, div_edges, T_REF)
-    if errors.size < TRANSISTOR_CYCLES:
-        raise measure.MeasureError(f"transistor run has {errors.size} divider edges, "
-                                   f"not {TRANSISTOR_CYCLES}")
-    counts = [int(np.count_nonzero((out_edges >= a) & (out_edges < b)))
-              for a, b in zip(div_edges[:-1], div_edges[1:])]
-    first = errors[0] - settled_mean
-    last = errors[-1] - settled_mean
-    correction = math.copysign(1.0, offset) * (first - last)
-    stop = wave["time"][-1]
-    start = stop - TRANSISTOR_CYCLES / 2 * T_REF
-    return {
-        "transistor_count_min": min(counts), "transistor_count_max": max(counts),
-        "transistor_first_error_ps": errors[0] * 1e12, "transistor_last_error_ps": errors[-1] * 1e12,
-        "transistor_correction_ps": correction * 1e12,
-        "transistor_ok": int(min(counts) == max(counts) == RATIO and correction > 0 and first * offset > 0),
+    lock = measure.lock_figures(ref_edges, times, errors, start, stop)
+    figures = {
+        "locked": lock["locked"],
+        "static_phase_error_ps": abs(lock["mean_s"]) * 1e12,
+        "phase_deviation_ps": lock["deviation_s"] * 1e12,
+        "initial_phase_error_ps": errors[0] * 1e12 if errors.size else math.nan,
+        "first_pulse_ns": first_width * 1e9,
+        "settling_us": (measure.settling_time(times, errors, lock["mean_s"]) - T_RUN) * 1e6,
         "spur_dbc": measure.spur_dbc(out_edges, F_REF, start, stop),
         "power_mw": measure.average_power(wave["time"], wave["idd"], vdd, start, stop) * 1e3,
-        "f_out_mhz": (len(out_edges[out_edges >= start]) - 1) / (out_edges[-1] - out_edges[out_edges >= start][0]) / 1e6,
+        "f_out_mhz": (len(out_edges[(out_edges >= start) & (out_edges <= stop)]) - 1)
+        / (out_edges[out_edges <= stop][-1] - out_edges[out_edges >= start][0]) / 1e6,
     }
+    return figures
+
+
+def model_params(rundir, corner, log, keep=None):
+    """Parameter file of the model from the block benches on this run's netlist."""
+    values = block_params.measure(rundir / "blocks", corner, log=log, keep=keep)
+    path = rundir / "params.txt"
+    block_params.write(values, path, rundir / "params.json")
+    return path
 
 
 def bench_failures(figures):
@@ -428,28 +298,6 @@ def bench_failures(figures):
     return failures
 
 
-def model_params(rundir, corner, log, keep=None):
-    """Parameter file of the model from the block benches on this run's netlist."""
-    values = block_params.measure(rundir / "blocks", corner, log=log, keep=keep)
-    path = rundir / "params.txt"
-    block_params.write(values, path, rundir / "params.json")
-    return path
-
-
-def step_figures(params_path, presets, times, errors, mean, step_at, step_time, builddir):
-    """The settling run after its reference frequency step against the model through
-    the same step, edge by edge from the step."""
-    after = times >= step_at
-    model_times, model_errors = model.frequency_step(
-        params_path, presets, STEP_PPM, step_at * 1e6, (step_at + step_time) * 1e6, builddir=builddir)
-    count = min(model_times.size, int(np.count_nonzero(after)))
-    run_times = times[after][:count] - step_at
-    if count < 16 or np.max(np.abs(model_times[:count] - run_times)) > T_REF / 4:
-        raise PresetError("the model's and the settling run's edges after the step do not line up")
-    return {"frequency_step_error_pct": model.step_error_pct(model_errors[:count], errors[after][:count]),
-            "step_peak_error_ps": float(np.max(np.abs(errors[after] - mean))) * 1e12}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="run by hand at this corner")
@@ -457,22 +305,20 @@ def main(argv=None):
     parser.add_argument("--standin", default="", help="bring-up: blocks replaced by stand-ins")
     parser.add_argument("--preset", action="append", default=[], help="bring-up: NAME=VALUE deck parameter")
     parser.add_argument("--no-blocks", action="store_true", help="bring-up: skip the block runs, fixed presets")
-    parser.add_argument("--no-model", action="store_true", help="bring-up: no model beside the runs")
+    parser.add_argument("--no-model", action="store_true", help="bring-up: no model beside the run")
     parser.add_argument("--band-offset", type=int, default=0, help="run with the band K steps off its best")
-    parser.add_argument("--run-time", type=float, default=RUN_TIME * 1e6, help="settling run after the ring start, in us")
-    parser.add_argument("--step-time", type=float, default=STEP_TIME * 1e6, help="run after the frequency step, in us")
+    parser.add_argument("--run-time", type=float, default=RUN_TIME * 1e6, help="loop run after the ring start, in us")
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="block runs at once")
     args = parser.parse_args(argv)
     run_time = args.run_time * 1e-6
-    step_time = args.step_time * 1e-6
     if run_time < SETTLED + 5 * T_REF:
         parser.error(f"a run of {args.run_time} us leaves no settled window of {SETTLED * 1e6:g} us")
 
-    rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/loop").resolve()
-    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
+    rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/loop")
     standins = [name for name in args.standin.split(",") if name]
     if args.corner:
-        header, cells = sim.hand_header(args.corner), sim.hand_cells(BLOCKS)
+        blocks = [name for name in BLOCKS if name not in standins]
+        header, cells = sim.hand_header(args.corner), sim.hand_cells(blocks)
     else:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -480,10 +326,11 @@ def main(argv=None):
         cells = swap_standins(cells, standins)
 
     overrides = dict(item.split("=", 1) for item in args.preset)
+    log = lambda line: print(line, file=sys.stderr)  # noqa: E731
     before = trim_fit.cpu_seconds()
     params_path, blocks = None, {}
     if not args.no_model:
-        params_path = model_params(rundir, args.corner, log, blocks)
+        params_path = model_params(rundir.resolve(), args.corner, log, blocks)
         if standins:
             blocks = {}
     if args.no_blocks:
@@ -493,46 +340,52 @@ def main(argv=None):
     else:
         presets, figures, f_band = corner_presets(rundir, header, cells, band_offset=args.band_offset,
                                                   log=log, jobs=args.jobs, blocks=blocks)
-    prepared = sim.prepare(rundir / "corner", header, cells)
-    vdd = sim.corner_vdd(prepared)
-    fit = ring_fit(rundir, header, cells, swap_standins(cells, SETTLE_STANDINS), presets["band"],
-                   presets["center"], f_band, vdd)
-    figures.update({f"ring_fit_{key}": value for key, value in fit.items()})
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
+    div_latency = RATIO
+    f_out = f_band
 
-    # settling run, then the reference frequency step
-    step_at = T_RUN + run_time
-    settledir, vdd, unaligned, cpu = aligned_run(
-        rundir / "settle", header, fitted_cells(cells, fit), presets, f_band, overrides,
-        T_RUN, PHASE_STEP, run_time + step_time, step_at=step_at)
-    figures["settle_unaligned_error_ps"] = unaligned * 1e12
-    figures["settle_cpu_s"] = cpu
-    wave = measure.read_wrdata(settledir / "loop_wave.txt", WAVE)
-    settle, times, errors, mean = lock_window_figures(wave, vdd, T_RUN, step_at)
+    # The divider's first edge lands at an unknown phase of its clock. A short run
+    # finds it, then the main ring's start and the divider's release move together
+    # by the difference and the rest of the sequence stays where it was.
+    before = trim_fit.cpu_seconds()
+    aligndir = sim.prepare(rundir / "align", header, cells)
+    vdd = sim.corner_vdd(aligndir)
+    build_logic(aligndir)
+    params = loop_params(presets, div_latency, f_out)
+    params.update(overrides)
+    params["tstop"] = f"{FIRST_EDGE + T_REF / 4:.6g}"
+    sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", DECK.read_text(), params))
+    unaligned = first_divider_error(aligndir / "loop_wave.txt", vdd)
+    shift = PHASE_STEP - unaligned
+    figures["unaligned_error_ps"] = unaligned * 1e12
+    figures["align_cpu_s"] = trim_fit.cpu_seconds() - before
 
-    figures.update(settle)
+    loopdir = sim.prepare(rundir / "loop", header, cells)
+    build_logic(loopdir)
+    params = loop_params(presets, div_latency, f_out, shift=shift, run_time=run_time)
+    params.update(overrides)
+    deck = sim.write_deck(loopdir, "loop.sp", DECK.read_text(), params)
+    before = trim_fit.cpu_seconds()
+    started = time.time()
+    sim.run(loopdir, deck)
+    cpu = trim_fit.cpu_seconds() - before
+    figures.update(figures_from_wave(loopdir / "loop_wave.txt", vdd, run_time))
+    figures["cpu_s"] = cpu
+    figures["cpu_s_per_us"] = cpu / (T_RUN + run_time) * 1e-6
+    figures["wall_s"] = time.time() - started
+
+    # the model from the same presets and start
     failures = []
     if params_path is not None:
-        inside = times <= step_at
+        wave = measure.read_wrdata(loopdir / "loop_wave.txt", ["ref_p", "div"])
+        ref_edges = measure.crossings(wave["time"], wave["ref_p"], vdd / 2, rising=True)
+        div_edges = measure.crossings(wave["time"], wave["div"], vdd / 2, rising=True)
+        times, errors = measure.phase_errors(ref_edges, div_edges, T_REF)
         try:
             figures["phase_step_error_pct"], _, _ = model.phase_step_agreement(
-                params_path, presets, times[inside], errors[inside], T_RUN, builddir=rundir / "model")
-            figures.update(step_figures(params_path, presets, times, errors, mean, step_at, step_time,
-                                        rundir / "model"))
-        except (model.ModelError, PresetError) as error:
-            failures.append(f"model beside the settling run: {error}")
-
-    # Ten reference cycles on transistors, started in lock with the divider late.
-    # The ripple filter forgets its state within a cycle, so the lock presets and
-    # the settled phase error are the whole lock state.
-    tr_dir, vdd, unaligned, cpu = aligned_run(
-        rundir / "transistor", header, cells, presets, f_band, overrides, T_RUN_TRANSISTOR,
-        mean + TRANSISTOR_OFFSET, (TRANSISTOR_CYCLES + 2.25) * T_REF)
-    figures["transistor_cpu_s"] = cpu
-    tr_wave = measure.read_wrdata(tr_dir / "loop_wave.txt", WAVE)
-    figures.update(transistor_figures(tr_wave, vdd, T_RUN_TRANSISTOR, TRANSISTOR_OFFSET, mean))
-    figures["locked"] = int(settle["settle_locked"] and figures["transistor_ok"])
-    figures["cpu_s"] = trim_fit.cpu_seconds() - before
+                params_path, presets, times, errors, T_RUN, builddir=(rundir / "model").resolve())
+        except model.ModelError as error:
+            failures.append(f"model beside the transistor run: {error}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
