@@ -43,6 +43,7 @@ The revised blocks are in the signed-off netlist, and the whole loop locks on tr
 | line shares r_D up/down, r_I/r_D | 0.97/0.95, 0.029 | 0.85/0.89, 0.028 | 0.97/0.92, 0.034 | about 0.9, within 10 % | vcdl bench by hand, schematic |
 | ripple filter pole, delay | 10.9 MHz, 14.7 ns | 9.0 MHz, 17.7 ns | 13.2 MHz, 12.1 ns | at most 13.5 MHz | filter deck by hand, schematic |
 | CPU of the transistor lock run | 2,786 s | 2,534 s | 3,066 s | 15 min (DR-10) | loop bench by hand |
+| model against the transistor lock run, phase step | 20.0 % | 37.2 % | 11.7 % | at most 20 % | the loop bench's model comparison fed the waveforms and parameter files of the last CI run, by hand, model against schematic |
 | gain code after trim, N = 6 / 12 | 4 / 4 | 5 / 5 | 3 / 3 | | model bench by hand, model |
 | bandwidth N = 6 / 12, whole reference | 0.92 / 0.91 MHz | 0.79 / 0.78 MHz | 1.63 / 1.61 MHz | 1 to 3 MHz | model bench by hand, model |
 | peaking N = 6 / 12, whole reference | 0.13 / 0.18 dB | 0 / 0.03 dB | 2.65 / 2.67 dB | at most 2 dB | model bench by hand, model |
@@ -53,6 +54,7 @@ The revised blocks are in the signed-off netlist, and the whole loop locks on tr
 | output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.7 % | 47.9 to 48.6 % | 45 to 55 % | buffer bench by hand, schematic |
 | output duty cycle, 20 mismatch samples at tt | 47.2 to 49.3 % | | | 45 to 55 % | buffer bench, CI run, schematic |
 | controller testbench | 184 checks (stand-in) and 177 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
+| controller testbench around the model with the corner's parameters | 177 checks, 0 failed | 177, 0 failed | 177, 0 failed | 0 failures | controller bench by hand on the parameter files of the last CI run, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
 
 Two changes made the revised core lock. The integrator trim preset is now corrected with the ring and line driven by the transistor detector and pulse generator as in lock (`doc/notes/loop-lock-preset.md`), because the pulse generator's common offset shifts the locked ring by 100 to 700 ppm. The V-to-I's pair now stays saturated at the loop's operating point and its degeneration is an rhigh resistor, which brought K_t at slow from 3.6 to 5.5 MHz/ns (`doc/notes/v2i-pair-headroom.md`), and the line's inverters were resized so that both steering signs agree within 5 % (`doc/notes/vcdl-su-share-corners.md`). The start still swings from +2 ns to about -3.8 ns before it settles, and at tt the phase error drifts by about 120 ps/µs at the end of the run (`loop_start_transient` in `signoff/pending`).
@@ -66,6 +68,8 @@ The lock transient of a hand run at tt (phase error at each reference edge and t
 ![tuning curves](doc/tuning_curves.png)
 
 ![phase noise by source](doc/phase_noise.png)
+
+Every block's shortest bench also ran once at the four crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). The main ring, line, output buffer and V-to-I keep working there, and the figures that miss (K_t at slow and cold, the centering span at fast and hot, one band step at slow and cold, the line's D/T at fast and hot) are listed with their notes (`doc/notes/crossings.md`). The two-run split of the lock run was built and tried at every corner and not kept (`doc/notes/loop-two-run-split.md`).
 
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason. The review of the plan and its status are in `doc/design_review.rst`, the register map in `rtl/registers.md`, the jitter estimate in `doc/jitter.md`, and the failures met on the way, each with its cause and fix, in `doc/notes/`.
 
