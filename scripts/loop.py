@@ -165,7 +165,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2, blocks=Non
         poles = filter_poles()
         fit, line = first.result()
 
-    vdd = sim.corner_vdd(rundir / "vcdl")
+    vdd = sim.corner_vdd(sim.prepare(rundir / "corner", header, cells))
     offset = 2 * KT_SWING / vdd * T_REF
     k_t = (high - low) / offset
     wanted = gain_code(k_t, line["r_d"])

@@ -6,12 +6,12 @@ The settling run replaced the main ring, the divider and the output buffer by st
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| settling run, worst distance from the mean in the last 1 µs | 167 ps (not locked) | 38 ps | FAST_DEV |
-| settling run, static phase error | 562 ps | 6 ps | FAST_STATIC |
-| settling run, settled by | 3.98 µs | 1.52 µs | FAST_SETTLED |
-| ten transistor cycles, output edges a cycle | 12 | 12 | FAST_COUNT |
-| ten transistor cycles, first and last error | +0.43 and -3.19 ns | +1.01 and -2.46 ns | FAST_ERR |
-| CPU, whole bench | 4,099 s | 4,173 s | FAST_CPU |
+| settling run, worst distance from the mean in the last 1 µs | 167 ps (not locked) | 38 ps | 53 ps |
+| settling run, static phase error | 562 ps | 6 ps | 606 ps |
+| settling run, settled by | 3.98 µs | 1.52 µs | 2.50 µs |
+| ten transistor cycles, output edges a cycle | 12 | 12 | 12 |
+| ten transistor cycles, first and last error | +0.43 and -3.19 ns | +1.01 and -2.46 ns | +0.37 and -4.33 ns |
+| CPU, whole bench | 4,099 s | 4,173 s | 4,466 s |
 | CPU of the signed-off bench (full transistor run) | 3,973 s | 3,632 s | 4,425 s |
 
 All runs are the loop bench by hand on the schematic. Three findings made us keep the full transistor run.
@@ -20,4 +20,4 @@ All runs are the loop bench by hand on the schematic. Three findings made us kee
 - At tt the settling run does not hold lock. Its phase error wanders by ±180 ps with a period of about 3 µs around -560 ps. The full transistor run at tt has the same slow mode at a smaller size (77 ps, a tail drift of 120 ps/µs), so the stand-in changes the loop enough to move a marginal corner across the limit. We did not find which difference does it; the stand-in reacts at once to v(ictl_p), while the ring's starved supply nodes filter it.
 - Ten cycles started "in lock" are not in lock. The rings start with the run and the start transient moves the error by 3.6 ns in ten cycles, so these cycles show the count and the sign but nothing of the locked loop. The power and spur of those cycles are those of the start, not of lock.
 
-With a frequency step of its own (about 2 µs more of settling run), the settling run plus the transistor cycles took 4,099 s at tt, the same as the full run. Because benches share no results, a separate step bench would repeat the block runs of the loop bench (about 1,400 s a corner with the model's parameters) and a settling run, which the CPU budget cannot take either. The step therefore stays unbuilt (`step_bench`, `spanlock:spec:model_frequency_step`).
+With a frequency step of its own (about 2 µs more of settling run), the settling run plus the transistor cycles took 4,099 to 4,466 s, as much as the full run. Because benches share no results, a separate step bench would repeat the block runs of the loop bench (about 1,400 s a corner with the model's parameters) and a settling run, which the CPU budget cannot take either. The step therefore stays unbuilt (`step_bench`, `spanlock:spec:model_frequency_step`).
