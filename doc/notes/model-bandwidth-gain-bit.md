@@ -6,7 +6,7 @@ The model has a 3-bit code, so we emulated a 4-bit code c by the 3-bit code ⌊c
 
 ## Codes and figures at each corner
 
-All figures are on the whole reference, bandwidth in MHz and peaking in dB, with K_t as in each corner's parameter file. The main loop column is the model sweep with the rising edge alone. The chosen code is in the middle of each table, with the codes on either side of it below and above. An odd code has the pulse widths of a 3-bit code, so its pgen_gain is not scaled, and those runs repeat the figures of the third attempt (for example 1.61 MHz and 2.67 dB at fast and N = 12 with code 7).
+All figures are on the whole reference, bandwidth in MHz and peaking in dB, with K_t as in each corner's parameter file. The main loop column is the model sweep with the rising edge alone. The chosen code sits in the middle of each table, between the next lower and the next higher code. An odd code has the pulse widths of a 3-bit code, so its pgen_gain is not scaled, and those runs repeat the figures of the third attempt (for example 1.61 MHz and 2.67 dB at fast and N = 12 with code 7).
 
 tt (pgen_gain 1.000, r_D 0.963, code 8 emulated by code 4 and pgen_gain 0.900):
 
@@ -43,7 +43,7 @@ fast (pgen_gain 1.023, r_D 0.944, code 8 emulated by code 4 and pgen_gain 0.921)
 
 The fourth bit does what it should for k_s r_D. Every corner lands within 3.5 % of the aim, where the 3-bit trim gave 0.60, 0.65 and 0.47. With the chosen codes both rows hold at tt and fast at N = 6 and 12. Slow misses the bandwidth row by 0.04 to 0.06 MHz in the model with its k_s r_D right, because its K_t/f_out of 0.92 to 0.95 %/ns puts the crossover at 0.85 to 0.88 MHz. At slow the code below the aim (0.512) would meet both rows, and at fast the code above it (0.604) would too. An aim of 0.53 would pick codes 8, 9 and 8 and meet both rows at all three corners with today's K_t, but only because of where each corner's r_D happens to fall. A corner whose r_D put it at 0.56 with slow's K_t would still fail.
 
-The model transient gives 0.06 to 0.16 MHz more bandwidth and 0.4 to 0.6 dB more peaking than `closed_loop_whole` at the chosen codes. The half-period term accounts for most of the bandwidth difference and a third to two fifths of the peaking difference, so row 5 should keep being judged on the model transient, as P-2 asks.
+The model transient gives 0.06 to 0.16 MHz more bandwidth and 0.4 to 0.6 dB more peaking than `closed_loop_whole` at the chosen codes. The half-period term accounts for most of the bandwidth difference and a third to two fifths of the peaking difference, so the bandwidth and peaking rows should keep being judged on the model transient, as P-2 asks.
 
 ## Spread of K_t
 
