@@ -43,13 +43,13 @@ The revised blocks are in the signed-off netlist, and the whole loop locks on tr
 | line shares r_D up/down, r_I/r_D | 0.97/0.95, 0.029 | 0.85/0.89, 0.028 | 0.97/0.92, 0.034 | about 0.9, within 10 % | vcdl bench by hand, schematic |
 | ripple filter pole, delay | 10.9 MHz, 14.7 ns | 9.0 MHz, 17.7 ns | 13.2 MHz, 12.1 ns | at most 13.5 MHz | filter deck by hand, schematic |
 | CPU of the transistor lock run | 2,786 s | 2,534 s | 3,066 s | 15 min (DR-10) | loop bench by hand |
-| model against the transistor lock run, phase step | 20.0 % | 37.2 % | 11.7 % | at most 20 % | the loop bench's model comparison fed the waveforms and parameter files of the last CI run, by hand, model against schematic |
-| gain code after trim, N = 6 / 12 | 4 / 4 | 5 / 5 | 3 / 3 | | model bench by hand, model |
-| bandwidth N = 6 / 12, whole reference | 0.92 / 0.91 MHz | 0.79 / 0.78 MHz | 1.63 / 1.61 MHz | 1 to 3 MHz | model bench by hand, model |
-| peaking N = 6 / 12, whole reference | 0.13 / 0.18 dB | 0 / 0.03 dB | 2.65 / 2.67 dB | at most 2 dB | model bench by hand, model |
-| main loop alone, N = 12 | 1.42 MHz, 1.22 dB | 1.32 MHz, 1.21 dB | 1.33 MHz, 1.33 dB | | model bench by hand, model |
-| standby relock | 1.66 µs | 1.86 µs | 1.70 µs | 3 µs | model bench by hand, model |
-| worst ratio hop | 1.96 µs | 1.74 µs | 2.64 µs (12 to 6) | 5 µs | model bench by hand, model |
+| model against the transistor lock run, phase step | 20.0 % | 37.2 % | 11.7 % | at most 20 % | loop bench, CI run, model against schematic |
+| gain code after trim, N = 6 / 12 | 4 / 4 | 5 / 6 | 3 / 3 | | model bench, CI run, model |
+| bandwidth N = 6 / 12, whole reference | 0.92 / 0.91 MHz | 0.79 / 0.42 MHz | 1.63 / 1.61 MHz | 1 to 3 MHz | model bench, CI run, model |
+| peaking N = 6 / 12, whole reference | 0.13 / 0.18 dB | 0 / 0 dB | 2.65 / 2.67 dB | at most 2 dB | model bench, CI run, model |
+| main loop alone, N = 12 | 1.42 MHz, 1.22 dB | 1.54 MHz, 1.20 dB | 1.33 MHz, 1.33 dB | | model bench, CI run, model |
+| standby relock | 1.74 µs | 0.94 µs | 1.70 µs | 3 µs | model bench, CI run, model |
+| worst ratio hop | 1.86 µs (8 to 9) | 1.68 µs (9 to 10) | 2.68 µs (6 to 7) | 5 µs | model bench, CI run, model |
 | random jitter, 10 kHz to 25 MHz at 0.6 GHz | 203 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
 | output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.7 % | 47.9 to 48.6 % | 45 to 55 % | buffer bench by hand, schematic |
 | output duty cycle, 20 mismatch samples at tt | 47.2 to 49.3 % | | | 45 to 55 % | buffer bench, CI run, schematic |
