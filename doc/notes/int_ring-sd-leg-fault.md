@@ -11,3 +11,7 @@ The circuit fault that the model bench must catch is one slip in the integrating
 These are model bench runs by hand on a patched copy, with the jitter estimate off. Without the slip the same bench gives a relock of 1.66, 1.86 and 1.70 µs, so standby_relock (3 µs) fails at every corner while the hops stay inside their 5 µs. At tt and slow it is the wake with the main ring restarted 2 % fast that overruns. That wake is pulled in by sd pulses, which retard the integrating ring. At fast both wakes take 3.40 µs.
 
 We kept the slip moderate on purpose. In controller runs around the model with one share halved in the parameter file, tt and fast fail the relock as well, but at slow the gain trim sets `gain_failed` and calibration stops. The model bench then prints no `relock_us` and no `hop_us` at all, so the row would fail only for a missing figure. With one share scaled by 0.6 or 0.7 the controller calibrates at tt and slow and the relock takes 3.7 to 4.6 µs.
+
+## With the revised controller
+
+The clean-clone CI run on the revised controller, whose wake boost now holds off while PFD2 is wide and whose restarts stop the main ring, did not catch this slip. With the same shares (r_I su/sd 0.0277/0.0204 at tt, 0.0240/0.0169 at slow, 0.0330/0.0219 at fast) the relock took 2.30, 2.90 and 2.14 µs, under the 3 µs limit, and the hops 2.26, 2.72 and 2.10 µs (model bench in the fault run, model). The controller no longer lets the wake correction move a right trim on a main-ring pull-in, and that was the path through which the share imbalance slowed the wake. The fault stays in as a listed miss until a slip is found that the model rows catch with this controller.
