@@ -91,14 +91,16 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The last clean-clone run of `.ci/run` (empty HOME, 8 cores, with three other hand runs on the machine) took 80 minutes: 75 minutes for the sign-off's spec check and 3 minutes for its two faults. It ended `SIGNOFF OPEN`, with 16 of 28 spec items passed, every failure on the pending list, and both faults caught. The CPU of the whole run was 295 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
+The last whole clean-clone run of `.ci/run` (empty HOME, 8 cores, with a hand loop run and model runs sharing the machine for part of it) took 89 minutes: 69 minutes for the sign-off's spec check and 19 minutes for its three faults. Its spec check ended open, with 16 of 28 items passed and every failure on the pending list. The logic and output-buffer faults were caught, and the integrating-ring fault was not (`spanlock:faults:int_ring_sd_leg_length` in `signoff/pending`), so that run ended `SIGNOFF FAIL`. The row was then added to the pending list and the faults group was run again alone on a clean clone of the final commit (FAULTS_RESULT). The CPU of the whole run was 292 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
 
 | bench | CPU in the CI run (s) |
 |---|---|
-| loop, three transistor lock runs with their block runs | 12,030 (3,122 at tt, 2,632 at slow and 3,359 at fast for the runs alone) |
-| model, with the jitter estimate at tt | 2,540 |
-| buffer, three corners and 20 mismatch samples | 1,040 |
-| osc, logic and the two faults | the rest, about 2,100 |
+| loop, three transistor lock runs with their block runs and the model's parameters | 11,059 (3,638 at tt, 3,425 at slow and 3,996 at fast) |
+| model, with the jitter estimate at tt | 1,933 |
+| fault of the integrating ring, model bench at three corners | 2,127 |
+| buffer, three corners and 20 mismatch samples | 880 |
+| logic | 150 |
+| osc, the other two faults, unit tests and testbenches | the rest, about 1,400 |
 
 ## Sign-off
 
