@@ -29,3 +29,5 @@ The whole lock run with KLU, `.save` and the new start sequence took 2,281 s of 
 A run that stops at 3.1 µs would save a quarter of the CPU, but the loop is still creeping toward its static error then, so the swing doubles and the static error moves by 24 ps. We keep 4 µs (`RUN_TIME`) until the loop settles within about 1.2 µs at every corner, and `--run-time` lets a shorter run be tried. With every setting that leaves the figures unchanged, the run stays near 2,300 s at tt, so it is still over the 30 minutes a corner beyond which the specification asks for two runs. A run of about 3 µs brings it to about 1,800 s, and the aim of 15 minutes needs half the device evaluations, which none of these settings gives without moving the figures.
 
 KLU was later dropped again: with the revised integrating ring it ran the ring 7 % slow (`loop-klu-ring.md`), so the small saving it gave is not worth the risk.
+
+The two-run split that the specification allows above 30 minutes a corner was built and tried at every corner later, and not kept (`loop-two-run-split.md`).
