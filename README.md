@@ -91,7 +91,7 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The last whole clean-clone run of `.ci/run` (empty HOME, 8 cores, with a hand loop run and model runs sharing the machine for part of it) took 89 minutes: 69 minutes for the sign-off's spec check and 19 minutes for its three faults. Its spec check ended open, with 16 of 28 items passed and every failure on the pending list. The logic and output-buffer faults were caught, and the integrating-ring fault was not (`spanlock:faults:int_ring_sd_leg_length` in `signoff/pending`), so that run ended `SIGNOFF FAIL`. The row was then added to the pending list and the faults group was run again alone on a clean clone of the final commit (FAULTS_RESULT). The CPU of the whole run was 292 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
+The last whole clean-clone run of `.ci/run` (empty HOME, 8 cores, with a hand loop run and model runs sharing the machine for part of it) took 89 minutes: 69 minutes for the sign-off's spec check and 19 minutes for its three faults. Its spec check ended open, with 16 of 28 items passed and every failure on the pending list. The logic and output-buffer faults were caught, and the integrating-ring fault was not (`spanlock:faults:int_ring_sd_leg_length` in `signoff/pending`), so that run ended `SIGNOFF FAIL`. That fault is now listed in the pending file, which turns its item from failed to open. The final commit differs from the one that ran only in that file, this README and the notes, and no whole run of it was made before the stop. The CPU of the whole run was 292 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
 
 | bench | CPU in the CI run (s) |
 |---|---|
