@@ -250,6 +250,8 @@ def first_divider_error(path, vdd):
 
 
 def figures_from_wave(path, vdd, run_time=RUN_TIME):
+    """Lock, spur and power figures of a lock run, and its phase error at each
+    reference edge (times, errors in seconds)."""
     wave = measure.read_wrdata(path, ["ref_p", "div", "clk_out", "idd", "up_main", "dn_main"])
     half = vdd / 2
     ref_edges = measure.crossings(wave["time"], wave["ref_p"], half, rising=True)
@@ -273,7 +275,7 @@ def figures_from_wave(path, vdd, run_time=RUN_TIME):
         "f_out_mhz": (len(out_edges[(out_edges >= start) & (out_edges <= stop)]) - 1)
         / (out_edges[out_edges <= stop][-1] - out_edges[out_edges >= start][0]) / 1e6,
     }
-    return figures
+    return figures, times, errors
 
 
 def model_params(rundir, corner, log, keep=None):
@@ -369,7 +371,8 @@ def main(argv=None):
     started = time.time()
     sim.run(loopdir, deck)
     cpu = trim_fit.cpu_seconds() - before
-    figures.update(figures_from_wave(loopdir / "loop_wave.txt", vdd, run_time))
+    wave_figures, times, errors = figures_from_wave(loopdir / "loop_wave.txt", vdd, run_time)
+    figures.update(wave_figures)
     figures["cpu_s"] = cpu
     figures["cpu_s_per_us"] = cpu / (T_RUN + run_time) * 1e-6
     figures["wall_s"] = time.time() - started
@@ -377,10 +380,6 @@ def main(argv=None):
     # the model from the same presets and start
     failures = []
     if params_path is not None:
-        wave = measure.read_wrdata(loopdir / "loop_wave.txt", ["ref_p", "div"])
-        ref_edges = measure.crossings(wave["time"], wave["ref_p"], vdd / 2, rising=True)
-        div_edges = measure.crossings(wave["time"], wave["div"], vdd / 2, rising=True)
-        times, errors = measure.phase_errors(ref_edges, div_edges, T_REF)
         try:
             figures["phase_step_error_pct"], _, _ = model.phase_step_agreement(
                 params_path, presets, times, errors, T_RUN, builddir=(rundir / "model").resolve())
