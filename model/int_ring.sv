@@ -2,7 +2,8 @@
 
 // Integrating ring as a phase accumulator. The phase runs from 0 to 0.5
 // between output toggles, at the trimmed frequency raised by r_i_up while su
-// is high and lowered by r_i_dn while sd is high (both doubled by gear). Every
+// is high and lowered by r_i_dn while sd is high (both doubled by gear, none
+// while hold is high). Every
 // control change banks the phase at the old rate and reschedules the toggle.
 module int_ring (
     input  real        ib,
@@ -11,6 +12,7 @@ module int_ring (
     input  logic       su,
     input  logic       sd,
     input  logic       gear,
+    input  logic       hold,
     input  logic       run,
     output logic       out
 );
@@ -33,6 +35,7 @@ module int_ring (
     function automatic real present_rate();
         real share;
         if (!run || ib <= 0.0) return 0.0;
+        if (hold) return ring_mhz(trim, fine) * 1e-3;
         share = (gear ? 2.0 : 1.0) * ((su ? r_i_up : 0.0) - (sd ? r_i_dn : 0.0));
         return ring_mhz(trim, fine) * 1e-3 * (1.0 + share);
     endfunction
@@ -67,7 +70,7 @@ module int_ring (
         armed = 1'b0;
     end
 
-    always @(su or sd or gear or trim or fine or ib or ring_offset_ppm) begin
+    always @(su or sd or gear or hold or trim or fine or ib or ring_offset_ppm) begin
         if (run) begin
             phase = phase + ($realtime - banked_at) * rate;
             banked_at = $realtime;

@@ -10,6 +10,8 @@ module spanlock_core (
     input  logic        en,
     input  logic        run,
     input  logic        gear,
+    input  logic        hold,
+    input  logic        step,
     input  logic        rst_main,
     input  logic        rst_pfd2,
     input  logic        rst_div,
@@ -45,7 +47,7 @@ module spanlock_core (
     pulse_gen xpgen (.up, .dn, .code, .ib(ib_pgen), .su, .sd, .sub, .sdb);
 
     // integrating ring and delay line
-    int_ring xiring (.ib(ib_iring), .trim, .fine, .su, .sd, .gear, .run, .out(iring));
+    int_ring xiring (.ib(ib_iring), .trim, .fine, .su, .sd, .gear, .hold, .run, .out(iring));
     vcdl xvcdl (.ib(ib_vcdl), .trim, .fine, .su, .sd, .in(iring), .out(delayed));
 
     // second detector, filters, V-to-I
@@ -58,7 +60,7 @@ module spanlock_core (
     // main ring, buffer, divider
     main_ring xring (.ictl_p, .ictl_n, .band, .en, .outp, .outn);
     out_buffer xbuf (.inp(outp), .inn(outn), .en, .out(clk_out), .div_clk);
-    divider xdiv (.clk(div_clk), .ratio, .rst(rst_div), .out(div));
+    divider xdiv (.clk(div_clk), .ratio, .rst(rst_div), .step, .out(div));
 
     // checks
     localparam real V2I_MAX = 0.6;

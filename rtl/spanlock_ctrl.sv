@@ -39,6 +39,8 @@ module spanlock_ctrl #(
     output logic        en,
     output logic        run,
     output logic        gear,
+    output logic        hold,
+    output logic        step,
     output logic        rst_main,
     output logic        rst_pfd2,
     output logic        rst_div,
@@ -170,6 +172,10 @@ module spanlock_ctrl #(
         .lose_windows,
         .locked(loop_locked)
     );
+
+    // ring steering and divider step, not driven yet
+    assign hold = 1'b0;
+    assign step = 1'b0;
 
     // a failed calibration never reports lock
     assign locked = loop_locked && lock_enable && !(band_failed || gain_failed || itrim_failed);

@@ -10,7 +10,7 @@ module core_tb;
 
     localparam real RING_FM_STEP_NS = 5.0;
 
-    logic ref_clk, bias_en, en, run, gear, rst_main, rst_pfd2, rst_div;
+    logic ref_clk, bias_en, en, run, gear, hold, step, rst_main, rst_pfd2, rst_div;
     logic [3:0] ratio, band;
     logic [2:0] code;
     logic [7:0] trim;
@@ -19,7 +19,7 @@ module core_tb;
     logic clk_out, div, lead, wide, lead2, wide2, iring;
 
     spanlock_core core (
-        .\ref (ref_clk), .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div,
+        .\ref (ref_clk), .bias_en, .en, .run, .gear, .hold, .step, .rst_main, .rst_pfd2, .rst_div,
         .ratio, .band, .code, .trim, .fine, .center,
         .clk_out, .div, .lead, .wide, .lead2, .wide2, .iring
     );
@@ -153,6 +153,8 @@ module core_tb;
     endtask
 
     initial begin
+        hold = 1'b0;
+        step = 1'b0;
         ref_edges = 0;
         div_edges = 0;
         restarts = 0;

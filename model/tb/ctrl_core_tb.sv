@@ -20,7 +20,7 @@ module ctrl_core_tb;
     logic [31:0] pwdata, prdata;
     logic        pready, pslverr;
     logic        lead, wide, lead2, wide2, div, iring, clk_out;
-    logic        bias_en, en, run, gear, rst_main, rst_pfd2, rst_div;
+    logic        bias_en, en, run, gear, hold, step, rst_main, rst_pfd2, rst_div;
     logic [3:0]  ratio, band;
     logic [2:0]  code;
     logic [7:0]  trim;
@@ -31,7 +31,7 @@ module ctrl_core_tb;
     spanlock_ctrl ctrl (.*);
 
     spanlock_core core (
-        .\ref (clk), .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div,
+        .\ref (clk), .bias_en, .en, .run, .gear, .hold, .step, .rst_main, .rst_pfd2, .rst_div,
         .ratio, .band, .code, .trim, .fine, .center,
         .clk_out, .div, .lead, .wide, .lead2, .wide2, .iring
     );

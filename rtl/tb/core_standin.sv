@@ -11,6 +11,8 @@ module core_standin (
     input  logic        en,
     input  logic        run,
     input  logic        gear,
+    input  logic        hold,
+    input  logic        step,
     input  logic        rst_main,
     input  logic        rst_pfd2,
     input  logic        rst_div,
