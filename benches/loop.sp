@@ -4,8 +4,8 @@
 .include top.spice
 
 .param ratio=12 band=8 code=5 trim=128 fine=32 frac=0 center=1024
-.param t_run=100n t_div=95n tstop=4.1u tstep=50p
-.param t_en=10n t_pfd2=125n t_main=130n
+.param t_run=400n t_div=395n tstop=3.2u tstep=50p
+.param t_en=310n t_pfd2=425n t_main=430n
 .param rsrc=1k redge=100p
 
 * bit of a code
@@ -13,8 +13,8 @@
 
 vdd vdd 0 {vdd}
 
-* reference, 50 MHz through its source impedance
-vref refsrc 0 pulse(0 {vdd} 20n {redge} {redge} {10n-redge} 20n)
+* reference, 50 MHz through its source impedance, with its frequency step
+.include ref_source.spice
 rref refsrc ref 200
 
 * sequence of the controller, bias already running as after standby

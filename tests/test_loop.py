@@ -90,19 +90,19 @@ def test_first_divider_error_without_divider_fails(tmp_path):
 # checks of the bench
 
 def test_bench_passes_a_clean_start():
-    figures = {"first_pulse_ns": 2.2, "gain_code_wanted": 4, "preset_lock_error_ppm": -12.0}
+    figures = {"first_pulse_ns": 0.6, "gain_code_wanted": 4, "preset_lock_error_ppm": -12.0}
     assert loop.bench_failures(figures) == []
-    assert loop.bench_failures({"first_pulse_ns": 2.2}) == []
+    assert loop.bench_failures({"first_pulse_ns": 0.6}) == []
 
 
 @pytest.mark.parametrize("change", [
-    {"first_pulse_ns": 8.3}, {"first_pulse_ns": math.nan},
+    {"first_pulse_ns": 1.3}, {"first_pulse_ns": math.nan},
     {"gain_code_wanted": 8}, {"gain_code_wanted": -1},
     {"preset_lock_error_ppm": 30.0}, {"preset_lock_error_ppm": -30.0},
     {"preset_lock_error_ppm": math.nan},
 ])
 def test_bench_fails_each_check(change):
-    figures = {"first_pulse_ns": 2.2, "gain_code_wanted": 4, "preset_lock_error_ppm": 5.0}
+    figures = {"first_pulse_ns": 0.6, "gain_code_wanted": 4, "preset_lock_error_ppm": 5.0}
     figures.update(change)
     assert len(loop.bench_failures(figures)) == 1
 
@@ -110,3 +110,81 @@ def test_bench_fails_each_check(change):
 def test_bench_without_first_pulse_fails():
     with pytest.raises(KeyError):
         loop.bench_failures({"gain_code_wanted": 4})
+
+
+# reference with its frequency step
+
+def test_reference_steps_its_period():
+    edges = loop.reference_edges(200e-9, step_at=100e-9, step_ppm=1000)
+    periods = np.diff(edges)
+    assert edges[0] == pytest.approx(loop.T_REF_FIRST)
+    assert periods[edges[:-1] < 100e-9] == pytest.approx(20e-9, rel=1e-9)
+    assert periods[edges[:-1] >= 100e-9] == pytest.approx(20e-9 / 1.001, rel=1e-9)
+    slower = np.diff(loop.reference_edges(200e-9, step_at=100e-9, step_ppm=-1000))
+    assert slower[-1] == pytest.approx(20e-9 / 0.999, rel=1e-9)
+
+
+def test_reference_without_step_is_plain():
+    edges = loop.reference_edges(100e-9)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 20e-9), rel=1e-9)
+
+
+def test_reference_source_has_real_edges(tmp_path):
+    path = tmp_path / "ref.spice"
+    rises = loop.reference_source(path, 1.2, 70e-9)
+    points = [line.split()[1:] for line in path.read_text().splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+    values = [(float(a), float(b)) for a, b in points]
+    assert [v for _, v in values[1:5]] == [0, 1.2, 1.2, 0]
+    assert values[2][0] - values[1][0] == pytest.approx(100e-12)
+    assert values[3][0] - values[1][0] == pytest.approx(10e-9)
+    assert np.all(np.diff([time for time, _ in values]) > 0)
+    assert rises[0] == pytest.approx(20e-9)
+
+
+def test_reference_that_stops_first_fails():
+    with pytest.raises(loop.PresetError):
+        loop.reference_edges(10e-9)
+
+
+# model against transistors, both steps
+
+def step_runs(gain=1.0, sign=1.0, count=100, split=50):
+    times = loop.T_REF * np.arange(count)
+    n = np.arange(count, dtype=float)
+    phase = 0.5e-9 * np.exp(-n[:split] / 8) * np.cos(n[:split] / 5)
+    step = 0.1e-9 * np.exp(-(n[split:] - split) / 8) * np.sin((n[split:] - split) / 5)
+    transistor = np.concatenate([phase, step])
+    scaled = np.concatenate([sign * phase * gain, sign * step * gain])
+    return times, transistor, scaled, times[split]
+
+
+def test_step_agreement_known_answer():
+    times, transistor, _, step_at = step_runs()
+    assert loop.step_agreements(times, transistor, times, transistor, step_at) == pytest.approx((0, 0), abs=1e-9)
+
+
+@pytest.mark.parametrize("gain,sign", [(2.0, 1.0), (0.5, 1.0), (1.0, -1.0)])
+def test_step_agreement_catches_gain_and_sign(gain, sign):
+    times, transistor, scaled, step_at = step_runs(gain, sign)
+    phase, frequency = loop.step_agreements(times, scaled, times, transistor, step_at)
+    assert phase > 20 and frequency > 20
+
+
+def test_step_agreement_keeps_the_two_steps_apart():
+    times, transistor, scaled, step_at = step_runs()
+    wrong_step = transistor.copy()
+    wrong_step[50:] *= 2
+    phase, frequency = loop.step_agreements(times, wrong_step, times, transistor, step_at)
+    assert phase == pytest.approx(0, abs=1e-9) and frequency > 20
+    phase, frequency = loop.step_agreements(times, transistor, times, wrong_step, step_at)
+    assert phase == pytest.approx(0, abs=1e-9) and frequency > 20
+
+
+def test_step_agreement_needs_both_sides_and_aligned_edges():
+    times, transistor, _, _ = step_runs()
+    with pytest.raises(loop.model.ModelError):
+        loop.step_agreements(times, transistor, times, transistor, times[5])
+    with pytest.raises(loop.model.ModelError):
+        loop.step_agreements(times + 8e-9, transistor, times, transistor, times[50])
+    with pytest.raises(loop.model.ModelError):
+        loop.step_agreements(times[:20], transistor[:20], times[:20], transistor[:20], times[10])
