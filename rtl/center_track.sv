@@ -7,16 +7,22 @@
 // only the least bit of the DAC toggles and its average is the fraction.
 module center_track #(
     parameter int FRAC_BITS = 12,
-    // One LSB of the DAC moves the output by about 0.02 %, which is 25 to
+    // One LSB of the DAC moves the output by about 0.016 %, which is 25 to
     // 39 ps of phase. Slow 2^-12 LSB a cycle keeps each step near 0.01 ps;
-    // fast 2^-4 slews half a band step (256 LSB) in about 80 us.
+    // the calibration pull of 2^-4 slews half a band step (256 LSB) in
+    // about 80 us.
     parameter int SLOW_STEP = 1,
-    parameter int FAST_STEP = 256
+    parameter int PULL_STEP = 256,
+    // Fast gear, 16 LSB (0.25 %) a cycle and only while wide2 is set. It
+    // takes what a restart error leaves beyond the fine span of 1.2 %.
+    parameter int FAST_STEP = 16 << 12
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
     input  logic                 lead2,
+    input  logic                 wide2,
     input  logic                 track_en,
+    input  logic                 pull,
     input  logic                 fast_gear,
     input  logic                 load,
     input  logic [10:0]          preset,
@@ -34,7 +40,14 @@ module center_track #(
     logic                  dither;
     logic [11:0]           code_sum;
 
-    assign step = fast_gear ? LEVEL_BITS'(FAST_STEP) : LEVEL_BITS'(SLOW_STEP);
+    always_comb begin
+        if (fast_gear && wide2)
+            step = LEVEL_BITS'(FAST_STEP);
+        else if (pull)
+            step = LEVEL_BITS'(PULL_STEP);
+        else
+            step = LEVEL_BITS'(SLOW_STEP);
+    end
 
     // lead2 high means the delayed edge is late, so the band runs fast
     always_comb begin

@@ -25,8 +25,12 @@ module ctrl_seq #(
     parameter int CONVERGE_TRIES = 128,
     parameter int GAIN_SETTLE = 256,
     parameter int GAIN_LIMIT = 255,
-    // cycles from a one-count step to the first sign change of lead
-    parameter int GAIN_TARGET = 16
+    // Sum of the 8 counts from a divider step to the first sign change of
+    // lead, at N = 6 and N = 12, interpolated for the ratios between
+    parameter int GAIN_SUM_N6 = 87,
+    parameter int GAIN_SUM_N12 = 88,
+    // the centering fast gear ends after this many cycles with wide2 clear
+    parameter int FAST_CLEAR_CYCLES = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -54,6 +58,8 @@ module ctrl_seq #(
     output logic        en,
     output logic        run,
     output logic        gear,
+    output logic        step,
+    output logic        loop_closed,
     output logic        rst_main,
     output logic        rst_pfd2,
     output logic        rst_div,
@@ -70,6 +76,7 @@ module ctrl_seq #(
     output logic        center_load,
     output logic [10:0] center_preset,
     output logic        center_track,
+    output logic        center_pull,
     output logic        center_fast,
 
     // code store and status
@@ -103,7 +110,6 @@ module ctrl_seq #(
         CONVERGE,
         GAIN_SETTLE_WAIT,
         GAIN_STEP,
-        GAIN_RESTORE,
         GAIN_COUNT,
         GAIN_DECIDE,
         NEXT_RATIO,
@@ -149,6 +155,10 @@ module ctrl_seq #(
     logic [7:0]  converge_tries;
     logic [8:0]  toggles, toggles2;
     logic        last_lead, last_lead2, quiet;
+    logic        step_request;
+    logic [11:0] gain_target;
+    logic        center_armed;
+    logic [4:0]  wide2_clear;
 
     // run
     logic [15:0] since_restart;
@@ -160,7 +170,22 @@ module ctrl_seq #(
 
     localparam logic [11:0] RING_TARGET = 12'(RING_WINDOW);
     localparam logic [11:0] BAND_TARGET = 12'(BAND_WINDOW);
-    localparam logic [11:0] GAIN_TARGET_SUM = 12'(8 * GAIN_TARGET);
+
+    // gain target of a slot, on the line between N = 6 and N = 12
+    function automatic logic [11:0] gain_sum_at(input int slot_index);
+        return 12'(GAIN_SUM_N6 + ((GAIN_SUM_N12 - GAIN_SUM_N6) * slot_index + 3) / 6);
+    endfunction
+
+    always_comb
+        case (slot)
+            3'd0: gain_target = gain_sum_at(0);
+            3'd1: gain_target = gain_sum_at(1);
+            3'd2: gain_target = gain_sum_at(2);
+            3'd3: gain_target = gain_sum_at(3);
+            3'd4: gain_target = gain_sum_at(4);
+            3'd5: gain_target = gain_sum_at(5);
+            default: gain_target = gain_sum_at(6);
+        endcase
 
     logic        too_slow, move_up, gain_done, take_previous;
     logic [11:0] previous_error, present_error;
@@ -232,19 +257,27 @@ module ctrl_seq #(
     assign error_now = distance(measured, (state == TRIM_DECIDE) ? RING_TARGET : BAND_TARGET);
     assign busy = !(state == OFF || state == RUN || state == STANDBY || state == FAIL);
     assign lock_enable = state == RUN;
+    assign loop_closed = state == RESTART_PFD2 || state == CONVERGE || state == GAIN_SETTLE_WAIT
+                         || state == GAIN_STEP || state == GAIN_COUNT || state == GAIN_DECIDE
+                         || state == RUN;
+    // The calibration pull centres PFD2 before the codes are stored. The
+    // fast gear runs only from a restart until wide2 has stayed clear, so a
+    // step in lock or the gain trim's own step never reaches it.
+    assign center_pull = state == CONVERGE;
+    assign center_fast = center_armed && (state == CONVERGE || state == RUN);
     // The boost holds off while PFD2 is wide. The main ring is then far from
     // its stored frequency and its pull-in, not the ring's trim, sets wide.
     assign trim_boost = state == RUN && waking && since_restart >= 16'(WAKE_FROM)
                         && since_restart < 16'(WAKE_CYCLES) && wide_seen && !wide2_seen;
 
     // gain walk
-    assign too_slow = gain_sum > GAIN_TARGET_SUM;
+    assign too_slow = gain_sum > gain_target;
     assign move_up = gain_first ? too_slow : gain_up;
-    assign gain_done = gain_sum == GAIN_TARGET_SUM || (!gain_first && too_slow != gain_up);
+    assign gain_done = gain_sum == gain_target || (!gain_first && too_slow != gain_up);
     // a tie keeps the lower code, so that the walk's direction never matters
-    assign previous_error = distance(gain_previous_sum, GAIN_TARGET_SUM);
-    assign present_error = distance(gain_sum, GAIN_TARGET_SUM);
-    assign take_previous = !gain_first && gain_sum != GAIN_TARGET_SUM
+    assign previous_error = distance(gain_previous_sum, gain_target);
+    assign present_error = distance(gain_sum, gain_target);
+    assign take_previous = !gain_first && gain_sum != gain_target
                            && (previous_error < present_error
                                || (previous_error == present_error && gain_previous < gain_code));
 
@@ -301,7 +334,9 @@ module ctrl_seq #(
             center_load <= 1'b0;
             center_preset <= 11'd1024;
             center_track <= 1'b0;
-            center_fast <= 1'b0;
+            center_armed <= 1'b0;
+            wide2_clear <= '0;
+            step_request <= 1'b0;
             store_band_we <= 1'b0;
             store_band_slot <= '0;
             store_band <= '0;
@@ -323,10 +358,18 @@ module ctrl_seq #(
                 since_restart <= since_restart + 1'b1;
             if (since_restart == 16'(GEAR_CYCLES - 1))
                 gear <= 1'b0;
+            if (center_armed) begin
+                if (wide2_seen)
+                    wide2_clear <= '0;
+                else if (wide2_clear == 5'(FAST_CLEAR_CYCLES - 1))
+                    center_armed <= 1'b0;
+                else
+                    wide2_clear <= wide2_clear + 1'b1;
+            end
 
             case (state)
                 OFF: begin
-                    {bias_en, en, run, gear} <= '0;
+                    {bias_en, en, run, gear, step_request} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
                     {trim_track, center_track} <= '0;
                     if (enable) begin
@@ -475,7 +518,7 @@ module ctrl_seq #(
                 RESTART_STOP: begin
                     {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
-                    {trim_track, center_track} <= '0;
+                    {trim_track, center_track, center_armed, step_request} <= '0;
                     if (timer >= 16'd2) begin
                         en <= 1'b1;
                         run <= 1'b1;
@@ -497,6 +540,8 @@ module ctrl_seq #(
                 RESTART_PFD2: begin
                     trim_track <= 1'b1;
                     center_track <= 1'b1;
+                    center_armed <= 1'b1;
+                    wide2_clear <= '0;
                     timer <= '0;
                     toggles <= '0;
                     toggles2 <= '0;
@@ -508,7 +553,6 @@ module ctrl_seq #(
                 // and both signs toggle over a whole window.
                 CONVERGE: begin
                     trim_fast <= 1'b1;
-                    center_fast <= 1'b1;
                     last_lead <= lead_seen;
                     last_lead2 <= lead2_seen;
                     if (lead_seen != last_lead && toggles != '1)
@@ -526,7 +570,6 @@ module ctrl_seq #(
                         if (quiet && toggles >= 9'(CONVERGE_TOGGLES)
                             && toggles2 >= 9'(CONVERGE_TOGGLES)) begin
                             trim_fast <= 1'b0;
-                            center_fast <= 1'b0;
                             store_band_we <= 1'b1;
                             store_band_slot <= slot;
                             store_band <= band;
@@ -542,26 +585,24 @@ module ctrl_seq #(
                     end
                 end
 
-                // Gain trim. Each step holds the ratio at N + 1 or N - 1 for
-                // one reference period, from one falling edge to the next,
-                // so exactly one divider count is longer or shorter.
-                GAIN_SETTLE_WAIT:
+                // Gain trim, with the centering code held. Each step moves
+                // the divider's switched delay (about 0.25 ns), raised on the
+                // even steps and lowered on the odd ones, so the phase step
+                // stays inside the loop's linear range at every code.
+                GAIN_SETTLE_WAIT: begin
+                    {center_track, center_armed} <= '0;
                     if (timer >= 16'(GAIN_SETTLE))
                         state <= GAIN_STEP;
-
-                GAIN_STEP: begin
-                    ratio_next <= gain_step[0] ? running_ratio - 4'd1 : running_ratio + 4'd1;
-                    state <= GAIN_RESTORE;
                 end
 
-                GAIN_RESTORE: begin
-                    ratio_next <= running_ratio;
+                GAIN_STEP: begin
+                    step_request <= !gain_step[0];
                     gain_armed <= 1'b0;
                     gain_cycles <= '0;
                     state <= GAIN_COUNT;
                 end
 
-                // a longer count makes the divider late, so lead goes low
+                // a raised step makes the divider late, so lead goes low
                 // first and the count ends when it comes back high
                 GAIN_COUNT: begin
                     gain_cycles <= gain_cycles + 1'b1;
@@ -620,7 +661,6 @@ module ctrl_seq #(
                 // tens of microseconds.
                 RUN: begin
                     trim_fast <= since_restart < 16'(WAKE_CYCLES);
-                    center_fast <= 1'b0;
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin
@@ -700,7 +740,7 @@ module ctrl_seq #(
                 FAIL: begin
                     {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
-                    {trim_track, center_track, trim_fast, center_fast} <= '0;
+                    {trim_track, center_track, trim_fast, center_armed, step_request} <= '0;
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin
@@ -716,14 +756,17 @@ module ctrl_seq #(
         end
     end
 
-    // main PFD reset and ratio change on the falling edge
+    // main PFD reset, ratio and divider step change on the falling edge,
+    // half a period away from the divider edges
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst_main <= 1'b1;
             ratio <= 4'd12;
+            step <= 1'b0;
         end else begin
             rst_main <= rst_main_request;
             ratio <= ratio_next;
+            step <= step_request;
         end
     end
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// The integrator trim tracker as the loop deck's d_cosim image sees it, with
-// the wake boost held off and only the trim codes brought out.
+// The integrator trim tracker and the ring's anti-windup as the loop deck's
+// d_cosim image sees them, with the wake boost held off.
 module int_trim #(
     parameter int FRAC_BITS = 18,
     parameter int SLOW_STEP = 1,
@@ -17,7 +17,11 @@ module int_trim #(
     input  logic [5:0]           preset_fine,
     input  logic [FRAC_BITS-1:0] preset_frac,
     output logic [7:0]           coarse,
-    output logic [5:0]           fine
+    output logic [5:0]           fine,
+    input  logic                 lead2,
+    input  logic                 wide2,
+    input  logic                 hold_en,
+    output logic                 hold
 );
 
     logic [5:0]           held_fine;
@@ -32,6 +36,16 @@ module int_trim #(
         .boost(1'b0),
         .load, .preset_coarse, .preset_fine, .preset_frac,
         .coarse, .fine, .held_fine, .frac
+    );
+
+    // PFD2's flags are latched at the falling edge, so they are settled here
+    ring_hold anti_windup (
+        .clk, .rst_n,
+        .enable(hold_en),
+        .lead_seen(lead),
+        .lead2_seen(lead2),
+        .wide2_seen(wide2),
+        .hold
     );
 
 endmodule

@@ -7,9 +7,9 @@ VERILATOR ?= verilator
 
 RTL_BUILD := build/rtl
 INT_TRIM_IMAGE := $(RTL_BUILD)/int_trim.vvp
-INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv
+INT_TRIM_SOURCES := rtl/int_trim.sv rtl/trim_tracker.sv rtl/ring_hold.sv
 CTRL_SOURCES := rtl/spanlock_ctrl.sv rtl/ctrl_regs.sv rtl/ctrl_seq.sv rtl/edge_count.sv \
-	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv
+	rtl/lock_detect.sv rtl/center_track.sv rtl/trim_tracker.sv rtl/ring_hold.sv
 
 .PHONY: rtl rtl-test rtl-lint rtl-synth rtl-reset rtl-bench rtl-bench-model cosim-check
 

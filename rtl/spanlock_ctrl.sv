@@ -6,10 +6,11 @@
 // on the reference falling edge.
 module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
-    // Mean cycles from a one-count phase step to the first sign change of
-    // lead at a 1 MHz crossover. The model bench prints it as
-    // gain_target_nN_cycles (16 and 16.5 at N = 6 and 12, tt).
-    parameter int GAIN_TARGET = 16,
+    // Sum of 8 counts from a 0.25 ns divider step to the first sign change
+    // of lead at a 1.4 MHz crossover, at N = 6 and N = 12. The model bench
+    // prints the mean count as gain_target_nN_cycles.
+    parameter int GAIN_SUM_N6 = 87,
+    parameter int GAIN_SUM_N12 = 88,
     parameter int CENTER_SLOW_STEP = 1,
     // Fast gear of the integrator trim in calibration and after a restart,
     // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine
@@ -72,7 +73,8 @@ module spanlock_ctrl #(
     logic        lead_seen, wide_seen, lead2_seen, wide2_seen;
     logic        trim_load, trim_track, trim_fast, trim_boost;
     logic [7:0]  trim_preset;
-    logic        center_load, center_track, center_fast;
+    logic        center_load, center_track, center_pull, center_fast;
+    logic        loop_closed;
     logic [10:0] center_preset, center_held;
     logic        lock_enable, loop_locked;
 
@@ -115,16 +117,17 @@ module spanlock_ctrl #(
 
     ctrl_seq #(
         .BIAS_CYCLES(BIAS_CYCLES),
-        .GAIN_TARGET(GAIN_TARGET),
+        .GAIN_SUM_N6(GAIN_SUM_N6),
+        .GAIN_SUM_N12(GAIN_SUM_N12),
         .WAKE_FROM(WAKE_FROM)
     ) seq (
         .clk, .rst_n,
         .enable, .standby, .calibrate, .ratio_request, .band_of, .center_of, .gain_of,
         .div_count, .ring_count, .lead_seen, .wide_seen, .lead2_seen, .wide2_seen,
         .center_held,
-        .bias_en, .en, .run, .gear, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
+        .bias_en, .en, .run, .gear, .step, .loop_closed, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
         .trim_load, .trim_preset, .trim_track, .trim_fast, .trim_boost,
-        .center_load, .center_preset, .center_track, .center_fast,
+        .center_load, .center_preset, .center_track, .center_pull, .center_fast,
         .store_band_we, .store_band_slot, .store_band, .store_center,
         .store_gain_we, .store_gain_slot, .store_gain,
         .busy, .band_failed, .gain_failed, .itrim_failed, .lock_enable
@@ -153,7 +156,9 @@ module spanlock_ctrl #(
     center_track #(.SLOW_STEP(CENTER_SLOW_STEP)) centering (
         .clk, .rst_n,
         .lead2(lead2_seen),
+        .wide2(wide2_seen),
         .track_en(center_track),
+        .pull(center_pull),
         .fast_gear(center_fast),
         .load(center_load),
         .preset(center_preset),
@@ -173,9 +178,15 @@ module spanlock_ctrl #(
         .locked(loop_locked)
     );
 
-    // ring steering and divider step, not driven yet
-    assign hold = 1'b0;
-    assign step = 1'b0;
+    // anti-windup of the integrating ring whenever the loop is closed
+    ring_hold ring_hold (
+        .clk, .rst_n,
+        .enable(loop_closed),
+        .lead_seen,
+        .lead2_seen,
+        .wide2_seen,
+        .hold
+    );
 
     // a failed calibration never reports lock
     assign locked = loop_locked && lock_enable && !(band_failed || gain_failed || itrim_failed);

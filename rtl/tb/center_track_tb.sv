@@ -7,7 +7,8 @@ module center_track_tb;
 
     logic                 clk = 1'b0;
     logic                 rst_n = 1'b0;
-    logic                 lead2 = 1'b0, track_en = 1'b0, fast_gear = 1'b0, load = 1'b0;
+    logic                 lead2 = 1'b0, wide2 = 1'b0, track_en = 1'b0, pull = 1'b0;
+    logic                 fast_gear = 1'b0, load = 1'b0;
     logic [10:0]          preset = '0;
     logic [10:0]          code, held;
     logic [FRAC_BITS-1:0] frac;
@@ -35,9 +36,16 @@ module center_track_tb;
 
     task automatic track(input bit sign, input bit fast, input int cycles);
         @(negedge clk);
-        {lead2, fast_gear, track_en} = {sign, fast, 1'b1};
+        {lead2, pull, track_en} = {sign, fast, 1'b1};
         repeat (cycles) @(negedge clk);
-        track_en = 1'b0;
+        {track_en, pull} = '0;
+    endtask
+
+    task automatic fast_track(input bit sign, input bit wide, input int cycles);
+        @(negedge clk);
+        {lead2, wide2, fast_gear, track_en} = {sign, wide, 1'b1, 1'b1};
+        repeat (cycles) @(negedge clk);
+        {track_en, fast_gear, wide2} = '0;
     endtask
 
     initial begin
@@ -47,7 +55,7 @@ module center_track_tb;
         @(negedge clk);
         check("reset code mid-range", code == 11'd1024 && held == 11'd1024);
 
-        // lead2 low raises the code, fast gear 1/16 LSB a cycle
+        // lead2 low raises the code, calibration pull 1/16 LSB a cycle
         preset_to(1000);
         track(1'b0, 1'b1, 64);
         check("lead2 low moves up 4 LSB", held == 11'd1004 && frac == '0);
@@ -69,6 +77,15 @@ module center_track_tb;
         end
         $display("dither at 0.25: %0d of 1024 cycles one LSB up", ones);
         check("dither a quarter", ones >= 255 && ones <= 257 && ones + low == 1024);
+
+        // fast gear, 16 LSB a cycle while wide2 is set, slow gear without it
+        preset_to(1000);
+        fast_track(1'b0, 1'b1, 3);
+        check("fast gear up 48 LSB", held == 11'd1048 && frac == '0);
+        fast_track(1'b1, 1'b1, 5);
+        check("fast gear down 80 LSB", held == 11'd968 && frac == '0);
+        fast_track(1'b0, 1'b0, 4);
+        check("fast gear without wide2 is slow", held == 11'd968 && frac == 12'd4);
 
         // ends of the range
         preset_to(2046);

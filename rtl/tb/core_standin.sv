@@ -36,13 +36,17 @@ module core_standin (
     // controller outputs are read this long after each reference edge
     localparam real SAMPLE = 0.2;
     localparam real WIDE_NS = 0.5;
+    localparam real WIDE2_NS = 5.0;
 
     // loop constants (ns and fractions)
+    localparam real PULSE_CAP_NS = 7.0;
     localparam real R_D = 0.9;
-    localparam real R_I = 0.025;
-    localparam real KT_PER_NS = 0.01;
+    localparam real R_I = 0.04;
+    localparam real KT_PER_NS = 0.0018;
     localparam real SPAN_NS = 7.0;
-    localparam real FILTER_ALPHA = 0.7;
+    localparam real STEP_NS = 0.25;
+    // two ripple filter poles of 13.5 MHz, one update a period
+    localparam real FILTER_ALPHA = 0.817;
 
     // Process and temperature knobs, written by the testbench
     real ring_scale = 1.0;
@@ -50,17 +54,21 @@ module core_standin (
     real vco_scale = 1.0;
     real vco_drift = 0.0;
     real kt_scale = 1.0;
+    real ks_scale = 1.0;
 
     // observed state
     real phase_error_ns = 0.0;
     real advance_ns = 0.0;
     real control_ns = 0.0;
+    real filtered_ns = 0.0;
     real vco_ghz = 0.0;
     real first_pfd2_ns = 0.0;
+    real pfd2_ns = 0.0;
     int  pfd2_pulses = 0;
+    int  held_cycles = 0;
 
     real bias_on_at = -1.0;
-    real up_at, down_at, proportional_ns;
+    real up_at, down_at, proportional_ns = 0.0, ring_steer_ns = 0.0;
     bit  up_pending = 0, down_pending = 0;
     real vco_phase = 0.0, vco_updated_at = 0.0, next_edge_phase = 0.0;
     bit  divider_held = 1, ring_started = 0;
@@ -84,8 +92,26 @@ module core_standin (
     endfunction
 
     // step of PFD2 offset to VCO frequency, a little larger in the fast bands
+    function automatic real kt_at(input int band_code);
+        return kt_scale * KT_PER_NS * (1.0 + 0.01 * (8.0 - real'(band_code)));
+    endfunction
+
     function automatic real kt();
-        return kt_scale * KT_PER_NS * (1.0 + 0.04 * (8.0 - real'(band)));
+        return kt_at(int'(band));
+    endfunction
+
+    // k_s of the time amplifier over the gain code
+    function automatic real ks_at(input int gain_code);
+        case (gain_code)
+            0: return ks_scale * 3.5;
+            1: return ks_scale * 4.0;
+            2: return ks_scale * 4.6;
+            3: return ks_scale * 5.2;
+            4: return ks_scale * 6.0;
+            5: return ks_scale * 6.8;
+            6: return ks_scale * 7.8;
+            default: return ks_scale * 9.0;
+        endcase
     endfunction
 
     function automatic real vco_now();
@@ -99,15 +125,21 @@ module core_standin (
     always @(posedge bias_en) bias_on_at = $realtime;
     always @(negedge bias_en) bias_on_at = -1.0;
 
-    // main PFD on real edges
+    // Main PFD on real edges. The pulse generator amplifies the width by
+    // k_s and ends every pulse by 7 ns. The ring's share waits for the
+    // falling edge, where hold (set at the rising edge) decides it.
     task automatic steer(input real error_ns);
-        real share;
-        share = real'(code + 1) / 8.0;
+        real width;
+        width = ks_at(int'(code)) * error_ns;
+        if (width > PULSE_CAP_NS)
+            width = PULSE_CAP_NS;
+        if (width < -PULSE_CAP_NS)
+            width = -PULSE_CAP_NS;
         phase_error_ns = error_ns;
         wide = (error_ns > WIDE_NS || error_ns < -WIDE_NS);
         if (ring_started)
-            advance_ns += share * R_I * (gear ? 2.0 : 1.0) * error_ns;
-        proportional_ns += share * R_D * error_ns;
+            ring_steer_ns += R_I * (gear ? 2.0 : 1.0) * width;
+        proportional_ns += R_D * width;
     endtask
 
     always @(posedge ref_clk) begin
@@ -171,8 +203,9 @@ module core_standin (
             if (wait_ns < start)
                 wait_ns = start;
             divider_count = ratio;
-            div <= #(wait_ns) 1'b1;
-            div <= #(wait_ns + 0.5 * real'(divider_count) / ghz) 1'b0;
+            // the switched delay of the divider's output
+            div <= #(wait_ns + (step ? STEP_NS : 0.0)) 1'b1;
+            div <= #(wait_ns + (step ? STEP_NS : 0.0) + 0.5 * real'(divider_count) / ghz) 1'b0;
             next_edge_phase += real'(divider_count);
             start = wait_ns;
         end
@@ -198,6 +231,11 @@ module core_standin (
     always @(negedge ref_clk) begin
         real offset;
         #(SAMPLE);
+        if (hold && ring_steer_ns != 0.0)
+            held_cycles++;
+        if (ring_started && !hold)
+            advance_ns += ring_steer_ns;
+        ring_steer_ns = 0.0;
         offset = advance_ns + proportional_ns;
         proportional_ns = 0.0;
         if (offset > HALF)
@@ -208,17 +246,21 @@ module core_standin (
         // and holds DN2 for most of a period.
         if (!rst_pfd2 && (!ring_started || $realtime < run_at + 1.5 / ring_ghz() - HALF))
             offset = -HALF;
+        // PFD2's span ends at +-7 ns, where the V-to-I clips
         if (rst_pfd2) begin
             {lead2, wide2} = '0;
-            control_ns += FILTER_ALPHA * (0.0 - control_ns);
+            pfd2_ns = 0.0;
+            filtered_ns += FILTER_ALPHA * (0.0 - filtered_ns);
         end else begin
             if (pfd2_pulses == 0)
                 first_pfd2_ns = offset;
             pfd2_pulses++;
+            pfd2_ns = offset;
             lead2 = offset < 0.0;
-            wide2 = offset > WIDE_NS || offset < -WIDE_NS;
-            control_ns += FILTER_ALPHA * (offset - control_ns);
+            wide2 = offset > WIDE2_NS || offset < -WIDE2_NS;
+            filtered_ns += FILTER_ALPHA * (offset - filtered_ns);
         end
+        control_ns += FILTER_ALPHA * (filtered_ns - control_ns);
         if (ring_started)
             advance_ns += PERIOD - 1.0 / ring_ghz();
         advance_vco();

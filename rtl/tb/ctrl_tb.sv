@@ -45,13 +45,9 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
-    // The stand-in has a loop gain of its own. Around the model the
-    // controller keeps its own gain target, which was taken from the model.
+    // The gain targets are the controller's own, around both cores
     spanlock_ctrl #(
         .BIAS_CYCLES(500),
-`ifdef STANDIN
-        .GAIN_TARGET(18),
-`endif
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
         .CENTER_SLOW_STEP(64)
@@ -283,6 +279,75 @@ module ctrl_tb;
             && (!run || !rst_main || !rst_pfd2))
             ring_counted_steered++;
 
+    // The centering fast gear never runs in lock or in the gain trim, and
+    // the divider step never outside the gain trim.
+    wire in_gain_trim = dut.seq.state == dut.seq.GAIN_SETTLE_WAIT
+                        || dut.seq.state == dut.seq.GAIN_STEP
+                        || dut.seq.state == dut.seq.GAIN_COUNT
+                        || dut.seq.state == dut.seq.GAIN_DECIDE;
+    int  fast_gear_wrong = 0, step_wrong = 0, center_moved_in_trim = 0;
+    int  hold_cycles = 0;
+    logic [10:0] trim_center = '0;
+
+    always @(posedge clk) begin
+        if (dut.center_fast && (locked || in_gain_trim))
+            fast_gear_wrong++;
+        if (step && !in_gain_trim)
+            step_wrong++;
+        if (dut.seq.state == dut.seq.GAIN_STEP)
+            trim_center = dut.center_held;
+        else if (in_gain_trim && dut.seq.state != dut.seq.GAIN_SETTLE_WAIT
+                 && dut.center_held != trim_center)
+            center_moved_in_trim++;
+        if (hold)
+            hold_cycles++;
+    end
+
+`ifdef STANDIN
+    // Crossover of the stand-in's loop at a gain code and band, from its own
+    // per-period equations: ring r_I/(1 - 1/z) plus line r_D behind k_s,
+    // two one-pole filter updates, and the VCO's 1/(1 - 1/z) with kt T.
+    function automatic real standin_gain(input real f_mhz, input int gain_code, input int b);
+        real theta, d, re, im, a, h;
+        theta = 2.0 * 3.14159265358979 * f_mhz * 1.0e-3 * PERIOD;
+        d = 2.0 * $sin(theta / 2.0);
+        re = core.R_D + 0.5 * core.R_I;
+        im = -0.5 * core.R_I * $cos(theta / 2.0) / $sin(theta / 2.0);
+        a = core.FILTER_ALPHA;
+        h = a * a / (1.0 - 2.0 * (1.0 - a) * $cos(theta) + (1.0 - a) * (1.0 - a));
+        return core.ks_at(gain_code) * core.kt_at(b) * PERIOD * $sqrt(re * re + im * im) * h / d;
+    endfunction
+
+    function automatic real standin_crossover_mhz(input int gain_code, input int b);
+        real low, high, middle;
+        low = 0.01;
+        high = 20.0;
+        repeat (60) begin
+            middle = $sqrt(low * high);
+            if (standin_gain(middle, gain_code, b) > 1.0)
+                low = middle;
+            else
+                high = middle;
+        end
+        return low;
+    endfunction
+
+    function automatic int nearest_gain_code(input int b);
+        real error, best;
+        best = 1.0e9;
+        nearest_gain_code = 0;
+        for (int c = 0; c < 8; c++) begin
+            error = standin_crossover_mhz(c, b) - 1.4;
+            if (error < 0.0)
+                error = -error;
+            if (error < best) begin
+                best = error;
+                nearest_gain_code = c;
+            end
+        end
+    endfunction
+`endif
+
     // Gain trim counts, kept from the first calibration so that the second
     // one can be held to them at every ratio and code that both measured.
     real first_count [7][8];
@@ -300,7 +365,12 @@ module ctrl_tb;
             slot = int'(dut.seq.slot);
             gain_code = int'(dut.seq.gain_code);
             mean = real'(dut.seq.gain_sum) / 8.0;
+`ifdef STANDIN
+            $display("gain trim at N = %0d: code %0d, mean count %.2f, crossover %.2f MHz",
+                     slot + 6, gain_code, mean, standin_crossover_mhz(gain_code, int'(band)));
+`else
             $display("gain trim at N = %0d: code %0d, mean count %.2f", slot + 6, gain_code, mean);
+`endif
             if (!second_calibration)
                 first_count[slot][gain_code] = mean;
             else if (first_count[slot][gain_code] > 0.0) begin
@@ -402,7 +472,7 @@ module ctrl_tb;
         logic [31:0] status, word, band_word, gain_word, center_word, ctrl_read;
         logic [31:0] before_itrim, before_center, running_word, target_word, after_word;
         logic        error;
-        real         settled, mean, fast_offset, wanted_center;
+        real         settled, mean, fast_offset, wanted_center, ns_per_drift;
         bit          got, seen;
         int          running, expected_center, present_center, waited;
         logic [3:0]  held_band;
@@ -455,14 +525,26 @@ module ctrl_tb;
         $display("static error after calibration %.3f ns", mean);
         check("static error under 100 ps", mean < 0.1 && mean > -0.1);
 
+        // Static error per unit of ring drift, T/(k_s r_I), measured on a
+        // small drift, so that the drifts below give the same errors
+        // whatever the core's loop gain split.
+        set_ring_drift(1.0e-4);
+        cycles(256);
+        mean_error(512, mean);
+        ns_per_drift = -mean / 1.0e-4;
+        $display("static error per ring drift %.1f ns", ns_per_drift);
+        check("static error per ring drift measured", ns_per_drift > 10.0 && ns_per_drift < 5000.0);
+        set_ring_drift(0.0);
+        cycles(256);
+
         // lock holds with a small static error of either sign
         lock_watch = 1'b1;
         for (int sign = 1; sign >= -1; sign -= 2) begin
             lost_lock_cycles = 0;
-            set_ring_drift(1.5e-4 * real'(sign));
+            set_ring_drift(0.15 / ns_per_drift * real'(sign));
             cycles(256);
             mean_error(512, mean);
-            $display("ring drift %0d x 1.5e-4: static error %.3f ns", sign, mean);
+            $display("ring drift for %0d x 0.15 ns: static error %.3f ns", sign, mean);
             check($sformatf("static error follows the ring, drift %0d", sign),
                   (sign > 0) ? (mean < -0.03 && mean > -0.5) : (mean > 0.03 && mean < 0.5));
             check($sformatf("lock kept with a small error, drift %0d", sign), lost_lock_cycles == 0);
@@ -471,9 +553,9 @@ module ctrl_tb;
 
         // lock lost with a large static error of either sign, and found again
         for (int sign = 1; sign >= -1; sign -= 2) begin
-            set_ring_drift(1.5e-3 * real'(sign));
+            set_ring_drift(0.9 / ns_per_drift * real'(sign));
             cycles(512);
-            $display("ring drift %0d x 1.5e-3: error %.3f ns, locked %b", sign, error_ns, locked);
+            $display("ring drift for %0d x 0.9 ns: error %.3f ns, locked %b", sign, error_ns, locked);
             check($sformatf("lock lost with a large error, drift %0d", sign), !locked);
             check($sformatf("large error has the ring's sign, drift %0d", sign),
                   (sign > 0) ? error_ns < -0.5 : error_ns > 0.5);

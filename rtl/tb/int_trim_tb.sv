@@ -14,6 +14,7 @@ module int_trim_tb;
     logic [FRAC_BITS-1:0] preset_frac;
     logic [7:0]           coarse;
     logic [5:0]           fine;
+    logic                 lead2, wide2, hold_en, hold;
 
     int passed = 0;
     int failed = 0;
@@ -33,7 +34,7 @@ module int_trim_tb;
 
     // Icarus gives a wrong $isunknown on a concatenation, so each output is
     // tested on its own.
-    wire known = !$isunknown(coarse) && !$isunknown(fine);
+    wire known = !$isunknown(coarse) && !$isunknown(fine) && !$isunknown(hold);
 
     // Inputs change on the falling edge, so every count below is in rising edges.
     task automatic run(input int count);
@@ -100,11 +101,13 @@ module int_trim_tb;
         rst_n = 1'b0;
         {lead, track_en, fast_gear, load} = 'x;
         {preset_coarse, preset_fine, preset_frac} = 'x;
+        {lead2, wide2, hold_en} = 'x;
         #1;
         check("reset outputs known", known);
         run(4);
-        check("reset outputs held", known && coarse == 8'd128 && fine == 6'd32);
+        check("reset outputs held", known && coarse == 8'd128 && fine == 6'd32 && !hold);
         {lead, track_en, fast_gear, load} = '0;
+        {lead2, wide2, hold_en} = '0;
         {preset_coarse, preset_fine, preset_frac} = '0;
         run(2);
         rst_n = 1'b1;
@@ -179,6 +182,30 @@ module int_trim_tb;
         check("saturates low", coarse == 8'h00 && fine == 6'd0 && smooth);
         track(1024, 1'b0, 1'b1, smooth);
         check("leaves low end", coarse == 8'h00 && fine == 6'd1);
+
+        // Anti-windup: hold only with wide2 set and both signs pushing the
+        // same way, one edge after the flags, and never while disabled
+        for (int flags = 0; flags < 16; flags++) begin
+            bit wanted;
+            {hold_en, wide2, lead, lead2} = 4'(flags);
+            wanted = hold_en && wide2 && (lead == lead2);
+            @(posedge clk);
+            #1;
+            check($sformatf("hold for en %b wide2 %b lead %b lead2 %b", hold_en, wide2, lead, lead2),
+                  hold == wanted);
+            @(negedge clk);
+        end
+        {hold_en, wide2, lead, lead2} = 4'b1110;
+        @(posedge clk);
+        #1;
+        {hold_en, wide2, lead, lead2} = 4'b1100;
+        check("hold not before the edge", !hold);
+        @(posedge clk);
+        #1;
+        check("hold after the edge", hold);
+        {hold_en, wide2, lead, lead2} = '0;
+        run(1);
+        check("hold released", !hold);
 
         // load wins over tracking
         lead = 1'b0;
