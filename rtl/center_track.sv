@@ -13,8 +13,12 @@ module center_track #(
     // about 80 us.
     parameter int SLOW_STEP = 1,
     parameter int PULL_STEP = 256,
-    // Fast gear, 16 LSB (0.25 %) a cycle and only while wide2 is set. It
-    // takes what a restart error leaves beyond the fine span of 1.2 %.
+    // Fast gear, up to 16 LSB (0.25 %) a cycle and only while wide2 is set.
+    // It takes what a restart error leaves beyond the fine span of 1.2 %.
+    // From its second reversal on, each reversal halves its step, down to
+    // a quarter, because the filter's delay would otherwise let it swing
+    // across a narrow wide2 window for ever. The first overshoot is the
+    // normal end of a pull-in and keeps the whole step.
     parameter int FAST_STEP = 16 << 12
 ) (
     input  logic                 clk,
@@ -39,10 +43,17 @@ module center_track #(
     logic [FRAC_BITS-1:0]  sd_q, sd_d;
     logic                  dither;
     logic [11:0]           code_sum;
+    logic [1:0]            halvings, halvings_d;
+    logic                  fast_down, fast_stepped;
+    logic                  fast_now, reversal;
+
+    assign fast_now = fast_gear && wide2;
+    assign reversal = fast_now && track_en && fast_stepped && fast_down != lead2;
+    assign halvings_d = (reversal && halvings != '1) ? halvings + 1'b1 : halvings;
 
     always_comb begin
-        if (fast_gear && wide2)
-            step = LEVEL_BITS'(FAST_STEP);
+        if (fast_now)
+            step = LEVEL_BITS'(FAST_STEP) >> (halvings_d == 2'd0 ? 2'd0 : halvings_d - 2'd1);
         else if (pull)
             step = LEVEL_BITS'(PULL_STEP);
         else
@@ -71,9 +82,20 @@ module center_track #(
             level_q <= LEVEL_BITS'(1024) << FRAC_BITS;
             sd_q <= '0;
             code <= 11'd1024;
+            halvings <= '0;
+            fast_down <= 1'b0;
+            fast_stepped <= 1'b0;
         end else begin
             level_q <= level_d;
             sd_q <= sd_d;
+            if (!fast_gear) begin
+                halvings <= '0;
+                fast_stepped <= 1'b0;
+            end else if (fast_now && track_en) begin
+                fast_stepped <= 1'b1;
+                fast_down <= lead2;
+                halvings <= halvings_d;
+            end
             code <= code_sum[11] ? 11'd2047 : code_sum[10:0];
         end
     end

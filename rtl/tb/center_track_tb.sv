@@ -82,10 +82,28 @@ module center_track_tb;
         preset_to(1000);
         fast_track(1'b0, 1'b1, 3);
         check("fast gear up 48 LSB", held == 11'd1048 && frac == '0);
-        fast_track(1'b1, 1'b1, 5);
-        check("fast gear down 80 LSB", held == 11'd968 && frac == '0);
         fast_track(1'b0, 1'b0, 4);
-        check("fast gear without wide2 is slow", held == 11'd968 && frac == 12'd4);
+        check("fast gear without wide2 is slow", held == 11'd1048 && frac == 12'd4);
+        preset_to(1000);
+        fast_track(1'b1, 1'b1, 5);
+        check("fast gear down 80 LSB", held == 11'd920 && frac == '0);
+
+        // each reversal halves the fast step, and a new arming restores it
+        @(negedge clk);
+        {wide2, fast_gear, track_en} = 3'b111;
+        lead2 = 1'b0;
+        repeat (2) @(negedge clk);
+        lead2 = 1'b1;
+        repeat (2) @(negedge clk);
+        lead2 = 1'b0;
+        repeat (2) @(negedge clk);
+        lead2 = 1'b1;
+        repeat (2) @(negedge clk);
+        {track_en, fast_gear, wide2} = '0;
+        check("reversals from the second halve the fast step, to a quarter",
+              held == 11'd920 + 32 - 32 + 16 - 8 && frac == '0);
+        fast_track(1'b0, 1'b1, 1);
+        check("new arming at full step", held == 11'd944 && frac == '0);
 
         // ends of the range
         preset_to(2046);

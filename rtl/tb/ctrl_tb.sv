@@ -45,9 +45,16 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
-    // The gain targets are the controller's own, around both cores
+    // The stand-in runs the controller's own gain targets. Around the model
+    // the bench checks sequences on a fixed parameter file, so it takes a
+    // target of 12.5 cycles, which that file's loop reaches inside codes 1
+    // to 6 in both the old and the time-amplifier regime.
     spanlock_ctrl #(
         .BIAS_CYCLES(500),
+`ifndef STANDIN
+        .GAIN_SUM_N6(100),
+        .GAIN_SUM_N12(100),
+`endif
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
         .CENTER_SLOW_STEP(64)
@@ -250,6 +257,9 @@ module ctrl_tb;
 
     task automatic restart_all();
         rst_n = 1'b0;
+`ifdef STANDIN
+        core.kt_scale = 1.0;
+`endif
         ring_base = 0.0;
         set_ring_drift(0.0);
         set_main_offset(0.0);
@@ -303,7 +313,26 @@ module ctrl_tb;
             hold_cycles++;
     end
 
+    // largest PFD2 offset and fast gear cycles since the latest restart
+    real pfd2_peak = 0.0;
+    int  fast_wide_cycles = 0;
+
+    always @(posedge run) begin
+        pfd2_peak = 0.0;
+        fast_wide_cycles = 0;
+    end
+
+    always @(posedge clk)
+        if (dut.center_fast && dut.wide2_seen)
+            fast_wide_cycles++;
+
 `ifdef STANDIN
+    always @(negedge clk) begin
+        #1;
+        if (!rst_pfd2 && (core.pfd2_ns > pfd2_peak || -core.pfd2_ns > pfd2_peak))
+            pfd2_peak = core.pfd2_ns > 0.0 ? core.pfd2_ns : -core.pfd2_ns;
+    end
+
     // Crossover of the stand-in's loop at a gain code and band, from its own
     // per-period equations: ring r_I/(1 - 1/z) plus line r_D behind k_s,
     // two one-pole filter updates, and the VCO's 1/(1 - 1/z) with kt T.
@@ -636,12 +665,24 @@ module ctrl_tb;
             cycles(200);
             set_main_offset(0.02 * real'(sign));
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            hold_cycles = 0;
             wait_restart(100, seen);
             settle_time(400, settled);
             $display("wake after a main ring step of %0d x 2 %%: within 100 ps after %.0f ns",
                      sign, settled);
             check($sformatf("wake after a main ring step settles within 3 us, sign %0d", sign),
                   settled >= 0.0 && settled <= 3000.0);
+`ifdef STANDIN
+            // Beyond the fine span of 1.2 %, so the ring's steering is held
+            // and the centering fast gear takes the rest (R4-6)
+            $display("  hold for %0d cycles, fast gear for %0d, PFD2 peak %.2f ns", hold_cycles,
+                     fast_wide_cycles, pfd2_peak);
+            check($sformatf("hold rises in the 2 %% relock, sign %0d", sign), hold_cycles > 0);
+            check($sformatf("centering fast gear acts in the 2 %% relock, sign %0d", sign),
+                  fast_wide_cycles > 0);
+            check($sformatf("PFD2 within 8 ns in the 2 %% relock, sign %0d", sign),
+                  pfd2_peak > 0.0 && pfd2_peak <= 8.0);
+`endif
             cycles(1100);
             mean_error(256, mean);
             $display("static error after the wake window %.3f ns", mean);
@@ -694,6 +735,10 @@ module ctrl_tb;
         end
         check("no lock while calibrating", wrong_lock_cycles == 0);
         check("ring counted only while free", ring_counted_steered == 0);
+        $display("hold cycles in all, %0d", hold_cycles);
+        check("centering fast gear never in lock or gain trim", fast_gear_wrong == 0);
+        check("divider step only in the gain trim", step_wrong == 0);
+        check("centering code held in the gain trim", center_moved_in_trim == 0);
 
         // Calibration again with the ring off the other way. The gain trim
         // waits for the tracker, so the static error at the loop's closing
@@ -719,6 +764,32 @@ module ctrl_tb;
         wait_lock(1000, got);
         check("lock after the second calibration", got);
         check("no lock during the second calibration", wrong_lock_cycles == 0);
+
+`ifdef STANDIN
+        // Gain trim at K_t -20 % and +20 %: every ratio lands within one code
+        // of the code whose crossover is nearest 1.4 MHz (R4-5)
+        for (int sign = -1; sign <= 1; sign += 2) begin
+            restart_all();
+            core.kt_scale = 1.0 + 0.2 * real'(sign);
+            apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            cycles(100);
+            wait_idle(1000000, status);
+            check($sformatf("K_t %0d x 20 %%: calibration finished", sign),
+                  !status[BUSY] && status[4:2] == 3'b000);
+            for (int n = 6; n <= 12; n++) begin
+                int best;
+                apb_read(BAND0 + 6'(n - 6), band_word);
+                apb_read(GAIN0 + 6'(n - 6), gain_word);
+                best = nearest_gain_code(int'(band_word[3:0]));
+                $display("K_t %0d x 20 %%, N = %0d: gain %0d (%.2f MHz), nearest 1.4 MHz %0d (%.2f MHz)",
+                         sign, n, gain_word[2:0],
+                         standin_crossover_mhz(int'(gain_word[2:0]), int'(band_word[3:0])), best,
+                         standin_crossover_mhz(best, int'(band_word[3:0])));
+                check($sformatf("K_t %0d x 20 %%: gain within one code of the best at N = %0d", sign, n),
+                      int'(gain_word[2:0]) - best <= 1 && best - int'(gain_word[2:0]) <= 1);
+            end
+        end
+`endif
 
         // A ring that never reaches 50 MHz. Full trim gains up to 82 % at
         // the fast corner's parameters, so the ring runs 60 % slow.
