@@ -198,7 +198,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2, blocks=Non
 def build_logic(rundir):
     """Compile the integrator trim logic for d_cosim into the run folder."""
     image = Path(rundir) / "int_trim.vvp"
-    sources = [str(sim.ROOT / "rtl" / name) for name in ("int_trim.sv", "trim_tracker.sv")]
+    sources = [str(sim.ROOT / "rtl" / name) for name in ("int_trim.sv", "trim_tracker.sv", "ring_hold.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", "int_trim", "-o", str(image), *sources], check=True)
     return image
 

@@ -34,7 +34,7 @@ A write with a ratio outside 6 to 12 keeps the old ratio and sets `refused`. Its
 | 0 | `locked` | 0 | loop in lock |
 | 1 | `busy` | 0 | start-up, calibration, hop or restart in progress |
 | 2 | `band_failed` | 0 | no band within 8 % of N · f_ref, even with the centering code searched in the nearest band, or the loop did not converge |
-| 3 | `gain_failed` | 0 | gain code needed outside 0 to 7, or no sign change of `lead` after a step |
+| 3 | `gain_failed` | 0 | gain code needed outside 0 to 7, or no sign change of `lead` within 255 cycles of a gain-trim step |
 | 4 | `itrim_failed` | 0 | the coarse trim cannot bring the integrating ring to the reference |
 | 5 | `center_end` | 0 | centering code at 0 or 2047 |
 | 6 | `refused` | 0 | a ratio outside 6 to 12 was written |
@@ -78,4 +78,6 @@ Band search and calibration write both fields. The band search runs at the slot'
 
 | bits | field | reset | meaning |
 |---|---|---|---|
-| 2:0 | `code` | 4 | pulse-width gain code of the ratio |
+| 2:0 | `code` | 4 | gain code of the pulse generator (k_s about 3.5 to 9) for the ratio |
+
+Calibration writes the code that the gain trim finds. The trim toggles the divider's switched delay (about 0.25 ns) 8 times with the centering code held, and walks the code until the mean number of reference cycles to the first sign change of `lead` matches the controller's target for a 1.4 MHz crossover (parameters `GAIN_SUM_N6` and `GAIN_SUM_N12`, the sum of the 8 counts, interpolated for the ratios between).
