@@ -45,12 +45,15 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
-    // The stand-in has a loop gain of its own. Around the model the
-    // controller keeps its own gain target, which was taken from the model.
+    // The stand-in runs the controller's own gain targets. Around the model
+    // the bench checks sequences on a fixed parameter file, so it takes a
+    // target of 12.5 cycles, which that file's loop reaches inside codes 1
+    // to 6 in both the old and the time-amplifier regime.
     spanlock_ctrl #(
         .BIAS_CYCLES(500),
-`ifdef STANDIN
-        .GAIN_TARGET(18),
+`ifndef STANDIN
+        .GAIN_SUM_N6(100),
+        .GAIN_SUM_N12(100),
 `endif
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
@@ -254,6 +257,9 @@ module ctrl_tb;
 
     task automatic restart_all();
         rst_n = 1'b0;
+`ifdef STANDIN
+        core.kt_scale = 1.0;
+`endif
         ring_base = 0.0;
         set_ring_drift(0.0);
         set_main_offset(0.0);
@@ -283,6 +289,94 @@ module ctrl_tb;
             && (!run || !rst_main || !rst_pfd2))
             ring_counted_steered++;
 
+    // The centering fast gear never runs in lock or in the gain trim, and
+    // the divider step never outside the gain trim.
+    wire in_gain_trim = dut.seq.state == dut.seq.GAIN_SETTLE_WAIT
+                        || dut.seq.state == dut.seq.GAIN_STEP
+                        || dut.seq.state == dut.seq.GAIN_COUNT
+                        || dut.seq.state == dut.seq.GAIN_DECIDE;
+    int  fast_gear_wrong = 0, step_wrong = 0, center_moved_in_trim = 0;
+    int  hold_cycles = 0;
+    logic [10:0] trim_center = '0;
+
+    always @(posedge clk) begin
+        if (dut.center_fast && (locked || in_gain_trim))
+            fast_gear_wrong++;
+        if (step && !in_gain_trim)
+            step_wrong++;
+        if (dut.seq.state == dut.seq.GAIN_STEP)
+            trim_center = dut.center_held;
+        else if (in_gain_trim && dut.seq.state != dut.seq.GAIN_SETTLE_WAIT
+                 && dut.center_held != trim_center)
+            center_moved_in_trim++;
+        if (hold)
+            hold_cycles++;
+    end
+
+    // largest PFD2 offset and fast gear cycles since the latest restart
+    real pfd2_peak = 0.0;
+    int  fast_wide_cycles = 0;
+
+    always @(posedge run) begin
+        pfd2_peak = 0.0;
+        fast_wide_cycles = 0;
+    end
+
+    always @(posedge clk)
+        if (dut.center_fast && dut.wide2_seen)
+            fast_wide_cycles++;
+
+`ifdef STANDIN
+    always @(negedge clk) begin
+        #1;
+        if (!rst_pfd2 && (core.pfd2_ns > pfd2_peak || -core.pfd2_ns > pfd2_peak))
+            pfd2_peak = core.pfd2_ns > 0.0 ? core.pfd2_ns : -core.pfd2_ns;
+    end
+
+    // Crossover of the stand-in's loop at a gain code and band, from its own
+    // per-period equations: ring r_I/(1 - 1/z) plus line r_D behind k_s,
+    // two one-pole filter updates, and the VCO's 1/(1 - 1/z) with kt T.
+    function automatic real standin_gain(input real f_mhz, input int gain_code, input int b);
+        real theta, d, re, im, a, h;
+        theta = 2.0 * 3.14159265358979 * f_mhz * 1.0e-3 * PERIOD;
+        d = 2.0 * $sin(theta / 2.0);
+        re = core.R_D + 0.5 * core.R_I;
+        im = -0.5 * core.R_I * $cos(theta / 2.0) / $sin(theta / 2.0);
+        a = core.FILTER_ALPHA;
+        h = a * a / (1.0 - 2.0 * (1.0 - a) * $cos(theta) + (1.0 - a) * (1.0 - a));
+        return core.ks_at(gain_code) * core.kt_at(b) * PERIOD * $sqrt(re * re + im * im) * h / d;
+    endfunction
+
+    function automatic real standin_crossover_mhz(input int gain_code, input int b);
+        real low, high, middle;
+        low = 0.01;
+        high = 20.0;
+        repeat (60) begin
+            middle = $sqrt(low * high);
+            if (standin_gain(middle, gain_code, b) > 1.0)
+                low = middle;
+            else
+                high = middle;
+        end
+        return low;
+    endfunction
+
+    function automatic int nearest_gain_code(input int b);
+        real error, best;
+        best = 1.0e9;
+        nearest_gain_code = 0;
+        for (int c = 0; c < 8; c++) begin
+            error = standin_crossover_mhz(c, b) - 1.4;
+            if (error < 0.0)
+                error = -error;
+            if (error < best) begin
+                best = error;
+                nearest_gain_code = c;
+            end
+        end
+    endfunction
+`endif
+
     // Gain trim counts, kept from the first calibration so that the second
     // one can be held to them at every ratio and code that both measured.
     real first_count [7][8];
@@ -300,7 +394,12 @@ module ctrl_tb;
             slot = int'(dut.seq.slot);
             gain_code = int'(dut.seq.gain_code);
             mean = real'(dut.seq.gain_sum) / 8.0;
+`ifdef STANDIN
+            $display("gain trim at N = %0d: code %0d, mean count %.2f, crossover %.2f MHz",
+                     slot + 6, gain_code, mean, standin_crossover_mhz(gain_code, int'(band)));
+`else
             $display("gain trim at N = %0d: code %0d, mean count %.2f", slot + 6, gain_code, mean);
+`endif
             if (!second_calibration)
                 first_count[slot][gain_code] = mean;
             else if (first_count[slot][gain_code] > 0.0) begin
@@ -402,7 +501,7 @@ module ctrl_tb;
         logic [31:0] status, word, band_word, gain_word, center_word, ctrl_read;
         logic [31:0] before_itrim, before_center, running_word, target_word, after_word;
         logic        error;
-        real         settled, mean, fast_offset, wanted_center;
+        real         settled, mean, fast_offset, wanted_center, ns_per_drift;
         bit          got, seen;
         int          running, expected_center, present_center, waited;
         logic [3:0]  held_band;
@@ -455,14 +554,26 @@ module ctrl_tb;
         $display("static error after calibration %.3f ns", mean);
         check("static error under 100 ps", mean < 0.1 && mean > -0.1);
 
+        // Static error per unit of ring drift, T/(k_s r_I), measured on a
+        // small drift, so that the drifts below give the same errors
+        // whatever the core's loop gain split.
+        set_ring_drift(1.0e-4);
+        cycles(256);
+        mean_error(512, mean);
+        ns_per_drift = -mean / 1.0e-4;
+        $display("static error per ring drift %.1f ns", ns_per_drift);
+        check("static error per ring drift measured", ns_per_drift > 10.0 && ns_per_drift < 5000.0);
+        set_ring_drift(0.0);
+        cycles(256);
+
         // lock holds with a small static error of either sign
         lock_watch = 1'b1;
         for (int sign = 1; sign >= -1; sign -= 2) begin
             lost_lock_cycles = 0;
-            set_ring_drift(1.5e-4 * real'(sign));
+            set_ring_drift(0.15 / ns_per_drift * real'(sign));
             cycles(256);
             mean_error(512, mean);
-            $display("ring drift %0d x 1.5e-4: static error %.3f ns", sign, mean);
+            $display("ring drift for %0d x 0.15 ns: static error %.3f ns", sign, mean);
             check($sformatf("static error follows the ring, drift %0d", sign),
                   (sign > 0) ? (mean < -0.03 && mean > -0.5) : (mean > 0.03 && mean < 0.5));
             check($sformatf("lock kept with a small error, drift %0d", sign), lost_lock_cycles == 0);
@@ -471,9 +582,9 @@ module ctrl_tb;
 
         // lock lost with a large static error of either sign, and found again
         for (int sign = 1; sign >= -1; sign -= 2) begin
-            set_ring_drift(1.5e-3 * real'(sign));
+            set_ring_drift(0.9 / ns_per_drift * real'(sign));
             cycles(512);
-            $display("ring drift %0d x 1.5e-3: error %.3f ns, locked %b", sign, error_ns, locked);
+            $display("ring drift for %0d x 0.9 ns: error %.3f ns, locked %b", sign, error_ns, locked);
             check($sformatf("lock lost with a large error, drift %0d", sign), !locked);
             check($sformatf("large error has the ring's sign, drift %0d", sign),
                   (sign > 0) ? error_ns < -0.5 : error_ns > 0.5);
@@ -554,12 +665,24 @@ module ctrl_tb;
             cycles(200);
             set_main_offset(0.02 * real'(sign));
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            hold_cycles = 0;
             wait_restart(100, seen);
             settle_time(400, settled);
             $display("wake after a main ring step of %0d x 2 %%: within 100 ps after %.0f ns",
                      sign, settled);
             check($sformatf("wake after a main ring step settles within 3 us, sign %0d", sign),
                   settled >= 0.0 && settled <= 3000.0);
+`ifdef STANDIN
+            // Beyond the fine span of 1.2 %, so the ring's steering is held
+            // and the centering fast gear takes the rest (R4-6)
+            $display("  hold for %0d cycles, fast gear for %0d, PFD2 peak %.2f ns", hold_cycles,
+                     fast_wide_cycles, pfd2_peak);
+            check($sformatf("hold rises in the 2 %% relock, sign %0d", sign), hold_cycles > 0);
+            check($sformatf("centering fast gear acts in the 2 %% relock, sign %0d", sign),
+                  fast_wide_cycles > 0);
+            check($sformatf("PFD2 within 8 ns in the 2 %% relock, sign %0d", sign),
+                  pfd2_peak > 0.0 && pfd2_peak <= 8.0);
+`endif
             cycles(1100);
             mean_error(256, mean);
             $display("static error after the wake window %.3f ns", mean);
@@ -612,6 +735,10 @@ module ctrl_tb;
         end
         check("no lock while calibrating", wrong_lock_cycles == 0);
         check("ring counted only while free", ring_counted_steered == 0);
+        $display("hold cycles in all, %0d", hold_cycles);
+        check("centering fast gear never in lock or gain trim", fast_gear_wrong == 0);
+        check("divider step only in the gain trim", step_wrong == 0);
+        check("centering code held in the gain trim", center_moved_in_trim == 0);
 
         // Calibration again with the ring off the other way. The gain trim
         // waits for the tracker, so the static error at the loop's closing
@@ -637,6 +764,32 @@ module ctrl_tb;
         wait_lock(1000, got);
         check("lock after the second calibration", got);
         check("no lock during the second calibration", wrong_lock_cycles == 0);
+
+`ifdef STANDIN
+        // Gain trim at K_t -20 % and +20 %: every ratio lands within one code
+        // of the code whose crossover is nearest 1.4 MHz (R4-5)
+        for (int sign = -1; sign <= 1; sign += 2) begin
+            restart_all();
+            core.kt_scale = 1.0 + 0.2 * real'(sign);
+            apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            cycles(100);
+            wait_idle(1000000, status);
+            check($sformatf("K_t %0d x 20 %%: calibration finished", sign),
+                  !status[BUSY] && status[4:2] == 3'b000);
+            for (int n = 6; n <= 12; n++) begin
+                int best;
+                apb_read(BAND0 + 6'(n - 6), band_word);
+                apb_read(GAIN0 + 6'(n - 6), gain_word);
+                best = nearest_gain_code(int'(band_word[3:0]));
+                $display("K_t %0d x 20 %%, N = %0d: gain %0d (%.2f MHz), nearest 1.4 MHz %0d (%.2f MHz)",
+                         sign, n, gain_word[2:0],
+                         standin_crossover_mhz(int'(gain_word[2:0]), int'(band_word[3:0])), best,
+                         standin_crossover_mhz(best, int'(band_word[3:0])));
+                check($sformatf("K_t %0d x 20 %%: gain within one code of the best at N = %0d", sign, n),
+                      int'(gain_word[2:0]) - best <= 1 && best - int'(gain_word[2:0]) <= 1);
+            end
+        end
+`endif
 
         // A ring that never reaches 50 MHz. Full trim gains up to 82 % at
         // the fast corner's parameters, so the ring runs 60 % slow.
