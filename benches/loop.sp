@@ -79,7 +79,7 @@ rce3 ce3s center3 {rsrc}
 rce2 ce2s center2 {rsrc}
 rce1 ce1s center1 {rsrc}
 rce0 ce0s center0 {rsrc}
-* integrator trim logic through d_cosim, clocked by the reference
+* integrator trim and ring hold through d_cosim, clocked by the reference
 .param image="int_trim.vvp"
 vpc7 pc7 0 {bit(trim, 128)}
 vpc6 pc6 0 {bit(trim, 64)}
@@ -117,23 +117,24 @@ vrstn rstn 0 pwl(0 0 10n 0 {10n+redge} {vdd})
 vload load 0 pwl(0 0 30n 0 {30n+redge} {vdd} 50n {vdd} {50n+redge} 0)
 vtrack track 0 pwl(0 0 50n 0 {50n+redge} {vdd})
 vfast fast 0 0
+vholden holden 0 pwl(0 0 {t_main} 0 {t_main+redge} {vdd})
 
 * One threshold for both levels, because a level between in_low and in_high
 * reads as x and Verilog takes 0-x-1 as two rising clock edges.
 ain [ref rstn lead track fast load pc7 pc6 pc5 pc4 pc3 pc2 pc1 pc0
 + pf5 pf4 pf3 pf2 pf1 pf0 pq17 pq16 pq15 pq14 pq13 pq12 pq11 pq10 pq9 pq8
-+ pq7 pq6 pq5 pq4 pq3 pq2 pq1 pq0]
++ pq7 pq6 pq5 pq4 pq3 pq2 pq1 pq0 lead2 wide2 holden]
 + [d_clk d_rstn d_lead d_track d_fast d_load d_pc7 d_pc6 d_pc5 d_pc4 d_pc3 d_pc2 d_pc1 d_pc0
 + d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq17 d_pq16 d_pq15 d_pq14 d_pq13 d_pq12 d_pq11 d_pq10
-+ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0] logic_in
++ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0 d_lead2 d_wide2 d_holden] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [d_clk d_rstn d_lead d_track d_fast d_load d_pc7 d_pc6 d_pc5 d_pc4 d_pc3 d_pc2 d_pc1 d_pc0
 + d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq17 d_pq16 d_pq15 d_pq14 d_pq13 d_pq12 d_pq11 d_pq10
-+ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0]
-+ [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] int_trim
++ d_pq9 d_pq8 d_pq7 d_pq6 d_pq5 d_pq4 d_pq3 d_pq2 d_pq1 d_pq0 d_lead2 d_wide2 d_holden]
++ [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_hold] int_trim
 .model int_trim d_cosim simulation="ivlng" sim_args=[{image}] delay=100p
-aout [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [t7s t6s t5s t4s t3s t2s t1s t0s f5s f4s f3s f2s f1s f0s] logic_out
+aout [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_hold]
++ [t7s t6s t5s t4s t3s t2s t1s t0s f5s f4s f3s f2s f1s f0s holds] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 rt7 t7s trim7 {rsrc}
 rt6 t6s trim6 {rsrc}
@@ -149,9 +150,14 @@ rf3 f3s fine3 {rsrc}
 rf2 f2s fine2 {rsrc}
 rf1 f1s fine1 {rsrc}
 rf0 f0s fine0 {rsrc}
+rhold holds hold {rsrc}
+
+* divider step of the gain trim, idle in this run
+vstep steps 0 0
+rstep steps step {rsrc}
 
 * the IP
-xdut vdd 0 ref bias_en en run gear rst_main rst_pfd2 rst_div
+xdut vdd 0 ref bias_en en run gear hold step rst_main rst_pfd2 rst_div
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0

@@ -1,5 +1,5 @@
 * spanlock analog core
-.subckt spanlock vdd vss ref bias_en en run gear rst_main rst_pfd2 rst_div
+.subckt spanlock vdd vss ref bias_en en run gear hold step rst_main rst_pfd2 rst_div
 + ratio3 ratio2 ratio1 ratio0 band3 band2 band1 band0 code2 code1 code0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0
@@ -18,7 +18,7 @@ xpgen vdd vss up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
 * integrating ring and delay line
 xiring vdd vss ib_iring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run iring int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear hold run iring int_ring
 xvcdl vdd vss ib_vcdl trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd iring delayed vcdl
 
@@ -33,7 +33,7 @@ xv2i vdd vss ib_v2i vf_p vf_n
 * main ring, buffer, divider
 xring vdd vss ictl_p ictl_n band3 band2 band1 band0 en outp outn main_ring
 xbuf vdd vss outp outn en clk_out div_clk out_buffer
-xdiv vdd vss div_clk ratio3 ratio2 ratio1 ratio0 rst_div div divider
+xdiv vdd vss div_clk ratio3 ratio2 ratio1 ratio0 rst_div step div divider
 
 * wire
 cw_iring iring vss 5f $ wire
