@@ -44,7 +44,8 @@ module main_ring (
         real f_band;
         if (!en) return 0.0;
         f_band = band_mid_mhz[band];
-        freq_mhz = f_band * (1.0 + main_offset_ppm * 1e-6) * (1.0 + ictl_n) * (1.0 + gain_per_ns(f_band) * ictl_p);
+        freq_mhz = f_band * (1.0 + main_offset_ppm * 1e-6) * (1.0 + ictl_n)
+            * (1.0 + kt_scale * gain_per_ns(f_band) * ictl_p);
         return freq_mhz > 0.0 ? freq_mhz * 1e-3 : 0.0;
     endfunction
 

@@ -1,9 +1,12 @@
 `timescale 1ns / 1fs
 
 // Tri-state detector with its reset delay. lead is fb sampled at the ref
-// edge. wide is set when up or dn is still high pfd_wide_ns after the earlier
-// edge, and a short pulse's reset clears it again, as the latch in the circuit.
-module pfd (
+// edge. wide is set when up or dn is still high the instance's threshold after
+// the earlier edge (pfd_wide_ns, or pfd2_wide_ns for PFD2), and a short
+// pulse's reset clears it again, as the latch in the circuit.
+module pfd #(
+    parameter bit SECOND = 1'b0
+) (
     input  logic \ref ,
     input  logic fb,
     input  logic rst,
@@ -16,7 +19,7 @@ module pfd (
 );
     import spanlock_params::*;
 
-    real start;
+    real start, threshold;
     real reset_at;
     int  pulses;
 
@@ -28,6 +31,7 @@ module pfd (
         start = 0.0;
         reset_at = -1.0;
         pulses = 0;
+        threshold = 0.0;
     end
 
     assign upb = ~up;
@@ -59,9 +63,10 @@ module pfd (
     task begin_pulse();
         pulses = pulses + 1;
         start = $realtime;
+        threshold = SECOND ? pfd2_wide_ns : pfd_wide_ns;
         fork begin
-            #(pfd_wide_ns);
-            if ((up || dn) && $realtime - start > pfd_wide_ns - 1e-6) wide = 1'b1;
+            #(threshold);
+            if ((up || dn) && $realtime - start > threshold - 1e-6) wide = 1'b1;
         end join_none
     endtask
 
@@ -70,7 +75,7 @@ module pfd (
         fork begin
             #(pfd_reset_ns);
             if (reset_at > 0.0 && $realtime > reset_at - 1e-6) begin
-                if ($realtime - start < pfd_wide_ns) wide = 1'b0;
+                if ($realtime - start < threshold) wide = 1'b0;
                 up = 1'b0;
                 dn = 1'b0;
                 reset_at = -1.0;

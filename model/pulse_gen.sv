@@ -1,7 +1,9 @@
 `timescale 1ns / 1fs
 
-// Each output pulse starts when its input pulse ends and lasts
-// pgen_gain (code+1)/8 of the input width plus the channel's offset.
+// Time amplifier. Each output pulse starts with its input's leading edge and
+// lasts k_s(code) times the input width plus the channel's offset, but ends
+// pgen_end_ns after its leading edge at the latest, also while the input is
+// still high. Nothing is kept from one pulse to the next.
 module pulse_gen (
     input  logic       up,
     input  logic       dn,
@@ -14,47 +16,83 @@ module pulse_gen (
 );
     import spanlock_params::*;
 
-    real up_rise, dn_rise, su_end, sd_end;
+    real up_rise, dn_rise;
+    int  up_pulse, dn_pulse;
 
     initial begin
         su = 1'b0;
         sd = 1'b0;
         up_rise = 0.0;
         dn_rise = 0.0;
-        su_end = -1.0;
-        sd_end = -1.0;
+        up_pulse = 0;
+        dn_pulse = 0;
     end
 
     assign sub = ~su;
     assign sdb = ~sd;
 
-    function automatic real scaled(real width, real offset);
-        return pgen_gain * (code + 1) / 8.0 * width + offset;
+    function automatic real length(real width, real k_s, real offset);
+        real scaled;
+        scaled = k_s * width + offset;
+        return scaled < pgen_end_ns ? scaled : pgen_end_ns;
     endfunction
 
-    always @(posedge up) up_rise = $realtime;
-    always @(posedge dn) dn_rise = $realtime;
+    // up channel
+    always @(posedge up) begin
+        up_pulse = up_pulse + 1;
+        up_rise = $realtime;
+        if (ib > 0.0) begin
+            su = 1'b1;
+            fork
+                automatic int pulse = up_pulse;
+                begin
+                    #(pgen_end_ns);
+                    if (pulse == up_pulse) su = 1'b0;
+                end
+            join_none
+        end
+    end
 
     always @(negedge up) begin
-        if (ib > 0.0 && scaled($realtime - up_rise, pgen_offset_up_ns) > 0.0) begin
-            su_end = $realtime + scaled($realtime - up_rise, pgen_offset_up_ns);
-            su = 1'b1;
-            fork begin
-                #(su_end - $realtime);
-                if ($realtime > su_end - 1e-6) su = 1'b0;
-            end join_none
+        real stop_at;
+        stop_at = up_rise + length($realtime - up_rise, pgen_ks_up[code], pgen_offset_up_ns[code]);
+        if (stop_at <= $realtime) su = 1'b0;
+        else fork
+            automatic int pulse = up_pulse;
+            begin
+                #(stop_at - $realtime);
+                if (pulse == up_pulse) su = 1'b0;
+            end
+        join_none
+    end
+
+    // dn channel
+    always @(posedge dn) begin
+        dn_pulse = dn_pulse + 1;
+        dn_rise = $realtime;
+        if (ib > 0.0) begin
+            sd = 1'b1;
+            fork
+                automatic int pulse = dn_pulse;
+                begin
+                    #(pgen_end_ns);
+                    if (pulse == dn_pulse) sd = 1'b0;
+                end
+            join_none
         end
     end
 
     always @(negedge dn) begin
-        if (ib > 0.0 && scaled($realtime - dn_rise, pgen_offset_dn_ns) > 0.0) begin
-            sd_end = $realtime + scaled($realtime - dn_rise, pgen_offset_dn_ns);
-            sd = 1'b1;
-            fork begin
-                #(sd_end - $realtime);
-                if ($realtime > sd_end - 1e-6) sd = 1'b0;
-            end join_none
-        end
+        real stop_at;
+        stop_at = dn_rise + length($realtime - dn_rise, pgen_ks_dn[code], pgen_offset_dn_ns[code]);
+        if (stop_at <= $realtime) sd = 1'b0;
+        else fork
+            automatic int pulse = dn_pulse;
+            begin
+                #(stop_at - $realtime);
+                if (pulse == dn_pulse) sd = 1'b0;
+            end
+        join_none
     end
 
 endmodule

@@ -51,8 +51,8 @@ module spanlock_core (
     vcdl xvcdl (.ib(ib_vcdl), .trim, .fine, .su, .sd, .in(iring), .out(delayed));
 
     // second detector, filters, V-to-I
-    pfd xpfd2 (.\ref (delayed), .fb(ref_n), .rst(rst_pfd2), .up(up2), .dn(dn2), .upb(up2b),
-               .dnb(dn2b), .lead(lead2), .wide(wide2));
+    pfd #(.SECOND(1'b1)) xpfd2 (.\ref (delayed), .fb(ref_n), .rst(rst_pfd2), .up(up2), .dn(dn2), .upb(up2b),
+                               .dnb(dn2b), .lead(lead2), .wide(wide2));
     ripple_filter xfilt_p (.in(up2), .out(vf_p));
     ripple_filter xfilt_n (.in(dn2), .out(vf_n));
     v2i xv2i (.ib(ib_v2i), .inp(vf_p), .inn(vf_n), .center, .ictl_p, .ictl_n);

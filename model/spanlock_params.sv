@@ -2,7 +2,7 @@
 
 // Block parameters of one corner, read at run time from the flat file that
 // scripts/params.py writes (one "name value" pair a line, times in ns,
-// frequencies in MHz, shares and fractions bare).
+// frequencies in MHz, shares and fractions bare, lines starting with # skipped).
 package spanlock_params;
 
     real f_ref_mhz;
@@ -11,10 +11,13 @@ package spanlock_params;
     real ref_n_delay_ns;
     real pfd_reset_ns;
     real pfd_wide_ns;
+    real pfd2_wide_ns;
     real divider_step_ns;
-    real pgen_gain;
-    real pgen_offset_up_ns;
-    real pgen_offset_dn_ns;
+    real pgen_ks_up[8];
+    real pgen_ks_dn[8];
+    real pgen_offset_up_ns[8];
+    real pgen_offset_dn_ns[8];
+    real pgen_end_ns;
     real ring_f_mhz;
     real ring_trim;
     real ring_fine;
@@ -41,6 +44,7 @@ package spanlock_params;
     real line_scale = 1.0;
     real ring_offset_ppm = 0.0;
     real main_offset_ppm = 0.0;
+    real kt_scale = 1.0;
 
     int missing;
 
@@ -51,10 +55,9 @@ package spanlock_params;
         else if (name == "ref_n_delay_ns") ref_n_delay_ns = value;
         else if (name == "pfd_reset_ns") pfd_reset_ns = value;
         else if (name == "pfd_wide_ns") pfd_wide_ns = value;
+        else if (name == "pfd2_wide_ns") pfd2_wide_ns = value;
         else if (name == "divider_step_ns") divider_step_ns = value;
-        else if (name == "pgen_gain") pgen_gain = value;
-        else if (name == "pgen_offset_up_ns") pgen_offset_up_ns = value;
-        else if (name == "pgen_offset_dn_ns") pgen_offset_dn_ns = value;
+        else if (name == "pgen_end_ns") pgen_end_ns = value;
         else if (name == "ring_f_mhz") ring_f_mhz = value;
         else if (name == "ring_trim") ring_trim = value;
         else if (name == "ring_fine") ring_fine = value;
@@ -81,6 +84,24 @@ package spanlock_params;
                     band_mid_mhz[band] = value;
                     return;
                 end
+            for (int code = 0; code < 8; code++) begin
+                if (name == $sformatf("pgen_ks_up_c%0d", code)) begin
+                    pgen_ks_up[code] = value;
+                    return;
+                end
+                if (name == $sformatf("pgen_ks_dn_c%0d", code)) begin
+                    pgen_ks_dn[code] = value;
+                    return;
+                end
+                if (name == $sformatf("pgen_offset_up_ns_c%0d", code)) begin
+                    pgen_offset_up_ns[code] = value;
+                    return;
+                end
+                if (name == $sformatf("pgen_offset_dn_ns_c%0d", code)) begin
+                    pgen_offset_dn_ns[code] = value;
+                    return;
+                end
+            end
             $display("params: unknown name %s ignored", name);
         end
     endfunction
@@ -88,14 +109,14 @@ package spanlock_params;
     // Every value starts as -1e30 so that a name left out of the file is found.
     function automatic int load(string path);
         int fd, count, got;
-        string name;
+        string name, line;
         real value;
         real unset;
 
         unset = -1e30;
         f_ref_mhz = unset; vdd = unset; ref_p_delay_ns = unset; ref_n_delay_ns = unset;
-        pfd_reset_ns = unset; pfd_wide_ns = unset; divider_step_ns = unset; pgen_gain = unset;
-        pgen_offset_up_ns = unset; pgen_offset_dn_ns = unset; ring_f_mhz = unset;
+        pfd_reset_ns = unset; pfd_wide_ns = unset; pfd2_wide_ns = unset; divider_step_ns = unset;
+        pgen_end_ns = unset; ring_f_mhz = unset;
         ring_trim = unset; ring_fine = unset; ring_frac = unset;
         ring_coarse_step_ppm = unset; ring_fine_step_ppm = unset;
         ring_first_edge_err_ns = unset; r_i_up = unset; r_i_dn = unset;
@@ -104,6 +125,12 @@ package spanlock_params;
         kt_mhz_per_ns_n6 = unset; kt_mhz_per_ns_n12 = unset; f_n6_mhz = unset; f_n12_mhz = unset;
         center_span_low_pct = unset; center_span_high_pct = unset;
         for (int band = 0; band < 16; band++) band_mid_mhz[band] = unset;
+        for (int code = 0; code < 8; code++) begin
+            pgen_ks_up[code] = unset;
+            pgen_ks_dn[code] = unset;
+            pgen_offset_up_ns[code] = unset;
+            pgen_offset_dn_ns[code] = unset;
+        end
 
         fd = $fopen(path, "r");
         if (fd == 0) begin
@@ -112,11 +139,14 @@ package spanlock_params;
         end
         count = 0;
         while (!$feof(fd)) begin
-            got = $fscanf(fd, "%s %f\n", name, value);
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            got = $sscanf(line, "%s %f", name, value);
             if (got == 2) begin
                 set(name, value);
                 count++;
-            end else if (got > 0) begin
+            end else begin
                 $display("params: unreadable line after %0d values in %s", count, path);
                 $fclose(fd);
                 return -1;
@@ -128,9 +158,15 @@ package spanlock_params;
         check("f_ref_mhz", f_ref_mhz); check("vdd", vdd);
         check("ref_p_delay_ns", ref_p_delay_ns); check("ref_n_delay_ns", ref_n_delay_ns);
         check("pfd_reset_ns", pfd_reset_ns); check("pfd_wide_ns", pfd_wide_ns);
+        check("pfd2_wide_ns", pfd2_wide_ns);
         check("divider_step_ns", divider_step_ns);
-        check("pgen_gain", pgen_gain);
-        check("pgen_offset_up_ns", pgen_offset_up_ns); check("pgen_offset_dn_ns", pgen_offset_dn_ns);
+        check("pgen_end_ns", pgen_end_ns);
+        for (int code = 0; code < 8; code++) begin
+            check($sformatf("pgen_ks_up_c%0d", code), pgen_ks_up[code]);
+            check($sformatf("pgen_ks_dn_c%0d", code), pgen_ks_dn[code]);
+            check($sformatf("pgen_offset_up_ns_c%0d", code), pgen_offset_up_ns[code]);
+            check($sformatf("pgen_offset_dn_ns_c%0d", code), pgen_offset_dn_ns[code]);
+        end
         check("ring_f_mhz", ring_f_mhz); check("ring_trim", ring_trim);
         check("ring_fine", ring_fine); check("ring_frac", ring_frac);
         check("ring_coarse_step_ppm", ring_coarse_step_ppm);

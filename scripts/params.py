@@ -11,8 +11,12 @@ Times are in ns, frequencies in MHz, shares and fractions bare.
 | vdd | supply | corner header |
 | ref_p_delay_ns, ref_n_delay_ns | reference buffer delays | pfd: ref_p_ps, ref_n_ps |
 | pfd_reset_ns | detector reset pulse | pfd: reset_ps |
-| pfd_wide_ns | threshold of wide | the architecture (0.5 ns) |
-| pgen_gain, pgen_offset_up_ns, pgen_offset_dn_ns | su = gain (code+1)/8 up + offset, same for sd | pulse_gen: in_ns_j, su_ns_j, sd_ns_j fitted, or slope_err_pct, offset_up_ps, offset_dn_ps |
+| pfd_wide_ns | threshold of the main PFD's wide | the architecture (0.5 ns) |
+| pfd2_wide_ns | threshold of PFD2's wide2 | pfd: wide2_ps |
+| divider_step_ns | output delay while step is high | divider: mean of step_rise_ps and step_fall_ps |
+| pgen_ks_up_cC, pgen_ks_dn_cC | width gain k_s of each channel at code C (0 to 7) | pulse_gen: codeC_ks_up, codeC_ks_dn |
+| pgen_offset_up_ns_cC, pgen_offset_dn_ns_cC | offset of each channel at code C | pulse_gen: codeC_offset_up_ps, codeC_offset_dn_ps |
+| pgen_end_ns | latest end of an output pulse after its leading edge | pulse_gen: end_max_ns |
 | ring_trim, ring_fine, ring_frac | integrator trim preset | trim fit |
 | ring_f_mhz | ring frequency at the preset, dithered | trim fit: f_mhz |
 | ring_coarse_step_ppm, ring_fine_step_ppm | trim steps | trim fit |
@@ -32,31 +36,38 @@ import argparse
 import json
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-PGEN_CODE = 5
 F_REF_MHZ = 50.0
 WIDE_NS = 0.5
 BANDS = 16
+CODES = 8
 KT_SWING = 0.05
 MID = 0.012
-PULSE_FIT_MAX_NS = 4.6
+
+# figure names of the block benches
+WIDE2_FIGURE = "wide2_ps"
+STEP_FIGURES = ("step_rise_ps", "step_fall_ps")
+PGEN_END_FIGURE = "end_max_ns"
+PGEN_SPLIT = ("0,1,2,3", "4,5,6,7")
 
 REQUIRED = [
-    "f_ref_mhz", "vdd", "ref_p_delay_ns", "ref_n_delay_ns", "pfd_reset_ns", "pfd_wide_ns",
-    "pgen_gain", "pgen_offset_up_ns", "pgen_offset_dn_ns",
+    "f_ref_mhz", "vdd", "ref_p_delay_ns", "ref_n_delay_ns", "pfd_reset_ns", "pfd_wide_ns", "pfd2_wide_ns",
+    "divider_step_ns", "pgen_end_ns",
     "ring_f_mhz", "ring_trim", "ring_fine", "ring_frac", "ring_coarse_step_ppm", "ring_fine_step_ppm",
     "ring_first_edge_err_ns", "r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "d_over_t",
     "filter_pole1_mhz", "filter_pole2_mhz",
     "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz",
     "center_span_low_pct", "center_span_high_pct",
-] + [f"band_{band}_mid_mhz" for band in range(BANDS)]
+] + [f"band_{band}_mid_mhz" for band in range(BANDS)] + [
+    f"pgen_{name}_c{code}" for code in range(CODES)
+    for name in ("ks_up", "ks_dn", "offset_up_ns", "offset_dn_ns")]
 
 
 class ParamsError(RuntimeError):
@@ -76,8 +87,9 @@ def check(params):
             raise ParamsError(f"parameter {key} is not a finite number: {value!r}")
         result[key] = float(value)
     for key in ("f_ref_mhz", "vdd", "ring_f_mhz", "d_over_t", "filter_pole1_mhz", "filter_pole2_mhz",
-                "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz", "pgen_gain",
-                "r_d_up", "r_d_dn", "r_i_up", "r_i_dn"):
+                "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz", "pfd_wide_ns",
+                "pfd2_wide_ns", "divider_step_ns", "pgen_end_ns", "r_d_up", "r_d_dn", "r_i_up", "r_i_dn",
+                *(f"pgen_ks_{side}_c{code}" for code in range(CODES) for side in ("up", "dn"))):
         if result[key] <= 0:
             raise ParamsError(f"parameter {key} must be positive, got {result[key]}")
     return result
@@ -96,7 +108,7 @@ def read(path):
             raise ParamsError(f"{path}: not JSON ({error})") from None
     params = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split()
         try:
@@ -121,55 +133,62 @@ def need(values, key, bench):
     return values[key]
 
 
-def pulse_fit(values):
-    """Gain against (code+1)/8 and offsets of the two channels, from the pulse_gen
-    bench's per-pulse widths, or from its summary figures when only those exist."""
-    code = values.get("code")
-    pulses = []
-    j = 1
-    while f"in_ns_{j}" in values:
-        pulses.append((values[f"in_ns_{j}"], values.get(f"su_ns_{j}"), values.get(f"sd_ns_{j}")))
-        j += 1
-    if pulses:
-        if code is None:
-            raise ParamsError("pulse_gen bench printed widths but no code")
-        k = (code + 1) / 8
-        used = [p for p in pulses if p[1] is not None and p[2] is not None and 0 < p[0] <= PULSE_FIT_MAX_NS
-                and p[1] > 0 and p[2] > 0]
-        if len(used) < 4:
-            raise ParamsError(f"pulse_gen bench gave only {len(used)} usable pulses")
-        width = np.array([p[0] for p in used])
-        su = np.array([p[1] for p in used])
-        sd = np.array([p[2] for p in used])
-        slope_up, offset_up = np.polyfit(width, su, 1)
-        slope_dn, offset_dn = np.polyfit(width, sd, 1)
-        return {"pgen_gain": (slope_up + slope_dn) / 2 / k,
-                "pgen_offset_up_ns": float(offset_up), "pgen_offset_dn_ns": float(offset_dn)}
-    return {"pgen_gain": 1 + need(values, "slope_err_pct", "pulse_gen") / 100,
-            "pgen_offset_up_ns": need(values, "offset_up_ps", "pulse_gen") * 1e-3,
-            "pgen_offset_dn_ns": need(values, "offset_dn_ps", "pulse_gen") * 1e-3}
+def k_s_table(params):
+    """Mean k_s of both channels at each code, code 0 first."""
+    return [(params[f"pgen_ks_up_c{code}"] + params[f"pgen_ks_dn_c{code}"]) / 2 for code in range(CODES)]
 
 
-def pulse_widths(folder, vdd):
-    """Per-pulse input and output widths of the pulse_gen bench's train, in ns,
-    named as pulse_fit reads them."""
-    import pulse_gen
-    from measure import MeasureError, read_wrdata
+def pulse_table(values):
+    """Per-code gains and offsets and the latest end, from the pulse_gen bench's figures."""
+    result = {}
+    for code in range(CODES):
+        for side in ("up", "dn"):
+            result[f"pgen_ks_{side}_c{code}"] = need(values, f"code{code}_ks_{side}", "pulse_gen")
+            result[f"pgen_offset_{side}_ns_c{code}"] = need(values, f"code{code}_offset_{side}_ps", "pulse_gen") * 1e-3
+    result["pgen_end_ns"] = need(values, PGEN_END_FIGURE, "pulse_gen")
+    return result
 
-    try:
-        wave = read_wrdata(Path(folder) / "pulse_gen.dat", pulse_gen.SIGNALS)
-        periods = len(pulse_gen.UP_WIDTHS)
-        half = vdd / 2
-        widths = {name: pulse_gen.pulse_widths(wave["time"], wave[f"v({name})"], half, periods)
-                  for name in ("up", "dn", "su", "sd")}
-    except MeasureError as error:
-        raise ParamsError(f"pulse_gen bench: {error}") from None
+
+def step_delay(values):
+    """Divider step delay in ns, the mean of its rising and falling edge shifts."""
+    return sum(need(values, name, "divider") for name in STEP_FIGURES) / len(STEP_FIGURES) * 1e-3
+
+
+def bench_figures(text):
+    """The 'name = value' lines of a bench script's output."""
+    figures = {}
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|inf|nan)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def pulse_gen_bench(rundir, corner=None):
+    """The pulse_gen bench over every code, in two halves that run side by side.
+    The latest end is the larger of the two halves'."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    runs = []
+    for half, codes in enumerate(PGEN_SPLIT):
+        command = [sys.executable, str(sim.ROOT / "scripts" / "pulse_gen.py"), "--codes", codes,
+                   "--dir", str(rundir / f"half{half}")]
+        if corner:
+            command += ["--corner", corner]
+        log = open(rundir / f"half{half}.log", "w")
+        runs.append((subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=sim.ROOT), log))
     values = {}
-    # equal pulses on both inputs only, so each output is its own channel's
-    for number, index in enumerate(pulse_gen.EQUAL, start=1):
-        values[f"in_ns_{number}"] = widths["up"][index] * 1e9
-        values[f"su_ns_{number}"] = widths["su"][index] * 1e9
-        values[f"sd_ns_{number}"] = widths["sd"][index] * 1e9
+    ends = []
+    for half, (proc, log) in enumerate(runs):
+        proc.wait()
+        log.close()
+        path = rundir / f"half{half}.log"
+        if proc.returncode != 0:
+            raise ParamsError(f"pulse_gen bench failed (exit {proc.returncode}), see {path}")
+        figures = bench_figures(path.read_text(errors="replace"))
+        ends.append(need(figures, PGEN_END_FIGURE, "pulse_gen"))
+        values.update(figures)
+    values[PGEN_END_FIGURE] = max(ends)
     return values
 
 
@@ -204,9 +223,14 @@ def measure(rundir, corner=None, log=print, keep=None):
         except sim.SimError as error:
             raise ParamsError(str(error)) from None
 
+    def spent(name, since):
+        log(f"# {name}: {children_cpu() - since:.0f} s of CPU")
+        return children_cpu()
+
     result = {"f_ref_mhz": F_REF_MHZ, "pfd_wide_ns": WIDE_NS}
     prepared = sim.prepare(rundir / "corner", header, cells)
     result["vdd"] = sim.corner_vdd(prepared)
+    mark = children_cpu()
 
     # integrator trim and the ring's own figures
     fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF_MHZ * 1e6, log=log)
@@ -217,6 +241,7 @@ def measure(rundir, corner=None, log=print, keep=None):
         keep["trim_fit"] = fit
     ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
+    mark = spent("trim fit and int_ring", mark)
 
     # line and steering shares
     line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"])
@@ -238,16 +263,18 @@ def measure(rundir, corner=None, log=print, keep=None):
         dn = bench("int_ring_sd", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=2)
         result["r_i_up"] = abs(need(up, "r_i", "int_ring"))
         result["r_i_dn"] = abs(need(dn, "r_i", "int_ring"))
+    mark = spent("vcdl", mark)
 
-    # detectors and pulse generator
+    # detectors, divider step and pulse generator
     pfd = bench("pfd", "benches/pfd.sp")
     result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd") * 1e-3
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd") * 1e-3
-    pulse = bench("pulse_gen", "benches/pulse_gen.sp", code=PGEN_CODE)
-    pulse.update(pulse_widths(rundir / "pulse_gen", result["vdd"]))
-    pulse.setdefault("code", PGEN_CODE)
-    result.update(pulse_fit(pulse))
+    result["pfd2_wide_ns"] = need(pfd, WIDE2_FIGURE, "pfd") * 1e-3
+    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp"))
+    mark = spent("pfd and divider", mark)
+    result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
+    mark = spent("pulse_gen, every code", mark)
 
     # filter
     poles = bench("filter", "benches/filter.sp")
@@ -255,6 +282,7 @@ def measure(rundir, corner=None, log=print, keep=None):
         keep["filter"] = dict(poles)
     result["filter_pole1_mhz"] = need(poles, "pole1_mhz", "filter")
     result["filter_pole2_mhz"] = need(poles, "pole2_mhz", "filter")
+    mark = spent("filter", mark)
 
     # main ring bands, gain and centering span
     def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6):
@@ -280,7 +308,13 @@ def measure(rundir, corner=None, log=print, keep=None):
     high = frequency("osc_center_high", band, center=2047, fest=mids[band] * 1e6)
     result["center_span_low_pct"] = span_pct(low, mids[band])
     result["center_span_high_pct"] = span_pct(high, mids[band])
+    spent("osc, bands, K_t and centering span", mark)
     return check(result)
+
+
+def children_cpu():
+    own = os.times()
+    return own.children_user + own.children_system
 
 
 def main(argv=None):
