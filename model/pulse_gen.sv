@@ -16,16 +16,15 @@ module pulse_gen (
 );
     import spanlock_params::*;
 
-    real up_rise, dn_rise;
-    int  up_pulse, dn_pulse;
+    real up_rise, dn_rise, su_stop, sd_stop;
 
     initial begin
         su = 1'b0;
         sd = 1'b0;
         up_rise = 0.0;
         dn_rise = 0.0;
-        up_pulse = 0;
-        dn_pulse = 0;
+        su_stop = -1.0;
+        sd_stop = -1.0;
     end
 
     assign sub = ~su;
@@ -37,62 +36,53 @@ module pulse_gen (
         return scaled < pgen_end_ns ? scaled : pgen_end_ns;
     endfunction
 
-    // up channel
+    // A scheduled end acts only if it is still the channel's latest one.
+    task end_su();
+        fork begin
+            #(su_stop - $realtime);
+            if ($realtime > su_stop - 1e-6 && $realtime < su_stop + 1e-6) su = 1'b0;
+        end join_none
+    endtask
+
+    task end_sd();
+        fork begin
+            #(sd_stop - $realtime);
+            if ($realtime > sd_stop - 1e-6 && $realtime < sd_stop + 1e-6) sd = 1'b0;
+        end join_none
+    endtask
+
     always @(posedge up) begin
-        up_pulse = up_pulse + 1;
         up_rise = $realtime;
         if (ib > 0.0) begin
             su = 1'b1;
-            fork
-                automatic int pulse = up_pulse;
-                begin
-                    #(pgen_end_ns);
-                    if (pulse == up_pulse) su = 1'b0;
-                end
-            join_none
+            su_stop = $realtime + pgen_end_ns;
+            end_su();
         end
     end
 
     always @(negedge up) begin
-        real stop_at;
-        stop_at = up_rise + length($realtime - up_rise, pgen_ks_up[code], pgen_offset_up_ns[code]);
-        if (stop_at <= $realtime) su = 1'b0;
-        else fork
-            automatic int pulse = up_pulse;
-            begin
-                #(stop_at - $realtime);
-                if (pulse == up_pulse) su = 1'b0;
-            end
-        join_none
+        if (su) begin
+            su_stop = up_rise + length($realtime - up_rise, pgen_ks_up[code], pgen_offset_up_ns[code]);
+            if (su_stop <= $realtime) su = 1'b0;
+            else end_su();
+        end
     end
 
-    // dn channel
     always @(posedge dn) begin
-        dn_pulse = dn_pulse + 1;
         dn_rise = $realtime;
         if (ib > 0.0) begin
             sd = 1'b1;
-            fork
-                automatic int pulse = dn_pulse;
-                begin
-                    #(pgen_end_ns);
-                    if (pulse == dn_pulse) sd = 1'b0;
-                end
-            join_none
+            sd_stop = $realtime + pgen_end_ns;
+            end_sd();
         end
     end
 
     always @(negedge dn) begin
-        real stop_at;
-        stop_at = dn_rise + length($realtime - dn_rise, pgen_ks_dn[code], pgen_offset_dn_ns[code]);
-        if (stop_at <= $realtime) sd = 1'b0;
-        else fork
-            automatic int pulse = dn_pulse;
-            begin
-                #(stop_at - $realtime);
-                if (pulse == dn_pulse) sd = 1'b0;
-            end
-        join_none
+        if (sd) begin
+            sd_stop = dn_rise + length($realtime - dn_rise, pgen_ks_dn[code], pgen_offset_dn_ns[code]);
+            if (sd_stop <= $realtime) sd = 1'b0;
+            else end_sd();
+        end
     end
 
 endmodule

@@ -13,16 +13,28 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopeq  # noqa: E402
 import measure  # noqa: E402
 import params as block_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-TRIM_RTL = [ROOT / "rtl" / "int_trim.sv", ROOT / "rtl" / "trim_tracker.sv"]
+TRIM_RTL = [ROOT / "rtl" / "int_trim.sv", ROOT / "rtl" / "trim_tracker.sv", ROOT / "rtl" / "ring_hold.sv"]
 FRAC_BITS = 18
 RATIOS = range(6, 13)
 WINDOW = 100e-12
-TARGET_CROSSOVER = 1.0e6
+TARGET_CROSSOVER = 1.4e6
+COUNT_CODES = range(8)
+FLAT_RATIO = 1.25
+CENTER_FAST_PCT = 0.25
+
+# R4-6: restart and start errors, k_s at both ends of the code, K_t spread
+R46_RESTART_PCT = (-2.0, -1.0, 1.0, 2.0)
+R46_START_NS = (-1.0, 0.0, 1.0)
+R46_CODES = (0, 7)
+R46_KT_SCALE = (0.8, 1.2)
+R46_PFD2_NS = 8.0
+R46_RELOCK_US = 3.0
 CENTER_SPAN_MIN_PCT = 1.0
 WANDER_SPAN = 10e-6
 RING_FM_SETTLE_US = 3.0
@@ -78,17 +90,14 @@ def shares(params):
 
 def gain_code(params, ratio, crossover=TARGET_CROSSOVER):
     """Width code whose crossover of the small-signal loop lies nearest the target."""
-    best = None
-    for code in range(8):
-        found = crossover_hz(params, ratio, code)
-        if found is None:
-            continue
-        distance = abs(math.log(found / crossover))
-        if best is None or distance < best[0]:
-            best = (distance, code)
-    if best is None:
-        raise ModelError(f"ratio {ratio}: no width code gives a crossover")
-    return best[1]
+    r_i, r_d = shares(params)
+    f_out = ratio * params["f_ref_mhz"]
+    try:
+        return loopeq.gain_code(kt_mhz_per_ns(params, f_out) * 1e15, r_d, block_params.k_s_table(params),
+                                crossover, ratio, f_ref=params["f_ref_mhz"] * 1e6, r_i=r_i,
+                                poles=filter_poles(params), latency=latency(params))
+    except loopeq.LoopError as error:
+        raise ModelError(f"ratio {ratio}: no width code found ({error})") from None
 
 
 def center_shift(params, code):
@@ -97,15 +106,17 @@ def center_shift(params, code):
     return (code - 1024) / 1024 * params["center_span_low_pct"] * 1e-2
 
 
-def main_delay_ns(params, preset, error_ns, first_periods=1):
+def main_delay_ns(params, preset, error_ns, first_periods=1, early=False):
     """Hold-back of the main ring and divider that puts the first divider edge
     error_ns after the reference edge first_periods after the restart. The
     ring's first rising edge comes half its period after en, and the divider's
     first edge N - 1 periods after that."""
     f_mhz = params[f"band_{preset['band']}_mid_mhz"] * (1 + center_shift(params, preset["center"]))
     delay = first_periods * 1e3 / params["f_ref_mhz"] + error_ns - (preset["ratio"] - 0.5) * 1e3 / f_mhz
-    if delay < 0:
+    if delay < 0 and not early:
         raise ModelError(f"a start error of {error_ns} ns needs the main ring to start early")
+    if delay <= -1e3 / params["f_ref_mhz"]:
+        raise ModelError(f"a start error of {error_ns} ns needs the main ring a whole period early")
     return delay
 
 
@@ -120,62 +131,47 @@ def presets(params, ratio):
 
 # Small-signal loop ---------------------------------------------------------
 
-def loop_gain(params, ratio, code, freqs_hz):
-    """L(jw) = K_t k_s (r_I/(s T) + r_D) H_f(s) exp(-s t_d) / (N f_ref s)."""
-    s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
-    f_ref = params["f_ref_mhz"] * 1e6
-    period = 1 / f_ref
-    f_out = ratio * params["f_ref_mhz"]
-    k_t = kt_mhz_per_ns(params, f_out) * 1e15
-    k_s = params["pgen_gain"] * (code + 1) / 8
+def filter_poles(params):
+    return (params["filter_pole1_mhz"] * 1e6, params["filter_pole2_mhz"] * 1e6)
+
+
+def latency(params):
+    return 0.5e-6 / params["f_ref_mhz"] + params["pfd_reset_ns"] * 1e-9
+
+
+def small_signal(params, ratio, code):
+    """The loop of scripts/loopeq.py with this corner's blocks at one code."""
     r_i, r_d = shares(params)
-    p1 = 2 * math.pi * params["filter_pole1_mhz"] * 1e6
-    p2 = 2 * math.pi * params["filter_pole2_mhz"] * 1e6
-    h_f = 1 / ((1 + s / p1) * (1 + s / p2))
-    t_d = period / 2 + params["pfd_reset_ns"] * 1e-9
-    return k_t * k_s * (r_i / (s * period) + r_d) * h_f * np.exp(-s * t_d) / (ratio * f_ref * s)
+    f_out = ratio * params["f_ref_mhz"]
+    return loopeq.Loop(k_t=kt_mhz_per_ns(params, f_out) * 1e15, k_s=block_params.k_s_table(params)[code],
+                       r_i=r_i, r_d=r_d, ratio=ratio, f_ref=params["f_ref_mhz"] * 1e6,
+                       poles=filter_poles(params), latency=latency(params))
+
+
+def loop_gain(params, ratio, code, freqs_hz):
+    return small_signal(params, ratio, code).open_loop(freqs_hz)
 
 
 def ring_to_output(params, ratio, code, freqs_hz):
     """Divider edge shift (s) per unit fractional frequency offset of the
-    integrating ring: its phase (1/s) enters PFD2 and reaches the output through
-    G/(1 + L), with an advance, so -G/(s (1 + L))."""
-    gain = loop_gain(params, ratio, code, freqs_hz)
+    integrating ring: its phase (1/s) enters PFD2, with an advance, so -1/(s P) L/(1 + L)."""
     s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
-    r_i, r_d = shares(params)
-    k_s = params["pgen_gain"] * (code + 1) / 8
-    period = 1e-6 / params["f_ref_mhz"]
-    direct = gain / (k_s * (r_i / (s * period) + r_d))
-    return -direct / (s * (1 + gain))
+    return -small_signal(params, ratio, code).pfd2_entry(freqs_hz) / s
 
 
 def crossover_hz(params, ratio, code):
-    freqs = np.logspace(4, 8, 2000)
-    magnitude = np.abs(loop_gain(params, ratio, code, freqs))
-    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if below.size == 0:
+    try:
+        return small_signal(params, ratio, code).crossover_hz()
+    except loopeq.LoopError:
         return None
-    i = below[0]
-    return float(np.exp(np.interp(0.0, [-math.log(magnitude[i]), -math.log(magnitude[i + 1])],
-                                  [math.log(freqs[i]), math.log(freqs[i + 1])])))
 
 
 def closed_loop(params, ratio, code, freqs_hz):
-    gain = loop_gain(params, ratio, code, freqs_hz)
-    return gain / (1 + gain)
+    return small_signal(params, ratio, code).main_loop(freqs_hz)
 
 
 def closed_loop_whole(params, ratio, code, freqs_hz):
-    """Reference to output when the reference also reaches PFD2 through its
-    falling edge: (L - G)/(1 + L), where G is L without the steering
-    k_s (r_I/(s T) + r_D), the path from a PFD2 offset to the output."""
-    gain = loop_gain(params, ratio, code, freqs_hz)
-    s = 2j * math.pi * np.asarray(freqs_hz, dtype=float)
-    r_i, r_d = shares(params)
-    k_s = params["pgen_gain"] * (code + 1) / 8
-    period = 1e-6 / params["f_ref_mhz"]
-    direct = gain / (k_s * (r_i / (s * period) + r_d))
-    return (gain - direct) / (1 + gain)
+    return small_signal(params, ratio, code).whole_reference(freqs_hz)
 
 
 # Measurements --------------------------------------------------------------
@@ -290,18 +286,43 @@ def sign_change_count(times, errors, step_time, sign):
     return int(start + flipped[0])
 
 
-def null_offset(offsets, errors):
-    """Ring offset (ppm) at which the static error is zero, from two runs with
-    different offsets, by the straight line through both."""
-    if len(offsets) != 2 or len(errors) != 2:
-        raise ModelError("the null offset needs exactly two runs")
-    values = [float(x) for x in list(offsets) + list(errors)]
-    if not all(math.isfinite(x) for x in values):
-        raise ModelError(f"offsets and errors must be finite, got {values}")
-    (x0, x1), (y0, y1) = values[:2], values[2:]
-    if x0 == x1 or y0 == y1:
-        raise ModelError("the two runs do not move the static error")
-    return x0 - y0 * (x1 - x0) / (y1 - y0)
+def step_count(times, errors, step_time, sign, before=0.5e-6):
+    """Gain trim count of one phase step, taken against the mean error over the
+    time before the step, as the controller counts from a converged tracker."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    window = (times > step_time - before) & (times < step_time)
+    if np.count_nonzero(window) < 8:
+        raise ModelError("too few edges before the phase step")
+    return sign_change_count(times, errors - np.mean(errors[window]), step_time, sign)
+
+
+def check_counts(counts, flat_ratio=FLAT_RATIO):
+    """Gain trim counts by code, code 0 first, must fall with the code and the
+    lowest code's must exceed the highest's by flat_ratio."""
+    values = [float(x) for x in counts]
+    if len(values) < 2 or not all(math.isfinite(x) and x > 0 for x in values):
+        raise ModelError(f"gain trim counts must be positive numbers, got {values}")
+    rises = [code for code in range(1, len(values)) if values[code] > values[code - 1]]
+    if rises:
+        raise ModelError(f"gain trim count rises from code {rises[0] - 1} to {rises[0]}: {values}")
+    if values[0] < flat_ratio * values[-1]:
+        raise ModelError(f"gain trim count is flat over the codes: {values}")
+
+
+def target_count(crossovers_hz, counts, target_hz=TARGET_CROSSOVER):
+    """Count at the target crossover, interpolated in log crossover between codes."""
+    x = np.log(np.asarray(crossovers_hz, dtype=float))
+    y = np.asarray(counts, dtype=float)
+    if x.size != y.size or x.size < 2 or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ModelError("target count needs a finite crossover and count for every code")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError("crossovers must rise with the code")
+    goal = math.log(target_hz)
+    if not x[0] <= goal <= x[-1]:
+        raise ModelError(f"no code crosses over near {target_hz / 1e6:g} MHz "
+                         f"({math.exp(x[0]) / 1e6:.2f} to {math.exp(x[-1]) / 1e6:.2f} MHz)")
+    return float(np.interp(goal, x, y))
 
 
 def worst_case(results):
@@ -340,6 +361,7 @@ def step_error_pct(model, transistor, span=None):
 
 CTRL_FILES = ["spanlock_ctrl.sv", "ctrl_regs.sv", "ctrl_seq.sv", "edge_count.sv", "lock_detect.sv",
               "center_track.sv", "trim_tracker.sv"]
+CTRL_OPTIONAL = ["ring_hold.sv"]
 
 
 def core_sources():
@@ -355,7 +377,8 @@ def controller_sources(folder):
     missing = [name for name in CTRL_FILES if not (folder / name).is_file()]
     if missing:
         raise ModelError(f"controller in {folder} lacks {', '.join(missing)}")
-    return [folder / name for name in CTRL_FILES]
+    return [folder / name for name in CTRL_FILES] + [folder / name for name in CTRL_OPTIONAL
+                                                     if (folder / name).is_file()]
 
 
 class Simulator:
@@ -433,8 +456,10 @@ class Bench:
         self.path = params_path
         self.sim = simulator
         self.failures = 0
+        self.errors = []
         self.presets = {ratio: presets(params, ratio) for ratio in RATIOS}
-        self.trimmed = {}
+        lsb_pct = min(params["center_span_low_pct"] / 1024, params["center_span_high_pct"] / 1023)
+        self.center_fast_lsb = max(1, int(round(CENTER_FAST_PCT / lsb_pct)))
 
     def run(self, name, preset, **extra):
         figures, ref, div = self.sim.run(name, self.path, **run_args(preset, **extra))
@@ -500,47 +525,35 @@ class Bench:
         """Phase error as lead sees it, the divider edge against ref_p."""
         return errors - self.params["ref_p_delay_ns"] * 1e-9
 
-    def static_error(self, name, preset, ring_offset_ppm):
-        """Mean error at lead over the last microsecond of a 4 us lock without the tracker."""
-        _, mean, _, _, _ = self.settle(name, preset, stop_us=4.0, track=0, ring_offset_ppm=ring_offset_ppm)
-        if not math.isfinite(mean):
-            raise ModelError(f"run {name} did not lock")
-        return mean - self.params["ref_p_delay_ns"] * 1e-9
-
-    def trimmed_offset_ppm(self, ratio, code):
-        """Ring offset that leaves no static error at lead, which is where the
-        controller's tracker has the loop when its gain trim starts (DR-4)."""
-        key = (ratio, code)
-        if key in self.trimmed:
-            return self.trimmed[key]
+    def gain_counts(self, ratio, code):
+        """Gain trim counts after a divider step up and back down, mean of both."""
         preset = dict(self.presets[ratio], code=code)
-        offsets = [0.0, RING_PROBE_PPM]
-        errors = [self.static_error(f"trim_n{ratio}_c{code}_{i}", preset, x) for i, x in enumerate(offsets)]
-
-        # secant steps, as the ring's steering shares differ with the error's sign
-        for attempt in range(2, 5):
-            offset = null_offset(offsets[-2:], errors[-2:])
-            offsets.append(offset)
-            errors.append(self.static_error(f"trim_n{ratio}_c{code}_{attempt}", preset, offset))
-            if abs(errors[-1]) <= STATIC_TOLERANCE:
-                self.trimmed[key] = offset
-                return offset
-        raise ModelError(f"no ring offset brings the static error under {STATIC_TOLERANCE * 1e12:g} ps "
-                         f"at N = {ratio}, code {code}")
-
-    def gain_step(self, ratio, code, sign):
-        """Cycles to the first sign change of lead after a one-count divider step."""
-        preset = dict(self.presets[ratio], code=code)
-        # The step starts from no static error, as the controller's does (DR-4).
-        # The tracker's own gear cannot remove the steering offsets' error (up
-        # to 0.45 ns at fast) in a short run, so the ring is offset instead.
-        offset = self.trimmed_offset_ppm(ratio, code)
-        figures, ref, div = self.run(f"dstep_n{ratio}_c{code}_{sign:+d}", preset, stop_us=6.0, dstep_at_us=4.0,
-                                     dstep_sign=sign, fast_us=3.5, ring_offset_ppm=offset)
-        if "dstep_ns" not in figures:
-            raise ModelError("the step run printed no dstep_ns")
+        figures, ref, div = self.run(f"pstep_n{ratio}_c{code}", preset, stop_us=4.5, pstep_at_us=2.5,
+                                     pstep_back_us=3.5)
+        for key in ("pstep_up_ns", "pstep_down_ns"):
+            if key not in figures:
+                raise ModelError(f"the step run printed no {key}")
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
-        return sign_change_count(times, self.lead_error(times, errors), figures["dstep_ns"] * 1e-9, sign)
+        up = step_count(times, errors, figures["pstep_up_ns"] * 1e-9, +1)
+        down = step_count(times, errors, figures["pstep_down_ns"] * 1e-9, -1)
+        return (up + down) / 2
+
+    def r46_case(self, code, kt_scale, restart_pct, start_ns, ratio=12):
+        """Wake from standby with the main ring restart_pct off and its first
+        divider edge start_ns off: relock time and largest PFD2 pulse."""
+        preset = dict(self.presets[ratio], code=code)
+        wake_at, stop = 2.7, 7.0
+        delay = main_delay_ns(self.params, preset, start_ns, first_periods=1, early=True)
+        name = f"r46_c{code}_k{kt_scale:g}_{restart_pct:+g}_{start_ns:+g}"
+        figures, ref, div = self.run(name, preset, stop_us=stop, standby_at_us=2.5, standby_ns=200,
+                                     wake_offset_ppm=restart_pct * 1e4, wake_delay_ns=delay,
+                                     kt_scale=kt_scale, center_fast_lsb=self.center_fast_lsb)
+        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+        wake = restart_time(figures, 2)
+        if wake > wake_at * 1e-6:
+            raise ModelError(f"run {name} woke at {wake * 1e6:.2f} us, after {wake_at} us")
+        settle, _, _ = settle_figures(times, errors, wake, stop * 1e-6)
+        return settle, figures["pfd2_peak_ns"]
 
     def settle(self, name, preset, stop_us=6.0, **extra):
         figures, ref, div = self.run(name, preset, stop_us=stop_us, **extra)
@@ -554,8 +567,8 @@ class Bench:
         preset = self.presets[ratio]
         stop = 9.0
         figures, ref, div = self.run(f"relock_{offset_ppm:+.0f}_{gear_us:g}", preset, stop_us=stop,
-                                     standby_at_us=3.0, standby_ns=2000,
-                                     wake_offset_ppm=offset_ppm, gear_us=gear_us)
+                                     standby_at_us=3.0, standby_ns=2000, wake_offset_ppm=offset_ppm,
+                                     gear_us=gear_us, center_fast_lsb=self.center_fast_lsb)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         wake = restart_time(figures, 2)
         settle, _, _ = settle_figures(times, errors, wake, stop * 1e-6)
@@ -567,7 +580,7 @@ class Bench:
         stop = 9.0
         figures, ref, div = self.run(f"hop_{source}_{target}", preset, stop_us=stop, hop_at_us=3.0,
                                      hop_ratio=target, hop_band=goal["band"], hop_center=goal["center"],
-                                     hop_code=goal["code"])
+                                     hop_code=goal["code"], center_fast_lsb=self.center_fast_lsb)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         settle, _, _ = settle_figures(times, errors, restart_time(figures, 2), stop * 1e-6)
         return settle
@@ -692,6 +705,12 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     figures = {}
     sim = Simulator("icarus", builddir)
     bench = Bench(params, params_path, sim)
+    spent = [cpu_seconds()]
+
+    def part(name):
+        now = cpu_seconds()
+        figures[f"cpu_{name}_s"] = now - spent[0]
+        spent[0] = now
 
     # Start-up, calibration, wake and hops by the controller when it is there;
     # its gain codes are then the ones the bandwidth runs use.
@@ -722,6 +741,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
                 raise ModelError("controller run lacks the wakes after a ring drift")
             figures["relock_ring_drift_us"] = worst_case(drift)[1] * 1e6
         log(f"# controller run done, calibration {'passed' if calibrated else 'failed'}")
+        part("controller")
 
     for ratio in (6, 12):
         preset = bench.presets[ratio]
@@ -739,28 +759,60 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         figures[f"crossover_n{ratio}_mhz"] = crossover / 1e6 if crossover else math.nan
         log(f"# bandwidth at N = {ratio} done")
 
+    part("bandwidth")
+
     # ring frequency modulated by 1e-4 at 50 kHz against the computed transfer (R3-8)
     measured, computed = bench.ring_modulation(12, 50e3, 1e-4)
     figures["ring_fm_shift_ps"] = abs(measured) * 1e-4 * 1e12
     figures["ring_fm_computed_ps"] = abs(computed) * 1e-4 * 1e12
     figures["ring_fm_error_pct"] = abs(measured - computed) / abs(computed) * 100
 
-    # gain trim counts, the model's target at the code nearest a 1 MHz crossover
-    # A step whose error never changes sign is the gain trim's own failure, so
-    # it prints nan with its reason rather than stopping the bench.
-    def mean_count(ratio, code):
-        try:
-            return sum(bench.gain_step(ratio, code, sign) for sign in (+1, -1)) / 2
-        except ModelError as error:
-            log(f"# gain step at N = {ratio}, code {code}: {error}")
-            return math.nan
-
+    # Gain trim counts of every code after a divider step (R4-5), and the count
+    # at the crossover target for the controller. A count that does not fall
+    # with the code fails the bench once every figure is printed.
     for ratio in (6, 12):
-        code = gain_code(params, ratio)
-        figures[f"gain_target_n{ratio}_code"] = code
-        figures[f"gain_target_n{ratio}_cycles"] = mean_count(ratio, code)
+        counts = []
+        for code in COUNT_CODES:
+            try:
+                counts.append(bench.gain_counts(ratio, code))
+            except ModelError as error:
+                log(f"# gain step at N = {ratio}, code {code}: {error}")
+                counts.append(math.nan)
+            figures[f"count_n{ratio}_c{code}"] = counts[-1]
+        crossovers = [crossover_hz(params, ratio, code) or math.nan for code in COUNT_CODES]
+        figures[f"gain_target_n{ratio}_code"] = gain_code(params, ratio)
+        try:
+            check_counts(counts)
+            figures[f"gain_target_n{ratio}_cycles"] = target_count(crossovers, counts)
+        except ModelError as error:
+            bench.errors.append(f"N = {ratio}: {error}")
+            figures[f"gain_target_n{ratio}_cycles"] = math.nan
         if ctrl_files:
-            figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = mean_count(ratio, bench.presets[ratio]["code"])
+            figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = counts[bench.presets[ratio]["code"]]
+    log("# gain trim counts done")
+    part("gain_counts")
+
+    # R4-6 grid with the anti-windup acting
+    relocks, excursions = {}, {}
+    for code in R46_CODES:
+        for kt_scale in R46_KT_SCALE:
+            for restart_pct in R46_RESTART_PCT:
+                for start_ns in R46_START_NS:
+                    key = (code, kt_scale, restart_pct, start_ns)
+                    relocks[key], excursions[key] = bench.r46_case(*key)
+    failing = [key for key in relocks
+               if not relocks[key] <= R46_RELOCK_US * 1e-6 or not abs(excursions[key]) <= R46_PFD2_NS]
+    for key in failing:
+        log(f"# R4-6 case code {key[0]}, K_t x{key[1]:g}, restart {key[2]:+g} %, start {key[3]:+g} ns: "
+            f"relock {relocks[key] * 1e6:.2f} us, PFD2 {excursions[key]:+.2f} ns")
+    figures["r46_cases"] = len(relocks)
+    figures["r46_failures"] = len(failing)
+    figures["r46_worst_relock_us"] = worst_case(relocks)[1] * 1e6
+    figures["r46_worst_pfd2_ns"] = worst_case({key: abs(value) for key, value in excursions.items()})[1]
+    if failing:
+        bench.errors.append(f"{len(failing)} of {len(relocks)} R4-6 cases fail")
+    log("# R4-6 grid done")
+    part("r46")
 
     # relock from standby with the band started fast and slow (R2-6), own sequence
     tb_relock = {"fast": bench.relock(+20000), "slow": bench.relock(-20000)}
@@ -777,6 +829,7 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         figures["hop_us"] = settle * 1e6
         figures["hop_worst_from"], figures["hop_worst_to"] = pair
     log("# relock and hops done")
+    part("relock_hop")
 
     # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets
     preset = bench.presets[12]
@@ -809,8 +862,12 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     last = times > 6e-6
     figures["wander_pp_ps"] = float(np.ptp(errors[last])) * 1e12
 
+    part("other_cases")
     figures["model_runs"] = sim.runs
     figures["assert_failures"] = bench.failures
+    figures["bench_errors"] = len(bench.errors)
+    for error in bench.errors:
+        log(f"model: {error}")
     return figures, bench
 
 
@@ -834,7 +891,7 @@ def jitter_presets(params, preset):
     """The loop figures that scripts/jitter.py reads, for the N = 12 preset."""
     f_out = preset["ratio"] * params["f_ref_mhz"]
     return dict(params, k_t_mhz_per_ns=kt_mhz_per_ns(params, f_out), code=preset["code"],
-                ratio=preset["ratio"], preset_trim=preset["trim"], preset_fine=preset["fine"],
+                k_s=block_params.k_s_table(params)[preset["code"]], ratio=preset["ratio"], preset_trim=preset["trim"], preset_fine=preset["fine"],
                 preset_band=preset["band"], f_ref_hz=params["f_ref_mhz"] * 1e6)
 
 
@@ -853,6 +910,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--no-agreement", action="store_true", help="skip the Icarus and Verilator comparison")
     parser.add_argument("--ctrl-rtl", help="folder of the controller RTL (default rtl/ when it holds one)")
+    parser.add_argument("--no-ctrl", action="store_true", help="own sequences only, without the controller")
     parser.add_argument("--no-jitter", action="store_true", help="skip the jitter estimate at tt")
     args = parser.parse_args(argv)
 
@@ -868,26 +926,30 @@ def main(argv=None):
         params_path = rundir / "params.txt"
         block_params.write(params, params_path, rundir / "params.json")
         figures = {"params_cpu_s": cpu_seconds() - before}
-        ctrl_files = controller_sources(args.ctrl_rtl or ROOT / "rtl")
+        ctrl_files = None if args.no_ctrl else controller_sources(args.ctrl_rtl or ROOT / "rtl")
         if args.ctrl_rtl and ctrl_files is None:
             raise ModelError(f"no spanlock_ctrl.sv in {args.ctrl_rtl}")
         bench_figures, bench = run_bench(params, params_path, rundir / "sim", log, ctrl_files)
         figures.update(bench_figures)
         if not args.no_agreement:
+            mark = cpu_seconds()
             figures.update(agreement(params, params_path, bench.presets[12], rundir / "sim"))
+            figures["cpu_agreement_s"] = cpu_seconds() - mark
         # the jitter row is the typical corner's only
         corner = args.corner or os.environ.get("SIGNOFF_CORNER")
         if corner == "tt" and not args.no_jitter:
+            mark = cpu_seconds()
             figures.update(jitter_figures(params, bench.presets[12], rundir / "jitter",
                                           block_params.corner_inputs(args.corner), log))
+            figures["cpu_jitter_s"] = cpu_seconds() - mark
     except (ModelError, block_params.ParamsError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds() - before
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    if figures["assert_failures"] or figures.get("agree_ok", 1) != 1:
-        print("model: an assertion failed or the two simulators disagree", file=sys.stderr)
+    if figures["assert_failures"] or figures["bench_errors"] or figures.get("agree_ok", 1) != 1:
+        print("model: an assertion or a check failed, or the two simulators disagree", file=sys.stderr)
         return 1
     return 0
 

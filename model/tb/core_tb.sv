@@ -2,9 +2,10 @@
 
 // Testbench of the analog core model. The pin sequences here stand in for the
 // controller: presets come in as plusargs, the integrator trim runs through
-// int_trim, and restarts follow the standby exit of the architecture. Every
-// reference and divider rising edge is written to the +edges file, which the
-// model bench turns into phase errors.
+// int_trim, the ring's anti-windup through ring_hold, the centering fast gear
+// is a short sequence of its own, and restarts follow the standby exit of the
+// architecture. Every reference and divider rising edge is written to the
+// +edges file, which the model bench turns into phase errors.
 module core_tb;
     import spanlock_params::*;
 
@@ -34,6 +35,40 @@ module core_tb;
         .clk(~ref_clk), .rst_n(trim_rst_n), .lead, .track_en, .fast_gear, .load(trim_load),
         .preset_coarse(preset_trim), .preset_fine, .preset_frac, .coarse(trim), .fine
     );
+
+    // anti-windup, on the flags as the controller samples them
+    logic lead_seen, lead2_seen, wide2_seen, hold_en;
+    always_ff @(posedge ref_clk) begin
+        lead_seen <= lead;
+        lead2_seen <= lead2;
+        wide2_seen <= wide2;
+    end
+
+    ring_hold antiwindup (
+        .clk(ref_clk), .rst_n(trim_rst_n), .enable(hold_en && run), .lead_seen, .lead2_seen,
+        .wide2_seen, .hold
+    );
+
+    // Centering fast gear: while wide2 is set the code steps by center_fast_lsb
+    // a cycle against lead2, and the gear ends once wide2 has been clear for
+    // 16 cycles. Armed by every restart.
+    int center_fast_lsb, center_level, clear_cycles;
+    real pfd2_peak_ns;
+    logic center_armed;
+    always @(posedge ref_clk) begin
+        if (center_armed && !rst_pfd2) begin
+            if (wide2_seen) begin
+                clear_cycles = 0;
+                center_level = center_level + (lead2_seen ? -center_fast_lsb : center_fast_lsb);
+                if (center_level < 0) center_level = 0;
+                if (center_level > 2047) center_level = 2047;
+                center = 11'(center_level);
+            end else begin
+                clear_cycles = clear_cycles + 1;
+                if (clear_cycles >= 16) center_armed = 1'b0;
+            end
+        end
+    end
 
     // run settings
     string params_path, edges_path;
@@ -117,14 +152,26 @@ module core_tb;
     // integrating ring together, main PFD on the next falling edge, PFD2 a
     // quarter period before the first delayed ring edge, gear for gear_us.
     // main_delay_ns holds the main ring and divider back to set a start error.
+    // A negative main_delay_ns starts the main ring and divider that much
+    // before the reference edge.
     task restart(real main_delay_ns);
         wait_ref_rise();
+        if (main_delay_ns < 0.0) begin
+            #(period_ns + main_delay_ns);
+            en = 1'b1;
+            rst_div = 1'b0;
+            wait_ref_rise();
+        end
         restarts = restarts + 1;
         $display("restart_%0d_ns = %.6f", restarts, $realtime);
         run = 1'b1;
         gear = gear_us > 0.0;
+        center_level = center;
+        clear_cycles = 0;
+        center_armed = center_fast_lsb > 0;
+        pfd2_peak_ns = 0.0;
         fork
-            begin #(main_delay_ns); en = 1'b1; rst_div = 1'b0; end
+            begin if (main_delay_ns >= 0.0) begin #(main_delay_ns); en = 1'b1; rst_div = 1'b0; end end
             begin #(main_release_ns); rst_main = 1'b0; end
             begin #(1.25 * period_ns); rst_pfd2 = 1'b0; end
             begin
@@ -150,11 +197,25 @@ module core_tb;
         en = 1'b0;
         gear = 1'b0;
         track_en = 1'b0;
+        center_armed = 1'b0;
     endtask
 
+    // largest PFD2 pulse since the last restart, signed by its side
+    always @(negedge core.up2 or negedge core.dn2) begin
+        real width;
+        if (!core.up2 && !core.dn2 && !rst_pfd2) begin
+            width = $realtime - core.pulse2_start - pfd_reset_ns;
+            if (width > (pfd2_peak_ns < 0.0 ? -pfd2_peak_ns : pfd2_peak_ns))
+                pfd2_peak_ns = core.up2_first ? width : -width;
+        end
+    end
+
     initial begin
-        hold = 1'b0;
         step = 1'b0;
+        center_armed = 1'b0;
+        center_level = 1024;
+        clear_cycles = 0;
+        pfd2_peak_ns = 0.0;
         ref_edges = 0;
         div_edges = 0;
         restarts = 0;
@@ -183,6 +244,9 @@ module core_tb;
         main_offset_ppm = real_arg("main_offset_ppm", 0.0);
         line_scale = real_arg("line_scale", 1.0);
         ring_offset_ppm = real_arg("ring_offset_ppm", 0.0);
+        kt_scale = real_arg("kt_scale", 1.0);
+        hold_en = int_arg("hold", 1) != 0;
+        center_fast_lsb = int_arg("center_fast_lsb", 0);
         preset_ratio = int_arg("ratio", 12);
         preset_band = int_arg("band", 8);
         preset_center = int_arg("center", 1024);
@@ -236,7 +300,20 @@ module core_tb;
             stop();
             #(wake_after_ns);
             main_offset_ppm = real_arg("wake_offset_ppm", 0.0);
-            restart(0.0);
+            restart(real_arg("wake_delay_ns", 0.0));
+        end
+
+        // gain trim phase steps through the divider's step input, on a
+        // reference falling edge so that no divider edge is in flight
+        if (real_arg("pstep_at_us", 0.0) > 0.0) begin
+            #(real_arg("pstep_at_us", 0.0) * 1e3 - $realtime);
+            @(negedge ref_clk);
+            step = 1'b1;
+            $display("pstep_up_ns = %.6f", $realtime);
+            #(real_arg("pstep_back_us", 0.0) * 1e3 - $realtime);
+            @(negedge ref_clk);
+            step = 1'b0;
+            $display("pstep_down_ns = %.6f", $realtime);
         end
 
         // one centering LSB up, as a tracker that steps whole LSBs would
@@ -278,6 +355,7 @@ module core_tb;
         $display("dr6_last_expected_ns = %.4f", core.expected_ns);
         $display("v2i_range_events = %0d", core.range_events);
         $display("line_rising_most = %0d", core.xvcdl.most_rising);
+        $display("pfd2_peak_ns = %.4f", pfd2_peak_ns);
         $display("assert_failures = %0d", core.failures);
         $finish;
     end
