@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopeq  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -271,51 +272,44 @@ def loop_parameters(presets):
     return params
 
 
+def small_signal(p):
+    return loopeq.Loop(k_t=p["k_t"], k_s=p["k_s"], r_i=p["r_i"], r_d=p["r_d"], ratio=p["ratio"], f_ref=p["f_ref"],
+                       poles=(p["pole1"], p["pole2"]), latency=p["latency"])
+
+
 def steering(s, p):
     """k_s (r_I/(s T) + r_D): PFD2 time offset per main PFD time error."""
-    return p["k_s"] * (p["r_i"] * p["f_ref"] / s + p["r_d"])
+    return small_signal(p).steering(s)
 
 
 def forward(s, p):
     """Output time per PFD2 time offset: K_t H_f(s) exp(-s t_d) / (N f_ref s)."""
-    filt = 1 / ((1 + s / (2 * np.pi * p["pole1"])) * (1 + s / (2 * np.pi * p["pole2"])))
-    return p["k_t"] * filt * np.exp(-s * p["latency"]) / (p["ratio"] * p["f_ref"] * s)
+    return small_signal(p).forward(s)
 
 
 def open_loop(frequency, p):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return steering(s, p) * forward(s, p)
+    return small_signal(p).open_loop(frequency)
 
 
 def transfers(frequency, p):
-    """|H|^2 from each entry point to the output edge time.
-
-    The reference drives the main PFD with its rising edge and PFD2 with its
-    falling edge half a period later, so both paths are kept.
-    """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    loop = steering(s, p) * forward(s, p)
-    closed = 1 / (1 + loop)
-    half = np.exp(-s / (2 * p["f_ref"]))
+    """|H|^2 from each entry point to the output edge time. The reference drives
+    the main PFD with its rising edge and PFD2 with its falling edge half a
+    period earlier in the loop's path, so it takes the whole-reference transfer."""
+    loop = small_signal(p)
     return {
-        "oscillator": np.abs(closed) ** 2,
-        "main_pfd": np.abs(loop * closed) ** 2,
-        "pfd2": np.abs(forward(s, p) * closed) ** 2,
-        "reference": np.abs((loop - forward(s, p) * half) * closed) ** 2,
+        "oscillator": np.abs(loop.main_ring_entry(frequency)) ** 2,
+        "main_pfd": np.abs(loop.main_pfd_entry(frequency)) ** 2,
+        "pfd2": np.abs(loop.pfd2_entry(frequency)) ** 2,
+        "reference": np.abs(loop.whole_reference(frequency)) ** 2,
     }
 
 
 def crossover(p, low=1e4, high=1e8):
-    """Frequency where |L| = 1, by bisection on a log scale."""
-    if abs(open_loop(low, p)) < 1 or abs(open_loop(high, p)) > 1:
-        raise JitterError("open loop gain does not cross 1 between 10 kHz and 100 MHz")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if abs(open_loop(middle, p)) > 1:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    """Frequency where |L| = 1."""
+    try:
+        return small_signal(p).crossover_hz(low, high)
+    except loopeq.LoopError as error:
+        raise JitterError(f"open loop gain: {error}") from None
 
 
 # spectra and integration

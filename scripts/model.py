@@ -542,7 +542,7 @@ class Bench:
         """Wake from standby with the main ring restart_pct off and its first
         divider edge start_ns off: relock time and largest PFD2 pulse."""
         preset = dict(self.presets[ratio], code=code)
-        wake_at, stop = 2.7, 7.0
+        stop = 7.0
         delay = main_delay_ns(self.params, preset, start_ns, first_periods=1, early=True)
         name = f"r46_c{code}_k{kt_scale:g}_{restart_pct:+g}_{start_ns:+g}"
         figures, ref, div = self.run(name, preset, stop_us=stop, standby_at_us=2.5, standby_ns=200,
@@ -550,8 +550,8 @@ class Bench:
                                      kt_scale=kt_scale, center_fast_lsb=self.center_fast_lsb)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         wake = restart_time(figures, 2)
-        if wake > wake_at * 1e-6:
-            raise ModelError(f"run {name} woke at {wake * 1e6:.2f} us, after {wake_at} us")
+        if stop * 1e-6 - wake < 4e-6:
+            raise ModelError(f"run {name} woke at {wake * 1e6:.2f} us, too late for a 4 us settling window")
         settle, _, _ = settle_figures(times, errors, wake, stop * 1e-6)
         return settle, figures["pfd2_peak_ns"]
 
@@ -594,24 +594,39 @@ def restart_time(figures, number):
 
 
 def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_release_periods=0.5,
-               stop_us=4.0, simulator="icarus", builddir=None):
+               stop_us=4.0, simulator="icarus", builddir=None, report=None):
     """Model run from the transistor run's presets and start. The ring starts on
     a reference rising edge, the main PFD is released main_release_periods later
     and the first divider edge comes start_error_ns after the reference edge
     first_periods after the start. preset holds ratio, band, center, code, trim,
     fine and frac (in 2^-18 fine steps), as the loop bench uses them. Returns the
-    reference edge times and the phase error at each (seconds), from the start."""
+    reference edge times and the phase error at each (seconds), from the start.
+    A dict given as report receives the main ring's hold-back that was used."""
     params = block_params.read(params_path)
     sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
     delay = main_delay_ns(params, preset, start_error_ns, first_periods)
     period_ns = 1e3 / params["f_ref_mhz"]
-    figures, ref, div = sim.run("phase_step", params_path,
-                                **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
-                                           main_release_ns=main_release_periods * period_ns,
-                                           gear_us=0, fast_us=0))
-    times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
-    start = restart_time(figures, 1)
-    return times[times >= start] - start, errors[times >= start]
+
+    # The pulse generator steers from the main PFD's leading edge, so the main
+    # ring can move before the first divider edge. The hold-back is corrected
+    # from the first error until that edge lands within 1 ps.
+    for attempt in range(4):
+        figures, ref, div = sim.run("phase_step", params_path,
+                                    **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
+                                               main_release_ns=main_release_periods * period_ns,
+                                               gear_us=0, fast_us=0))
+        times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
+        start = restart_time(figures, 1)
+        after = times >= start
+        if not np.any(after):
+            raise ModelError("the phase step run has no edges after its start")
+        miss_ns = start_error_ns - errors[after][0] * 1e9
+        if abs(miss_ns) < 1e-3:
+            break
+        delay += miss_ns
+    if report is not None:
+        report["main_delay_ns"] = delay
+    return times[after] - start, errors[after]
 
 
 def phase_step_agreement(params_path, preset, times, errors, start, main_release_periods=1.5,

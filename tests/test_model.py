@@ -181,21 +181,22 @@ def example_params():
 
 def test_loop_gain_crossover():
     params = example_params()
-    code = 5
+    code = 3
     crossover = model.crossover_hz(params, 12, code)
     assert abs(model.loop_gain(params, 12, code, [crossover])[0]) == pytest.approx(1.0, rel=1e-3)
     # proportional path: K_t k_s r_D / (2 pi N f_ref) with the filter and zero about it
-    k_s = (code + 1) / 8
-    simple = 6e15 * k_s * 0.9 / (2 * math.pi * 12 * 50e6)
+    simple = 1.06e15 * 5.2 * 0.9 / (2 * math.pi * 12 * 50e6)
     assert crossover == pytest.approx(simple, rel=0.15)
-    doubled = dict(params, kt_mhz_per_ns_n12=12.0, kt_mhz_per_ns_n6=6.0)
+    doubled = dict(params, kt_mhz_per_ns_n12=2.12, kt_mhz_per_ns_n6=1.06)
     assert model.crossover_hz(doubled, 12, code) > 1.6 * crossover
+    # the code's own k_s, not code 5's
+    assert model.crossover_hz(params, 12, 7) / crossover == pytest.approx(9.0 / 5.2, rel=0.15)
 
 
 def test_gain_code_follows_gain():
     params = example_params()
     low = model.gain_code(params, 12)
-    halved = dict(params, kt_mhz_per_ns_n12=3.0, kt_mhz_per_ns_n6=1.5)
+    halved = dict(params, kt_mhz_per_ns_n12=0.53, kt_mhz_per_ns_n6=0.265)
     assert model.gain_code(halved, 12) > low
 
 
@@ -209,14 +210,17 @@ def test_band_and_center():
 
 
 def test_whole_reference_transfer():
-    # with the reference at PFD2 the in-band response falls below the main loop's
+    # at k_s r_D about 5 the whole reference stays within 1 dB of the main loop in band
     params = example_params()
     freqs = np.logspace(4.5, 7.3, 600)
-    main = model.response_figures(freqs, model.closed_loop(params, 12, 5, freqs))
-    whole = model.response_figures(freqs, model.closed_loop_whole(params, 12, 5, freqs))
-    assert whole["bandwidth_hz"] < 0.5 * main["bandwidth_hz"]
-    # both tend to 1 well inside the loop, where the integral path holds
-    low = model.closed_loop_whole(params, 12, 5, [1e3])[0]
+    main = model.response_figures(freqs, model.closed_loop(params, 12, 3, freqs))
+    whole = model.response_figures(freqs, model.closed_loop_whole(params, 12, 3, freqs))
+    assert 1.3e6 < whole["bandwidth_hz"] < 2.4e6
+    assert whole["peaking_db"] < 0.9
+    ratio = np.abs(model.closed_loop_whole(params, 12, 3, [1e6]) / model.closed_loop(params, 12, 3, [1e6]))[0]
+    assert ratio == pytest.approx(1 - 1 / (5.2 * 0.9), abs=0.05)
+    assert main["bandwidth_hz"] > whole["bandwidth_hz"]
+    low = model.closed_loop_whole(params, 12, 3, [1e3])[0]
     assert abs(low) == pytest.approx(1.0, abs=0.01)
 
 
@@ -240,19 +244,54 @@ def test_sign_change_count():
         model.sign_change_count(times, errors, 4.5 * 20e-9, 0)
 
 
-def test_null_offset():
-    # static error of -450 ps at 0 ppm, falling by 0.75 ps a ppm
-    assert model.null_offset([0.0, 300.0], [-450e-12, -675e-12]) == pytest.approx(-600.0)
-    # the same line from the other side and in the other order
-    assert model.null_offset([-300.0, -900.0], [-225e-12, 225e-12]) == pytest.approx(-600.0)
-    assert model.null_offset([-900.0, -300.0], [225e-12, -225e-12]) == pytest.approx(-600.0)
-    # a slope off by 2 moves the answer by 2
-    assert model.null_offset([0.0, 300.0], [-450e-12, -900e-12]) == pytest.approx(-300.0)
-    for offsets, errors in (([0.0, 0.0], [1e-12, 2e-12]), ([0.0, 1.0], [1e-12, 1e-12]),
-                            ([0.0, 1.0], [math.nan, 1e-12]), ([0.0], [1e-12]),
-                            ([0.0, 1.0, 2.0], [1e-12, 2e-12, 3e-12])):
-        with pytest.raises(model.ModelError):
-            model.null_offset(offsets, errors)
+def step_errors(level, tail=-40e-12):
+    """Phase errors of a step of level at edge 30 that swings to tail at edge 36."""
+    times = np.arange(60) * 20e-9
+    errors = np.full(60, 5e-12)
+    errors[30:] = np.linspace(level, tail, 6).tolist() + [tail] * 24
+    return times, errors
+
+
+def test_step_count_takes_the_mean_before_the_step():
+    times, errors = step_errors(250e-12)
+    # the swing ends at -40 ps, so it crosses the 5 ps level before zero
+    assert model.step_count(times, errors, 29.5 * 20e-9, +1) == 5
+    assert model.step_count(times, -errors, 29.5 * 20e-9, -1) == 5
+    assert model.step_count(times, errors - 100e-12, 29.5 * 20e-9, +1) == 5
+    # a swing that ends just above zero crosses only the level before the step
+    level = step_errors(250e-12, tail=2e-12)[1]
+    assert model.step_count(times, level, 29.5 * 20e-9, +1) == 5
+    with pytest.raises(model.ModelError):
+        model.sign_change_count(times, level, 29.5 * 20e-9, +1)
+    with pytest.raises(model.ModelError):
+        model.step_count(times, errors, 3 * 20e-9, +1)
+
+
+def test_check_counts():
+    model.check_counts([14.5, 13, 12, 11, 10, 9, 8, 6.5])
+    model.check_counts([14.5, 14.5, 12, 11, 10, 9, 8, 6.5])
+    with pytest.raises(model.ModelError, match="rises from code 2 to 3"):
+        model.check_counts([14.5, 13, 12, 12.5, 10, 9, 8, 6.5])
+    with pytest.raises(model.ModelError, match="flat"):
+        model.check_counts([8, 8, 8, 8, 7.5, 7.5, 7.5, 7.5])
+    with pytest.raises(model.ModelError):
+        model.check_counts([14.5, math.nan, 12, 11, 10, 9, 8, 6.5])
+    with pytest.raises(model.ModelError):
+        model.check_counts([14.5])
+
+
+def test_target_count():
+    crossovers = [1.0e6, 1.2e6, 1.5e6, 1.8e6]
+    counts = [15, 13, 11, 9]
+    assert model.target_count(crossovers, counts, 1.2e6) == pytest.approx(13)
+    middle = model.target_count(crossovers, counts, math.sqrt(1.2e6 * 1.5e6))
+    assert middle == pytest.approx(12)
+    with pytest.raises(model.ModelError, match="no code"):
+        model.target_count(crossovers, counts, 2.8e6)
+    with pytest.raises(model.ModelError):
+        model.target_count(crossovers[::-1], counts, 1.4e6)
+    with pytest.raises(model.ModelError):
+        model.target_count(crossovers, [15, 13, math.nan, 9], 1.4e6)
 
 
 def test_testbench_reads_parameters(tmp_path):
@@ -299,12 +338,11 @@ def test_ring_transfer_below_the_zero():
     # well below the zero the ring's fractional offset reaches the output times T/(k_s r_I)
     params = example_params()
     code = 5
-    k_s = (code + 1) / 8
     value = model.ring_to_output(params, 12, code, [1e3])[0]
-    assert abs(value) == pytest.approx(20e-9 / (k_s * 0.025), rel=0.01)
+    assert abs(value) == pytest.approx(20e-9 / (6.8 * 0.04), rel=0.01)
     # a faster ring moves the divider edges earlier
     assert value.real < 0
-    doubled = dict(params, r_i_up=0.05, r_i_dn=0.05)
+    doubled = dict(params, r_i_up=0.08, r_i_dn=0.08)
     assert abs(model.ring_to_output(doubled, 12, code, [1e3])[0]) == pytest.approx(abs(value) / 2, rel=0.02)
 
 
@@ -333,8 +371,9 @@ def test_jitter_presets_names():
     preset = model.presets(params, 12)
     presets = model.jitter_presets(params, preset)
     # the names scripts/jitter.py reads
-    assert presets["k_t_mhz_per_ns"] == pytest.approx(6.0)
+    assert presets["k_t_mhz_per_ns"] == pytest.approx(1.06)
     assert presets["code"] == preset["code"]
+    assert presets["k_s"] == pytest.approx([3.5, 4.0, 4.6, 5.2, 6.0, 6.8, 7.8, 9.0][preset["code"]])
     assert presets["ratio"] == 12
     assert presets["preset_band"] == preset["band"]
     for name in ("r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "filter_pole1_mhz", "filter_pole2_mhz"):
@@ -413,8 +452,10 @@ def test_phase_step_runs_without_gear(tmp_path):
     path = tmp_path / "p.txt"
     block_params.write(values, path)
     preset = model.presets(values, 12)
-    _, errors = model.phase_step(path, preset, 2.0, stop_us=2.0, builddir=tmp_path / "a")
-    delay = model.main_delay_ns(values, preset, 2.0, 2)
+    used = {}
+    _, errors = model.phase_step(path, preset, 2.0, stop_us=2.0, builddir=tmp_path / "a", report=used)
+    assert errors[0] == pytest.approx(2e-9, abs=1e-12)
+    delay = used["main_delay_ns"]
     sim = model.Simulator("icarus", tmp_path / "b")
     for gear_us, fast_us, same in ((0, 0, True), (1.0, 1.0, False)):
         figures, ref, div = sim.run("step", path, **model.run_args(preset, main_delay_ns=delay, stop_us=2.0,

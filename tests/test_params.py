@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import params  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from test_model import example_params  # noqa: E402
+from test_model import EXAMPLE, example_params  # noqa: E402
 
 
 def test_round_trip(tmp_path):
@@ -46,45 +46,62 @@ def test_garbled_file_fails(tmp_path):
 
 def test_bad_values_fail():
     for key, value in (("vdd", math.nan), ("r_d_up", -0.9), ("d_over_t", 0.0), ("ring_trim", "128"),
-                       ("pgen_gain", True)):
+                       ("pgen_ks_up_c3", True), ("pgen_ks_dn_c7", 0.0), ("pfd2_wide_ns", -5.0)):
         values = example_params()
         values[key] = value
         with pytest.raises(params.ParamsError):
             params.check(values)
 
 
-def pulse_bench(gain, offset_up, offset_dn, code=5):
-    k = (code + 1) / 8
-    widths = [0.1, 0.15, 0.25, 0.4, 0.6, 0.8, 1.2, 3.5, 4.5, 7.5, 8.0, 2.0]
-    values = {"code": code}
-    for j, width in enumerate(widths, 1):
-        values[f"in_ns_{j}"] = width
-        values[f"su_ns_{j}"] = gain * k * width + offset_up
-        values[f"sd_ns_{j}"] = gain * k * width + offset_dn
+def pulse_figures():
+    """pulse_gen bench figures with unequal channels and a code-dependent offset."""
+    values = {"end_max_ns": 6.8}
+    for code in range(8):
+        values[f"code{code}_ks_up"] = 3.5 + 0.75 * code
+        values[f"code{code}_ks_dn"] = 3.4 + 0.75 * code
+        values[f"code{code}_offset_up_ps"] = 100.0 + code
+        values[f"code{code}_offset_dn_ps"] = 80.0 - code
     return values
 
 
-def test_pulse_fit_known_answer():
-    fit = params.pulse_fit(pulse_bench(1.04, 0.05, 0.03))
-    assert fit["pgen_gain"] == pytest.approx(1.04, rel=1e-9)
-    assert fit["pgen_offset_up_ns"] == pytest.approx(0.05, abs=1e-9)
-    assert fit["pgen_offset_dn_ns"] == pytest.approx(0.03, abs=1e-9)
-    # the code sets the ideal slope: code 3 pulses read as code 5 give half the gain
-    wrong = pulse_bench(1.0, 0.0, 0.0, code=3)
-    wrong["code"] = 5
-    assert params.pulse_fit(wrong)["pgen_gain"] == pytest.approx(4 / 6, rel=1e-9)
+def test_pulse_table_known_answer():
+    table = params.pulse_table(pulse_figures())
+    assert table["pgen_ks_up_c0"] == pytest.approx(3.5)
+    assert table["pgen_ks_dn_c7"] == pytest.approx(3.4 + 5.25)
+    assert table["pgen_offset_up_ns_c2"] == pytest.approx(0.102)
+    assert table["pgen_offset_dn_ns_c2"] == pytest.approx(0.078)
+    assert table["pgen_end_ns"] == pytest.approx(6.8)
+    assert len(table) == 8 * 4 + 1
+    values = dict(example_params(), **table)
+    assert params.k_s_table(values)[7] == pytest.approx((8.75 + 8.65) / 2)
 
 
-def test_pulse_fit_summary_and_missing():
-    fit = params.pulse_fit({"slope_err_pct": -2.0, "offset_up_ps": 12.0, "offset_dn_ps": 10.0})
-    assert fit == pytest.approx({"pgen_gain": 0.98, "pgen_offset_up_ns": 0.012, "pgen_offset_dn_ns": 0.010})
-    with pytest.raises(params.ParamsError, match="offset_dn_ps"):
-        params.pulse_fit({"slope_err_pct": -2.0, "offset_up_ps": 12.0})
-    broken = pulse_bench(1.0, 0.0, 0.0)
-    for j in range(1, 10):
-        broken[f"su_ns_{j}"] = -1
-    with pytest.raises(params.ParamsError):
-        params.pulse_fit(broken)
+def test_pulse_table_names_a_missing_figure():
+    for name in ("code5_ks_dn", "code0_offset_up_ps", "end_max_ns"):
+        values = pulse_figures()
+        del values[name]
+        with pytest.raises(params.ParamsError, match=f"pulse_gen bench printed no {name}"):
+            params.pulse_table(values)
+
+
+def test_step_delay():
+    assert params.step_delay({"step_rise_ps": 240.0, "step_fall_ps": 280.0}) == pytest.approx(0.26)
+    with pytest.raises(params.ParamsError, match="step_fall_ps"):
+        params.step_delay({"step_rise_ps": 240.0})
+
+
+def test_bench_figures():
+    text = "# pulse_gen\ncode3_ks_up = 5.21\nend_max_ns = 6.9\ncpu_s = 12.0\nnot a figure\nx = inf\n"
+    assert params.bench_figures(text) == {"code3_ks_up": 5.21, "end_max_ns": 6.9, "cpu_s": 12.0,
+                                          "x": math.inf}
+
+
+def test_example_has_every_key_and_its_first_line_says_what_it_is():
+    values = example_params()
+    assert sorted(values) == sorted(params.REQUIRED)
+    first = EXAMPLE.read_text().splitlines()[0]
+    assert first.startswith("#") and "example" in first
+    assert params.k_s_table(values) == [3.5, 4.0, 4.6, 5.2, 6.0, 6.8, 7.8, 9.0]
 
 
 def test_need_names_the_figure():
