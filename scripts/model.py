@@ -26,7 +26,10 @@ WINDOW = 100e-12
 TARGET_CROSSOVER = 1.4e6
 COUNT_CODES = range(8)
 FLAT_RATIO = 1.25
-CENTER_FAST_PCT = 0.25
+# The architecture's 0.25 % a cycle limit-cycles against the loop in the model
+# (doc/notes/model-center-fast-step.md), so the bench's own sequence steps by a
+# quarter of it.
+CENTER_FAST_PCT = 0.0625
 
 # R4-6: restart and start errors, k_s at both ends of the code, K_t spread
 R46_RESTART_PCT = (-2.0, -1.0, 1.0, 2.0)
