@@ -38,10 +38,16 @@ module divider (
         end
     end
 
-    // switched output delay
-    always @(counted) begin
-        if (step) out <= #(divider_step_ns) counted;
-        else out <= counted;
+    // Switched output delay, one process for each edge: Verilator applied the
+    // delay of a shared delayed assignment to both branches.
+    always @(posedge counted) begin
+        if (step) #(divider_step_ns) out = 1'b1;
+        else out = 1'b1;
+    end
+
+    always @(negedge counted) begin
+        if (step) #(divider_step_ns) out = 1'b0;
+        else out = 1'b0;
     end
 
 endmodule

@@ -849,14 +849,17 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     log("# relock and hops done")
     part("relock_hop")
 
-    # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets
+    # DR-2: line at 0.9 T and 1.1 T, locked across PFD2 offsets. The anti-windup
+    # is off here, because it holds the ring once PFD2 passes wide2's 5 ns and
+    # the loop could not be held at 7 ns at all.
     preset = bench.presets[12]
     gain = kt_mhz_per_ns(params, 12 * params["f_ref_mhz"]) / (12 * params["f_ref_mhz"])
     dr2 = {}
     for scale in (0.9, 1.1):
         for offset_ns in (-7.0, 0.0, 7.0):
             settle, _, swing, _, _ = bench.settle(f"dr2_{scale:g}_{offset_ns:+g}", preset, stop_us=6.0,
-                                                  line_scale=scale, main_offset_ppm=-gain * offset_ns * 1e6)
+                                                  line_scale=scale, main_offset_ppm=-gain * offset_ns * 1e6,
+                                                  hold=0)
             dr2[(scale, offset_ns)] = swing if math.isfinite(settle) else math.inf
     figures["dr2_swing_ps"] = worst_case(dr2)[1] * 1e12
 
