@@ -597,14 +597,16 @@ def restart_time(figures, number):
 
 
 def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_release_periods=0.5,
-               stop_us=4.0, simulator="icarus", builddir=None, report=None):
+               stop_us=4.0, simulator="icarus", builddir=None, report=None, fstep_ppm=0.0, fstep_at_us=0.0):
     """Model run from the transistor run's presets and start. The ring starts on
     a reference rising edge, the main PFD is released main_release_periods later
     and the first divider edge comes start_error_ns after the reference edge
     first_periods after the start. preset holds ratio, band, center, code, trim,
     fine and frac (in 2^-18 fine steps), as the loop bench uses them. Returns the
     reference edge times and the phase error at each (seconds), from the start.
-    A dict given as report receives the main ring's hold-back that was used."""
+    A dict given as report receives the main ring's hold-back that was used.
+    fstep_ppm and fstep_at_us add a reference frequency step to the same run,
+    fstep_at_us counted from time zero of the run (the start is reported)."""
     params = block_params.read(params_path)
     sim = Simulator(simulator, builddir or ROOT / "build" / "model_step")
     delay = main_delay_ns(params, preset, start_error_ns, first_periods)
@@ -617,7 +619,8 @@ def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_re
         figures, ref, div = sim.run("phase_step", params_path,
                                     **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
                                                main_release_ns=main_release_periods * period_ns,
-                                               gear_us=0, fast_us=0))
+                                               gear_us=0, fast_us=0, fstep_ppm=fstep_ppm,
+                                               fstep_at_us=fstep_at_us))
         times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
         start = restart_time(figures, 1)
         after = times >= start
@@ -629,6 +632,7 @@ def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_re
         delay += miss_ns
     if report is not None:
         report["main_delay_ns"] = delay
+        report["start_s"] = start
     return times[after] - start, errors[after]
 
 

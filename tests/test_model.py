@@ -464,3 +464,28 @@ def test_phase_step_runs_without_gear(tmp_path):
         times, direct = model.errors_at_edges(ref, div, values["f_ref_mhz"])
         direct = direct[times >= model.restart_time(figures, 1)]
         assert (model.step_error_pct(direct, errors) < 1e-6) == same
+
+
+def test_phase_step_with_a_frequency_step(tmp_path):
+    # 1000 ppm at 3 us: the integrating ring, left at 50 MHz, now holds a static
+    # error of 1e-3 T/(k_s r_I), 96 ps at code 3, with the divider late
+    values = example_params()
+    path = tmp_path / "p.txt"
+    block_params.write(values, path)
+    preset = model.presets(values, 12)
+    used = {}
+    times, errors = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "a", report=used,
+                                     fstep_ppm=1000.0, fstep_at_us=3.0)
+    at = 3e-6 - used["start_s"]
+    before = np.mean(errors[(times > at - 0.5e-6) & (times < at)])
+    after = errors[(times > at) & (times < at + 1e-6)] - before
+    assert np.max(np.abs(after)) > 20e-12
+    assert preset["code"] == 3
+    shift = np.mean(errors[times > at + 1.5e-6]) - before
+    assert shift == pytest.approx(1e-3 * 20e-9 / (5.2 * 0.04), rel=0.1)
+    _, plain = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "b")
+    early = np.count_nonzero(times < at)
+    assert np.allclose(plain[:early], errors[:early])
+    _, down = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "c", fstep_ppm=-1000.0,
+                               fstep_at_us=3.0)
+    assert np.sign(np.mean(down[(times > at) & (times < at + 0.3e-6)] - before)) == -np.sign(np.mean(after[:15]))

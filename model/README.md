@@ -10,20 +10,20 @@ The oscillators are phase accumulators. Each keeps its phase at the last control
 |---|---|
 | `bias` | every sink 10 µA while `en` is high, 0 otherwise |
 | `ref_buffer` | `ref_p` and `ref_n` follow `ref` after the measured buffer delays |
-| `pfd` | tri-state detector with the measured reset pulse. `lead` samples `fb` at the `ref` edge. `wide` is set when `up` or `dn` is still high 0.5 ns after the earlier edge and is cleared by the reset of a shorter pulse |
-| `pulse_gen` | each output pulse starts as its input pulse ends and lasts `pgen_gain` (code+1)/8 of the input width plus the channel's offset |
-| `int_ring` | runs at the trimmed frequency, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear`. The first rising edge comes T/2 plus the measured error after `run` rises |
+| `pfd` | tri-state detector with the measured reset pulse. `lead` samples `fb` at the `ref` edge. `wide` is set when `up` or `dn` is still high a threshold after the earlier edge and is cleared by the reset of a shorter pulse. The threshold is `pfd_wide_ns` (0.5 ns) for the main PFD and `pfd2_wide_ns` (about 5 ns) for the instance with `SECOND` set, PFD2 |
+| `pulse_gen` | time amplifier: each output pulse starts with its input's leading edge and lasts k_s times the input width plus the channel's offset, both taken for the present code from the per-code table, and ends by `pgen_end_ns` after its leading edge whatever the input |
+| `int_ring` | runs at the trimmed frequency, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear` and neither while `hold` is high. The first rising edge comes T/2 plus the measured error after `run` rises |
 | `vcdl` | delay `d_over_t` ring periods on the same trim, speed raised by `r_d_up` while only `su` is high and lowered by `r_d_dn` while only `sd` is high (overlapping pulses cancel, as in the circuit) |
 | `ripple_filter` | the loaded ladder as its two measured poles, stepped every 1 ns with the input's mean level over the step, so no pulse charge is lost |
 | `v2i` | `ictl_p` carries the PFD2 offset in ns that the filtered difference stands for, `ictl_n` the centering DAC's fractional shift |
 | `main_ring` | runs at the band's mid-range frequency times (1 + `ictl_n`) (1 + g `ictl_p`), where g = K_t/f is interpolated in log frequency between the bands nearest 300 and 600 MHz |
-| `out_buffer`, `divider` | logic. The divider takes a new ratio when a cycle ends, and its first rising edge comes N input edges after `rst` falls |
+| `out_buffer`, `divider` | logic. The divider takes a new ratio when a cycle ends, its first rising edge comes N input edges after `rst` falls, and while `step` is high its edges come `divider_step_ns` later |
 
 `spanlock_core` also checks three rules and counts each failure in `failures`, which every testbench prints as `assert_failures`. The first PFD2 pulse after a restart must be under 1 ns (DR-6), after taking off the shift that the loop itself gives that edge (the line's response to the main PFD's first pulses and any line delay error). The V-to-I inputs must stay below 0.6 V while PFD2 runs, and the divider may only be released with a ratio from 6 to 12.
 
 ## Parameter file
 
-Each line holds a name and a value, with times in ns, frequencies in MHz and shares bare. The names and the bench figure each comes from are listed in the docstring of `scripts/params.py`. A name missing from the file stops the testbench at time zero. Three values in `spanlock_params` are not read from the file but set by a testbench for its own sweeps: `line_scale` (DR-2), `ring_offset_ppm` (DR-5) and `main_offset_ppm` (a main ring started fast or slow, R2-6).
+Each line holds a name and a value, with times in ns, frequencies in MHz and shares bare, and a line starting with `#` is a comment. The names and the bench figure each comes from are listed in the docstring of `scripts/params.py`. A name missing from the file stops the testbench at time zero. Four values in `spanlock_params` are not read from the file but set by a testbench for its own sweeps: `line_scale` (DR-2), `ring_offset_ppm` (DR-5), `main_offset_ppm` (a main ring started fast or slow, R2-6) and `kt_scale` (K_t spread, R4-6). `tests/cases/model_params_example.txt` is a hand-written file in the architecture's figures, for the tests and for trying the model without the block benches.
 
 ## Running
 
@@ -32,6 +32,8 @@ The model bench is `scripts/model.py`. Under signoff it measures the blocks at t
 ```
 python3 scripts/model.py --from build/hand/params_tt/params.txt --dir build/hand/model_tt
 ```
+
+`--no-ctrl` runs the bench's own sequences only, and `--no-agreement` leaves out the Icarus and Verilator comparison. The bench prints the CPU of each part (`cpu_bandwidth_s`, `cpu_gain_counts_s`, `cpu_r46_s` and so on). Its small-signal figures come from `scripts/loopeq.py`, which `scripts/jitter.py` uses as well.
 
 It builds each testbench once and runs every case by plusargs. The controller is taken from `rtl/` when `rtl/spanlock_ctrl.sv` is there, or from `--ctrl-rtl DIR`. Without it the bench drives the pins from `core_tb.sv` and prints `sequence_controller = 0`.
 
@@ -46,12 +48,16 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `ctrl_wander_pp_ps` | peak-to-peak phase error over the last 10 µs of a 20 µs locked run with the controller's trackers, no noise (R3-12) |
 | `tb_relock_us`, `relock_nogear_us` | the testbench's own wake, with the gear on and off (DR-7) |
 | `ring_fm_shift_ps`, `ring_fm_computed_ps`, `ring_fm_error_pct` | integrating ring frequency modulated by 1e-4 at 50 kHz, N = 12: divider edge modulation from the model and from the transfer −G/(s (1 + L)), and their difference (R3-8) |
-| `gain_target_nN_cycles` | cycles to the first sign change of `lead` after a one-count divider step, at the code nearest a 1 MHz crossover, mean of both signs, from no static error at `lead` (the ring offset that cancels it is found first by short lock runs) |
-| `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns |
+| `count_nN_cC` | gain trim count at code C: cycles to the first sign change of the phase error after a `step` of the divider (about 0.25 ns), against the mean error before it, mean of the step up and back down. The bench fails when the count rises with the code or the lowest code's is not 1.25 times the highest's |
+| `gain_target_nN_cycles`, `gain_target_nN_code` | the count at a 1.4 MHz crossover, interpolated in log crossover between codes, for the controller's target, and the code nearest that crossover |
+| `r46_cases`, `r46_failures`, `r46_worst_relock_us`, `r46_worst_pfd2_ns` | R4-6 grid at N = 12 from the testbench's wake: restart errors ±1 and ±2 %, start errors 0 and ±1 ns, codes 0 and 7, K_t × 0.8 and × 1.2, with `ring_hold` acting. A case passes when it settles within 3 µs with every PFD2 pulse under 8 ns, and the bench fails on any failing case |
+| `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns, anti-windup off |
 | `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
 | `center_lsb_step_ps` | largest phase excursion after a one-LSB step of the centering code at N = 12, against the mean before it (R3-12) |
 | `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
 | `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
+
+The testbench's own wake and hop sequences run the integrator trim tracker (`rtl/int_trim.sv`), the anti-windup (`rtl/ring_hold.sv`, `+hold=0` turns it off) and a centering fast gear that steps the code by `+center_fast_lsb` a cycle against `lead2` while `wide2` is set, until `wide2` has been clear for 16 cycles. The bench sets that step to 0.0625 % of the band frequency (`doc/notes/model-center-fast-step.md`).
 
 A settling time is the time from the restart to the last reference edge whose phase error lies more than 100 ps from the mean of the step's last microsecond. A step that has not settled by its end prints `inf`.
 
@@ -59,4 +65,4 @@ Note that the reference's falling edge is PFD2's reference, so a reference phase
 
 ## Calling the model from the transistor benches
 
-`model.phase_step(params_path, preset, start_error_ns, first_periods, main_release_periods, stop_us)` starts the model as the transistor lock run starts (ring on a reference rising edge, main PFD released `main_release_periods` later, first divider edge `start_error_ns` after the reference edge `first_periods` after the start, gear and the tracker's fast gear off) and returns the reference edge times from the start and the phase error at each. `model.frequency_step(params_path, preset, step_ppm, at_us, stop_us)` does the same through a reference frequency step. `preset` holds `ratio`, `band`, `center`, `code`, `trim`, `fine` and `frac` (in 2^-18 fine steps), as the loop bench keeps them. `model.step_error_pct(model_errors, transistor_errors)` then gives the agreement: the rms difference of the two sequences, each about its own final value, over the rms of the transistor run's. A loop gain off by 2 gives more than 20 % and a swapped sign more than 150 %. The parameter file must be measured on the same netlist as the transistor run, because a block that changed in between (for example the V-to-I bias) moves the main ring's start frequency and the comparison with it.
+`model.phase_step(params_path, preset, start_error_ns, first_periods, main_release_periods, stop_us)` starts the model as the transistor lock run starts (ring on a reference rising edge, main PFD released `main_release_periods` later, first divider edge `start_error_ns` after the reference edge `first_periods` after the start, gear and the tracker's fast gear off) and returns the reference edge times from the start and the phase error at each. `model.frequency_step(params_path, preset, step_ppm, at_us, stop_us)` does the same through a reference frequency step, which the testbench takes as `+fstep_ppm` and `+fstep_at_us` (the reference period changes at the first rising edge after that time). `preset` holds `ratio`, `band`, `center`, `code`, `trim`, `fine` and `frac` (in 2^-18 fine steps), as the loop bench keeps them. `model.step_error_pct(model_errors, transistor_errors)` then gives the agreement: the rms difference of the two sequences, each about its own final value, over the rms of the transistor run's. A loop gain off by 2 gives more than 20 % and a swapped sign more than 150 %. The parameter file must be measured on the same netlist as the transistor run, because a block that changed in between (for example the V-to-I bias) moves the main ring's start frequency and the comparison with it.
