@@ -486,6 +486,6 @@ def test_phase_step_with_a_frequency_step(tmp_path):
     _, plain = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "b")
     early = np.count_nonzero(times < at)
     assert np.allclose(plain[:early], errors[:early])
-    _, down = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "c", fstep_ppm=-1000.0,
-                               fstep_at_us=3.0)
-    assert np.sign(np.mean(down[(times > at) & (times < at + 0.3e-6)] - before)) == -np.sign(np.mean(after[:15]))
+    down_times, down = model.phase_step(path, preset, 0.5, stop_us=5.0, builddir=tmp_path / "c",
+                                        fstep_ppm=-1000.0, fstep_at_us=3.0)
+    assert np.mean(down[down_times > at + 1.5e-6]) - before == pytest.approx(-shift, rel=0.1)
