@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopeq  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import params as block_params  # noqa: E402
@@ -46,8 +47,8 @@ F_STEP_PPM = 1000
 RUN_TIME = 2.8e-6
 REF_EDGE = 100e-12
 
-# crossover after gain trim, the controller's 1 MHz gain count
-CROSSOVER = 1.0e6
+# crossover after gain trim
+CROSSOVER = 1.4e6
 
 BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_filter",
           "v2i", "main_ring", "out_buffer", "divider"]
@@ -97,14 +98,32 @@ def nearest_band(measure_mid, target, first):
     return best, seen
 
 
-def gain_code(k_t, r_d, crossover=CROSSOVER, ratio=RATIO):
-    """Pulse-width code that puts the loop crossover at crossover: the proportional
-    path gives |L| = K_t k_s r_D / (N f_ref w) there, and k_s = (code+1)/8.
-    The code is not clamped, so a loop that needs more than 0 to 7 shows it."""
+def gain_code(k_t, r_d, ks_table, crossover=CROSSOVER, ratio=RATIO):
+    """Pulse-generator code whose proportional path crosses over nearest crossover,
+    and the code the loop wants, interpolated in log k_s between the table's codes
+    and extrapolated past its ends, so that a loop outside 0 to 7 shows it."""
     if k_t <= 0 or r_d <= 0:
         raise PresetError(f"no loop gain from K_t {k_t} and r_D {r_d}")
+    table = [float(k_s) for k_s in ks_table]
+    if len(table) < 2 or any(not b > a > 0 for a, b in zip(table, table[1:])):
+        raise PresetError(f"k_s table {table} is not positive and rising")
+    code = loopeq.gain_code(k_t, r_d, table, crossover, ratio, f_ref=F_REF)
     k_s = ratio * F_REF * 2 * math.pi * crossover / (k_t * r_d)
-    return round(8 * k_s - 1)
+    below = max(0, min(len(table) - 2, int(np.searchsorted(table, k_s)) - 1))
+    wanted = below + math.log(k_s / table[below]) / math.log(table[below + 1] / table[below])
+    return code, wanted
+
+
+def ks_table(values):
+    """Per-code k_s of the pulse generator, the mean of its two channels, from the
+    model's parameters."""
+    table = []
+    for code in range(8):
+        keys = (f"pgen_ks_up_c{code}", f"pgen_ks_dn_c{code}")
+        if any(key not in values for key in keys):
+            raise PresetError(f"parameters lack the pulse generator's k_s at code {code}")
+        table.append((values[keys[0]] + values[keys[1]]) / 2)
+    return table
 
 
 def line_share(line):
@@ -120,7 +139,7 @@ def line_share(line):
     return line["r_d"]
 
 
-def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2, blocks=None):
+def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks=None):
     """Block runs at the corner: integrator trim fit, line delay and share, band
     nearest N f_ref at mid-range, oscillator gain there, and the gain code. The
     trim fit, line and filter come from blocks when the model's block runs made
@@ -176,8 +195,7 @@ def corner_presets(rundir, header, cells, log, band_offset=0, jobs=2, blocks=Non
     vdd = sim.corner_vdd(sim.prepare(rundir / "corner", header, cells))
     offset = 2 * KT_SWING / vdd * T_REF
     k_t = (high - low) / offset
-    wanted = gain_code(k_t, line["r_d"])
-    code = min(7, max(0, wanted))
+    code, wanted = gain_code(k_t, line["r_d"], ks)
 
     # The quiet fit leaves the ring 100 to 700 ppm off once the pulse generator
     # drives both legs every cycle, and the loop would hold that as static error.
@@ -224,14 +242,14 @@ FIRST_EDGE = T_RUN + 2 * T_REF
 
 
 def reference_edges(stop, step_at=None, step_ppm=0.0, first=T_REF_FIRST):
-    """Rising edges of the reference up to stop. From the first edge at or after
-    step_at on, the period is T_REF / (1 + step_ppm 1e-6)."""
+    """Rising edges of the reference up to stop. From the edge at step_at on (or
+    the first edge after it), the period is T_REF / (1 + step_ppm 1e-6)."""
     if stop <= first:
         raise PresetError("reference stops before its first edge")
     stepped = T_REF / (1 + step_ppm * 1e-6)
     edges = [first]
     while True:
-        period = stepped if step_at is not None and edges[-1] >= step_at else T_REF
+        period = stepped if step_at is not None and edges[-1] >= step_at - T_REF / 4 else T_REF
         if edges[-1] + period > stop:
             return np.array(edges)
         edges.append(edges[-1] + period)
@@ -358,14 +376,35 @@ def model_params(rundir, corner, log, keep=None):
     return path
 
 
+def model_beside(params_path, presets, times, errors, step_at, builddir):
+    """The model from the transistor run's presets, first error and sequence,
+    with the same reference frequency step, against the transistor run. Returns
+    the phase-step and frequency-step agreement (model.step_error_pct)."""
+    params = block_params.read(params_path)
+    buffer = params["ref_p_delay_ns"] * 1e-9
+    times = np.asarray(times, dtype=float) - T_RUN
+    keep = times >= 0
+    times, errors = times[keep], np.asarray(errors, dtype=float)[keep]
+    if times.size < 32:
+        raise model.ModelError("the transistor run has too few edges after its start")
+    stop_us = (times[-1] + T_REF) * 1e6
+    first_ns = (errors[0] + buffer) * 1e9
+    report = {}
+    model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us, builddir=builddir, report=report)
+    at_us = (report["start_s"] + step_at - T_RUN - T_REF / 4) * 1e6
+    model_times, model_errors = model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us,
+                                                 builddir=builddir, fstep_ppm=F_STEP_PPM, fstep_at_us=at_us)
+    return step_agreements(model_times, model_errors - buffer, times, errors, step_at - T_RUN)
+
+
 def bench_failures(figures):
     """Checks of the bench itself, apart from the limits of the sign-off."""
     failures = []
     if not figures["first_pulse_ns"] <= FIRST_PULSE_MAX * 1e9:
         failures.append(f"first main PFD pulse of {figures['first_pulse_ns']:.3g} ns is a kick, not a phase step")
     wanted = figures.get("gain_code_wanted")
-    if wanted is not None and not 0 <= wanted <= 7:
-        failures.append(f"the loop wants gain code {wanted:g}, outside 0 to 7")
+    if wanted is not None and not -0.5 <= wanted <= 7.5:
+        failures.append(f"the loop wants gain code {wanted:.2f}, outside 0 to 7")
     lock_error = figures.get("preset_lock_error_ppm")
     if lock_error is not None and not abs(lock_error) <= trim_fit.LOCK_WINDOW_PPM:
         failures.append(f"the trim preset is {lock_error:+.1f} ppm off in the lock state")
@@ -412,7 +451,10 @@ def main(argv=None):
                    "fine": 32, "frac": 0}
         figures, f_band = {}, RATIO * F_REF
     else:
-        presets, figures, f_band = corner_presets(rundir, header, cells, band_offset=args.band_offset,
+        if params_path is None:
+            parser.error("the presets need the model's parameters for the k_s table")
+        ks = ks_table(block_params.read(params_path))
+        presets, figures, f_band = corner_presets(rundir, header, cells, ks=ks, band_offset=args.band_offset,
                                                   log=log, jobs=args.jobs, blocks=blocks)
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO
@@ -456,8 +498,8 @@ def main(argv=None):
     failures = []
     if params_path is not None:
         try:
-            figures["phase_step_error_pct"], _, _ = model.phase_step_agreement(
-                params_path, presets, times, errors, T_RUN, builddir=(rundir / "model").resolve())
+            figures["phase_step_error_pct"], figures["frequency_step_error_pct"] = model_beside(
+                params_path, presets, times, errors, step_at, (rundir / "model").resolve())
         except model.ModelError as error:
             failures.append(f"model beside the transistor run: {error}")
     for key, value in figures.items():

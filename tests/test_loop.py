@@ -12,22 +12,37 @@ import measure  # noqa: E402
 
 # gain code
 
+KS = [3.5, 4.0, 4.6, 5.2, 6.0, 6.8, 7.8, 9.0]
+
+
 def test_gain_code_known_answer():
-    # K_t 8 MHz/ns and r_D 0.9 want k_s = 0.524 for 1 MHz at N = 12, code 3.19;
-    # 1.1 MHz would give code 4
-    assert loop.gain_code(8e15, 0.9) == 3
-    assert loop.gain_code(16e15, 0.9) == 1
-    assert loop.gain_code(8e15, 0.9, crossover=1.1e6) == 4
+    # K_t 1.06 MHz/ns and r_D 0.9 want k_s = 5.53 for 1.4 MHz at N = 12: code 3
+    # (5.2) is nearer than code 4 (6.0), and the wanted code lies between them
+    code, wanted = loop.gain_code(1.06e15, 0.9, KS)
+    assert code == 3 and 3.4 < wanted < 3.5
+    # half the oscillator gain wants twice k_s, past the table's end
+    code, wanted = loop.gain_code(0.53e15, 0.9, KS)
+    assert code == 7 and wanted > 7.5
+    code, wanted = loop.gain_code(2.12e15, 0.9, KS)
+    assert code == 0 and wanted < -0.5
 
 
-def test_gain_code_is_not_clamped():
-    assert loop.gain_code(2e15, 0.9) == 16
-    assert loop.gain_code(200e15, 0.9) == -1
-
-
-def test_gain_code_without_gain_fails():
+def test_gain_code_without_gain_or_table_fails():
     with pytest.raises(loop.PresetError):
-        loop.gain_code(6e15, 0)
+        loop.gain_code(1e15, 0, KS)
+    with pytest.raises(loop.PresetError):
+        loop.gain_code(1e15, 0.9, KS[::-1])
+    with pytest.raises(loop.PresetError):
+        loop.gain_code(1e15, 0.9, [])
+
+
+def test_ks_table_takes_both_channels():
+    values = {f"pgen_ks_up_c{c}": k for c, k in enumerate(KS)}
+    values.update({f"pgen_ks_dn_c{c}": k + 0.2 for c, k in enumerate(KS)})
+    assert loop.ks_table(values) == pytest.approx([k + 0.1 for k in KS])
+    del values["pgen_ks_dn_c5"]
+    with pytest.raises(loop.PresetError):
+        loop.ks_table(values)
 
 
 # proportional share
@@ -97,7 +112,7 @@ def test_bench_passes_a_clean_start():
 
 @pytest.mark.parametrize("change", [
     {"first_pulse_ns": 1.3}, {"first_pulse_ns": math.nan},
-    {"gain_code_wanted": 8}, {"gain_code_wanted": -1},
+    {"gain_code_wanted": 7.6}, {"gain_code_wanted": -0.6},
     {"preset_lock_error_ppm": 30.0}, {"preset_lock_error_ppm": -30.0},
     {"preset_lock_error_ppm": math.nan},
 ])
