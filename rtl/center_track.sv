@@ -5,6 +5,8 @@
 // at zero PFD2 offset and its ripple stays at two reset-width pulses. A
 // first-order sigma-delta modulator adds its carry to the integer code, so
 // only the least bit of the DAC toggles and its average is the fraction.
+// The fast gear is armed by a restart and ends once wide2 has stayed clear
+// for FAST_CLEAR_CYCLES; the model bench runs this same module.
 module center_track #(
     parameter int FRAC_BITS = 12,
     // One LSB of the DAC moves the output by about 0.016 %, which is 25 to
@@ -13,13 +15,13 @@ module center_track #(
     // about 80 us.
     parameter int SLOW_STEP = 1,
     parameter int PULL_STEP = 256,
-    // Fast gear, up to 16 LSB (0.25 %) a cycle and only while wide2 is set.
-    // It takes what a restart error leaves beyond the fine span of 1.2 %.
-    // From its second reversal on, each reversal halves its step, down to
-    // a quarter, because the filter's delay would otherwise let it swing
-    // across a narrow wide2 window for ever. The first overshoot is the
-    // normal end of a pull-in and keeps the whole step.
-    parameter int FAST_STEP = 16 << 12
+    // Fast gear of 4 LSB (0.0625 %) a cycle, only while wide2 is set. The
+    // gear sees the phase, not the frequency, so a larger step winds up
+    // and overshoots by several times the restart error.
+    parameter int FAST_STEP = 4 << 12,
+    // reversals of lead2 from the second on halve the step down to this
+    parameter int FAST_MIN_STEP = 4 << 12,
+    parameter int FAST_CLEAR_CYCLES = 16
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -27,33 +29,38 @@ module center_track #(
     input  logic                 wide2,
     input  logic                 track_en,
     input  logic                 pull,
-    input  logic                 fast_gear,
+    input  logic                 arm,
+    input  logic                 disarm,
+    input  logic                 fast_allow,
     input  logic                 load,
     input  logic [10:0]          preset,
     output logic [10:0]          code,
     output logic [10:0]          held,
     output logic [FRAC_BITS-1:0] frac,
+    output logic                 fast_armed,
     output logic                 at_end
 );
 
     localparam int LEVEL_BITS = 11 + FRAC_BITS;
     localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
 
-    logic [LEVEL_BITS-1:0] level_q, level_d, step;
+    logic [LEVEL_BITS-1:0] level_q, level_d, step, fast_step;
     logic [FRAC_BITS-1:0]  sd_q, sd_d;
     logic                  dither;
     logic [11:0]           code_sum;
     logic [1:0]            halvings, halvings_d;
     logic                  fast_down, fast_stepped;
     logic                  fast_now, reversal;
+    logic [4:0]            wide2_clear;
 
-    assign fast_now = fast_gear && wide2;
+    assign fast_now = fast_armed && fast_allow && wide2;
     assign reversal = fast_now && track_en && fast_stepped && fast_down != lead2;
     assign halvings_d = (reversal && halvings != '1) ? halvings + 1'b1 : halvings;
+    assign fast_step = LEVEL_BITS'(FAST_STEP) >> (halvings_d == 2'd0 ? 2'd0 : halvings_d - 2'd1);
 
     always_comb begin
         if (fast_now)
-            step = LEVEL_BITS'(FAST_STEP) >> (halvings_d == 2'd0 ? 2'd0 : halvings_d - 2'd1);
+            step = (fast_step < LEVEL_BITS'(FAST_MIN_STEP)) ? LEVEL_BITS'(FAST_MIN_STEP) : fast_step;
         else if (pull)
             step = LEVEL_BITS'(PULL_STEP);
         else
@@ -85,10 +92,29 @@ module center_track #(
             halvings <= '0;
             fast_down <= 1'b0;
             fast_stepped <= 1'b0;
+            fast_armed <= 1'b0;
+            wide2_clear <= '0;
         end else begin
             level_q <= level_d;
             sd_q <= sd_d;
-            if (!fast_gear) begin
+            code <= code_sum[11] ? 11'd2047 : code_sum[10:0];
+
+            // arming and its end
+            if (disarm)
+                fast_armed <= 1'b0;
+            else if (arm) begin
+                fast_armed <= 1'b1;
+                wide2_clear <= '0;
+            end else if (fast_armed) begin
+                if (wide2)
+                    wide2_clear <= '0;
+                else if (wide2_clear == 5'(FAST_CLEAR_CYCLES - 1))
+                    fast_armed <= 1'b0;
+                else
+                    wide2_clear <= wide2_clear + 1'b1;
+            end
+
+            if (!fast_armed) begin
                 halvings <= '0;
                 fast_stepped <= 1'b0;
             end else if (fast_now && track_en) begin
@@ -96,7 +122,6 @@ module center_track #(
                 fast_down <= lead2;
                 halvings <= halvings_d;
             end
-            code <= code_sum[11] ? 11'd2047 : code_sum[10:0];
         end
     end
 

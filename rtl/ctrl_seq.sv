@@ -3,8 +3,9 @@
 // Sequencer of the loop. After enable it starts the bias, sets the coarse
 // integrator trim by counting the free-running ring, and calibrates every
 // ratio in turn (band search, loop closed with fast trackers, gain trim),
-// then runs at the requested ratio. When even the nearest band misses its
-// ratio, the centering code is searched in that band before the loop closes.
+// then runs at the requested ratio. When the nearest band misses its ratio
+// by more than the fine span takes, the centering code is searched in that
+// band before the loop closes.
 // In run it handles standby, wake and ratio hops, each of which restarts the
 // integrating ring at a reference rising edge so that the control starts at
 // mid-range.
@@ -15,6 +16,11 @@ module ctrl_seq #(
     parameter int RING_TOLERANCE = 6,
     parameter int BAND_WINDOW = 256,
     parameter int BAND_TOLERANCE = 20,
+    // A band that misses by more than 2 counts in 256 (0.8 %) gets a
+    // centering search, because the fine span is only about 1 % at K_t -20 %.
+    // Closing the loop on a larger error drives PFD2 past half a period,
+    // where lead2 reads the wrong sign and the fast gear runs away.
+    parameter int CENTER_FROM = 2,
     parameter int GEAR_CYCLES = 50,
     // The wake boost waits for the pull-in, which sets wide for many cycles
     // when the main ring has drifted, with the ring's own trim still right.
@@ -27,10 +33,8 @@ module ctrl_seq #(
     parameter int GAIN_LIMIT = 255,
     // Sum of the 8 counts from a divider step to the first sign change of
     // lead, at N = 6 and N = 12, interpolated for the ratios between
-    parameter int GAIN_SUM_N6 = 87,
-    parameter int GAIN_SUM_N12 = 88,
-    // the centering fast gear ends after this many cycles with wide2 clear
-    parameter int FAST_CLEAR_CYCLES = 16
+    parameter int GAIN_SUM_N6 = 85,
+    parameter int GAIN_SUM_N12 = 85
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -77,6 +81,8 @@ module ctrl_seq #(
     output logic [10:0] center_preset,
     output logic        center_track,
     output logic        center_pull,
+    output logic        center_arm,
+    output logic        center_disarm,
     output logic        center_fast,
 
     // code store and status
@@ -157,8 +163,6 @@ module ctrl_seq #(
     logic        last_lead, last_lead2, quiet;
     logic        step_request;
     logic [11:0] gain_target;
-    logic        center_armed;
-    logic [4:0]  wide2_clear;
 
     // run
     logic [15:0] since_restart;
@@ -264,7 +268,9 @@ module ctrl_seq #(
     // fast gear runs only from a restart until wide2 has stayed clear, so a
     // step in lock or the gain trim's own step never reaches it.
     assign center_pull = state == CONVERGE;
-    assign center_fast = center_armed && (state == CONVERGE || state == RUN);
+    assign center_arm = state == RESTART_PFD2;
+    assign center_disarm = state == RESTART_STOP || state == GAIN_SETTLE_WAIT || state == FAIL;
+    assign center_fast = state == CONVERGE || state == RUN;
     // The boost holds off while PFD2 is wide. The main ring is then far from
     // its stored frequency and its pull-in, not the ring's trim, sets wide.
     assign trim_boost = state == RUN && waking && since_restart >= 16'(WAKE_FROM)
@@ -334,8 +340,6 @@ module ctrl_seq #(
             center_load <= 1'b0;
             center_preset <= 11'd1024;
             center_track <= 1'b0;
-            center_armed <= 1'b0;
-            wide2_clear <= '0;
             step_request <= 1'b0;
             store_band_we <= 1'b0;
             store_band_slot <= '0;
@@ -358,14 +362,6 @@ module ctrl_seq #(
                 since_restart <= since_restart + 1'b1;
             if (since_restart == 16'(GEAR_CYCLES - 1))
                 gear <= 1'b0;
-            if (center_armed) begin
-                if (wide2_seen)
-                    wide2_clear <= '0;
-                else if (wide2_clear == 5'(FAST_CLEAR_CYCLES - 1))
-                    center_armed <= 1'b0;
-                else
-                    wide2_clear <= wide2_clear + 1'b1;
-            end
 
             case (state)
                 OFF: begin
@@ -455,7 +451,7 @@ module ctrl_seq #(
                     state <= BAND_TRY;
                     if (search_done) begin
                         band <= 4'(search_after.best);
-                        if (search_after.best_error > 12'(BAND_TOLERANCE)) begin
+                        if (search_after.best_error > 12'(CENTER_FROM)) begin
                             search <= search_start(11'h400);
                             state <= CENTER_TRY;
                         end else begin
@@ -469,10 +465,9 @@ module ctrl_seq #(
                     end
                 end
 
-                // Centering search in the chosen band, when even that band
-                // misses the ratio at the stored code (an end band at an
-                // extreme corner). The band tolerance still holds at the
-                // code found.
+                // Centering search in the chosen band, when that band misses
+                // the ratio at the stored code. The band tolerance holds at
+                // the code found.
                 CENTER_TRY: begin
                     {en, run, rst_div} <= 3'b100;
                     {rst_main_request, rst_pfd2} <= 2'b11;
@@ -518,7 +513,7 @@ module ctrl_seq #(
                 RESTART_STOP: begin
                     {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
-                    {trim_track, center_track, center_armed, step_request} <= '0;
+                    {trim_track, center_track, step_request} <= '0;
                     if (timer >= 16'd2) begin
                         en <= 1'b1;
                         run <= 1'b1;
@@ -540,8 +535,6 @@ module ctrl_seq #(
                 RESTART_PFD2: begin
                     trim_track <= 1'b1;
                     center_track <= 1'b1;
-                    center_armed <= 1'b1;
-                    wide2_clear <= '0;
                     timer <= '0;
                     toggles <= '0;
                     toggles2 <= '0;
@@ -590,7 +583,7 @@ module ctrl_seq #(
                 // even steps and lowered on the odd ones, so the phase step
                 // stays inside the loop's linear range at every code.
                 GAIN_SETTLE_WAIT: begin
-                    {center_track, center_armed} <= '0;
+                    center_track <= 1'b0;
                     if (timer >= 16'(GAIN_SETTLE))
                         state <= GAIN_STEP;
                 end
@@ -740,7 +733,7 @@ module ctrl_seq #(
                 FAIL: begin
                     {en, run, gear} <= '0;
                     {rst_main_request, rst_pfd2, rst_div} <= '1;
-                    {trim_track, center_track, trim_fast, center_armed, step_request} <= '0;
+                    {trim_track, center_track, trim_fast, step_request} <= '0;
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin

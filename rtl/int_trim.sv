@@ -45,6 +45,7 @@ module int_trim #(
         .lead_seen(lead),
         .lead2_seen(lead2),
         .wide2_seen(wide2),
+        .side2(),
         .hold
     );
 

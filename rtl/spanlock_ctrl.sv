@@ -8,9 +8,10 @@ module spanlock_ctrl #(
     parameter int BIAS_CYCLES = 500,
     // Sum of 8 counts from a 0.25 ns divider step to the first sign change
     // of lead at a 1.4 MHz crossover, at N = 6 and N = 12. The model bench
-    // prints the mean count as gain_target_nN_cycles.
-    parameter int GAIN_SUM_N6 = 87,
-    parameter int GAIN_SUM_N12 = 88,
+    // prints the mean count as gain_target_nN_cycles (10.64 on its example
+    // parameter file) and fails when this target is more than a code away.
+    parameter int GAIN_SUM_N6 = 85,
+    parameter int GAIN_SUM_N12 = 85,
     parameter int CENTER_SLOW_STEP = 1,
     // Fast gear of the integrator trim in calibration and after a restart,
     // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine
@@ -70,10 +71,11 @@ module spanlock_ctrl #(
     logic [10:0] center_of [7];
     logic [2:0]  gain_of [7];
     logic [11:0] div_count, ring_count, center_frac;
-    logic        lead_seen, wide_seen, lead2_seen, wide2_seen;
+    logic        lead_seen, wide_seen, lead2_seen, wide2_seen, side2;
     logic        trim_load, trim_track, trim_fast, trim_boost;
     logic [7:0]  trim_preset;
-    logic        center_load, center_track, center_pull, center_fast;
+    logic        center_load, center_track, center_pull, center_arm, center_disarm;
+    logic        center_allow, center_armed, center_fast;
     logic        loop_closed;
     logic [10:0] center_preset, center_held;
     logic        lock_enable, loop_locked;
@@ -127,7 +129,8 @@ module spanlock_ctrl #(
         .center_held,
         .bias_en, .en, .run, .gear, .step, .loop_closed, .rst_main, .rst_pfd2, .rst_div, .ratio, .band, .code,
         .trim_load, .trim_preset, .trim_track, .trim_fast, .trim_boost,
-        .center_load, .center_preset, .center_track, .center_pull, .center_fast,
+        .center_load, .center_preset, .center_track, .center_pull, .center_arm, .center_disarm,
+        .center_fast(center_allow),
         .store_band_we, .store_band_slot, .store_band, .store_center,
         .store_gain_we, .store_gain_slot, .store_gain,
         .busy, .band_failed, .gain_failed, .itrim_failed, .lock_enable
@@ -155,18 +158,23 @@ module spanlock_ctrl #(
 
     center_track #(.SLOW_STEP(CENTER_SLOW_STEP)) centering (
         .clk, .rst_n,
-        .lead2(lead2_seen),
+        .lead2(side2),
         .wide2(wide2_seen),
         .track_en(center_track),
         .pull(center_pull),
-        .fast_gear(center_fast),
+        .arm(center_arm),
+        .disarm(center_disarm),
+        .fast_allow(center_allow),
         .load(center_load),
         .preset(center_preset),
         .code(center),
         .held(center_held),
         .frac(center_frac),
+        .fast_armed(center_armed),
         .at_end(center_end)
     );
+
+    assign center_fast = center_armed && center_allow;
 
     lock_detect lock (
         .clk, .rst_n,
@@ -185,6 +193,7 @@ module spanlock_ctrl #(
         .lead_seen,
         .lead2_seen,
         .wide2_seen,
+        .side2,
         .hold
     );
 

@@ -19,17 +19,14 @@ import params as block_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-TRIM_RTL = [ROOT / "rtl" / "int_trim.sv", ROOT / "rtl" / "trim_tracker.sv", ROOT / "rtl" / "ring_hold.sv"]
+TRIM_RTL = [ROOT / "rtl" / "int_trim.sv", ROOT / "rtl" / "trim_tracker.sv", ROOT / "rtl" / "ring_hold.sv",
+            ROOT / "rtl" / "center_track.sv"]
 FRAC_BITS = 18
 RATIOS = range(6, 13)
 WINDOW = 100e-12
 TARGET_CROSSOVER = 1.4e6
 COUNT_CODES = range(8)
 FLAT_RATIO = 1.25
-# The architecture's 0.25 % a cycle limit-cycles against the loop in the model
-# (doc/notes/model-center-fast-step.md), so the bench's own sequence steps by a
-# quarter of it.
-CENTER_FAST_PCT = 0.0625
 
 # R4-6: restart and start errors, k_s at both ends of the code, K_t spread
 R46_RESTART_PCT = (-2.0, -1.0, 1.0, 2.0)
@@ -289,15 +286,11 @@ def sign_change_count(times, errors, step_time, sign):
     return int(start + flipped[0])
 
 
-def step_count(times, errors, step_time, sign, before=0.5e-6):
-    """Gain trim count of one phase step, taken against the mean error over the
-    time before the step, as the controller counts from a converged tracker."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    window = (times > step_time - before) & (times < step_time)
-    if np.count_nonzero(window) < 8:
-        raise ModelError("too few edges before the phase step")
-    return sign_change_count(times, errors - np.mean(errors[window]), step_time, sign)
+def trim_count(times, lead_errors, step_time, sign):
+    """Gain trim count of one phase step as the controller takes it: lead
+    against zero, from the first divider edge after the step up to and
+    including the first edge whose sign is against the step."""
+    return sign_change_count(times, lead_errors, step_time, sign) + 1
 
 
 def check_counts(counts, flat_ratio=FLAT_RATIO):
@@ -326,6 +319,28 @@ def target_count(crossovers_hz, counts, target_hz=TARGET_CROSSOVER):
         raise ModelError(f"no code crosses over near {target_hz / 1e6:g} MHz "
                          f"({math.exp(x[0]) / 1e6:.2f} to {math.exp(x[-1]) / 1e6:.2f} MHz)")
     return float(np.interp(goal, x, y))
+
+
+def code_at_count(counts, count):
+    """Fractional code at which the counts, falling with the code, reach count."""
+    values = np.asarray(counts, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) > 0):
+        raise ModelError(f"counts must be finite and fall with the code, got {list(values)}")
+    if not values[-1] <= count <= values[0]:
+        raise ModelError(f"a count of {count:g} lies outside {values[-1]:g} to {values[0]:g}")
+    return float(np.interp(-count, -values, np.arange(values.size, dtype=float)))
+
+
+def controller_gain_sums(path):
+    """GAIN_SUM_N6 and GAIN_SUM_N12 as the controller's top sets them."""
+    text = Path(path).read_text()
+    sums = {}
+    for ratio in (6, 12):
+        found = re.findall(rf"parameter\s+int\s+GAIN_SUM_N{ratio}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise ModelError(f"{path} sets GAIN_SUM_N{ratio} {len(found)} times, not once")
+        sums[ratio] = int(found[0])
+    return sums
 
 
 def worst_case(results):
@@ -461,8 +476,6 @@ class Bench:
         self.failures = 0
         self.errors = []
         self.presets = {ratio: presets(params, ratio) for ratio in RATIOS}
-        lsb_pct = min(params["center_span_low_pct"] / 1024, params["center_span_high_pct"] / 1023)
-        self.center_fast_lsb = max(1, int(round(CENTER_FAST_PCT / lsb_pct)))
 
     def run(self, name, preset, **extra):
         figures, ref, div = self.sim.run(name, self.path, **run_args(preset, **extra))
@@ -537,8 +550,9 @@ class Bench:
             if key not in figures:
                 raise ModelError(f"the step run printed no {key}")
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
-        up = step_count(times, errors, figures["pstep_up_ns"] * 1e-9, +1)
-        down = step_count(times, errors, figures["pstep_down_ns"] * 1e-9, -1)
+        lead_errors = self.lead_error(times, errors)
+        up = trim_count(times, lead_errors, figures["pstep_up_ns"] * 1e-9, +1)
+        down = trim_count(times, lead_errors, figures["pstep_down_ns"] * 1e-9, -1)
         return (up + down) / 2
 
     def r46_case(self, code, kt_scale, restart_pct, start_ns, ratio=12):
@@ -550,7 +564,7 @@ class Bench:
         name = f"r46_c{code}_k{kt_scale:g}_{restart_pct:+g}_{start_ns:+g}"
         figures, ref, div = self.run(name, preset, stop_us=stop, standby_at_us=2.5, standby_ns=200,
                                      wake_offset_ppm=restart_pct * 1e4, wake_delay_ns=delay,
-                                     kt_scale=kt_scale, center_fast_lsb=self.center_fast_lsb)
+                                     kt_scale=kt_scale, center_fast=1)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         wake = restart_time(figures, 2)
         if stop * 1e-6 - wake < 4e-6:
@@ -571,7 +585,7 @@ class Bench:
         stop = 9.0
         figures, ref, div = self.run(f"relock_{offset_ppm:+.0f}_{gear_us:g}", preset, stop_us=stop,
                                      standby_at_us=3.0, standby_ns=2000, wake_offset_ppm=offset_ppm,
-                                     gear_us=gear_us, center_fast_lsb=self.center_fast_lsb)
+                                     gear_us=gear_us, center_fast=1)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         wake = restart_time(figures, 2)
         settle, _, _ = settle_figures(times, errors, wake, stop * 1e-6)
@@ -583,7 +597,7 @@ class Bench:
         stop = 9.0
         figures, ref, div = self.run(f"hop_{source}_{target}", preset, stop_us=stop, hop_at_us=3.0,
                                      hop_ratio=target, hop_band=goal["band"], hop_center=goal["center"],
-                                     hop_code=goal["code"], center_fast_lsb=self.center_fast_lsb)
+                                     hop_code=goal["code"], center_fast=1)
         times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
         settle, _, _ = settle_figures(times, errors, restart_time(figures, 2), stop * 1e-6)
         return settle
@@ -791,7 +805,9 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
 
     # Gain trim counts of every code after a divider step (R4-5), and the count
     # at the crossover target for the controller. A count that does not fall
-    # with the code fails the bench once every figure is printed.
+    # with the code, or a controller target more than a code away from the
+    # model's, fails the bench once every figure is printed.
+    sums = controller_gain_sums(Path(ctrl_files[0]).parent / "spanlock_ctrl.sv") if ctrl_files else None
     for ratio in (6, 12):
         counts = []
         for code in COUNT_CODES:
@@ -809,6 +825,18 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
         except ModelError as error:
             bench.errors.append(f"N = {ratio}: {error}")
             figures[f"gain_target_n{ratio}_cycles"] = math.nan
+        if sums:
+            figures[f"gain_ctrl_target_n{ratio}_cycles"] = sums[ratio] / 8
+            try:
+                model_code = code_at_count(counts, figures[f"gain_target_n{ratio}_cycles"])
+                ctrl_code = code_at_count(counts, sums[ratio] / 8)
+                figures[f"gain_target_gap_n{ratio}_codes"] = ctrl_code - model_code
+                if abs(ctrl_code - model_code) > 1:
+                    bench.errors.append(f"N = {ratio}: the controller's gain target lands {ctrl_code - model_code:+.2f}"
+                                        " codes from the model's")
+            except ModelError as error:
+                bench.errors.append(f"N = {ratio}: controller gain target: {error}")
+                figures[f"gain_target_gap_n{ratio}_codes"] = math.nan
         if ctrl_files:
             figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = counts[bench.presets[ratio]["code"]]
     log("# gain trim counts done")

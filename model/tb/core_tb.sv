@@ -3,8 +3,8 @@
 // Testbench of the analog core model. The pin sequences here stand in for the
 // controller: presets come in as plusargs, the integrator trim runs through
 // int_trim, the ring's anti-windup through ring_hold, the centering fast gear
-// is a short sequence of its own, and restarts follow the standby exit of the
-// architecture. Every reference and divider rising edge is written to the
+// through the controller's own center_track, and restarts follow the standby
+// exit of the architecture. Every reference and divider rising edge is written to the
 // +edges file, which the model bench turns into phase errors.
 module core_tb;
     import spanlock_params::*;
@@ -37,7 +37,7 @@ module core_tb;
     );
 
     // anti-windup, on the flags as the controller samples them
-    logic lead_seen, lead2_seen, wide2_seen, hold_en;
+    logic lead_seen, lead2_seen, wide2_seen, side2, hold_en;
     always_ff @(posedge ref_clk) begin
         lead_seen <= lead;
         lead2_seen <= lead2;
@@ -46,29 +46,33 @@ module core_tb;
 
     ring_hold antiwindup (
         .clk(ref_clk), .rst_n(trim_rst_n), .enable(hold_en && run), .lead_seen, .lead2_seen,
-        .wide2_seen, .hold
+        .wide2_seen, .side2, .hold
     );
 
-    // Centering fast gear: while wide2 is set the code steps by center_fast_lsb
-    // a cycle against lead2, and the gear ends once wide2 has been clear for
-    // 16 cycles. Armed by every restart.
-    int center_fast_lsb, center_level, clear_cycles;
+    // Centering fast gear of the controller, armed by every restart. Only
+    // the fast gear moves the code here (no slow gear), so a preset stays
+    // exact.
+    logic center_load, center_arm, center_fast_armed;
+    logic [10:0] center_preset, center_held;
+    logic [11:0] center_frac;
+    int center_fast;
     real pfd2_peak_ns;
-    logic center_armed;
-    always @(posedge ref_clk) begin
-        if (center_armed && !rst_pfd2) begin
-            if (wide2_seen) begin
-                clear_cycles = 0;
-                center_level = center_level + (lead2_seen ? -center_fast_lsb : center_fast_lsb);
-                if (center_level < 0) center_level = 0;
-                if (center_level > 2047) center_level = 2047;
-                center = 11'(center_level);
-            end else begin
-                clear_cycles = clear_cycles + 1;
-                if (clear_cycles >= 16) center_armed = 1'b0;
-            end
-        end
-    end
+
+    center_track centering (
+        .clk(ref_clk), .rst_n(trim_rst_n), .lead2(side2), .wide2(wide2_seen),
+        .track_en(center_fast_armed && wide2_seen && !rst_pfd2), .pull(1'b0), .arm(center_arm),
+        .disarm(!run),
+        .fast_allow(1'b1), .load(center_load), .preset(center_preset), .code(center),
+        .held(center_held), .frac(center_frac), .fast_armed(center_fast_armed), .at_end()
+    );
+
+    task set_center(int value);
+        center_preset = 11'(value);
+        center_load = 1'b1;
+        @(posedge ref_clk);
+        #0.001;
+        center_load = 1'b0;
+    endtask
 
     // run settings
     string params_path, edges_path;
@@ -166,14 +170,13 @@ module core_tb;
         $display("restart_%0d_ns = %.6f", restarts, $realtime);
         run = 1'b1;
         gear = gear_us > 0.0;
-        center_level = center;
-        clear_cycles = 0;
-        center_armed = center_fast_lsb > 0;
+        center_arm = center_fast != 0;
         pfd2_peak_ns = 0.0;
         fork
             begin if (main_delay_ns >= 0.0) begin #(main_delay_ns); en = 1'b1; rst_div = 1'b0; end end
             begin #(main_release_ns); rst_main = 1'b0; end
             begin #(1.25 * period_ns); rst_pfd2 = 1'b0; end
+            begin @(posedge ref_clk); #0.001; center_arm = 1'b0; end
             begin
                 if (gear_us > 0.0) begin #(gear_us * 1e3); gear = 1'b0; end
             end
@@ -197,7 +200,6 @@ module core_tb;
         en = 1'b0;
         gear = 1'b0;
         track_en = 1'b0;
-        center_armed = 1'b0;
     endtask
 
     // largest PFD2 pulse since the last restart, signed by its side
@@ -212,9 +214,9 @@ module core_tb;
 
     initial begin
         step = 1'b0;
-        center_armed = 1'b0;
-        center_level = 1024;
-        clear_cycles = 0;
+        center_load = 1'b0;
+        center_arm = 1'b0;
+        center_preset = 11'd1024;
         pfd2_peak_ns = 0.0;
         ref_edges = 0;
         div_edges = 0;
@@ -246,7 +248,7 @@ module core_tb;
         ring_offset_ppm = real_arg("ring_offset_ppm", 0.0);
         kt_scale = real_arg("kt_scale", 1.0);
         hold_en = int_arg("hold", 1) != 0;
-        center_fast_lsb = int_arg("center_fast_lsb", 0);
+        center_fast = int_arg("center_fast", 0);
         preset_ratio = int_arg("ratio", 12);
         preset_band = int_arg("band", 8);
         preset_center = int_arg("center", 1024);
@@ -273,7 +275,6 @@ module core_tb;
         stop();
         ratio = 4'(preset_ratio);
         band = 4'(preset_band);
-        center = 11'(preset_center);
         code = 3'(preset_code);
         preset_trim = 8'(trim_value);
         preset_fine = 6'(fine_value);
@@ -283,6 +284,7 @@ module core_tb;
         trim_load = 1'b0;
         trim_rst_n = 1'b0;
         #2 trim_rst_n = 1'b1;
+        set_center(preset_center);
         trim_load = 1'b1;
         @(negedge ref_clk);
         @(negedge ref_clk);
@@ -319,7 +321,7 @@ module core_tb;
         // one centering LSB up, as a tracker that steps whole LSBs would
         if (real_arg("center_step_at_us", 0.0) > 0.0) begin
             #(real_arg("center_step_at_us", 0.0) * 1e3 - $realtime);
-            center = 11'(preset_center + 1);
+            set_center(preset_center + 1);
             $display("center_step_ns = %.6f", $realtime);
         end
 
@@ -341,7 +343,7 @@ module core_tb;
             stop();
             ratio = 4'(hop_ratio);
             band = 4'(hop_band);
-            center = 11'(hop_center);
+            set_center(hop_center);
             code = 3'(hop_code);
             restart(0.0);
         end

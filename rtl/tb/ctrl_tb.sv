@@ -45,16 +45,9 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
-    // The stand-in runs the controller's own gain targets. Around the model
-    // the bench checks sequences on a fixed parameter file, so it takes a
-    // target of 12.5 cycles, which that file's loop reaches inside codes 1
-    // to 6 in both the old and the time-amplifier regime.
+    // Both the stand-in and the model run the controller's own gain targets.
     spanlock_ctrl #(
         .BIAS_CYCLES(500),
-`ifndef STANDIN
-        .GAIN_SUM_N6(100),
-        .GAIN_SUM_N12(100),
-`endif
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
         .CENTER_SLOW_STEP(64)
