@@ -244,27 +244,45 @@ def test_sign_change_count():
         model.sign_change_count(times, errors, 4.5 * 20e-9, 0)
 
 
-def step_errors(level, tail=-40e-12):
-    """Phase errors of a step of level at edge 30 that swings to tail at edge 36."""
-    times = np.arange(60) * 20e-9
-    errors = np.full(60, 5e-12)
-    errors[30:] = np.linspace(level, tail, 6).tolist() + [tail] * 24
-    return times, errors
+def test_trim_count_is_the_controllers_inclusive_count():
+    times = np.arange(40) * 20e-9
+    errors = np.where(np.arange(40) < 17, 1e-9, -1e-9)
+    errors[5] = -0.1e-9
+    # edges 5 to 17 with the flipped edge itself, as the controller counts
+    assert model.trim_count(times, errors, 4.5 * 20e-9, +1) == 13
+    assert model.trim_count(times, -errors, 4.5 * 20e-9, -1) == 13
+    # counted against zero: a small offset before the step does not move it
+    assert model.trim_count(times, errors + 50e-12, 4.5 * 20e-9, +1) == 13
+    with pytest.raises(model.ModelError):
+        model.trim_count(times, np.full(40, 1e-9), 4.5 * 20e-9, +1)
 
 
-def test_step_count_takes_the_mean_before_the_step():
-    times, errors = step_errors(250e-12)
-    # the swing ends at -40 ps, so it crosses the 5 ps level before zero
-    assert model.step_count(times, errors, 29.5 * 20e-9, +1) == 5
-    assert model.step_count(times, -errors, 29.5 * 20e-9, -1) == 5
-    assert model.step_count(times, errors - 100e-12, 29.5 * 20e-9, +1) == 5
-    # a swing that ends just above zero crosses only the level before the step
-    level = step_errors(250e-12, tail=2e-12)[1]
-    assert model.step_count(times, level, 29.5 * 20e-9, +1) == 5
+def test_code_at_count():
+    counts = [15, 13.5, 12, 11, 10, 9, 8, 7]
+    assert model.code_at_count(counts, 11) == pytest.approx(3)
+    assert model.code_at_count(counts, 10.5) == pytest.approx(3.5)
+    assert model.code_at_count(counts, 14.25) == pytest.approx(0.5)
+    with pytest.raises(model.ModelError, match="outside"):
+        model.code_at_count(counts, 16)
     with pytest.raises(model.ModelError):
-        model.sign_change_count(times, level, 29.5 * 20e-9, +1)
+        model.code_at_count([15, 13, 14, 11], 12)
     with pytest.raises(model.ModelError):
-        model.step_count(times, errors, 3 * 20e-9, +1)
+        model.code_at_count([15, math.nan, 12], 13)
+
+
+def test_controller_gain_sums(tmp_path):
+    top = tmp_path / "spanlock_ctrl.sv"
+    top.write_text("module m #(\n    parameter int GAIN_SUM_N6 = 85,\n    parameter int GAIN_SUM_N12 = 91,\n"
+                   "    parameter int X = 1\n) ();\nendmodule\n")
+    assert model.controller_gain_sums(top) == {6: 85, 12: 91}
+    top.write_text("module m #(parameter int GAIN_SUM_N6 = 85) ();\nendmodule\n")
+    with pytest.raises(model.ModelError, match="GAIN_SUM_N12"):
+        model.controller_gain_sums(top)
+    with pytest.raises(FileNotFoundError):
+        model.controller_gain_sums(tmp_path / "missing.sv")
+    # the project's own controller sets both once
+    sums = model.controller_gain_sums(Path(model.ROOT) / "rtl" / "spanlock_ctrl.sv")
+    assert set(sums) == {6, 12}
 
 
 def test_check_counts():

@@ -151,16 +151,18 @@ module ctrl_core_tb;
         $display("locked_after_calibration = %0d", locked);
         cycles(100);
 
-        // wake with the main ring started fast, then slow
+        // Wake with the main ring started fast, then slow. The ring moves
+        // only in standby, so each restart error is offset_ppm against the
+        // codes kept from the run before: the second wake takes the ring
+        // back to its own frequency, 2 % slow for codes centred on it fast.
         for (int sign = 1; sign >= -1; sign -= 2) begin
             apb_write(CTRL, ctrl_word(1, 12));
             cycles(100);
-            main_offset_ppm = sign * offset_ppm;
+            main_offset_ppm = sign > 0 ? offset_ppm : 0.0;
             step_name = sign > 0 ? "wake_fast" : "wake_slow";
             apb_write(CTRL, ctrl_word(0, 12));
             #(hold_us * 1e3);
             $display("%s_end_ns = %.6f", step_name, $realtime);
-            main_offset_ppm = 0.0;
         end
         cycles(100);
 

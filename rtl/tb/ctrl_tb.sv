@@ -651,12 +651,14 @@ module ctrl_tb;
 
         // Wake after the main ring drifted in standby, both signs. The
         // pull-in sets wide for many cycles with the ring's trim right, and
-        // must not leave a static error behind.
+        // must not leave a static error behind. The second wake takes the
+        // ring back to its own frequency, which is 2 % slow for the codes
+        // kept from the first.
         for (int sign = 1; sign >= -1; sign -= 2) begin
             cycles(1100);
             apb_write(CTRL, ctrl_word(1, 1, 0, 12), error);
             cycles(200);
-            set_main_offset(0.02 * real'(sign));
+            set_main_offset(sign > 0 ? 0.02 : 0.0);
             apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
             hold_cycles = 0;
             wait_restart(100, seen);
