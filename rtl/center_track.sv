@@ -19,8 +19,6 @@ module center_track #(
     // gear sees the phase, not the frequency, so a larger step winds up
     // and overshoots by several times the restart error.
     parameter int FAST_STEP = 4 << 12,
-    // reversals of lead2 from the second on halve the step down to this
-    parameter int FAST_MIN_STEP = 4 << 12,
     parameter int FAST_CLEAR_CYCLES = 16
 ) (
     input  logic                 clk,
@@ -44,23 +42,18 @@ module center_track #(
     localparam int LEVEL_BITS = 11 + FRAC_BITS;
     localparam logic [LEVEL_BITS-1:0] LEVEL_MAX = '1;
 
-    logic [LEVEL_BITS-1:0] level_q, level_d, step, fast_step;
+    logic [LEVEL_BITS-1:0] level_q, level_d, step;
     logic [FRAC_BITS-1:0]  sd_q, sd_d;
     logic                  dither;
     logic [11:0]           code_sum;
-    logic [1:0]            halvings, halvings_d;
-    logic                  fast_down, fast_stepped;
-    logic                  fast_now, reversal;
+    logic                  fast_now;
     logic [4:0]            wide2_clear;
 
     assign fast_now = fast_armed && fast_allow && wide2;
-    assign reversal = fast_now && track_en && fast_stepped && fast_down != lead2;
-    assign halvings_d = (reversal && halvings != '1) ? halvings + 1'b1 : halvings;
-    assign fast_step = LEVEL_BITS'(FAST_STEP) >> (halvings_d == 2'd0 ? 2'd0 : halvings_d - 2'd1);
 
     always_comb begin
         if (fast_now)
-            step = (fast_step < LEVEL_BITS'(FAST_MIN_STEP)) ? LEVEL_BITS'(FAST_MIN_STEP) : fast_step;
+            step = LEVEL_BITS'(FAST_STEP);
         else if (pull)
             step = LEVEL_BITS'(PULL_STEP);
         else
@@ -89,9 +82,6 @@ module center_track #(
             level_q <= LEVEL_BITS'(1024) << FRAC_BITS;
             sd_q <= '0;
             code <= 11'd1024;
-            halvings <= '0;
-            fast_down <= 1'b0;
-            fast_stepped <= 1'b0;
             fast_armed <= 1'b0;
             wide2_clear <= '0;
         end else begin
@@ -112,15 +102,6 @@ module center_track #(
                     fast_armed <= 1'b0;
                 else
                     wide2_clear <= wide2_clear + 1'b1;
-            end
-
-            if (!fast_armed) begin
-                halvings <= '0;
-                fast_stepped <= 1'b0;
-            end else if (fast_now && track_en) begin
-                fast_stepped <= 1'b1;
-                fast_down <= lead2;
-                halvings <= halvings_d;
             end
         end
     end

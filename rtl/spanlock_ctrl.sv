@@ -75,7 +75,7 @@ module spanlock_ctrl #(
     logic        trim_load, trim_track, trim_fast, trim_boost;
     logic [7:0]  trim_preset;
     logic        center_load, center_track, center_pull, center_arm, center_disarm;
-    logic        center_allow, center_armed, center_fast;
+    logic        center_allow;
     logic        loop_closed;
     logic [10:0] center_preset, center_held;
     logic        lock_enable, loop_locked;
@@ -170,11 +170,12 @@ module spanlock_ctrl #(
         .code(center),
         .held(center_held),
         .frac(center_frac),
-        .fast_armed(center_armed),
+        // the gear's state is for testbenches only
+        /* verilator lint_off PINCONNECTEMPTY */
+        .fast_armed(),
+        /* verilator lint_on PINCONNECTEMPTY */
         .at_end(center_end)
     );
-
-    assign center_fast = center_armed && center_allow;
 
     lock_detect lock (
         .clk, .rst_n,

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Testbench of center_track: direction, dither on the least bit, ends
+// Testbench of center_track: direction, dither on the least bit, fast gear
+// arming and end, ends of the range
 module center_track_tb;
 
     localparam int FRAC_BITS = 12;
@@ -8,11 +9,11 @@ module center_track_tb;
     logic                 clk = 1'b0;
     logic                 rst_n = 1'b0;
     logic                 lead2 = 1'b0, wide2 = 1'b0, track_en = 1'b0, pull = 1'b0;
-    logic                 fast_gear = 1'b0, load = 1'b0;
+    logic                 arm = 1'b0, disarm = 1'b0, fast_allow = 1'b0, load = 1'b0;
     logic [10:0]          preset = '0;
     logic [10:0]          code, held;
     logic [FRAC_BITS-1:0] frac;
-    logic                 at_end;
+    logic                 at_end, fast_armed;
     int                   failed = 0;
 
     center_track #(.FRAC_BITS(FRAC_BITS)) dut (.*);
@@ -41,11 +42,18 @@ module center_track_tb;
         {track_en, pull} = '0;
     endtask
 
+    task automatic arm_gear();
+        @(negedge clk);
+        arm = 1'b1;
+        @(negedge clk);
+        arm = 1'b0;
+    endtask
+
     task automatic fast_track(input bit sign, input bit wide, input int cycles);
         @(negedge clk);
-        {lead2, wide2, fast_gear, track_en} = {sign, wide, 1'b1, 1'b1};
+        {lead2, wide2, fast_allow, track_en} = {sign, wide, 1'b1, 1'b1};
         repeat (cycles) @(negedge clk);
-        {track_en, fast_gear, wide2} = '0;
+        {track_en, fast_allow, wide2} = '0;
     endtask
 
     initial begin
@@ -78,32 +86,44 @@ module center_track_tb;
         $display("dither at 0.25: %0d of 1024 cycles one LSB up", ones);
         check("dither a quarter", ones >= 255 && ones <= 257 && ones + low == 1024);
 
-        // fast gear, 16 LSB a cycle while wide2 is set, slow gear without it
+        // fast gear, 4 LSB a cycle while armed and wide2 is set
+        check("not armed after reset", !fast_armed);
         preset_to(1000);
         fast_track(1'b0, 1'b1, 3);
-        check("fast gear up 48 LSB", held == 11'd1048 && frac == '0);
-        fast_track(1'b0, 1'b0, 4);
-        check("fast gear without wide2 is slow", held == 11'd1048 && frac == 12'd4);
+        check("unarmed gear is slow", held == 11'd1000 && frac == 12'd3);
         preset_to(1000);
+        arm_gear();
+        check("armed", fast_armed);
+        fast_track(1'b0, 1'b1, 3);
+        check("fast gear up 12 LSB", held == 11'd1012 && frac == '0);
         fast_track(1'b1, 1'b1, 5);
-        check("fast gear down 80 LSB", held == 11'd920 && frac == '0);
+        check("fast gear down 20 LSB, no halving on a reversal", held == 11'd992 && frac == '0);
+        fast_track(1'b0, 1'b0, 4);
+        check("fast gear without wide2 is slow", held == 11'd992 && frac == 12'd4);
 
-        // each reversal halves the fast step, and a new arming restores it
+        // the gear ends after 16 cycles with wide2 clear, and wide2 restarts that count
+        preset_to(1000);
+        arm_gear();
         @(negedge clk);
-        {wide2, fast_gear, track_en} = 3'b111;
-        lead2 = 1'b0;
-        repeat (2) @(negedge clk);
-        lead2 = 1'b1;
-        repeat (2) @(negedge clk);
-        lead2 = 1'b0;
-        repeat (2) @(negedge clk);
-        lead2 = 1'b1;
-        repeat (2) @(negedge clk);
-        {track_en, fast_gear, wide2} = '0;
-        check("reversals from the second halve the fast step, to a quarter",
-              held == 11'd920 + 32 - 32 + 16 - 8 && frac == '0);
-        fast_track(1'b0, 1'b1, 1);
-        check("new arming at full step", held == 11'd944 && frac == '0);
+        wide2 = 1'b0;
+        repeat (10) @(negedge clk);
+        wide2 = 1'b1;
+        @(negedge clk);
+        wide2 = 1'b0;
+        repeat (15) @(negedge clk);
+        check("armed through 15 clear cycles", fast_armed);
+        @(negedge clk);
+        check("gear ends after 16 clear cycles", !fast_armed);
+        fast_track(1'b0, 1'b1, 2);
+        check("ended gear is slow", held == 11'd1000 && frac == 12'd2);
+
+        // a disarm wins over the arming
+        arm_gear();
+        @(negedge clk);
+        {arm, disarm} = 2'b11;
+        @(negedge clk);
+        {arm, disarm} = 2'b00;
+        check("disarm wins", !fast_armed);
 
         // ends of the range
         preset_to(2046);

@@ -293,7 +293,7 @@ module ctrl_tb;
     logic [10:0] trim_center = '0;
 
     always @(posedge clk) begin
-        if (dut.center_fast && (locked || in_gain_trim))
+        if ((dut.centering.fast_armed && dut.center_allow) && (locked || in_gain_trim))
             fast_gear_wrong++;
         if (step && !in_gain_trim)
             step_wrong++;
@@ -316,7 +316,7 @@ module ctrl_tb;
     end
 
     always @(posedge clk)
-        if (dut.center_fast && dut.wide2_seen)
+        if ((dut.centering.fast_armed && dut.center_allow) && dut.wide2_seen)
             fast_wide_cycles++;
 
 `ifdef STANDIN

@@ -193,8 +193,38 @@ module int_trim_tb;
             #1;
             check($sformatf("hold for en %b wide2 %b lead %b lead2 %b", hold_en, wide2, lead, lead2),
                   hold == wanted);
+            // a fresh wide2 for each case, so that PFD2's side is not frozen
+            @(negedge clk);
+            wide2 = 1'b0;
+            @(posedge clk);
             @(negedge clk);
         end
+
+        // PFD2's side freezes while wide2 stays set, so a lead2 that flips
+        // past half a period neither releases nor flips the hold
+        {hold_en, wide2, lead, lead2} = 4'b1100;
+        @(posedge clk);
+        @(posedge clk);
+        #1;
+        check("hold with the side taken at wide2", hold);
+        lead2 = 1'b1;
+        @(posedge clk);
+        @(posedge clk);
+        #1;
+        check("side frozen while wide2 stays set", hold);
+        lead = 1'b1;
+        @(posedge clk);
+        #1;
+        check("lead against the frozen side releases", !hold);
+        wide2 = 1'b0;
+        @(posedge clk);
+        wide2 = 1'b1;
+        @(posedge clk);
+        #1;
+        check("side follows lead2 again after wide2 clears", hold);
+        {hold_en, wide2, lead, lead2} = '0;
+        @(posedge clk);
+        @(negedge clk);
         {hold_en, wide2, lead, lead2} = 4'b1110;
         @(posedge clk);
         #1;
