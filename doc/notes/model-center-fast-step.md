@@ -13,3 +13,5 @@ The same wake with smaller steps (model, core testbench by hand, example file, h
 | 16 LSB (0.25 %) | never | 20 ns |
 
 With the anti-windup off, none of these settled. The model bench's own sequence now steps by 0.0625 % a cycle (`CENTER_FAST_PCT`). The controller's fast gear is the one that counts, and it should use a step of about 0.06 to 0.12 % a cycle rather than 0.25 %.
+
+The controller's fast gear now uses 4 LSB a cycle, and the model bench runs the controller's own `center_track` instead of a copy of the rule.

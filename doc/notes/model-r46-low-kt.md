@@ -14,3 +14,5 @@ The model bench runs the R4-6 grid at N = 12 from its own wake sequence, with `r
 At K_t × 0.8 the 5 ns threshold of `wide2` covers only ±0.7 % of frequency, and `ring_hold` stops the integrating ring as soon as PFD2 passes it on the side that the ring is pushing. The ring then cannot take PFD2 to the 7 ns edge of the span, so the centering gear has to carry the rest of the 2 %. When the gear ends (16 clear cycles) with PFD2 between 5 and 7 ns, the loop stalls: the ring is held, the phase error ramps, and the divider slips cycles. The same stall stops the DR-2 cases, which hold PFD2 at ±7 ns, so those run without the anti-windup.
 
 Holding only while PFD2 is beyond the span itself, or keeping the fast gear armed while `hold` is asserted, are the fixes to try in the controller.
+
+The stall itself came from `lead2` reading the wrong side once PFD2 passed half a period, not from the hold. With PFD2's side frozen through `wide2` every case relocks within 3 µs, and the six cases above fail only on PFD2's peak (8.0 to 10.2 ns). The note on PFD2's side has the figures.
