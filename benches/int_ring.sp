@@ -1,4 +1,4 @@
-* int_ring testbench: frequency, first edge after run, supply current
+* int_ring testbench: frequency, first edge after run, supply current, steering held by hold
 .include corner.spice
 .include cells.spice
 
@@ -9,10 +9,22 @@
 .param expect=20n slack=1.5
 .param trun=5n
 * The steering shares are measured by the vcdl bench, through the pulse
-* generator with both legs loaded.
+* generator with both legs loaded. With hold_check=1 the run goes on for 21
+* periods, in which su and sd pulses come with hold high and gear on, and then
+* plain, the first 0.3 ns after hold falls. Every switching of hold and gear
+* has a window of its own, because gear alone kicks nb.
+.param hold_check=0 w_steer=5n edge=100p
 
 .param tstep={period/steps}
-.param tstop={trun+(skip+cycles+1)*expect*slack}
+.param t_check={trun+(skip+cycles+1)*expect*slack}
+.param tstop={t_check+21*expect*hold_check}
+
+* hold, gear and pulses, all in the extra periods and three periods apart
+.param t_hold_on={t_check+0.5*expect} t_gear_on={t_check+3.5*expect}
+.param t_su_held={t_check+6.5*expect} t_sd_held={t_check+9.5*expect}
+.param t_gear_off={t_check+12.5*expect} t_hold_off={t_check+15.5*expect-0.3n}
+.param t_su_free={t_check+15.5*expect} t_sd_free={t_check+18.5*expect}
+.param a_check={hold_check*vdd}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -66,17 +78,23 @@ Rf2 f2s fine2 1k
 Rf1 f1s fine1 1k
 Rf0 f0s fine0 1k
 
-* run, idle steering and gear
+* run, steering, gear and hold
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
-Vquiet quiets 0 0
-Rsu quiets su 200
-Rsd quiets sd 200
-Rgear quiets gear 1k
+Vsu sus 0 PWL(0 0 {t_su_held} 0 {t_su_held+edge} {a_check} {t_su_held+w_steer} {a_check} {t_su_held+w_steer+edge} 0
++ {t_su_free} 0 {t_su_free+edge} {a_check} {t_su_free+w_steer} {a_check} {t_su_free+w_steer+edge} 0)
+Rsu sus su 200
+Vsd sds 0 PWL(0 0 {t_sd_held} 0 {t_sd_held+edge} {a_check} {t_sd_held+w_steer} {a_check} {t_sd_held+w_steer+edge} 0
++ {t_sd_free} 0 {t_sd_free+edge} {a_check} {t_sd_free+w_steer} {a_check} {t_sd_free+w_steer+edge} 0)
+Rsd sds sd 200
+Vhold holds 0 PWL(0 0 {t_hold_on} 0 {t_hold_on+edge} {a_check} {t_hold_off} {a_check} {t_hold_off+edge} 0)
+Rhold holds hold 1k
+Vgear gears 0 PWL(0 0 {t_gear_on} 0 {t_gear_on+edge} {a_check} {t_gear_off} {a_check} {t_gear_off+edge} 0)
+Rgear gears gear 1k
 
 * ring under test
 Xring vdd_ring 0 ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear hold run out int_ring
 
 * loads: vcdl first stage inverter and 10 fF of logic
 XNload dload out 0 0 sg13_lv_nmos w=6u l=0.26u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -85,6 +103,9 @@ Cdload dload 0 300f
 Clogic out 0 10f
 
 .csparam trun={trun} period={period} skip={skip} cycles={cycles} vdd={vdd}
+.csparam hold_check={hold_check} w_steer={w_steer}
+.csparam t_su_held={t_su_held} t_sd_held={t_sd_held} t_su_free={t_su_free} t_sd_free={t_sd_free}
+.csparam t_hold_on={t_hold_on} t_gear_on={t_gear_on} t_gear_off={t_gear_off}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -118,6 +139,45 @@ meas tran i_avg avg i(vring) from=$&t_start to=$&t_end
 let i_ring_ua = -i_avg*1e6
 let p_ring_uw = -i_avg*vdd*1e6
 print i_ring_ua p_ring_uw
+
+* phase moved by each event: two periods that hold it, less two free periods
+if hold_check > 0
+  let t_period = 1/f_hz
+  let shift = vector(7)
+  let at = vector(7)
+  let at[0] = t_su_held
+  let at[1] = t_sd_held
+  let at[2] = t_su_free
+  let at[3] = t_sd_free
+  let at[4] = t_hold_on
+  let at[5] = t_gear_on
+  let at[6] = t_gear_off
+  let j = 0
+  while j < 7
+    let from = at[j] - t_period
+    let t_a = -1
+    let t_b = -1
+    meas tran t_a when v(out)=0.6 rise=1 td=$&from
+    meas tran t_b when v(out)=0.6 rise=3 td=$&from
+    if t_a < 0 or t_b < 0
+      echo measure_failed = 1
+      quit 1
+    end
+    let shift[j] = (t_b - t_a - 2*t_period)*1e12
+    let j = j + 1
+  end
+  let held_su_ps = shift[0]
+  let held_sd_ps = shift[1]
+  let free_su_ps = shift[2]
+  let free_sd_ps = shift[3]
+  let r_i_free_su = -free_su_ps*1e-12/w_steer
+  let r_i_free_sd = free_sd_ps*1e-12/w_steer
+  let hold_on_ps = shift[4]
+  let gear_on_ps = shift[5]
+  let gear_off_ps = shift[6]
+  print held_su_ps held_sd_ps free_su_ps free_sd_ps r_i_free_su r_i_free_sd
+  print hold_on_ps gear_on_ps gear_off_ps
+end
 
 quit 0
 .endc

@@ -97,7 +97,7 @@ Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
 * ring under test
 Xring vdd_ring 0 ib_ring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear gear run out int_ring
 Clogic out 0 10f
 
 * line on the same legs, PFD2 input as its load

@@ -68,7 +68,7 @@ Rgear gear 0 1k
 
 * ring under test
 Xring vdd_ring 0 ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear gear run out int_ring
 
 * loads: vcdl first stage inverter and 10 fF of logic
 XNload dload out 0 0 sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -73,7 +73,7 @@ Rhigh highs high 1k
 Vlow lows 0 0
 Rlow lows low 1k
 Xring vdd_ring 0 ib_ring high low low low low low low low high low low low low low
-+ su sd high low ring_out int_ring
++ su sd high low low ring_out int_ring
 Xline vdd_line 0 ib_line high low low low low low low low high low low low low low
 + su sd low line_out vcdl
 Cring ring_out 0 10f

@@ -5,12 +5,14 @@
 .param trim=128 fine=32
 .param steps=400 expect=20n
 .param trun=5n
-.param code=5 gear=0
+.param code=7 gear=0 hold=0
 * Detector pulses as in lock: both end together, the leading one is longer by
-* the phase error. The reset-width pair alone is the reference. The long-short
-* difference spans about two stage delays, which averages over where the edge
-* sits. A one-stage difference moved the line shares by up to 15 %.
-.param w_min=0.2n e_short=0.5n e_long=6n
+* the phase error. The reset-width pair alone is the reference. At code 7 the
+* present generator passes the error one for one, so the net steering pulses
+* are about 1 ns and 5 ns, and the long pair keeps su or sd high for about
+* 7 ns on one edge in transit. The long-short difference spans about two stage
+* delays, which averages over where the edge sits.
+.param w_min=0.2n e_short=1n e_long=5n
 * Each steering pair is centred on the middle of its edge's transit. It starts
 * when the detector pulses end and lasts about (code+1)/8 of them plus the
 * generator's own offset.
@@ -91,6 +93,8 @@ Rc1 c1s code1 1k
 Rc0 c0s code0 1k
 Vgear gears 0 {gear*vdd}
 Rgear gears gear 1k
+Vhold holds 0 {hold*vdd}
+Rhold holds hold 1k
 
 * run and detector pulses
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
@@ -115,7 +119,7 @@ Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
 * ring
 Xring vdd_ring 0 ib_ring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run ring_out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear hold run ring_out int_ring
 Clogic ring_out 0 10f
 
 * line under test, PFD2 input as its load
@@ -154,6 +158,8 @@ let t_ring = (edges[6] - edges[3])/3
 * line delay of an edge, and the width and place of its leading steering pulse
 let delay = vector(22)
 let width = vector(22)
+let w_su_ref = -1
+let w_sd_ref = -1
 let pulse_at = vector(22)
 let pulse_at[e_ref] = q_ref
 let pulse_at[e_us] = q_us
@@ -180,6 +186,18 @@ foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
     else
       meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
       meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
+    end
+    if $k = e_ref
+      let d_rise = -1
+      let d_fall = -1
+      meas tran d_rise when v(sd)=0.6 rise=1 td=$&tpulse
+      meas tran d_fall when v(sd)=0.6 fall=1 td=$&tpulse
+      if d_rise < 0 or d_fall < d_rise or d_rise > pulse_at[$k] + 2n
+        echo measure_failed = 1
+        quit 1
+      end
+      let w_su_ref = s_fall - s_rise
+      let w_sd_ref = d_fall - d_rise
     end
     if s_rise < 0 or s_fall < s_rise or s_rise > pulse_at[$k] + 2n
       echo measure_failed = 1
@@ -210,6 +228,25 @@ let r_i_dn = (span_dl - span_ds)/step_dn
 let r_i = (r_i_up + r_i_dn)/2
 let ri_over_rd = r_i/r_d
 
+* shares of each pulse against the reference pair, net widths about 1 and 5 ns
+let net_us = width[e_us] - w_su_ref
+let net_ul = width[e_ul] - w_su_ref
+let net_ds = width[e_ds] - w_sd_ref
+let net_dl = width[e_dl] - w_sd_ref
+let span_ref = edges[e_ref+3] - edges[e_ref]
+let r_d_up_1ns = (delay[e_ref] - delay[e_us])/net_us
+let r_d_up_5ns = (delay[e_ref] - delay[e_ul])/net_ul
+let r_d_dn_1ns = (delay[e_ds] - delay[e_ref])/net_ds
+let r_d_dn_5ns = (delay[e_dl] - delay[e_ref])/net_dl
+let r_i_up_1ns = (span_ref - span_us)/net_us
+let r_i_up_5ns = (span_ref - span_ul)/net_ul
+let r_i_dn_1ns = (span_ds - span_ref)/net_ds
+let r_i_dn_5ns = (span_dl - span_ref)/net_dl
+let net_short_ns = (net_us + net_ds)*0.5e9
+let net_long_ns = (net_ul + net_dl)*0.5e9
+let su_long_ns = width[e_ul]*1e9
+let sd_long_ns = width[e_dl]*1e9
+
 * pulse generator slope against (code+1)/8, for the record
 let gain_su = step_up/(k_s*(e_long - e_short))
 let gain_sd = step_dn/(k_s*(e_long - e_short))
@@ -221,6 +258,9 @@ let d_over_t = delay[5]/t_ring
 let both_shift_ps = (delay[5] - delay[e_ref])*1e12
 print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
 print gain_su gain_sd both_shift_ps
+print net_short_ns net_long_ns su_long_ns sd_long_ns
+print r_d_up_1ns r_d_dn_1ns r_d_up_5ns r_d_dn_5ns
+print r_i_up_1ns r_i_dn_1ns r_i_up_5ns r_i_dn_5ns
 
 * supply currents over the plain cycles
 let from = edges[3]

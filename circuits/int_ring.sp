@@ -1,5 +1,5 @@
 * integrating ring
-.subckt int_ring vdd vss ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run out
+.subckt int_ring vdd vss ib trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 su sd gear hold run out
 
 * reference and base
 XPref ib ib vdd vdd sg13_lv_pmos w=0.5u l=2u m=30 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DAC unit, 0.33 uA each
@@ -45,17 +45,29 @@ XPpb pb pb vdd vdd sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd
 
 * steering legs
 * Both signs act on nb and the PMOS side follows through Nmp. su copies pb
-* into nb, and sd opens a small diode beside Nnb whose source is the inverted
-* pulse. With both on pb, the slow pb node made each sign's share depend on
-* the other's recent pulse. Every leg is off between pulses, so gear never
-* moves the free-running frequency.
-XPsu nb pb su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u $ r_I of pb current
-XPsug eu pb su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u $ as Psu, doubles the su share in gear
+* into nb, and sd opens a small diode beside Nnb. With both on pb, the slow pb
+* node made each sign's share depend on the other's recent pulse. Every leg is
+* off between pulses, so gear never moves the free-running frequency.
+* Each leg's source is a local gate of its pulse and holdb, so hold stops the
+* legs at the source and leaves nb and pb alone. The gates also carry the leg
+* current, so the pulse generator sees only gate load.
+XPhi holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hold inverter
+XNhi holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half Phi
+XPua sun su vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND of su and holdb
+XPub sun holdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Pua
+XNua sun su nua vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, twice the inverter NMOS
+XNub nua holdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Nua
+XPui sup sun vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the su legs
+XNui sup sun vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half Pui
+XPda sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND of sd and holdb
+XPdb sdn holdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Pda
+XNda sdn sd nda vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, sinks the sd legs
+XNdb nda holdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Nda
+XPsu nb pb sup vdd sg13_lv_pmos w=2.14u l=1u as=0.7276p ad=0.7276p ps=4.96u pd=4.96u $ r_I of pb current
+XPsug eu pb sup vdd sg13_lv_pmos w=2.14u l=1u as=0.7276p ad=0.7276p ps=4.96u pd=4.96u $ as Psu, doubles the su share in gear
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
-XPsdi sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local inverter, 2:1 for even edges
-XNsdi sdn sd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sinks only the small sd legs
-XNsd nb nb sdn vss sg13_lv_nmos w=0.68u l=1u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u $ r_I of nb current
-XNsdg ed nb sdn vss sg13_lv_nmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ close to Nsd, doubles the sd share in gear
+XNsd nb nb sdn vss sg13_lv_nmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ r_I of nb current
+XNsdg ed nb sdn vss sg13_lv_nmos w=1.08u l=1u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u $ close to Nsd, doubles the sd share in gear
 XEd ed gear nb vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ nb near 0.5 V, wide for gate drive
 
 * run delay
@@ -120,7 +132,12 @@ Cw_nb nb vss 10f $ wire
 Cw_pb pb vss 10f $ wire
 Cw_eu eu vss 1f $ wire
 Cw_ed ed vss 1f $ wire
+Cw_holdb holdb vss 2f $ wire
+Cw_sun sun vss 1f $ wire
+Cw_nua nua vss 1f $ wire
+Cw_sup sup vss 2f $ wire
 Cw_sdn sdn vss 2f $ wire
+Cw_nda nda vss 1f $ wire
 Cw_runs runs vss 2f $ wire
 Cw_r1 r1 vss 1f $ wire
 Cw_xn1 xn1 vss 2f $ wire

@@ -85,7 +85,7 @@ XPl1 zp1 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk1 xp1 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 0.05, keeps running
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ su switch, as Pt1
 XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ 0.92, as Nu1
-XC1 s1 vss cap_cmim w=12.9u l=12.9u $ sets the stage delay
+XC1 s1 vss cap_cmim w=13.5u l=13.5u $ sets the stage delay
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -100,7 +100,7 @@ XPl2 zp2 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk2 xp2 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs2 xp2 sun yp2 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu2 yp2 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC2 s2 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC2 s2 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 3
 XNi3 s3 s2 xn3 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -115,7 +115,7 @@ XPl3 zp3 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk3 xp3 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs3 xp3 sun yp3 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu3 yp3 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC3 s3 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC3 s3 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 4
 XNi4 s4 s3 xn4 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -130,7 +130,7 @@ XPl4 zp4 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk4 xp4 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs4 xp4 sun yp4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu4 yp4 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC4 s4 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC4 s4 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 5
 XNi5 s5 s4 xn5 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -145,7 +145,7 @@ XPl5 zp5 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk5 xp5 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs5 xp5 sun yp5 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu5 yp5 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC5 s5 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC5 s5 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 6
 XNi6 s6 s5 xn6 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -160,7 +160,7 @@ XPl6 zp6 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk6 xp6 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs6 xp6 sun yp6 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu6 yp6 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC6 s6 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC6 s6 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 7
 XNi7 s7 s6 xn7 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -175,7 +175,7 @@ XPl7 zp7 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk7 xp7 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs7 xp7 sun yp7 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu7 yp7 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC7 s7 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC7 s7 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 8
 XNi8 s8 s7 xn8 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -190,7 +190,7 @@ XPl8 zp8 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk8 xp8 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs8 xp8 sun yp8 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu8 yp8 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC8 s8 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC8 s8 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * stage 9
 XNi9 s9 s8 xn9 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
@@ -205,7 +205,7 @@ XPl9 zp9 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk9 xp9 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as stage 1
 XPs9 xp9 sun yp9 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as stage 1
 XPu9 yp9 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ as stage 1
-XC9 s9 vss cap_cmim w=12.9u l=12.9u $ as stage 1
+XC9 s9 vss cap_cmim w=13.5u l=13.5u $ as stage 1
 
 * output buffer
 XNob out s9 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives only the PFD2 input

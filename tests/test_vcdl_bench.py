@@ -44,6 +44,25 @@ def test_known_shares():
     assert values["f_mhz"] == pytest.approx(50.0, rel=1e-3)
 
 
+def test_known_shares_at_each_width():
+    # the stand-in generator at code 7 passes the error one for one
+    values = run_bench("widths")
+    assert values["net_short_ns"] == pytest.approx(1.0, rel=0.05)
+    assert values["net_long_ns"] == pytest.approx(5.0, rel=0.05)
+    for sign in ("up", "dn"):
+        for width in ("1ns", "5ns"):
+            assert values[f"r_d_{sign}_{width}"] == pytest.approx(0.5, rel=LINE_TOLERANCE)
+            assert values[f"r_i_{sign}_{width}"] == pytest.approx(1 / 60, rel=0.05)
+
+
+def test_hold_stops_ring_share_only():
+    values = run_bench("hold", params={"hold": 1})
+    for sign in ("up", "dn"):
+        assert abs(values[f"r_i_{sign}"]) < 1e-3
+        assert abs(values[f"r_i_{sign}_5ns"]) < 1e-3
+        assert values[f"r_d_{sign}"] == pytest.approx(0.5, rel=LINE_TOLERANCE)
+
+
 def test_halved_line_and_doubled_ring_share():
     values = run_bench("scaled", [(".param rd=0.5", ".param rd=0.25"),
                                   (".param f0=50e6 ri={1/60}", ".param f0=50e6 ri={1/30}")])
@@ -51,6 +70,8 @@ def test_halved_line_and_doubled_ring_share():
     assert values["r_d_dn"] == pytest.approx(0.25, rel=LINE_TOLERANCE)
     assert values["r_i_up"] == pytest.approx(1 / 30, rel=0.05)
     assert values["r_i_dn"] == pytest.approx(1 / 30, rel=0.05)
+    assert values["r_i_up_1ns"] == pytest.approx(1 / 30, rel=0.05)
+    assert values["r_d_dn_5ns"] == pytest.approx(0.25, rel=LINE_TOLERANCE)
 
 
 def test_gear_doubles_ring_share():
