@@ -158,8 +158,7 @@ let t_ring = (edges[6] - edges[3])/3
 * line delay of an edge, and the width and place of its leading steering pulse
 let delay = vector(22)
 let width = vector(22)
-let w_su_ref = -1
-let w_sd_ref = -1
+let lag = vector(22)
 let pulse_at = vector(22)
 let pulse_at[e_ref] = q_ref
 let pulse_at[e_us] = q_us
@@ -187,18 +186,20 @@ foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
       meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
       meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
     end
-    if $k = e_ref
-      let d_rise = -1
-      let d_fall = -1
+    let d_rise = -1
+    let d_fall = -1
+    if $k = e_ds or $k = e_dl
+      meas tran d_rise when v(su)=0.6 rise=1 td=$&tpulse
+      meas tran d_fall when v(su)=0.6 fall=1 td=$&tpulse
+    else
       meas tran d_rise when v(sd)=0.6 rise=1 td=$&tpulse
       meas tran d_fall when v(sd)=0.6 fall=1 td=$&tpulse
-      if d_rise < 0 or d_fall < d_rise or d_rise > pulse_at[$k] + 2n
-        echo measure_failed = 1
-        quit 1
-      end
-      let w_su_ref = s_fall - s_rise
-      let w_sd_ref = d_fall - d_rise
     end
+    if d_rise < 0 or d_fall < d_rise or d_rise > pulse_at[$k] + 2n
+      echo measure_failed = 1
+      quit 1
+    end
+    let lag[$k] = d_fall - d_rise
     if s_rise < 0 or s_fall < s_rise or s_rise > pulse_at[$k] + 2n
       echo measure_failed = 1
       quit 1
@@ -213,9 +214,9 @@ foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
   end
 end
 
-* shares: shift per unit of steering width, from the long-short difference
-let step_up = width[e_ul] - width[e_us]
-let step_dn = width[e_dl] - width[e_ds]
+* shares: shift per unit of net steering width, from the long-short difference
+let step_up = width[e_ul] - lag[e_ul] - width[e_us] + lag[e_us]
+let step_dn = width[e_dl] - lag[e_dl] - width[e_ds] + lag[e_ds]
 let r_d_up = (delay[e_us] - delay[e_ul])/step_up
 let r_d_dn = (delay[e_dl] - delay[e_ds])/step_dn
 let r_d = (r_d_up + r_d_dn)/2
@@ -228,11 +229,18 @@ let r_i_dn = (span_dl - span_ds)/step_dn
 let r_i = (r_i_up + r_i_dn)/2
 let ri_over_rd = r_i/r_d
 
-* shares of each pulse against the reference pair, net widths about 1 and 5 ns
-let net_us = width[e_us] - w_su_ref
-let net_ul = width[e_ul] - w_su_ref
-let net_ds = width[e_ds] - w_sd_ref
-let net_dl = width[e_dl] - w_sd_ref
+* Shares of each pair against the reference pair, from the net width of each
+* pair (lead less lag), because the lagging pulse is not exactly the reference.
+let net_ref = width[e_ref] - lag[e_ref]
+let net_us = width[e_us] - lag[e_us] - net_ref
+let net_ul = width[e_ul] - lag[e_ul] - net_ref
+let net_ds = width[e_ds] - lag[e_ds] + net_ref
+let net_dl = width[e_dl] - lag[e_dl] + net_ref
+let lag_ref_ns = lag[e_ref]*1e9
+let lag_us_ns = lag[e_us]*1e9
+let lag_ul_ns = lag[e_ul]*1e9
+let lag_ds_ns = lag[e_ds]*1e9
+let lag_dl_ns = lag[e_dl]*1e9
 let span_ref = edges[e_ref+3] - edges[e_ref]
 let r_d_up_1ns = (delay[e_ref] - delay[e_us])/net_us
 let r_d_up_5ns = (delay[e_ref] - delay[e_ul])/net_ul
@@ -259,6 +267,7 @@ let both_shift_ps = (delay[5] - delay[e_ref])*1e12
 print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
 print gain_su gain_sd both_shift_ps
 print net_short_ns net_long_ns su_long_ns sd_long_ns
+print lag_ref_ns lag_us_ns lag_ul_ns lag_ds_ns lag_dl_ns
 print r_d_up_1ns r_d_dn_1ns r_d_up_5ns r_d_dn_5ns
 print r_i_up_1ns r_i_dn_1ns r_i_up_5ns r_i_dn_5ns
 

@@ -63,11 +63,11 @@ XPda sdn sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XPdb sdn holdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Pda
 XNda sdn sd nda vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, sinks the sd legs
 XNdb nda holdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Nda
-XPsu nb pb sup vdd sg13_lv_pmos w=2.14u l=1u as=0.7276p ad=0.7276p ps=4.96u pd=4.96u $ r_I of pb current
-XPsug eu pb sup vdd sg13_lv_pmos w=2.14u l=1u as=0.7276p ad=0.7276p ps=4.96u pd=4.96u $ as Psu, doubles the su share in gear
+XPsu nb pb sup vdd sg13_lv_pmos w=2.21u l=1u as=0.7514p ad=0.7514p ps=5.1u pd=5.1u $ r_I of pb current
+XPsug eu pb sup vdd sg13_lv_pmos w=2.21u l=1u as=0.7514p ad=0.7514p ps=5.1u pd=5.1u $ as Psu, doubles the su share in gear
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
-XNsd nb nb sdn vss sg13_lv_nmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ r_I of nb current
-XNsdg ed nb sdn vss sg13_lv_nmos w=1.08u l=1u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u $ close to Nsd, doubles the sd share in gear
+XNsd nb nb sdn vss sg13_lv_nmos w=1.09u l=1u as=0.3706p ad=0.3706p ps=2.86u pd=2.86u $ r_I of nb current
+XNsdg ed nb sdn vss sg13_lv_nmos w=1.12u l=1u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ close to Nsd, doubles the sd share in gear
 XEd ed gear nb vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ nb near 0.5 V, wide for gate drive
 
 * run delay
