@@ -108,3 +108,36 @@ def test_wrong_ring_period_fails():
     # pulses placed for a 25 ns ring miss the transit window of a 20 ns ring
     with pytest.raises(sim.SimError):
         run_bench("late_pulses", params={"expect": "25n"})
+
+
+# The int_ring bench's hold check on the same stand-ins: a 5 ns pulse moves
+# the ring by 5 ns times r_I, 83 ps at 1/60, and nothing while hold is high.
+RING_BENCH = sim.ROOT / "benches" / "int_ring.sp"
+
+
+def run_ring_bench(name, edits=()):
+    text = "\n".join((STANDIN / f"{block}.sp").read_text() for block in ("bias", "int_ring"))
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    rundir = sim.prepare(sim.ROOT / "build" / "test" / "int_ring_hold" / name, sim.hand_header("tt"), text)
+    deck = sim.write_deck(rundir, RING_BENCH.name, RING_BENCH.read_text(),
+                          {"hold_check": 1, "cycles": 4, "skip": 2})
+    return sim.run(rundir, deck)
+
+
+def test_hold_check_known_shifts():
+    values = run_ring_bench("nominal")
+    assert abs(values["held_su_ps"]) < 2
+    assert abs(values["held_sd_ps"]) < 2
+    assert values["free_su_ps"] == pytest.approx(-5e-9 / 60 * 1e12, rel=0.03)
+    assert values["free_sd_ps"] == pytest.approx(5e-9 / 60 * 1e12, rel=0.03)
+    assert values["r_i_free_su"] == pytest.approx(1 / 60, rel=0.03)
+    assert values["r_i_free_sd"] == pytest.approx(1 / 60, rel=0.03)
+
+
+def test_hold_check_sees_a_leg_that_ignores_hold():
+    # the stand-in steers through hold, so su and sd both move the held ring
+    values = run_ring_bench("no_hold", [("*(v(hold)<0.6)*", "*")])
+    assert values["held_su_ps"] == pytest.approx(-2 * 5e-9 / 60 * 1e12, rel=0.03)
+    assert values["held_sd_ps"] == pytest.approx(2 * 5e-9 / 60 * 1e12, rel=0.03)

@@ -1,0 +1,26 @@
+# Ring and line shares for the time-amplifying pulse generator
+
+With k_s about 5.5 the loop needs r_I/r_D near 0.045, where the line's r_D stays near 0.9. The ring read 0.029 at tt, and the line's delay was short of one ring period (D/T of 0.91, 0.93 and 0.89 at tt, slow and fast). Each of the ring's four steering legs (Psu, Psug, Nsd, Nsdg) is now 1.6 times its old width at the same 1 µm length, and the line's stage cmim went from 12.9 to 13.5 µm square. No device of the ring's mirror changed.
+
+The pulses also get longer. A reset-width detector pulse becomes about 1.1 ns, and the linear range reaches 6 ns of steering pulse. The vcdl bench therefore drives the present pulse generator at code 7, which passes the detector's error one for one on top of its own 1.9 ns offset. Its pairs then carry about 1 ns and 5 ns of net steering, and the long pair holds su or sd high for about 6.7 ns on one edge in transit. The net width of a pair is its leading pulse less its lagging one, against the same difference of the reset-width pair, because the lagging pulse came out up to 30 ps shorter than the reference. The 1 ns and 5 ns shares are taken against the reset-width pair, and `r_d_up`, `r_i_up` and their `dn` partners against each other (the long-short difference, which spans two stage delays).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| trim, ring (MHz) | 88, 50.89 | 152, 51.66 | 52, 50.79 |
+| D/T | 0.988 | 1.000 | 0.963 |
+| r_D up, dn, 1 to 5 ns | 0.89, 0.97 | 0.78, 0.96 | 1.01, 0.94 |
+| r_D up, dn at 1 ns | 1.21, 1.05 | 1.13, 1.16 | 1.07, 0.90 |
+| r_D up, dn at 5 ns | 0.96, 0.98 | 0.85, 1.00 | 1.02, 0.93 |
+| r_I up, dn, 1 to 5 ns | 0.041, 0.043 | 0.035, 0.039 | 0.048, 0.045 |
+| r_I up, dn at 1 ns | 0.051, 0.037 | 0.035, 0.024 | 0.065, 0.045 |
+| r_I up, dn at 5 ns | 0.043, 0.041 | 0.035, 0.036 | 0.051, 0.045 |
+| r_I/r_D | 0.045 | 0.043 | 0.047 |
+| line current (µA) | 430 | 453 | 433 |
+
+All are vcdl deck runs by hand on the schematic, with `expect` set to the ring period that the run measured.
+
+Two things are not mended. First, the 1 ns shares read above one in the line and up to 40 % apart in the ring, and they depend on where the pulse lands. At slow, moving every pair 1 ns earlier (`pgen_offset` 3.9 ns) took the line's su share at 1 ns from 1.13 to 1.00 and the ring's sd share from 0.024 to 0.035, while the 5 ns shares moved by 4 % at most. A 1 ns pulse is half a stage delay of the line and a twentieth of the ring's cycle, so it samples one part of a stage transition and one part of the ring's impulse sensitivity. In lock the place of a pulse is fixed by D/T and the ring's phase, so the small-signal shares are those of that place, and the bench does not yet put its pairs there.
+
+Second, su is weak at slow with long pulses (0.85 against 1.00 for sd at 5 ns). Inverter devices 20 % wider in every line stage gave 0.86 and 0.98 (copy of the netlist, vcdl deck at slow by hand), so the inverters no longer limit it, and the cause is still open. A larger su pair cannot even the signs at both ends, because su reads 9 % above sd at fast.
+
+There is also a limit that no sizing removes. In lock the edge in transit has half a reference period left when the steering pulse starts, because PFD2 samples the line on the reference's falling edge. Under su it moves at 1 + r_D times its normal rate, so it leaves the line after about (T/2)/(1 + r_D) of su alone, 5.2 ns at r_D of 0.92 and less the part that overlaps sd, and the rest of a longer su pulse steers nothing. The advance of one edge is capped near 4.8 ns whatever the line's delay. The bench centres its pairs on the transit and does not show this.
