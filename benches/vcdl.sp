@@ -15,8 +15,9 @@
 .param w_min=0.2n e_short=1n e_long=5n
 * Each steering pair is centred on the middle of its edge's transit. It starts
 * when the detector pulses end and lasts about (code+1)/8 of them plus the
-* generator's own offset.
-.param pgen_offset=1.9n
+* generator's own offset. With in_lock=1 each pair starts instead half a period
+* after its edge entered, where the reference's rising edge falls in lock.
+.param pgen_offset=1.9n pgen_delay=0.17n in_lock=0
 .param edge=100p
 
 .param tstep={expect/steps}
@@ -26,11 +27,11 @@
 
 * ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
 .param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
-.param q_ref={trun+e_ref*expect-(k_s*w_min+pgen_offset)/2}
-.param q_us={trun+e_us*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
-.param q_ul={trun+e_ul*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
-.param q_ds={trun+e_ds*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
-.param q_dl={trun+e_dl*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
+.param q_ref={trun+e_ref*expect-(1-in_lock)*(k_s*w_min+pgen_offset)/2-in_lock*pgen_delay}
+.param q_us={trun+e_us*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_ul={trun+e_ul*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_ds={trun+e_ds*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_dl={trun+e_dl*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
 
 * supplies
 Vring vdd_ring 0 {vdd}
