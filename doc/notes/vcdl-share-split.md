@@ -34,4 +34,13 @@ Two things are not mended. First, the 1 ns shares read above one in the line and
 
 Second, su is weak at slow with long pulses (0.85 against 1.00 for sd at 5 ns). Inverter devices 20 % wider in every line stage gave 0.86 and 0.98 (copy of the netlist, vcdl deck at slow by hand), so the inverters no longer limit it, and the cause is still open. A larger su pair cannot even the signs at both ends, because su reads 9 % above sd at fast.
 
-There is also a limit that no sizing removes. In lock the edge in transit has half a reference period left when the steering pulse starts, because PFD2 samples the line on the reference's falling edge. Under su it moves at 1 + r_D times its normal rate, so it leaves the line after about (T/2)/(1 + r_D) of su alone, 5.2 ns at r_D of 0.92 and less the part that overlaps sd, and the rest of a longer su pulse steers nothing. The advance of one edge is capped near 4.8 ns whatever the line's delay. The bench centres its pairs on the transit and does not show this.
+There is also a limit that no sizing removes. In lock the edge in transit has half a reference period left when the steering pulse starts, because PFD2 samples the line on the reference's falling edge. Under su it moves at 1 + r_D times its normal rate, so it leaves the line after about (T/2)/(1 + r_D) of su alone, 5.2 ns at r_D of 0.92 and less the part that overlaps sd, and the rest of a longer su pulse steers nothing. The advance of one edge is capped near 4.8 ns whatever the line's delay. The bench centres its pairs on the transit by default and does not show this. With `in_lock=1` each pair starts half a period after its edge entered, as in lock, and the su share at 5 ns falls to 0.74 at tt and 0.69 at slow while sd stays at 0.93 and 0.96 (vcdl deck by hand, schematic).
+
+| in-lock placement | tt | slow |
+|---|---|---|
+| r_D up, dn at 1 ns | 1.26, 0.97 | 0.96, 1.07 |
+| r_D up, dn at 5 ns | 0.74, 0.93 | 0.69, 0.96 |
+| r_I up, dn at 1 ns | 0.040, 0.032 | 0.039, 0.032 |
+| r_I up, dn at 5 ns | 0.046, 0.038 | 0.038, 0.035 |
+
+Because the cap is set by the handover, only a smaller r_D for su, a shorter common part of the pair, or steering pulses that start before the reference edge would lift it. The loop's linear range in the su direction is therefore about 4.5 ns of net steering at r_D near 0.9, not 6 ns.
