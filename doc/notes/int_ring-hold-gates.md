@@ -14,6 +14,6 @@ The int_ring bench shows it with `hold_check=1`, which adds 5 ns pulses on `su` 
 | gear rising, no pulse | -61 ps | -55 ps | -105 ps |
 | gear falling, no pulse | +26 ps | +16 ps | +54 ps |
 
-The last two rows are not from hold. The gear switches Eu and Ed connect their floating nodes eu and ed to nb, and the charge that they share kicks the ring by tens of picoseconds. The first version of the bench switched gear together with hold and read that kick as a held su pulse of -56 ps, so every event now has a window of its own. The architecture expects about 10 ps when the gear switches off, so the kick is listed and was not mended here.
+The last two rows are not from hold. The gear switches Eu and Ed sit on nb, so each gear edge probably couples their gate charge into nb, and the rising edge speeds the ring up as that would. The first version of the bench switched gear together with hold and read that kick as a held su pulse of -56 ps, so every event now has a window of its own. The architecture expects a step of about 10 ps when the gear switches off. We did not mend the kick.
 
 The isolated 5 ns pulses above read r_I of 0.047 for su and 0.039 for sd at tt, and 0.057 and 0.040 at fast. The shares that the loop uses come from the vcdl bench, where the legs are driven as in lock.
