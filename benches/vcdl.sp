@@ -10,7 +10,7 @@
 * the phase error. The reset-width pair alone is the reference. At code 7 the
 * present generator passes the error one for one, so the net steering pulses
 * are about 1 ns and 5 ns, and the long pair keeps su or sd high for about
-* 7 ns on one edge in transit. The long-short difference spans about two stage
+* 6.7 ns on one edge in transit. The long-short difference spans about two stage
 * delays, which averages over where the edge sits.
 .param w_min=0.2n e_short=1n e_long=5n
 * Each steering pair is centred on the middle of its edge's transit. It starts

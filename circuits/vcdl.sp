@@ -85,7 +85,7 @@ XPl1 zp1 pb vdd vdd sg13_lv_pmos w=6.96u l=0.5u m=3 as=2.366p ad=2.366p ps=14.6u
 XPk1 xp1 pb vdd vdd sg13_lv_pmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 0.05, keeps running
 XPs1 xp1 sun yp1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ su switch, as Pt1
 XPu1 yp1 pb vdd vdd sg13_lv_pmos w=6.75u l=0.5u m=3 as=2.295p ad=2.295p ps=14.18u pd=14.18u $ 0.92, as Nu1
-XC1 s1 vss cap_cmim w=13.5u l=13.5u $ sets the stage delay
+XC1 s1 vss cap_cmim w=13.5u l=13.5u $ sets the stage delay, centres D/T over the corners
 
 * stage 2
 XNi2 s2 s1 xn2 vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as stage 1
