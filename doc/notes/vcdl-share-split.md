@@ -32,7 +32,7 @@ D/T now stays within 0.95 to 1.08 at every corner and crossing, and r_I/r_D with
 
 Two things are not mended. First, the 1 ns shares read above one in the line and up to 40 % apart in the ring, and they depend on where the pulse lands. At slow, moving every pair 1 ns earlier (`pgen_offset` 3.9 ns) took the line's su share at 1 ns from 1.13 to 1.00 and the ring's sd share from 0.024 to 0.035, while the 5 ns shares moved by 4 % at most. A 1 ns pulse is half a stage delay of the line and a twentieth of the ring's cycle, so it samples one part of a stage transition and one part of the ring's impulse sensitivity. In lock the place of a pulse is fixed by D/T and the ring's phase, so the small-signal shares are those of that place, and the bench does not yet put its pairs there.
 
-Second, su is weak at slow with long pulses (0.85 against 1.00 for sd at 5 ns). Inverter devices 20 % wider in every line stage gave 0.86 and 0.98 (copy of the netlist, vcdl deck at slow by hand), so the inverters no longer limit it, and the cause is still open. A larger su pair cannot even the signs at both ends, because su reads 9 % above sd at fast.
+Second, su is weak at slow with long pulses (0.85 against 1.00 for sd at 5 ns). Inverter devices 20 % wider in every line stage gave 0.86 and 0.98 (copy of the netlist, vcdl deck at slow by hand), so the inverters no longer limit it, and the cause is still open. At slow the su share follows the su pair's current, so the pair is not starved of headroom: a PMOS su pair 1.2 times wider gave 0.91 at 5 ns and an NMOS one 0.95 (copies of the netlist, vcdl deck at slow by hand). A larger su pair still cannot even the signs at every corner, because su against sd runs from 0.85 at slow to 1.09 at fast and 1.10 at fast and hot, a spread wider than ±10 % about any middle. What is needed is a su share that moves less with the corner.
 
 There is also a limit that no sizing removes. In lock the edge in transit has half a reference period left when the steering pulse starts, because PFD2 samples the line on the reference's falling edge. Under su it moves at 1 + r_D times its normal rate, so it leaves the line after about (T/2)/(1 + r_D) of su alone, 5.2 ns at r_D of 0.92 and less the part that overlaps sd, and the rest of a longer su pulse steers nothing. The advance of one edge is capped near 4.8 ns whatever the line's delay. The bench centres its pairs on the transit by default and does not show this. With `in_lock=1` each pair starts half a period after its edge entered, as in lock, and the su share at 5 ns falls to 0.74 at tt and 0.69 at slow while sd stays at 0.93 and 0.96 (vcdl deck by hand, schematic).
 
