@@ -18,6 +18,7 @@ The pulses also get longer. A reset-width detector pulse becomes about 1.1 ns, a
 | line current (µA) | 430 | 453 | 433 |
 
 All are vcdl deck runs by hand on the schematic, with `expect` set to the ring period that the run measured.
+With gear on at tt the ring reads 0.086 for su and 0.077 for sd, 2.1 and 1.8 times its plain shares, because the sd legs share nb's current with Nnb and add less than their width.
 
 The same deck ran once at the four crossings, on the trims of the crossings table with the ring unchanged. At slow and cold the deck needs `rshunt=1e10` (`pulse_gen-cold-op.md`), and its detector pulses were widened from 0.2 to 0.5 ns, because the present generator started the 0.2 ns lagging pulse of a 1 ns pair 2.6 ns late there and the bench rejected it (the short-input race of R4-4).
 
