@@ -64,10 +64,10 @@ XPdb sdn holdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XNda sdn sd nda vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, sinks the sd legs
 XNdb nda holdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Nda
 XPsu nb pb sup vdd sg13_lv_pmos w=2.21u l=1u as=0.7514p ad=0.7514p ps=5.1u pd=5.1u $ r_I of pb current
-XPsug eu pb sup vdd sg13_lv_pmos w=2.21u l=1u as=0.7514p ad=0.7514p ps=5.1u pd=5.1u $ as Psu, doubles the su share in gear
+XPsug eu pb sup vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.9 of Psu doubles the su share, pb follows the added current
 XEu eu gear nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gear enable
 XNsd nb nb sdn vss sg13_lv_nmos w=1.09u l=1u as=0.3706p ad=0.3706p ps=2.86u pd=2.86u $ r_I of nb current
-XNsdg ed nb sdn vss sg13_lv_nmos w=1.12u l=1u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ close to Nsd, doubles the sd share in gear
+XNsdg ed nb sdn vss sg13_lv_nmos w=1.4u l=1u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 1.3 of Nsd doubles the sd share, both share nb with Nnb
 XEd ed gear nb vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ nb near 0.5 V, wide for gate drive
 
 * run delay
