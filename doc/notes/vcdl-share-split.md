@@ -11,14 +11,14 @@ The pulses also get longer. A reset-width detector pulse becomes about 1.1 ns, a
 | r_D up, dn, 1 to 5 ns | 0.89, 0.97 | 0.78, 0.96 | 1.01, 0.94 |
 | r_D up, dn at 1 ns | 1.21, 1.05 | 1.13, 1.16 | 1.07, 0.90 |
 | r_D up, dn at 5 ns | 0.96, 0.98 | 0.85, 1.00 | 1.02, 0.93 |
-| r_I up, dn, 1 to 5 ns | 0.041, 0.043 | 0.035, 0.039 | 0.048, 0.045 |
-| r_I up, dn at 1 ns | 0.051, 0.037 | 0.035, 0.024 | 0.065, 0.045 |
+| r_I up, dn, 1 to 5 ns | 0.040, 0.042 | 0.035, 0.039 | 0.047, 0.044 |
+| r_I up, dn at 1 ns | 0.052, 0.037 | 0.036, 0.024 | 0.066, 0.046 |
 | r_I up, dn at 5 ns | 0.043, 0.041 | 0.035, 0.036 | 0.051, 0.045 |
-| r_I/r_D | 0.045 | 0.043 | 0.047 |
+| r_I/r_D | 0.044 | 0.042 | 0.047 |
 | line current (µA) | 430 | 453 | 433 |
 
-All are vcdl deck runs by hand on the schematic, with `expect` set to the ring period that the run measured.
-With gear on at tt the ring reads 0.086 for su and 0.077 for sd, 2.1 and 1.8 times its plain shares, because the sd legs share nb's current with Nnb and add less than their width.
+All are vcdl deck runs by hand on the final schematic, with `expect` set to the ring period that the run measured. The placement runs and the experiments below ran before the gear legs were trimmed, which moved the plain shares by 3 % at most.
+With gear on, equal gear legs gave 2.1 times the plain share for su and 1.8 times for sd at tt, because the sd legs share nb's current with Nnb and add less than their width, while pb follows the su legs' added current. Psug is now 0.9 of Psu and Nsdg 1.3 of Nsd, and gear gives 2.03 and 1.96 times (0.082 and 0.083).
 
 The same deck ran once at the four crossings, on the trims of the crossings table with the ring unchanged. At slow and cold the deck needs `rshunt=1e10` (`pulse_gen-cold-op.md`), and its detector pulses were widened from 0.2 to 0.5 ns, because the present generator started the 0.2 ns lagging pulse of a 1 ns pair 2.6 ns late there and the bench rejected it (the short-input race of R4-4).
 
