@@ -25,7 +25,7 @@ The same deck ran once at the four crossings, on the trims of the crossings tabl
 | crossing | trim, ring (MHz) | D/T | r_D up, dn, 1 to 5 ns | r_D up, dn at 1 ns | r_D up, dn at 5 ns | r_I up, dn | r_I/r_D |
 |---|---|---|---|---|---|---|---|
 | slow and cold | 151, 49.50 | 1.081 | 0.75, 0.95 | 1.17, 1.06 | 0.84, 0.98 | 0.040, 0.042 | 0.048 |
-| fast and hot at low supply | 35, 49.76 | 0.950 | 0.99, 0.93 | 1.13, 0.90 | 1.02, 0.93 | 0.047, 0.048 | 0.049 |
+| fast and hot at low supply | 35, 49.76 | 0.950 | 0.99, 0.93 | 1.13, 0.90 | 1.02, 0.93 | 0.047, 0.047 | 0.049 |
 | slow transistors, fast passives | 20, 49.67 | 0.993 | 0.86, 0.96 | 1.04, 1.09 | 0.89, 0.99 | 0.038, 0.041 | 0.043 |
 | fast transistors, slow passives | 164, 50.35 | 0.974 | 0.95, 0.93 | 1.05, 0.90 | 0.97, 0.92 | 0.050, 0.048 | 0.052 |
 
