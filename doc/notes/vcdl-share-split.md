@@ -26,10 +26,10 @@ The same deck ran once at the four crossings, on the trims of the crossings tabl
 |---|---|---|---|---|---|---|---|
 | slow and cold | 151, 49.50 | 1.081 | 0.75, 0.95 | 1.17, 1.06 | 0.84, 0.98 | 0.040, 0.042 | 0.048 |
 | fast and hot at low supply | 35, 49.76 | 0.950 | 0.99, 0.93 | 1.13, 0.90 | 1.02, 0.93 | 0.047, 0.047 | 0.049 |
-| slow transistors, fast passives | 20, 49.67 | 0.993 | 0.86, 0.96 | 1.04, 1.09 | 0.89, 0.99 | 0.038, 0.041 | 0.043 |
-| fast transistors, slow passives | 164, 50.35 | 0.974 | 0.95, 0.93 | 1.05, 0.90 | 0.97, 0.92 | 0.050, 0.048 | 0.052 |
+| slow transistors, fast passives | 20, 49.67 | 0.993 | 0.85, 0.96 | 1.07, 1.08 | 0.89, 0.99 | 0.038, 0.040 | 0.044 |
+| fast transistors, slow passives | 164, 50.35 | 0.974 | 0.95, 0.93 | 1.05, 0.90 | 0.97, 0.92 | 0.050, 0.047 | 0.051 |
 
-D/T now stays within 0.95 to 1.08 at every corner and crossing, and r_I/r_D within 0.043 to 0.052. The ring's share at slow and cold, which was 0.019 of r_D before, is 0.048.
+D/T now stays within 0.95 to 1.08 at every corner and crossing, and r_I/r_D within 0.042 to 0.051. The ring's share at slow and cold, which was 0.019 of r_D before, is 0.048.
 
 Two things are not mended. First, the 1 ns shares read above one in the line and up to 40 % apart in the ring, and they depend on where the pulse lands. At slow, moving every pair 1 ns earlier (`pgen_offset` 3.9 ns) took the line's su share at 1 ns from 1.13 to 1.00 and the ring's sd share from 0.024 to 0.035, while the 5 ns shares moved by 4 % at most. A 1 ns pulse is half a stage delay of the line and a twentieth of the ring's cycle, so it samples one part of a stage transition and one part of the ring's impulse sensitivity. In lock the place of a pulse is fixed by D/T and the ring's phase, so the small-signal shares are those of that place, and the bench does not yet put its pairs there.
 
