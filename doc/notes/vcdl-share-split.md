@@ -18,6 +18,7 @@ The pulses also get longer. A reset-width detector pulse becomes about 1.1 ns, a
 | line current (µA) | 430 | 453 | 433 |
 
 All are vcdl deck runs by hand on the final schematic, with `expect` set to the ring period that the run measured. The placement runs and the experiments below ran before the gear legs were trimmed, which moved the plain shares by 3 % at most.
+
 With gear on, equal gear legs gave 2.1 times the plain share for su and 1.8 times for sd at tt, because the sd legs share nb's current with Nnb and add less than their width, while pb follows the su legs' added current. Psug is now 0.9 of Psu and Nsdg 1.3 of Nsd, and gear gives 2.03 and 1.96 times (0.082 and 0.083).
 
 The same deck ran once at the four crossings, on the trims of the crossings table with the ring unchanged. At slow and cold the deck needs `rshunt=1e10` (`pulse_gen-cold-op.md`), and its detector pulses were widened from 0.2 to 0.5 ns, because the present generator started the 0.2 ns lagging pulse of a 1 ns pair 2.6 ns late there and the bench rejected it (the short-input race of R4-4).
@@ -31,7 +32,7 @@ The same deck ran once at the four crossings, on the trims of the crossings tabl
 
 D/T now stays within 0.95 to 1.08 at every corner and crossing, and r_I/r_D within 0.042 to 0.051. The ring's share at slow and cold, which was 0.019 of r_D before, is 0.048.
 
-Two things are not mended. First, the 1 ns shares read above one in the line and up to 40 % apart in the ring, and they depend on where the pulse lands. At slow, moving every pair 1 ns earlier (`pgen_offset` 3.9 ns) took the line's su share at 1 ns from 1.13 to 1.00 and the ring's sd share from 0.024 to 0.035, while the 5 ns shares moved by 4 % at most. A 1 ns pulse is half a stage delay of the line and a twentieth of the ring's cycle, so it samples one part of a stage transition and one part of the ring's impulse sensitivity. In lock the place of a pulse is fixed by D/T and the ring's phase, so the small-signal shares are those of that place, and the bench does not yet put its pairs there.
+Two things are not mended. First, the 1 ns shares read above one in the line and up to 40 % apart in the ring, and they depend on where the pulse lands. At slow, moving every pair 1 ns earlier (`pgen_offset` 3.9 ns) took the line's su share at 1 ns from 1.13 to 1.00 and the ring's sd share from 0.024 to 0.035, while the 5 ns shares moved by 4 % at most. A 1 ns pulse is half a stage delay of the line and a twentieth of the ring's cycle, so it samples one part of a stage transition and one part of the ring's impulse sensitivity. In lock the place of a pulse is fixed by D/T and the ring's phase, so the small-signal shares are those of that place. The bench centres its pairs by default, and `in_lock=1` (below) puts them where the reference edge falls in lock.
 
 Second, su is weak at slow with long pulses (0.85 against 1.00 for sd at 5 ns). Inverter devices 20 % wider in every line stage gave 0.86 and 0.98 (copy of the netlist, vcdl deck at slow by hand), so the inverters no longer limit it, and the cause is still open. At slow the su share follows the su pair's current, so the pair is not starved of headroom: a PMOS su pair 1.2 times wider gave 0.91 at 5 ns and an NMOS one 0.95 (copies of the netlist, vcdl deck at slow by hand). A larger su pair still cannot even the signs at every corner, because su against sd runs from 0.85 at slow to 1.09 at fast and 1.10 at fast and hot, a spread wider than ±10 % about any middle. What is needed is a su share that moves less with the corner.
 
