@@ -5,16 +5,19 @@
 .param trim=128 fine=32
 .param steps=400 expect=20n
 .param trun=5n
-.param code=5 gear=0
+.param code=7 gear=0 hold=0
 * Detector pulses as in lock: both end together, the leading one is longer by
-* the phase error. The reset-width pair alone is the reference. The long-short
-* difference spans about two stage delays, which averages over where the edge
-* sits. A one-stage difference moved the line shares by up to 15 %.
-.param w_min=0.2n e_short=0.5n e_long=6n
+* the phase error. The reset-width pair alone is the reference. At code 7 the
+* present generator passes the error one for one, so the net steering pulses
+* are about 1 ns and 5 ns, and the long pair keeps su or sd high for about
+* 6.7 ns on one edge in transit. The long-short difference spans about two stage
+* delays, which averages over where the edge sits.
+.param w_min=0.2n e_short=1n e_long=5n
 * Each steering pair is centred on the middle of its edge's transit. It starts
 * when the detector pulses end and lasts about (code+1)/8 of them plus the
-* generator's own offset.
-.param pgen_offset=1.9n
+* generator's own offset. With in_lock=1 each pair starts instead half a period
+* after its edge entered, where the reference's rising edge falls in lock.
+.param pgen_offset=1.9n pgen_delay=0.17n in_lock=0
 .param edge=100p
 
 .param tstep={expect/steps}
@@ -24,11 +27,11 @@
 
 * ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
 .param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
-.param q_ref={trun+e_ref*expect-(k_s*w_min+pgen_offset)/2}
-.param q_us={trun+e_us*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
-.param q_ul={trun+e_ul*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
-.param q_ds={trun+e_ds*expect-(k_s*(w_min+e_short)+pgen_offset)/2}
-.param q_dl={trun+e_dl*expect-(k_s*(w_min+e_long)+pgen_offset)/2}
+.param q_ref={trun+e_ref*expect-(1-in_lock)*(k_s*w_min+pgen_offset)/2-in_lock*pgen_delay}
+.param q_us={trun+e_us*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_ul={trun+e_ul*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_ds={trun+e_ds*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
+.param q_dl={trun+e_dl*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -91,6 +94,8 @@ Rc1 c1s code1 1k
 Rc0 c0s code0 1k
 Vgear gears 0 {gear*vdd}
 Rgear gears gear 1k
+Vhold holds 0 {hold*vdd}
+Rhold holds hold 1k
 
 * run and detector pulses
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
@@ -115,7 +120,7 @@ Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
 * ring
 Xring vdd_ring 0 ib_ring trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear run ring_out int_ring
++ fine5 fine4 fine3 fine2 fine1 fine0 su sd gear hold run ring_out int_ring
 Clogic ring_out 0 10f
 
 * line under test, PFD2 input as its load
@@ -154,6 +159,7 @@ let t_ring = (edges[6] - edges[3])/3
 * line delay of an edge, and the width and place of its leading steering pulse
 let delay = vector(22)
 let width = vector(22)
+let lag = vector(22)
 let pulse_at = vector(22)
 let pulse_at[e_ref] = q_ref
 let pulse_at[e_us] = q_us
@@ -181,6 +187,20 @@ foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
       meas tran s_rise when v(su)=0.6 rise=1 td=$&tpulse
       meas tran s_fall when v(su)=0.6 fall=1 td=$&tpulse
     end
+    let d_rise = -1
+    let d_fall = -1
+    if $k = e_ds or $k = e_dl
+      meas tran d_rise when v(su)=0.6 rise=1 td=$&tpulse
+      meas tran d_fall when v(su)=0.6 fall=1 td=$&tpulse
+    else
+      meas tran d_rise when v(sd)=0.6 rise=1 td=$&tpulse
+      meas tran d_fall when v(sd)=0.6 fall=1 td=$&tpulse
+    end
+    if d_rise < 0 or d_fall < d_rise or d_rise > pulse_at[$k] + 2n
+      echo measure_failed = 1
+      quit 1
+    end
+    let lag[$k] = d_fall - d_rise
     if s_rise < 0 or s_fall < s_rise or s_rise > pulse_at[$k] + 2n
       echo measure_failed = 1
       quit 1
@@ -195,9 +215,9 @@ foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
   end
 end
 
-* shares: shift per unit of steering width, from the long-short difference
-let step_up = width[e_ul] - width[e_us]
-let step_dn = width[e_dl] - width[e_ds]
+* shares: shift per unit of net steering width, from the long-short difference
+let step_up = width[e_ul] - lag[e_ul] - width[e_us] + lag[e_us]
+let step_dn = width[e_dl] - lag[e_dl] - width[e_ds] + lag[e_ds]
 let r_d_up = (delay[e_us] - delay[e_ul])/step_up
 let r_d_dn = (delay[e_dl] - delay[e_ds])/step_dn
 let r_d = (r_d_up + r_d_dn)/2
@@ -210,6 +230,32 @@ let r_i_dn = (span_dl - span_ds)/step_dn
 let r_i = (r_i_up + r_i_dn)/2
 let ri_over_rd = r_i/r_d
 
+* Shares of each pair against the reference pair, from the net width of each
+* pair (lead less lag), because the lagging pulse is not exactly the reference.
+let net_ref = width[e_ref] - lag[e_ref]
+let net_us = width[e_us] - lag[e_us] - net_ref
+let net_ul = width[e_ul] - lag[e_ul] - net_ref
+let net_ds = width[e_ds] - lag[e_ds] + net_ref
+let net_dl = width[e_dl] - lag[e_dl] + net_ref
+let lag_ref_ns = lag[e_ref]*1e9
+let lag_us_ns = lag[e_us]*1e9
+let lag_ul_ns = lag[e_ul]*1e9
+let lag_ds_ns = lag[e_ds]*1e9
+let lag_dl_ns = lag[e_dl]*1e9
+let span_ref = edges[e_ref+3] - edges[e_ref]
+let r_d_up_1ns = (delay[e_ref] - delay[e_us])/net_us
+let r_d_up_5ns = (delay[e_ref] - delay[e_ul])/net_ul
+let r_d_dn_1ns = (delay[e_ds] - delay[e_ref])/net_ds
+let r_d_dn_5ns = (delay[e_dl] - delay[e_ref])/net_dl
+let r_i_up_1ns = (span_ref - span_us)/net_us
+let r_i_up_5ns = (span_ref - span_ul)/net_ul
+let r_i_dn_1ns = (span_ds - span_ref)/net_ds
+let r_i_dn_5ns = (span_dl - span_ref)/net_dl
+let net_short_ns = (net_us + net_ds)*0.5e9
+let net_long_ns = (net_ul + net_dl)*0.5e9
+let su_long_ns = width[e_ul]*1e9
+let sd_long_ns = width[e_dl]*1e9
+
 * pulse generator slope against (code+1)/8, for the record
 let gain_su = step_up/(k_s*(e_long - e_short))
 let gain_sd = step_dn/(k_s*(e_long - e_short))
@@ -221,6 +267,10 @@ let d_over_t = delay[5]/t_ring
 let both_shift_ps = (delay[5] - delay[e_ref])*1e12
 print f_mhz d_ns d_over_t r_d_up r_d_dn r_d r_i_up r_i_dn r_i ri_over_rd
 print gain_su gain_sd both_shift_ps
+print net_short_ns net_long_ns su_long_ns sd_long_ns
+print lag_ref_ns lag_us_ns lag_ul_ns lag_ds_ns lag_dl_ns
+print r_d_up_1ns r_d_dn_1ns r_d_up_5ns r_d_dn_5ns
+print r_i_up_1ns r_i_dn_1ns r_i_up_5ns r_i_dn_5ns
 
 * supply currents over the plain cycles
 let from = edges[3]
