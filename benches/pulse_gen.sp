@@ -1,17 +1,19 @@
-pulse_gen testbench: output against input width, memory and levels under the ring and line steering legs
+pulse_gen testbench: output against input width, window, memory and levels under the ring and line steering legs
 .include corner.spice
 .include cells.spice
 
-.param code=5
+.param code=3
 .param tref=20n edge=50p t0=40n
 .param bit2={floor(code/4)}
 .param bit1={floor((code-4*bit2)/2)}
 .param bit0={code-4*bit2-2*bit1}
 
-* pulse widths, one pulse a reference period on each input
-.param u1=1n u2=0.1n u3=0.25n u4=0.5n u5=1n u6=2n u7=4n u8=8n u9=0.25n u10=0.3n u11=0.2n
-.param d1=1n d2=0.1n d3=0.25n d4=0.5n d5=1n d6=2n d7=4n d8=8n d9=0.25n d10=0.2n d11=0.3n
-.param tstop={t0+11*tref}
+* input widths, one pulse a reference period; the 20 ns input takes two periods
+.param u0=1n u1=0.15n u2=0.2n u3=0.25n u4=0.3n u5=0.4n u6=0.5n u7=0.6n u8=0.7n u9=0.8n
+.param u10=1n u11=1.2n u12=1.4n u13=1.7n u14=2n u15=8n u16=0.3n u17=20n u19=0.3n
+.param d0=1n d1=0.15n d2=0.2n d3=0.25n d4=0.4n d5=0.3n d6=0.5n d7=0.6n d8=0.7n d9=0.8n
+.param d10=1n d11=1.2n d12=1.4n d13=1.7n d14=2n d15=8n d16=0.3n d17=20n d19=0.3n
+.param tstop={t0+20*tref}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -29,30 +31,46 @@ Rsp2 ib_buf spare 1k
 
 * input trains through the PFD output impedance
 Vup ups 0 PWL(0 0
-+ {t0} 0 {t0+edge} {vdd} {t0+u1} {vdd} {t0+u1+edge} 0
-+ {t0+1*tref} 0 {t0+1*tref+edge} {vdd} {t0+1*tref+u2} {vdd} {t0+1*tref+u2+edge} 0
-+ {t0+2*tref} 0 {t0+2*tref+edge} {vdd} {t0+2*tref+u3} {vdd} {t0+2*tref+u3+edge} 0
-+ {t0+3*tref} 0 {t0+3*tref+edge} {vdd} {t0+3*tref+u4} {vdd} {t0+3*tref+u4+edge} 0
-+ {t0+4*tref} 0 {t0+4*tref+edge} {vdd} {t0+4*tref+u5} {vdd} {t0+4*tref+u5+edge} 0
-+ {t0+5*tref} 0 {t0+5*tref+edge} {vdd} {t0+5*tref+u6} {vdd} {t0+5*tref+u6+edge} 0
-+ {t0+6*tref} 0 {t0+6*tref+edge} {vdd} {t0+6*tref+u7} {vdd} {t0+6*tref+u7+edge} 0
-+ {t0+7*tref} 0 {t0+7*tref+edge} {vdd} {t0+7*tref+u8} {vdd} {t0+7*tref+u8+edge} 0
-+ {t0+8*tref} 0 {t0+8*tref+edge} {vdd} {t0+8*tref+u9} {vdd} {t0+8*tref+u9+edge} 0
-+ {t0+9*tref} 0 {t0+9*tref+edge} {vdd} {t0+9*tref+u10} {vdd} {t0+9*tref+u10+edge} 0
-+ {t0+10*tref} 0 {t0+10*tref+edge} {vdd} {t0+10*tref+u11} {vdd} {t0+10*tref+u11+edge} 0)
++ {t0+0*tref} 0 {t0+0*tref+edge} {vdd} {t0+0*tref+u0} {vdd} {t0+0*tref+u0+edge} 0
++ {t0+1*tref} 0 {t0+1*tref+edge} {vdd} {t0+1*tref+u1} {vdd} {t0+1*tref+u1+edge} 0
++ {t0+2*tref} 0 {t0+2*tref+edge} {vdd} {t0+2*tref+u2} {vdd} {t0+2*tref+u2+edge} 0
++ {t0+3*tref} 0 {t0+3*tref+edge} {vdd} {t0+3*tref+u3} {vdd} {t0+3*tref+u3+edge} 0
++ {t0+4*tref} 0 {t0+4*tref+edge} {vdd} {t0+4*tref+u4} {vdd} {t0+4*tref+u4+edge} 0
++ {t0+5*tref} 0 {t0+5*tref+edge} {vdd} {t0+5*tref+u5} {vdd} {t0+5*tref+u5+edge} 0
++ {t0+6*tref} 0 {t0+6*tref+edge} {vdd} {t0+6*tref+u6} {vdd} {t0+6*tref+u6+edge} 0
++ {t0+7*tref} 0 {t0+7*tref+edge} {vdd} {t0+7*tref+u7} {vdd} {t0+7*tref+u7+edge} 0
++ {t0+8*tref} 0 {t0+8*tref+edge} {vdd} {t0+8*tref+u8} {vdd} {t0+8*tref+u8+edge} 0
++ {t0+9*tref} 0 {t0+9*tref+edge} {vdd} {t0+9*tref+u9} {vdd} {t0+9*tref+u9+edge} 0
++ {t0+10*tref} 0 {t0+10*tref+edge} {vdd} {t0+10*tref+u10} {vdd} {t0+10*tref+u10+edge} 0
++ {t0+11*tref} 0 {t0+11*tref+edge} {vdd} {t0+11*tref+u11} {vdd} {t0+11*tref+u11+edge} 0
++ {t0+12*tref} 0 {t0+12*tref+edge} {vdd} {t0+12*tref+u12} {vdd} {t0+12*tref+u12+edge} 0
++ {t0+13*tref} 0 {t0+13*tref+edge} {vdd} {t0+13*tref+u13} {vdd} {t0+13*tref+u13+edge} 0
++ {t0+14*tref} 0 {t0+14*tref+edge} {vdd} {t0+14*tref+u14} {vdd} {t0+14*tref+u14+edge} 0
++ {t0+15*tref} 0 {t0+15*tref+edge} {vdd} {t0+15*tref+u15} {vdd} {t0+15*tref+u15+edge} 0
++ {t0+16*tref} 0 {t0+16*tref+edge} {vdd} {t0+16*tref+u16} {vdd} {t0+16*tref+u16+edge} 0
++ {t0+17*tref} 0 {t0+17*tref+edge} {vdd} {t0+17*tref+u17} {vdd} {t0+17*tref+u17+edge} 0
++ {t0+19*tref} 0 {t0+19*tref+edge} {vdd} {t0+19*tref+u19} {vdd} {t0+19*tref+u19+edge} 0)
 Rup ups up 200
 Vdn dns 0 PWL(0 0
-+ {t0} 0 {t0+edge} {vdd} {t0+d1} {vdd} {t0+d1+edge} 0
-+ {t0+1*tref} 0 {t0+1*tref+edge} {vdd} {t0+1*tref+d2} {vdd} {t0+1*tref+d2+edge} 0
-+ {t0+2*tref} 0 {t0+2*tref+edge} {vdd} {t0+2*tref+d3} {vdd} {t0+2*tref+d3+edge} 0
-+ {t0+3*tref} 0 {t0+3*tref+edge} {vdd} {t0+3*tref+d4} {vdd} {t0+3*tref+d4+edge} 0
-+ {t0+4*tref} 0 {t0+4*tref+edge} {vdd} {t0+4*tref+d5} {vdd} {t0+4*tref+d5+edge} 0
-+ {t0+5*tref} 0 {t0+5*tref+edge} {vdd} {t0+5*tref+d6} {vdd} {t0+5*tref+d6+edge} 0
-+ {t0+6*tref} 0 {t0+6*tref+edge} {vdd} {t0+6*tref+d7} {vdd} {t0+6*tref+d7+edge} 0
-+ {t0+7*tref} 0 {t0+7*tref+edge} {vdd} {t0+7*tref+d8} {vdd} {t0+7*tref+d8+edge} 0
-+ {t0+8*tref} 0 {t0+8*tref+edge} {vdd} {t0+8*tref+d9} {vdd} {t0+8*tref+d9+edge} 0
-+ {t0+9*tref} 0 {t0+9*tref+edge} {vdd} {t0+9*tref+d10} {vdd} {t0+9*tref+d10+edge} 0
-+ {t0+10*tref} 0 {t0+10*tref+edge} {vdd} {t0+10*tref+d11} {vdd} {t0+10*tref+d11+edge} 0)
++ {t0+0*tref} 0 {t0+0*tref+edge} {vdd} {t0+0*tref+d0} {vdd} {t0+0*tref+d0+edge} 0
++ {t0+1*tref} 0 {t0+1*tref+edge} {vdd} {t0+1*tref+d1} {vdd} {t0+1*tref+d1+edge} 0
++ {t0+2*tref} 0 {t0+2*tref+edge} {vdd} {t0+2*tref+d2} {vdd} {t0+2*tref+d2+edge} 0
++ {t0+3*tref} 0 {t0+3*tref+edge} {vdd} {t0+3*tref+d3} {vdd} {t0+3*tref+d3+edge} 0
++ {t0+4*tref} 0 {t0+4*tref+edge} {vdd} {t0+4*tref+d4} {vdd} {t0+4*tref+d4+edge} 0
++ {t0+5*tref} 0 {t0+5*tref+edge} {vdd} {t0+5*tref+d5} {vdd} {t0+5*tref+d5+edge} 0
++ {t0+6*tref} 0 {t0+6*tref+edge} {vdd} {t0+6*tref+d6} {vdd} {t0+6*tref+d6+edge} 0
++ {t0+7*tref} 0 {t0+7*tref+edge} {vdd} {t0+7*tref+d7} {vdd} {t0+7*tref+d7+edge} 0
++ {t0+8*tref} 0 {t0+8*tref+edge} {vdd} {t0+8*tref+d8} {vdd} {t0+8*tref+d8+edge} 0
++ {t0+9*tref} 0 {t0+9*tref+edge} {vdd} {t0+9*tref+d9} {vdd} {t0+9*tref+d9+edge} 0
++ {t0+10*tref} 0 {t0+10*tref+edge} {vdd} {t0+10*tref+d10} {vdd} {t0+10*tref+d10+edge} 0
++ {t0+11*tref} 0 {t0+11*tref+edge} {vdd} {t0+11*tref+d11} {vdd} {t0+11*tref+d11+edge} 0
++ {t0+12*tref} 0 {t0+12*tref+edge} {vdd} {t0+12*tref+d12} {vdd} {t0+12*tref+d12+edge} 0
++ {t0+13*tref} 0 {t0+13*tref+edge} {vdd} {t0+13*tref+d13} {vdd} {t0+13*tref+d13+edge} 0
++ {t0+14*tref} 0 {t0+14*tref+edge} {vdd} {t0+14*tref+d14} {vdd} {t0+14*tref+d14+edge} 0
++ {t0+15*tref} 0 {t0+15*tref+edge} {vdd} {t0+15*tref+d15} {vdd} {t0+15*tref+d15+edge} 0
++ {t0+16*tref} 0 {t0+16*tref+edge} {vdd} {t0+16*tref+d16} {vdd} {t0+16*tref+d16+edge} 0
++ {t0+17*tref} 0 {t0+17*tref+edge} {vdd} {t0+17*tref+d17} {vdd} {t0+17*tref+d17+edge} 0
++ {t0+19*tref} 0 {t0+19*tref+edge} {vdd} {t0+19*tref+d19} {vdd} {t0+19*tref+d19+edge} 0)
 Rdn dns dn 200
 Cpfd_up up 0 5f
 Cpfd_dn dn 0 5f
@@ -86,9 +104,11 @@ Cline line_out 0 5f
 .control
 set num_threads=1
 run
+meas tran idd_avg avg i(Vdd) from=40n to=440n
+meas tran idd_idle avg i(Vdd) from=332n to=339n
 set wr_singlescale
 set wr_vecnames
-wrdata pulse_gen.dat v(up) v(dn) v(su) v(sd) v(sub) v(sdb)
+wrdata pulse_gen.dat v(up) v(dn) v(su) v(sd) v(sub) v(sdb) v(xgen.rampu) v(xgen.rampd) v(xgen.tmu) v(xgen.cu)
 quit 0
 .endc
 .end

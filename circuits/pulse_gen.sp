@@ -1,140 +1,269 @@
-* pulse-width scaler, (code+1)/8 of the input width
+* pulse width amplifier, k_s from 3.5 to 9 over the code, output capped at 7 ns
 .subckt pulse_gen vdd vss up dn code2 code1 code0 ib su sd sub sdb
 
-* bias and width code
-XPib ib ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA units from the 10 uA sink
-XPd0 vcode ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the +1 of code+1
-XPd1 bit0 ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit, code bit 0
-XPd2 bit1 ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, code bit 1
-XPd3 bit2 ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, code bit 2
-XSd1 vcode code0 bit0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length, small drop at one unit
-XSd2 vcode code1 bit1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Sd1
-XSd3 vcode code2 bit2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Sd1, 10 uA at most
-XNcode vcode vcode vss vss sg13_lv_nmos w=4.3u l=2u m=4 as=1.462p ad=1.462p ps=9.28u pd=9.28u $ 7 % wider than the sinks, trims the ratio for their higher drain
+* bias
+XPib ib ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA a finger from the 10 uA sink
+XPn vn ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the unit diode
+XNn vn vn vss vss sg13_lv_nmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.3125 uA units, long so that the legs stay out of weak inversion
 Cw_ib ib vss 5f $ wire
-Cw_vcode vcode vss 5f $ wire
-Cw_bit0 bit0 vss 1f $ wire
-Cw_bit1 bit1 vss 1f $ wire
-Cw_bit2 bit2 vss 1f $ wire
+Cw_vn vn vss 10f $ wire
 
-* up ramp
-* The ramp is pulled down by code+1 units while the input is high and charged
-* back by eight units until the comparator trips, so it rests where it stopped
-* and the threshold and the comparator delay drop out of the width. Both
-* current sources stay on between pulses, so ib and vcode are not kicked.
-XNsu tapu vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to about 0.25 V
-XSsu rampu up tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length, up to 20 uA at code 7
-XNfu vdd upb tapu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
-XPsu srcu ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
-XPonu onu sub srcu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes the eight units, as Penu
-XPenu rampu bu onu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stops the charge two stages after the ramp crosses
-XPoffu vss su srcu vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Ponu, steers the units to ground
-XCru rampu vss cap_cmim w=17u l=17u $ 0.37 V at 8 ns and full code
+* code to thermometer
+* t1 to t7 are high for code 1 to 7 and above; t4 is code2 itself
+XPo1 o1 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR3 stack, static
+XPo2 o2 code1 o1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPo3 t1b code2 o2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNo1 t1b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNo2 t1b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNo3 t1b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPq1 q1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR2
+XPq2 t2b code2 q1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq1 t2b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNq2 t2b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPa1 a1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ AOI21, code2 or (code1 and code0)
+XPa2 a1 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPa3 t3b code2 a1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNa1 t3b code1 a2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNa2 a2 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNa3 t3b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPb1 t5b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ OAI21, code2 and (code1 or code0)
+XPb2 b1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPb3 t5b code0 b1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNb1 t5b code2 b2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNb2 b2 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNb3 b2 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPe1 t6b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND2
+XPe2 t6b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNe1 t6b code1 e1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNe2 e1 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPf1 t7b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND3
+XPf2 t7b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPf3 t7b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNf1 t7b code0 f1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNf2 f1 code1 f2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNf3 f2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi1 t1 t1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverters to the leg switches
+XNi1 t1 t1b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi2 t2 t2b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNi2 t2 t2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi3 t3 t3b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNi3 t3 t3b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi5 t5 t5b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNi5 t5 t5b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi6 t6 t6b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNi6 t6 t6b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPi7 t7 t7b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNi7 t7 t7b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cw_o1 o1 vss 0.5f $ wire
+Cw_o2 o2 vss 0.5f $ wire
+Cw_q1 q1 vss 0.5f $ wire
+Cw_a1 a1 vss 0.5f $ wire
+Cw_a2 a2 vss 0.5f $ wire
+Cw_b1 b1 vss 0.5f $ wire
+Cw_b2 b2 vss 0.5f $ wire
+Cw_e1 e1 vss 0.5f $ wire
+Cw_f1 f1 vss 0.5f $ wire
+Cw_f2 f2 vss 0.5f $ wire
+Cw_t1b t1b vss 1f $ wire
+Cw_t2b t2b vss 1f $ wire
+Cw_t3b t3b vss 1f $ wire
+Cw_t5b t5b vss 1f $ wire
+Cw_t6b t6b vss 1f $ wire
+Cw_t7b t7b vss 1f $ wire
+Cw_t1 t1 vss 3f $ wire
+Cw_t2 t2 vss 3f $ wire
+Cw_t3 t3 vss 3f $ wire
+Cw_t5 t5 vss 3f $ wire
+Cw_t6 t6 vss 3f $ wire
+Cw_t7 t7 vss 3f $ wire
 
-* up pedestal
-* pedu is emptied between pulses and joins the ramp from the rising edge of up
-* to the end of su, so even a 0.1 ns input trips the comparator. The shared
-* charge does not depend on the input width because it has until the end of su
-* to settle. rstu rises slowly so that it cannot empty pedu in the gap between
-* a short input and the comparator trip.
-XSnu rampu up pedu vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, shares within a 0.1 ns input
-XSpu rampu sub pedu vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Snu, holds the share through su
-XNru pedu rstu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, empties pedu between pulses
-XCpu pedu vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
-XPr1u mru up vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, as Pr2u
-XPr2u rstu cu mru vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the reset turns on late
-XNr1u rstu up vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR pull-down, small load on rstu
-XNr2u rstu cu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as Nr1u
-XCtu rstu vss cap_cmim w=2u l=2u $ small load, reset turns on after about 1 ns
+* Each channel works on a self-referenced ramp. While busy, the ramp is pulled
+* down by M units during the input and charged by 16 units throughout, and busy
+* ends when its own comparator sees the ramp back where it started, so the
+* output lasts M/16 times the input and the comparator delay drops out. Two
+* charge-neutral kicks, one from the inverted input and one from busy, hold the
+* ramp 0.1 V below the trip while the input is high and lift it clear of the
+* trip between pulses.
 
-* up comparator
-XPau au rampu vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, for speed at the trip point
-XNau au rampu vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ strong enough to end su quickly
-XPbu bu au vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second stage, light load on au
-XNbu bu au vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half Pbu
-XPcu cu bu vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives Cfu, the output gate and the reset
-XNcu cu bu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half Pcu
-XCfu cu au cap_cmim w=1.5u l=1.5u $ speeds up the trip
+* up discharge, 56 to 143 units by code
+XNu0 tapu vn vss vss sg13_lv_nmos w=0.5u l=4u m=56 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 3.5 times the charge, the gain at code 0
+XNu1 ul1 vn vss vss sg13_lv_nmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weights 8 to 18 make each step about 14 %
+XNu2 ul2 vn vss vss sg13_lv_nmos w=0.5u l=4u m=9 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNu3 ul3 vn vss vss sg13_lv_nmos w=0.5u l=4u m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNu4 ul4 vn vss vss sg13_lv_nmos w=0.5u l=4u m=12 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNu5 ul5 vn vss vss sg13_lv_nmos w=0.5u l=4u m=14 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNu6 ul6 vn vss vss sg13_lv_nmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNu7 ul7 vn vss vss sg13_lv_nmos w=0.5u l=4u m=18 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSu1 tapu t1 ul1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static code switch, a few mV at 6 uA
+XSu2 tapu t2 ul2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSu3 tapu t3 ul3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSu4 tapu code2 ul4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSu5 tapu t5 ul5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSu6 tapu t6 ul6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSu7 tapu t7 ul7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSsu rampu up tapu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes up to 45 uA
+XNfu vdd upb tapu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the tap near the ramp between pulses, no kick on vn
 
-* up gate and driver
-XPvu upb up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inverts up, 2:1 for even edges
-XNvu upb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half Pvu
-XPg1u sub upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NAND, drives Pdu and Ndu
-XPg2u sub cu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Pg1u
-XNg1u sub upb mgu vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ series pair, as Pg1u
-XNg2u mgu cu vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Ng1u
+* up charge and floor
+XPku srcu ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 units, 5 uA
+XPonu srcu busybu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges the ramp while busy
+XPoffu srcu busyu vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the units to ground otherwise
+XNclu vdd ib rampu vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ floor near 0.25 V so a long input recovers in time
+XCru rampu vss cap_cmim w=7u l=7u $ about 45 mV/ns of charge slope
+XCpu upb rampu cap_cmim w=3.2u l=3.2u $ input kick, about 140 mV
+XCbu busybu rampu cap_cmim w=2.6u l=2.6u $ busy kick, about 90 mV
+
+* up comparator and busy
+XPau au rampu vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ trips near 0.65 V, well above the floor
+XNau au rampu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbu bu au vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNbu bu au vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcu cu bu vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ below the trip
+XNcu cu bu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPvu upb up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the follower and the input kick
+XNvu upb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPwu upw upb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNwu upw upb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, stretches the input until the comparator has seen the kick
+XPn0u n0u up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR of input, stretched input and below
+XPn1u n1u upw n0u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ the input itself starts busy one stage early
+XPn2u busybu cu n1u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNn0u busybu up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNn1u busybu upw vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNn2u busybu cu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPyu busyu busybu vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNyu busyu busybu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* up window
+XPtu tsu ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA
+XPtsu tmu busybu tsu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ times from the start of busy
+XNtru tmu busybu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the timer between pulses
+XCtu tmu vss cap_cmim w=4u l=4u $ trips after about 6.6 ns
+XPxu wu tmu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ window open while the timer is low
+XNxu wu tmu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* up driver
+XPg1u sub busyu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NAND of busy and window, drives Pdu and Ndu
+XPg2u sub wu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg1u sub busyu mgu vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg2u mgu wu vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPdu su sub vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ both steering legs cost it under 10 mV
 XNdu su sub vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small, the legs draw nothing while su is low
 
 * up wire
-Cw_tapu tapu vss 2f $ wire
-Cw_rampu rampu vss 5f $ wire
-Cw_pedu pedu vss 2f $ wire
-Cw_srcu srcu vss 2f $ wire
-Cw_onu onu vss 1f $ wire
-Cw_mru mru vss 1f $ wire
-Cw_rstu rstu vss 1f $ wire
-Cw_au au vss 2f $ wire
+Cw_ul1 ul1 vss 0.5f $ wire
+Cw_ul2 ul2 vss 0.5f $ wire
+Cw_ul3 ul3 vss 0.5f $ wire
+Cw_ul4 ul4 vss 0.5f $ wire
+Cw_ul5 ul5 vss 0.5f $ wire
+Cw_ul6 ul6 vss 0.5f $ wire
+Cw_ul7 ul7 vss 0.5f $ wire
+Cw_tapu tapu vss 3f $ wire
+Cw_rampu rampu vss 3f $ wire
+Cw_srcu srcu vss 1f $ wire
+Cw_au au vss 1f $ wire
 Cw_bu bu vss 1f $ wire
-Cw_cu cu vss 2f $ wire
-Cw_upb upb vss 3f $ wire
-Cw_mgu mgu vss 1f $ wire
+Cw_cu cu vss 1f $ wire
+Cw_upb upb vss 2f $ wire
+Cw_ups upw vss 1f $ wire
+Cw_n0u n0u vss 0.5f $ wire
+Cw_n1u n1u vss 0.5f $ wire
+Cw_busybu busybu vss 2f $ wire
+Cw_busyu busyu vss 2f $ wire
+Cw_tsu tsu vss 0.5f $ wire
+Cw_tmu tmu vss 1f $ wire
+Cw_wu wu vss 1f $ wire
+Cw_mgu mgu vss 0.5f $ wire
 Cw_sub sub vss 5f $ wire
 Cw_su su vss 10f $ wire
 
-* dn ramp
-XNsd tapd vcode vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ code+1 units, saturated down to about 0.25 V
-XSsd rampd dn tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Ssu
-XNfd vdd dnb tapd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tap near the ramp between pulses
-XPsd srcd ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
-XPond ond sdb srcd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Ponu
-XPend rampd bd ond vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stops the charge two stages after the ramp crosses
-XPoffd vss sd srcd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Poffu
-XCrd rampd vss cap_cmim w=17u l=17u $ 0.37 V at 8 ns and full code
+* dn discharge
+XNd0 tapd vn vss vss sg13_lv_nmos w=0.5u l=4u m=56 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XNu0
+XNd1 dl1 vn vss vss sg13_lv_nmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd2 dl2 vn vss vss sg13_lv_nmos w=0.5u l=4u m=9 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd3 dl3 vn vss vss sg13_lv_nmos w=0.5u l=4u m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd4 dl4 vn vss vss sg13_lv_nmos w=0.5u l=4u m=12 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd5 dl5 vn vss vss sg13_lv_nmos w=0.5u l=4u m=14 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd6 dl6 vn vss vss sg13_lv_nmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNd7 dl7 vn vss vss sg13_lv_nmos w=0.5u l=4u m=18 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSd1 tapd t1 dl1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd2 tapd t2 dl2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd3 tapd t3 dl3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd4 tapd code2 dl4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd5 tapd t5 dl5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd6 tapd t6 dl6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSd7 tapd t7 dl7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSsd rampd dn tapd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNfd vdd dnb tapd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dn pedestal
-XSnd rampd dn pedd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Snu
-XSpd rampd sdb pedd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Spu
-XNrd pedd rstd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as Nru
-XCpd pedd vss cap_cmim w=3u l=3u $ about 30 mV, above the trip overshoot
-XPr1d mrd dn vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as Pr1u
-XPr2d rstd cd mrd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the reset turns on late
-XNr1d rstd dn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as Nr1u
-XNr2d rstd cd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as Nr2u
-XCtd rstd vss cap_cmim w=2u l=2u $ as Ctu
+* dn charge and floor
+XPkd srcd ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPond srcd busybd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPoffd srcd busyd vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNcld vdd ib rampd vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCrd rampd vss cap_cmim w=7u l=7u
+XCpd dnb rampd cap_cmim w=3.2u l=3.2u
+XCbd busybd rampd cap_cmim w=2.6u l=2.6u
 
-* dn comparator
-XPad ad rampd vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, for speed at the trip point
-XNad ad rampd vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ as Nau
-XPbd bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Pbu
-XNbd bd ad vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as Nbu
-XPcd cd bd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Pcu
-XNcd cd bd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Ncu
-XCfd cd ad cap_cmim w=1.5u l=1.5u $ speeds up the trip
+* dn comparator and busy
+XPad ad rampd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNad ad rampd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbd bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNbd bd ad vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPcd cd bd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNcd cd bd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPvd dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNvd dnb dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPwd dnw dnb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNwd dnw dnb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPn0d n0d dn vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPn1d n1d dnw n0d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPn2d busybd cd n1d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNn0d busybd dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNn1d busybd dnw vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNn2d busybd cd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPyd busyd busybd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNyd busyd busybd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dn gate and driver
-XPvd dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Pvu
-XNvd dnb dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Nvu
-XPg1d sdb dnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Pg1u
-XPg2d sdb cd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Pg2u
-XNg1d sdb dnb mgd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Ng1u
-XNg2d mgd cd vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as Ng2u
-XPdd sd sdb vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ both steering legs cost it under 10 mV
-XNdd sd sdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Ndu
+* dn window
+XPtd tsd ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPtsd tmd busybd tsd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNtrd tmd busybd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCtd tmd vss cap_cmim w=4u l=4u
+XPxd wd tmd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNxd wd tmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dn driver
+XPg1d sdb busyd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPg2d sdb wd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg1d sdb busyd mgd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNg2d mgd wd vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPdd sd sdb vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XNdd sd sdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * dn wire
-Cw_tapd tapd vss 2f $ wire
-Cw_rampd rampd vss 5f $ wire
-Cw_pedd pedd vss 2f $ wire
-Cw_srcd srcd vss 2f $ wire
-Cw_ond ond vss 1f $ wire
-Cw_mrd mrd vss 1f $ wire
-Cw_rstd rstd vss 1f $ wire
-Cw_ad ad vss 2f $ wire
+Cw_dl1 dl1 vss 0.5f $ wire
+Cw_dl2 dl2 vss 0.5f $ wire
+Cw_dl3 dl3 vss 0.5f $ wire
+Cw_dl4 dl4 vss 0.5f $ wire
+Cw_dl5 dl5 vss 0.5f $ wire
+Cw_dl6 dl6 vss 0.5f $ wire
+Cw_dl7 dl7 vss 0.5f $ wire
+Cw_tapd tapd vss 3f $ wire
+Cw_rampd rampd vss 3f $ wire
+Cw_srcd srcd vss 1f $ wire
+Cw_ad ad vss 1f $ wire
 Cw_bd bd vss 1f $ wire
-Cw_cd cd vss 2f $ wire
-Cw_dnb dnb vss 3f $ wire
-Cw_mgd mgd vss 1f $ wire
+Cw_cd cd vss 1f $ wire
+Cw_dnb dnb vss 2f $ wire
+Cw_dns dnw vss 1f $ wire
+Cw_n0d n0d vss 0.5f $ wire
+Cw_n1d n1d vss 0.5f $ wire
+Cw_busybd busybd vss 2f $ wire
+Cw_busyd busyd vss 2f $ wire
+Cw_tsd tsd vss 0.5f $ wire
+Cw_tmd tmd vss 1f $ wire
+Cw_wd wd vss 1f $ wire
+Cw_mgd mgd vss 0.5f $ wire
 Cw_sdb sdb vss 5f $ wire
 Cw_sd sd vss 10f $ wire
 

@@ -1,8 +1,9 @@
-"""Pulse generator bench: width scaling, offsets, memory and droop for every code."""
+"""Pulse generator bench: width gain and offset of each channel, linear range, end time, reset-width pair and memory for every code."""
 
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,87 +16,131 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pulse_gen.sp"
 SIGNALS = ["v(up)", "v(dn)", "v(su)", "v(sd)", "v(sub)", "v(sdb)"]
 
-# Train of the deck: one pulse on up and dn every reference period
+# Train of the deck: one input a reference period, the 20 ns input takes two
 T0 = 40e-9
 TREF = 20e-9
-UP_WIDTHS = [1e-9, 0.1e-9, 0.25e-9, 0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 0.25e-9, 0.3e-9, 0.2e-9]
-DN_WIDTHS = [1e-9, 0.1e-9, 0.25e-9, 0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 0.25e-9, 0.2e-9, 0.3e-9]
-REFERENCE = 1
-SLOPE = [2, 3, 4, 5, 6, 7]
-EQUAL = [1, 2, 3, 4, 5, 6, 7, 8]
-SHORT, AFTER_LONG, LONG = 2, 8, 7
-DIFFERENCE = [9, 10]
+SLOTS = list(range(18)) + [19]
+NS = 1e-9
+UP_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1, 1.2, 1.4, 1.7, 2, 8, 0.3, 20, 0.3)]
+DN_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.4, 0.3, 0.5, 0.6, 0.7, 0.8, 1, 1.2, 1.4, 1.7, 2, 8, 0.3, 20, 0.3)]
+SWEEP = range(1, 15)
+FIT = (0.19 * NS, 1.01 * NS)
+RESET = [1, 2, 3]
+LONG = 15
+AFTER_LONG = [16, 18]
+LINEAR_TOLERANCE = 0.05
 MARGIN = 0.5e-9
 
 
-def pulse_edges(time, value, level, periods, t0=T0, tref=TREF):
-    """Start and width of the single pulse that starts in each period, from level crossings."""
+def slot_windows():
+    """Start and stop of the window in which each slot's pulses must lie."""
+    starts = [T0 + s * TREF - 1e-9 for s in SLOTS]
+    stops = starts[1:] + [starts[-1] + TREF]
+    return list(zip(starts, stops))
+
+
+def pulse_edges(time, value, level, windows=None):
+    """Start and width of the single pulse that starts in each window, from level crossings."""
+    windows = slot_windows() if windows is None else windows
     rises = crossings(time, value, level, rising=True)
     falls = crossings(time, value, level, rising=False)
     starts, widths = [], []
-    for index in range(periods):
-        start = t0 + index * tref - 1e-9
-        stop = start + tref
+    for index, (start, stop) in enumerate(windows):
         inside = rises[(rises >= start) & (rises < stop)]
         if inside.size != 1:
-            raise MeasureError(f"{inside.size} rising edges in period {index}, expected one")
+            raise MeasureError(f"{inside.size} rising edges in slot {index}, expected one")
         after = falls[falls > inside[0]]
         if after.size == 0 or after[0] >= stop:
-            raise MeasureError(f"pulse of period {index} does not end within its period")
+            raise MeasureError(f"pulse of slot {index} does not end within its slot")
         starts.append(inside[0])
         widths.append(after[0] - inside[0])
     return np.array(starts), np.array(widths)
 
 
-def pulse_widths(time, value, level, periods, t0=T0, tref=TREF):
-    """Width of the single pulse that starts in each period."""
-    return pulse_edges(time, value, level, periods, t0, tref)[1]
+def fit_line(inputs, outputs):
+    """Slope and offset of output against input over the fit range."""
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    chosen = (inputs >= FIT[0]) & (inputs <= FIT[1])
+    if chosen.sum() < 3:
+        raise MeasureError("fewer than three inputs in the fit range")
+    slope, offset = np.polyfit(inputs[chosen], outputs[chosen], 1)
+    if not slope > 0:
+        raise MeasureError(f"output does not grow with input (slope {slope:.3g})")
+    return slope, offset
 
 
-def code_figures(wave, code, vdd):
+def linear_range(inputs, outputs, slope, offset):
+    """Largest output up to which every output lies within the tolerance of the fit."""
+    order = np.argsort(inputs)
+    largest = None
+    for i in order:
+        expected = slope * inputs[i] + offset
+        if abs(outputs[i] / expected - 1) > LINEAR_TOLERANCE:
+            break
+        largest = outputs[i]
+    if largest is None:
+        raise MeasureError("not even the shortest input is within the linear tolerance")
+    return largest
+
+
+def channel_figures(inp_start, inp_width, out_start, out_width):
+    """Fit, linear range and end time of one channel."""
+    sweep = list(SWEEP)
+    slope, offset = fit_line(inp_width[sweep], out_width[sweep])
+    linear = linear_range(inp_width[sweep], out_width[sweep], slope, offset)
+    end = np.max(out_start + out_width - inp_start)
+    return slope, offset, linear, end
+
+
+def code_figures(wave, vdd):
     """Figures of one code from the waveforms of one run."""
-    k = (code + 1) / 8
     half = vdd / 2
-    periods = len(UP_WIDTHS)
     time = wave["time"]
-    up = pulse_widths(time, wave["v(up)"], half, periods)
-    dn = pulse_widths(time, wave["v(dn)"], half, periods)
-    for measured, expected in ((up, UP_WIDTHS), (dn, DN_WIDTHS)):
-        if np.any(np.abs(measured / np.array(expected) - 1) > 0.05):
-            raise MeasureError("input pulses do not follow the train of the deck")
-    su_start, su = pulse_edges(time, wave["v(su)"], half, periods)
-    sd_start, sd = pulse_edges(time, wave["v(sd)"], half, periods)
+    edges = {}
+    for name, expected in (("v(up)", UP_WIDTHS), ("v(dn)", DN_WIDTHS)):
+        start, width = pulse_edges(time, wave[name], half)
+        if np.any(np.abs(width / np.array(expected) - 1) > 0.05):
+            raise MeasureError(f"{name} pulses do not follow the train of the deck")
+        edges[name] = (start, width)
+    for name in ("v(su)", "v(sd)"):
+        edges[name] = pulse_edges(time, wave[name], half)
 
-    # slope of each channel from the shortest pulse
-    slopes = []
-    for out, inp in ((su, up), (sd, dn)):
-        for i in SLOPE:
-            slope = (out[i] - out[REFERENCE]) / (inp[i] - inp[REFERENCE])
-            slopes.append(100 * (slope / k - 1))
-    offset_up = su[REFERENCE] - k * up[REFERENCE]
-    offset_dn = sd[REFERENCE] - k * dn[REFERENCE]
-    mismatch = [(su[i] - k * up[i]) - (sd[i] - k * dn[i]) for i in EQUAL]
-    differences = [100 * ((su[i] - sd[i]) / (k * (up[i] - dn[i])) - 1) for i in DIFFERENCE]
-    memory = [100 * (out[AFTER_LONG] / out[SHORT] - 1) for out in (su, sd)]
+    ks_up, offset_up, linear_up, end_up = channel_figures(*edges["v(up)"], *edges["v(su)"])
+    ks_dn, offset_dn, linear_dn, end_dn = channel_figures(*edges["v(dn)"], *edges["v(sd)"])
+    su, sd = edges["v(su)"][1], edges["v(sd)"][1]
+    if not np.allclose(edges["v(up)"][1][RESET], edges["v(dn)"][1][RESET], rtol=0.05):
+        raise MeasureError("the reset-width slots do not hold equal inputs")
 
-    # levels held through the long pulse and in the quiet time before it
+    # memory: the same short input before and after the long ones
+    memory = []
+    for out, widths in ((su, UP_WIDTHS), (sd, DN_WIDTHS)):
+        reference = [i for i in SWEEP if abs(widths[i] - widths[AFTER_LONG[0]]) < 1e-12]
+        if len(reference) != 1:
+            raise MeasureError("no unique short input to compare the outputs after the long ones with")
+        memory += [out[i] - out[reference[0]] for i in AFTER_LONG]
+
+    # levels held through the capped output of the 8 ns input and in the quiet time before it
     droop = []
-    for high, low, start, width in (("v(su)", "v(sub)", su_start, su), ("v(sd)", "v(sdb)", sd_start, sd)):
+    for high, low in (("v(su)", "v(sub)"), ("v(sd)", "v(sdb)")):
+        start, width = edges[high]
         busy = (time >= start[LONG] + MARGIN) & (time <= start[LONG] + width[LONG] - MARGIN)
-        before = LONG - 1
-        quiet = (time >= start[before] + width[before] + 2e-9) & (time <= T0 + LONG * TREF - 0.2e-9)
+        quiet = (time >= start[LONG - 1] + width[LONG - 1] + 2e-9) & (time <= T0 + LONG * TREF - 0.2e-9)
         if busy.sum() < 3 or quiet.sum() < 3:
             raise MeasureError("too few samples to judge the output levels")
         droop += [vdd - wave[high][busy].min(), wave[low][busy].max(),
                   wave[high][quiet].max(), vdd - wave[low][quiet].min()]
 
     return {
-        "slope_err_pct": worst(slopes),
+        "ks": (ks_up + ks_dn) / 2,
+        "ks_up": ks_up,
+        "ks_dn": ks_dn,
         "offset_up_ps": 1e12 * offset_up,
         "offset_dn_ps": 1e12 * offset_dn,
-        "offset_mismatch_ps": 1e12 * worst(mismatch),
-        "diff_err_pct": worst(differences),
-        "memory_pct": worst(memory),
+        "linear_ns": 1e9 * min(linear_up, linear_dn),
+        "end_ns": 1e9 * max(end_up, end_dn),
+        "reset_out_ps": 1e12 * max(np.max(su[RESET]), np.max(sd[RESET])),
+        "reset_mismatch_ps": 1e12 * worst(su[RESET] - sd[RESET]),
+        "memory_ps": 1e12 * worst(memory),
         "droop_mv": 1e3 * max(droop),
     }
 
@@ -110,12 +155,43 @@ def worst(values):
     return max(values, key=abs)
 
 
-def combine(per_code):
-    """Worst of every figure over the codes."""
+def summary(per_code):
+    """Figures over the codes, from the figures of each code keyed by code."""
     if not per_code:
         raise MeasureError("no code was measured")
-    names = per_code[0].keys()
-    return {name: worst(figures[name] for figures in per_code) for name in names}
+    codes = sorted(per_code)
+    steps = [100 * (per_code[b]["ks"] / per_code[a]["ks"] - 1) for a, b in zip(codes, codes[1:]) if b == a + 1]
+    result = {}
+    if steps:
+        result["ks_step_max_pct"] = max(steps)
+        result["ks_step_min_pct"] = min(steps)
+    mismatch = [100 * (per_code[c]["ks_up"] / per_code[c]["ks_dn"] - 1) for c in codes]
+    result["channel_mismatch_max_pct"] = worst(mismatch)
+    result["end_max_ns"] = max(per_code[c]["end_ns"] for c in codes)
+    result["reset_out_max_ps"] = max(per_code[c]["reset_out_ps"] for c in codes)
+    result["reset_mismatch_max_ps"] = worst(per_code[c]["reset_mismatch_ps"] for c in codes)
+    result["linear_min_ns"] = min(per_code[c]["linear_ns"] for c in codes)
+    result["memory_max_ps"] = worst(per_code[c]["memory_ps"] for c in codes)
+    result["droop_max_mv"] = max(per_code[c]["droop_mv"] for c in codes)
+    return result
+
+
+def run_code(code, args):
+    rundir = Path(args.dir) / f"code{code}"
+    if args.corner:
+        header = sim.hand_header(args.corner, args.vdd, args.temp, args.res, args.cap)
+        sim.prepare(rundir, header, sim.hand_cells())
+    else:
+        sim.prepare(rundir)
+    deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), {"code": code})
+    values = sim.run(rundir, deck)
+    wave = read_wrdata(rundir / "pulse_gen.dat", SIGNALS)
+    figures = code_figures(wave, sim.corner_vdd(rundir))
+    for name in ("idd_avg", "idd_idle"):
+        if name not in values:
+            raise MeasureError(f"the deck printed no {name}")
+        figures[f"{name}_ua"] = -1e6 * values[name]
+    return figures
 
 
 def main(argv=None):
@@ -123,26 +199,22 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(sim.HAND_CORNERS), help="corner for a run by hand")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=sim.PASSIVE_CORNERS, help="rppd corner in place of the corner's own")
+    parser.add_argument("--cap", choices=sim.PASSIVE_CORNERS, help="cmim corner in place of the corner's own")
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7")
+    parser.add_argument("--jobs", type=int, default=2, help="decks run at the same time")
     parser.add_argument("--dir", default="build/hand/pulse_gen")
     args = parser.parse_args(argv)
 
-    per_code = []
-    for code in (int(c) for c in args.codes.split(",")):
-        rundir = Path(args.dir) / f"code{code}"
-        if args.corner:
-            sim.prepare(rundir, sim.hand_header(args.corner, args.vdd, args.temp), sim.hand_cells())
-        else:
-            sim.prepare(rundir)
-        deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), {"code": code})
-        sim.run(rundir, deck)
-        wave = read_wrdata(rundir / "pulse_gen.dat", SIGNALS)
-        figures = code_figures(wave, code, sim.corner_vdd(rundir))
-        for name, value in figures.items():
-            print(f"code{code}_{name} = {value:.4g}")
-        per_code.append(figures)
+    codes = [int(c) for c in args.codes.split(",")]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda code: run_code(code, args), codes))
+    per_code = dict(zip(codes, results))
 
-    for name, value in combine(per_code).items():
+    for code in codes:
+        for name, value in per_code[code].items():
+            print(f"code{code}_{name} = {value:.4g}")
+    for name, value in summary(per_code).items():
         print(f"{name} = {value:.4g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.1f}")
