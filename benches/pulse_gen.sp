@@ -1,4 +1,4 @@
-pulse_gen testbench: output against input width, window, memory and levels under the ring and line steering legs
+pulse_gen testbench: output against input width, window, memory and levels under the ring legs and the line's gates
 .include corner.spice
 .include cells.spice
 
@@ -85,21 +85,39 @@ Rc0 c0s code0 1k
 
 Xgen vdd 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
-* loads: ring and line at mid trim, gear on so that every steering leg hangs on su and sd
-Vhigh highs 0 {vdd}
-Rhigh highs high 1k
-Vlow lows 0 0
-Rlow lows low 1k
-Xring vdd_ring 0 ib_ring high low low low low low low low high low low low low low
-+ su sd high low ring_out int_ring
-Xline vdd_line 0 ib_line high low low low low low low low high low low low low low
-+ su sd low line_out vcdl
-Cring ring_out 0 10f
-Cline line_out 0 5f
+* loads: the steering legs of the integrating ring in gear and the line's steering gates
+* The ring's stage bias is a pair of its diodes at 95 uA, which gives its pb and nb at tt.
+Rsp3 ib_ring spare 1k
+Rsp4 ib_line spare 1k
+Ipb pbl 0 95u
+XLpb pbl pbl vdd_ring vdd_ring sg13_lv_pmos w=8.8u l=1u m=5 as=2.992p ad=2.992p ps=18.28u pd=18.28u
+Inb vdd_ring nbl 95u
+XLnb nbl nbl 0 0 sg13_lv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLsu nbl pbl su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u
+XLsug nbl pbl su vdd sg13_lv_pmos w=1.38u l=1u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u
+XLpsd sdnl sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLnsd sdnl sd 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLsd nbl nbl sdnl 0 sg13_lv_nmos w=0.68u l=1u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XLsdg nbl nbl sdnl 0 sg13_lv_nmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XLpun sunl su vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLnun sunl su 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLprc sunx su vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLnrc sunx su 0 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XLpsn sdnx sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLnsn sdnx sd 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLpra psdx sd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLnra psdx sd 0 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Cl_sdnl sdnl 0 3f
+Cl_sunl sunl 0 5f
+Cl_sunx sunx 0 20f
+Cl_sdnx sdnx 0 5f
+Cl_psdx psdx 0 20f
+Cw_su_bus su 0 15f
+Cw_sd_bus sd 0 15f
 
 * Shunts of 1 Gohm on every node let the operating point converge at ss and -40 C.
-.options method=trap rshunt=1e9
-.tran 5p {tstop} 0 10p
+.options method=gear rshunt=1e9
+.tran 5p {tstop} 0 20p
 
 .control
 set num_threads=1

@@ -5,7 +5,11 @@
 XPib ib ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA a finger from the 10 uA sink
 XPn vn ib vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the unit diode
 XNn vn vn vss vss sg13_lv_nmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.3125 uA units, long so that the legs stay out of weak inversion
+XPc vcas ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA
+XNc vcas vcas vss vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak diode, leaves about 0.2 V on the legs under the cascodes
+XPcap vdd ib vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about 0.5 pF, holds ib against the switching kicks
 Cw_ib ib vss 5f $ wire
+Cw_vcas vcas vss 5f $ wire
 Cw_vn vn vss 10f $ wire
 
 * code to thermometer
@@ -101,17 +105,18 @@ XSu4 tapu code2 ul4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XSu5 tapu t5 ul5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSu6 tapu t6 ul6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSu7 tapu t7 ul7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSsu rampu up tapu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes up to 45 uA
-XNfu vdd upb tapu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the tap near the ramp between pulses, no kick on vn
+XNku cascu vcas tapu vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ cascode, keeps the large leg drains off the switched node
+XSsu rampu up cascu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes 45 uA with the ramp at 0.3 V
+XNfu vdd upb cascu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the legs between pulses, so vn is not kicked
 
 * up charge and floor
-XPku srcu ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 units, 5 uA
+XPku srcu ib vdd vdd sg13_lv_pmos w=1.7u l=2u m=2 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 4.25 uA, trimmed for the charge lost to the switched nodes
 XPonu srcu busybu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges the ramp while busy
 XPoffu srcu busyu vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the units to ground otherwise
-XNclu vdd ib rampu vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ floor near 0.25 V so a long input recovers in time
+XNclu vdd vcas rampu vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak floor, shortens the recovery after a long input
 XCru rampu vss cap_cmim w=7u l=7u $ about 45 mV/ns of charge slope
-XCpu upb rampu cap_cmim w=3.2u l=3.2u $ input kick, about 140 mV
-XCbu busybu rampu cap_cmim w=2.6u l=2.6u $ busy kick, about 90 mV
+XCpu upb rampu cap_cmim w=2.8u l=2.8u $ input kick, about 120 mV
+XCbu busybu rampu cap_cmim w=2.2u l=2.2u $ busy kick, about 75 mV
 
 * up comparator and busy
 XPau au rampu vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ trips near 0.65 V, well above the floor
@@ -123,7 +128,7 @@ XNcu cu bu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPvu upb up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the follower and the input kick
 XNvu upb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPwu upw upb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNwu upw upb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, stretches the input until the comparator has seen the kick
+XNwu upw upb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, stretches the input until the comparator has seen the kick
 XPn0u n0u up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR of input, stretched input and below
 XPn1u n1u upw n0u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ the input itself starts busy one stage early
 XPn2u busybu cu n1u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -136,8 +141,9 @@ XNyu busyu busybu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * up window
 XPtu tsu ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA
 XPtsu tmu busybu tsu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ times from the start of busy
+XPtou vss busyu tsu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the timer current to ground between pulses, so ib is not kicked
 XNtru tmu busybu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the timer between pulses
-XCtu tmu vss cap_cmim w=4u l=4u $ trips after about 6.6 ns
+XCtu tmu vss cap_cmim w=3.2u l=3.2u $ trips about 6.3 ns after the input edge
 XPxu wu tmu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ window open while the timer is low
 XNxu wu tmu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -158,6 +164,7 @@ Cw_ul5 ul5 vss 0.5f $ wire
 Cw_ul6 ul6 vss 0.5f $ wire
 Cw_ul7 ul7 vss 0.5f $ wire
 Cw_tapu tapu vss 3f $ wire
+Cw_cascu cascu vss 1f $ wire
 Cw_rampu rampu vss 3f $ wire
 Cw_srcu srcu vss 1f $ wire
 Cw_au au vss 1f $ wire
@@ -192,17 +199,18 @@ XSd4 tapd code2 dl4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XSd5 tapd t5 dl5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSd6 tapd t6 dl6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSd7 tapd t7 dl7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSsd rampd dn tapd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNfd vdd dnb tapd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNkd cascd vcas tapd vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSsd rampd dn cascd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNfd vdd dnb cascd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dn charge and floor
-XPkd srcd ib vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPkd srcd ib vdd vdd sg13_lv_pmos w=1.7u l=2u m=2 as=0.578p ad=0.578p ps=4.08u pd=4.08u
 XPond srcd busybd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPoffd srcd busyd vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNcld vdd ib rampd vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNcld vdd vcas rampd vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCrd rampd vss cap_cmim w=7u l=7u
-XCpd dnb rampd cap_cmim w=3.2u l=3.2u
-XCbd busybd rampd cap_cmim w=2.6u l=2.6u
+XCpd dnb rampd cap_cmim w=2.8u l=2.8u
+XCbd busybd rampd cap_cmim w=2.2u l=2.2u
 
 * dn comparator and busy
 XPad ad rampd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -214,7 +222,7 @@ XNcd cd bd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPvd dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNvd dnb dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPwd dnw dnb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNwd dnw dnb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNwd dnw dnb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPn0d n0d dn vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPn1d n1d dnw n0d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPn2d busybd cd n1d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -227,8 +235,9 @@ XNyd busyd busybd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * dn window
 XPtd tsd ib vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPtsd tmd busybd tsd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPtod vss busyd tsd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNtrd tmd busybd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCtd tmd vss cap_cmim w=4u l=4u
+XCtd tmd vss cap_cmim w=3.2u l=3.2u
 XPxd wd tmd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNxd wd tmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -249,6 +258,7 @@ Cw_dl5 dl5 vss 0.5f $ wire
 Cw_dl6 dl6 vss 0.5f $ wire
 Cw_dl7 dl7 vss 0.5f $ wire
 Cw_tapd tapd vss 3f $ wire
+Cw_cascd cascd vss 1f $ wire
 Cw_rampd rampd vss 3f $ wire
 Cw_srcd srcd vss 1f $ wire
 Cw_ad ad vss 1f $ wire

@@ -25,6 +25,7 @@ UP_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 
 DN_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.4, 0.3, 0.5, 0.6, 0.7, 0.8, 1, 1.2, 1.4, 1.7, 2, 8, 0.3, 20, 0.3)]
 SWEEP = range(1, 15)
 FIT = (0.19 * NS, 1.01 * NS)
+FIT_OUT_MAX = 5.5 * NS
 RESET = [1, 2, 3]
 LONG = 15
 AFTER_LONG = [16, 18]
@@ -58,9 +59,13 @@ def pulse_edges(time, value, level, windows=None):
 
 
 def fit_line(inputs, outputs):
-    """Slope and offset of output against input over the fit range."""
+    """Slope and offset of output against input over the fit range.
+
+    Outputs above FIT_OUT_MAX are left out, so the window does not bend the
+    fit at the highest codes.
+    """
     inputs, outputs = np.asarray(inputs), np.asarray(outputs)
-    chosen = (inputs >= FIT[0]) & (inputs <= FIT[1])
+    chosen = (inputs >= FIT[0]) & (inputs <= FIT[1]) & (outputs <= FIT_OUT_MAX)
     if chosen.sum() < 3:
         raise MeasureError("fewer than three inputs in the fit range")
     slope, offset = np.polyfit(inputs[chosen], outputs[chosen], 1)
@@ -70,8 +75,8 @@ def fit_line(inputs, outputs):
 
 
 def linear_range(inputs, outputs, slope, offset):
-    """Largest output up to which every output lies within the tolerance of the fit."""
-    order = np.argsort(inputs)
+    """Largest output up to which every output from the fit range on lies within the tolerance of the fit."""
+    order = [i for i in np.argsort(inputs) if inputs[i] >= FIT[0]]
     largest = None
     for i in order:
         expected = slope * inputs[i] + offset

@@ -9,8 +9,10 @@ import pulse_gen as pg  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
-STEP = 2e-12
+STEP = 5e-12
 EDGE = 40e-12
+DELAY = 0.2e-9
+CAP = 6.5e-9
 
 
 def pulse_train(time, starts, widths, high=VDD):
@@ -23,62 +25,94 @@ def pulse_train(time, starts, widths, high=VDD):
     return value
 
 
-def waves(code=5, offset_up=300e-12, offset_dn=300e-12, gain_up=1.0, gain_dn=1.0,
-          memory=0.0, sag=0.0):
-    """Ideal scaler waveforms: out = gain*k*in + offset, starting 0.2 ns after the input."""
-    k = (code + 1) / 8
-    time = np.arange(0, pg.T0 + len(pg.UP_WIDTHS) * pg.TREF, STEP)
-    starts = [pg.T0 + i * pg.TREF - EDGE / 2 for i in range(len(pg.UP_WIDTHS))]
+def waves(gain_up=5.0, gain_dn=5.0, offset_up=100e-12, offset_dn=100e-12, memory=0.0, sag=0.0):
+    """Ideal amplifier: out = gain*in + offset, capped, starting DELAY after the input."""
+    starts = [pg.T0 + s * pg.TREF - EDGE / 2 for s in pg.SLOTS]
+    time = np.arange(0, starts[-1] + pg.TREF, STEP)
     wave = {"time": time}
-    for name, out, outb, widths, offset, gain in (
-            ("v(up)", "v(su)", "v(sub)", pg.UP_WIDTHS, offset_up, gain_up),
-            ("v(dn)", "v(sd)", "v(sdb)", pg.DN_WIDTHS, offset_dn, gain_dn)):
+    for name, out, outb, widths, gain, offset in (
+            ("v(up)", "v(su)", "v(sub)", pg.UP_WIDTHS, gain_up, offset_up),
+            ("v(dn)", "v(sd)", "v(sdb)", pg.DN_WIDTHS, gain_dn, offset_dn)):
         wave[name] = pulse_train(time, starts, widths)
-        out_starts = [s + w + 0.2e-9 for s, w in zip(starts, widths)]
-        out_widths = [gain * k * w + offset for w in widths]
-        out_widths[pg.AFTER_LONG] *= 1 + memory
+        out_starts = [s + DELAY for s in starts]
+        out_widths = [min(gain * w + offset, CAP) for w in widths]
+        for i in pg.AFTER_LONG:
+            out_widths[i] += memory
         wave[out] = pulse_train(time, out_starts, out_widths)
-        busy = (wave[out] > VDD - 1e-3)
+        busy = wave[out] > VDD - 1e-3
         wave[out] = wave[out] - sag * busy
         wave[outb] = VDD - pulse_train(time, out_starts, out_widths)
     return wave
 
 
-def test_ideal_scaler():
-    figures = pg.code_figures(waves(), 5, VDD)
-    assert abs(figures["slope_err_pct"]) < 0.2
-    assert figures["offset_up_ps"] == pytest.approx(300, abs=1)
-    assert figures["offset_dn_ps"] == pytest.approx(300, abs=1)
-    assert abs(figures["offset_mismatch_ps"]) < 0.5
-    assert abs(figures["diff_err_pct"]) < 0.5
-    assert abs(figures["memory_pct"]) < 0.2
+def test_known_answer():
+    figures = pg.code_figures(waves(), VDD)
+    assert figures["ks"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ks_up"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ks_dn"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["offset_up_ps"] == pytest.approx(100, abs=2)
+    assert figures["offset_dn_ps"] == pytest.approx(100, abs=2)
+    # 1.2 ns gives 6.1 ns, 1.4 ns is capped 8.5 % short of the line
+    assert figures["linear_ns"] == pytest.approx(6.1, abs=0.01)
+    assert figures["end_ns"] == pytest.approx(6.7, abs=0.01)
+    assert figures["reset_out_ps"] == pytest.approx(1350, abs=2)
+    assert abs(figures["reset_mismatch_ps"]) < 1
+    assert abs(figures["memory_ps"]) < 1
     assert figures["droop_mv"] < 1
 
 
-def test_double_gain_is_seen():
-    figures = pg.code_figures(waves(code=2, gain_dn=2.0), 2, VDD)
-    assert figures["slope_err_pct"] == pytest.approx(100, abs=1)
+def test_double_gain_on_one_channel():
+    figures = pg.code_figures(waves(gain_dn=10.0), VDD)
+    assert figures["ks_up"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ks_dn"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["ks"] == pytest.approx(7.5, rel=1e-3)
 
 
-def test_wrong_code_is_seen():
-    # widths made for code 5, judged as code 2: slope twice the ideal
-    figures = pg.code_figures(waves(code=5), 2, VDD)
-    assert figures["slope_err_pct"] == pytest.approx(100, abs=1)
-    figures = pg.code_figures(waves(code=2), 5, VDD)
-    assert figures["slope_err_pct"] == pytest.approx(-50, abs=1)
+def test_channels_keep_their_names_in_both_orders():
+    figures = pg.code_figures(waves(gain_up=5.0, gain_dn=6.0), VDD)
+    assert figures["ks_up"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ks_dn"] == pytest.approx(6.0, rel=1e-3)
+    figures = pg.code_figures(waves(gain_up=6.0, gain_dn=5.0), VDD)
+    assert figures["ks_up"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["ks_dn"] == pytest.approx(5.0, rel=1e-3)
 
 
-def test_mismatch_sign():
-    figures = pg.code_figures(waves(offset_up=310e-12, offset_dn=300e-12), 5, VDD)
-    assert figures["offset_mismatch_ps"] == pytest.approx(10, abs=0.5)
-    figures = pg.code_figures(waves(offset_up=300e-12, offset_dn=310e-12), 5, VDD)
-    assert figures["offset_mismatch_ps"] == pytest.approx(-10, abs=0.5)
+def test_offsets_and_reset_mismatch_keep_their_sign():
+    figures = pg.code_figures(waves(offset_up=110e-12, offset_dn=100e-12), VDD)
+    assert figures["offset_up_ps"] == pytest.approx(110, abs=2)
+    assert figures["offset_dn_ps"] == pytest.approx(100, abs=2)
+    assert figures["reset_mismatch_ps"] == pytest.approx(10, abs=1)
+    figures = pg.code_figures(waves(offset_up=100e-12, offset_dn=110e-12), VDD)
+    assert figures["reset_mismatch_ps"] == pytest.approx(-10, abs=1)
 
 
 def test_memory_and_droop():
-    figures = pg.code_figures(waves(memory=0.1, sag=0.05), 5, VDD)
-    assert figures["memory_pct"] == pytest.approx(10, abs=0.3)
+    figures = pg.code_figures(waves(memory=50e-12, sag=0.05), VDD)
+    assert figures["memory_ps"] == pytest.approx(50, abs=2)
     assert figures["droop_mv"] == pytest.approx(50, abs=2)
+
+
+def test_summary_steps_and_mismatch():
+    per_code = {}
+    for code, ks in enumerate([3.5, 4.0, 4.6]):
+        per_code[code] = {"ks": ks, "ks_up": ks * 1.02, "ks_dn": ks, "end_ns": 6.5 + code / 10,
+                          "reset_out_ps": 1000 + code, "reset_mismatch_ps": -5.0 + code,
+                          "linear_ns": 6.2 - code / 10, "memory_ps": 1.0, "droop_mv": 2.0}
+    result = pg.summary(per_code)
+    assert result["ks_step_max_pct"] == pytest.approx(15.0, abs=0.01)
+    assert result["ks_step_min_pct"] == pytest.approx(14.29, abs=0.01)
+    assert result["channel_mismatch_max_pct"] == pytest.approx(2.0, abs=0.01)
+    assert result["end_max_ns"] == pytest.approx(6.7)
+    assert result["linear_min_ns"] == pytest.approx(6.0)
+    assert result["reset_mismatch_max_ps"] == pytest.approx(-5.0)
+
+
+def test_summary_sees_a_falling_step():
+    per_code = {0: {"ks": 4.0}, 1: {"ks": 3.5}}
+    for figures in per_code.values():
+        figures.update(ks_up=figures["ks"], ks_dn=figures["ks"], end_ns=6, reset_out_ps=1000,
+                       reset_mismatch_ps=0.0, linear_ns=6, memory_ps=0.0, droop_mv=1)
+    assert pg.summary(per_code)["ks_step_min_pct"] == pytest.approx(-12.5)
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -88,18 +122,25 @@ def test_worst_keeps_sign_in_both_orders():
     assert pg.worst([-1.0, 2.0]) == 2.0
 
 
-def test_combine_picks_worst_code_in_both_orders():
-    low = {"slope_err_pct": 1.0, "memory_pct": -4.0}
-    high = {"slope_err_pct": -2.5, "memory_pct": 0.5}
-    for order in ([low, high], [high, low]):
-        assert pg.combine(order) == {"slope_err_pct": -2.5, "memory_pct": -4.0}
+def test_channel_mismatch_worst_in_both_orders():
+    base = dict(end_ns=6, reset_out_ps=1000, reset_mismatch_ps=0.0, linear_ns=6, memory_ps=0.0, droop_mv=1)
+    low = dict(base, ks=5.0, ks_up=5.0, ks_dn=5.1)
+    high = dict(base, ks=5.7, ks_up=6.0, ks_dn=5.7)
+    for order in ((low, high), (high, low)):
+        result = pg.summary({0: order[0], 1: order[1]})
+        assert result["channel_mismatch_max_pct"] == pytest.approx(5.263, abs=0.01)
+
+
+def test_fit_needs_inputs_in_range():
+    with pytest.raises(MeasureError):
+        pg.fit_line([2e-9, 3e-9, 4e-9], [10e-9, 15e-9, 20e-9])
 
 
 def test_missing_output_pulse_fails():
     wave = waves()
     wave["v(sd)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError):
-        pg.code_figures(wave, 5, VDD)
+        pg.code_figures(wave, VDD)
 
 
 def test_extra_pulse_fails():
@@ -107,14 +148,15 @@ def test_extra_pulse_fails():
     extra = pulse_train(wave["time"], [pg.T0 + 3 * pg.TREF + 12e-9], [0.5e-9])
     wave["v(su)"] = wave["v(su)"] + extra
     with pytest.raises(MeasureError):
-        pg.code_figures(wave, 5, VDD)
+        pg.code_figures(wave, VDD)
 
 
 def test_wrong_train_fails():
     wave = waves()
-    wave["v(up)"] = pulse_train(wave["time"], [pg.T0 + i * pg.TREF for i in range(11)], [1e-9] * 11)
+    starts = [pg.T0 + s * pg.TREF for s in pg.SLOTS]
+    wave["v(up)"] = pulse_train(wave["time"], starts, [1e-9] * len(starts))
     with pytest.raises(MeasureError):
-        pg.code_figures(wave, 5, VDD)
+        pg.code_figures(wave, VDD)
 
 
 def test_empty_inputs_fail():
@@ -123,7 +165,7 @@ def test_empty_inputs_fail():
     with pytest.raises(MeasureError):
         pg.worst([1.0, float("nan")])
     with pytest.raises(MeasureError):
-        pg.combine([])
+        pg.summary({})
 
 
 def test_missing_waveform_file_fails(tmp_path):
