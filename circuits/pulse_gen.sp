@@ -110,10 +110,12 @@ XSsu rampu up cascu vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 XNfu vdd upb cascu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the legs between pulses, so vn is not kicked
 
 * up charge and floor
-XPku srcu ib vdd vdd sg13_lv_pmos w=1.7u l=2u m=2 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 4.25 uA, trimmed for the charge lost to the switched nodes
-XPonu srcu busybu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges the ramp while busy
+XPku srcu ib vdd vdd sg13_lv_pmos w=1.6u l=2u m=2 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 4 uA, trimmed for the charge lost to the switched nodes
+XPonu srcu busybu kmu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges the ramp while busy
+XPabu kmu bu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stops the charge two stages after the ramp crosses, short inputs still cross
+XPbyu kmu upb rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lets the charge start with the input
 XPoffu srcu busyu vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the units to ground otherwise
-XNclu vdd vcas rampu vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak floor, shortens the recovery after a long input
+XNclu vdd vcas rampu vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floor near 0.25 V, shortens the recovery after a long input
 XCru rampu vss cap_cmim w=7u l=7u $ about 45 mV/ns of charge slope
 XCpu upb rampu cap_cmim w=2.8u l=2.8u $ input kick, about 120 mV
 XCbu busybu rampu cap_cmim w=2.2u l=2.2u $ busy kick, about 75 mV
@@ -144,8 +146,12 @@ XPtsu tmu busybu tsu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XPtou vss busyu tsu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the timer current to ground between pulses, so ib is not kicked
 XNtru tmu busybu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the timer between pulses
 XCtu tmu vss cap_cmim w=3.2u l=3.2u $ trips about 6.3 ns after the input edge
-XPxu wu tmu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ window open while the timer is low
-XNxu wu tmu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPxu w1u tmu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three stages square the slow timer edge and open the window after busy has ended
+XNxu w1u tmu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPy2u w2u w1u vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNy2u w2u w1u vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPy3u wu w2u vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNy3u wu w2u vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * up driver
 XPg1u sub busyu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NAND of busy and window, drives Pdu and Ndu
@@ -167,6 +173,7 @@ Cw_tapu tapu vss 3f $ wire
 Cw_cascu cascu vss 1f $ wire
 Cw_rampu rampu vss 3f $ wire
 Cw_srcu srcu vss 1f $ wire
+Cw_kmu kmu vss 0.5f $ wire
 Cw_au au vss 1f $ wire
 Cw_bu bu vss 1f $ wire
 Cw_cu cu vss 1f $ wire
@@ -178,6 +185,8 @@ Cw_busybu busybu vss 2f $ wire
 Cw_busyu busyu vss 2f $ wire
 Cw_tsu tsu vss 0.5f $ wire
 Cw_tmu tmu vss 1f $ wire
+Cw_w1u w1u vss 0.5f $ wire
+Cw_w2u w2u vss 0.5f $ wire
 Cw_wu wu vss 1f $ wire
 Cw_mgu mgu vss 0.5f $ wire
 Cw_sub sub vss 5f $ wire
@@ -204,10 +213,12 @@ XSsd rampd dn cascd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 XNfd vdd dnb cascd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dn charge and floor
-XPkd srcd ib vdd vdd sg13_lv_pmos w=1.7u l=2u m=2 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XPond srcd busybd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPkd srcd ib vdd vdd sg13_lv_pmos w=1.6u l=2u m=2 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XPond srcd busybd kmd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPabd kmd bd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbyd kmd dnb rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPoffd srcd busyd vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNcld vdd vcas rampd vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNcld vdd vcas rampd vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCrd rampd vss cap_cmim w=7u l=7u
 XCpd dnb rampd cap_cmim w=2.8u l=2.8u
 XCbd busybd rampd cap_cmim w=2.2u l=2.2u
@@ -238,8 +249,12 @@ XPtsd tmd busybd tsd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XPtod vss busyd tsd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNtrd tmd busybd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCtd tmd vss cap_cmim w=3.2u l=3.2u
-XPxd wd tmd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNxd wd tmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPxd w1d tmd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNxd w1d tmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPy2d w2d w1d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNy2d w2d w1d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPy3d wd w2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNy3d wd w2d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dn driver
 XPg1d sdb busyd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -261,6 +276,7 @@ Cw_tapd tapd vss 3f $ wire
 Cw_cascd cascd vss 1f $ wire
 Cw_rampd rampd vss 3f $ wire
 Cw_srcd srcd vss 1f $ wire
+Cw_kmd kmd vss 0.5f $ wire
 Cw_ad ad vss 1f $ wire
 Cw_bd bd vss 1f $ wire
 Cw_cd cd vss 1f $ wire
@@ -272,6 +288,8 @@ Cw_busybd busybd vss 2f $ wire
 Cw_busyd busyd vss 2f $ wire
 Cw_tsd tsd vss 0.5f $ wire
 Cw_tmd tmd vss 1f $ wire
+Cw_w1d w1d vss 0.5f $ wire
+Cw_w2d w2d vss 0.5f $ wire
 Cw_wd wd vss 1f $ wire
 Cw_mgd mgd vss 0.5f $ wire
 Cw_sdb sdb vss 5f $ wire

@@ -124,16 +124,15 @@ def code_figures(wave, vdd):
             raise MeasureError("no unique short input to compare the outputs after the long ones with")
         memory += [out[i] - out[reference[0]] for i in AFTER_LONG]
 
-    # levels held through the capped output of the 8 ns input and in the quiet time before it
+    # su and sd held through the capped output of the 8 ns input and in the quiet time before it
     droop = []
-    for high, low in (("v(su)", "v(sub)"), ("v(sd)", "v(sdb)")):
-        start, width = edges[high]
+    for name in ("v(su)", "v(sd)"):
+        start, width = edges[name]
         busy = (time >= start[LONG] + MARGIN) & (time <= start[LONG] + width[LONG] - MARGIN)
         quiet = (time >= start[LONG - 1] + width[LONG - 1] + 2e-9) & (time <= T0 + LONG * TREF - 0.2e-9)
         if busy.sum() < 3 or quiet.sum() < 3:
             raise MeasureError("too few samples to judge the output levels")
-        droop += [vdd - wave[high][busy].min(), wave[low][busy].max(),
-                  wave[high][quiet].max(), vdd - wave[low][quiet].min()]
+        droop += [vdd - wave[name][busy].min(), wave[name][quiet].max()]
 
     return {
         "ks": (ks_up + ks_dn) / 2,
