@@ -23,6 +23,7 @@ SLOTS = list(range(18)) + [19]
 NS = 1e-9
 UP_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1, 1.2, 1.4, 1.7, 2, 8, 0.3, 20, 0.3)]
 DN_WIDTHS = [w * NS for w in (1, 0.15, 0.2, 0.25, 0.4, 0.3, 0.5, 0.6, 0.7, 0.8, 1, 1.2, 1.4, 1.7, 2, 8, 0.3, 20, 0.3)]
+EQUAL = [i for i, (u, d) in enumerate(zip(UP_WIDTHS, DN_WIDTHS)) if u == d]
 SWEEP = range(1, 15)
 FIT = (0.19 * NS, 1.01 * NS)
 FIT_OUT_MAX = 5.5 * NS
@@ -56,6 +57,13 @@ def pulse_edges(time, value, level, windows=None):
         starts.append(inside[0])
         widths.append(after[0] - inside[0])
     return np.array(starts), np.array(widths)
+
+
+def pulse_widths(time, value, level, periods=None):
+    """Width of the single pulse in each slot of the train."""
+    if periods is not None and periods != len(SLOTS):
+        raise MeasureError(f"the train has {len(SLOTS)} slots, not {periods}")
+    return pulse_edges(time, value, level)[1]
 
 
 def fit_line(inputs, outputs):
