@@ -115,7 +115,7 @@ XPonu srcu busybu kmu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XPabu kmu bu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stops the charge two stages after the ramp crosses, short inputs still cross
 XPbyu kmu upb rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lets the charge start with the input
 XPoffu srcu busyu vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steers the units to ground otherwise
-XNclu vdd vcas rampu vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floor near 0.25 V, shortens the recovery after a long input
+XNclu vdd vcas rampu vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak floor, keeps the legs and the cascode out of deep triode
 XCru rampu vss cap_cmim w=7u l=7u $ about 45 mV/ns of charge slope
 XCpu upb rampu cap_cmim w=2.8u l=2.8u $ input kick, about 120 mV
 XCbu busybu rampu cap_cmim w=2.2u l=2.2u $ busy kick, about 75 mV
@@ -130,7 +130,7 @@ XNcu cu bu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPvu upb up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the follower and the input kick
 XNvu upb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPwu upw upb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNwu upw upb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, stretches the input until the comparator has seen the kick
+XNwu upw upb vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, stretches the input until the comparator has seen the kick
 XPn0u n0u up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NOR of input, stretched input and below
 XPn1u n1u upw n0u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ the input itself starts busy one stage early
 XPn2u busybu cu n1u vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -152,6 +152,22 @@ XPy2u w2u w1u vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XNy2u w2u w1u vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPy3u wu w2u vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNy3u wu w2u vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* up recovery
+* Once the window has closed, a boost of 20 uA charges the ramp up to about
+* 0.5 V and the charge current finishes the last 0.2 V, so the rest level is still set
+* by the comparator and a long input is recovered within 20 ns.
+XPlou lou rampu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS-heavy, trips near 0.5 V
+XNlou lou rampu vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPq1u bstbu lou vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NAND of window closed and ramp low
+XPq2u bstbu w2u vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq1u bstbu lou mqu vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq2u mqu w2u vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPq3u bstu bstbu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq3u bstu bstbu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbsu bsu ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 uA
+XPbnu bsu bstbu rampu vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbfu bsu bstu vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steered to ground otherwise, so ib is not kicked
 
 * up driver
 XPg1u sub busyu vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ NAND of busy and window, drives Pdu and Ndu
@@ -189,6 +205,11 @@ Cw_w1u w1u vss 0.5f $ wire
 Cw_w2u w2u vss 0.5f $ wire
 Cw_wu wu vss 1f $ wire
 Cw_mgu mgu vss 0.5f $ wire
+Cw_lou lou vss 0.5f $ wire
+Cw_bstbu bstbu vss 0.5f $ wire
+Cw_bstu bstu vss 0.5f $ wire
+Cw_mqu mqu vss 0.5f $ wire
+Cw_bsu bsu vss 0.5f $ wire
 Cw_sub sub vss 5f $ wire
 Cw_su su vss 10f $ wire
 
@@ -218,7 +239,7 @@ XPond srcd busybd kmd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XPabd kmd bd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPbyd kmd dnb rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPoffd srcd busyd vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNcld vdd vcas rampd vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNcld vdd vcas rampd vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCrd rampd vss cap_cmim w=7u l=7u
 XCpd dnb rampd cap_cmim w=2.8u l=2.8u
 XCbd busybd rampd cap_cmim w=2.2u l=2.2u
@@ -233,7 +254,7 @@ XNcd cd bd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPvd dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNvd dnb dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPwd dnw dnb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNwd dnw dnb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNwd dnw dnb vss vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPn0d n0d dn vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPn1d n1d dnw n0d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPn2d busybd cd n1d vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -255,6 +276,19 @@ XPy2d w2d w1d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XNy2d w2d w1d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPy3d wd w2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNy3d wd w2d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* dn recovery
+XPlod lod rampd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNlod lod rampd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPq1d bstbd lod vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPq2d bstbd w2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq1d bstbd lod mqd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq2d mqd w2d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPq3d bstd bstbd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNq3d bstd bstbd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbsd bsd ib vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPbnd bsd bstbd rampd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbfd bsd bstd vss vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dn driver
 XPg1d sdb busyd vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -292,6 +326,11 @@ Cw_w1d w1d vss 0.5f $ wire
 Cw_w2d w2d vss 0.5f $ wire
 Cw_wd wd vss 1f $ wire
 Cw_mgd mgd vss 0.5f $ wire
+Cw_lod lod vss 0.5f $ wire
+Cw_bstbd bstbd vss 0.5f $ wire
+Cw_bstd bstd vss 0.5f $ wire
+Cw_mqd mqd vss 0.5f $ wire
+Cw_bsd bsd vss 0.5f $ wire
 Cw_sdb sdb vss 5f $ wire
 Cw_sd sd vss 10f $ wire
 
