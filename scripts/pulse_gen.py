@@ -219,18 +219,30 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     codes = [int(c) for c in args.codes.split(",")]
+
+    # A code that cannot be measured is reported and fails the run, after the others are printed.
+    def attempt(code):
+        try:
+            return run_code(code, args), None
+        except (MeasureError, sim.SimError) as error:
+            return None, str(error)
+
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(lambda code: run_code(code, args), codes))
-    per_code = dict(zip(codes, results))
+        results = list(pool.map(attempt, codes))
+    per_code = {code: figures for code, (figures, _) in zip(codes, results) if figures}
+    failed = {code: error for code, (_, error) in zip(codes, results) if error}
 
     for code in codes:
-        for name, value in per_code[code].items():
+        for name, value in per_code.get(code, {}).items():
             print(f"code{code}_{name} = {value:.4g}")
-    for name, value in summary(per_code).items():
-        print(f"{name} = {value:.4g}")
+    if per_code:
+        for name, value in summary(per_code).items():
+            print(f"{name} = {value:.4g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.1f}")
-    return 0
+    for code, error in failed.items():
+        print(f"code {code} failed: {error}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -171,3 +171,19 @@ def test_empty_inputs_fail():
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         pg.read_wrdata(tmp_path / "pulse_gen.dat", pg.SIGNALS)
+
+
+def test_a_code_that_cannot_be_measured_fails_the_run(monkeypatch, capsys):
+    good = pg.code_figures(waves(), VDD)
+
+    def fake_run(code, args):
+        if code == 1:
+            raise MeasureError("no output in slot 16")
+        return dict(good)
+
+    monkeypatch.setattr(pg, "run_code", fake_run)
+    assert pg.main(["--codes", "0,1"]) == 1
+    captured = capsys.readouterr()
+    assert "code0_ks = " in captured.out
+    assert "code1_ks" not in captured.out
+    assert "code 1 failed" in captured.err
