@@ -85,7 +85,7 @@ xl_buf ib_buf ib_buf vload vload sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.5
 * buffer under test, rated load and the real divider on div_clk
 xbuf vbuf 0 outp outn en clk_out div_clk out_buffer
 cout clk_out 0 100f
-xdiv vload 0 div_clk ratio3 ratio2 ratio1 ratio0 rst div divider
+xdiv vload 0 div_clk ratio3 ratio2 ratio1 ratio0 rst 0 div divider
 cdiv div 0 10f
 
 .save v(clk_out) v(outp) v(outn) i(vbuf)

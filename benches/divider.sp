@@ -15,7 +15,11 @@
 .param trel={tdel+4.6*tclk}
 .param tstep1={tdel+(4+3*ratio)*tclk+tshift}
 .param tstep2={tstep1+ratio_next*tclk}
-.param tstop={tdel+(8+6*ratio+ratio_next)*tclk}
+* step rises after the fifth out rising edge and falls after the sixth, so the
+* sixth edge comes late and the seventh early
+.param tphase1={tstep2+ratio*tclk}
+.param tphase2={tphase1+ratio*tclk}
+.param tstop={tdel+(8+7*ratio+ratio_next)*tclk}
 
 * ratio bits, now and for the one changed cycle
 .param r0={ratio-2*floor(ratio/2)}
@@ -31,6 +35,7 @@
 .csparam trel={trel}
 .csparam half={vdd/2}
 .csparam supply={vdd}
+.csparam ratio={ratio}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -56,8 +61,10 @@ Rb0 b0s ratio0 1k
 Rb1 b1s ratio1 1k
 Rb2 b2s ratio2 1k
 Rb3 b3s ratio3 1k
+Vstep steps 0 PWL(0 0 {tphase1} 0 {tphase1+tedge} {vdd} {tphase2} {vdd} {tphase2+tedge} 0)
+Rstep steps step 1k
 
-Xdiv vdiv 0 clk ratio3 ratio2 ratio1 ratio0 rst out divider
+Xdiv vdiv 0 clk ratio3 ratio2 ratio1 ratio0 rst step out divider
 Cload out 0 10f
 
 * The PSP models add no gmin, so a 1 Tohm shunt on every node guards the
@@ -69,12 +76,12 @@ Cload out 0 10f
 set num_threads=1
 run
 
-* first clk edge after release and the first six output edges
+* first clk edge after release and the first seven output edges
 let te1 = -1
 meas tran te1 when v(clk)=$&half rise=1 td=$&trel
 let ok = te1 > 0
 let k = 1
-while k <= 6
+while k <= 7
   let tr = -1
   let tf = -1
   meas tran tr when v(out)=$&half rise=$&k
@@ -96,6 +103,8 @@ if ok
   let cyc_step = (rise4 - rise3)/tclk
   let cyc_after = (rise5 - rise4)/tclk
   let high = (fall2 - rise2)*1e9
+  let phase_step_rise_ps = ((rise6 - rise5) - ratio*tclk)*1e12
+  let phase_step_fall_ps = (ratio*tclk - (rise7 - rise6))*1e12
   let iavg = -1
   meas tran iavg avg i(Vdiv) from=$&rise1 to=$&rise2
   let ima = -iavg*1e3
@@ -104,6 +113,8 @@ if ok
   echo "step_cycles = $&cyc_step"
   echo "after_cycles = $&cyc_after"
   echo "high_ns = $&high"
+  echo "phase_step_rise_ps = $&phase_step_rise_ps"
+  echo "phase_step_fall_ps = $&phase_step_fall_ps"
   echo "latency_edges = $&lat"
   echo "clk_to_out_ns = $&c2q"
   echo "div_power_mw = $&pmw"

@@ -1,5 +1,5 @@
 * TSPC programmable divider, N = 5 to 13
-.subckt divider vdd vss clk ratio3 ratio2 ratio1 ratio0 rst out
+.subckt divider vdd vss clk ratio3 ratio2 ratio1 ratio0 rst step out
 
 * count bit 0
 * The series pmos keeps the stage off while tc holds bit0 low.
@@ -88,8 +88,41 @@ XMp23 out_b vss vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u 
 XMn37 out_b tc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outvotes the weak load at terminal count
 XMn38 out_b bit3 out_b_s0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, filters the borrow
 XMn39 out_b_s0 bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, filters the borrow
-XMp24 out out_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PFD input
-XMn40 out out_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pmos
+
+* phase step
+* A mux picks out_b itself or out_b through an rppd and cmim delay. step is
+* sampled when the delayed copy follows the falling out edge, so the mux only
+* switches while both inputs agree and a change anywhere else in the period
+* moves the next rising edge.
+XMp41 dly_a out_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the RC
+XMn41 dly_a out_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pmos
+XRdly dly_a dly_r vss rppd w=0.5u l=8u b=0 $ with Cdly, most of the step
+XCdly dly_r vss cap_cmim w=4u l=4u $ with Rdly, most of the step
+XMp42 dly dly_r vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ squares the RC node, drives the flop and mux
+XMn42 dly dly_r vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ half the pmos
+
+* step flop, true single phase, clocked by dly rising
+XMp43 step_s1 step vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static input, slow edges are fine
+XMp44 step_x dly step_s1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair with the data pmos
+XMn43 step_x step vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, light load on step
+XMp45 step_y dly vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge while out is high
+XMn44 step_y step_x step_s2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
+XMn45 step_s2 dly vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
+XMp46 selb step_y vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ output stage of the flop
+XMn46 selb dly step_s3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
+XMn47 step_s3 step_y vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
+XMp50 selb sel vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper, selb is dynamic while out is high
+XMn51 selb sel vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
+XMp47 sel selb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two mux gates
+XMn48 sel selb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the pmos
+
+* mux and output
+XMn49 out_m selb out_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ transmission gate, direct path
+XMp48 out_m sel out_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ transmission gate, direct path
+XMn50 out_m sel dly vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ transmission gate, delayed path
+XMp49 out_m selb dly vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ transmission gate, delayed path
+XMp24 out out_m vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PFD input
+XMn40 out out_m vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pmos
 
 * wire
 Cw1 bit0 vss 1f $ wire
@@ -109,4 +142,16 @@ Cw14 out_b vss 0.5f $ wire
 Cw15 tc vss 1f $ wire
 Cw16 tc_x vss 0.5f $ wire
 Cw17 tc_y vss 0.5f $ wire
+Cw18 dly_a vss 0.5f $ wire
+Cw19 dly_r vss 0.5f $ wire
+Cw20 dly vss 1f $ wire
+Cw21 step vss 2f $ wire, from the controller
+Cw22 step_s1 vss 0.2f $ wire
+Cw23 step_x vss 0.5f $ wire
+Cw24 step_y vss 0.5f $ wire
+Cw25 step_s2 vss 0.2f $ wire
+Cw26 step_s3 vss 0.2f $ wire
+Cw27 selb vss 0.5f $ wire
+Cw28 sel vss 0.5f $ wire
+Cw29 out_m vss 1f $ wire
 .ends divider

@@ -1,5 +1,5 @@
 * divider stand-in: fixed ratio from a parameter, counting starts when rst falls
-.subckt divider vdd vss clk ratio3 ratio2 ratio1 ratio0 rst out
+.subckt divider vdd vss clk ratio3 ratio2 ratio1 ratio0 rst step out
 .param nratio=12
 aadc [clk rst] [dclk drst] adc
 ainv drst nrst inv0
