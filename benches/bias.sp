@@ -15,7 +15,7 @@ vload vload 0 {vdd}
 ven en_src 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 ren en_src en {rsrc}
 
-xbias vdd 0 en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd 0 en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 
 * loads: input diodes of ring, line, V-to-I and pulse generator, and the
 * mirror gates behind the ring and line diodes

@@ -70,7 +70,7 @@ rinp inps inp {rfilt}
 rinn inns inn {rfilt}
 
 * oscillator chain
-xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 xv2i vdd 0 ib_v2i inp inn
 + center10 center9 center8 center7 center6 center5 center4 center3 center2 center1 center0
 + ictl_p ictl_n v2i

@@ -26,7 +26,7 @@ Vbias vdd_bias 0 {vdd}
 * bias block, spare sinks held at a diode level
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf bias
+Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf ib_pfd bias
 Vspare spare 0 0.6
 Rsp1 ib_v2i spare 1k
 Rsp3 ib_buf spare 1k
@@ -90,7 +90,7 @@ Vrst rsts 0 PWL(0 {vdd} 1n {vdd} {1n+edge} 0)
 Rrst rsts rst 1k
 
 * main detector and pulse generator, as in the top
-Xpfd vdd_pgen 0 ref fb rst up dn upb dnb lead wide pfd
+Xpfd vdd_pgen 0 ref fb rst ib_pfd up dn upb dnb lead wide pfd
 Clead lead 0 5f
 Cwide wide 0 5f
 Xpgen vdd_pgen 0 up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen

@@ -16,7 +16,7 @@ Vbias vdd_bias 0 {vdd}
 * bias block, spare sinks held at a diode level
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xbias vdd_bias 0 en ib ib_vcdl ib_v2i ib_pgen ib_buf bias
+Xbias vdd_bias 0 en ib ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 Vspare spare 0 0.6
 Rsp1 ib_vcdl spare 1k
 Rsp2 ib_v2i spare 1k

@@ -62,7 +62,7 @@ rup2 up2s up2 {rsrc}
 rdn2 dn2s dn2 {rsrc}
 
 * chain under test
-xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 xfilt_p vdd 0 up2 vf_p ripple_filter
 xfilt_n vdd 0 dn2 vf_n ripple_filter
 xv2i vdd 0 ib_v2i vf_p vf_n

@@ -22,7 +22,7 @@ Vbias vdd_bias 0 {vdd}
 * bias block
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf bias
+Xbias vdd_bias 0 en ib_ring ib_line ib_v2i ib_pgen ib_buf ib_pfd bias
 Vspare spare 0 0.6
 Rsp1 ib_v2i spare 1k
 Rsp2 ib_buf spare 1k

@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 vbias_en bias_ens 0 {vdd}
 rbias_en bias_ens bias_en {rsrc}
-xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 
 * code and difference as swept sources, decoded into bits and input levels
 vcode code 0 {center}

@@ -1,5 +1,5 @@
 * temperature-compensated bias, 10 uA sinks
-.subckt bias vdd vss en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf
+.subckt bias vdd vss en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd
 
 * enable inverter
 XMpen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only, twice Mnen
@@ -78,6 +78,12 @@ Xrs_buf src_buf vss vss rppd w=0.5u l=38u b=0 $ as rs_a
 XMo_v2i ib_v2i sb src_v2i vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with Mnb
 Xrs_v2i src_v2i vss vss rppd w=0.5u l=38u b=0 $ as rs_b
 
+* gate line for the reset delay of both detectors
+* The diode sits here so that the two detectors can share one line.
+XMo_pfd ib_pfd sa src_pfd vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 with Mna
+Xrs_pfd src_pfd vss vss rppd w=0.5u l=38u b=0 $ as rs_a
+XMd_pfd ib_pfd ib_pfd vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ reference for the detectors' starved pull-up
+
 * wire
 Cw_enb enb vss 2f $ wire
 Cw_vn vn vss 5f $ wire
@@ -103,9 +109,11 @@ Cw_src_vcdl src_vcdl vss 2f $ wire
 Cw_src_pgen src_pgen vss 2f $ wire
 Cw_src_buf src_buf vss 2f $ wire
 Cw_src_v2i src_v2i vss 2f $ wire
+Cw_src_pfd src_pfd vss 2f $ wire
 Cw_iring ib_iring vss 10f $ wire
 Cw_vcdl ib_vcdl vss 10f $ wire
 Cw_v2i ib_v2i vss 10f $ wire
 Cw_pgen ib_pgen vss 10f $ wire
 Cw_buf ib_buf vss 10f $ wire
+Cw_pfd ib_pfd vss 20f $ wire, runs to both detectors
 .ends bias

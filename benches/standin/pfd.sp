@@ -1,5 +1,5 @@
 * pfd stand-in
-.subckt pfd vdd vss ref fb rst up dn upb dnb lead wide
+.subckt pfd vdd vss ref fb rst vbp up dn upb dnb lead wide wide_ns=0.5
 aadc [ref fb rst] [dref dfb drst] adc
 apull one pull
 aff1 one dref NULL rstup dup NULL ff
