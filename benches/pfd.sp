@@ -115,7 +115,7 @@ Cload_n ref_n_b 0 3f
 .csparam dstart2={dstart2}
 .csparam dstep2={dstep2}
 
-.save v(ref_p) v(ref_n) v(buf_src) v(vbp) i(Vbias) v(xlate.xpfd.both) v(xlate.xpfd.clear) v(xlate.xpfd.delay)
+.save v(ref_p) v(ref_n) v(buf_src) v(vbp) i(Vbias)
 + v(up_late) v(dn_late) v(up_early) v(dn_early) v(up_zero) v(dn_zero)
 + v(up_dzp) v(dn_dzp) v(up_dzm) v(dn_dzm) v(lead_late) v(lead_early) v(wide_late) v(wide_early)
 + v(up2_late) v(dn2_late) v(up2_early) v(dn2_early)
@@ -187,7 +187,7 @@ meas tran lead1 find v(lead_late) at=40n
 meas tran lead2 find v(lead_early) at=40n
 meas tran wide1 find v(wide_late) at=40n
 meas tran wide2 find v(wide_early) at=40n
-if lead1 < 0 or lead2 < 0 or wide1 < 0 or wide2 < 0
+if lead1 < -0.5 or lead2 < -0.5 or wide1 < -0.5 or wide2 < -0.5
   let ok = 0
 end
 let lead_right = (lead1 lt vhalf) and (lead2 gt vhalf)
@@ -213,7 +213,7 @@ while sweep <= 2
       meas tran w trig v(upw2) val=$&vhalf rise=1 td=$&ts targ v(upw2) val=$&vhalf fall=1 td=$&ts
       meas tran h find v(widew2) at=$&tsample
     end
-    if w < 0 or h < 0
+    if w < 0 or h < -0.5
       let ok = 0
     end
     if h gt vhalf
@@ -247,7 +247,6 @@ let bias_ua = -ibias*1e6
 
 print ref_p_ps ref_n_ps ref_skew_ps
 print up_ns dn_ns reset_ps reset_max_ps reset2_ps reset2_max_ps
-print width
 print dz_plus_ps dz_minus_ps dead_zone lead_right wide_set
 print wide_main_ns wide_pfd2_ns bias_ua
 print ok

@@ -97,7 +97,7 @@ XMn39 out_b_s0 bit2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XMp41 dly_a out_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the RC
 XMn41 dly_a out_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pmos
 XRdly dly_a dly_r vss rppd w=0.5u l=8u b=0 $ with Cdly, most of the step
-XCdly dly_r vss cap_cmim w=4u l=4u $ with Rdly, most of the step
+XCdly dly_r vss cap_cmim w=3.8u l=3.8u $ with Rdly, most of the step
 XMp42 dly dly_r vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ squares the RC node, drives the flop and mux
 XMn42 dly dly_r vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ half the pmos
 

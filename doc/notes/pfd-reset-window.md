@@ -12,4 +12,14 @@ We tried five ways around it in a copy of the detector, with five instances in o
 | `clear` squared by two inverters before the output stage, no RC | 104 to 118 | 196 to 221 | the gate part alone leaves no room for an RC at slow, and it costs 9 devices |
 | reset taken from the outputs (NAND), with a pmos fighting the RC node so that the RC is slower with stronger transistors | 549 to 560 | 673 to 693 | the fight compensates well (ratio 1.26), but the gate part with the output rise in the loop is 137 to 147 ps at fast and 246 to 267 ps at slow before any RC |
 
-A delay that tracks neither the gate corner nor the rppd corner is needed. The cleanest one is a current-starved stage in the reset loop fed by the temperature-compensated bias, which needs a bias input on the pfd and an output on the bias block. Until then the detector keeps its 44 devices and its slow corner just under 250 ps, and the fast corner stays below 150 ps.
+A delay that tracks neither the gate corner nor the rppd corner is needed, and the detector now has one. The bias block gives a 10 µA line (`ib_pfd`, a pmos diode in the bias so that both detectors can share it), and each detector copies it into an nmos diode and pulls a node (`delay`) down with 13 times that current once both flops are set. An inverter on `delay` gives `clear`, which gates the outputs low (NOR with the flop node), and `clear_arm`, two gates later, empties the arm nodes. The flops' own reset is thus out of the timed path. The ramp of `delay` is C V / I with a gate capacitance, so its spread is the bias current's, about 1.3 between slow and fast, against 1.85 for gates.
+
+Three things went wrong on the way (pfd bench by hand at slow and fast, schematic):
+
+| version | fast (ps) | slow (ps) | problem |
+|---|---|---|---|
+| current source above the series NOR that makes `both` | | 339 to 432 at tt | the switch node between the two pmos shares its charge with `both` only when UP sets first, so the two signs differed by 90 ps |
+| current source next to `both`, below the switches | | 872 at tt | its source starts low after every reset, so it is weakly on until the switches have pulled it up |
+| starved pull-down, one inverter to `clear`, `clear` on arms and outputs | 196 to 208 | 318 to 340 | the gate part (the inverter on a slow ramp into 30 fF and the output fall) was 89 ps at fast and 204 ps at slow |
+
+Moving the arm reset to `clear_arm`, doubling the inverter on `delay` and the output pull-downs, and halving the output pull-ups brought the gate part down, since a slower output rise takes some gate delay out of the width. With 13 copies of the line current the width is 162 to 171 ps at fast and 221 to 237 ps at slow.
