@@ -92,15 +92,15 @@ Cwire18 lead vss 1f $ wire
 
 * wide latch
 * any_late crosses half supply only when up or dn stays high for about wide_ns.
-* About 0.27 ns of it is the reset and gate delay, so the RC scales with
+* About 0.16 ns of it is the reset and gate delay, so the RC scales with
 * wide_ns less that.
 * The set then outlasts the reset pulse, which clears the latch after short pulses.
 XMp14 any upb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ any rises with either pulse
 XMp15 any dnb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ any rises with either pulse
 XMn19 any upb any_stack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, only falls when both clear
 XMn20 any_stack dnb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, only falls when both clear
-XRany any any_late vss rppd w=0.5u l={38u*sqrt((wide_ns-0.27)/0.23)} b=0 $ with Cany, the RC part of the width limit
-XCany any_late vss cap_cmim w={4.4u*((wide_ns-0.27)/0.23)**0.25} l={4.4u*((wide_ns-0.27)/0.23)**0.25} $ with Rany, RC follows wide_ns
+XRany any any_late vss rppd w=0.5u l={38u*sqrt((wide_ns-0.16)/0.34)} b=0 $ with Cany, the RC part of the width limit
+XCany any_late vss cap_cmim w={4u*((wide_ns-0.16)/0.34)**0.25} l={4u*((wide_ns-0.16)/0.34)**0.25} $ with Rany, RC follows wide_ns
 XMp16 long_b any_late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares the RC node
 XMn21 long_b any_late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ squares the RC node
 XMp17 wide long_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ full gate drive, overrides the keeper

@@ -23,3 +23,19 @@ Three things went wrong on the way (pfd bench by hand at slow and fast, schemati
 | starved pull-down, one inverter to `clear`, `clear` on arms and outputs | 196 to 208 | 318 to 340 | the gate part (the inverter on a slow ramp into 30 fF and the output fall) was 89 ps at fast and 204 ps at slow |
 
 Moving the arm reset to `clear_arm`, doubling the inverter on `delay` and the output pull-downs, and halving the output pull-ups brought the gate part down, since a slower output rise takes some gate delay out of the width. With 13 copies of the line current the width is 162 to 171 ps at fast and 221 to 237 ps at slow.
+
+## Crossings still miss
+
+The same bench at the crossings (pfd bench by hand with `ncycles=2`, schematic) shows that the starved ramp is not flat in temperature. The main detector's width is the narrower pulse at dt of +1 and -1 ns and both pulses at 0. PFD2 drives the ripple filters and is listed for reference.
+
+| run | main detector (ps) | PFD2 (ps) | UP minus DN at +50 / -50 ps |
+|---|---|---|---|
+| tt | 192 to 205 | 218 to 230 | +51 / -55 |
+| slow | 221 to 237 | 257 to 271 | +51 / -56 |
+| fast | 162 to 171 | 181 to 186 | +50 / -55 |
+| slow and cold | 326 to 337 | 355 to 367 | +49 / -54 |
+| fast and hot at 1.14 V | 141 to 155 | 165 to 173 | +52 / -57 |
+| slow transistors, fast passives | 196 to 211 | 232 to 246 | +51 / -57 |
+| fast transistors, slow passives | 185 to 194 | 203 to 208 | +50 / -54 |
+
+At slow and cold the ramp of `delay` from 90 % to half supply takes 104 ps against 49 ps at slow, and the inverter on `delay` takes 140 ps against 96 ps, so cold adds about 100 ps that the corners did not show. The bias line sits at 0.49 V there (0.59 V at tt) and `vbn` at 0.45 V (0.39 V at tt). We have not yet found whether the line current itself falls at cold or the copy loses it, and the next run should print the line current and the current of the starved pull-down at each crossing. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
