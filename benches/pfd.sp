@@ -10,8 +10,8 @@ pfd testbench: reset width, dead zone, wide thresholds and the reference buffer
 
 * The wide sweeps add dstep to the phase error every cycle, from dstart.
 .param ncycles=12
-.param dstart1=150p dstep1=25p
-.param dstart2=4.4n dstep2=100p
+.param dstart1=100p dstep1=40p
+.param dstart2=4.0n dstep2=250p
 .param tstop={t0+ncycles*tref}
 
 * supplies, the bias on its own

@@ -38,4 +38,4 @@ The same bench at the crossings (pfd bench by hand with `ncycles=2`, schematic) 
 | slow transistors, fast passives | 196 to 211 | 232 to 246 | +51 / -57 |
 | fast transistors, slow passives | 185 to 194 | 203 to 208 | +50 / -54 |
 
-At slow and cold the ramp of `delay` from 90 % to half supply takes 104 ps against 49 ps at slow, and the inverter on `delay` takes 140 ps against 96 ps, so cold adds about 100 ps that the corners did not show. The bias line sits at 0.49 V there (0.59 V at tt) and `vbn` at 0.45 V (0.39 V at tt). We have not yet found whether the line current itself falls at cold or the copy loses it, and the next run should print the line current and the current of the starved pull-down at each crossing. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
+At slow and cold the ramp of `delay` from 90 % to half supply takes 104 ps against 49 ps at slow, and the inverter on `delay` takes 140 ps against 96 ps, so cold adds about 100 ps that the corners did not show. The bias line sits at 0.49 V there (0.59 V at tt) and `vbn` at 0.45 V (0.39 V at tt). A switch of 6 µm in place of 2 µm made slow and cold worse (440 to 453 ps), so the switch does not limit the current. The bias line is not the cause either. A separate operating-point deck with the bias block, the copy and the 13x pull-down gives 9.7 µA on the line and 113 µA in the pull-down at 0.3 V at slow and cold, against 9.7 and 116 µA at slow and 10.4 and 126 µA at tt (by hand, schematic). What is left is the switch's gate, `both`, which comes from the series pmos pair of 1 µm. With 3 µm in that pair, slow and cold fell to 267 to 279 ps (run at -39.9 C, because the operating point at -40 C did not converge with that pair) and fast and hot at 1.14 V to 100 to 113 ps, so the spread between the two crossings only went from 196 to 179 ps against a window of 100 ps, and the pair was put back. The start of the ramp waits for `both` to lift the switch's gate well above its threshold, which is slow at low supply and cold and is a gate delay of its own. A pull-down whose start does not wait on a threshold, for example a switch driven to the rail before the current source is enabled, is the next thing to try. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
