@@ -49,10 +49,10 @@ XMn12 both dnb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMp28 vbn vbp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1:1 with the bias diode, 10 uA
 XMn44 vbn vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ diode for the starved pull-down
 XMcvbp vdd vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF on the shared line
-XMcvbn vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF, holds vbn against the switch's kick
+XMcvbn vss vbn vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF, holds vbn against the switch's kick
 XMp26 delay both vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restores delay between resets
 XMn42 delay both delay_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, well above the starved current
-XMn45 delay_s vbn vss vss sg13_lv_nmos w=1u l=0.5u m=13 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 13x the diode, sets the reset width
+XMn45 delay_s vbn vss vss sg13_lv_nmos w=1u l=0.5u m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 8x the diode, sets the reset width
 XMp27 clear delay vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ drives only the four output gates, its gate is most of delay's load
 XMn43 clear delay vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half the pmos
 Cwire9 both_s1 vss 0.5f $ wire
