@@ -64,6 +64,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* Each code flips bit inverters and steers unit drains by 0.6 V, which the
+* default 50 iterations of a DC step do not always follow.
+option itl2=400 klu
 
 op
 let i_mid_ua = i(vmp)*1e6

@@ -1,4 +1,4 @@
-* v2i headroom: saturation margins (vds - vdsat) of the pair, tails, copy and cascodes
+* v2i headroom: saturation margins (vds - vdsat) of the pair, tails, copy, cascodes and DAC
 .include corner.spice
 .include cells.spice
 
@@ -86,9 +86,10 @@ let i_hi_ua = i_ua[length(i_ua)-1]
 let i_zero_ua = i_ua[floor(length(i_ua)/2)]
 print pair_margin_mv pair_margin2_mv tail_margin_mv tail_margin2_mv copy_margin_mv cascode_margin_mv i_lo_ua i_zero_ua i_hi_ua
 
-* DAC cascode and dac node at the code ends
+* DAC cascode, units, floor and reference at the code ends
 save all
-save @n.xv2i.xmcas.nsg13_lv_nmos[vsat]
+save @n.xv2i.xmcas.nsg13_lv_nmos[vsat] @n.xv2i.xmc10.nsg13_lv_nmos[vsat] @n.xv2i.xmnf.nsg13_lv_nmos[vsat]
+save @n.xv2i.xmpr.nsg13_lv_pmos[vsat] @n.xv2i.xmcr.nsg13_lv_nmos[vsat] @n.xv2i.xmnr.nsg13_lv_nmos[vsat]
 alter vcode dc=2047
 op
 let dac_2047_mv = v(xv2i.dac)*1e3
@@ -96,7 +97,14 @@ let vcas_2047_mv = v(xv2i.vcas)*1e3
 let ictlp_2047_mv = v(ictl_p)*1e3
 let i_2047_ua = i(vmp)*1e6
 let mcas_2047_mv = @n.xv2i.xmcas.nsg13_lv_nmos[vsat]*1e3
-print dac_2047_mv vcas_2047_mv ictlp_2047_mv i_2047_ua mcas_2047_mv
+let unit_2047_mv = @n.xv2i.xmc10.nsg13_lv_nmos[vsat]*1e3
+let floor_2047_mv = @n.xv2i.xmnf.nsg13_lv_nmos[vsat]*1e3
+let ref_src_mv = @n.xv2i.xmpr.nsg13_lv_pmos[vsat]*1e3
+let ref_cas_mv = @n.xv2i.xmcr.nsg13_lv_nmos[vsat]*1e3
+let ref_unit_mv = @n.xv2i.xmnr.nsg13_lv_nmos[vsat]*1e3
+let ref_drain_mv = v(xv2i.nrd)*1e3
+print dac_2047_mv vcas_2047_mv ictlp_2047_mv i_2047_ua mcas_2047_mv unit_2047_mv floor_2047_mv
+print ref_src_mv ref_cas_mv ref_unit_mv ref_drain_mv
 
 alter vcode dc=1024
 op
@@ -109,6 +117,7 @@ alter vcode dc=0
 op
 let dac_0_mv = v(xv2i.dac)*1e3
 let i_0_ua = i(vmp)*1e6
-print dac_0_mv i_0_ua
+let mcas_0_mv = @n.xv2i.xmcas.nsg13_lv_nmos[vsat]*1e3
+print dac_0_mv i_0_ua mcas_0_mv
 .endc
 .end

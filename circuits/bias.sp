@@ -45,8 +45,8 @@ XMna sa sa src_a vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 Xrs_a src_a vss vss rppd w=0.5u l=38u b=0 $ 0.2 V, a third of the sink noise and gate sensitivity
 
 * falling mix for the V-to-I, offsets the main ring's own rise
-XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=7 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 7 PTAT units
-XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=14 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 14 CTAT units
+XMpb sb vp vdd vdd sg13_lv_pmos w=1u l=2u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 PTAT units
+XMcb sb vc vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 CTAT units
 XMnb sb sb src_b vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mna, 1:1 with the sink
 Xrs_b src_b vss vss rppd w=0.5u l=38u b=0 $ as rs_a, 0.2 V
 

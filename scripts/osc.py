@@ -29,7 +29,15 @@ REF_PERIOD = 20e-9
 # (code, offset) of each point. A band's range is what the centering code and
 # the V-to-I reach together, so its ends take both at their ends.
 BAND_POINTS = [(CODE_MID, 0.0), (0, -OFFSET_END), (CODE_MAX, OFFSET_END)]
-GAIN_POINTS = [(CODE_MID, -OFFSET_END), (CODE_MID, OFFSET_END), (0, 0.0), (CODE_MAX, 0.0)]
+FINE_POINTS = [(CODE_MID, 0.0), (CODE_MID, -OFFSET_END), (CODE_MID, OFFSET_END)]
+CODE_POINTS = [(0, 0.0), (CODE_MAX, 0.0)]
+
+# Settling after en, in the deck's own units. The fine span is only about
+# +-1.2 %, while the V-to-I's reference and cascode nodes move the frequency by
+# 0.4 to 0.7 % over the first 15 ns after the ring starts, so the gain points
+# wait 60 ns (within 0.1 % of a 150 ns wait at tt and ff 125 C).
+SETTLE_BAND = "15n"
+SETTLE_GAIN = "60n"
 
 # Oscillator gain is taken at the band nearest each ratio's output at mid code
 GAIN_TARGETS = {"n6": 300e6, "n12": 600e6}
@@ -44,8 +52,8 @@ REF_HIGH_GHZ = 0.66
 EST_BAND0_HZ = 830e6
 EST_STEP = 1.076
 EST_POINT = {(CODE_MID, 0.0): 0.9, (0, -OFFSET_END): 0.6, (CODE_MAX, OFFSET_END): 1.15,
-             (CODE_MID, -OFFSET_END): 0.8, (CODE_MID, OFFSET_END): 0.95,
-             (0, 0.0): 0.7, (CODE_MAX, 0.0): 1.05}
+             (CODE_MID, -OFFSET_END): 0.88, (CODE_MID, OFFSET_END): 0.9,
+             (0, 0.0): 0.65, (CODE_MAX, 0.0): 1.1}
 RETRIES = 2
 SLOTS = "abcd"
 
@@ -246,13 +254,13 @@ def estimate_hz(band):
     return EST_BAND0_HZ * EST_STEP ** (-band)
 
 
-def run_points(rundir, band, points, prepared):
+def run_points(rundir, band, points, prepared, settle=SETTLE_BAND):
     """Frequency in Hz and supply current in mA at up to four (code, offset) points
     of one band, in one ngspice run."""
     sim.prepare(rundir, *prepared)
     scale = 1.0
     for _ in range(RETRIES + 1):
-        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1])
+        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle)
         for slot, (code, offset) in zip(SLOTS, points):
             params[f"center_{slot}"] = code
             params[f"offset_{slot}"] = f"{offset:.4g}"
@@ -294,13 +302,15 @@ def gains(base, prepared, pool, mids, vdd):
     """Oscillator gain and centering span at the bands nearest 300 and 600 MHz."""
     chosen = {name: nearest_band({b: f for b, (f, _) in mids.items()}, target)
               for name, target in GAIN_TARGETS.items()}
-    runs = {name: pool.submit(run_points, base / f"gain_{name}", band, GAIN_POINTS, prepared)
+    fine = {name: pool.submit(run_points, base / f"gain_{name}", band, FINE_POINTS, prepared, SETTLE_GAIN)
             for name, band in chosen.items()}
+    codes = {name: pool.submit(run_points, base / f"code_{name}", band, CODE_POINTS, prepared, SETTLE_GAIN)
+             for name, band in chosen.items()}
     result = {}
     spans_low, spans_high = [], []
     for name, band in chosen.items():
-        (low, i_low), (high, i_high), (code_low, i_code_low), (code_high, i_code_high) = runs[name].result()
-        mid, i_mid = mids[band]
+        (mid, i_mid), (low, i_low), (high, i_high) = fine[name].result()
+        (code_low, i_code_low), (code_high, i_code_high) = codes[name].result()
         one = gain_figures(mid, low, high, code_low, code_high)
         result[f"band_{name}"] = band
         result[f"kt_mhz_per_ns_{name}"] = one["kt_mhz_per_ns"]

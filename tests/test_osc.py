@@ -133,6 +133,30 @@ def test_gain_known_answer():
     assert result["center_lsb_ppm"] == pytest.approx(math.log(708 / 480) / 2047 * 1e6)
 
 
+def test_gain_narrow_span_known_answer():
+    # 600 MHz, -1.3 % and +1.22 % over -7 and +7 ns: the chord is 0.18 %/ns
+    result = osc.gain_figures(600e6, 592.2e6, 607.32e6, 400e6, 760e6)
+    assert result["kt_mhz_per_ns"] == pytest.approx(1.08, rel=1e-9)
+    assert result["kt_frac_pct_per_ns"] == pytest.approx(0.18, rel=1e-9)
+    assert result["fine_low_pct"] == pytest.approx(-1.3)
+    assert result["fine_high_pct"] == pytest.approx(1.22)
+
+
+def test_gain_points_stay_inside_pfd2_span():
+    # +-7 ns of PFD2 offset is +-0.42 V at the V-to-I inputs with a 1.2 V swing
+    assert osc.OFFSET_END * 1.2 / osc.REF_PERIOD == pytest.approx(0.42)
+    assert sorted(offset for _, offset in osc.FINE_POINTS) == [-osc.OFFSET_END, 0.0, osc.OFFSET_END]
+    assert {code for code, _ in osc.FINE_POINTS} == {osc.CODE_MID}
+    assert sorted(osc.CODE_POINTS) == [(0, 0.0), (osc.CODE_MAX, 0.0)]
+
+
+def test_gain_points_settle_longer_than_band_points():
+    def ns(text):
+        assert text.endswith("n")
+        return float(text[:-1])
+    assert ns(osc.SETTLE_GAIN) >= 4 * ns(osc.SETTLE_BAND)
+
+
 def test_gain_swapped_offset_raises():
     with pytest.raises(osc.FigureError):
         osc.gain_figures(600e6, 642e6, 558e6, 480e6, 708e6)
