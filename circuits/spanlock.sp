@@ -7,13 +7,13 @@
 + clk_out div lead wide lead2 wide2 iring
 
 * bias
-xbias vdd vss bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf bias
+xbias vdd vss bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 
 * reference
 xref vdd vss ref ref_p ref_n ref_buffer
 
 * main detector and pulse generator
-xpfd vdd vss ref_p div rst_main up dn upb dnb lead wide pfd
+xpfd vdd vss ref_p div rst_main ib_pfd up dn upb dnb lead wide pfd
 xpgen vdd vss up dn code2 code1 code0 ib_pgen su sd sub sdb pulse_gen
 
 * integrating ring and delay line
@@ -23,7 +23,7 @@ xvcdl vdd vss ib_vcdl trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 su sd iring delayed vcdl
 
 * second detector, filters, V-to-I
-xpfd2 vdd vss delayed ref_n rst_pfd2 up2 dn2 up2b dn2b lead2 wide2 pfd
+xpfd2 vdd vss delayed ref_n rst_pfd2 ib_pfd up2 dn2 up2b dn2b lead2 wide2 pfd wide_ns=5
 xfilt_p vdd vss up2 vf_p ripple_filter
 xfilt_n vdd vss dn2 vf_n ripple_filter
 xv2i vdd vss ib_v2i vf_p vf_n
