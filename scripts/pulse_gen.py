@@ -29,6 +29,8 @@ FIT = (0.19 * NS, 1.01 * NS)
 FIT_OUT_MAX = 5.5 * NS
 RESET = [1, 2, 3]
 LONG = 15
+CAPPED = [15, 17]
+CAP_MARGIN = 0.3 * NS
 AFTER_LONG = [16, 18]
 LINEAR_TOLERANCE = 0.05
 MARGIN = 0.5e-9
@@ -66,14 +68,14 @@ def pulse_widths(time, value, level, periods=None):
     return pulse_edges(time, value, level)[1]
 
 
-def fit_line(inputs, outputs):
+def fit_line(inputs, outputs, cap=np.inf):
     """Slope and offset of output against input over the fit range.
 
-    Outputs above FIT_OUT_MAX are left out, so the window does not bend the
-    fit at the highest codes.
+    Outputs above FIT_OUT_MAX or within CAP_MARGIN of the window's cap are
+    left out, so the window does not bend the fit at the highest codes.
     """
     inputs, outputs = np.asarray(inputs), np.asarray(outputs)
-    chosen = (inputs >= FIT[0]) & (inputs <= FIT[1]) & (outputs <= FIT_OUT_MAX)
+    chosen = (inputs >= FIT[0]) & (inputs <= FIT[1]) & (outputs <= min(FIT_OUT_MAX, cap - CAP_MARGIN))
     if chosen.sum() < 3:
         raise MeasureError("fewer than three inputs in the fit range")
     slope, offset = np.polyfit(inputs[chosen], outputs[chosen], 1)
@@ -99,7 +101,8 @@ def linear_range(inputs, outputs, slope, offset):
 def channel_figures(inp_start, inp_width, out_start, out_width):
     """Fit, linear range and end time of one channel."""
     sweep = list(SWEEP)
-    slope, offset = fit_line(inp_width[sweep], out_width[sweep])
+    cap = np.max(out_width[CAPPED])
+    slope, offset = fit_line(inp_width[sweep], out_width[sweep], cap)
     linear = linear_range(inp_width[sweep], out_width[sweep], slope, offset)
     end = np.max(out_start + out_width - inp_start)
     return slope, offset, linear, end

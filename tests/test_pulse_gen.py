@@ -187,3 +187,12 @@ def test_a_code_that_cannot_be_measured_fails_the_run(monkeypatch, capsys):
     assert "code0_ks = " in captured.out
     assert "code1_ks" not in captured.out
     assert "code 1 failed" in captured.err
+
+
+def test_a_low_window_does_not_bend_the_fit(monkeypatch):
+    # the window caps at 4 ns, below FIT_OUT_MAX: 0.8 and 1 ns inputs are capped
+    monkeypatch.setattr(sys.modules[__name__], "CAP", 4e-9)
+    figures = pg.code_figures(waves(), VDD)
+    assert figures["ks"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["offset_up_ps"] == pytest.approx(100, abs=2)
+    assert figures["end_ns"] == pytest.approx(4.2, abs=0.01)
