@@ -38,8 +38,8 @@ Cwire8 dn vss 1f $ wire
 Cwire26 dn_mid vss 1f $ wire
 
 * reset path
-* delay is pulled down by a copy of the bias line's current, so most of the
-* reset width is C V / I and follows neither the transistor nor the rppd corner.
+* delay is pulled down by copies of the bias line's current, so much of the
+* reset width is C V / I and follows the bias rather than the gates.
 * The outputs are gated by clear, so the flops' own reset is not in the width,
 * and the flops are cleared two gates later by clear_arm.
 XMp7 both_s1 upb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, one small gate load
@@ -49,7 +49,7 @@ XMn12 both dnb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMp28 vbn vbp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1:1 with the bias diode, 10 uA
 XMn44 vbn vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ diode for the starved pull-down
 XMcvbp vdd vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF on the shared line
-XMcvbn vss vbn vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF, holds vbn against the switch's kick
+XMcvbn vss vbn vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 200 fF, holds vbn against the switch's kick, never a diode
 XMp26 delay both vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restores delay between resets
 XMn42 delay both delay_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, well above the starved current
 XMn45 delay_s vbn vss vss sg13_lv_nmos w=1u l=0.5u m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 8x the diode, sets the reset width

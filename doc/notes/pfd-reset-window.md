@@ -12,7 +12,7 @@ We tried five ways around it in a copy of the detector, with five instances in o
 | `clear` squared by two inverters before the output stage, no RC | 104 to 118 | 196 to 221 | the gate part alone leaves no room for an RC at slow, and it costs 9 devices |
 | reset taken from the outputs (NAND), with a pmos fighting the RC node so that the RC is slower with stronger transistors | 549 to 560 | 673 to 693 | the fight compensates well (ratio 1.26), but the gate part with the output rise in the loop is 137 to 147 ps at fast and 246 to 267 ps at slow before any RC |
 
-A delay that tracks neither the gate corner nor the rppd corner is needed, and the detector now has one. The bias block gives a 10 µA line (`ib_pfd`, a pmos diode in the bias so that both detectors can share it), and each detector copies it into an nmos diode and pulls a node (`delay`) down with 13 times that current once both flops are set. An inverter on `delay` gives `clear`, which gates the outputs low (NOR with the flop node), and `clear_arm`, two gates later, empties the arm nodes. The flops' own reset is thus out of the timed path. The ramp of `delay` is C V / I with a gate capacitance, so its spread is the bias current's, about 1.3 between slow and fast, against 1.85 for gates.
+A delay that tracks neither the gate corner nor the rppd corner is needed, and the detector now has one. The bias block gives a 10 µA line (`ib_pfd`, a pmos diode in the bias so that both detectors can share it), and each detector copies it into an nmos diode and pulls a node (`delay`) down with 8 times that current once both flops are set. An inverter on `delay` gives `clear`, which gates the outputs low (NOR with the flop node), and `clear_arm`, two gates later, empties the arm nodes. The flops' own reset is thus out of the timed path. The ramp of `delay` is C V / I with a gate capacitance, so its spread is the bias current's, about 1.3 between slow and fast, against 1.85 for gates.
 
 Three things went wrong on the way (pfd bench by hand at slow and fast, schematic):
 
@@ -22,20 +22,19 @@ Three things went wrong on the way (pfd bench by hand at slow and fast, schemati
 | current source next to `both`, below the switches | | 872 at tt | its source starts low after every reset, so it is weakly on until the switches have pulled it up |
 | starved pull-down, one inverter to `clear`, `clear` on arms and outputs | 196 to 208 | 318 to 340 | the gate part (the inverter on a slow ramp into 30 fF and the output fall) was 89 ps at fast and 204 ps at slow |
 
-Moving the arm reset to `clear_arm`, doubling the inverter on `delay` and the output pull-downs, and halving the output pull-ups brought the gate part down, since a slower output rise takes some gate delay out of the width. With 13 copies of the line current the width is 162 to 171 ps at fast and 221 to 237 ps at slow.
+Moving the arm reset to `clear_arm`, doubling the inverter on `delay` and the output pull-downs, and halving the output pull-ups brought the gate part down, since a slower output rise takes some gate delay out of the width.
 
-## Crossings still miss
+## Slow and cold
 
-The same bench at the crossings (pfd bench by hand with `ncycles=2`, schematic) shows that the starved ramp is not flat in temperature. The main detector's width is the narrower pulse at dt of +1 and -1 ns and both pulses at 0. PFD2 drives the ripple filters and is listed for reference.
+The first crossing runs gave 326 to 337 ps at slow and cold and 141 to 155 ps at fast and hot at 1.14 V. The decoupling device on `vbn` had been drawn with its drain on `vbn`, so it was a second, long diode beside the real one. An operating-point deck of the bias block, the copy and the pull-down (by hand, schematic) showed that it took a share of the line that depends on the corner: the pull-down carried 53 µA at tt and only 32 µA at slow and cold, against 126 and 113 µA without it. With the device turned into a capacitor (drain and source on vss) and 8 copies in place of 13, the spread between those two crossings fell from 196 to 103 ps. Before that was found, a 6 µm switch (440 to 453 ps at slow and cold) and a 3 µm pmos pair for `both` (267 to 279 ps at slow and cold, 100 to 113 ps at fast and hot) were tried and put back.
 
 | run | main detector (ps) | PFD2 (ps) | UP minus DN at +50 / -50 ps |
 |---|---|---|---|
-| tt | 192 to 205 | 218 to 230 | +51 / -55 |
-| slow | 221 to 237 | 257 to 271 | +51 / -56 |
-| fast | 162 to 171 | 181 to 186 | +50 / -55 |
-| slow and cold | 326 to 337 | 355 to 367 | +49 / -54 |
-| fast and hot at 1.14 V | 141 to 155 | 165 to 173 | +52 / -57 |
-| slow transistors, fast passives | 196 to 211 | 232 to 246 | +51 / -57 |
-| fast transistors, slow passives | 185 to 194 | 203 to 208 | +50 / -54 |
+| slow | 217 to 233 | 254 to 266 | +52 / -56 |
+| fast | 162 to 173 | 182 to 187 | +50 / -55 |
+| slow and cold | 247 to 258 | 282 to 292 | +51 / -54 |
+| fast and hot at 1.14 V | 155 to 170 | 176 to 187 | +51 / -57 |
+| slow transistors, fast passives | 194 to 211 | 231 to 244 | +52 / -56 |
+| fast transistors, slow passives | 187 to 197 | 205 to 210 | +50 / -54 |
 
-At slow and cold the ramp of `delay` from 90 % to half supply takes 104 ps against 49 ps at slow, and the inverter on `delay` takes 140 ps against 96 ps, so cold adds about 100 ps that the corners did not show. The bias line sits at 0.49 V there (0.59 V at tt) and `vbn` at 0.45 V (0.39 V at tt). A switch of 6 µm in place of 2 µm made slow and cold worse (440 to 453 ps), so the switch does not limit the current. The bias line is not the cause either. A separate operating-point deck with the bias block, the copy and the 13x pull-down gives 9.7 µA on the line and 113 µA in the pull-down at 0.3 V at slow and cold, against 9.7 and 116 µA at slow and 10.4 and 126 µA at tt (by hand, schematic). What is left is the switch's gate, `both`, which comes from the series pmos pair of 1 µm. With 3 µm in that pair, slow and cold fell to 267 to 279 ps (run at -39.9 C, because the operating point at -40 C did not converge with that pair) and fast and hot at 1.14 V to 100 to 113 ps, so the spread between the two crossings only went from 196 to 179 ps against a window of 100 ps, and the pair was put back. The start of the ramp waits for `both` to lift the switch's gate well above its threshold, which is slow at low supply and cold and is a gate delay of its own. A pull-down whose start does not wait on a threshold, for example a switch driven to the rail before the current source is enabled, is the next thing to try. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
+These are pfd bench runs by hand with `ncycles=2`, schematic. The main detector's width is the narrower pulse at dt of +1 and -1 ns and both pulses at 0, and PFD2 drives the ripple filters. Slow and cold still ends 8 ps over 250 ps on its widest case, and the 103 ps spread leaves no room in a 100 ps window, so a change of the copy count only moves the miss to fast and hot (9 copies would put it near 140 ps). PFD2's heavier load adds 20 to 35 ps, which puts it over 250 ps at slow and at slow and cold. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
