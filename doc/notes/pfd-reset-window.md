@@ -30,6 +30,7 @@ The first crossing runs gave 326 to 337 ps at slow and cold and 141 to 155 ps at
 
 | run | main detector (ps) | PFD2 (ps) | UP minus DN at +50 / -50 ps |
 |---|---|---|---|
+| tt | 187 to 199 | 214 to 224 | +51 / -55 |
 | slow | 217 to 233 | 254 to 266 | +52 / -56 |
 | fast | 162 to 173 | 182 to 187 | +50 / -55 |
 | slow and cold | 247 to 258 | 282 to 292 | +51 / -54 |
@@ -37,4 +38,4 @@ The first crossing runs gave 326 to 337 ps at slow and cold and 141 to 155 ps at
 | slow transistors, fast passives | 194 to 211 | 231 to 244 | +52 / -56 |
 | fast transistors, slow passives | 187 to 197 | 205 to 210 | +50 / -54 |
 
-These are pfd bench runs by hand with `ncycles=2`, schematic. The main detector's width is the narrower pulse at dt of +1 and -1 ns and both pulses at 0, and PFD2 drives the ripple filters. Slow and cold still ends 8 ps over 250 ps on its widest case, and the 103 ps spread leaves no room in a 100 ps window, so a change of the copy count only moves the miss to fast and hot (9 copies would put it near 140 ps). PFD2's heavier load adds 20 to 35 ps, which puts it over 250 ps at slow and at slow and cold. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
+These are pfd bench runs by hand, schematic, with `ncycles=2` except at tt. The main detector's width is the narrower pulse at dt of +1 and -1 ns and both pulses at 0, and PFD2 drives the ripple filters. Slow and cold still ends 8 ps over 250 ps on its widest case, and the 103 ps spread leaves no room in a 100 ps window, so a change of the copy count only moves the miss to fast and hot (9 copies would put it near 140 ps). PFD2's heavier load adds 20 to 35 ps, which puts it over 250 ps at slow and at slow and cold. No dead zone shows anywhere, and the offset of 2 to 3 ps towards DN is as before.
