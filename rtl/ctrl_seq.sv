@@ -749,18 +749,20 @@ module ctrl_seq #(
         end
     end
 
-    // main PFD reset, ratio and divider step change on the falling edge,
-    // half a period away from the divider edges
+    // main PFD reset and ratio change on the falling edge, half a period away
+    // from the divider edges
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst_main <= 1'b1;
             ratio <= 4'd12;
-            step <= 1'b0;
         end else begin
             rst_main <= rst_main_request;
             ratio <= ratio_next;
-            step <= step_request;
         end
     end
+
+    // The divider samples step on its own falling edge, which lies near the
+    // reference's falling edge in lock, so step changes on the rising edge.
+    assign step = step_request;
 
 endmodule
