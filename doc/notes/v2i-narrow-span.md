@@ -28,3 +28,14 @@ The final block, with the floor units widened to 2 µm, gave these figures on th
 | main ring drift, -40 to 125 C | +1.5 % | +0.3 % | +4.5 % |
 | DAC worst DNL | 0.28 LSB | 0.16 LSB | 0.51 LSB |
 | CPU of the bench | 695 s | 382 s | 723 s |
+
+At the four crossings the same gain and centering points were run by hand on the osc deck through the bench's own functions, at the bands nearest 600 and 300 MHz, without the tuning sweep and the drift (schematic). "Reach" is what codes 0 and 2047 give at zero PFD2 offset.
+
+| crossing | K_t/f_out N = 12 (%/ns), against tt | K_t/f_out N = 6, against tt | centering span N = 12 | reach N = 12, N = 6 (MHz) |
+|---|---|---|---|---|
+| ss 1.14 V -40 C, wcs | 0.142, -18.8 % | 0.153, -13.1 % | -29.5/+23.9 % | 420 to 737, 215 to 393 |
+| ff 1.14 V 125 C, bcs | 0.192, +9.8 % | 0.192, +9.2 % | -26.9/+21.3 % | 444 to 737, 246 to 409 |
+| ss 1.14 V 125 C, bcs | 0.154, -11.8 % | 0.156, -11.6 % | -25.5/+18.2 % | 452 to 717, 231 to 370 |
+| ff 1.26 V -40 C, wcs | 0.177, +1.3 % | 0.151, -14.4 % | -30.4/+26.6 % | 404 to 734, 210 to 386 |
+
+Every corner and crossing stays within ±20 % of tt, but ss at -40 C is only 1.2 % inside at N = 12. The least centering span is +18.2 %, with ss transistors and bcs passives.
