@@ -18,4 +18,4 @@ Second, the reference was a plain diode. Its drain sat at its own gate voltage, 
 
 Margins are vds less the model's vdsat, from the v2i headroom deck by hand on the schematic. The units are in weak inversion, where 136 mV is still four times kT/q at 125 C. The floor units are in moderate inversion and fall up to 41 mV into triode when hot, which costs a few percent of floor current and is part of what the bias mix was set against.
 
-The steering made the DAC sweep of the v2i deck slow to converge, because every code moves unit drains by about 0.6 V on nanoamperes. The deck now allows 400 iterations a step and uses KLU, which took the 2048-code sweep from over 7 minutes to about 4.5 at tt.
+The steering made the DAC sweep of the v2i deck slow to converge, because every code moves unit drains by about 0.6 V on nanoamperes. The deck now allows 400 iterations a step and uses KLU, which took the 2048-code sweep from 7.4 minutes to about 5 at tt.
