@@ -266,7 +266,8 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("vcdl", mark)
 
     # detectors, divider step and pulse generator
-    pfd = bench("pfd", "benches/pfd.sp")
+    # two cycles give every figure the parameters take, at a sixth of the full bench
+    pfd = bench("pfd", "benches/pfd.sp", ncycles=2)
     result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd") * 1e-3
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd") * 1e-3
