@@ -9,10 +9,10 @@ Times are in ns, frequencies in MHz, shares and fractions bare.
 |---|---|---|
 | f_ref_mhz | reference frequency | the specification |
 | vdd | supply | corner header |
-| ref_p_delay_ns, ref_n_delay_ns | reference buffer delays | pfd: ref_p_ps, ref_n_ps |
-| pfd_reset_ns | detector reset pulse | pfd: reset_ps |
+| ref_p_delay_ns, ref_n_delay_ns | reference buffer delays | pfd_params: ref_p_ps, ref_n_ps |
+| pfd_reset_ns | detector reset pulse | pfd_params: reset_ps |
 | pfd_wide_ns | threshold of the main PFD's wide | the architecture (0.5 ns) |
-| pfd2_wide_ns | threshold of PFD2's wide2 | pfd: wide2_ps |
+| pfd2_wide_ns | threshold of PFD2's wide2 | pfd_params: wide_pfd2_ns |
 | divider_step_ns | output delay while step is high | divider: mean of step_rise_ps and step_fall_ps |
 | pgen_ks_up_cC, pgen_ks_dn_cC | width gain k_s of each channel at code C (0 to 7) | pulse_gen: codeC_ks_up, codeC_ks_dn |
 | pgen_offset_up_ns_cC, pgen_offset_dn_ns_cC | offset of each channel at code C | pulse_gen: codeC_offset_up_ps, codeC_offset_dn_ps |
@@ -52,7 +52,6 @@ KT_SWING = 0.05
 MID = 0.012
 
 # figure names of the block benches
-WIDE2_FIGURE = "wide2_ps"
 STEP_FIGURES = ("step_rise_ps", "step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
 PGEN_SPLIT = ("0,1,2,3", "4,5,6,7")
@@ -266,12 +265,13 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("vcdl", mark)
 
     # detectors, divider step and pulse generator
-    # two cycles give every figure the parameters take, at a sixth of the full bench
-    pfd = bench("pfd", "benches/pfd.sp", ncycles=2)
-    result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd") * 1e-3
-    result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd") * 1e-3
-    result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd") * 1e-3
-    result["pfd2_wide_ns"] = need(pfd, WIDE2_FIGURE, "pfd") * 1e-3
+    pfd = bench("pfd", "benches/pfd_params.sp")
+    if need(pfd, "ok", "pfd_params") != 1:
+        raise ParamsError("pfd_params bench: a measure failed, see its log")
+    result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd_params") * 1e-3
+    result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
+    result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
+    result["pfd2_wide_ns"] = need(pfd, "wide_pfd2_ns", "pfd_params")
     result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp"))
     mark = spent("pfd and divider", mark)
     result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
