@@ -13,7 +13,7 @@ Times are in ns, frequencies in MHz, shares and fractions bare.
 | pfd_reset_ns | detector reset pulse | pfd_params: reset_ps |
 | pfd_wide_ns | threshold of the main PFD's wide | the architecture (0.5 ns) |
 | pfd2_wide_ns | threshold of PFD2's wide2 | pfd_params: wide_pfd2_ns |
-| divider_step_ns | output delay while step is high | divider: mean of step_rise_ps and step_fall_ps |
+| divider_step_ns | output delay while step is high | divider: mean of phase_step_rise_ps and phase_step_fall_ps |
 | pgen_ks_up_cC, pgen_ks_dn_cC | width gain k_s of each channel at code C (0 to 7) | pulse_gen: codeC_ks_up, codeC_ks_dn |
 | pgen_offset_up_ns_cC, pgen_offset_dn_ns_cC | offset of each channel at code C | pulse_gen: codeC_offset_up_ps, codeC_offset_dn_ps |
 | pgen_end_ns | latest end of an output pulse after its leading edge | pulse_gen: end_max_ns |
@@ -52,7 +52,7 @@ KT_SWING = 0.05
 MID = 0.012
 
 # figure names of the block benches
-STEP_FIGURES = ("step_rise_ps", "step_fall_ps")
+STEP_FIGURES = ("phase_step_rise_ps", "phase_step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
 PGEN_SPLIT = ("0,1,2,3", "4,5,6,7")
 

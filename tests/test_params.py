@@ -85,9 +85,9 @@ def test_pulse_table_names_a_missing_figure():
 
 
 def test_step_delay():
-    assert params.step_delay({"step_rise_ps": 240.0, "step_fall_ps": 280.0}) == pytest.approx(0.26)
+    assert params.step_delay({"phase_step_rise_ps": 240.0, "phase_step_fall_ps": 280.0}) == pytest.approx(0.26)
     with pytest.raises(params.ParamsError, match="step_fall_ps"):
-        params.step_delay({"step_rise_ps": 240.0})
+        params.step_delay({"phase_step_rise_ps": 240.0})
 
 
 def test_bench_figures():
