@@ -202,6 +202,13 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
     lock_runner = trim_fit.Runner(rundir / "trim_lock", header, cells,
                                   bench=trim_fit.LOCK_BENCH, params=dict(code=code))
     lock = trim_fit.fit_lock(lock_runner, F_REF, fit, log=log)
+
+    # convergence of the time step: the lock-state preset again at half the step
+    fine_run = dict(trim_fit.CHECK_RUN, steps=2 * trim_fit.STEPS)
+    cycles = fine_run["skip"] + fine_run["cycles"] + 8
+    levels = trim_fit.fine_waveforms(lock["fine"], trim_fit.sigma_delta_bits(lock["frac"], cycles))
+    f_fine_step = lock_runner.frequency(fit["trim"], lock["fine"], fine_run, F_REF, dither=levels)
+    step_check_ppm = trim_fit.ppm(f_fine_step, F_REF) - lock["lock_error_ppm"]
     best = band
     band += band_offset
     figures = {
@@ -209,6 +216,7 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
         "quiet_fine": fit["fine"], "quiet_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
         "preset_lock_shift_ppm": lock["lock_shift_ppm"], "preset_lock_error_ppm": lock["lock_error_ppm"],
+        "preset_step_check_ppm": step_check_ppm,
         "trim_fit_runs": fit["runs"], "trim_lock_runs": lock["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
         "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
@@ -287,6 +295,7 @@ def loop_params(presets, div_latency_cycles, f_out, shift=0.0, run_time=RUN_TIME
         "t_main": f"{T_RUN + 1.5 * T_REF:.4g}",
         "t_pfd2": f"{T_RUN + 1.25 * T_REF:.4g}",
         "tstop": f"{T_RUN + run_time:.6g}",
+        "tstep": f"{T_REF / trim_fit.STEPS:.4g}",
     })
     return params
 

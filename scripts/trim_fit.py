@@ -25,11 +25,13 @@ FINE_CODES = 64
 FINE_BITS = 6
 REF_PERIOD = 20e-9
 
-# The coarse search only has to land within a coarse step, so it runs at a
-# quarter of the time resolution. Fine search and check use 400 steps a cycle.
-COARSE_RUN = dict(steps=100, skip=2, cycles=6)
-FINE_RUN = dict(steps=400, skip=2, cycles=10)
-CHECK_RUN = dict(steps=400, skip=3, cycles=30)
+# Fine search and check run at the lock run's own time step (STEPS a ring
+# cycle, 100 ps), because the ring's frequency moves with the step. The coarse
+# search only has to land within a coarse step, so it runs at half of that.
+STEPS = 200
+COARSE_RUN = dict(steps=STEPS // 2, skip=2, cycles=6)
+FINE_RUN = dict(steps=STEPS, skip=2, cycles=10)
+CHECK_RUN = dict(steps=STEPS, skip=3, cycles=30)
 
 # Switch charge makes a dithered code run a little slow, worst where many fine
 # bits toggle on a carry. A check outside this window gets one corrected run.
