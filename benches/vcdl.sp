@@ -5,33 +5,39 @@
 .param trim=128 fine=32
 .param steps=400 expect=20n
 .param trun=5n
-.param code=7 gear=0 hold=0
+.param code=0 gear=0 hold=0
 * Detector pulses as in lock: both end together, the leading one is longer by
-* the phase error. The reset-width pair alone is the reference. At code 7 the
-* present generator passes the error one for one, so the net steering pulses
-* are about 1 ns and 5 ns, and the long pair keeps su or sd high for about
-* 6.7 ns on one edge in transit. The long-short difference spans about two stage
+* the phase error. The reset-width pair alone is the reference. The generator
+* amplifies the error by k_s, so at code 0 the net steering pulses are about
+* 1 ns and 4.6 ns, and the long pair's leading output ends about 0.4 ns inside
+* the generator's window at tt. A 5 ns net would need the lead output within
+* the last 0.2 ns of the window. The long-short difference spans about two stage
 * delays, which averages over where the edge sits.
-.param w_min=0.2n e_short=1n e_long=5n
-* Each steering pair is centred on the middle of its edge's transit. It starts
-* when the detector pulses end and lasts about (code+1)/8 of them plus the
-* generator's own offset. With in_lock=1 each pair starts instead half a period
-* after its edge entered, where the reference's rising edge falls in lock.
-.param pgen_offset=1.9n pgen_delay=0.17n in_lock=0
+.param w_min=0.2n e_short=0.26n e_long=1.2n
+* Each steering pair starts with the leading detector pulse and is centred on
+* the middle of its edge's transit. With in_lock=1 each pair starts instead half
+* a period after its edge entered, where the reference's rising edge falls in
+* lock. Gain and offset are the generator's tt figures, used only for placing.
+.param pgen_delay=0.17n in_lock=0
+.param k_s={code<0.5?3.87:code<1.5?4.34:code<2.5?4.86:code<3.5?5.45:code<4.5?6.14:code<5.5?6.95:code<6.5?7.86:8.82}
+.param pgen_offset={0.343n+0.036n*code}
 .param edge=100p
 
 .param tstep={expect/steps}
 .param tstop={trun+22*expect}
 .param c2={floor(code/4)} c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
-.param k_s={(code+1)/8}
 
 * ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
 .param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
-.param q_ref={trun+e_ref*expect-(1-in_lock)*(k_s*w_min+pgen_offset)/2-in_lock*pgen_delay}
-.param q_us={trun+e_us*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
-.param q_ul={trun+e_ul*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
-.param q_ds={trun+e_ds*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-in_lock*pgen_delay}
-.param q_dl={trun+e_dl*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-in_lock*pgen_delay}
+* leading edge of each pair's detector pulses
+.param s_ref={trun+e_ref*expect-(1-in_lock)*(k_s*w_min+pgen_offset)/2-pgen_delay}
+.param s_us={trun+e_us*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-pgen_delay}
+.param s_ul={trun+e_ul*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-pgen_delay}
+.param s_ds={trun+e_ds*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-pgen_delay}
+.param s_dl={trun+e_dl*expect-(1-in_lock)*(k_s*(w_min+e_long)+pgen_offset)/2-pgen_delay}
+* common end of each pair
+.param q_ref={s_ref+w_min} q_us={s_us+w_min+e_short} q_ul={s_ul+w_min+e_long}
+.param q_ds={s_ds+w_min+e_short} q_dl={s_dl+w_min+e_long}
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -132,7 +138,7 @@ Cpfd out 0 3f
 
 .csparam trun={trun} expect={expect} vdd={vdd} code={code} k_s={k_s}
 .csparam e_ref={e_ref} e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl}
-.csparam q_ref={q_ref} q_us={q_us} q_ul={q_ul} q_ds={q_ds} q_dl={q_dl} e_short={e_short} e_long={e_long}
+.csparam s_ref={s_ref} s_us={s_us} s_ul={s_ul} s_ds={s_ds} s_dl={s_dl} e_short={e_short} e_long={e_long}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
@@ -161,11 +167,11 @@ let delay = vector(22)
 let width = vector(22)
 let lag = vector(22)
 let pulse_at = vector(22)
-let pulse_at[e_ref] = q_ref
-let pulse_at[e_us] = q_us
-let pulse_at[e_ul] = q_ul
-let pulse_at[e_ds] = q_ds
-let pulse_at[e_dl] = q_dl
+let pulse_at[e_ref] = s_ref
+let pulse_at[e_us] = s_us
+let pulse_at[e_ul] = s_ul
+let pulse_at[e_ds] = s_ds
+let pulse_at[e_dl] = s_dl
 foreach k 5 $&e_ref $&e_us $&e_ul $&e_ds $&e_dl
   let tin = edges[$k]
   let tfrom = tin + 0.5*t_ring
@@ -256,7 +262,7 @@ let net_long_ns = (net_ul + net_dl)*0.5e9
 let su_long_ns = width[e_ul]*1e9
 let sd_long_ns = width[e_dl]*1e9
 
-* pulse generator slope against (code+1)/8, for the record
+* pulse generator slope against its tt gain, for the record
 let gain_su = step_up/(k_s*(e_long - e_short))
 let gain_sd = step_dn/(k_s*(e_long - e_short))
 

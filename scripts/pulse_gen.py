@@ -14,6 +14,7 @@ from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pulse_gen.sp"
+SHORT_DECK = ROOT / "benches" / "pulse_gen_short.sp"
 SIGNALS = ["v(up)", "v(dn)", "v(su)", "v(sd)", "v(sub)", "v(sdb)"]
 
 # Train of the deck: one input a reference period, the 20 ns input takes two
@@ -34,6 +35,12 @@ CAP_MARGIN = 0.3 * NS
 AFTER_LONG = [16, 18]
 LINEAR_TOLERANCE = 0.05
 MARGIN = 0.5e-9
+
+# Short train: four inputs a code over codes 0 to 7, then one long input
+SHORT_TOPS = (1.0, 1.0, 0.94, 0.83, 0.73, 0.64, 0.565, 0.5)
+SHORT_WIDTHS = [[round(0.2 + (top - 0.2) * i / 3, 3) * NS for i in range(4)] for top in SHORT_TOPS]
+SHORT_LONG = 3 * NS
+SHORT_SLOTS = 4 * len(SHORT_TOPS) + 1
 
 
 def slot_windows():
@@ -59,6 +66,56 @@ def pulse_edges(time, value, level, windows=None):
         starts.append(inside[0])
         widths.append(after[0] - inside[0])
     return np.array(starts), np.array(widths)
+
+
+def short_windows():
+    starts = [T0 + s * TREF - 1e-9 for s in range(SHORT_SLOTS)]
+    return list(zip(starts, starts[1:] + [starts[-1] + TREF]))
+
+
+def short_figures(wave, vdd):
+    """Gain and offset of each channel at every code, and the latest end, from the short train."""
+    half = vdd / 2
+    time = wave["time"]
+    windows = short_windows()
+    expected = np.array([w for widths in SHORT_WIDTHS for w in widths] + [SHORT_LONG])
+    edges = {}
+    for name in ("v(up)", "v(dn)"):
+        start, width = pulse_edges(time, wave[name], half, windows)
+        if np.any(np.abs(width / expected - 1) > 0.05):
+            raise MeasureError(f"{name} pulses do not follow the short train")
+        edges[name] = (start, width)
+    for name in ("v(su)", "v(sd)"):
+        edges[name] = pulse_edges(time, wave[name], half, windows)
+
+    result = {}
+    ends = []
+    for side, inp, out in (("up", "v(up)", "v(su)"), ("dn", "v(dn)", "v(sd)")):
+        (in_start, in_width), (out_start, out_width) = edges[inp], edges[out]
+        cap = out_width[-1]
+        ends.append(out_start[-1] + out_width[-1] - in_start[-1])
+        for code in range(len(SHORT_TOPS)):
+            group = slice(4 * code, 4 * code + 4)
+            slope, offset = fit_line(in_width[group], out_width[group], cap)
+            result[f"code{code}_ks_{side}"] = slope
+            result[f"code{code}_offset_{side}_ps"] = 1e12 * offset
+    for code in range(len(SHORT_TOPS)):
+        result[f"code{code}_ks"] = (result[f"code{code}_ks_up"] + result[f"code{code}_ks_dn"]) / 2
+    result["end_max_ns"] = 1e9 * max(ends)
+    return result
+
+
+def run_short(args):
+    rundir = Path(args.dir) / "short"
+    if args.corner:
+        header = sim.hand_header(args.corner, args.vdd, args.temp, args.res, args.cap)
+        sim.prepare(rundir, header, sim.hand_cells())
+    else:
+        sim.prepare(rundir)
+    deck = sim.write_deck(rundir, SHORT_DECK.name, SHORT_DECK.read_text(), {})
+    sim.run(rundir, deck)
+    wave = read_wrdata(rundir / "pulse_gen.dat", SIGNALS[:4])
+    return short_figures(wave, sim.corner_vdd(rundir))
 
 
 def pulse_widths(time, value, level, periods=None):
@@ -219,7 +276,20 @@ def main(argv=None):
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7")
     parser.add_argument("--jobs", type=int, default=2, help="decks run at the same time")
     parser.add_argument("--dir", default="build/hand/pulse_gen")
+    parser.add_argument("--short", action="store_true",
+                        help="every code in one short run: gains, offsets and the latest end only")
     args = parser.parse_args(argv)
+
+    if args.short:
+        try:
+            figures = run_short(args)
+        except (MeasureError, sim.SimError) as error:
+            print(f"short run failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        return 0
 
     codes = [int(c) for c in args.codes.split(",")]
 

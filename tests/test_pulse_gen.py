@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -196,3 +197,75 @@ def test_a_low_window_does_not_bend_the_fit(monkeypatch):
     assert figures["ks"] == pytest.approx(5.0, rel=1e-3)
     assert figures["offset_up_ps"] == pytest.approx(100, abs=2)
     assert figures["end_ns"] == pytest.approx(4.2, abs=0.01)
+
+
+# short train: every code in one run
+
+SHORT_GAINS = (3.9, 4.3, 4.9, 5.5, 6.1, 7.0, 7.9, 8.8)
+
+
+def short_waves(gains_up=SHORT_GAINS, gains_dn=SHORT_GAINS, offset_up=350e-12, offset_dn=350e-12, cap=CAP):
+    """Ideal amplifier on the short train, gain by code, capped, starting DELAY after the input."""
+    starts = [pg.T0 + s * pg.TREF - EDGE / 2 for s in range(pg.SHORT_SLOTS)]
+    time = np.arange(0, starts[-1] + pg.TREF, STEP)
+    widths = [w for group in pg.SHORT_WIDTHS for w in group] + [pg.SHORT_LONG]
+    wave = {"time": time}
+    for name, out, gains, offset in (("v(up)", "v(su)", gains_up, offset_up),
+                                     ("v(dn)", "v(sd)", gains_dn, offset_dn)):
+        wave[name] = pulse_train(time, starts, widths)
+        codes = [s // 4 for s in range(pg.SHORT_SLOTS - 1)] + [len(gains) - 1]
+        out_widths = [min(gains[c] * w + offset, cap) for c, w in zip(codes, widths)]
+        wave[out] = pulse_train(time, [s + DELAY for s in starts], out_widths)
+    return wave
+
+
+def test_short_known_answer():
+    figures = pg.short_figures(short_waves(), VDD)
+    for code, gain in enumerate(SHORT_GAINS):
+        assert figures[f"code{code}_ks_up"] == pytest.approx(gain, rel=1e-3)
+        assert figures[f"code{code}_ks_dn"] == pytest.approx(gain, rel=1e-3)
+        assert figures[f"code{code}_offset_up_ps"] == pytest.approx(350, abs=3)
+        assert figures[f"code{code}_offset_dn_ps"] == pytest.approx(350, abs=3)
+    assert figures["end_max_ns"] == pytest.approx((DELAY + CAP) * 1e9, abs=0.01)
+
+
+def test_short_codes_and_channels_keep_their_place():
+    # neighbouring codes swapped on one channel, in both orders
+    swapped = tuple(SHORT_GAINS[c ^ 1] for c in range(8))
+    for up, dn in ((SHORT_GAINS, swapped), (swapped, SHORT_GAINS)):
+        figures = pg.short_figures(short_waves(gains_up=up, gains_dn=dn, offset_up=300e-12, offset_dn=500e-12), VDD)
+        for code in range(8):
+            assert figures[f"code{code}_ks_up"] == pytest.approx(up[code], rel=1e-3)
+            assert figures[f"code{code}_ks_dn"] == pytest.approx(dn[code], rel=1e-3)
+            assert figures[f"code{code}_offset_up_ps"] == pytest.approx(300, abs=3)
+            assert figures[f"code{code}_offset_dn_ps"] == pytest.approx(500, abs=3)
+
+
+def test_short_widths_match_the_deck():
+    text = pg.SHORT_DECK.read_text()
+    for code, group in enumerate(pg.SHORT_WIDTHS):
+        for i, width in enumerate(group):
+            found = re.search(rf"\bw{code}_{i}=([0-9.]+)n", text)
+            assert found, f"w{code}_{i}"
+            assert float(found.group(1)) * pg.NS == pytest.approx(width, rel=1e-6)
+    assert re.search(r"\bwlong=([0-9.]+)n", text).group(1) == f"{pg.SHORT_LONG / pg.NS:g}"
+
+
+def test_short_missing_pulse_fails():
+    wave = short_waves()
+    wave["v(sd)"][wave["time"] > pg.T0 + 20 * pg.TREF] = 0
+    with pytest.raises(MeasureError):
+        pg.short_figures(wave, VDD)
+
+
+def test_short_wrong_train_fails():
+    wave = short_waves()
+    wave["v(up)"] = wave["v(dn)"] = short_waves()["v(up)"] * 0
+    with pytest.raises(MeasureError):
+        pg.short_figures(wave, VDD)
+
+
+def test_short_all_capped_fails():
+    # a cap below every output leaves no input in the fit
+    with pytest.raises(MeasureError, match="fewer than three"):
+        pg.short_figures(short_waves(cap=0.9e-9), VDD)

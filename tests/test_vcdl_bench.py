@@ -10,11 +10,32 @@ import sim  # noqa: E402
 
 BENCH = sim.ROOT / "benches" / "vcdl.sp"
 STANDIN = sim.ROOT / "benches" / "standin"
-BLOCKS = ["bias", "pulse_gen", "int_ring", "vcdl"]
+BLOCKS = ["bias", "int_ring", "vcdl"]
+
+# Time-amplifying generator: each output starts with its input and lasts
+# k_s = 3.87 + 0.7 code times the input width, with no offset and no window.
+TIME_AMPLIFIER = """
+.subckt pulse_gen vdd vss up dn code2 code1 code0 ib su sd sub sdb
+.param cs=1p i0=100u
+bk k vss v = 3.87+0.7*((v(code2)>0.6)*4+(v(code1)>0.6)*2+(v(code0)>0.6)*1)
+cu cu vss {cs}
+bu vss cu i = (v(up)>0.6) ? {i0}*(v(k)-1) : ((v(cu)>1m) ? -{i0} : -v(cu)*1e-3)
+cd cd vss {cs}
+bd vss cd i = (v(dn)>0.6) ? {i0}*(v(k)-1) : ((v(cd)>1m) ? -{i0} : -v(cd)*1e-3)
+bsu su1 vss v = ((v(up)>0.6) || (v(cu)>1m)) ? v(vdd) : 0
+bsd sd1 vss v = ((v(dn)>0.6) || (v(cd)>1m)) ? v(vdd) : 0
+rsu su1 su 1k
+rsd sd1 sd 1k
+csu su vss 10f
+csd sd vss 10f
+bsub sub vss v = v(vdd)-v(su)
+bsdb sdb vss v = v(vdd)-v(sd)
+.ends pulse_gen
+"""
 
 
 def standin_cells(edits=()):
-    text = "\n".join((STANDIN / f"{name}.sp").read_text() for name in BLOCKS)
+    text = "\n".join((STANDIN / f"{name}.sp").read_text() for name in BLOCKS) + TIME_AMPLIFIER
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
@@ -45,10 +66,12 @@ def test_known_shares():
 
 
 def test_known_shares_at_each_width():
-    # the stand-in generator at code 7 passes the error one for one
+    # the stand-in generator at code 0 amplifies 0.26 and 1.2 ns by 3.87
     values = run_bench("widths")
-    assert values["net_short_ns"] == pytest.approx(1.0, rel=0.05)
-    assert values["net_long_ns"] == pytest.approx(5.0, rel=0.05)
+    assert values["net_short_ns"] == pytest.approx(1.006, rel=0.05)
+    assert values["net_long_ns"] == pytest.approx(4.644, rel=0.05)
+    assert values["gain_su"] == pytest.approx(1.0, rel=0.05)
+    assert values["gain_sd"] == pytest.approx(1.0, rel=0.05)
     for sign in ("up", "dn"):
         for width in ("1ns", "5ns"):
             assert values[f"r_d_{sign}_{width}"] == pytest.approx(0.5, rel=LINE_TOLERANCE)
@@ -100,7 +123,7 @@ def test_one_sided_line_share():
 
 def test_dead_pulse_generator_fails():
     with pytest.raises(sim.SimError):
-        run_bench("no_su", [("bsu su1 vss v = ((v(cu)>1m) && (v(up)<0.6)) ? v(vdd) : 0",
+        run_bench("no_su", [("bsu su1 vss v = ((v(up)>0.6) || (v(cu)>1m)) ? v(vdd) : 0",
                              "bsu su1 vss v = 0")])
 
 
