@@ -153,6 +153,11 @@ let su_ns = (su_fall - su_rise)*1e9
 let sd_ns = (sd_fall - sd_rise)*1e9
 print up_ps su_ns sd_ns
 
+* start of the steering pulses in the ring's cycle, from its rising edge
+let cycles_in = (su_rise - t_start)*f_hz
+let su_place = cycles_in - floor(cycles_in)
+print su_place
+
 * supply currents over the same cycles
 let i_ring = -1
 let i_pgen = -1

@@ -55,7 +55,6 @@ MID = 0.012
 WIDE2_FIGURE = "wide2_ps"
 STEP_FIGURES = ("step_rise_ps", "step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
-PGEN_SPLIT = ("0,1,2,3", "4,5,6,7")
 
 REQUIRED = [
     "f_ref_mhz", "vdd", "ref_p_delay_ns", "ref_n_delay_ns", "pfd_reset_ns", "pfd_wide_ns", "pfd2_wide_ns",
@@ -165,30 +164,19 @@ def bench_figures(text):
 
 
 def pulse_gen_bench(rundir, corner=None):
-    """The pulse_gen bench over every code, in two halves that run side by side.
-    The latest end is the larger of the two halves'."""
+    """The pulse_gen bench's short train, which covers every code in one run."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    runs = []
-    for half, codes in enumerate(PGEN_SPLIT):
-        command = [sys.executable, str(sim.ROOT / "scripts" / "pulse_gen.py"), "--codes", codes,
-                   "--dir", str(rundir / f"half{half}")]
-        if corner:
-            command += ["--corner", corner]
-        log = open(rundir / f"half{half}.log", "w")
-        runs.append((subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=sim.ROOT), log))
-    values = {}
-    ends = []
-    for half, (proc, log) in enumerate(runs):
-        proc.wait()
-        log.close()
-        path = rundir / f"half{half}.log"
-        if proc.returncode != 0:
-            raise ParamsError(f"pulse_gen bench failed (exit {proc.returncode}), see {path}")
-        figures = bench_figures(path.read_text(errors="replace"))
-        ends.append(need(figures, PGEN_END_FIGURE, "pulse_gen"))
-        values.update(figures)
-    values[PGEN_END_FIGURE] = max(ends)
+    command = [sys.executable, str(sim.ROOT / "scripts" / "pulse_gen.py"), "--short", "--dir", str(rundir)]
+    if corner:
+        command += ["--corner", corner]
+    path = rundir / "short.log"
+    with open(path, "w") as log:
+        code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=sim.ROOT).returncode
+    if code != 0:
+        raise ParamsError(f"pulse_gen bench failed (exit {code}), see {path}")
+    values = bench_figures(path.read_text(errors="replace"))
+    need(values, PGEN_END_FIGURE, "pulse_gen")
     return values
 
 
@@ -274,7 +262,7 @@ def measure(rundir, corner=None, log=print, keep=None):
     result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp"))
     mark = spent("pfd and divider", mark)
     result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
-    mark = spent("pulse_gen, every code", mark)
+    mark = spent("pulse_gen, short train", mark)
 
     # filter
     poles = bench("filter", "benches/filter.sp")

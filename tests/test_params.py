@@ -107,3 +107,35 @@ def test_example_has_every_key_and_its_first_line_says_what_it_is():
 def test_need_names_the_figure():
     with pytest.raises(params.ParamsError, match="vcdl bench printed no d_over_t"):
         params.need({"r_d": 0.9}, "d_over_t", "vcdl")
+
+
+class FakeRun:
+    """Stand-in for subprocess.run that writes the given text to the log and exits with the given code."""
+
+    def __init__(self, text, code=0):
+        self.text, self.code, self.command = text, code, None
+
+    def __call__(self, command, stdout, stderr, cwd):
+        self.command = command
+        stdout.write(self.text)
+        return type("Done", (), {"returncode": self.code})()
+
+
+def test_pulse_gen_bench_runs_the_short_train(tmp_path, monkeypatch):
+    text = "".join(f"{name} = {value}\n" for name, value in pulse_figures().items()) + "cpu_s = 120\n"
+    fake = FakeRun(text)
+    monkeypatch.setattr(params.subprocess, "run", fake)
+    values = params.pulse_gen_bench(tmp_path / "pg", "tt")
+    assert "--short" in fake.command and fake.command[-2:] == ["--corner", "tt"]
+    table = params.pulse_table(values)
+    assert table["pgen_ks_dn_c7"] == pytest.approx(3.4 + 5.25)
+    assert table["pgen_end_ns"] == pytest.approx(6.8)
+
+
+def test_pulse_gen_bench_failure_and_missing_end_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(params.subprocess, "run", FakeRun("code0_ks_up = 3.9\nend_max_ns = 6.3\n", code=1))
+    with pytest.raises(params.ParamsError, match="exit 1"):
+        params.pulse_gen_bench(tmp_path / "a")
+    monkeypatch.setattr(params.subprocess, "run", FakeRun("code0_ks_up = 3.9\n"))
+    with pytest.raises(params.ParamsError, match="end_max_ns"):
+        params.pulse_gen_bench(tmp_path / "b")
