@@ -19,6 +19,10 @@
 * a period after its edge entered, where the reference's rising edge falls in
 * lock. Gain and offset are the generator's tt figures, used only for placing.
 .param pgen_delay=0.17n in_lock=0
+* The generator's ramps rest at an arbitrary level after power-up, and its first
+* few short outputs came out up to 0.4 ns short. A 1 ns pair and a reset-width
+* pair before the measured edges set the rest level.
+.param warm_long=20n warm_short=40n
 .param k_s={code<0.5?3.87:code<1.5?4.34:code<2.5?4.86:code<3.5?5.45:code<4.5?6.14:code<5.5?6.95:code<6.5?7.86:8.82}
 .param pgen_offset={0.343n+0.036n*code}
 .param edge=100p
@@ -107,6 +111,8 @@ Rhold holds hold 1k
 Vrun runs 0 PULSE(0 {vdd} {trun} 100p 100p 10u 20u)
 Rrun runs run 200
 Vup ups 0 PWL(0 0
++ {warm_long} 0 {warm_long+edge} {vdd} {warm_long+1n} {vdd} {warm_long+1n+edge} 0
++ {warm_short} 0 {warm_short+edge} {vdd} {warm_short+w_min} {vdd} {warm_short+w_min+edge} 0
 + {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
 + {q_us-w_min-e_short-edge} 0 {q_us-w_min-e_short} {vdd} {q_us-edge} {vdd} {q_us} 0
 + {q_ul-w_min-e_long-edge} 0 {q_ul-w_min-e_long} {vdd} {q_ul-edge} {vdd} {q_ul} 0
@@ -114,6 +120,8 @@ Vup ups 0 PWL(0 0
 + {q_dl-w_min-edge} 0 {q_dl-w_min} {vdd} {q_dl-edge} {vdd} {q_dl} 0)
 Rup ups up 200
 Vdn dns 0 PWL(0 0
++ {warm_long} 0 {warm_long+edge} {vdd} {warm_long+1n} {vdd} {warm_long+1n+edge} 0
++ {warm_short} 0 {warm_short+edge} {vdd} {warm_short+w_min} {vdd} {warm_short+w_min+edge} 0
 + {q_ref-w_min-edge} 0 {q_ref-w_min} {vdd} {q_ref-edge} {vdd} {q_ref} 0
 + {q_us-w_min-edge} 0 {q_us-w_min} {vdd} {q_us-edge} {vdd} {q_us} 0
 + {q_ul-w_min-edge} 0 {q_ul-w_min} {vdd} {q_ul-edge} {vdd} {q_ul} 0

@@ -36,11 +36,13 @@ AFTER_LONG = [16, 18]
 LINEAR_TOLERANCE = 0.05
 MARGIN = 0.5e-9
 
-# Short train: four inputs a code over codes 0 to 7, then one long input
+# Short train: a settling input and four measured ones a code over codes 0 to 7, then one long input
 SHORT_TOPS = (1.0, 1.0, 0.94, 0.83, 0.73, 0.64, 0.565, 0.5)
 SHORT_WIDTHS = [[round(0.2 + (top - 0.2) * i / 3, 3) * NS for i in range(4)] for top in SHORT_TOPS]
+SHORT_SETTLE = 1 * NS
 SHORT_LONG = 3 * NS
-SHORT_SLOTS = 4 * len(SHORT_TOPS) + 1
+SHORT_GROUP = 5
+SHORT_SLOTS = SHORT_GROUP * len(SHORT_TOPS) + 1
 
 
 def slot_windows():
@@ -78,7 +80,7 @@ def short_figures(wave, vdd):
     half = vdd / 2
     time = wave["time"]
     windows = short_windows()
-    expected = np.array([w for widths in SHORT_WIDTHS for w in widths] + [SHORT_LONG])
+    expected = np.array([w for widths in SHORT_WIDTHS for w in [SHORT_SETTLE] + widths] + [SHORT_LONG])
     edges = {}
     for name in ("v(up)", "v(dn)"):
         start, width = pulse_edges(time, wave[name], half, windows)
@@ -95,7 +97,7 @@ def short_figures(wave, vdd):
         cap = out_width[-1]
         ends.append(out_start[-1] + out_width[-1] - in_start[-1])
         for code in range(len(SHORT_TOPS)):
-            group = slice(4 * code, 4 * code + 4)
+            group = slice(SHORT_GROUP * code + 1, SHORT_GROUP * (code + 1))
             slope, offset = fit_line(in_width[group], out_width[group], cap)
             result[f"code{code}_ks_{side}"] = slope
             result[f"code{code}_offset_{side}_ps"] = 1e12 * offset

@@ -208,12 +208,12 @@ def short_waves(gains_up=SHORT_GAINS, gains_dn=SHORT_GAINS, offset_up=350e-12, o
     """Ideal amplifier on the short train, gain by code, capped, starting DELAY after the input."""
     starts = [pg.T0 + s * pg.TREF - EDGE / 2 for s in range(pg.SHORT_SLOTS)]
     time = np.arange(0, starts[-1] + pg.TREF, STEP)
-    widths = [w for group in pg.SHORT_WIDTHS for w in group] + [pg.SHORT_LONG]
+    widths = [w for group in pg.SHORT_WIDTHS for w in [pg.SHORT_SETTLE] + group] + [pg.SHORT_LONG]
     wave = {"time": time}
     for name, out, gains, offset in (("v(up)", "v(su)", gains_up, offset_up),
                                      ("v(dn)", "v(sd)", gains_dn, offset_dn)):
         wave[name] = pulse_train(time, starts, widths)
-        codes = [s // 4 for s in range(pg.SHORT_SLOTS - 1)] + [len(gains) - 1]
+        codes = [s // pg.SHORT_GROUP for s in range(pg.SHORT_SLOTS - 1)] + [len(gains) - 1]
         out_widths = [min(gains[c] * w + offset, cap) for c, w in zip(codes, widths)]
         wave[out] = pulse_train(time, [s + DELAY for s in starts], out_widths)
     return wave
@@ -249,6 +249,7 @@ def test_short_widths_match_the_deck():
             assert found, f"w{code}_{i}"
             assert float(found.group(1)) * pg.NS == pytest.approx(width, rel=1e-6)
     assert re.search(r"\bwlong=([0-9.]+)n", text).group(1) == f"{pg.SHORT_LONG / pg.NS:g}"
+    assert re.search(r"\bwwarm=([0-9.]+)n", text).group(1) == f"{pg.SHORT_SETTLE / pg.NS:g}"
 
 
 def test_short_missing_pulse_fails():
