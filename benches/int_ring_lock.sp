@@ -7,9 +7,11 @@
 .param skip=3 cycles=30
 * expected ring period and margin, which set the run length
 .param expect=20n slack=1.5
-* The ring starts on a reference rising edge, as in the loop, two cycles after
-* the detector starts, so the pulse generator has settled into its pattern.
-.param trun=45n tref0=5n
+* The ring starts 0.4 ns after a reference rising edge, two cycles after the
+* detector starts, so the pulse generator has settled into its pattern. The
+* generator's outputs start with UP, and the delay puts them near 0.51 of the
+* ring's cycle, where the line's delay puts them in lock.
+.param trun=45.4n tref0=5n
 .param edge=100p
 
 .param tstep={period/steps}

@@ -18,3 +18,5 @@ The first short outputs after power-up came out up to 0.4 ns short (0.73 ns for 
 | net steering (ns) | 0.77, 4.77 | 0.93, 4.71 |
 
 Both are vcdl deck runs by hand at tt on trim 83, fine 11 (schematic), 127 s of CPU each. The shares agree with those of the earlier generator (`vcdl-share-split.md`) within 0.08 for r_D and 0.004 for r_I. The slow and fast corners and the in-lock placement were not run on this generator.
+
+The lock-state ring bench (`int_ring_lock.sp`) needed no new pulse timing, because its detector makes the pulses, but the steering now starts with UP instead of after it. With the ring started on a reference rising edge the steering began at 0.531 of the ring's cycle, and the ring ran at 49.9985 MHz. The ring now starts 0.4 ns later, which puts the steering at 0.516, near the 0.51 that D/T gives in lock, and the ring ran at 50.0073 MHz. Both are lock bench runs by hand at tt on trim 83, fine 11 without dither, code 0 (schematic), about 290 s of CPU each. UP was 197 ps wide, and su and sd came out 0.96 and 0.97 ns. The trim fit in the lock state (`trim_fit.py --lock-code`) was not run.
