@@ -9,7 +9,7 @@
 * Detector pulses as in lock: both end together, the leading one is longer by
 * the phase error. The reset-width pair alone is the reference. The generator
 * amplifies the error by k_s, so at code 0 the net steering pulses are about
-* 1 ns and 4.6 ns, and the long pair's leading output ends about 0.4 ns inside
+* 1 ns and 4.7 ns, and the long pair's leading output ends about 0.4 ns inside
 * the generator's window at tt. A 5 ns net would need the lead output within
 * the last 0.2 ns of the window. The long-short difference spans about two stage
 * delays, which averages over where the edge sits.
