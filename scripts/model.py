@@ -260,6 +260,12 @@ def settle_figures(times, errors, start, stop, settled=1e-6, window=WINDOW):
     return float(times[after][outside[-1]] - start), mean, swing
 
 
+# gain trim counts start from a static error under STEP_NULL_PS
+STEP_NULL_PS = 3.0
+STEP_NULL_TRY_PPM = 100.0
+STEP_NULL_RUNS = 4
+
+
 def sign_change_count(times, errors, step_time, sign):
     """Reference cycles from the first edge after step_time to the first edge
     whose phase error is against the step, once it has been with it, as the
@@ -542,15 +548,39 @@ class Bench:
         return errors - self.params["ref_p_delay_ns"] * 1e-9
 
     def gain_counts(self, ratio, code):
-        """Gain trim counts after a divider step up and back down, mean of both."""
+        """Gain trim counts after a divider step up and back down, mean of both.
+        The controller trims only once its integrator tracker has removed the
+        static error (DR-4), so the ring is first offset until the error before
+        the step is under STEP_NULL_PS, by secant steps on the ring offset."""
         preset = dict(self.presets[ratio], code=code)
-        figures, ref, div = self.run(f"pstep_n{ratio}_c{code}", preset, stop_us=4.5, pstep_at_us=2.5,
-                                     pstep_back_us=3.5)
-        for key in ("pstep_up_ns", "pstep_down_ns"):
-            if key not in figures:
-                raise ModelError(f"the step run printed no {key}")
-        times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
-        lead_errors = self.lead_error(times, errors)
+
+        def step_run(offset_ppm):
+            figures, ref, div = self.run(f"pstep_n{ratio}_c{code}", preset, stop_us=4.5, pstep_at_us=2.5,
+                                         pstep_back_us=3.5, ring_offset_ppm=offset_ppm)
+            for key in ("pstep_up_ns", "pstep_down_ns"):
+                if key not in figures:
+                    raise ModelError(f"the step run printed no {key}")
+            times, errors = errors_at_edges(ref, div, self.params["f_ref_mhz"])
+            lead_errors = self.lead_error(times, errors)
+            before = (times > 2.1e-6) & (times < figures["pstep_up_ns"] * 1e-9)
+            if np.count_nonzero(before) < 8:
+                raise ModelError("the step run has too few edges before its step")
+            return figures, times, lead_errors, float(np.mean(lead_errors[before]))
+
+        offsets = [0.0, STEP_NULL_TRY_PPM]
+        runs = [step_run(offset) for offset in offsets]
+        for _ in range(STEP_NULL_RUNS):
+            if abs(runs[-1][3]) <= STEP_NULL_PS * 1e-12:
+                break
+            slope = (runs[-1][3] - runs[-2][3]) / (offsets[-1] - offsets[-2])
+            if slope == 0:
+                raise ModelError("the ring offset does not move the static error")
+            offsets.append(offsets[-1] - runs[-1][3] / slope)
+            runs.append(step_run(offsets[-1]))
+        figures, times, lead_errors, static = runs[-1]
+        if abs(static) > STEP_NULL_PS * 1e-12:
+            raise ModelError(f"static error {static * 1e12:.1f} ps left before the gain step at N = {ratio}, "
+                             f"code {code}")
         up = trim_count(times, lead_errors, figures["pstep_up_ns"] * 1e-9, +1)
         down = trim_count(times, lead_errors, figures["pstep_down_ns"] * 1e-9, -1)
         return (up + down) / 2
