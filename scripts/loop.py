@@ -42,9 +42,9 @@ T_EN = T_RUN - 90e-9
 PHASE_STEP = 0.5e-9
 FIRST_PULSE_MAX = 1e-9
 SETTLED = 0.6e-6
-F_STEP_AT = 1.6e-6
+F_STEP_AT = 1.4e-6
 F_STEP_PPM = 1000
-RUN_TIME = 2.8e-6
+RUN_TIME = 2.4e-6
 REF_EDGE = 100e-12
 
 # crossover after gain trim
