@@ -33,8 +33,8 @@ module ctrl_seq #(
     parameter int GAIN_LIMIT = 255,
     // Sum of the 8 counts from a divider step to the first sign change of
     // lead, at N = 6 and N = 12, interpolated for the ratios between
-    parameter int GAIN_SUM_N6 = 85,
-    parameter int GAIN_SUM_N12 = 85
+    parameter int GAIN_SUM_N6 = 88,
+    parameter int GAIN_SUM_N12 = 87
 ) (
     input  logic        clk,
     input  logic        rst_n,
