@@ -4,7 +4,7 @@
 .include top.spice
 
 .param ratio=12 band=8 code=5 trim=128 fine=32 frac=0 center=1024
-.param t_run=400n t_div=395n tstop=2.8u tstep=100p
+.param t_run=400n t_div=395n tstop=2.2u tstep=100p
 .param t_en=310n t_pfd2=425n t_main=430n
 .param rsrc=1k redge=100p
 

@@ -158,13 +158,15 @@ module spanlock_ctrl #(
         .frac(trim_frac)
     );
 
+    // A held ring re-arms the fast gear out of lock. Otherwise a hop that swings
+    // back past the span after the gear has ended stalls there on the slow gear.
     center_track #(.SLOW_STEP(CENTER_SLOW_STEP)) centering (
         .clk, .rst_n,
         .lead2(side2),
         .wide2(wide2_seen),
         .track_en(center_track),
         .pull(center_pull),
-        .arm(center_arm),
+        .arm(center_arm || (hold && !loop_locked)),
         .disarm(center_disarm),
         .fast_allow(center_allow),
         .load(center_load),

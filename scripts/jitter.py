@@ -376,7 +376,7 @@ def _main_ring_group(device):
 RINGS = {
     "int_ring": dict(isf="isf_int_ring.sp", noise="noise_int_ring.sp", kicked="v(xring.s3)",
                      held=["v(xring.s1)", "v(xring.s2)", "v(xring.s3)", "v(xring.s4)", "v(xring.s5)"],
-                     supply="i(vring)", nodes=5, kicks=40, spacing=4, charge=5e-15, width=0.4e-9, edge=50e-12,
+                     supply="i(vring)", nodes=5, kicks=24, spacing=4, charge=5e-15, width=0.4e-9, edge=50e-12,
                      start=(5e-9, 6), probe=0.2e-6, group=_int_ring_group),
     "main_ring": dict(isf="isf_main_ring.sp", noise="noise_main_ring.sp", kicked="v(xring.p2)",
                       held=["v(xring.p1)", "v(xring.n1)", "v(xring.p2)", "v(xring.n2)", "v(outp)", "v(outn)"],

@@ -41,10 +41,10 @@ T_RUN = 400e-9
 T_EN = T_RUN - 90e-9
 PHASE_STEP = 0.5e-9
 FIRST_PULSE_MAX = 1e-9
-SETTLED = 0.6e-6
-F_STEP_AT = 1.4e-6
+SETTLED = 0.4e-6
+F_STEP_AT = 1.0e-6
 F_STEP_PPM = 1000
-RUN_TIME = 2.4e-6
+RUN_TIME = 1.8e-6
 REF_EDGE = 100e-12
 
 # crossover after gain trim

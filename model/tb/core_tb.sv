@@ -60,7 +60,7 @@ module core_tb;
 
     center_track centering (
         .clk(ref_clk), .rst_n(trim_rst_n), .lead2(side2), .wide2(wide2_seen),
-        .track_en(center_fast_armed && wide2_seen && !rst_pfd2), .pull(1'b0), .arm(center_arm),
+        .track_en(center_fast_armed && wide2_seen && !rst_pfd2), .pull(1'b0), .arm(center_arm || hold),
         .disarm(!run),
         .fast_allow(1'b1), .load(center_load), .preset(center_preset), .code(center),
         .held(center_held), .frac(center_frac), .fast_armed(center_fast_armed), .at_end()
