@@ -7,16 +7,18 @@
 .param center_c=1024 offset_c=0 center_d=1024 offset_d=0
 .param vinp=0.012 vinn=0.012 tref=20n
 .param fest=400e6
+* tstep_max > 0 sets the largest time step, as a longer run's own step
+.param tstep_max=0
 .param fest_a={fest} fest_b={fest} fest_c={fest} fest_d={fest}
 .param t_en=2n tsettle=15n ncyc=4
 .param rsrc=1k rfilt=40k redge=100p
 
 * each fest is only a rough guess, to size the step and the run of its point
 .param tcount={t_en + tsettle}
-.param tstep_a={1/(50*fest_a)} tstop_a={tcount + 1.35*(ncyc+2)/fest_a}
-.param tstep_b={1/(50*fest_b)} tstop_b={tcount + 1.35*(ncyc+2)/fest_b}
-.param tstep_c={1/(50*fest_c)} tstop_c={tcount + 1.35*(ncyc+2)/fest_c}
-.param tstep_d={1/(50*fest_d)} tstop_d={tcount + 1.35*(ncyc+2)/fest_d}
+.param tstep_a={tstep_max > 0 ? tstep_max : 1/(50*fest_a)} tstop_a={tcount + 1.35*(ncyc+2)/fest_a}
+.param tstep_b={tstep_max > 0 ? tstep_max : 1/(50*fest_b)} tstop_b={tcount + 1.35*(ncyc+2)/fest_b}
+.param tstep_c={tstep_max > 0 ? tstep_max : 1/(50*fest_c)} tstop_c={tcount + 1.35*(ncyc+2)/fest_c}
+.param tstep_d={tstep_max > 0 ? tstep_max : 1/(50*fest_d)} tstop_d={tcount + 1.35*(ncyc+2)/fest_d}
 
 .func bit(value, weight) {vdd*(floor(value/weight + 1e-6) - 2*floor(value/(2*weight) + 1e-6))}
 

@@ -46,6 +46,7 @@ F_STEP_AT = 1.0e-6
 F_STEP_PPM = 1000
 RUN_TIME = 1.8e-6
 REF_EDGE = 100e-12
+TSTEP = T_REF / trim_fit.STEPS
 
 # crossover after gain trim
 CROSSOVER = 1.4e6
@@ -59,9 +60,10 @@ class PresetError(RuntimeError):
 
 
 def osc_frequency(rundir, prepared, band, vinp, vinn, fest):
-    """Main ring frequency at one band and one pair of v2i inputs (osc deck)."""
+    """Main ring frequency at one band and one pair of v2i inputs (osc deck), at
+    the lock run's own largest time step."""
     sim.prepare(rundir, *prepared)
-    params = dict(band=band, vinp=vinp, vinn=vinn, fest=f"{fest:.4g}")
+    params = dict(band=band, vinp=vinp, vinn=vinn, fest=f"{fest:.4g}", tstep_max=f"{TSTEP:.4g}")
     deck = sim.write_deck(rundir, osc.DECK.name, osc.DECK.read_text(), params)
     values = sim.run(rundir, deck)
     if "f_mhz" not in values:
@@ -171,8 +173,14 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
         run_band = band + band_offset
         if not 0 <= run_band < osc.BANDS:
             raise PresetError(f"band {band} moved by {band_offset} leaves the bank")
-        center = osc.zero_offset_code(rundir / "center", run_band, target, prepared)
-        return band, mids, high, low, center
+        center = osc.zero_offset_code(rundir / "center", run_band, target, prepared, tstep_max=TSTEP)
+
+        # The ring runs slower at the lock run's step than at the osc bench's, so
+        # the model beside the run takes the difference as its main ring offset.
+        at_step = osc.run_points(rundir / "center_step", run_band, [(center, 0.0)], prepared,
+                                 tstep_max=TSTEP)[0][0]
+        fine = osc.run_points(rundir / "center_fine", run_band, [(center, 0.0)], prepared)[0][0]
+        return band, mids, high, low, center, (at_step / fine - 1) * 1e6
 
     def filter_poles():
         poles = blocks.get("filter")
@@ -188,7 +196,7 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = pool.submit(trim_and_line)
         second = pool.submit(band_and_gain)
-        band, mids, high, low, center = second.result()
+        band, mids, high, low, center, step_offset_ppm = second.result()
         poles = filter_poles()
         fit, line = first.result()
 
@@ -216,7 +224,7 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
         "quiet_fine": fit["fine"], "quiet_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
         "preset_lock_shift_ppm": lock["lock_shift_ppm"], "preset_lock_error_ppm": lock["lock_error_ppm"],
-        "preset_step_check_ppm": step_check_ppm,
+        "preset_step_check_ppm": step_check_ppm, "main_step_offset_ppm": step_offset_ppm,
         "trim_fit_runs": fit["runs"], "trim_lock_runs": lock["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
         "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
@@ -295,7 +303,7 @@ def loop_params(presets, div_latency_cycles, f_out, shift=0.0, run_time=RUN_TIME
         "t_main": f"{T_RUN + 1.5 * T_REF:.4g}",
         "t_pfd2": f"{T_RUN + 1.25 * T_REF:.4g}",
         "tstop": f"{T_RUN + run_time:.6g}",
-        "tstep": f"{T_REF / trim_fit.STEPS:.4g}",
+        "tstep": f"{TSTEP:.4g}",
     })
     return params
 
@@ -385,7 +393,7 @@ def model_params(rundir, corner, log, keep=None):
     return path
 
 
-def model_beside(params_path, presets, times, errors, step_at, builddir):
+def model_beside(params_path, presets, times, errors, step_at, builddir, main_offset_ppm=0.0):
     """The model from the transistor run's presets, first error and sequence,
     with the same reference frequency step, against the transistor run. Returns
     the phase-step and frequency-step agreement (model.step_error_pct)."""
@@ -399,10 +407,12 @@ def model_beside(params_path, presets, times, errors, step_at, builddir):
     stop_us = (times[-1] + T_REF) * 1e6
     first_ns = (errors[0] + buffer) * 1e9
     report = {}
-    model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us, builddir=builddir, report=report)
+    model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us, builddir=builddir, report=report,
+                     main_offset_ppm=main_offset_ppm)
     at_us = (report["start_s"] + step_at - T_RUN - T_REF / 4) * 1e6
     model_times, model_errors = model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us,
-                                                 builddir=builddir, fstep_ppm=F_STEP_PPM, fstep_at_us=at_us)
+                                                 builddir=builddir, fstep_ppm=F_STEP_PPM, fstep_at_us=at_us,
+                                                 main_offset_ppm=main_offset_ppm)
     return step_agreements(model_times, model_errors - buffer, times, errors, step_at - T_RUN)
 
 
@@ -508,7 +518,8 @@ def main(argv=None):
     if params_path is not None:
         try:
             figures["phase_step_error_pct"], figures["frequency_step_error_pct"] = model_beside(
-                params_path, presets, times, errors, step_at, (rundir / "model").resolve())
+                params_path, presets, times, errors, step_at, (rundir / "model").resolve(),
+                figures.get("main_step_offset_ppm", 0.0))
         except model.ModelError as error:
             failures.append(f"model beside the transistor run: {error}")
     for key, value in figures.items():

@@ -641,7 +641,8 @@ def restart_time(figures, number):
 
 
 def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_release_periods=0.5,
-               stop_us=4.0, simulator="icarus", builddir=None, report=None, fstep_ppm=0.0, fstep_at_us=0.0):
+               stop_us=4.0, simulator="icarus", builddir=None, report=None, fstep_ppm=0.0, fstep_at_us=0.0,
+               main_offset_ppm=0.0):
     """Model run from the transistor run's presets and start. The ring starts on
     a reference rising edge, the main PFD is released main_release_periods later
     and the first divider edge comes start_error_ns after the reference edge
@@ -664,7 +665,7 @@ def phase_step(params_path, preset, start_error_ns=2.0, first_periods=2, main_re
                                     **run_args(preset, main_delay_ns=delay, stop_us=stop_us,
                                                main_release_ns=main_release_periods * period_ns,
                                                gear_us=0, fast_us=0, fstep_ppm=fstep_ppm,
-                                               fstep_at_us=fstep_at_us))
+                                               fstep_at_us=fstep_at_us, main_offset_ppm=main_offset_ppm))
         times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
         start = restart_time(figures, 1)
         after = times >= start

@@ -242,10 +242,12 @@ def center_code(measure, target, steps=8):
     return low if math.log(target / f_low) <= math.log(f_high / target) else high
 
 
-def zero_offset_code(rundir, band, target, prepared):
-    """Centering code that puts target at zero PFD2 offset in one band (osc deck)."""
+def zero_offset_code(rundir, band, target, prepared, tstep_max=0.0):
+    """Centering code that puts target at zero PFD2 offset in one band (osc deck),
+    at the largest time step tstep_max when it is given."""
     def measure(code):
-        return run_points(Path(rundir) / f"code{code:04d}", band, [(code, 0.0)], prepared)[0][0]
+        return run_points(Path(rundir) / f"code{code:04d}", band, [(code, 0.0)], prepared,
+                          tstep_max=tstep_max)[0][0]
     return center_code(measure, target)
 
 
@@ -254,13 +256,14 @@ def estimate_hz(band):
     return EST_BAND0_HZ * EST_STEP ** (-band)
 
 
-def run_points(rundir, band, points, prepared, settle=SETTLE_BAND):
+def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0):
     """Frequency in Hz and supply current in mA at up to four (code, offset) points
     of one band, in one ngspice run."""
     sim.prepare(rundir, *prepared)
     scale = 1.0
     for _ in range(RETRIES + 1):
-        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle)
+        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle,
+                      tstep_max=f"{tstep_max:.4g}")
         for slot, (code, offset) in zip(SLOTS, points):
             params[f"center_{slot}"] = code
             params[f"offset_{slot}"] = f"{offset:.4g}"
