@@ -428,6 +428,96 @@ proposed. No circuit was simulated for this review.
      - r_I/r_D about 0.025.
      - Open. The line bench gives 0.028 to 0.034.
 
+Review of the loop at every corner
+----------------------------------
+
+The loop that locked at every corner was reviewed by reading its netlists and
+notes, the tt lock waveform, a clean-clone CI rerun and small-signal
+calculations of the whole-reference transfer. The plan then moved the loop to
+k_s r_D about 5 with a time-amplifying pulse generator (R4-1). Figures in the
+last column are schematic or model, from the runs named there, by hand unless
+CI is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R4-1
+     - With k_s r_D at 0.47 to 0.67 the whole-reference factor
+       1 - e^(sT/2)/P swung the response, bandwidth 0.42 to 1.63 MHz and
+       peaking up to 2.67 dB, and T/(k_s r_I) of 1.3 us multiplied every
+       PFD2-entry source.
+     - fatal
+     - Pulse generator as a time amplifier (k_s 3.8 to 8.9 over the code),
+       r_I/r_D 0.042 to 0.047, K_t/f_out 0.174 %/ns at tt (0.152 slow,
+       0.197 fast), crossover 1.4 MHz after trim.
+     - Model bench at tt: bandwidth 1.58 MHz and peaking 0.23 to 0.26 dB at
+       N = 6 and 12, gain code 3. Slow and fast in the CI run. Jitter row
+       still open (``spanlock:spec:jitter``, 102.7 ps).
+   * - R4-2
+     - The main ring's whole current passes through the V-to-I's output
+       copies and an unfiltered bias mirror (67 and 116 ps).
+     - fatal
+     - Long-channel copies and starvers, the V-to-I's bias low-passed.
+     - Not built yet (``v2i_noise``, ``bias_noise``). The estimate at tt
+       gives 74.4 ps from the V-to-I and filter and 68.8 ps from the other
+       bias outputs.
+   * - R4-3
+     - CI took 97 minutes and 292 CPU minutes.
+     - serious
+     - Lock run at 100 ps steps with its presets at the same step, a run of
+       2.2 us, short decks for the pulse generator and PFD parameters.
+     - Lock run about 920 s of CPU per us at tt. Over budget, listed as
+       ``dr10_cpu``; the README records each bench's CPU.
+   * - R4-4
+     - The pulse generator failed at ss 1.14 V -40 °C, the PFD reset was
+       under 150 ps at fast, the DAC cascode lost its headroom at ff hot.
+     - serious
+     - Bias-fed PFD reset from 8 copies of a 10 µA line, resistor-held DAC
+       cascode, new pulse generator.
+     - DAC cascode keeps 111 mV or more at every crossing, PFD reset 155 to
+       233 ps at the corners and ff hot (v2i and pfd decks). The pulse
+       generator still fails at slow and slow-cold (``pulse_gen_slow``), the
+       PFD reset is 258 ps at slow-cold (``pfd_reset_cold``).
+   * - R4-5
+     - A one-count divider step saturated the loop, so the gain trim's
+       counts hardly depended on the code.
+     - serious
+     - Switched 0.23 ns delay in the divider (``step``), counts from a
+       nulled static error.
+     - Divider bench: 0.18 to 0.32 ns, both signs within 1.2 ps, at every
+       corner and crossing. Model bench prints every code's count at N = 6
+       and 12 and fails on a flat or rising count (15.5 down to 7.5 at tt).
+       Logic case at K_t ±20 % lands within one code (14 of 14).
+   * - R4-6
+     - A restart 2 % off wound the ring up and relocked in 3.58 us.
+     - serious
+     - ``hold`` from ``ring_hold`` while PFD2 is past its span on the side
+       the ring pushes, PFD2's side frozen while ``wide2`` is set, the
+       centering fast gear armed by a restart, a hop or a held ring out of
+       lock.
+     - Model bench grid at tt: 40 of 48 cases pass (``r4_6_grid``).
+       Relock 2.06 us and worst hop 4.46 us at tt.
+   * - R4-7
+     - The pulse generator's budget contradicted itself and late pulses
+       could reach the line's handover.
+     - serious
+     - Each output starts with its input and ends by a window.
+     - pulse_gen bench: latest end 6.3 ns at tt, 5.05 to 7.99 ns over the
+       crossings (``pulse_gen_window``). Reset-width outputs 2.82 ns at code
+       7 (``pulse_gen_reset_width``).
+   * - R4-8
+     - A separate step bench would repeat the block runs.
+     - serious
+     - The frequency step runs in the loop bench's transistor run, 1.0 us
+       after the ring start, with the model beside it.
+     - ``loop.frequency_step_error_pct`` in the CI run.
+
 Changes to the plan made while building
 ---------------------------------------
 
