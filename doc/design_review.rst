@@ -273,9 +273,9 @@ schematic, from the runs named there, by hand unless CI is named.
        within 1.3 ps and droop 8.3 mV at tt, memory within 2.7 % for codes 0
        to 6. The common offset (1.65 ns) shifts the locked ring by 100 to
        300 ppm, which the loop bench now takes into the trim preset
-       (``doc/notes/loop-lock-preset.md``). Still open: 0.1 ns inputs do not
-       scale, short inputs fail at slow (``pulse_gen_memory``), and the lock
-       runs hold 110 to 682 ps of static error (``loop_static_error``).
+       (``doc/notes/loop-lock-preset.md``). The block was replaced by the
+       time amplifier of R4-1 and R4-7; its open items are listed under R4-4
+       and R4-7.
    * - R3-7
      - The lock run took about 2,400 s of CPU a corner.
      - serious
@@ -345,17 +345,17 @@ Found while building the revision
        loop. The transfer from the reference is (L - G)/(1 + L), not
        L/(1 + L), and its peaking is 4.4 to 9.7 dB in the model.
      - serious
-     - None yet. It needs a change of architecture and its own review.
+     - The loop moved to k_s r_D about 5, where the factor is 0.8 to 0.86
+       (R4-1).
      - Model bench prints both the whole-reference and the main-loop
-       figures (``doc/notes/model-reference-at-pfd2.md``); listed as
-       ``reference_at_pfd2``.
+       figures; see R4-1.
    * - B-2
      - The PFD's reset pulse cannot sit in 150 to 250 ps at both slow and
        fast, because gate delays move by 1.85 and an rppd RC by 1.54.
      - minor
      - A bias-fed reset delay, which changes the PFD's and the bias's ports.
-     - pfd bench at every corner and crossing (``doc/notes/crossings.md``);
-       listed as ``pfd_reset_fast``.
+     - Built (R4-4). pfd bench at every corner and crossing; the slow-cold
+       crossing is listed as ``pfd_reset_cold``.
 
 Review of a fix for B-1
 -----------------------
@@ -384,9 +384,8 @@ proposed. No circuit was simulated for this review.
      - fatal
      - Aim at k_s r_D about 0.56 (code 4 with r_D about 0.9, K_t about
        6.7 MHz/ns), a fourth gain bit and K_t/f_out within ±5 %.
-     - Open. The V-to-I now gives 6.39 MHz/ns at tt, -15 % at slow and
-       +14 % at fast, and the line 0.85 to 0.97 (block benches by hand). The
-       3-bit code and the ±5 % are not built (``reference_at_pfd2``).
+     - Superseded by R4-1, which moved the loop away from the all-pass
+       point instead.
    * - P-2
      - PFD2 sees the reference's falling edge half a period before the main
        loop carries the same phase there, so the transfer is
@@ -402,7 +401,8 @@ proposed. No circuit was simulated for this review.
        7 to 8 % of loop gain, so codes tie or jump across the window.
      - serious
      - Break ties toward the higher code, or count with finer time.
-     - Open (``reference_at_pfd2``).
+     - Superseded by R4-1 and R4-5: at k_s r_D about 5 one count is worth one
+       code and the response moves by under 1 dB for any landing.
    * - P-4
      - Noise entering at PFD2 grows by 0.625/(k_s r_D); the budget's rss goes
        from 11.3 to 13.6 ps at 0.5, and to 15.3 ps at 0.44.
