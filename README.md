@@ -5,7 +5,7 @@ spanlock is a per-tile PLL clock generator for IHP SG13G2 at 1.2 V. It multiplie
 ```
             +--------+  up/dn  +-----------+ su/sd  +-----------+        +---------+
  ref ---+-->|  PFD   |-------->| pulse gen |---+--->| int. ring |------->|  VCDL   |--+
-        |   | (main) |         | (code+1)/8|   |    | 5 stages  |        |10 stages|  |
+        |   | (main) |         | x3.8..8.9 |   |    | 5 stages  |        |10 stages|  |
         |   +--------+         +-----------+   |    +-----------+        +---------+  |
         |       ^ div                          +--------------------------------^     |
         |       |                                                                     v
@@ -19,7 +19,7 @@ spanlock is a per-tile PLL clock generator for IHP SG13G2 at 1.2 V. It multiplie
              integrator trim and centering trackers, lock detector, standby, registers
 ```
 
-Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The bias is temperature compensated (a PTAT and a CTAT core summed, one mix for the rings and one for the V-to-I), and the bias of the integrating ring and the line is low-passed near 1 kHz. An 11-bit centering DAC in the V-to-I keeps PFD2 near zero offset, so the fast path keeps its ±7 % fine span for transients. The controller is SystemVerilog in `rtl/`; its integrator trim tracker runs inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog. A real-number SystemVerilog model of every analog block (`model/`) runs around the controller under Icarus Verilog and Verilator, with its parameters measured from the block benches at the same corner.
+Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The bias is temperature compensated (a PTAT and a CTAT core summed, one mix for the rings and one for the V-to-I), and the bias of the integrating ring and the line is low-passed near 1 kHz. The pulse generator is a time amplifier: each UP or DN pulse comes out 3.8 to 8.9 times wider over the 3-bit gain code, so the line shifts an edge by about five times the phase error (k_s r_D about 5). That keeps the whole-reference response flat whatever code the trim lands on, and divides the noise entering at PFD2 by k_s. The V-to-I's fine span is only ±1.2 % of the band's frequency over PFD2's ±7 ns (K_t/f_out 0.17 %/ns), and an 11-bit centering DAC in the V-to-I carries all the slow tuning within a band, so PFD2 sits near zero offset in lock. While PFD2 is past its span on the side the ring is pushing, the controller holds the integrating ring's steering (`hold`), so the ring does not wind up during a large restart error. The controller is SystemVerilog in `rtl/`; its integrator trim tracker and the ring's hold run inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog. A real-number SystemVerilog model of every analog block (`model/`) runs around the controller under Icarus Verilog and Verilator, with its parameters measured from the block benches at the same corner.
 
 ## Results
 
