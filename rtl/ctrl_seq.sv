@@ -33,8 +33,8 @@ module ctrl_seq #(
     parameter int GAIN_LIMIT = 255,
     // Sum of the 8 counts from a divider step to the first sign change of
     // lead, at N = 6 and N = 12, interpolated for the ratios between
-    parameter int GAIN_SUM_N6 = 88,
-    parameter int GAIN_SUM_N12 = 87
+    parameter int GAIN_SUM_N6 = 90,
+    parameter int GAIN_SUM_N12 = 88
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -279,7 +279,11 @@ module ctrl_seq #(
     // gain walk
     assign too_slow = gain_sum > gain_target;
     assign move_up = gain_first ? too_slow : gain_up;
-    assign gain_done = gain_sum == gain_target || (!gain_first && too_slow != gain_up);
+    // At either end of the code a count within one of the target is taken, so
+    // a corner whose end code lands within the count's own resolution does not
+    // fail the trim.
+    assign gain_done = gain_sum == gain_target || (!gain_first && too_slow != gain_up)
+                       || ((move_up ? gain_code == 3'd7 : gain_code == 3'd0) && present_error <= 12'd8);
     // a tie keeps the lower code, so that the walk's direction never matters
     assign previous_error = distance(gain_previous_sum, gain_target);
     assign present_error = distance(gain_sum, gain_target);

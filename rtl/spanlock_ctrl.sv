@@ -9,11 +9,11 @@ module spanlock_ctrl #(
     // Sum of 8 counts from a 0.25 ns divider step to the first sign change
     // of lead at a 1.4 MHz crossover, at N = 6 and N = 12. The model bench
     // prints the mean count as gain_target_nN_cycles (11.84 and 11.65 at tt,
-    // counted from a nulled static error) and fails when this target is more
-    // than a code away. The stand-in of the logic bench gives about 11.0, so
-    // the target sits between the two.
-    parameter int GAIN_SUM_N6 = 88,
-    parameter int GAIN_SUM_N12 = 87,
+    // counted from a nulled static error, 11.6 to 12.0 over the corners) and
+    // fails when this target is more than a code away. The stand-in of the
+    // logic bench gives about 11.0, so the target sits between the two.
+    parameter int GAIN_SUM_N6 = 90,
+    parameter int GAIN_SUM_N12 = 88,
     parameter int CENTER_SLOW_STEP = 1,
     // Fast gear of the integrator trim in calibration and after a restart,
     // 2^-8 fine step a cycle. The coarse count leaves up to about 30 fine
