@@ -23,53 +23,39 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The revised blocks are in the signed-off netlist, and the whole loop locks on transistors at tt, slow and fast from preset codes, with the integrator trim logic acting through `d_cosim`. Around the model the controller calibrates at every corner, and relock from standby and the worst ratio hop settle within 2.7 µs. The bandwidth and peaking rows, measured on the whole reference, and the jitter estimate are still far from their limits. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script started from the command line at that corner (`--corner`), which runs the same decks as `signoff run`. The clean-clone CI run gave the same osc, loop and model figures as the hand runs, to every printed digit that was compared (lock, static error, spur, power, tuning, drift, relock, hop, bandwidth, peaking, jitter).
+The loop now runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`; "CI run" means the clean-clone run of `.ci/run` recorded at the end of this page.
 
-| figure | tt | slow | fast | limit | run |
+Blocks:
+
+| figure | tt | slow | fast | target | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.181 to 1.024 | 0.152 to 0.830 | 0.215 to 1.205 | 0.3 to 0.6 | osc bench by hand, schematic |
-| least band overlap | 82.6 % | 66.9 % | 94.4 % | at least 8 % | osc bench by hand, schematic |
-| ring drift at fixed codes, -40 to 125 °C | -0.73 % | +1.74 % | +3.70 % | ±5 % (project row) | osc bench by hand, schematic |
-| K_t/f_out at N = 12 (%/ns) | 1.04 | 0.89 | 1.21 | within ±20 % of tt | osc bench by hand, schematic |
-| centering span | -26.8/+22.3 % | -24.0/+17.7 % | -27.7/+24.0 % | ±16 % | osc bench by hand, schematic |
-| lock (worst distance from the mean in the last 1 µs) | locked (77 ps) | locked (26 ps) | locked (22 ps) | within 100 ps | loop bench by hand, schematic |
-| settled by | 2.58 µs | 2.52 µs | 1.94 µs | | loop bench by hand, schematic |
-| static phase error | 338 ps | 110 ps | 682 ps | 150 ps (stretch) | loop bench by hand, schematic |
-| power at 0.6 GHz | 3.68 mW | 3.11 mW | 4.62 mW | 10 mW at tt | loop bench by hand, schematic |
-| reference spur | -53.2 dBc | -52.8 dBc | -45.2 dBc | -32 dBc (stretch -35) | loop bench by hand, schematic |
-| reference spur, band one step off its best | | | -45.1 dBc (locked, 38 ps) | -32 dBc | `make lock-offband` by hand, schematic |
-| oscillator gain K_t at the loop's point, wanted gain code | 6.43 MHz/ns, 4 | 5.47 MHz/ns, 5 | 7.33 MHz/ns, 3 | code 0 to 7 | loop bench by hand, schematic |
-| integrator preset, lock-state shift and error | +148 ppm, -2.6 ppm | +96 ppm, +8.9 ppm | +300 ppm, -3.9 ppm | error within 25 ppm | loop bench by hand, schematic |
-| line shares r_D up/down, r_I/r_D | 0.97/0.95, 0.029 | 0.85/0.89, 0.028 | 0.97/0.92, 0.034 | about 0.9, within 10 % | vcdl bench by hand, schematic |
-| ripple filter pole, delay | 10.9 MHz, 14.7 ns | 9.0 MHz, 17.7 ns | 13.2 MHz, 12.1 ns | at most 13.5 MHz | filter deck by hand, schematic |
-| CPU of the transistor lock run | 2,786 s | 2,534 s | 3,066 s | 15 min (DR-10) | loop bench by hand |
-| model against the transistor lock run, phase step | 20.0 % | 37.2 % | 11.7 % | at most 20 % | loop bench, CI run, model against schematic |
-| gain code after trim, N = 6 / 12 | 4 / 4 | 5 / 6 | 3 / 3 | | model bench, CI run, model |
-| bandwidth N = 6 / 12, whole reference | 0.92 / 0.91 MHz | 0.79 / 0.42 MHz | 1.63 / 1.61 MHz | 1 to 3 MHz | model bench, CI run, model |
-| peaking N = 6 / 12, whole reference | 0.13 / 0.18 dB | 0 / 0 dB | 2.65 / 2.67 dB | at most 2 dB | model bench, CI run, model |
-| main loop alone, N = 12 | 1.42 MHz, 1.22 dB | 1.54 MHz, 1.20 dB | 1.33 MHz, 1.33 dB | | model bench, CI run, model |
-| standby relock | 1.74 µs | 0.94 µs | 1.70 µs | 3 µs | model bench, CI run, model |
-| worst ratio hop | 1.86 µs (8 to 9) | 1.68 µs (9 to 10) | 2.68 µs (6 to 7) | 5 µs | model bench, CI run, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 203 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
-| output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.7 % | 47.9 to 48.6 % | 45 to 55 % | buffer bench by hand, schematic |
-| output duty cycle, 20 mismatch samples at tt | 47.2 to 49.3 % | | | 45 to 55 % | buffer bench, CI run, schematic |
-| controller testbench | 184 checks (stand-in) and 177 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
-| controller testbench around the model with the corner's parameters | 177 checks, 0 failed | 177, 0 failed | 177, 0 failed | 0 failures | controller bench by hand on the parameter files of the last CI run, Icarus |
-| outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
+| pulse generator k_s, codes 0 to 7 | 3.87 to 8.82 | 3.24 to 7.16 | 3.74 to 8.40 | 3.5 to 9, steps ≤ 15 % | pulse_gen bench by hand |
+| largest k_s step, channel mismatch | 13.2 %, 0.19 % | 17.8 % | 12.8 % | 15 %, 5 % | pulse_gen bench by hand |
+| latest output end, linear range | 6.30 ns, 5.38 to 6.07 ns | 6.90 ns, fails at codes 0 to 3 | 5.79 ns, 5.05 to 5.62 ns | 7 ns, 6 ns | pulse_gen bench by hand |
+| line delay over ring period | 0.987 | 1.000 | 0.963 | ±10 % | vcdl bench by hand (slow and fast on the earlier generator) |
+| line shares r_D up/down at 5 ns, r_I/r_D | 1.00/0.96, 0.042 | 0.85/1.00, 0.042 | 1.02/0.93, 0.047 | about 0.9 within 10 %, about 0.045 | vcdl bench by hand (slow and fast on the earlier generator) |
+| K_t/f_out at N = 12 and N = 6 (%/ns) | 0.174, 0.176 | 0.152, 0.160 | 0.197, 0.201 | about 0.18, within ±20 % | osc bench by hand |
+| centering span | -29.1/+24.2 % | -26.5/+20.0 % | -30.2/+26.2 % | ±16 % | osc bench by hand |
+| divider step, rising and falling | 229/229 ps | 299/299 ps | 179/179 ps | 0.15 to 0.35 ns | divider bench by hand |
+| PFD reset pulse, main and PFD2 | 187 to 199, 214 to 224 ps | 217 to 233, 254 to 266 ps | 162 to 173, 182 to 187 ps | 150 to 250 ps | pfd bench by hand |
+| PFD2 wide threshold | 5.33 ns | 6.11 ns | | about 5 ns | pfd bench by hand |
+| integrating ring and line power | 0.40 and 0.52 mW | | | 0.5 and 0.5 mW | vcdl bench by hand |
 
-Two changes made the revised core lock. The integrator trim preset is now corrected with the ring and line driven by the transistor detector and pulse generator as in lock (`doc/notes/loop-lock-preset.md`), because the pulse generator's common offset shifts the locked ring by 100 to 700 ppm. The V-to-I's pair now stays saturated at the loop's operating point and its degeneration is an rhigh resistor, which brought K_t at slow from 3.6 to 5.5 MHz/ns (`doc/notes/v2i-pair-headroom.md`), and the line's inverters were resized so that both steering signs agree within 5 % (`doc/notes/vcdl-su-share-corners.md`). The start still swings from +2 ns to about -3.8 ns before it settles, and at tt the phase error drifts by about 120 ps/µs at the end of the run (`loop_start_transient` in `signoff/pending`).
+Loop, model and logic:
 
-The bandwidth row is measured as the specification asks, by phase-modulating the whole reference. Because the reference's falling edge is PFD2's input, that transfer is L/(1 + L) times (1 - 1/P), which meets the row only for k_s r_D near 0.56 after trim. The 3-bit gain code lands at 0.60, 0.65 and 0.47 on these blocks (`doc/notes/model-reference-at-pfd2.md`, design review B-1 and P-1 to P-7). The jitter estimate is dominated by flicker of the integrating ring's own mirror, the V-to-I and the bias, each multiplied by the integrator's transfer below the loop zero (`doc/jitter.md`).
+CI_TABLE
 
-The lock transient of a hand run at tt (phase error at each reference edge and the filtered control) and the tuning curves of every band at tt (osc deck by hand, seven control points a band) are below, with the phase noise by source from the jitter estimate.
+Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
+
+The lock run's presets are all measured at its own 100 ps time step (`doc/notes/loop-lock-step.md`): at that step the main ring runs 0.73 % slower than at the osc bench's 50 points a cycle, which the ±1.2 % fine span cannot hold on top of the other offsets. The gain trim counts from a nulled static error (`doc/notes/model-gain-count-static.md`), and a ring held at the span's edge re-arms the centering fast gear, which mended a hop that stalled there (`doc/notes/ctrl-hold-rearm.md`).
+
+The lock transient below is the tt run of the CI run (phase error at each reference edge and the filtered control). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
 
 ![phase noise by source](doc/phase_noise.png)
-
-Every block's shortest bench also ran once at the four crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). The main ring, line, output buffer and V-to-I keep working there, and the figures that miss (K_t at slow and cold, the centering span at fast and hot, one band step at slow and cold, the line's D/T at fast and hot) are listed with their notes (`doc/notes/crossings.md`). The two-run split of the lock run was built and tried at every corner and not kept (`doc/notes/loop-two-run-split.md`).
 
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason. The review of the plan and its status are in `doc/design_review.rst`, the register map in `rtl/registers.md`, the jitter estimate in `doc/jitter.md`, and the failures met on the way, each with its cause and fix, in `doc/notes/`.
 
