@@ -43,13 +43,40 @@ Blocks:
 
 Loop, model and logic:
 
-CI_TABLE
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| tuning range (GHz) | 0.187 to 0.959 | 0.154 to 0.782 | 0.228 to 1.132 | 0.3 to 0.6 | osc bench, CI run |
+| least band overlap | 65.5 % | 54.7 % | 71.4 % | at least 8 % | osc bench, CI run |
+| ring drift at fixed codes, -40 to 125 °C | +1.21 % | -1.48 % | +4.42 % | ±5 % (project row) | osc bench, CI run |
+| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.176 | 0.152, 0.160 | 0.196, 0.202 | within ±20 % of tt | osc bench, CI run |
+| centering span | -29.1/+24.2 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench, CI run |
+| gain code after trim N = 6 / 12, crossover | 2 / 3, 1.30 / 1.42 MHz | 6 / 6, 1.40 / 1.36 MHz | 2 / 2, 1.44 / 1.41 MHz | code 0 to 7 | model bench, CI run, model |
+| bandwidth N = 6 / 12, whole reference | 1.36 / 1.58 MHz | 1.50 / 1.46 MHz | 1.36 / 1.37 MHz | 1 to 3 MHz | model bench, CI run, model |
+| peaking N = 6 / 12, whole reference | 0.26 / 0.26 dB | 0.05 / 0.07 dB | 0.11 / 0.14 dB | at most 2 dB | model bench, CI run, model |
+| standby relock | 2.04 µs | no figure: calibration stops at N = 7 | 1.64 µs | 3 µs | model bench, CI run, model |
+| worst ratio hop | 1.00 µs (8 to 6) | no figure | 2.22 µs (7 to 12) | 5 µs | model bench, CI run, model |
+| R4-6 grid, cases that miss | 8 of 48 | 25 of 48 | 5 of 48 | 0 (project) | model bench, CI run, model |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 102.7 ps | | | 15 ps at tt | jitter script in the model bench, CI run, estimate from the schematic |
+| output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.8 % | 47.7 to 48.6 % | 45 to 55 % | buffer bench, CI run |
+| output duty cycle, 20 mismatch samples at tt | 47.4 to 49.5 % | | | 45 to 55 % | buffer bench, CI run |
+| controller testbench | 210 checks (stand-in) and 181 (model), 0 failed | | | 0 failures | logic bench, CI run, Icarus |
+| outputs unknown after reset | 0 | | | 0 | logic bench, CI run, Icarus |
+| lock (worst distance from the mean in the window 0.6 to 1.0 µs) | not locked (271 ps) | not locked (318 ps) | not finished when this was written | within 100 ps | loop bench, CI run, schematic |
+| settled by (after the ring start) | 0.98 µs | 0.94 µs | | | loop bench, CI run, schematic |
+| static phase error | 262 ps | 108 ps | | 150 ps (stretch) | loop bench, CI run, schematic |
+| power at 0.6 GHz | 3.76 mW | 3.08 mW | | 10 mW at tt | loop bench, CI run, schematic |
+| reference spur | -49.2 dBc | -50.8 dBc | | -32 dBc (stretch -35) | loop bench, CI run, schematic |
+| K_t at the loop's point and step, gain code wanted / set | 0.64 MHz/ns, 6.8 / 7 | 0.90 MHz/ns, 6.2 / 6 | | code 0 to 7 | loop bench, CI run, schematic |
+| integrator preset error in the lock state, and at half the step | -3.5 ppm, +83 ppm | +11.2 ppm, +107 ppm | | within 200 ppm | loop bench, CI run, schematic |
+| main ring at 100 ps steps against 50 points a cycle | -8,253 ppm | -7,019 ppm | | | loop bench, CI run, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 238 ps, +33 ps | 167 ps, +7 ps | | | loop bench, CI run, schematic |
+| model against the lock run, phase step / frequency step | 70.5 % / 104 % | 111 % / 190 % | | at most 20 % | loop bench, CI run, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
 The lock run's presets are all measured at its own 100 ps time step (`doc/notes/loop-lock-step.md`): at that step the main ring runs 0.73 % slower than at the osc bench's 50 points a cycle, which the ±1.2 % fine span cannot hold on top of the other offsets. The gain trim counts from a nulled static error (`doc/notes/model-gain-count-static.md`), and a ring held at the span's edge re-arms the centering fast gear, which mended a hop that stalled there (`doc/notes/ctrl-hold-rearm.md`).
 
-The lock transient below is the tt run of the CI run (phase error at each reference edge and the filtered control). The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt run of the CI run (phase error at each reference edge and the filtered control). The loop did not lock in its window there: at the lock run's 100 ps step the main ring's K_t reads about a third low, so the loop runs slow and the window before the frequency step comes too early. After the step the phase error alternates every other cycle while PFD2 sits near its wide threshold (`spanlock:spec:lock_typical` in `signoff/pending`). The earlier loop locked at every corner at 50 ps steps over 4 µs. The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -77,16 +104,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The last whole clean-clone run of `.ci/run` (empty HOME, 8 cores, with a hand loop run and model runs sharing the machine for part of it) took 89 minutes: 69 minutes for the sign-off's spec check and 19 minutes for its three faults. Its spec check ended open, with 16 of 28 items passed and every failure on the pending list. The logic and output-buffer faults were caught, and the integrating-ring fault was not (`spanlock:faults:int_ring_sd_leg_length` in `signoff/pending`), so that run ended `SIGNOFF FAIL`. That fault is now listed in the pending file, which turns its item from failed to open. The final commit differs from the one that ran only in that file, this README and the notes, and no whole run of it was made before the stop. The CPU of the whole run was 292 minutes, over the 200 minutes that would keep CI within 120 minutes on a 2-core machine (`dr10_cpu` in `signoff/pending`):
+The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit `d520a35`, started at 12:45 on the day of this page) is the CI run that the tables quote. It had not ended when this page was written: osc, buffer, logic and the model bench had finished at every corner and the loop bench at tt and slow, while the loop bench at fast and the planted faults were still running, so its verdict is not recorded here. The pending list was set from the figures that had come in.
 
 | bench | CPU in the CI run (s) |
 |---|---|
-| loop, three transistor lock runs with their block runs and the model's parameters | 11,059 (3,638 at tt, 3,425 at slow and 3,996 at fast) |
-| model, with the jitter estimate at tt | 1,933 |
-| fault of the integrating ring, model bench at three corners | 2,127 |
-| buffer, three corners and 20 mismatch samples | 880 |
-| logic | 150 |
-| osc, the other two faults, unit tests and testbenches | the rest, about 1,400 |
+| loop, per corner: block runs for the model's parameters, presets, alignment and the 2.2 µs lock run | 3,905 at tt and 3,560 at slow (lock run 2,140 and 1,731) |
+| model, per corner (tt with the jitter estimate, 548 s) | 1,441 at tt, 851 at slow, 943 at fast |
+| buffer, three corners and 20 mismatch samples | 1,449 |
+| logic | 199 |
+| osc, per corner | not printed by the bench; 695, 382 and 723 by hand |
+
+The budget was 240 CPU minutes and 60 minutes on 8 cores. The lock run alone costs about 920 s of CPU per simulated microsecond at its 100 ps step, and the two planted faults on the model bench rerun it at three corners each, so CI is over that budget (`dr10_cpu` in `signoff/pending`); on a 2-core machine it would not finish within 120 minutes.
 
 ## Sign-off
 
