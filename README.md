@@ -61,16 +61,16 @@ Loop, model and logic:
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.5 % | | | 45 to 55 % | buffer bench, CI run |
 | controller testbench | 210 checks (stand-in) and 181 (model), 0 failed | | | 0 failures | logic bench, CI run, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench, CI run, Icarus |
-| lock (worst distance from the mean in the window 0.6 to 1.0 µs) | not locked (271 ps) | not locked (318 ps) | not finished when this was written | within 100 ps | loop bench, CI run, schematic |
-| settled by (after the ring start) | 0.98 µs | 0.94 µs | | | loop bench, CI run, schematic |
-| static phase error | 262 ps | 108 ps | | 150 ps (stretch) | loop bench, CI run, schematic |
-| power at 0.6 GHz | 3.76 mW | 3.08 mW | | 10 mW at tt | loop bench, CI run, schematic |
-| reference spur | -49.2 dBc | -50.8 dBc | | -32 dBc (stretch -35) | loop bench, CI run, schematic |
-| K_t at the loop's point and step, gain code wanted / set | 0.64 MHz/ns, 6.8 / 7 | 0.90 MHz/ns, 6.2 / 6 | | code 0 to 7 | loop bench, CI run, schematic |
-| integrator preset error in the lock state, and at half the step | -3.5 ppm, +83 ppm | +11.2 ppm, +107 ppm | | within 200 ppm | loop bench, CI run, schematic |
-| main ring at 100 ps steps against 50 points a cycle | -8,253 ppm | -7,019 ppm | | | loop bench, CI run, schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 238 ps, +33 ps | 167 ps, +7 ps | | | loop bench, CI run, schematic |
-| model against the lock run, phase step / frequency step | 70.5 % / 104 % | 111 % / 190 % | | at most 20 % | loop bench, CI run, model against schematic |
+| lock (worst distance from the mean in the window 0.6 to 1.0 µs) | not locked (271 ps) | not locked (318 ps) | not locked (401 ps) | within 100 ps | loop bench, CI run, schematic |
+| settled by (after the ring start) | 0.98 µs | 0.94 µs | 0.96 µs | | loop bench, CI run, schematic |
+| static phase error | 262 ps | 108 ps | 231 ps | 150 ps (stretch) | loop bench, CI run, schematic |
+| power at 0.6 GHz | 3.76 mW | 3.08 mW | 4.39 mW | 10 mW at tt | loop bench, CI run, schematic |
+| reference spur | -49.2 dBc | -50.8 dBc | -36.7 dBc | -32 dBc (stretch -35) | loop bench, CI run, schematic |
+| K_t at the loop's point and step, gain code wanted / set | 0.64 MHz/ns, 6.8 / 7 | 0.90 MHz/ns, 6.2 / 6 | 1.33 MHz/ns, 0.6 / 1 | code 0 to 7 | loop bench, CI run, schematic |
+| integrator preset error in the lock state, and at half the step | -3.5 ppm, +83 ppm | +11.2 ppm, +107 ppm | -13.7 ppm, +61 ppm | within 200 ppm | loop bench, CI run, schematic |
+| main ring at 100 ps steps against 50 points a cycle | -8,253 ppm | -7,019 ppm | -5,026 ppm | | loop bench, CI run, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 238 ps, +33 ps | 167 ps, +7 ps | 625 ps, +279 ps | | loop bench, CI run, schematic |
+| model against the lock run, phase step / frequency step | 70.5 % / 104 % | 111 % / 190 % | 58.6 % / 96.2 % | at most 20 % | loop bench, CI run, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
@@ -104,11 +104,11 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit `d520a35`, started at 12:45 on the day of this page) is the CI run that the tables quote. It had not ended when this page was written: osc, buffer, logic and the model bench had finished at every corner and the loop bench at tt and slow, while the loop bench at fast and the planted faults were still running, so its verdict is not recorded here. The pending list was set from the figures that had come in.
+The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit `d520a35`, started at 12:45 on the day of this page) is the CI run that the tables quote. It had not ended when this page was written: osc, buffer, logic and the model bench had finished at every corner and the loop bench at every corner, while the planted faults were still running, so its verdict is not recorded here. The pending list was set from the figures that had come in.
 
 | bench | CPU in the CI run (s) |
 |---|---|
-| loop, per corner: block runs for the model's parameters, presets, alignment and the 2.2 µs lock run | 3,905 at tt and 3,560 at slow (lock run 2,140 and 1,731) |
+| loop, per corner: block runs for the model's parameters, presets, alignment and the 2.2 µs lock run | 3,905 at tt, 3,560 at slow and 4,386 at fast (lock run 2,140, 1,731 and 2,360) |
 | model, per corner (tt with the jitter estimate, 548 s) | 1,441 at tt, 851 at slow, 943 at fast |
 | buffer, three corners and 20 mismatch samples | 1,449 |
 | logic | 199 |
