@@ -213,9 +213,8 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
 
     # convergence of the time step: the lock-state preset again at half the step
     fine_run = dict(trim_fit.CHECK_RUN, steps=2 * trim_fit.STEPS)
-    cycles = fine_run["skip"] + fine_run["cycles"] + 8
-    levels = trim_fit.fine_waveforms(lock["fine"], trim_fit.sigma_delta_bits(lock["frac"], cycles))
-    f_fine_step = lock_runner.frequency(fit["trim"], lock["fine"], fine_run, F_REF, dither=levels)
+    f_fine_step = trim_fit.dithered_frequency(lock_runner, fit["trim"], lock["fine"], lock["frac"], F_REF,
+                                              run=fine_run)
     step_check_ppm = trim_fit.ppm(f_fine_step, F_REF) - lock["lock_error_ppm"]
     best = band
     band += band_offset

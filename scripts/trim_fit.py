@@ -245,11 +245,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def dithered_frequency(runner, trim, fine, frac, target):
+def dithered_frequency(runner, trim, fine, frac, target, run=CHECK_RUN):
     """Ring frequency at trim and fine + frac, the fraction from the modulator."""
-    cycles = CHECK_RUN["skip"] + CHECK_RUN["cycles"] + 8
+    cycles = run["skip"] + run["cycles"] + 8
     levels = fine_waveforms(fine, sigma_delta_bits(frac, cycles))
-    return _check_frequency(runner.frequency(trim, fine, CHECK_RUN, target, dither=levels),
+    return _check_frequency(runner.frequency(trim, fine, run, target, dither=levels),
                             f"trim {trim} fine {fine} + {frac:.4f}")
 
 
