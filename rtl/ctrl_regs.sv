@@ -30,6 +30,7 @@ module ctrl_regs (
     input  logic        busy,
     input  logic        band_failed,
     input  logic        gain_failed,
+    input  logic        gain_end,
     input  logic        itrim_failed,
     input  logic        center_end,
     input  logic [7:0]  trim_coarse,
@@ -149,7 +150,7 @@ module ctrl_regs (
         prdata = '0;
         case (paddr)
             ADDR_CTRL: prdata = {24'd0, ratio, 1'b0, 1'b0, standby, enable};
-            ADDR_STATUS: prdata = {25'd0, refused, center_end, itrim_failed, gain_failed,
+            ADDR_STATUS: prdata = {24'd0, gain_end, refused, center_end, itrim_failed, gain_failed,
                                    band_failed, busy, locked};
             ADDR_LOCKCFG: prdata = {24'd0, lose_windows, lock_windows};
             ADDR_ITRIM: prdata = {trim_frac, trim_fine, trim_coarse};

@@ -31,6 +31,13 @@ module ctrl_seq #(
     parameter int CONVERGE_TRIES = 128,
     parameter int GAIN_SETTLE = 256,
     parameter int GAIN_LIMIT = 255,
+    // An end code is taken only when the sum has moved by this much from the
+    // walk's first code, so a flat count fails instead of clamping.
+    parameter int GAIN_FLAT = 8,
+    // A new gain code moves the pulse generator's offsets and so the static
+    // error, which the slow tracker would take tens of microseconds to remove.
+    // The tracker's fast gear runs this long before each new code is counted.
+    parameter int GAIN_RETUNE = 1024,
     // Sum of the 8 counts from a divider step to the first sign change of
     // lead, at N = 6 and N = 12, interpolated for the ratios between
     parameter int GAIN_SUM_N6 = 90,
@@ -96,6 +103,7 @@ module ctrl_seq #(
     output logic        busy,
     output logic        band_failed,
     output logic        gain_failed,
+    output logic        gain_end,
     output logic        itrim_failed,
     output logic        lock_enable
 );
@@ -154,9 +162,9 @@ module ctrl_seq #(
     logic [2:0]  slot;
     logic [3:0]  running_ratio;
     logic [2:0]  gain_code, gain_previous;
-    logic [11:0] gain_sum, gain_previous_sum;
+    logic [11:0] gain_sum, gain_previous_sum, gain_first_sum;
     logic [2:0]  gain_step;
-    logic        gain_first, gain_up, gain_armed;
+    logic        gain_first, gain_up, gain_armed, gain_retune;
     logic [7:0]  gain_cycles;
     logic [7:0]  converge_tries;
     logic [8:0]  toggles, toggles2;
@@ -191,7 +199,9 @@ module ctrl_seq #(
             default: gain_target = gain_sum_at(6);
         endcase
 
-    logic        too_slow, move_up, gain_done, take_previous;
+    localparam logic [2:0] GAIN_START = 3'd4;
+
+    logic        too_slow, move_up, crossed, at_end, counts_rise, counts_flat, gain_done, take_previous;
     logic [11:0] previous_error, present_error;
 
     function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
@@ -279,11 +289,19 @@ module ctrl_seq #(
     // gain walk
     assign too_slow = gain_sum > gain_target;
     assign move_up = gain_first ? too_slow : gain_up;
-    // At either end of the code a count within one of the target is taken, so
-    // a corner whose end code lands within the count's own resolution does not
-    // fail the trim.
-    assign gain_done = gain_sum == gain_target || (!gain_first && too_slow != gain_up)
-                       || ((move_up ? gain_code == 3'd7 : gain_code == 3'd0) && present_error <= 12'd8);
+    assign crossed = gain_sum == gain_target || (!gain_first && too_slow != gain_up);
+    assign at_end = move_up ? gain_code == 3'd7 : gain_code == 3'd0;
+    // A corner whose target lies beyond the code's range takes the end code
+    // and reports gain_end. The counts must still fall with the code: a sum
+    // that moves against the walk between two codes, or an end code whose sum
+    // lies within GAIN_FLAT of the first code's, fails the trim.
+    assign counts_rise = !gain_first
+                         && (gain_up ? gain_sum > gain_previous_sum + 12'(GAIN_FLAT)
+                                     : gain_previous_sum > gain_sum + 12'(GAIN_FLAT));
+    assign counts_flat = gain_first
+                         || (gain_up ? gain_first_sum < gain_sum + 12'(GAIN_FLAT)
+                                     : gain_sum < gain_first_sum + 12'(GAIN_FLAT));
+    assign gain_done = crossed || at_end;
     // a tie keeps the lower code, so that the walk's direction never matters
     assign previous_error = distance(gain_previous_sum, gain_target);
     assign present_error = distance(gain_sum, gain_target);
@@ -312,10 +330,12 @@ module ctrl_seq #(
             gain_previous <= 3'd4;
             gain_sum <= '0;
             gain_previous_sum <= '0;
+            gain_first_sum <= '0;
             gain_step <= '0;
             gain_first <= 1'b1;
             gain_up <= 1'b0;
             gain_armed <= 1'b0;
+            gain_retune <= 1'b0;
             gain_cycles <= '0;
             converge_tries <= '0;
             toggles <= '0;
@@ -354,6 +374,7 @@ module ctrl_seq #(
             store_gain <= '0;
             band_failed <= 1'b0;
             gain_failed <= 1'b0;
+            gain_end <= 1'b0;
             itrim_failed <= 1'b0;
         end else begin
             timer <= timer + 1'b1;
@@ -382,7 +403,7 @@ module ctrl_seq #(
                 // bias settles, then the coarse trim search starts
                 BIAS:
                     if (timer == 16'(BIAS_CYCLES)) begin
-                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        {band_failed, gain_failed, gain_end, itrim_failed} <= '0;
                         search <= search_start(11'h080);
                         state <= TRIM_TRY;
                     end
@@ -459,8 +480,8 @@ module ctrl_seq #(
                             search <= search_start(11'h400);
                             state <= CENTER_TRY;
                         end else begin
-                            code <= gain_of[slot];
-                            gain_code <= gain_of[slot];
+                            code <= GAIN_START;
+                            gain_code <= GAIN_START;
                             after_restart <= CONVERGE;
                             converge_tries <= '0;
                             timer <= '0;
@@ -494,8 +515,8 @@ module ctrl_seq #(
                             band_failed <= 1'b1;
                             state <= FAIL;
                         end else begin
-                            code <= gain_of[slot];
-                            gain_code <= gain_of[slot];
+                            code <= GAIN_START;
+                            gain_code <= GAIN_START;
                             after_restart <= CONVERGE;
                             converge_tries <= '0;
                             timer <= '0;
@@ -572,6 +593,7 @@ module ctrl_seq #(
                             store_band <= band;
                             store_center <= center_held;
                             gain_first <= 1'b1;
+                            gain_retune <= 1'b0;
                             gain_step <= '0;
                             gain_sum <= '0;
                             state <= GAIN_SETTLE_WAIT;
@@ -588,8 +610,11 @@ module ctrl_seq #(
                 // stays inside the loop's linear range at every code.
                 GAIN_SETTLE_WAIT: begin
                     center_track <= 1'b0;
-                    if (timer >= 16'(GAIN_SETTLE))
+                    trim_fast <= gain_retune && timer < 16'(GAIN_RETUNE);
+                    if (timer >= 16'(GAIN_SETTLE) + (gain_retune ? 16'(GAIN_RETUNE) : 16'd0)) begin
+                        gain_retune <= 1'b0;
                         state <= GAIN_STEP;
+                    end
                 end
 
                 GAIN_STEP: begin
@@ -621,7 +646,8 @@ module ctrl_seq #(
 
                 // Too many cycles means too little gain, so the code moves
                 // up. The walk stops when the sum crosses the target and
-                // keeps the nearer of the last two codes.
+                // keeps the nearer of the last two codes, or at the end of
+                // the code's range.
                 GAIN_DECIDE: begin
                     gain_previous <= gain_code;
                     gain_previous_sum <= gain_sum;
@@ -630,9 +656,16 @@ module ctrl_seq #(
                     gain_step <= '0;
                     timer <= '0;
                     state <= GAIN_SETTLE_WAIT;
-                    if (gain_first)
+                    if (gain_first) begin
                         gain_up <= too_slow;
-                    if (gain_done) begin
+                        gain_first_sum <= gain_sum;
+                    end
+                    if (counts_rise || (!crossed && at_end && counts_flat)) begin
+                        gain_failed <= 1'b1;
+                        state <= FAIL;
+                    end else if (gain_done) begin
+                        if (!crossed)
+                            gain_end <= 1'b1;
                         store_gain_we <= 1'b1;
                         store_gain_slot <= slot;
                         store_gain <= take_previous ? gain_previous : gain_code;
@@ -643,10 +676,8 @@ module ctrl_seq #(
                             hop_carry <= 1'b0;
                             state <= LOAD_WAIT;
                         end
-                    end else if (move_up ? gain_code == 3'd7 : gain_code == 3'd0) begin
-                        gain_failed <= 1'b1;
-                        state <= FAIL;
                     end else begin
+                        gain_retune <= 1'b1;
                         gain_code <= move_up ? gain_code + 1'b1 : gain_code - 1'b1;
                         code <= move_up ? gain_code + 1'b1 : gain_code - 1'b1;
                     end
@@ -661,7 +692,7 @@ module ctrl_seq #(
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin
-                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        {band_failed, gain_failed, gain_end, itrim_failed} <= '0;
                         search <= search_start(11'h080);
                         state <= TRIM_TRY;
                     end else if (standby) begin
@@ -741,7 +772,7 @@ module ctrl_seq #(
                     if (!enable)
                         state <= OFF;
                     else if (calibrate) begin
-                        {band_failed, gain_failed, itrim_failed} <= '0;
+                        {band_failed, gain_failed, gain_end, itrim_failed} <= '0;
                         bias_en <= 1'b1;
                         search <= search_start(11'h080);
                         state <= TRIM_TRY;

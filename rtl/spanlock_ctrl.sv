@@ -64,7 +64,7 @@ module spanlock_ctrl #(
     logic [5:0]  itrim_fine;
     logic [17:0] itrim_frac, trim_frac;
     logic [5:0]  trim_fine;
-    logic        busy, band_failed, gain_failed, itrim_failed, center_end;
+    logic        busy, band_failed, gain_failed, gain_end, itrim_failed, center_end;
     logic        store_band_we, store_gain_we;
     logic [2:0]  store_band_slot, store_gain_slot, store_gain;
     logic [3:0]  store_band;
@@ -86,7 +86,7 @@ module spanlock_ctrl #(
         .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .enable, .standby, .calibrate, .ratio(ratio_request), .lock_windows, .lose_windows,
         .itrim_load, .itrim_coarse, .itrim_fine, .itrim_frac,
-        .locked, .busy, .band_failed, .gain_failed, .itrim_failed, .center_end,
+        .locked, .busy, .band_failed, .gain_failed, .gain_end, .itrim_failed, .center_end,
         .trim_coarse(trim), .trim_fine(trim_fine), .trim_frac,
         .center_code(center_held), .center_frac,
         .store_band_we, .store_band_slot, .store_band, .store_center,
@@ -135,7 +135,7 @@ module spanlock_ctrl #(
         .center_fast(center_allow),
         .store_band_we, .store_band_slot, .store_band, .store_center,
         .store_gain_we, .store_gain_slot, .store_gain,
-        .busy, .band_failed, .gain_failed, .itrim_failed, .lock_enable
+        .busy, .band_failed, .gain_failed, .gain_end, .itrim_failed, .lock_enable
     );
 
     // integrator trim, the register write wins over the sequencer

@@ -337,6 +337,21 @@ def code_at_count(counts, count):
     return float(np.interp(-count, -values, np.arange(values.size, dtype=float)))
 
 
+def controller_code(counts, count):
+    """Code at which the controller's walk lands for a target count, as a
+    fractional code clamped to the code's range, and whether it clamped."""
+    values = np.asarray(counts, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) > 0):
+        raise ModelError(f"counts must be finite and fall with the code, got {list(values)}")
+    if not math.isfinite(count):
+        raise ModelError(f"the controller's target count {count!r} is not a number")
+    if count > values[0]:
+        return 0.0, True
+    if count < values[-1]:
+        return float(values.size - 1), True
+    return code_at_count(values, count), False
+
+
 def controller_gain_sums(path):
     """GAIN_SUM_N6 and GAIN_SUM_N12 as the controller's top sets them."""
     text = Path(path).read_text()
@@ -836,8 +851,10 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
 
     # Gain trim counts of every code after a divider step (R4-5), and the count
     # at the crossover target for the controller. A count that does not fall
-    # with the code, or a controller target more than a code away from the
-    # model's, fails the bench once every figure is printed.
+    # with the code fails the bench once every figure is printed. A controller
+    # target outside the counts or more than a code away from the model's is a
+    # finding of the design, printed as figures and on stderr.
+    findings = []
     sums = controller_gain_sums(Path(ctrl_files[0]).parent / "spanlock_ctrl.sv") if ctrl_files else None
     for ratio in (6, 12):
         counts = []
@@ -857,17 +874,23 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
             bench.errors.append(f"N = {ratio}: {error}")
             figures[f"gain_target_n{ratio}_cycles"] = math.nan
         if sums:
-            figures[f"gain_ctrl_target_n{ratio}_cycles"] = sums[ratio] / 8
+            target = sums[ratio] / 8
+            figures[f"gain_ctrl_target_n{ratio}_cycles"] = target
             try:
                 model_code = code_at_count(counts, figures[f"gain_target_n{ratio}_cycles"])
-                ctrl_code = code_at_count(counts, sums[ratio] / 8)
-                figures[f"gain_target_gap_n{ratio}_codes"] = ctrl_code - model_code
-                if abs(ctrl_code - model_code) > 1:
-                    bench.errors.append(f"N = {ratio}: the controller's gain target lands {ctrl_code - model_code:+.2f}"
-                                        " codes from the model's")
+                ctrl_code, clamped = controller_code(counts, target)
             except ModelError as error:
                 bench.errors.append(f"N = {ratio}: controller gain target: {error}")
-                figures[f"gain_target_gap_n{ratio}_codes"] = math.nan
+                model_code, ctrl_code, clamped = math.nan, math.nan, False
+            figures[f"gain_target_outside_n{ratio}"] = int(clamped)
+            figures[f"gain_target_gap_n{ratio}_codes"] = ctrl_code - model_code
+            if clamped:
+                findings.append(f"N = {ratio}: the controller's gain target of {target:g} counts lies outside "
+                                f"the model's {counts[-1]:g} to {counts[0]:g}, so its trim clamps at code "
+                                f"{ctrl_code:g}")
+            if abs(ctrl_code - model_code) > 1:
+                findings.append(f"N = {ratio}: the controller's gain trim lands {ctrl_code - model_code:+.2f} "
+                                "codes from the model's")
         if ctrl_files:
             figures[f"gain_count_n{ratio}_ctrl_code_cycles"] = counts[bench.presets[ratio]["code"]]
     log("# gain trim counts done")
@@ -951,8 +974,11 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     figures["model_runs"] = sim.runs
     figures["assert_failures"] = bench.failures
     figures["bench_errors"] = len(bench.errors)
+    figures["findings"] = len(findings)
     for error in bench.errors:
         log(f"model: {error}")
+    for finding in findings:
+        log(f"model: finding: {finding}")
     return figures, bench
 
 

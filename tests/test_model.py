@@ -270,6 +270,20 @@ def test_code_at_count():
         model.code_at_count([15, math.nan, 12], 13)
 
 
+def test_controller_code_clamps_at_both_ends():
+    counts = [15, 13.5, 12, 11, 10, 9, 8, 7]
+    assert model.controller_code(counts, 10.5) == (pytest.approx(3.5), False)
+    assert model.controller_code(counts, 16) == (0.0, True)
+    assert model.controller_code(counts, 6) == (7.0, True)
+    assert model.controller_code(counts, 15) == (0.0, False)
+    with pytest.raises(model.ModelError):
+        model.controller_code([15, 13, 14, 11], 12)
+    with pytest.raises(model.ModelError):
+        model.controller_code(counts, math.nan)
+    with pytest.raises(model.ModelError):
+        model.controller_code([15], 12)
+
+
 def test_controller_gain_sums(tmp_path):
     top = tmp_path / "spanlock_ctrl.sv"
     top.write_text("module m #(\n    parameter int GAIN_SUM_N6 = 85,\n    parameter int GAIN_SUM_N12 = 91,\n"

@@ -53,6 +53,12 @@ module ctrl_core_tb;
         end
     end
 
+    // gain trim walk, for the log
+    always @(posedge clk)
+        if (ctrl.seq.state == ctrl.seq.GAIN_DECIDE)
+            $display("# gain trim at N = %0d: code %0d, sum %0d, target %0d", ctrl.seq.slot + 6,
+                     ctrl.seq.gain_code, ctrl.seq.gain_sum, ctrl.seq.gain_target);
+
     always @(posedge div) begin
         div_edges = div_edges + 1;
         if (edges_fd != 0) $fdisplay(edges_fd, "d %.6f", $realtime);
@@ -135,7 +141,7 @@ module ctrl_core_tb;
             apb_read(STATUS, status);
         end while (status[BUSY] && waited < 400000);
         $display("calibrated_ns = %.3f", $realtime);
-        $display("status = %0d", status[6:0]);
+        $display("status = %0d", status[7:0]);
         for (int n = 6; n <= 12; n++) begin
             apb_read(BAND0 + 6'(n - 6), word);
             $display("band_n%0d = %0d", n, word[3:0]);

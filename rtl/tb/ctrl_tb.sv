@@ -25,6 +25,7 @@ module ctrl_tb;
     localparam int GAIN_FAILED = 3;
     localparam int ITRIM_FAILED = 4;
     localparam int REFUSED = 6;
+    localparam int GAIN_END = 7;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -517,6 +518,7 @@ module ctrl_tb;
         $display("calibration done at %t", $realtime);
         check("calibration finished", !status[BUSY]);
         check("no calibration failed", status[4:2] == 3'b000);
+        check("gain target inside the code", !status[GAIN_END]);
         check("centering inside its range", !status[5]);
         apb_read(ITRIM, word);
         $display("integrator trim coarse %0d fine %0d (ideal coarse %.2f)", word[7:0], word[13:8],
@@ -783,6 +785,31 @@ module ctrl_tb;
                 check($sformatf("K_t %0d x 20 %%: gain within one code of the best at N = %0d", sign, n),
                       int'(gain_word[2:0]) - best <= 1 && best - int'(gain_word[2:0]) <= 1);
             end
+        end
+
+        // Gain trim whose target lies beyond either end of the code: k_s
+        // scaled so that code 7 is still too slow, then so that code 0 is
+        // still too fast. The trim clamps, reports gain_end and the loop
+        // locks at the end code.
+        for (int high = 0; high <= 1; high++) begin
+            logic [2:0] end_code;
+            restart_all();
+            core.ks_scale = high ? 1.8 : 0.45;
+            end_code = high ? 3'd0 : 3'd7;
+            apb_write(CTRL, ctrl_word(1, 0, 0, 12), error);
+            cycles(100);
+            wait_idle(1000000, status);
+            check($sformatf("k_s x %.2f: calibration finished without a failure", core.ks_scale),
+                  !status[BUSY] && status[4:2] == 3'b000);
+            check($sformatf("k_s x %.2f: gain_end set", core.ks_scale), status[GAIN_END]);
+            for (int n = 6; n <= 12; n++) begin
+                apb_read(GAIN0 + 6'(n - 6), gain_word);
+                check($sformatf("k_s x %.2f: end code %0d at N = %0d", core.ks_scale, end_code, n),
+                      gain_word[2:0] == end_code);
+            end
+            wait_lock(1000, got);
+            check($sformatf("k_s x %.2f: lock at the end code", core.ks_scale), got);
+            core.ks_scale = 1.0;
         end
 `endif
 
