@@ -19,7 +19,13 @@ module center_track #(
     // gear sees the phase, not the frequency, so a larger step winds up
     // and overshoots by several times the restart error.
     parameter int FAST_STEP = 4 << 12,
-    parameter int FAST_CLEAR_CYCLES = 16
+    parameter int FAST_CLEAR_CYCLES = 16,
+    // Each reversal of the fast gear halves its step, down to half an LSB,
+    // because the gear stops only once the main loop has unwound its phase
+    // and so overshoots by tens of LSB after a restart of 2 %. The halving is
+    // kept when hold arms the gear again, and only a disarm (a restart)
+    // restores the full step.
+    parameter int FAST_HALVINGS = 3
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -48,12 +54,16 @@ module center_track #(
     logic [11:0]           code_sum;
     logic                  fast_now;
     logic [4:0]            wide2_clear;
+    logic [1:0]            fast_shift, shift_d;
+    logic                  fast_side, fast_moved, reversal;
 
     assign fast_now = fast_armed && fast_allow && wide2;
+    assign reversal = fast_now && track_en && fast_moved && lead2 != fast_side;
+    assign shift_d = (reversal && fast_shift != 2'(FAST_HALVINGS)) ? fast_shift + 1'b1 : fast_shift;
 
     always_comb begin
         if (fast_now)
-            step = LEVEL_BITS'(FAST_STEP);
+            step = LEVEL_BITS'(FAST_STEP) >> shift_d;
         else if (pull)
             step = LEVEL_BITS'(PULL_STEP);
         else
@@ -84,10 +94,23 @@ module center_track #(
             code <= 11'd1024;
             fast_armed <= 1'b0;
             wide2_clear <= '0;
+            fast_shift <= '0;
+            fast_side <= 1'b0;
+            fast_moved <= 1'b0;
         end else begin
             level_q <= level_d;
             sd_q <= sd_d;
             code <= code_sum[11] ? 11'd2047 : code_sum[10:0];
+
+            // step halving, kept until the next restart
+            if (disarm || load) begin
+                fast_shift <= '0;
+                fast_moved <= 1'b0;
+            end else if (fast_now && track_en) begin
+                fast_shift <= shift_d;
+                fast_side <= lead2;
+                fast_moved <= 1'b1;
+            end
 
             // arming and its end
             if (disarm)

@@ -36,7 +36,7 @@ module ctrl_seq #(
     parameter int GAIN_FLAT = 8,
     // A new gain code moves the pulse generator's offsets and so the static
     // error, which the slow tracker would take tens of microseconds to remove.
-    // The tracker's fast gear runs this long before each new code is counted.
+    // The tracker's fast gear runs this long before every code is counted.
     parameter int GAIN_RETUNE = 1024,
     // Sum of the 8 counts from a divider step to the first sign change of
     // lead, at N = 6 and N = 12, interpolated for the ratios between
@@ -593,7 +593,7 @@ module ctrl_seq #(
                             store_band <= band;
                             store_center <= center_held;
                             gain_first <= 1'b1;
-                            gain_retune <= 1'b0;
+                            gain_retune <= 1'b1;
                             gain_step <= '0;
                             gain_sum <= '0;
                             state <= GAIN_SETTLE_WAIT;

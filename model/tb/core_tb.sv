@@ -202,6 +202,14 @@ module core_tb;
         track_en = 1'b0;
     endtask
 
+    // per-cycle trace for debugging, +trace=file
+    int trace_fd = 0;
+    real pfd2_last_ns = 0.0;
+    always @(posedge ref_clk)
+        if (trace_fd != 0)
+            $fdisplay(trace_fd, "%.3f %.3f %b %b %b %b %0d %b %b", $realtime, pfd2_last_ns, wide2_seen,
+                      lead2_seen, side2, hold, center, center_fast_armed, lead_seen);
+
     // largest PFD2 pulse since the last restart, signed by its side
     always @(negedge core.up2 or negedge core.dn2) begin
         real width;
@@ -209,6 +217,7 @@ module core_tb;
             width = $realtime - core.pulse2_start - pfd_reset_ns;
             if (width > (pfd2_peak_ns < 0.0 ? -pfd2_peak_ns : pfd2_peak_ns))
                 pfd2_peak_ns = core.up2_first ? width : -width;
+            pfd2_last_ns = core.up2_first ? width : -width;
         end
     end
 
@@ -262,6 +271,8 @@ module core_tb;
         hop_center = int_arg("hop_center", 1024);
         hop_code = int_arg("hop_code", 5);
         wake_after_ns = int_arg("standby_ns", 0);
+        if ($value$plusargs("trace=%s", edges_path))
+            trace_fd = $fopen(edges_path, "w");
         if ($value$plusargs("edges=%s", edges_path)) begin
             edges_fd = $fopen(edges_path, "w");
             if (edges_fd == 0) begin

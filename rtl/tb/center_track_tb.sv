@@ -97,9 +97,26 @@ module center_track_tb;
         fast_track(1'b0, 1'b1, 3);
         check("fast gear up 12 LSB", held == 11'd1012 && frac == '0);
         fast_track(1'b1, 1'b1, 5);
-        check("fast gear down 20 LSB, no halving on a reversal", held == 11'd992 && frac == '0);
+        check("fast gear halves on the first reversal, down 10 LSB", held == 11'd1002 && frac == '0);
+        fast_track(1'b0, 1'b1, 2);
+        check("and again on the second, up 2 LSB", held == 11'd1004 && frac == '0);
+        fast_track(1'b1, 1'b1, 1);
+        fast_track(1'b0, 1'b1, 2);
+        check("no finer than half an LSB", held == 11'd1004 && frac == 12'd2048);
         fast_track(1'b0, 1'b0, 4);
-        check("fast gear without wide2 is slow", held == 11'd992 && frac == 12'd4);
+        check("fast gear without wide2 is slow", held == 11'd1004 && frac == 12'd2052);
+
+        // the halving outlives a new arming and ends with a disarm
+        arm_gear();
+        fast_track(1'b0, 1'b1, 1);
+        check("halving kept through a new arming", held == 11'd1005 && frac == 12'd4);
+        @(negedge clk);
+        disarm = 1'b1;
+        @(negedge clk);
+        disarm = 1'b0;
+        arm_gear();
+        fast_track(1'b0, 1'b1, 1);
+        check("full step after a disarm", held == 11'd1009 && frac == 12'd4);
 
         // the gear ends after 16 cycles with wide2 clear, and wide2 restarts that count
         preset_to(1000);
