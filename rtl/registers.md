@@ -34,12 +34,13 @@ A write with a ratio outside 6 to 12 keeps the old ratio and sets `refused`. Its
 | 0 | `locked` | 0 | loop in lock |
 | 1 | `busy` | 0 | start-up, calibration, hop or restart in progress |
 | 2 | `band_failed` | 0 | no band within 8 % of N · f_ref, even with the centering code searched in the nearest band, or the loop did not converge |
-| 3 | `gain_failed` | 0 | gain code needed outside 0 to 7, or no sign change of `lead` within 255 cycles of a gain-trim step |
+| 3 | `gain_failed` | 0 | gain-trim counts that rise with the code or stay flat over the walk, or no sign change of `lead` within 255 cycles of a gain-trim step |
 | 4 | `itrim_failed` | 0 | the coarse trim cannot bring the integrating ring to the reference |
 | 5 | `center_end` | 0 | centering code at 0 or 2047 |
 | 6 | `refused` | 0 | a ratio outside 6 to 12 was written |
+| 7 | `gain_end` | 0 | the gain target of a ratio lay beyond code 0 or 7, and the trim took the end code |
 
-The failed flags are cleared when a calibration starts. While one is set, `locked` stays low.
+The failed flags and `gain_end` are cleared when a calibration starts. While a failed flag is set, `locked` stays low. `gain_end` does not stop the loop or hold off `locked`.
 
 ## LOCKCFG
 
@@ -80,4 +81,6 @@ Band search and calibration write both fields. The band search runs at the slot'
 |---|---|---|---|
 | 2:0 | `code` | 4 | gain code of the pulse generator (k_s about 3.5 to 9) for the ratio |
 
-Calibration writes the code that the gain trim finds. The trim toggles the divider's switched delay (about 0.25 ns) 8 times with the centering code held, and walks the code until the mean number of reference cycles to the first sign change of `lead` matches the controller's target for a 1.4 MHz crossover (parameters `GAIN_SUM_N6` and `GAIN_SUM_N12`, the sum of the 8 counts, interpolated for the ratios between).
+Calibration writes the code that the gain trim finds. The trim toggles the divider's switched delay (about 0.25 ns) 8 times with the centering code held, and walks the code until the mean number of reference cycles to the first sign change of `lead` matches the controller's target for a 1.4 MHz crossover (parameters `GAIN_SUM_N6` and `GAIN_SUM_N12`, the sum of the 8 counts, interpolated for the ratios between). The walk always starts at code 4, and the integrator trim runs in its fast gear for 1024 cycles before each code is counted (`GAIN_RETUNE`), because a new code moves the static error.
+
+When the target lies beyond code 7 or code 0, the walk stops at that end code and sets `gain_end`. The end code is taken only if the counts make sense: the sum must not move against the walk by more than `GAIN_FLAT` (8) between two codes, and the end code's sum must lie at least `GAIN_FLAT` beyond that of code 4. Otherwise `gain_failed` is set. For example, at the slow corner a target of 90 with sums of 106, 96, 88 and 81 at codes 4 to 7 stops at code 6, and a target of 80 would stop at code 7 with `gain_end` set.
