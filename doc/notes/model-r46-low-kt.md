@@ -16,3 +16,13 @@ At K_t × 0.8 the 5 ns threshold of `wide2` covers only ±0.7 % of frequency, an
 Holding only while PFD2 is beyond the span itself, or keeping the fast gear armed while `hold` is asserted, are the fixes to try in the controller.
 
 The stall itself came from `lead2` reading the wrong side once PFD2 passed half a period, not from the hold. With PFD2's side frozen through `wide2` every case relocks within 3 µs, and the six cases above fail only on PFD2's peak (8.0 to 10.2 ns). The note on PFD2's side has the figures.
+
+## At the three corners
+
+With the measured parameter files of the present circuits the grid misses 8 cases at tt, 24 at slow and 6 at fast (model bench by hand on each corner's file, without jitter, after the centering gear's halving). Traces of single cases (the core testbench's `+trace` option, Icarus) show three causes.
+
+The first is PFD2's peak beyond 8 ns in cases that relock in time, for example 8.48 ns at tt with code 0, K_t × 0.8 and +2 %, and 9.7 to 10.9 ns at slow with code 7, K_t × 1.2 and +2 %. `hold` stops the ring when PFD2 passes `wide2`, whose threshold is 5.2 ns at tt, 6.1 ns at slow and 4.5 ns at fast. The line's own shift of the edge, r_D times a pulse of up to 7 ns, then comes on top of the held ring's phase while the main phase error is large, so PFD2 reaches half a period. The hold cannot act on the line, so the controller cannot remove this. A `wide2` threshold of about 3 ns would keep the sum under 8 ns. With the slow file's threshold set to 5.0 ns by hand the slow grid missed 12 cases instead of 19 (with a 2 LSB gear, so not the final figure).
+
+The second is a relock that never settles within the 7 µs run, mostly at K_t × 0.8 with 2 % of restart error. The centering gear stops only once `wide2` clears, which is after the main loop has unwound the phase gathered during the pull-in, so the first pass overshoots by 30 to 60 LSB. The halving on each reversal makes the swing die out, but it still takes 3 to 4 µs. A slow tail of the main phase error remains after the centering code has settled (about 1.3 ns falling with a time constant near 1.3 µs at slow, code 0, K_t × 0.8). We did not find its cause.
+
+The third is fast's start-up pulse. At code 0 with -2 % and a start error of +1 ns the first PFD2 pulse is -14.6 ns, which is the DR-6 assertion that fires at fast.
