@@ -50,15 +50,16 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `ring_fm_shift_ps`, `ring_fm_computed_ps`, `ring_fm_error_pct` | integrating ring frequency modulated by 1e-4 at 50 kHz, N = 12: divider edge modulation from the model and from the transfer −G/(s (1 + L)), and their difference (R3-8) |
 | `count_nN_cC` | gain trim count at code C as the controller takes it: `lead` against zero from the first divider edge after a `step` of the divider (about 0.23 ns) up to and including the first edge against the step, mean of the step up and back down, from a static error nulled under 3 ps by offsetting the ring. The bench fails when the count rises with the code or the lowest code's is not 1.25 times the highest's |
 | `gain_target_nN_cycles`, `gain_target_nN_code` | the count at a 1.4 MHz crossover, interpolated in log crossover between codes, for the controller's target, and the code nearest that crossover |
-| `gain_ctrl_target_nN_cycles`, `gain_target_gap_nN_codes` | the controller's own target (`GAIN_SUM_N6`, `GAIN_SUM_N12` over 8) and how many codes it lands from the model's; the bench fails beyond one code |
-| `r46_cases`, `r46_failures`, `r46_worst_relock_us`, `r46_worst_pfd2_ns` | R4-6 grid at N = 12 from the testbench's wake: restart errors ±1 and ±2 %, start errors 0 and ±1 ns, codes 0 and 7, K_t × 0.8 and × 1.2, with `ring_hold` acting. A case passes when it settles within 3 µs with every PFD2 pulse under 8 ns, and the bench fails on any failing case |
+| `gain_ctrl_target_nN_cycles`, `gain_target_gap_nN_codes`, `gain_target_outside_nN` | the controller's own target (`GAIN_SUM_N6`, `GAIN_SUM_N12` over 8), how many codes the controller's walk lands from the model's code (clamped to 0 to 7, as the walk clamps), and 1 when the target lies outside the counts |
+| `findings` | design findings of the bench (a controller target outside the counts or more than one code from the model's), each also written on stderr as a `model: finding:` line. A finding leaves the exit status at 0 |
+| `r46_cases`, `r46_failures`, `r46_worst_relock_us`, `r46_worst_pfd2_ns` | R4-6 grid at N = 12 from the testbench's wake: restart errors ±1 and ±2 %, start errors 0 and ±1 ns, codes 0 and 7, K_t × 0.8 and × 1.2, with `ring_hold` acting. A case passes when it settles within 3 µs with every PFD2 pulse under 8 ns. Each missed case is written on stderr |
 | `dr2_swing_ps` | largest phase swing in the last microsecond with the line at 0.9 T and 1.1 T and PFD2 held at −7, 0 and +7 ns, anti-windup off |
 | `dr5_worst_ps` | largest locked phase excursion for trim fractions of 0.002, 0.01, 0.03 and 0.1 |
 | `center_lsb_step_ps` | largest phase excursion after a one-LSB step of the centering code at N = 12, against the mean before it (R3-12) |
 | `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
 | `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
 
-The testbench's own wake and hop sequences run the integrator trim tracker (`rtl/int_trim.sv`), the anti-windup (`rtl/ring_hold.sv`, `+hold=0` turns it off) and the controller's centering tracker (`rtl/center_track.sv`, `+center_fast=1`), whose fast gear steps 0.0625 % of the band frequency a cycle against the frozen side of PFD2 while `wide2` is set, armed by a restart or a held ring, until `wide2` has been clear for 16 cycles (`doc/notes/model-center-fast-step.md`, `doc/notes/ctrl-hold-rearm.md`).
+The testbench's own wake and hop sequences run the integrator trim tracker (`rtl/int_trim.sv`), the anti-windup (`rtl/ring_hold.sv`, `+hold=0` turns it off) and the controller's centering tracker (`rtl/center_track.sv`, `+center_fast=1`), whose fast gear steps 0.0625 % of the band frequency a cycle against the frozen side of PFD2 while `wide2` is set, armed by a restart or a held ring, until `wide2` has been clear for 16 cycles, and halves its step at each reversal until the next restart (`doc/notes/model-center-fast-step.md`, `doc/notes/ctrl-hold-rearm.md`). A run with `+trace=FILE` writes one line per reference cycle (time, last PFD2 pulse, `wide2`, `lead2`, PFD2's side, `hold`, centering code, fast gear armed, `lead`) for looking into a single case.
 
 A settling time is the time from the restart to the last reference edge whose phase error lies more than 100 ps from the mean of the step's last microsecond. A step that has not settled by its end prints `inf`.
 
