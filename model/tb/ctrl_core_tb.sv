@@ -53,6 +53,20 @@ module ctrl_core_tb;
         end
     end
 
+    // per-cycle trace for debugging, +trace=file
+    int  trace_fd = 0;
+    real pfd2_last_ns = 0.0;
+    string trace_path;
+    initial if ($value$plusargs("trace=%s", trace_path)) trace_fd = $fopen(trace_path, "w");
+    always @(negedge core.up2 or negedge core.dn2)
+        if (!core.up2 && !core.dn2 && !rst_pfd2)
+            pfd2_last_ns = (core.up2_first ? 1.0 : -1.0) * ($realtime - core.pulse2_start);
+    always @(posedge clk)
+        if (trace_fd != 0 && run)
+            $fdisplay(trace_fd, "%.3f %.3f %b %b %b %b %0d %b %b %b %0d", $realtime, pfd2_last_ns,
+                      ctrl.wide2_seen, ctrl.lead2_seen, ctrl.side2, hold, center,
+                      ctrl.centering.fast_armed, ctrl.lead_seen, ctrl.wide_seen, trim);
+
     // gain trim walk, for the log
     always @(posedge clk)
         if (ctrl.seq.state == ctrl.seq.GAIN_DECIDE)
