@@ -5,8 +5,9 @@
 // at zero PFD2 offset and its ripple stays at two reset-width pulses. A
 // first-order sigma-delta modulator adds its carry to the integer code, so
 // only the least bit of the DAC toggles and its average is the fraction.
-// The fast gear is armed by a restart and ends once wide2 has stayed clear
-// for FAST_CLEAR_CYCLES; the model bench runs this same module.
+// The fast gear is armed by a restart and ends after FAST_STEPS steps or
+// once wide2 has stayed clear for FAST_CLEAR_CYCLES; the model bench runs
+// this same module.
 module center_track #(
     parameter int FRAC_BITS = 12,
     // One LSB of the DAC moves the output by about 0.016 %, which is 25 to
@@ -25,7 +26,13 @@ module center_track #(
     // and so overshoots by tens of LSB after a restart of 2 %. The halving is
     // kept when hold arms the gear again, and only a disarm (a restart)
     // restores the full step.
-    parameter int FAST_HALVINGS = 3
+    parameter int FAST_HALVINGS = 3,
+    // After a restart of 2 % wide2 stays set while the main loop unwinds the
+    // phase of the pull-in, long after the code has passed its target. The
+    // gear therefore ends after 8 steps and halves its step, and a held ring
+    // arms it again with the smaller step, so its travel follows a falling
+    // series instead of running on until wide2 clears.
+    parameter int FAST_STEPS = 8
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -54,16 +61,19 @@ module center_track #(
     logic [11:0]           code_sum;
     logic                  fast_now;
     logic [4:0]            wide2_clear;
-    logic [1:0]            fast_shift, shift_d;
-    logic                  fast_side, fast_moved, reversal;
+    logic [1:0]            fast_shift, shift_now, shift_d;
+    logic                  fast_side, fast_moved, reversal, spent;
+    logic [5:0]            fast_left;
 
     assign fast_now = fast_armed && fast_allow && wide2;
     assign reversal = fast_now && track_en && fast_moved && lead2 != fast_side;
-    assign shift_d = (reversal && fast_shift != 2'(FAST_HALVINGS)) ? fast_shift + 1'b1 : fast_shift;
+    assign spent = fast_now && track_en && fast_left == 6'd1;
+    assign shift_now = (reversal && fast_shift != 2'(FAST_HALVINGS)) ? fast_shift + 1'b1 : fast_shift;
+    assign shift_d = (spent && shift_now != 2'(FAST_HALVINGS)) ? shift_now + 1'b1 : shift_now;
 
     always_comb begin
         if (fast_now)
-            step = LEVEL_BITS'(FAST_STEP) >> shift_d;
+            step = LEVEL_BITS'(FAST_STEP) >> shift_now;
         else if (pull)
             step = LEVEL_BITS'(PULL_STEP);
         else
@@ -97,6 +107,7 @@ module center_track #(
             fast_shift <= '0;
             fast_side <= 1'b0;
             fast_moved <= 1'b0;
+            fast_left <= '0;
         end else begin
             level_q <= level_d;
             sd_q <= sd_d;
@@ -115,11 +126,16 @@ module center_track #(
             // arming and its end
             if (disarm)
                 fast_armed <= 1'b0;
-            else if (arm) begin
+            else if (arm && !fast_armed) begin
                 fast_armed <= 1'b1;
                 wide2_clear <= '0;
+                fast_left <= 6'(FAST_STEPS);
             end else if (fast_armed) begin
-                if (wide2)
+                if (fast_now && track_en)
+                    fast_left <= fast_left - 1'b1;
+                if (spent)
+                    fast_armed <= 1'b0;
+                else if (wide2)
                     wide2_clear <= '0;
                 else if (wide2_clear == 5'(FAST_CLEAR_CYCLES - 1))
                     fast_armed <= 1'b0;

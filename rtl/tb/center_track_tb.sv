@@ -96,27 +96,38 @@ module center_track_tb;
         check("armed", fast_armed);
         fast_track(1'b0, 1'b1, 3);
         check("fast gear up 12 LSB", held == 11'd1012 && frac == '0);
-        fast_track(1'b1, 1'b1, 5);
-        check("fast gear halves on the first reversal, down 10 LSB", held == 11'd1002 && frac == '0);
+        fast_track(1'b1, 1'b1, 4);
+        check("fast gear halves on the first reversal, down 8 LSB", held == 11'd1004 && frac == '0);
+        check("armed after 7 steps", fast_armed);
+        fast_track(1'b0, 1'b1, 1);
+        check("and again on the second, up 1 LSB", held == 11'd1005 && frac == '0);
+        check("gear ends after 8 steps", !fast_armed);
         fast_track(1'b0, 1'b1, 2);
-        check("and again on the second, up 2 LSB", held == 11'd1004 && frac == '0);
+        check("spent gear is slow", held == 11'd1005 && frac == 12'd2);
+
+        // a new arming after 8 steps takes half the last step
+        arm_gear();
+        fast_track(1'b0, 1'b1, 2);
+        check("half step after the gear is spent, up 1 LSB", held == 11'd1006 && frac == 12'd2);
         fast_track(1'b1, 1'b1, 1);
         fast_track(1'b0, 1'b1, 2);
-        check("no finer than half an LSB", held == 11'd1004 && frac == 12'd2048);
+        check("no finer than half an LSB", held == 11'd1006 && frac == 12'd2050);
         fast_track(1'b0, 1'b0, 4);
-        check("fast gear without wide2 is slow", held == 11'd1004 && frac == 12'd2052);
+        check("fast gear without wide2 is slow", held == 11'd1006 && frac == 12'd2054);
 
         // the halving outlives a new arming and ends with a disarm
+        fast_track(1'b0, 1'b1, 3);
+        check("spent again after 8 steps", !fast_armed);
         arm_gear();
         fast_track(1'b0, 1'b1, 1);
-        check("halving kept through a new arming", held == 11'd1005 && frac == 12'd4);
+        check("halving kept through a new arming", held == 11'd1008 && frac == 12'd2054);
         @(negedge clk);
         disarm = 1'b1;
         @(negedge clk);
         disarm = 1'b0;
         arm_gear();
         fast_track(1'b0, 1'b1, 1);
-        check("full step after a disarm", held == 11'd1009 && frac == 12'd4);
+        check("full step after a disarm", held == 11'd1012 && frac == 12'd2054);
 
         // the gear ends after 16 cycles with wide2 clear, and wide2 restarts that count
         preset_to(1000);
