@@ -59,7 +59,7 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `wander_pp_ps` | peak-to-peak phase error of a 12 µs locked run with no noise |
 | `agree_*` | one lock case under both simulators, compared on divider edge count and settling time |
 
-The testbench's own wake and hop sequences run the integrator trim tracker (`rtl/int_trim.sv`), the anti-windup (`rtl/ring_hold.sv`, `+hold=0` turns it off) and the controller's centering tracker (`rtl/center_track.sv`, `+center_fast=1`), whose fast gear steps 0.0625 % of the band frequency a cycle against the frozen side of PFD2 while `wide2` is set, armed by a restart or a held ring, until `wide2` has been clear for 16 cycles, and halves its step at each reversal until the next restart (`doc/notes/model-center-fast-step.md`, `doc/notes/ctrl-hold-rearm.md`). A run with `+trace=FILE` writes one line per reference cycle (time, last PFD2 pulse, `wide2`, `lead2`, PFD2's side, `hold`, centering code, fast gear armed, `lead`) for looking into a single case. The controller testbench takes the same option and adds `wide` and the coarse trim while the loop runs.
+The testbench's own wake and hop sequences run the integrator trim tracker (`rtl/int_trim.sv`), the anti-windup (`rtl/ring_hold.sv`, `+hold=0` turns it off) and the controller's centering tracker (`rtl/center_track.sv`, `+center_fast=1`), whose fast gear steps 0.0625 % of the band frequency a cycle against the frozen side of PFD2 while `wide2` is set, armed by a restart or a held ring, until `wide2` has been clear for 16 cycles or it has made 8 steps, and halves its step at each reversal and after each 8 steps until the next restart (`doc/notes/model-center-fast-step.md`, `doc/notes/ctrl-hold-rearm.md`). A run with `+trace=FILE` writes one line per reference cycle (time, last PFD2 pulse, `wide2`, `lead2`, PFD2's side, `hold`, centering code, fast gear armed, `lead`) for looking into a single case. The controller testbench takes the same option and adds `wide` and the coarse trim while the loop runs.
 
 A settling time is the time from the restart to the last reference edge whose phase error lies more than 100 ps from the mean of the step's last microsecond. A step that has not settled by its end prints `inf`.
 

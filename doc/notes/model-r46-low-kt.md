@@ -26,3 +26,7 @@ The first is PFD2's peak beyond 8 ns in cases that relock in time, for example 8
 The second is a relock that never settles within the 7 µs run, mostly at K_t × 0.8 with 2 % of restart error. The centering gear stops only once `wide2` clears, which is after the main loop has unwound the phase gathered during the pull-in, so the first pass overshoots by 30 to 60 LSB. The halving on each reversal makes the swing die out, but it still takes 3 to 4 µs. A slow tail of the main phase error remains after the centering code has settled (about 1.3 ns falling with a time constant near 1.3 µs at slow, code 0, K_t × 0.8). We did not find its cause.
 
 The third is fast's start-up pulse. At code 0 with -2 % and a start error of +1 ns the first PFD2 pulse is -14.6 ns, which is the DR-6 assertion that fires at fast.
+
+## After the gear's step count
+
+With the fast gear ending after 8 steps and halving its step (see the note on the gear's step count), the grid misses 5 cases at tt, 16 at slow and 5 at fast, and 17 on the tt file with the planted steer-width fault (model bench by hand on each file, without jitter). Every miss at tt is PFD2's peak beyond 8 ns (8.58 to 10.55 ns) in a case that relocks within 2.1 µs, the first cause above, and so are three of the five at fast. The fourth at fast (code 7, K_t × 0.8, +2 %, start +1 ns) relocks in 3.12 µs with a peak of 10.38 ns. At slow, 10 cases miss on the peak alone (8.96 to 11.65 ns, all with +2 % of restart error). The six cases with K_t × 0.8 and -2 % never settle in the run, because they need about 88 LSB of centering travel and the gear's falling series gives about 56 LSB before it reaches half an LSB a cycle. At fast the case with code 0, K_t × 1.2, -2 % and a start error of +1 ns does not settle after its start-up pulse of -14.6 ns, the third cause above.
