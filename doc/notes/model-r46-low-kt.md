@@ -29,4 +29,4 @@ The third is fast's start-up pulse. At code 0 with -2 % and a start error of +1 
 
 ## After the gear's step count
 
-With the fast gear ending after 8 steps and halving its step (see the note on the gear's step count), the grid misses 5 cases at tt, 16 at slow and 5 at fast, and 17 on the tt file with the planted steer-width fault (model bench by hand on each file, without jitter). Every miss at tt is PFD2's peak beyond 8 ns (8.58 to 10.55 ns) in a case that relocks within 2.1 µs, the first cause above, and so are three of the five at fast. The fourth at fast (code 7, K_t × 0.8, +2 %, start +1 ns) relocks in 3.12 µs with a peak of 10.38 ns. At slow, 10 cases miss on the peak alone (8.96 to 11.65 ns, all with +2 % of restart error). The six cases with K_t × 0.8 and -2 % never settle in the run, because they need about 88 LSB of centering travel and the gear's falling series gives about 56 LSB before it reaches half an LSB a cycle. At fast the case with code 0, K_t × 1.2, -2 % and a start error of +1 ns does not settle after its start-up pulse of -14.6 ns, the third cause above.
+With the fast gear ending after 8 steps and halving its step (see the note on the gear's step count), the grid misses 5 cases at tt, 16 at slow and 5 at fast, and 17 on the tt file with the planted steer-width fault (model bench by hand on each file, without jitter). Every miss at tt is PFD2's peak beyond 8 ns (8.58 to 10.55 ns) in a case that relocks within 2.1 µs, the first cause above, and so are three of the five at fast. The fourth at fast (code 7, K_t × 0.8, +2 %, start +1 ns) relocks in 3.12 µs with a peak of 10.38 ns. At slow, 10 cases miss on the peak alone (8.96 to 11.65 ns, all with +2 % of restart error). The six cases with K_t × 0.8 and -2 % never settle in the run. They need about 88 LSB of centering travel, and the gear's falling series gives about 56 LSB before it reaches half an LSB a cycle, so with code 0 and no start error the code arrives only 2.3 µs after the wake. The main phase error then still drifts from -0.4 to +0.46 ns over the last 1.5 µs with the code fixed, which is the slow tail described above (core testbench's `+trace`, Icarus, slow file, by hand). At fast the case with code 0, K_t × 1.2, -2 % and a start error of +1 ns does not settle after its start-up pulse of -14.6 ns, the third cause above.
