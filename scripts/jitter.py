@@ -373,15 +373,20 @@ def _main_ring_group(device):
     return None
 
 
+# The integrating ring's probe runs measure a frequency only and take 100 steps a cycle.
+# The main ring's runs are left as they were: its kick steps sit in a slow period ripple
+# of the control chain, so any change to its kick run redraws that ripple into the
+# sensitivity and moves its shared sources by 10 to 60 %.
 RINGS = {
     "int_ring": dict(isf="isf_int_ring.sp", noise="noise_int_ring.sp", kicked="v(xring.s3)",
                      held=["v(xring.s1)", "v(xring.s2)", "v(xring.s3)", "v(xring.s4)", "v(xring.s5)"],
-                     supply="i(vring)", nodes=5, kicks=24, spacing=4, charge=5e-15, width=0.4e-9, edge=50e-12,
-                     start=(5e-9, 6), probe=0.2e-6, group=_int_ring_group),
+                     supply="i(vring)", nodes=5, kicks=16, spacing=3, steps=200, charge=5e-15, width=0.4e-9, edge=50e-12,
+                     start=(5e-9, 6), probe=0.2e-6, probe_steps=100, probe_cycles=8, group=_int_ring_group),
     "main_ring": dict(isf="isf_main_ring.sp", noise="noise_main_ring.sp", kicked="v(xring.p2)",
                       held=["v(xring.p1)", "v(xring.n1)", "v(xring.p2)", "v(xring.n2)", "v(outp)", "v(outn)"],
-                      supply="i(vdd)", nodes=6, kicks=24, spacing=5, charge=10e-15, width=16e-12, edge=8e-12,
-                      start=(2e-9, 60e-9), probe=1e-6, group=_main_ring_group),
+                      supply="i(vdd)", nodes=6, kicks=24, spacing=5, steps=200, charge=10e-15, width=16e-12, edge=8e-12,
+                      start=(2e-9, 60e-9), probe=1e-6, probe_steps=200, probe_cycles=12,
+                      group=_main_ring_group),
 }
 FROZEN_POINTS = 20
 NOISE_DECADE_POINTS = 5
@@ -404,7 +409,7 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
     kick_period = (spec["spacing"] + 1 / spec["kicks"]) * period
     isf_dir = sim.prepare(rundir / "isf", *prepared)
     vdd = sim.corner_vdd(isf_dir)
-    params = dict(deck_params, period=f"{period:.6g}", kicks=spec["kicks"],
+    params = dict(deck_params, period=f"{period:.6g}", steps=spec["steps"], kicks=spec["kicks"],
                   kick_period=f"{kick_period:.6g}", kick_charge=spec["charge"],
                   kick_width=spec["width"], kick_edge=spec["edge"])
     deck = sim.write_deck(isf_dir, spec["isf"], (BENCHES / spec["isf"]).read_text(), params)
@@ -472,13 +477,14 @@ def ring_noise(name, rundir, prepared, period_guess, deck_params, log=print):
 
 
 
-def current_gain(rundir, prepared, spec, deck_params, period, kick_start, cycles=12):
+def current_gain(rundir, prepared, spec, deck_params, period, kick_start):
     """d ln f / d ln I of a ring and its mean frequency, from two runs with a
     small current drawn from its bias or control line, one of each sign."""
+    cycles = spec["probe_cycles"]
     found = {}
     for sign in (-1, 1):
         rundir_probe = sim.prepare(Path(rundir) / f"probe{'+' if sign > 0 else '-'}", *prepared)
-        params = dict(deck_params, period=f"{period:.6g}", kicks=2, kick_charge=0,
+        params = dict(deck_params, period=f"{period:.6g}", steps=spec["probe_steps"], kicks=2, kick_charge=0,
                       kick_period=f"{cycles / 2 * period:.6g}", probe=sign * spec["probe"])
         deck = sim.write_deck(rundir_probe, spec["isf"], (BENCHES / spec["isf"]).read_text(), params)
         sim.run(rundir_probe, deck)

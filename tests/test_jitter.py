@@ -57,6 +57,23 @@ def test_isf_needs_settled_edges():
         jitter.isf_from_kicks(edges, kicks, 0)
 
 
+
+@pytest.mark.parametrize("name", sorted(jitter.RINGS))
+def test_kick_counts_of_each_ring_leave_a_fit(name):
+    spec = jitter.RINGS[name]
+    # a tenth of a radian per kick at most
+    peak = 0.1 / spec["charge"]
+
+    def gamma(x):
+        return peak * (np.sin(2 * np.pi * x) + 0.25)
+
+    edges, kicks = kicked_edges(gamma, charge=spec["charge"], kicks=spec["kicks"], spacing=spec["spacing"])
+    x, g, _ = jitter.isf_from_kicks(edges, kicks, spec["charge"])
+    assert x.size == spec["kicks"]
+    assert np.allclose(g, gamma(x), atol=peak * 1e-6)
+    assert np.diff(np.concatenate([x, [x[0] + 1]])).max() < 2.5 / spec["kicks"]
+
+
 # ring phase noise
 
 def point_spectra(points, white, flicker_at_1k, frequency, device="xring.xni3"):
