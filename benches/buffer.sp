@@ -3,12 +3,14 @@
 .include cells.spice
 
 .param band=8 vinp=0.012 vinn=0.012 center=1024
-.param fest=400e6 t_en=2n tsettle=15n ncyc=12
+.param fest=400e6 slack=0.8 t_en=0.5n tsettle=10n ncyc=3
 .param rsrc=1k rfilt=50k redge=100p
 
-* fest is only a rough guess, to size the run. The step stays at 33 ps at
-* every frequency, because at 0.3 GHz a step of 1/50 cycle moves duty by 0.2 %.
-.param tstep=33p tstop={t_en + tsettle + (ncyc+2)/(0.75*fest)}
+* fest is only a guess, to size the run. The run ends a quarter period after
+* the last counted edge at the latest phase and at fest times slack.
+* The step stays at 33 ps at every frequency, because at 0.3 GHz a step of
+* 1/50 cycle moves duty by 0.2 %.
+.param tstep=33p tstop={t_en + tsettle + (ncyc+1.25)/(slack*fest)}
 
 .func bit(value, weight) {vdd*(floor(value/weight) - 2*floor(value/(2*weight)))}
 

@@ -19,15 +19,28 @@ TARGETS = (0.3e9, 0.6e9)
 MID = osc.MID
 CONTROL_END = 0.43
 
-# cycles measured once the ring has settled after its start
-NCYC = 8
-T_SETTLED = 17e-9
+# Cycles measured once the ring has settled after its start. The duty is
+# within 0.1 % of its value 15 ns after en by 10 ns after en at tt.
+NCYC = 3
+T_EN = 0.5e-9
+T_SETTLE = 10e-9
+T_SETTLED = T_EN + T_SETTLE
+
+# Share of fest that a run is sized for, before and after the first run
+# has scaled the guesses, and the longer runs after a short one
+SLACK_GUESS = 0.8
+SLACK_SCALED = 0.95
+RETRIES = 2
 
 # A band within half the largest band step (8 %) of the target is taken as it is.
 CLOSE = 0.04
 
 
 class BufferError(RuntimeError):
+    pass
+
+
+class ShortRunError(BufferError):
     pass
 
 
@@ -50,7 +63,7 @@ def cycle_figures(path, vdd, settled=T_SETTLED):
     falls = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, rising=False)
     rises = rises[rises > settled]
     if rises.size < NCYC + 1:
-        raise BufferError(f"{rises.size} rising edges of clk_out after {settled} s in {path}, {NCYC + 1} needed")
+        raise ShortRunError(f"{rises.size} rising edges of clk_out after {settled} s in {path}, {NCYC + 1} needed")
     rises = rises[:NCYC + 1]
     duties = measure.duty_cycles(rises, falls)
     return {"f_hz": NCYC / (rises[-1] - rises[0]), "duties": duties}
@@ -150,12 +163,21 @@ def main(argv=None):
     def run_point(band, x):
         if (band, x) in runs:
             return runs[(band, x)]["f_hz"]
-        folder = sim.prepare(rundir / f"run{len(runs):02d}_band{band:02d}", header, cells)
         nominal = osc.EST_BAND0_HZ / osc.EST_STEP ** band
         vinp, vinn = control_inputs(x)
-        params = dict(band=band, vinp=f"{vinp:.5g}", vinn=f"{vinn:.5g}", fest=f"{scale[0] * nominal:.4g}", ncyc=NCYC)
-        sim.run(folder, sim.write_deck(folder, DECK.name, DECK.read_text(), params))
-        runs[(band, x)] = cycle_figures(folder / "buffer_wave.txt", sim.corner_vdd(folder))
+        slack = SLACK_SCALED if runs and x == 0.0 else SLACK_GUESS
+        for attempt in range(RETRIES + 1):
+            folder = sim.prepare(rundir / f"run{len(runs):02d}_band{band:02d}_{attempt}", header, cells)
+            params = dict(band=band, vinp=f"{vinp:.5g}", vinn=f"{vinn:.5g}", fest=f"{scale[0] * nominal:.4g}",
+                          slack=slack, ncyc=NCYC, t_en=T_EN, tsettle=T_SETTLE)
+            sim.run(folder, sim.write_deck(folder, DECK.name, DECK.read_text(), params))
+            try:
+                runs[(band, x)] = cycle_figures(folder / "buffer_wave.txt", sim.corner_vdd(folder))
+                break
+            except ShortRunError:
+                if attempt == RETRIES:
+                    raise
+                slack /= 2
         if x == 0.0:
             scale[0] = runs[(band, x)]["f_hz"] / nominal
         return runs[(band, x)]["f_hz"]

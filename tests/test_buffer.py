@@ -86,9 +86,11 @@ def test_cycle_figures_known_answer(tmp_path):
 
 
 def test_cycle_figures_short_run_fails(tmp_path):
-    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 30e-9)
-    with pytest.raises(buffer.BufferError):
+    # three rising edges after the settling time, four needed
+    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 20.5e-9)
+    with pytest.raises(buffer.ShortRunError):
         buffer.cycle_figures(path, 1.2)
+    assert issubclass(buffer.ShortRunError, buffer.BufferError)
 
 
 def test_mismatch_header_switches_every_section():
