@@ -15,8 +15,7 @@ import trim_fit  # noqa: E402
 
 DECK = sim.ROOT / "benches" / "buffer.sp"
 CELLS = ["bias", "v2i", "main_ring", "out_buffer", "divider"]
-# 0.6 GHz first, so that the longer 0.3 GHz run is sized from a scaled guess
-TARGETS = (0.6e9, 0.3e9)
+TARGETS = (0.3e9, 0.6e9)
 MID = osc.MID
 CONTROL_END = 0.43
 
