@@ -3,7 +3,7 @@
 .include cells.spice
 
 .param band=8 vinp=0.012 vinn=0.012 center=1024
-.param fest=400e6 slack=0.8 t_en=0.5n tsettle=10n ncyc=3
+.param fest=400e6 slack=0.8 t_en=0.5n tsettle=10n ncyc=2
 .param rsrc=1k rfilt=50k redge=100p
 
 * fest is only a guess, to size the run. The run ends a quarter period after

@@ -19,9 +19,10 @@ TARGETS = (0.3e9, 0.6e9)
 MID = osc.MID
 CONTROL_END = 0.43
 
-# Cycles measured once the ring has settled after its start. The duty is
-# within 0.1 % of its value 15 ns after en by 10 ns after en at tt.
-NCYC = 3
+# Cycles measured once the ring has settled after its start. From 10 ns
+# after en the duty reads within 0.1 % of what it reads 15 ns after en at tt,
+# and two cycles differ by less than 0.1 %.
+NCYC = 2
 T_EN = 0.5e-9
 T_SETTLE = 10e-9
 T_SETTLED = T_EN + T_SETTLE

@@ -86,8 +86,8 @@ def test_cycle_figures_known_answer(tmp_path):
 
 
 def test_cycle_figures_short_run_fails(tmp_path):
-    # three rising edges after the settling time, four needed
-    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 20.5e-9)
+    # two rising edges after the settling time, three needed
+    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 17.5e-9)
     with pytest.raises(buffer.ShortRunError):
         buffer.cycle_figures(path, 1.2)
     assert issubclass(buffer.ShortRunError, buffer.BufferError)
