@@ -39,6 +39,11 @@ CODE_POINTS = [(0, 0.0), (CODE_MAX, 0.0)]
 SETTLE_BAND = "15n"
 SETTLE_GAIN = "60n"
 
+# Cycles counted at each point of the tuning runs, a fifth less run after
+# the settling than the deck's four. The gain points keep four, because their
+# fine span of about 1 % moves by 0.7 % of itself with two.
+COUNT_CYCLES = 3
+
 # Oscillator gain is taken at the band nearest each ratio's output at mid code
 GAIN_TARGETS = {"n6": 300e6, "n12": 600e6}
 POWER_TARGET_HZ = 600e6
@@ -278,17 +283,36 @@ def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0
     raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
 
 
+def counted_points(rundir, band, points, prepared, settle=SETTLE_BAND, ncyc=COUNT_CYCLES):
+    """As run_points, with ncyc cycles counted at each point."""
+    sim.prepare(rundir, *prepared)
+    scale = 1.0
+    for _ in range(RETRIES + 1):
+        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle, ncyc=ncyc)
+        for slot, (code, offset) in zip(SLOTS, points):
+            params[f"center_{slot}"] = code
+            params[f"offset_{slot}"] = f"{offset:.4g}"
+            params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT.get((code, offset), 0.6):.4g}"
+        values = sim.run(rundir, sim.write_deck(rundir, DECK.name, DECK.read_text(), params))
+        names = [("f_mhz", "i_ma")] + [(f"f_{s}_mhz", f"i_{s}_ma") for s in SLOTS[1:len(points)]]
+        if all(f in values and i in values for f, i in names):
+            return [(values[f] * 1e6, values[i]) for f, i in names]
+        scale /= 2
+    raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
+
+
 def run_dac(rundir, prepared):
     """Control current at every centering code (v2i deck)."""
     sim.prepare(rundir, *prepared)
-    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text())
+    # one point of the input sweep, which nothing here reads
+    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text(), dict(vdiff_max=0, vdiff_step=1))
     sim.run(rundir, deck)
     return read_columns(Path(rundir) / "center_dac.txt")
 
 
 def tuning(base, prepared, pool):
     """Every band at mid code and at both ends."""
-    runs = {band: pool.submit(run_points, base / f"band{band:02d}", band, BAND_POINTS, prepared)
+    runs = {band: pool.submit(counted_points, base / f"band{band:02d}", band, BAND_POINTS, prepared)
             for band in range(BANDS)}
     measured = {band: run.result() for band, run in runs.items()}
     bands = []
