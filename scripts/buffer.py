@@ -36,6 +36,13 @@ RETRIES = 2
 # A band within half the largest band step (8 %) of the target is taken as it is.
 CLOSE = 0.04
 
+# Band frequencies at mid-range control, for first guesses and run lengths. The
+# step between the bands near 0.3 and 0.6 GHz is 7.2 % at tt (7.7 % at slow,
+# 6.9 % at fast), and the mismatch samples all run at tt. With the osc bench's
+# 7.6 % the guess for 0.6 GHz lands half a band off and costs a run.
+BAND0_HZ = 780e6
+BAND_STEP = 1.073
+
 
 class BufferError(RuntimeError):
     pass
@@ -70,7 +77,7 @@ def cycle_figures(path, vdd, settled=T_SETTLED):
     return {"f_hz": NCYC / (rises[-1] - rises[0]), "duties": duties}
 
 
-def pick_band(frequency, target, first, step=osc.EST_STEP):
+def pick_band(frequency, target, first, step=BAND_STEP):
     """Band whose mid-range frequency is within CLOSE of target, or else the
     nearest one, given frequency(band).
 
@@ -108,7 +115,7 @@ def pick_band(frequency, target, first, step=osc.EST_STEP):
 
 
 def first_band(target, scale=1.0):
-    return round(math.log(scale * osc.EST_BAND0_HZ / target) / math.log(osc.EST_STEP))
+    return round(math.log(scale * BAND0_HZ / target) / math.log(BAND_STEP))
 
 
 def control_inputs(x):
@@ -164,7 +171,7 @@ def main(argv=None):
     def run_point(band, x):
         if (band, x) in runs:
             return runs[(band, x)]["f_hz"]
-        nominal = osc.EST_BAND0_HZ / osc.EST_STEP ** band
+        nominal = BAND0_HZ / BAND_STEP ** band
         vinp, vinn = control_inputs(x)
         slack = SLACK_SCALED if runs and x == 0.0 else SLACK_GUESS
         for attempt in range(RETRIES + 1):

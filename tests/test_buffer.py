@@ -123,3 +123,12 @@ def test_tuned_control_both_directions():
 
 def test_tuned_control_out_of_reach_stays_at_the_end():
     assert buffer.tuned_control(lambda x: 360e6 * 1.05 ** x, 0.3e9) == -1.0
+
+
+def test_first_band_from_the_band_near_300_mhz():
+    assert buffer.first_band(0.3e9) == 14
+    # mismatch samples at tt: band 13 read 304.9 MHz and band 3 was the one for 0.6 GHz,
+    # band 15 read 295.2 MHz and band 5 was
+    for band, read, expected in ((13, 304.9e6, 3), (15, 295.2e6, 5)):
+        scale = read / (buffer.BAND0_HZ / buffer.BAND_STEP ** band)
+        assert buffer.first_band(0.6e9, scale) == expected
