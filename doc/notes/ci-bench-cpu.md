@@ -17,7 +17,7 @@ The bench now starts the ring 0.5 ns into the run instead of 2 ns, counts its cy
 | fast | 62.9 s (5) | 29.8 s (4) | 47.68 / 47.80 % | 48.56 / 48.42 % |
 | tt, 20 mismatch samples | about 970 s (estimate, seeds 1 to 7, 14, 18 and 20 took 483 s in 25 runs) | 429 s (45) | 47.45 / 47.39 % | 49.54 / 49.60 % |
 
-The largest change of any row's figure is 0.14 % points (duty_high at fast), within the 0.3 % points allowed. At fast the first 0.6 GHz band that comes within 4 % is now band 7 (579 MHz) instead of band 6 (610 MHz), because band 7 reads 0.6 % faster 10 ns after en than 15 ns after en and so crosses the 4 % mark. The mismatch figures before are the worst of seeds 1 to 7, 14, 18 and 20 by hand, and they agree with the 47.4 to 49.5 % of the 20 samples in the last clean-clone CI run. Sample by sample the figures moved by at most 0.17 % points (duty_min of seed 2).
+The largest change of any row's figure is 0.14 % points (duty_high at fast), within the 0.3 % points allowed. At fast the first 0.6 GHz band that comes within 4 % is now band 7 (579 MHz) instead of band 6 (610 MHz), because band 7 reads 579 MHz over two cycles from 10 ns after en, against 572 MHz over eight cycles from 15 ns, and so crosses the 4 % mark at 577 MHz. The mismatch figures before are the worst of seeds 1 to 7, 14, 18 and 20 by hand, and they agree with the 47.4 to 49.5 % of the 20 samples in the last clean-clone CI run. Sample by sample the figures moved by at most 0.17 % points (duty_min of seed 2).
 
 With the planted fault (the output PMOS at 1.8 µm, applied to a copy) the bench reads a duty of 36.2 to 42.9 % at tt, so duty_low still fails.
 
@@ -25,7 +25,7 @@ At tt the bench now costs about 450 s with its samples, against about 250 s want
 
 ## Osc bench
 
-The tuning runs now count three cycles at each point instead of four. Their settling of 15 ns stays, as do the gain points, where two cycles moved `fine_high_n12_pct` by 0.72 % of itself and `band_overlap_pct` by 0.52 %. The DAC run keeps its sweep of every code and runs the following input sweep, which the bench does not read, at one point.
+The tuning runs now count three cycles at each point instead of four, and their settling of 15 ns stays. Two cycles, tried first at tt, moved `band_overlap_pct` by 0.52 % and `fine_high_n12_pct` by 0.72 % of itself, so the tuning points count three and the gain points keep four. The DAC run keeps its sweep of every code and runs the following input sweep, which the bench does not read, at one point.
 
 | corner | CPU before | CPU after | largest change of a figure |
 |---|---|---|---|
