@@ -31,6 +31,6 @@ The tuning runs now count three cycles at each point instead of four, and their 
 |---|---|---|---|
 | tt | 847 s | 812 s | 0.21 % (`band_overlap_pct`, 65.46 to 65.32 %) |
 | slow | 600 s | 578 s | 0.29 % (`band_overlap_pct`, 54.68 to 54.52 %) |
-| fast | not run | 1,018 s | |
+| fast | 1,044 s | 1,018 s | 0.20 % (`band_overlap_pct`, 71.39 to 71.25 %) |
 
 Three cycles instead of four take 8 % of the time points off each tuning point, which the load on the machine hides. The bench stays far above the 300 s wanted. At tt the DAC sweep takes 230 to 280 s on its own (`osc-dac-sweep.md`), the 48 tuning points about 330 s, the ten gain points about 160 s and the drift runs about 45 s. Each tuning and gain point restarts the ring in the osc deck and waits 15 or 60 ns for it to settle. A shorter bench needs a deck that keeps the ring running from one point to the next, or a DAC reading over fewer codes, and neither is a matter of counts.
