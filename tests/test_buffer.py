@@ -86,9 +86,11 @@ def test_cycle_figures_known_answer(tmp_path):
 
 
 def test_cycle_figures_short_run_fails(tmp_path):
-    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 30e-9)
-    with pytest.raises(buffer.BufferError):
+    # two rising edges after the settling time, three needed
+    path = write_clock(tmp_path / "wave.txt", 1 / 0.3e9, 0.5, 17.5e-9)
+    with pytest.raises(buffer.ShortRunError):
         buffer.cycle_figures(path, 1.2)
+    assert issubclass(buffer.ShortRunError, buffer.BufferError)
 
 
 def test_mismatch_header_switches_every_section():
@@ -121,3 +123,12 @@ def test_tuned_control_both_directions():
 
 def test_tuned_control_out_of_reach_stays_at_the_end():
     assert buffer.tuned_control(lambda x: 360e6 * 1.05 ** x, 0.3e9) == -1.0
+
+
+def test_first_band_from_the_band_near_300_mhz():
+    assert buffer.first_band(0.3e9) == 14
+    # mismatch samples at tt: band 13 read 304.9 MHz and band 3 was the one for 0.6 GHz,
+    # band 15 read 295.2 MHz and band 5 was
+    for band, read, expected in ((13, 304.9e6, 3), (15, 295.2e6, 5)):
+        scale = read / (buffer.BAND0_HZ / buffer.BAND_STEP ** band)
+        assert buffer.first_band(0.6e9, scale) == expected
