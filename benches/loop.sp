@@ -6,6 +6,7 @@
 .param ratio=12 band=8 code=5 trim=128 fine=32 frac=0 center=1024
 .param t_run=400n t_div=395n tstop=2.2u tstep=100p
 .param t_en=310n t_pfd2=425n t_main=430n
+.param t_rstn=10n t_load=15n t_track=25n
 .param rsrc=1k redge=100p
 
 * bit of a code
@@ -113,9 +114,9 @@ vpq3 pq3 0 {bit(frac, 8)}
 vpq2 pq2 0 {bit(frac, 4)}
 vpq1 pq1 0 {bit(frac, 2)}
 vpq0 pq0 0 {bit(frac, 1)}
-vrstn rstn 0 pwl(0 0 10n 0 {10n+redge} {vdd})
-vload load 0 pwl(0 0 30n 0 {30n+redge} {vdd} 50n {vdd} {50n+redge} 0)
-vtrack track 0 pwl(0 0 50n 0 {50n+redge} {vdd})
+vrstn rstn 0 pwl(0 0 {t_rstn} 0 {t_rstn+redge} {vdd})
+vload load 0 pwl(0 0 {t_load} 0 {t_load+redge} {vdd} {t_track} {vdd} {t_track+redge} 0)
+vtrack track 0 pwl(0 0 {t_track} 0 {t_track+redge} {vdd})
 vfast fast 0 0
 vholden holden 0 pwl(0 0 {t_main} 0 {t_main+redge} {vdd})
 

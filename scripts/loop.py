@@ -34,19 +34,30 @@ STANDIN = sim.ROOT / "benches" / "standin"
 
 # loop timing: the integrating ring starts on a reference rising edge, its
 # delayed edge meets the reference falling edge 1.5 periods later. The codes
-# are loaded 0.35 us before the ring starts, because a ring whose trim nodes
-# are still settling runs its first periods fast.
+# are loaded on the first reference edge (20 ns) and the ring starts 180 ns
+# later, because a ring whose trim nodes are still settling runs its first
+# periods short (1 % at 75 ns, 0.2 % at 125 ns).
 T_REF_FIRST = 20e-9
-T_RUN = 400e-9
+T_RUN = 200e-9
 T_EN = T_RUN - 90e-9
 PHASE_STEP = 0.5e-9
 FIRST_PULSE_MAX = 1e-9
-SETTLED = 0.4e-6
-F_STEP_AT = 1.0e-6
+SETTLED = 0.3e-6
+F_STEP_AT = 0.8e-6
 F_STEP_PPM = 1000
-RUN_TIME = 1.8e-6
+RUN_TIME = 1.2e-6
 REF_EDGE = 100e-12
+
+# osc runs of the presets: the ring's frequency still falls by about 0.4 % for
+# 20 ns after its start and ripples by 0.1 % with a 30 ns period, so the
+# settled runs count 20 cycles from 40 ns
+SETTLE = "40n"
+SETTLED_CYCLES = 20
 TSTEP = T_REF / trim_fit.STEPS
+
+# the integrator preset must hold the ring this close to f_ref in the lock
+# state; the fit aims at trim_fit.LOCK_WINDOW_PPM within it
+PRESET_LIMIT_PPM = 200
 
 # crossover after gain trim
 CROSSOVER = 1.4e6
@@ -59,11 +70,13 @@ class PresetError(RuntimeError):
     pass
 
 
-def osc_frequency(rundir, prepared, band, vinp, vinn, fest):
-    """Main ring frequency at one band and one pair of v2i inputs (osc deck), at
-    the lock run's own largest time step."""
+def osc_frequency(rundir, prepared, band, vinp, vinn, fest, center=1024):
+    """Main ring frequency at one band, centering code and pair of v2i inputs (osc
+    deck), at the lock run's own largest time step, counted once the ring has
+    settled."""
     sim.prepare(rundir, *prepared)
-    params = dict(band=band, vinp=vinp, vinn=vinn, fest=f"{fest:.4g}", tstep_max=f"{TSTEP:.4g}")
+    params = dict(band=band, vinp=vinp, vinn=vinn, center_a=center, fest=f"{fest:.4g}",
+                  tstep_max=f"{TSTEP:.4g}", tsettle=SETTLE, ncyc=SETTLED_CYCLES)
     deck = sim.write_deck(rundir, osc.DECK.name, osc.DECK.read_text(), params)
     values = sim.run(rundir, deck)
     if "f_mhz" not in values:
@@ -71,33 +84,9 @@ def osc_frequency(rundir, prepared, band, vinp, vinn, fest):
     return values["f_mhz"] * 1e6
 
 
-def nearest_band(measure_mid, target, first):
-    """Band whose mid-range frequency is nearest target in ratio. Frequencies fall
-    with the band code. Walks from first until the target is bracketed."""
-    seen = {}
-
-    def mid(band):
-        if band not in seen:
-            seen[band] = measure_mid(band)
-        return seen[band]
-
-    band = min(max(first, 0), osc.BANDS - 1)
-    while True:
-        f = mid(band)
-        if f > target and band < osc.BANDS - 1:
-            if mid(band + 1) <= target:
-                lower, upper = band + 1, band
-                break
-            band += 1
-        elif f < target and band > 0:
-            if mid(band - 1) >= target:
-                lower, upper = band, band - 1
-                break
-            band -= 1
-        else:
-            return band, seen
-    best = min((lower, upper), key=lambda b: abs(math.log(mid(b) / target)))
-    return best, seen
+def model_ring_hz(params, band, center):
+    """Main ring frequency that the model takes from the block parameters."""
+    return params[f"band_{band}_mid_mhz"] * 1e6 * (1 + model.center_shift(params, center))
 
 
 def gain_code(k_t, r_d, ks_table, crossover=CROSSOVER, ratio=RATIO):
@@ -141,9 +130,10 @@ def line_share(line):
     return line["r_d"]
 
 
-def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks=None):
-    """Block runs at the corner: integrator trim fit, line delay and share, band
-    nearest N f_ref at mid-range, oscillator gain there, and the gain code. The
+def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blocks=None):
+    """Block runs at the corner: integrator trim fit, line delay and share, the
+    centering code and oscillator gain in the band whose mid-range frequency in
+    the block parameters (block) lies nearest N f_ref, and the gain code. The
     trim fit, line and filter come from blocks when the model's block runs made
     them already."""
     prepared = (header, cells)
@@ -165,22 +155,29 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
 
     def band_and_gain():
         target = RATIO * F_REF
-        band, mids = nearest_band(
-            lambda b: osc_frequency(rundir / f"osc_band{b:02d}", prepared, b, MID, MID, target),
-            target, first=4)
-        high = osc_frequency(rundir / "osc_kt_high", prepared, band, MID + KT_SWING, MID, target)
-        low = osc_frequency(rundir / "osc_kt_low", prepared, band, MID, MID + KT_SWING, target)
+        mids = {b: block[f"band_{b}_mid_mhz"] * 1e6 for b in range(osc.BANDS)}
+        band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
         run_band = band + band_offset
         if not 0 <= run_band < osc.BANDS:
             raise PresetError(f"band {band} moved by {band_offset} leaves the bank")
         center = osc.zero_offset_code(rundir / "center", run_band, target, prepared, tstep_max=TSTEP)
 
-        # The ring runs slower at the lock run's step than at the osc bench's, so
-        # the model beside the run takes the difference as its main ring offset.
-        at_step = osc.run_points(rundir / "center_step", run_band, [(center, 0.0)], prepared,
-                                 tstep_max=TSTEP)[0][0]
-        fine = osc.run_points(rundir / "center_fine", run_band, [(center, 0.0)], prepared)[0][0]
-        return band, mids, high, low, center, (at_step / fine - 1) * 1e6
+        # The search counts four cycles 15 ns after the start, where the ring still
+        # runs about 0.4 % fast, so one settled run moves the code by the DAC's slope.
+        settled = osc_frequency(rundir / "center_settled", prepared, run_band, MID, MID, target, center)
+        slope = model.center_shift(block, center + 1) - model.center_shift(block, center)
+        if not slope > 0:
+            raise PresetError(f"centering DAC slope {slope!r} at code {center}")
+        center = int(round(center + (target / settled - 1) / slope))
+        if not 0 <= center <= 2047:
+            raise PresetError(f"band {run_band} needs centering code {center}")
+        settled = osc_frequency(rundir / "center_check", prepared, run_band, MID, MID, target, center)
+        high = osc_frequency(rundir / "osc_kt_high", prepared, run_band, MID + KT_SWING, MID, target, center)
+        low = osc_frequency(rundir / "osc_kt_low", prepared, run_band, MID, MID + KT_SWING, target, center)
+
+        # the model beside the run takes the settled ring's offset from its own
+        offset_ppm = (settled / model_ring_hz(block, run_band, center) - 1) * 1e6
+        return band, mids, high, low, center, offset_ppm, (settled / target - 1) * 1e6
 
     def filter_poles():
         poles = blocks.get("filter")
@@ -196,14 +193,14 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = pool.submit(trim_and_line)
         second = pool.submit(band_and_gain)
-        band, mids, high, low, center, step_offset_ppm = second.result()
+        band, mids, high, low, center, step_offset_ppm, center_error_ppm = second.result()
         poles = filter_poles()
         fit, line = first.result()
 
     vdd = sim.corner_vdd(sim.prepare(rundir / "corner", header, cells))
     offset = 2 * KT_SWING / vdd * T_REF
     k_t = (high - low) / offset
-    code, wanted = gain_code(k_t, line["r_d"], ks)
+    code, wanted = gain_code(k_t, line["r_d"], ks_table(block))
 
     # The quiet fit leaves the ring 100 to 700 ppm off once the pulse generator
     # drives both legs every cycle, and the loop would hold that as static error.
@@ -211,11 +208,9 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
                                   bench=trim_fit.LOCK_BENCH, params=dict(code=code))
     lock = trim_fit.fit_lock(lock_runner, F_REF, fit, log=log)
 
-    # convergence of the time step: the lock-state preset again at half the step
-    fine_run = dict(trim_fit.CHECK_RUN, steps=2 * trim_fit.STEPS)
-    f_fine_step = trim_fit.dithered_frequency(lock_runner, fit["trim"], lock["fine"], lock["frac"], F_REF,
-                                              run=fine_run)
-    step_check_ppm = trim_fit.ppm(f_fine_step, F_REF) - lock["lock_error_ppm"]
+    # convergence of the time step: the preset on the quiet ring at the step and at half of it
+    step_runner = trim_fit.Runner(rundir / "step_check", header, cells)
+    step_check_ppm = trim_fit.step_check_ppm(step_runner, fit["trim"], lock["fine"], lock["frac"], F_REF)
     best = band
     band += band_offset
     figures = {
@@ -224,6 +219,7 @@ def corner_presets(rundir, header, cells, log, ks, band_offset=0, jobs=2, blocks
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
         "preset_lock_shift_ppm": lock["lock_shift_ppm"], "preset_lock_error_ppm": lock["lock_error_ppm"],
         "preset_step_check_ppm": step_check_ppm, "main_step_offset_ppm": step_offset_ppm,
+        "preset_center_error_ppm": center_error_ppm,
         "trim_fit_runs": fit["runs"], "trim_lock_runs": lock["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
         "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
@@ -408,7 +404,9 @@ def model_beside(params_path, presets, times, errors, step_at, builddir, main_of
     report = {}
     model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us, builddir=builddir, report=report,
                      main_offset_ppm=main_offset_ppm)
+    # the model's ring starts at start_s, so its run ends that much later
     at_us = (report["start_s"] + step_at - T_RUN - T_REF / 4) * 1e6
+    stop_us += report["start_s"] * 1e6
     model_times, model_errors = model.phase_step(params_path, presets, first_ns, 2, 1.5, stop_us,
                                                  builddir=builddir, fstep_ppm=F_STEP_PPM, fstep_at_us=at_us,
                                                  main_offset_ppm=main_offset_ppm)
@@ -424,7 +422,7 @@ def bench_failures(figures):
     if wanted is not None and not -0.5 <= wanted <= 7.5:
         failures.append(f"the loop wants gain code {wanted:.2f}, outside 0 to 7")
     lock_error = figures.get("preset_lock_error_ppm")
-    if lock_error is not None and not abs(lock_error) <= trim_fit.LOCK_WINDOW_PPM:
+    if lock_error is not None and not abs(lock_error) <= PRESET_LIMIT_PPM:
         failures.append(f"the trim preset is {lock_error:+.1f} ppm off in the lock state")
     return failures
 
@@ -471,8 +469,8 @@ def main(argv=None):
     else:
         if params_path is None:
             parser.error("the presets need the model's parameters for the k_s table")
-        ks = ks_table(block_params.read(params_path))
-        presets, figures, f_band = corner_presets(rundir, header, cells, ks=ks, band_offset=args.band_offset,
+        presets, figures, f_band = corner_presets(rundir, header, cells, block_params.read(params_path),
+                                                  band_offset=args.band_offset,
                                                   log=log, jobs=args.jobs, blocks=blocks)
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO

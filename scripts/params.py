@@ -49,6 +49,11 @@ WIDE_NS = 0.5
 BANDS = 16
 CODES = 8
 KT_SWING = 0.05
+
+# K_t is a difference of two frequencies 0.3 % apart, so its runs count 20
+# cycles from 40 ns, past the ring's start and its 0.1 % control ripple
+SETTLE = "40n"
+SETTLED_CYCLES = 20
 MID = 0.012
 
 # figure names of the block benches
@@ -274,9 +279,10 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("filter", mark)
 
     # main ring bands, gain and centering span
-    def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6):
+    def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6, settled=False):
+        counts = dict(tsettle=SETTLE, ncyc=SETTLED_CYCLES) if settled else {}
         values = bench(name, "benches/osc.sp", band=band, vinp=vinp, vinn=vinn, center_a=center,
-                       fest=f"{fest:.4g}")
+                       fest=f"{fest:.4g}", **counts)
         return need(values, "f_mhz", f"osc ({name})")
 
     mids = {}
@@ -288,8 +294,8 @@ def measure(rundir, corner=None, log=print, keep=None):
     for ratio in (6, 12):
         target = ratio * F_REF_MHZ
         band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
-        high = frequency(f"osc_kt{ratio}_high", band, vinp=MID + KT_SWING, fest=target * 1e6)
-        low = frequency(f"osc_kt{ratio}_low", band, vinn=MID + KT_SWING, fest=target * 1e6)
+        high = frequency(f"osc_kt{ratio}_high", band, vinp=MID + KT_SWING, fest=target * 1e6, settled=True)
+        low = frequency(f"osc_kt{ratio}_low", band, vinn=MID + KT_SWING, fest=target * 1e6, settled=True)
         result[f"f_n{ratio}_mhz"] = mids[band]
         result[f"kt_mhz_per_ns_n{ratio}"] = (high - low) / offset_ns
     band = min(mids, key=lambda b: abs(math.log(mids[b] / (12 * F_REF_MHZ))))

@@ -26,12 +26,17 @@ FINE_BITS = 6
 REF_PERIOD = 20e-9
 
 # Fine search and check run at the lock run's own time step (STEPS a ring
-# cycle, 100 ps), because the ring's frequency moves with the step. The coarse
+# cycle, 50 ps), because the ring's frequency moves with the step. The coarse
 # search only has to land within a coarse step, so it runs at half of that.
-STEPS = 200
+STEPS = 400
 COARSE_RUN = dict(steps=STEPS // 2, skip=2, cycles=6)
 FINE_RUN = dict(steps=STEPS, skip=2, cycles=10)
 CHECK_RUN = dict(steps=STEPS, skip=3, cycles=30)
+
+# Lock-state runs carry the pulse generator and the line, four times the
+# devices of the quiet ring, so they count fewer cycles. Sixteen cycles still
+# resolve the dithered fraction to about 6 ppm.
+LOCK_RUN = dict(steps=STEPS, skip=3, cycles=16)
 
 # Switch charge makes a dithered code run a little slow, worst where many fine
 # bits toggle on a carry. A check outside this window gets one corrected run.
@@ -253,6 +258,13 @@ def dithered_frequency(runner, trim, fine, frac, target, run=CHECK_RUN):
                             f"trim {trim} fine {fine} + {frac:.4f}")
 
 
+def step_check_ppm(runner, trim, fine, frac, target, run=LOCK_RUN):
+    """Frequency change of the preset when the time step is halved, in ppm."""
+    full = dithered_frequency(runner, trim, fine, frac, target, run=run)
+    half = dithered_frequency(runner, trim, fine, frac, target, run=dict(run, steps=2 * run["steps"]))
+    return ppm(half, full)
+
+
 def fit(runner, target, log=print):
     cpu0 = cpu_seconds()
 
@@ -314,7 +326,7 @@ def fit_lock(runner, target, preset, log=print):
     count = runner.count
 
     def check(fine, frac):
-        f = dithered_frequency(runner, trim, fine, frac, target)
+        f = dithered_frequency(runner, trim, fine, frac, target, run=LOCK_RUN)
         log(f"# lock {fine} + {frac:.4f}: {f / 1e6:.6f} MHz, {ppm(f, target):+.1f} ppm")
         return ppm(f, target)
 

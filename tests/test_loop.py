@@ -108,12 +108,15 @@ def test_bench_passes_a_clean_start():
     figures = {"first_pulse_ns": 0.6, "gain_code_wanted": 4, "preset_lock_error_ppm": -12.0}
     assert loop.bench_failures(figures) == []
     assert loop.bench_failures({"first_pulse_ns": 0.6}) == []
+    # the fit aims at 25 ppm, but anything within 200 ppm holds
+    figures["preset_lock_error_ppm"] = 150.0
+    assert loop.bench_failures(figures) == []
 
 
 @pytest.mark.parametrize("change", [
     {"first_pulse_ns": 1.3}, {"first_pulse_ns": math.nan},
     {"gain_code_wanted": 7.6}, {"gain_code_wanted": -0.6},
-    {"preset_lock_error_ppm": 30.0}, {"preset_lock_error_ppm": -30.0},
+    {"preset_lock_error_ppm": 210.0}, {"preset_lock_error_ppm": -210.0},
     {"preset_lock_error_ppm": math.nan},
 ])
 def test_bench_fails_each_check(change):
@@ -203,3 +206,17 @@ def test_step_agreement_needs_both_sides_and_aligned_edges():
         loop.step_agreements(times + 8e-9, transistor, times, transistor, times[50])
     with pytest.raises(loop.model.ModelError):
         loop.step_agreements(times[:20], transistor[:20], times[:20], transistor[:20], times[10])
+
+
+# main ring in the model at the preset
+
+def test_model_ring_follows_band_and_centering():
+    block = {"band_4_mid_mhz": 600.0, "center_span_low_pct": 10.0, "center_span_high_pct": 16.0}
+    assert loop.model_ring_hz(block, 4, 1024) == pytest.approx(600e6)
+    assert loop.model_ring_hz(block, 4, 2047) == pytest.approx(696e6)
+    assert loop.model_ring_hz(block, 4, 0) == pytest.approx(540e6)
+
+
+def test_model_ring_without_band_fails():
+    with pytest.raises(KeyError):
+        loop.model_ring_hz({"center_span_low_pct": 10.0, "center_span_high_pct": 16.0}, 4, 1024)

@@ -224,3 +224,38 @@ def test_shift_preset_known_answer():
     assert tf.shift_preset(20, 0.5, -600.0, 80.0) == (28, pytest.approx(0.0))
     with pytest.raises(tf.FitError):
         tf.shift_preset(20, 0.5, float("nan"), 80.0)
+
+
+# convergence of the time step
+
+class SteppedRing:
+    """Ring that runs slow by a fixed share per step size, as trapezoidal steps do."""
+
+    def __init__(self, ppm_per_step):
+        self.ppm_per_step = ppm_per_step
+        self.runs = []
+
+    def frequency(self, trim, fine, run, expect=None, dither=None):
+        self.runs.append(run["steps"])
+        return TARGET * (1 - self.ppm_per_step * 1e-6 * 400 / run["steps"])
+
+
+def test_step_check_known_answer():
+    ring = SteppedRing(200.0)
+    change = tf.step_check_ppm(ring, 120, 20, 0.5, TARGET, run=dict(steps=400, skip=3, cycles=16))
+    assert ring.runs == [400, 800]
+    # 200 ppm slow at 400 steps, 100 ppm at 800: halving the step speeds it by 100 ppm
+    assert change == pytest.approx(100.0, abs=0.1)
+
+
+def test_step_check_sign_follows_the_ring():
+    ring = SteppedRing(-150.0)
+    change = tf.step_check_ppm(ring, 120, 20, 0.5, TARGET, run=dict(steps=400, skip=3, cycles=16))
+    assert change == pytest.approx(-75.0, abs=0.1)
+
+
+@pytest.mark.parametrize("bad", [0.0, float("nan"), -1.0])
+def test_step_check_garbled_reading_raises(bad):
+    ring = LockRing(20, 80.0, 0.0, reading=bad)
+    with pytest.raises(tf.FitError):
+        tf.step_check_ppm(ring, 120, 20, 0.5, TARGET)
