@@ -435,6 +435,7 @@ def main(argv=None):
     parser.add_argument("--preset", action="append", default=[], help="bring-up: NAME=VALUE deck parameter")
     parser.add_argument("--no-blocks", action="store_true", help="bring-up: skip the block runs, fixed presets")
     parser.add_argument("--no-model", action="store_true", help="bring-up: no model beside the run")
+    parser.add_argument("--params", help="bring-up: block parameters of an earlier run at the same corner")
     parser.add_argument("--band-offset", type=int, default=0, help="run with the band K steps off its best")
     parser.add_argument("--run-time", type=float, default=RUN_TIME * 1e6, help="loop run after the ring start, in us")
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="block runs at once")
@@ -458,7 +459,10 @@ def main(argv=None):
     log = lambda line: print(line, file=sys.stderr)  # noqa: E731
     before = trim_fit.cpu_seconds()
     params_path, blocks = None, {}
-    if not args.no_model:
+    if args.params:
+        params_path = Path(args.params).resolve()
+        block_params.read(params_path)
+    elif not args.no_model:
         params_path = model_params(rundir.resolve(), args.corner, log, blocks)
         if standins:
             blocks = {}
@@ -469,9 +473,8 @@ def main(argv=None):
     else:
         if params_path is None:
             parser.error("the presets need the model's parameters for the k_s table")
-        presets, figures, f_band = corner_presets(rundir, header, cells, block_params.read(params_path),
-                                                  band_offset=args.band_offset,
-                                                  log=log, jobs=args.jobs, blocks=blocks)
+        presets, figures, f_band = corner_presets(rundir, header, cells, log, block_params.read(params_path),
+                                                  band_offset=args.band_offset, jobs=args.jobs, blocks=blocks)
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO
     f_out = f_band
