@@ -41,6 +41,11 @@ XMnr nrd nr vss vss sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1
 XMfl vdd xr nfl vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ follower, small so xr clears nrd at ff 125 C
 Xrfl nfl nr vss rppd w=0.5u l=80u b=0 $ about 40k, larger leaves Mpr in triode at ss -40 C
 XMfs nr nf vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one floor unit as the follower's sink
+* The reference loop through Mcr, the follower and rfl has two integrating
+* poles, at xr and at the 2252 unit gates on nr, and oscillated near 32 MHz
+* with growing amplitude. The series pair at xr adds a zero under the crossover.
+Xrz xr xz vss rhigh w=0.5u l=36u b=0 $ about 115k, sets the zero and the loop gain at crossover
+XCz xz vss cap_cmim w=18u l=18u $ 0.5 pF, zero near 3 MHz, under the crossover
 
 * common cascode of floor and DAC
 * The units run in weak inversion, where 0.3 V more on the drain adds about
@@ -141,6 +146,7 @@ Cw_vb vb vss 1f $ wire
 Cw_xr xr vss 2f $ wire
 Cw_nfl nfl vss 1f $ wire
 Cw_nrd nrd vss 2f $ wire
+Cw_xz xz vss 1f $ wire
 Cw_sm sm vss 1f $ wire
 Cw_c10 c10 vss 0.5f $ wire
 Cw_c9 c9 vss 0.5f $ wire
