@@ -501,8 +501,11 @@ CI is named.
        the ring pushes, PFD2's side frozen while ``wide2`` is set, the
        centering fast gear armed by a restart, a hop or a held ring out of
        lock.
-     - Model bench grid at tt: 40 of 48 cases pass (``r4_6_grid``).
-       Relock 2.06 us and worst hop 4.46 us at tt.
+     - Model bench grid (by hand on the loop bench's parameter files): 45,
+       33 and 44 of 48 cases pass at tt, slow and fast (``r4_6_grid``). The
+       gain trim clamps at its ends (``gain_end``) and the centering fast
+       gear ends after eight steps, halving at each re-arm. Relock 1.44,
+       2.36 and 1.22 us, worst hop 0.74, 1.00 and 0.64 us.
    * - R4-7
      - The pulse generator's budget contradicted itself and late pulses
        could reach the line's handover.
