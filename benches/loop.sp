@@ -177,7 +177,10 @@ ciring iring 0 5f
 .save v(xdut.ref_p) v(div) v(clk_out) i(vdd) v(xdut.up) v(xdut.dn) v(fine0)
 + v(xdut.vf_p) v(xdut.vf_n) v(iring) v(xdut.delayed)
 
-.options method=trap vntol=1e-5 abstol=1e-10
+* At slow the operating point of the whole IP does not converge by Newton
+* iteration alone, and gmin stepping lands on a state with half the supply
+* current. A 1 TOhm shunt on every node (1.2 pA at most) lets it converge.
+.options method=trap vntol=1e-5 abstol=1e-10 rshunt=1e12
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -456,24 +456,26 @@ CI is named.
      - Pulse generator as a time amplifier (k_s 3.8 to 8.9 over the code),
        r_I/r_D 0.042 to 0.047, K_t/f_out 0.174 %/ns at tt (0.152 slow,
        0.197 fast), crossover 1.4 MHz after trim.
-     - Model bench at tt: bandwidth 1.58 MHz and peaking 0.23 to 0.26 dB at
-       N = 6 and 12, gain code 3. Slow and fast in the CI run. Jitter row
-       still open (``spanlock:spec:jitter``, 102.7 ps).
+     - Model bench by hand: bandwidth 1.20 to 1.52 MHz and peaking 0.34 dB
+       at most at N = 6 and 12 over the three corners. Jitter row still open
+       (``spanlock:spec:jitter``, 97.9 ps).
    * - R4-2
      - The main ring's whole current passes through the V-to-I's output
        copies and an unfiltered bias mirror (67 and 116 ps).
      - fatal
      - Long-channel copies and starvers, the V-to-I's bias low-passed.
      - Not built yet (``v2i_noise``, ``bias_noise``). The estimate at tt
-       gives 74.4 ps from the V-to-I and filter and 68.8 ps from the other
+       gives 72.1 ps from the V-to-I and filter and 63.7 ps from the other
        bias outputs.
    * - R4-3
      - CI took 97 minutes and 292 CPU minutes.
      - serious
-     - Lock run at 100 ps steps with its presets at the same step, a run of
-       2.2 us, short decks for the pulse generator and PFD parameters.
-     - Lock run about 920 s of CPU per us at tt. Over budget, listed as
-       ``dr10_cpu``; the README records each bench's CPU.
+     - Lock run of 1.4 us at a 50 ps step (100 ps read the main ring's K_t
+       a third low), its presets at the same step from settled runs, short
+       decks for the pulse generator and PFD parameters.
+     - Loop bench 2,643 s of CPU at tt and 3,231 s at fast by hand, about
+       22,000 s for the whole CI. Over budget, listed as ``dr10_cpu``; the
+       README records each bench's CPU.
    * - R4-4
      - The pulse generator failed at ss 1.14 V -40 °C, the PFD reset was
        under 150 ps at fast, the DAC cascode lost its headroom at ff hot.
@@ -517,9 +519,12 @@ CI is named.
    * - R4-8
      - A separate step bench would repeat the block runs.
      - serious
-     - The frequency step runs in the loop bench's transistor run, 1.0 us
+     - The frequency step runs in the loop bench's transistor run, 0.8 us
        after the ring start, with the model beside it.
-     - ``loop.frequency_step_error_pct`` in the CI run.
+     - ``loop.frequency_step_error_pct`` 10.8 % at tt and 124 % at fast,
+       phase step 44.2 % and 72.8 % (loop bench by hand), listed as
+       ``spanlock:spec:model_phase_step`` and
+       ``spanlock:spec:model_frequency_step``.
 
 Changes to the plan made while building
 ---------------------------------------
@@ -548,3 +553,10 @@ outside it yet.
      - Ratio latches did not fit the device budget of the lock run.
    * - A reference input buffer (``ref_buffer``) gives both PFDs their edges
      - PFD2 needs the inverted reference, and both detectors need equal edges.
+   * - A series RC (about 115k and 0.5 pF) at the drain of the V-to-I's DAC
+       reference
+     - The reference loop (follower into the gates of 2252 DAC units and
+       back through the cascode) oscillated near 32 MHz at every corner,
+       which rippled the main ring by 0.1 % and, sampled at 50 MHz, rang the
+       closed loop with a period of about three reference cycles
+       (``doc/notes/v2i-reference-oscillation.md``).

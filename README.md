@@ -23,7 +23,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The loop now runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`; "CI run" means the clean-clone run of `.ci/run` recorded at the end of this page.
+The loop now runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner on the commit of this page, which runs the same decks as `signoff run`. The osc rows come from the earlier clean-clone CI run of commit `d520a35`, before the V-to-I's DAC reference was damped; at fast the osc bench by hand after that change gives a drift of +3.99 % (was +4.42 %), a least overlap of 71.5 % and K_t/f_out of 0.196 and 0.197 %/ns.
 
 Blocks:
 
@@ -45,38 +45,38 @@ Loop, model and logic:
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.187 to 0.959 | 0.154 to 0.782 | 0.228 to 1.132 | 0.3 to 0.6 | osc bench, CI run |
-| least band overlap | 65.5 % | 54.7 % | 71.4 % | at least 8 % | osc bench, CI run |
-| ring drift at fixed codes, -40 to 125 °C | +1.21 % | -1.48 % | +4.42 % | ±5 % (project row) | osc bench, CI run |
-| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.176 | 0.152, 0.160 | 0.196, 0.202 | within ±20 % of tt | osc bench, CI run |
-| centering span | -29.1/+24.2 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench, CI run |
-| gain code after trim N = 6 / 12, crossover | 2 / 3, 1.30 / 1.42 MHz | 6 / 6, 1.40 / 1.36 MHz | 2 / 2, 1.44 / 1.41 MHz | code 0 to 7 | model bench, CI run, model |
-| bandwidth N = 6 / 12, whole reference | 1.36 / 1.58 MHz | 1.50 / 1.46 MHz | 1.36 / 1.37 MHz | 1 to 3 MHz | model bench, CI run, model |
-| peaking N = 6 / 12, whole reference | 0.26 / 0.26 dB | 0.05 / 0.07 dB | 0.11 / 0.14 dB | at most 2 dB | model bench, CI run, model |
-| standby relock | 2.04 µs | no figure: calibration stops at N = 7 | 1.64 µs | 3 µs | model bench, CI run, model |
-| worst ratio hop | 1.00 µs (8 to 6) | no figure | 2.22 µs (7 to 12) | 5 µs | model bench, CI run, model |
-| R4-6 grid, cases that miss | 8 of 48 | 25 of 48 | 5 of 48 | 0 (project) | model bench, CI run, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 102.7 ps | | | 15 ps at tt | jitter script in the model bench, CI run, estimate from the schematic |
-| output duty cycle, nominal | 48.1 to 48.8 % | 48.0 to 48.8 % | 47.7 to 48.6 % | 45 to 55 % | buffer bench, CI run |
-| output duty cycle, 20 mismatch samples at tt | 47.4 to 49.5 % | | | 45 to 55 % | buffer bench, CI run |
-| controller testbench | 210 checks (stand-in) and 181 (model), 0 failed | | | 0 failures | logic bench, CI run, Icarus |
-| outputs unknown after reset | 0 | | | 0 | logic bench, CI run, Icarus |
-| lock (worst distance from the mean in the window 0.6 to 1.0 µs) | not locked (271 ps) | not locked (318 ps) | not locked (401 ps) | within 100 ps | loop bench, CI run, schematic |
-| settled by (after the ring start) | 0.98 µs | 0.94 µs | 0.96 µs | | loop bench, CI run, schematic |
-| static phase error | 262 ps | 108 ps | 231 ps | 150 ps (stretch) | loop bench, CI run, schematic |
-| power at 0.6 GHz | 3.76 mW | 3.08 mW | 4.39 mW | 10 mW at tt | loop bench, CI run, schematic |
-| reference spur | -49.2 dBc | -50.8 dBc | -36.7 dBc | -32 dBc (stretch -35) | loop bench, CI run, schematic |
-| K_t at the loop's point and step, gain code wanted / set | 0.64 MHz/ns, 6.8 / 7 | 0.90 MHz/ns, 6.2 / 6 | 1.33 MHz/ns, 0.6 / 1 | code 0 to 7 | loop bench, CI run, schematic |
-| integrator preset error in the lock state, and at half the step | -3.5 ppm, +83 ppm | +11.2 ppm, +107 ppm | -13.7 ppm, +61 ppm | within 200 ppm | loop bench, CI run, schematic |
-| main ring at 100 ps steps against 50 points a cycle | -8,253 ppm | -7,019 ppm | -5,026 ppm | | loop bench, CI run, schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 238 ps, +33 ps | 167 ps, +7 ps | 625 ps, +279 ps | | loop bench, CI run, schematic |
-| model against the lock run, phase step / frequency step | 70.5 % / 104 % | 111 % / 190 % | 58.6 % / 96.2 % | at most 20 % | loop bench, CI run, model against schematic |
+| tuning range (GHz) | 0.187 to 0.959 | 0.154 to 0.782 | 0.228 to 1.132 | 0.3 to 0.6 | osc bench, CI run of `d520a35` |
+| least band overlap | 65.5 % | 54.7 % | 71.4 % | at least 8 % | osc bench, CI run of `d520a35` |
+| ring drift at fixed codes, -40 to 125 °C | +1.21 % | -1.48 % | +4.42 % | ±5 % (project row) | osc bench, CI run of `d520a35` |
+| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.176 | 0.152, 0.160 | 0.196, 0.202 | within ±20 % of tt | osc bench, CI run of `d520a35` |
+| centering span | -29.1/+24.2 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench, CI run of `d520a35` |
+| gain code after trim N = 6 / 12 | 2 / 3 | 6 / 6 | 1 / 2 | code 0 to 7 | model bench by hand, model |
+| bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.20 / 1.40 MHz | 1 to 3 MHz | model bench by hand, model |
+| peaking N = 6 / 12, whole reference | 0.34 / 0.32 dB | 0.06 / 0.10 dB | 0.16 / 0.16 dB | at most 2 dB | model bench by hand, model |
+| standby relock | 1.40 µs | 2.38 µs | 1.20 µs | 3 µs | model bench by hand, model |
+| worst ratio hop | 0.72 µs | 1.00 µs | 0.64 µs | 5 µs | model bench by hand, model |
+| R4-6 grid, cases that miss | 3 of 48 | 16 of 48 | 4 of 48 | 0 (project) | model bench by hand, model |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.9 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
+| output duty cycle, nominal | 48.1 to 48.7 % | 47.9 to 48.7 % | 47.8 to 48.4 % | 45 to 55 % | buffer bench by hand |
+| output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
+| controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
+| outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
+| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (65 ps) | locked (71 ps) | locked (84 ps) | within 100 ps | loop bench by hand, schematic |
+| settled by (after the ring start) | 0.42 µs | 0.48 µs | 0.46 µs | | loop bench by hand, schematic |
+| static phase error | 91 ps | 28 ps | 100 ps | 150 ps (stretch) | loop bench by hand, schematic |
+| power at 0.6 GHz | 3.69 mW | 3.06 mW | 4.37 mW | 10 mW at tt | loop bench by hand, schematic |
+| reference spur | -42.4 dBc | -58.2 dBc | -50.9 dBc | -32 dBc (stretch -35) | loop bench by hand, schematic |
+| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.4 / 6 | 1.18 MHz/ns, 1.6 / 2 | code 0 to 7 | loop bench by hand, schematic |
+| integrator preset error in the lock state, change at half the step | -21.8 ppm, +35.9 ppm | -12.6 ppm, +34.9 ppm | +31.6 ppm, +30.2 ppm | within 200 ppm | loop bench by hand, schematic |
+| main ring after centering, settled, against N f_ref | +206 ppm | -650 ppm | -2,406 ppm | | loop bench by hand, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 185 ps, +178 ps | 75 ps, +35 ps | 226 ps, +168 ps | | loop bench by hand, schematic |
+| model against the lock run, phase step / frequency step | 44.2 % / 10.8 % | 58.0 % / 316 % | 72.8 % / 124 % | at most 20 % | loop bench by hand, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
-The lock run's presets are all measured at its own 100 ps time step (`doc/notes/loop-lock-step.md`): at that step the main ring runs 0.73 % slower than at the osc bench's 50 points a cycle, which the ±1.2 % fine span cannot hold on top of the other offsets. The gain trim counts from a nulled static error (`doc/notes/model-gain-count-static.md`), and a ring held at the span's edge re-arms the centering fast gear, which mended a hop that stalled there (`doc/notes/ctrl-hold-rearm.md`).
+The lock run is back at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`), because at 100 ps the main ring's K_t read a third low. Two faults kept the earlier runs from locking. The osc deck's four cycles counted 15 ns after the ring's start read the main ring 0.4 % fast, so the centering preset left PFD2 3 ns from zero (`doc/notes/main_ring-settled-count.md`), and the V-to-I's DAC reference loop oscillated near 32 MHz, which, sampled at 50 MHz, rang the closed loop with a period of about three reference cycles (`doc/notes/v2i-reference-oscillation.md`). The presets now come from settled runs and the reference loop is damped by a series RC. The gain trim clamps at either end of its range and says so (`gain_end`), and the centering fast gear ends after eight steps (`doc/notes/ctrl-gain-end.md`, `doc/notes/ctrl-fast-gear-steps.md`).
 
-The lock transient below is the tt run of the CI run (phase error at each reference edge and the filtered control). The loop did not lock in its window there: at the lock run's 100 ps step the main ring's K_t reads about a third low, so the loop runs slow and the window before the frequency step comes too early. After the step the phase error alternates every other cycle while PFD2 sits near its wide threshold (`spanlock:spec:lock_typical` in `signoff/pending`). The earlier loop locked at every corner at 50 ps steps over 4 µs. The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The model beside the run follows the frequency step within 10.8 % at tt, but on the phase step the transistor loop holds its first error for two reference cycles longer than the model and then undershoots to -330 ps against the model's -158 ps, so the phase-step agreement is 44 % (`spanlock:spec:model_phase_step`). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -104,17 +104,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit `d520a35`, started at 12:45 on the day of this page) is the CI run that the tables quote. It had not ended when this page was written: osc, buffer, logic and the model bench had finished at every corner and the loop bench at every corner, while the planted faults were still running, so its verdict is not recorded here. The pending list was set from the figures that had come in.
+The CPU of each bench, by hand on the commit of this page (one run a corner on a shared 8-core machine, so repeats differ by up to 1.5 times):
 
-| bench | CPU in the CI run (s) |
+| bench | CPU a corner (s) |
 |---|---|
-| loop, per corner: block runs for the model's parameters, presets, alignment and the 2.2 µs lock run | 3,905 at tt, 3,560 at slow and 4,386 at fast (lock run 2,140, 1,731 and 2,360) |
-| model, per corner (tt with the jitter estimate, 548 s) | 1,441 at tt, 851 at slow, 943 at fast |
-| buffer, three corners and 20 mismatch samples | 1,449 |
-| logic | 199 |
-| osc, per corner | not printed by the bench; 695, 382 and 723 by hand |
+| loop: block parameters, presets, alignment, lock run of 1.4 µs | 2,643 at tt (806, 498, 186 and 1,153), 3,231 at fast (844, 671, 208 and 1,508) |
+| model: block parameters, model, jitter estimate at tt | about 1,320 at tt (806, 109 and 406), about 920 at slow and fast |
+| osc | 812 at tt, 578 at slow, 1,018 at fast |
+| buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast |
+| logic (once) | 267 |
 
-The budget was 240 CPU minutes and 60 minutes on 8 cores. The lock run alone costs about 920 s of CPU per simulated microsecond at its 100 ps step, and the two planted faults on the model bench rerun it at three corners each, so CI is over that budget (`dr10_cpu` in `signoff/pending`); on a 2-core machine it would not finish within 120 minutes.
+Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. That makes about 22,000 s of CPU in all, against the budget of 240 minutes (14,400 s), and the loop bench is over its 40 minutes a corner at fast (`dr10_cpu` in `signoff/pending`).
 
 ## Sign-off
 

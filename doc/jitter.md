@@ -34,18 +34,18 @@ The delay line is taken as one ring period of the same stage. White noise gives 
 
 These are estimates from the schematic at tt, integrating ring at mid trim (51.8 MHz, 353 µA) and main ring at band 4 (604 MHz), from `python3 scripts/jitter.py --corner tt`. The revised loop reuses the same ring results (`--from`).
 
-| source | first loop (ps) | revised loop (ps) | gain revision (ps) | budget (ps) |
-|---|---|---|---|---|
-| integrating ring stages | 62.6 | 33.1 | 3.5 | 8 |
-| its mirror | 221 | 116 | 14.8 | within the 8 |
-| its bias (behind 3 kHz) | 941 (73) | 496 (46) | 5.5 | 3 |
-| delay line | 51 | 22 | 1.0 | 4 |
-| filter and V-to-I | 80 | 67 | 74.4 | 4 |
-| main ring | 2.1 | 1.8 | 4.1 | 3 |
-| other bias (V-to-I) | 138 | 116 | 68.8 | 2 |
-| detectors and divider | 0.24 | 0.17 | 0.17 | 2 |
-| reference | 0.52 | 0.13 | 0.21 | 1 |
-| total (ring and line bias behind 3 kHz) | 983 (289) | 528 (186) | 102.7 | 15 |
+| source | first loop (ps) | revised loop (ps) | gain revision (ps) | damped V-to-I reference (ps) | budget (ps) |
+|---|---|---|---|---|---|
+| integrating ring stages | 62.6 | 33.1 | 3.5 | 3.9 | 8 |
+| its mirror | 221 | 116 | 14.8 | 16.6 | within the 8 |
+| its bias (behind 3 kHz) | 941 (73) | 496 (46) | 5.5 | 6.2 | 3 |
+| delay line | 51 | 22 | 1.0 | 1.1 | 4 |
+| filter and V-to-I | 80 | 67 | 74.4 | 72.1 | 4 |
+| main ring | 2.1 | 1.8 | 4.1 | 1.1 | 3 |
+| other bias (V-to-I) | 138 | 116 | 68.8 | 63.7 | 2 |
+| detectors and divider | 0.24 | 0.17 | 0.17 | 0.16 | 2 |
+| reference | 0.52 | 0.13 | 0.21 | 0.20 | 1 |
+| total (ring and line bias behind 3 kHz) | 983 (289) | 528 (186) | 102.7 | 97.9 | 15 |
 
 The integrating ring alone, at 51.8 MHz:
 
@@ -72,3 +72,5 @@ python3 scripts/plot_noise.py build/jitter
 ```
 
 The first line runs both rings' benches (about 5.5 minutes of CPU) and writes `spectra.json` into its run folder. The model bench can call `jitter.estimate(presets, rundir, (header, cells))` with its own parameter table. Under signoff the corner header and cells come from the runner.
+
+The last column is the model bench at tt by hand on the parameter file of the loop bench's run by hand after the V-to-I's DAC reference was damped (`doc/notes/v2i-reference-oscillation.md`), with the integrating ring's ISF from 16 kicks (`doc/notes/ci-jitter-cpu.md`). The reference's 32 MHz oscillation had rippled the main ring's kick run, so the main ring's own share and the V-to-I and bias shares that scale from its kicks moved by 5 to 70 %, while the total moved by 5 %.
