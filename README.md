@@ -76,7 +76,7 @@ Every block's shortest bench ran once at the four crossings of the specification
 
 The lock run is back at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`), because at 100 ps the main ring's K_t read a third low. Two faults kept the earlier runs from locking. The osc deck's four cycles counted 15 ns after the ring's start read the main ring 0.4 % fast, so the centering preset left PFD2 3 ns from zero (`doc/notes/main_ring-settled-count.md`), and the V-to-I's DAC reference loop oscillated near 32 MHz, which, sampled at 50 MHz, rang the closed loop with a period of about three reference cycles (`doc/notes/v2i-reference-oscillation.md`). The presets now come from settled runs and the reference loop is damped by a series RC. The gain trim clamps at either end of its range and says so (`gain_end`), and the centering fast gear ends after eight steps (`doc/notes/ctrl-gain-end.md`, `doc/notes/ctrl-fast-gear-steps.md`).
 
-The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The model beside the run follows the frequency step within 10.8 % at tt, but on the phase step the transistor loop holds its first error for two reference cycles longer than the model and then undershoots to -330 ps against the model's -158 ps, so the phase-step agreement is 44 % (`spanlock:spec:model_phase_step`). The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The model beside the run follows the frequency step within 10.8 % at tt, but on the phase step the transistor loop holds its first error for about 60 ns longer than the model and then undershoots to -330 ps against the model's -158 ps, so the phase-step agreement is 44 % (`spanlock:spec:model_phase_step`). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
