@@ -10,4 +10,4 @@ With the loop locked at every corner (loop bench by hand, schematic, 50 ps step)
 
 At tt the phase errors of both runs, edge by edge, show where the phase step parts. The transistor loop holds its first error near 0.52 ns for three reference edges, while the model has already fallen to 0.34 ns at the second. The transistor loop then falls faster and undershoots to -330 ps at 0.26 µs against the model's -158 ps, and both meet again from about 0.5 µs on. In those first cycles PFD2 already sits at -4.1 to -4.2 ns (delayed edge against the reference's falling edge, from the run's wave), which at K_t/f_out of 0.16 %/ns should move the error by about 130 ps a cycle, yet the error stays put for about 60 ns. So the main ring answers its first PFD2 pulses later than the model's filter and latency say, and the model does not carry whatever holds it back (the V-to-I's start from an idle PFD2, or the pulse generator's first outputs, `pulse_gen_offsets` in `signoff/pending`).
 
-At slow the frequency step moves the transistor's static error by only 35 ps, so the rms comparison divides by a small excursion and any offset of the model's static error weighs heavily. At fast the centering correction left the settled ring 2,406 ppm below N f_ref (a second settled run after the correction would have caught it), so PFD2 works about 1.2 ns from zero, and the model takes the whole difference as an offset of its own band figure (-4,967 ppm) rather than as PFD2's operating point. The next steps are a second correction of the centering code, finding what delays the main ring's first answer, and a frequency step large enough at slow.
+At slow the frequency step moves the transistor's static error by only 35 ps, so the rms comparison divides by a small excursion and any offset of the model's static error weighs heavily. At fast the centering correction left the settled ring 2,406 ppm below N f_ref. The osc deck by hand at fast, band 6, 20 cycles from 150 ns gives 598.48 MHz at both code 965 and code 973 but 602.71 MHz at code 990, so the settled ring does not follow the DAC's mean slope over those codes, while the four-cycle search had read 595.1 MHz at 964 and 600.1 MHz at 965. PFD2 therefore works about 1.2 ns from zero, and the model takes the whole difference as an offset of its own band figure (-4,967 ppm) rather than as PFD2's operating point. The next steps are a second correction of the centering code, finding what delays the main ring's first answer, and a frequency step large enough at slow.
