@@ -61,22 +61,22 @@ Loop, model and logic:
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
 | controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
-| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (65 ps) | locked (71 ps) | locked (84 ps) | within 100 ps | loop bench by hand, schematic |
-| settled by (after the ring start) | 0.42 µs | 0.48 µs | 0.46 µs | | loop bench by hand, schematic |
-| static phase error | 91 ps | 28 ps | 100 ps | 150 ps (stretch) | loop bench by hand, schematic |
-| power at 0.6 GHz | 3.69 mW | 3.06 mW | 4.37 mW | 10 mW at tt | loop bench by hand, schematic |
-| reference spur | -42.4 dBc | -58.2 dBc | -50.9 dBc | -32 dBc (stretch -35) | loop bench by hand, schematic |
-| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.4 / 6 | 1.18 MHz/ns, 1.6 / 2 | code 0 to 7 | loop bench by hand, schematic |
-| integrator preset error in the lock state, change at half the step | -21.8 ppm, +35.9 ppm | -12.6 ppm, +34.9 ppm | +31.6 ppm, +30.2 ppm | within 200 ppm | loop bench by hand, schematic |
-| main ring after centering, settled, against N f_ref | +206 ppm | -650 ppm | -2,406 ppm | | loop bench by hand, schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 185 ps, +178 ps | 75 ps, +35 ps | 226 ps, +168 ps | | loop bench by hand, schematic |
-| model against the lock run, phase step / frequency step | 44.2 % / 10.8 % | 58.0 % / 316 % | 72.8 % / 124 % | at most 20 % | loop bench by hand, model against schematic |
+| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (65 ps) | locked (71 ps) | not locked (166 ps) | within 100 ps | loop bench, CI run of `be4e499`, schematic |
+| settled by (after the ring start) | 0.44 µs | 0.48 µs | 0.78 µs | | loop bench, CI run of `be4e499`, schematic |
+| static phase error | 76 ps | 28 ps | 753 ps | 150 ps (stretch) | loop bench, CI run of `be4e499`, schematic |
+| power at 0.6 GHz | 3.69 mW | 3.06 mW | 4.37 mW | 10 mW at tt | loop bench, CI run of `be4e499`, schematic |
+| reference spur | -46.7 dBc | -58.2 dBc | -44.7 dBc | -32 dBc (stretch -35) | loop bench, CI run of `be4e499`, schematic |
+| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.4 / 6 | 1.18 MHz/ns, 1.6 / 2 | code 0 to 7 | loop bench, CI run of `be4e499`, schematic |
+| integrator preset error in the lock state, change at half the step | -21.8 ppm, +35.9 ppm | -12.6 ppm, +34.9 ppm | +31.6 ppm, +30.2 ppm | within 200 ppm | loop bench, CI run of `be4e499`, schematic |
+| main ring after centering, settled, against N f_ref | +206 ppm | -650 ppm | -2,406 ppm | | loop bench, CI run of `be4e499`, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 189 ps, +169 ps | 75 ps, +35 ps | 587 ps, +513 ps | | loop bench, CI run of `be4e499`, schematic |
+| model against the lock run, phase step / frequency step | 44.6 % / 75.0 % | 58.0 % / 316 % | 122 % / 78.0 % | at most 20 % | loop bench, CI run of `be4e499`, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
 The lock run is back at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`), because at 100 ps the main ring's K_t read a third low. Two faults kept the earlier runs from locking. The osc deck's four cycles counted 15 ns after the ring's start read the main ring 0.4 % fast, so the centering preset left PFD2 3 ns from zero (`doc/notes/main_ring-settled-count.md`), and the V-to-I's DAC reference loop oscillated near 32 MHz, which, sampled at 50 MHz, rang the closed loop with a period of about three reference cycles (`doc/notes/v2i-reference-oscillation.md`). The presets now come from settled runs and the reference loop is damped by a series RC. The gain trim clamps at either end of its range and says so (`gain_end`), and the centering fast gear ends after eight steps (`doc/notes/ctrl-gain-end.md`, `doc/notes/ctrl-fast-gear-steps.md`).
 
-The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The model beside the run follows the frequency step within 10.8 % at tt, but on the phase step the transistor loop holds its first error for about 60 ns longer than the model and then undershoots to -330 ps against the model's -158 ps, so the phase-step agreement is 44 % (`spanlock:spec:model_phase_step`). The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control), made just before the lock deck got its 1 TΩ shunt (`doc/notes/loop-slow-operating-point.md`). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The clean-clone CI run of `be4e499`, with the shunt, locked at tt and slow but not at fast, where the phase error ramps by about 25 ps a cycle after settling while PFD2 stays near zero; the same fast bench by hand without the shunt had locked (swing 84 ps, static error 100 ps), so the fast loop is marginal (`spanlock:spec:lock_corners` in `signoff/pending`). The model beside the run misses both agreement rows: on the phase step the transistor loop holds its first error for about 60 ns longer than the model and then undershoots to -330 ps against the model's -158 ps at tt, and the frequency-step figure at tt moved from 10.8 % by hand to 75 % in the CI run (`doc/notes/loop-model-agreement.md`). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -104,11 +104,11 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The CPU of each bench, by hand on the commit of this page (one run a corner on a shared 8-core machine, so repeats differ by up to 1.5 times):
+The CPU of each bench, by hand on the commit of this page or in its CI run as marked (one run a corner on a shared 8-core machine, so repeats differ by up to 1.5 times):
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop: block parameters, presets, alignment, lock run of 1.4 µs | 2,643 at tt (806, 498, 186 and 1,153), 3,231 at fast (844, 671, 208 and 1,508) |
+| loop: block parameters and presets, alignment, lock run of 1.4 µs | 2,677 at tt (1,217, 218 and 1,241), 2,612 at slow (1,295, 204 and 1,113), 3,137 at fast (1,416, 236 and 1,485), CI run of `be4e499` |
 | model: block parameters, model, jitter estimate at tt | about 1,320 at tt (806, 109 and 406), about 920 at slow and fast |
 | osc | 812 at tt, 578 at slow, 1,018 at fast |
 | buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast |
