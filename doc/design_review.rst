@@ -521,8 +521,9 @@ CI is named.
      - serious
      - The frequency step runs in the loop bench's transistor run, 0.8 us
        after the ring start, with the model beside it.
-     - ``loop.frequency_step_error_pct`` 10.8 % at tt and 124 % at fast,
-       phase step 44.2 % and 72.8 % (loop bench by hand), listed as
+     - ``loop.frequency_step_error_pct`` 75.0, 316 and 78.0 % at tt, slow
+       and fast, phase step 44.6, 58.0 and 122 % (loop bench, CI run of
+       ``be4e499``), listed as
        ``spanlock:spec:model_phase_step`` and
        ``spanlock:spec:model_frequency_step``.
 
