@@ -114,7 +114,7 @@ The CPU of each bench, by hand on the commit of this page or in its CI run as ma
 | buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast |
 | logic (once) | 267 |
 
-Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. That makes about 22,000 s of CPU in all, against the budget of 240 minutes (14,400 s), and the loop bench is over its 40 minutes a corner at fast (`dr10_cpu` in `signoff/pending`). In the clean-clone CI run of `be4e499` (empty HOME, 8 cores, started at 19:24 on the day of this page) the spec benches alone took 3,312 s of wall time before the planted faults started, so the run is over the 60 minutes on 8 cores as well.
+Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. That made about 19,600 s of CPU in the CI run, against the budget of 240 minutes (14,400 s), and the loop bench is over its 40 minutes a corner at fast (`dr10_cpu` in `signoff/pending`). In the clean-clone CI run of `be4e499` (empty HOME, 8 cores, started at 19:24 on the day of this page) the spec benches took 3,312 s of wall time and the planted faults 1,500 s more, 4,945 s and 19,621 s of CPU in all, so the run is over the 60 minutes on 8 cores as well. Its verdict was SIGNOFF FAIL on two items missing from the pending list of that commit, `lock_corners` at fast and the fault `int_ring_steer_width`, whose vcdl deck found no operating point at fast; both are listed now.
 
 ## Sign-off
 
