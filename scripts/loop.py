@@ -48,11 +48,6 @@ F_STEP_PPM = 1000
 RUN_TIME = 1.2e-6
 REF_EDGE = 100e-12
 
-# osc runs of the presets: the ring's frequency still falls by about 0.4 % for
-# 20 ns after its start and ripples by 0.1 % with a 30 ns period, so the
-# settled runs count 20 cycles from 40 ns
-SETTLE = "40n"
-SETTLED_CYCLES = 20
 TSTEP = T_REF / trim_fit.STEPS
 
 # the integrator preset must hold the ring this close to f_ref in the lock
@@ -76,7 +71,8 @@ def osc_frequency(rundir, prepared, band, vinp, vinn, fest, center=1024):
     settled."""
     sim.prepare(rundir, *prepared)
     params = dict(band=band, vinp=vinp, vinn=vinn, center_a=center, fest=f"{fest:.4g}",
-                  tstep_max=f"{TSTEP:.4g}", tsettle=SETTLE, ncyc=SETTLED_CYCLES)
+                  tstep_max=f"{TSTEP:.4g}", tsettle=block_params.SETTLE,
+                  ncyc=block_params.SETTLED_CYCLES)
     deck = sim.write_deck(rundir, osc.DECK.name, osc.DECK.read_text(), params)
     values = sim.run(rundir, deck)
     if "f_mhz" not in values:

@@ -50,8 +50,9 @@ BANDS = 16
 CODES = 8
 KT_SWING = 0.05
 
-# K_t is a difference of two frequencies 0.3 % apart, so its runs count 20
-# cycles from 40 ns, past the ring's start and its 0.1 % control ripple
+# Settled osc runs (K_t here, centering and K_t in the loop bench's presets):
+# the ring still runs about 0.4 % fast 15 ns after its start, so they count
+# 20 cycles from 40 ns
 SETTLE = "40n"
 SETTLED_CYCLES = 20
 MID = 0.012
