@@ -80,11 +80,6 @@ def osc_frequency(rundir, prepared, band, vinp, vinn, fest, center=1024):
     return values["f_mhz"] * 1e6
 
 
-def model_ring_hz(params, band, center):
-    """Main ring frequency that the model takes from the block parameters."""
-    return params[f"band_{band}_mid_mhz"] * 1e6 * (1 + model.center_shift(params, center))
-
-
 def gain_code(k_t, r_d, ks_table, crossover=CROSSOVER, ratio=RATIO):
     """Pulse-generator code whose proportional path crosses over nearest crossover,
     and the code the loop wants, interpolated in log k_s between the table's codes
@@ -152,7 +147,7 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
     def band_and_gain():
         target = RATIO * F_REF
         mids = {b: block[f"band_{b}_mid_mhz"] * 1e6 for b in range(osc.BANDS)}
-        band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
+        band = model.nearest_band(block, RATIO)
         run_band = band + band_offset
         if not 0 <= run_band < osc.BANDS:
             raise PresetError(f"band {band} moved by {band_offset} leaves the bank")
@@ -172,7 +167,7 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
         low = osc_frequency(rundir / "osc_kt_low", prepared, run_band, MID, MID + KT_SWING, target, center)
 
         # the model beside the run takes the settled ring's offset from its own
-        offset_ppm = (settled / model_ring_hz(block, run_band, center) - 1) * 1e6
+        offset_ppm = (settled / (model.ring_mhz(block, run_band, center) * 1e6) - 1) * 1e6
         return band, mids, high, low, center, offset_ppm, (settled / target - 1) * 1e6
 
     def filter_poles():
@@ -454,22 +449,23 @@ def main(argv=None):
     overrides = dict(item.split("=", 1) for item in args.preset)
     log = lambda line: print(line, file=sys.stderr)  # noqa: E731
     before = trim_fit.cpu_seconds()
-    params_path, blocks = None, {}
+    params_path, block, blocks = None, None, {}
     if args.params:
         params_path = Path(args.params).resolve()
-        block_params.read(params_path)
     elif not args.no_model:
         params_path = model_params(rundir.resolve(), args.corner, log, blocks)
         if standins:
             blocks = {}
+    if params_path is not None:
+        block = block_params.read(params_path)
     if args.no_blocks:
         presets = {"ratio": RATIO, "band": 8 + args.band_offset, "center": 1024, "code": 5, "trim": 128,
                    "fine": 32, "frac": 0}
         figures, f_band = {}, RATIO * F_REF
     else:
-        if params_path is None:
+        if block is None:
             parser.error("the presets need the model's parameters for the k_s table")
-        presets, figures, f_band = corner_presets(rundir, header, cells, log, block_params.read(params_path),
+        presets, figures, f_band = corner_presets(rundir, header, cells, log, block,
                                                   band_offset=args.band_offset, jobs=args.jobs, blocks=blocks)
     figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
     div_latency = RATIO

@@ -62,13 +62,17 @@ def kt_mhz_per_ns(params, f_mhz):
     return (g6 + (g12 - g6) * x) * f_mhz
 
 
+def nearest_band(params, ratio):
+    """Band whose mid-range frequency is nearest N f_ref."""
+    target = ratio * params["f_ref_mhz"]
+    return min(range(16), key=lambda band: abs(math.log(params[f"band_{band}_mid_mhz"] / target)))
+
+
 def band_and_center(params, ratio):
     """Band whose mid-range frequency is nearest N f_ref, and the centering code
     that puts N f_ref at zero PFD2 offset in it."""
-    target = ratio * params["f_ref_mhz"]
-    mids = [params[f"band_{band}_mid_mhz"] for band in range(16)]
-    band = min(range(16), key=lambda b: abs(math.log(mids[b] / target)))
-    shift = target / mids[band] - 1.0
+    band = nearest_band(params, ratio)
+    shift = ratio * params["f_ref_mhz"] / params[f"band_{band}_mid_mhz"] - 1.0
     if min(params["center_span_low_pct"], params["center_span_high_pct"]) < CENTER_SPAN_MIN_PCT:
         # no working centering DAC: PFD2 holds the whole offset
         return band, 1024
@@ -106,12 +110,17 @@ def center_shift(params, code):
     return (code - 1024) / 1024 * params["center_span_low_pct"] * 1e-2
 
 
+def ring_mhz(params, band, center):
+    """Main ring frequency at a band's mid-range control and a centering code."""
+    return params[f"band_{band}_mid_mhz"] * (1 + center_shift(params, center))
+
+
 def main_delay_ns(params, preset, error_ns, first_periods=1, early=False):
     """Hold-back of the main ring and divider that puts the first divider edge
     error_ns after the reference edge first_periods after the restart. The
     ring's first rising edge comes half its period after en, and the divider's
     first edge N - 1 periods after that."""
-    f_mhz = params[f"band_{preset['band']}_mid_mhz"] * (1 + center_shift(params, preset["center"]))
+    f_mhz = ring_mhz(params, preset["band"], preset["center"])
     delay = first_periods * 1e3 / params["f_ref_mhz"] + error_ns - (preset["ratio"] - 0.5) * 1e3 / f_mhz
     if delay < 0 and not early:
         raise ModelError(f"a start error of {error_ns} ns needs the main ring to start early")

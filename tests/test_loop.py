@@ -212,11 +212,11 @@ def test_step_agreement_needs_both_sides_and_aligned_edges():
 
 def test_model_ring_follows_band_and_centering():
     block = {"band_4_mid_mhz": 600.0, "center_span_low_pct": 10.0, "center_span_high_pct": 16.0}
-    assert loop.model_ring_hz(block, 4, 1024) == pytest.approx(600e6)
-    assert loop.model_ring_hz(block, 4, 2047) == pytest.approx(696e6)
-    assert loop.model_ring_hz(block, 4, 0) == pytest.approx(540e6)
+    assert loop.model.ring_mhz(block, 4, 1024) == pytest.approx(600)
+    assert loop.model.ring_mhz(block, 4, 2047) == pytest.approx(696)
+    assert loop.model.ring_mhz(block, 4, 0) == pytest.approx(540)
 
 
 def test_model_ring_without_band_fails():
     with pytest.raises(KeyError):
-        loop.model_ring_hz({"center_span_low_pct": 10.0, "center_span_high_pct": 16.0}, 4, 1024)
+        loop.model.ring_mhz({"center_span_low_pct": 10.0, "center_span_high_pct": 16.0}, 4, 1024)
