@@ -226,13 +226,19 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = children_cpu()
 
     # integrator trim and the ring's own figures
-    fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF_MHZ * 1e6, log=log)
+    runner = trim_fit.Runner(rundir / "trim_fit", header, cells)
+    fit = trim_fit.fit(runner, F_REF_MHZ * 1e6, log=log)
     result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
                   ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
-    # a few cycles are enough for the first edge
     if keep is not None:
         keep["trim_fit"] = fit
-    ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
+
+    # The fine search ran the preset's codes at the bench's own step, and the
+    # first edge comes long before anything that run changes. Only a preset
+    # moved by the check needs a run of its own, where a few cycles do.
+    ring = runner.figures.get((fit["trim"], fit["fine"], trim_fit.STEPS))
+    if ring is None:
+        ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
     mark = spent("trim fit and int_ring", mark)
 

@@ -65,34 +65,68 @@ def _check_frequency(value, what):
     return float(value)
 
 
-def bisect_code(measure, codes, target):
+def search_code(measure, codes, target, start, slope, rounds=3):
     """Largest code whose frequency is at or below target, for a rising f(code).
 
     measure(code) returns a frequency. Returns (lo, f_lo, hi, f_hi) with
     hi = lo + 1 and f_lo <= target < f_hi, and raises FitError when the
     measurements do not bracket the target (out of range or falling f).
+
+    The crossing is estimated from the measured codes (a secant between the
+    nearest codes either side, else the two nearest on one side, else the
+    relative slope per code from start) and the pair floor(x), floor(x) + 1 is
+    probed. After rounds estimates that do not close the bracket the search
+    bisects, so a badly bent table costs a few probes more but still ends.
+    Every probe lies strictly inside the open bracket, so the search ends.
     """
     if codes < 2:
         raise FitError("need at least two codes")
     target = _check_frequency(target, "target")
+    if not slope > 0:
+        raise FitError(f"bad slope {slope!r}")
     seen = {}
+    low, high = -1, codes
 
     def probe(code):
+        nonlocal low, high
         if code not in seen:
             seen[code] = _check_frequency(measure(code), f"code {code}")
-        return seen[code]
-
-    lo, hi = 0, codes - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if probe(mid) <= target:
-            lo = mid
+        if seen[code] <= target:
+            low = max(low, code)
         else:
-            hi = mid
-    f_lo, f_hi = probe(lo), probe(hi)
-    if not f_lo <= target < f_hi:
-        raise FitError(f"target {target:g} not bracketed: f({lo})={f_lo:g}, f({hi})={f_hi:g}")
-    return lo, f_lo, hi, f_hi
+            high = min(high, code)
+        if low >= high:
+            raise FitError(f"target {target:g} not bracketed: f falls between codes {high} and {low}")
+
+    def estimate():
+        below = sorted(c for c in seen if seen[c] <= target)
+        above = sorted(c for c in seen if seen[c] > target)
+        if below and above:
+            a, b = below[-1], above[0]
+        elif len(seen) >= 2:
+            a, b = (below[-2:] if below else above[:2])
+        else:
+            code = next(iter(seen))
+            return code + (target / seen[code] - 1) / slope
+        if seen[b] == seen[a]:
+            return None
+        return a + (target - seen[a]) * (b - a) / (seen[b] - seen[a])
+
+    probe(min(max(start, 0), codes - 1))
+    while high - low > 1:
+        x = estimate() if rounds > 0 else None
+        rounds -= 1
+        if x is None or not math.isfinite(x):
+            probe((low + high) // 2)
+            continue
+        code = min(max(int(math.floor(x)), low + 1), high - 1)
+        probe(code)
+        if code + 1 < high:
+            probe(code + 1)
+    if low < 0 or high >= codes:
+        edge = 0 if low < 0 else codes - 1
+        raise FitError(f"target {target:g} not bracketed: f({edge})={seen[edge]:g}")
+    return low, seen[low], high, seen[high]
 
 
 def nearest(lo, f_lo, hi, f_hi, target):
@@ -207,6 +241,7 @@ class Runner:
         self.params = dict(params or {})
         self.trun = read_param(self.bench, "trun")
         self.vdd = None
+        self.figures = {}
 
     def folder(self, name):
         path = self.rundir / name
@@ -242,6 +277,8 @@ class Runner:
             return self.frequency(trim, fine, run, None, dither)
         if "f_mhz" not in values:
             raise FitError(f"no f_mhz from {deck}")
+        if not dither:
+            self.figures[(trim, fine, run["steps"])] = values
         return values["f_mhz"] * 1e6
 
 
@@ -276,7 +313,7 @@ def fit(runner, target, log=print):
         log(f"# coarse {code}: {f / 1e6:.5f} MHz")
         return f
 
-    lo, f_lo, hi, f_hi = bisect_code(coarse, COARSE_CODES, target)
+    lo, f_lo, hi, f_hi = search_code(coarse, COARSE_CODES, target, COARSE_CODES // 2 - 1, COARSE_SLOPE)
     trim = nearest(lo, f_lo, hi, f_hi, target)
 
     fine_seen = {}
@@ -289,7 +326,13 @@ def fit(runner, target, log=print):
         log(f"# fine {code}: {f / 1e6:.6f} MHz")
         return f
 
-    fine, f_fine, _, f_next = bisect_code(fine_probe, FINE_CODES, target)
+    # The coarse runs took fine at mid-range, and a fine code is about a
+    # 32nd of a coarse step. The time step moves the ring a little, so the
+    # first fine run only starts the search.
+    fine_slope = (f_hi / f_lo - 1) / 32
+    f_trim = coarse_seen[trim]
+    start = int(round(FINE_CODES // 2 + (target / f_trim - 1) / fine_slope))
+    fine, f_fine, _, f_next = search_code(fine_probe, FINE_CODES, target, start, fine_slope)
     frac = interpolate_frac(f_fine, f_next, target)
 
     step = ppm(f_next, f_fine)

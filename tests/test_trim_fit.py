@@ -20,35 +20,78 @@ def brute_lo(f, codes, target):
     return max(c for c in range(codes) if f(c) <= target)
 
 
+def search(measure, codes, target, start=None, slope=tf.COARSE_SLOPE):
+    return tf.search_code(measure, codes, target, codes // 2 - 1 if start is None else start, slope)
+
+
 @pytest.mark.parametrize("target", [40e6, 47.3e6, 50e6, 51.234e6, 60e6])
-def test_coarse_bisection_matches_brute_force(target):
+def test_coarse_search_matches_brute_force(target):
     calls = []
 
     def measure(code):
         calls.append(code)
         return table(code)
 
-    lo, f_lo, hi, f_hi = tf.bisect_code(measure, 256, target)
+    lo, f_lo, hi, f_hi = search(measure, 256, target)
     assert lo == brute_lo(table, 256, target)
     assert hi == lo + 1
     assert f_lo == table(lo) and f_hi == table(hi)
     assert f_lo <= target < f_hi
-    assert len(set(calls)) <= 10
+    assert len(calls) == len(set(calls))
+    # bisection took 8 to 10
+    assert len(calls) <= 6
 
 
-def test_fine_bisection_and_fraction():
+@pytest.mark.parametrize("slope", [0.0008, 0.0025, 0.01])
+@pytest.mark.parametrize("bend", [-0.9, 0.0, 3.0])
+@pytest.mark.parametrize("target", [35e6, 49.99e6, 63e6])
+def test_search_survives_a_wrong_slope_and_a_bent_table(slope, bend, target):
+    def bent(code):
+        x = code / 255
+        return 50e6 * (0.68 + 0.6 * x + bend * 0.2 * x * x)
+
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return bent(code)
+
+    if not bent(0) <= target < bent(255):
+        with pytest.raises(tf.FitError):
+            search(measure, 256, target, slope=slope)
+        return
+    lo, _, hi, _ = search(measure, 256, target, slope=slope)
+    assert lo == brute_lo(bent, 256, target) and hi == lo + 1
+    assert len(calls) <= 14
+
+
+def test_fine_search_and_fraction():
     trim = 120
-    measure = lambda code: table(trim, code)
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return table(trim, code)
+
     target = table(trim, 37.25)
-    lo, f_lo, hi, f_hi = tf.bisect_code(measure, 64, target)
+    # a start nine codes off, as when the coarse runs' time step moves the ring
+    lo, f_lo, hi, f_hi = tf.search_code(measure, 64, target, 46, tf.COARSE_SLOPE / 32)
     assert (lo, hi) == (37, 38)
     assert tf.interpolate_frac(f_lo, f_hi, target) == pytest.approx(0.25, abs=0.01)
+    assert len(calls) <= 4
 
 
 def test_exact_hit_goes_low():
     target = table(100)
-    lo, _, hi, _ = tf.bisect_code(table, 256, target)
+    lo, _, hi, _ = search(table, 256, target)
     assert (lo, hi) == (100, 101)
+
+
+def test_search_at_the_ends():
+    lo, _, hi, _ = search(table, 256, table(0))
+    assert (lo, hi) == (0, 1)
+    lo, _, hi, _ = search(table, 256, (table(254) + table(255)) / 2)
+    assert (lo, hi) == (254, 255)
 
 
 def test_nearest_picks_closer_end():
@@ -58,20 +101,25 @@ def test_nearest_picks_closer_end():
 
 def test_falling_table_raises():
     with pytest.raises(tf.FitError):
-        tf.bisect_code(lambda code: table(255 - code), 256, TARGET)
+        search(lambda code: table(255 - code), 256, TARGET)
 
 
 def test_target_out_of_range_raises():
     with pytest.raises(tf.FitError):
-        tf.bisect_code(table, 256, 80e6)
+        search(table, 256, 80e6)
     with pytest.raises(tf.FitError):
-        tf.bisect_code(table, 256, 20e6)
+        search(table, 256, 20e6)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "50e6", None, math.inf])
 def test_garbled_measurement_raises(bad):
     with pytest.raises(tf.FitError):
-        tf.bisect_code(lambda code: bad, 256, TARGET)
+        search(lambda code: bad, 256, TARGET)
+
+
+def test_bad_slope_raises():
+    with pytest.raises(tf.FitError):
+        search(table, 256, TARGET, slope=0.0)
 
 
 def test_interpolate_rejects_garbage():
