@@ -57,6 +57,10 @@ SETTLE = "40n"
 SETTLED_CYCLES = 20
 MID = 0.012
 
+# The step delay is the same at every ratio within 2 ps, so the divider runs
+# at the lowest ratio the loop uses, which takes half the time of N = 12.
+DIVIDER_RATIO = 6
+
 # figure names of the block benches
 STEP_FIGURES = ("phase_step_rise_ps", "phase_step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
@@ -185,6 +189,16 @@ def pulse_gen_bench(rundir, corner=None):
     return values
 
 
+def fine_run(figures, fit):
+    """The trim fit's own int_ring run at the preset's codes and the bench's
+    time step, or None. Its first edge is the bench's, because the first edge
+    comes long before anything that the run's counts change. A preset moved by
+    the check was not run there."""
+    import trim_fit
+
+    return figures.get((fit["trim"], fit["fine"], trim_fit.STEPS))
+
+
 def span_pct(f_end, f_mid):
     return abs(f_end / f_mid - 1) * 100
 
@@ -233,10 +247,7 @@ def measure(rundir, corner=None, log=print, keep=None):
     if keep is not None:
         keep["trim_fit"] = fit
 
-    # The fine search ran the preset's codes at the bench's own step, and the
-    # first edge comes long before anything that run changes. Only a preset
-    # moved by the check needs a run of its own, where a few cycles do.
-    ring = runner.figures.get((fit["trim"], fit["fine"], trim_fit.STEPS))
+    ring = fine_run(runner.figures, fit)
     if ring is None:
         ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
@@ -272,7 +283,8 @@ def measure(rundir, corner=None, log=print, keep=None):
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
     result["pfd2_wide_ns"] = need(pfd, "wide_pfd2_ns", "pfd_params")
-    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp"))
+    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp", ratio=DIVIDER_RATIO,
+                                                 ratio_next=DIVIDER_RATIO))
     mark = spent("pfd and divider", mark)
     result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
     mark = spent("pulse_gen, short train", mark)

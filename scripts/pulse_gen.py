@@ -44,6 +44,11 @@ SHORT_LONG = 3 * NS
 SHORT_GROUP = 5
 SHORT_SLOTS = SHORT_GROUP * len(SHORT_TOPS) + 1
 
+# The short train runs at half the reference period. The latest output ends
+# about 6 ns after its input, and each code steps 3 ns before its group.
+SHORT_TREF = 10e-9
+SHORT_CODE_LEAD = 3e-9
+
 
 def slot_windows():
     """Start and stop of the window in which each slot's pulses must lie."""
@@ -71,8 +76,8 @@ def pulse_edges(time, value, level, windows=None):
 
 
 def short_windows():
-    starts = [T0 + s * TREF - 1e-9 for s in range(SHORT_SLOTS)]
-    return list(zip(starts, starts[1:] + [starts[-1] + TREF]))
+    starts = [T0 + s * SHORT_TREF - 1e-9 for s in range(SHORT_SLOTS)]
+    return list(zip(starts, starts[1:] + [starts[-1] + SHORT_TREF]))
 
 
 def short_figures(wave, vdd):
@@ -114,7 +119,8 @@ def run_short(args):
         sim.prepare(rundir, header, sim.hand_cells())
     else:
         sim.prepare(rundir)
-    deck = sim.write_deck(rundir, SHORT_DECK.name, SHORT_DECK.read_text(), {})
+    deck = sim.write_deck(rundir, SHORT_DECK.name, SHORT_DECK.read_text(),
+                          {"tref": f"{SHORT_TREF / NS:g}n", "settle": f"{SHORT_CODE_LEAD / NS:g}n"})
     sim.run(rundir, deck)
     wave = read_wrdata(rundir / "pulse_gen.dat", SIGNALS[:4])
     return short_figures(wave, sim.corner_vdd(rundir))

@@ -139,3 +139,14 @@ def test_pulse_gen_bench_failure_and_missing_end_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(params.subprocess, "run", FakeRun("code0_ks_up = 3.9\n"))
     with pytest.raises(params.ParamsError, match="end_max_ns"):
         params.pulse_gen_bench(tmp_path / "b")
+
+
+def test_first_edge_comes_from_the_fine_run_at_the_preset():
+    figures = {(82, 43, 400): {"f_mhz": 49.997, "first_edge_err_ns": -0.0343},
+               (82, 43, 200): {"f_mhz": 49.93, "first_edge_err_ns": -0.05},
+               (82, 44, 400): {"f_mhz": 50.002, "first_edge_err_ns": -0.0341}}
+    ring = params.fine_run(figures, {"trim": 82, "fine": 43})
+    assert ring["first_edge_err_ns"] == pytest.approx(-0.0343)
+    # a preset moved by the check, or a coarse run only, needs its own run
+    assert params.fine_run(figures, {"trim": 82, "fine": 45}) is None
+    assert params.fine_run(figures, {"trim": 83, "fine": 43}) is None

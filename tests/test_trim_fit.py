@@ -307,3 +307,13 @@ def test_step_check_garbled_reading_raises(bad):
     ring = LockRing(20, 80.0, 0.0, reading=bad)
     with pytest.raises(tf.FitError):
         tf.step_check_ppm(ring, 120, 20, 0.5, TARGET)
+
+
+def test_runner_keeps_the_figures_of_plain_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(tf.sim, "pdk_root", lambda: tmp_path)
+    monkeypatch.setattr(tf.sim, "run", lambda folder, deck: {"f_mhz": 50.01, "first_edge_err_ns": -0.03})
+    runner = tf.Runner(tmp_path / "fit", ".param vdd=1.2\n", "* no cells\n")
+    assert runner.frequency(82, 43, tf.FINE_RUN) == pytest.approx(50.01e6)
+    tf.dithered_frequency(runner, 82, 44, 0.5, TARGET)
+    assert set(runner.figures) == {(82, 43, tf.STEPS)}
+    assert runner.figures[(82, 43, tf.STEPS)]["first_edge_err_ns"] == -0.03
