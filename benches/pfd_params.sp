@@ -10,7 +10,13 @@ pfd parameters of the loop model: reference buffer delays, reset width, PFD2 wid
 * PFD2's wide sweep adds dstep to its phase error every cycle, from dstart
 .param ncycles=9
 .param dstart=4.2n dstep=300p
-.param tstop={t0+ncycles*tref}
+
+* The main detector and the buffer are read in the second cycle, and the
+* sweep needs every cycle without them, so the two can run as decks of their
+* own (detector=0 or sweep=0). The detector run keeps PFD2 as the second load
+* on the detectors' bias line.
+.param detector=1 sweep=1
+.param tstop={t0+(sweep > 0.5 ? ncycles : 2)*tref}
 
 * supplies, the bias on its own
 Vdd vdd 0 {vdd}
@@ -32,6 +38,8 @@ Rrst rst_src rst 1k
 
 Vref ref_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tref/2-edge} {tref})
 
+.if (detector > 0.5)
+
 * main detector 1 ns late into the pulse generator: dn is the reset pulse
 Vfb fb_src 0 PULSE(0 {vdd} {t0+1n} {edge} {edge} {tref/2-edge} {tref})
 Rref ref_src ref {rsrc}
@@ -45,18 +53,6 @@ Csu su 0 40f
 Csd sd 0 40f
 Csub sub 0 40f
 Csdb sdb 0 40f
-
-* PFD2 into the ripple filters, fb later by dstep every cycle
-Vfbw fbw_src 0 PULSE(0 {vdd} {t0+dstart} {edge} {edge} {tref/2-edge} {tref+dstep})
-Rrefw ref_src refw {rsrc}
-Rfbw fbw_src fbw {rsrc}
-Xwide2 vdd vss refw fbw rst vbp upw dnw upbw dnbw leadw widew pfd wide_ns=5
-Xfilter_up vdd vss upw fup ripple_filter
-Xfilter_dn vdd vss dnw fdn ripple_filter
-Xgate_up vss fup vss vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xgate_dn vss fdn vss vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Cleadw leadw 0 5f
-Cwidew widew 0 5f
 
 * reference buffer, outputs loaded by the PFD input inverters
 Vbuf buf_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tref/2-edge} {tref})
@@ -72,14 +68,34 @@ Xload_p4 ref_n_d ref_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p p
 Xload_n4 ref_n_d ref_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Cload_p ref_p_b 0 3f
 Cload_n ref_n_b 0 3f
+.save v(ref_p) v(ref_n) v(buf_src) v(up) v(dn)
+
+.endif
+
+* PFD2, into the ripple filters in the sweep, fb later by dstep every cycle
+Vfbw fbw_src 0 PULSE(0 {vdd} {t0+dstart} {edge} {edge} {tref/2-edge} {tref+dstep})
+Rrefw ref_src refw {rsrc}
+Rfbw fbw_src fbw {rsrc}
+Xwide2 vdd vss refw fbw rst vbp upw dnw upbw dnbw leadw widew pfd wide_ns=5
+Cleadw leadw 0 5f
+Cwidew widew 0 5f
+
+.if (sweep > 0.5)
+
+Xfilter_up vdd vss upw fup ripple_filter
+Xfilter_dn vdd vss dnw fdn ripple_filter
+Xgate_up vss fup vss vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xgate_dn vss fdn vss vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+.save v(upw) v(widew)
+
+.endif
 
 .csparam vhalf={vdd/2}
 .csparam t0={t0}
 .csparam tref={tref}
 .csparam ncycles={ncycles}
 .csparam tstop={tstop}
-
-.save v(ref_p) v(ref_n) v(buf_src) v(up) v(dn) v(upw) v(widew)
+.csparam detector={detector} sweep={sweep}
 
 * The PSP models add no gmin, so a 1 Tohm shunt on every node guards the
 * operating point at cold corners.
@@ -90,59 +106,64 @@ tran 10p $&tstop 0 25p
 let ok = 1
 
 * reference buffer, second cycle
-let buf_rise = -1
-let buf_fall = -1
-meas tran buf_rise trig v(buf_src) val=$&vhalf rise=1 td=24n targ v(ref_p) val=$&vhalf rise=1 td=24n
-meas tran buf_fall trig v(buf_src) val=$&vhalf fall=1 td=14n targ v(ref_n) val=$&vhalf rise=1 td=14n
-if buf_rise < 0 or buf_fall < 0
-  let ok = 0
-end
-let ref_p_ps = 1e12*buf_rise
-let ref_n_ps = 1e12*buf_fall
+if detector > 0.5
+  let buf_rise = -1
+  let buf_fall = -1
+  meas tran buf_rise trig v(buf_src) val=$&vhalf rise=1 td=24n targ v(ref_p) val=$&vhalf rise=1 td=24n
+  meas tran buf_fall trig v(buf_src) val=$&vhalf fall=1 td=14n targ v(ref_n) val=$&vhalf rise=1 td=14n
+  if buf_rise < 0 or buf_fall < 0
+    let ok = 0
+  end
+  let ref_p_ps = 1e12*buf_rise
+  let ref_n_ps = 1e12*buf_fall
 
 * reset width, the dn pulse of the second cycle
-let w = -1
-meas tran w trig v(dn) val=$&vhalf rise=1 td=21n targ v(dn) val=$&vhalf fall=1 td=21n
-if w < 0
-  let ok = 0
+  let w = -1
+  meas tran w trig v(dn) val=$&vhalf rise=1 td=21n targ v(dn) val=$&vhalf fall=1 td=21n
+  if w < 0
+    let ok = 0
+  end
+  let reset_ps = w*1e12
+  print ref_p_ps ref_n_ps reset_ps
 end
-let reset_ps = w*1e12
 
 * PFD2's wide threshold as an UP pulse width, between the last cycle left
 * clear and the first one set
-let first = -1
-let below = -1
-let above = -1
-let k = 0
-while k < ncycles
-  let ts = t0 + k*tref - 1n
-  let tsample = t0 + (k + 0.9)*tref
-  let w = -1
-  let h = -1
-  meas tran w trig v(upw) val=$&vhalf rise=1 td=$&ts targ v(upw) val=$&vhalf fall=1 td=$&ts
-  meas tran h find v(widew) at=$&tsample
-  if w < 0 or h < -0.5
-    let ok = 0
-  end
-  if h gt vhalf
-    if first < 0
-      let first = k
-      let above = w
-    end
-  else
-    if first >= 0
+if sweep > 0.5
+  let first = -1
+  let below = -1
+  let above = -1
+  let k = 0
+  while k < ncycles
+    let ts = t0 + k*tref - 1n
+    let tsample = t0 + (k + 0.9)*tref
+    let w = -1
+    let h = -1
+    meas tran w trig v(upw) val=$&vhalf rise=1 td=$&ts targ v(upw) val=$&vhalf fall=1 td=$&ts
+    meas tran h find v(widew) at=$&tsample
+    if w < 0 or h < -0.5
       let ok = 0
     end
-    let below = w
+    if h gt vhalf
+      if first < 0
+        let first = k
+        let above = w
+      end
+    else
+      if first >= 0
+        let ok = 0
+      end
+      let below = w
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if first < 1
+    let ok = 0
+  end
+  let wide_pfd2_ns = (below + above)/2*1e9
+  print wide_pfd2_ns
 end
-if first < 1
-  let ok = 0
-end
-let wide_pfd2_ns = (below + above)/2*1e9
 
-print ref_p_ps ref_n_ps reset_ps wide_pfd2_ns
 print ok
 .endc
 .end

@@ -28,11 +28,11 @@
 .param edge=100p
 
 .param tstep={expect/steps}
-.param tstop={trun+22*expect}
 .param c2={floor(code/4)} c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
 
 * ring edges whose transit carries a pair: reference, up short, up long, dn short, dn long
 .param e_ref=6 e_us=9 e_ul=12 e_ds=15 e_dl=18
+.param tstop={trun+(e_dl+4)*expect}
 * leading edge of each pair's detector pulses
 .param s_ref={trun+e_ref*expect-(1-in_lock)*(k_s*w_min+pgen_offset)/2-pgen_delay}
 .param s_us={trun+e_us*expect-(1-in_lock)*(k_s*(w_min+e_short)+pgen_offset)/2-pgen_delay}
@@ -148,17 +148,20 @@ Cpfd out 0 3f
 .csparam e_ref={e_ref} e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl}
 .csparam s_ref={s_ref} s_us={s_us} s_ul={s_ul} s_ds={s_ds} s_dl={s_dl} e_short={e_short} e_long={e_long}
 
-.options method=trap
+* The PSP models add no gmin. A 1 Tohm shunt on every node lets the operating
+* point converge at fast with wide steering legs, as in the lock deck.
+.options method=trap rshunt=1e12
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
 
-* ring rising edges 3 to 21
+* ring rising edges from 3 to the last span's end
 let edges = vector(22)
+let last = e_dl + 3
 let k = 3
-while k <= 21
+while k <= last
   let t_edge = -1
   meas tran t_edge when v(ring_out)=0.6 rise=$&k
   if t_edge < 0

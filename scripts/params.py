@@ -57,6 +57,10 @@ SETTLE = "40n"
 SETTLED_CYCLES = 20
 MID = 0.012
 
+# The line bench's pairs start three ring edges earlier than its own default,
+# right after the warm-up pulses, which takes three of its 22 periods off.
+LINE_EDGES = dict(e_ref=3, e_us=6, e_ul=9, e_ds=12, e_dl=15)
+
 # The step delay is the same at every ratio within 2 ps, so the divider runs
 # at the lowest ratio the loop uses, which takes half the time of N = 12.
 DIVIDER_RATIO = 6
@@ -254,7 +258,7 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("trim fit and int_ring", mark)
 
     # line and steering shares
-    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"])
+    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"], **LINE_EDGES)
     if keep is not None:
         keep["vcdl"] = dict(line)
     result["d_over_t"] = need(line, "d_over_t", "vcdl")
@@ -276,13 +280,16 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("vcdl", mark)
 
     # detectors, divider step and pulse generator
-    pfd = bench("pfd", "benches/pfd_params.sp")
+    pfd = bench("pfd", "benches/pfd_params.sp", sweep=0)
     if need(pfd, "ok", "pfd_params") != 1:
         raise ParamsError("pfd_params bench: a measure failed, see its log")
+    sweep = bench("pfd_sweep", "benches/pfd_params.sp", detector=0)
+    if need(sweep, "ok", "pfd_params") != 1:
+        raise ParamsError("pfd_params bench, PFD2 sweep: a measure failed, see its log")
     result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd_params") * 1e-3
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
-    result["pfd2_wide_ns"] = need(pfd, "wide_pfd2_ns", "pfd_params")
+    result["pfd2_wide_ns"] = need(sweep, "wide_pfd2_ns", "pfd_params")
     result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp", ratio=DIVIDER_RATIO,
                                                  ratio_next=DIVIDER_RATIO))
     mark = spent("pfd and divider", mark)

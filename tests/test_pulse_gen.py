@@ -206,8 +206,8 @@ SHORT_GAINS = (3.9, 4.3, 4.9, 5.5, 6.1, 7.0, 7.9, 8.8)
 
 def short_waves(gains_up=SHORT_GAINS, gains_dn=SHORT_GAINS, offset_up=350e-12, offset_dn=350e-12, cap=CAP):
     """Ideal amplifier on the short train, gain by code, capped, starting DELAY after the input."""
-    starts = [pg.T0 + s * pg.TREF - EDGE / 2 for s in range(pg.SHORT_SLOTS)]
-    time = np.arange(0, starts[-1] + pg.TREF, STEP)
+    starts = [pg.T0 + s * pg.SHORT_TREF - EDGE / 2 for s in range(pg.SHORT_SLOTS)]
+    time = np.arange(0, starts[-1] + pg.SHORT_TREF, STEP)
     widths = [w for group in pg.SHORT_WIDTHS for w in [pg.SHORT_SETTLE] + group] + [pg.SHORT_LONG]
     wave = {"time": time}
     for name, out, gains, offset in (("v(up)", "v(su)", gains_up, offset_up),
@@ -250,11 +250,19 @@ def test_short_widths_match_the_deck():
             assert float(found.group(1)) * pg.NS == pytest.approx(width, rel=1e-6)
     assert re.search(r"\bwlong=([0-9.]+)n", text).group(1) == f"{pg.SHORT_LONG / pg.NS:g}"
     assert re.search(r"\bwwarm=([0-9.]+)n", text).group(1) == f"{pg.SHORT_SETTLE / pg.NS:g}"
+    assert re.search(r"\btref=([0-9.]+)n", text).group(1) == f"{pg.SHORT_TREF / pg.NS:g}"
+    assert re.search(r"\bsettle=([0-9.]+)n", text).group(1) == f"{pg.SHORT_CODE_LEAD / pg.NS:g}"
+
+
+def test_short_output_running_into_the_next_slot_fails():
+    # at half the reference period an output of 10 ns reaches the next input
+    with pytest.raises(MeasureError):
+        pg.short_figures(short_waves(cap=10e-9, gains_up=(20.0,) * 8, gains_dn=(20.0,) * 8), VDD)
 
 
 def test_short_missing_pulse_fails():
     wave = short_waves()
-    wave["v(sd)"][wave["time"] > pg.T0 + 20 * pg.TREF] = 0
+    wave["v(sd)"][wave["time"] > pg.T0 + 20 * pg.SHORT_TREF] = 0
     with pytest.raises(MeasureError):
         pg.short_figures(wave, VDD)
 
