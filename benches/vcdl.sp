@@ -148,9 +148,10 @@ Cpfd out 0 3f
 .csparam e_ref={e_ref} e_us={e_us} e_ul={e_ul} e_ds={e_ds} e_dl={e_dl}
 .csparam s_ref={s_ref} s_us={s_us} s_ul={s_ul} s_ds={s_ds} s_dl={s_dl} e_short={e_short} e_long={e_long}
 
-* The PSP models add no gmin. A 1 Tohm shunt on every node lets the operating
-* point converge at fast with wide steering legs, as in the lock deck.
-.options method=trap rshunt=1e12
+* The PSP models add no gmin, and with wide steering legs the operating point
+* failed at fast. A shunt of 1e15 ohm on every node lets it converge. The lock
+* deck's 1e12 moved this ring by 230 ppm and r_I by 3 %.
+.options method=trap rshunt=1e15
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -44,10 +44,12 @@ SHORT_LONG = 3 * NS
 SHORT_GROUP = 5
 SHORT_SLOTS = SHORT_GROUP * len(SHORT_TOPS) + 1
 
-# The short train runs at half the reference period. The latest output ends
-# about 6 ns after its input, and each code steps 3 ns before its group.
-SHORT_TREF = 10e-9
-SHORT_CODE_LEAD = 3e-9
+# The short train runs its inputs 18 ns apart, not a reference period. An
+# output depends on the outputs before it, and at 15 ns the code 7 offset read
+# 25 ps high, at 10 ns 54 ps. Each code steps 8 ns after the last input of
+# the group before.
+SHORT_TREF = 18e-9
+SHORT_CODE_LEAD = 10e-9
 
 
 def slot_windows():
