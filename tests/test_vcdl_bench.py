@@ -65,6 +65,18 @@ def test_known_shares():
     assert values["f_mhz"] == pytest.approx(50.0, rel=1e-3)
 
 
+def test_known_shares_with_the_block_parameters_pairs():
+    # the pairs three edges earlier, as the block parameters run them
+    import params
+
+    values = run_bench("early", params=params.LINE_EDGES)
+    assert values["r_d_up"] == pytest.approx(0.5, rel=LINE_TOLERANCE)
+    assert values["r_d_dn"] == pytest.approx(0.5, rel=LINE_TOLERANCE)
+    assert values["r_i_up"] == pytest.approx(1 / 60, rel=0.05)
+    assert values["r_i_dn"] == pytest.approx(1 / 60, rel=0.05)
+    assert values["d_over_t"] == pytest.approx(1.0, abs=0.1)
+
+
 def test_known_shares_at_each_width():
     # the stand-in generator at code 0 amplifies 0.26 and 1.2 ns by 3.87
     values = run_bench("widths")
