@@ -2,7 +2,7 @@ pulse_gen testbench, short train: width gain and offset of every code in one run
 .include corner.spice
 .include cells.spice
 
-.param tref=18n edge=50p t0=40n settle=10n
+.param tref=19n edge=50p t0=40n settle=11n
 * Four inputs a code, from the reset width up to an output of about 5 ns at tt,
 * so at least three stay inside the fit at every corner. One long input at the
 * end gives the window. Each code starts with a reset-width input that is not

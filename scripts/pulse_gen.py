@@ -44,12 +44,12 @@ SHORT_LONG = 3 * NS
 SHORT_GROUP = 5
 SHORT_SLOTS = SHORT_GROUP * len(SHORT_TOPS) + 1
 
-# The short train runs its inputs 18 ns apart, not a reference period. An
-# output depends on the outputs before it, and at 15 ns the code 7 offset read
-# 25 ps high, at 10 ns 54 ps. Each code steps 8 ns after the last input of
-# the group before.
-SHORT_TREF = 18e-9
-SHORT_CODE_LEAD = 10e-9
+# The short train runs its inputs 19 ns apart, not a reference period. An
+# output depends on the outputs before it, so closer inputs move the offsets,
+# most at the high codes and at slow (code 7 by 19 ps at 18 ns). Each code
+# steps 8 ns after the last input of the group before.
+SHORT_TREF = 19e-9
+SHORT_CODE_LEAD = 11e-9
 
 
 def slot_windows():

@@ -18,3 +18,5 @@ The first cut had no settling input. Its first output after power-up came out 1.
 The table gives the su channel; sd differs by under 2 ps. Both columns are pulse_gen bench runs by hand at tt (schematic). The latest end is 6.304 ns in the full bench and 6.306 ns in the short one.
 
 The offsets differ because a short output depends on the outputs before it. A 0.2 ns input at code 0 gave 1.142 ns two slots after a 1 ns input in the full train and 1.196 ns one slot after it in the short train, while the 1 ns input gave 4.219 and 4.220 ns. A reset-width settling input in place of the 1 ns one gave the same offsets within 15 ps. This is not mended. In lock the generator sees reset-width pulses every cycle, and neither train reproduces that history, so which offset the model should take is open.
+
+The inputs of the short train now come 19 ns apart instead of 20 ns, to save CPU in the block parameters. That moves the short train's offsets by up to 4.5 ps at tt, 10 ps at slow and 3.9 ps at fast, and its gains by under 0.1 % (`params-cpu.md`). Closer inputs move the high codes further. At 18 ns code 7 moved by 19 ps at slow, and at tt by 25 ps at 15 ns and 54 ps at 10 ns.
