@@ -57,6 +57,14 @@ SETTLE = "40n"
 SETTLED_CYCLES = 20
 MID = 0.012
 
+# The line bench's pairs start three ring edges earlier than its own default,
+# right after the warm-up pulses, which takes three of its 22 periods off.
+LINE_EDGES = dict(e_ref=3, e_us=6, e_ul=9, e_ds=12, e_dl=15)
+
+# The step delay is the same at every ratio within 2 ps, so the divider runs
+# at the lowest ratio the loop uses, which takes half the time of N = 12.
+DIVIDER_RATIO = 6
+
 # figure names of the block benches
 STEP_FIGURES = ("phase_step_rise_ps", "phase_step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
@@ -185,6 +193,16 @@ def pulse_gen_bench(rundir, corner=None):
     return values
 
 
+def fine_run(figures, fit):
+    """The trim fit's own int_ring run at the preset's codes and the bench's
+    time step, or None. Its first edge is the bench's, because the first edge
+    comes long before anything that the run's counts change. A preset moved by
+    the check was not run there."""
+    import trim_fit
+
+    return figures.get((fit["trim"], fit["fine"], trim_fit.STEPS))
+
+
 def span_pct(f_end, f_mid):
     return abs(f_end / f_mid - 1) * 100
 
@@ -226,18 +244,21 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = children_cpu()
 
     # integrator trim and the ring's own figures
-    fit = trim_fit.fit(trim_fit.Runner(rundir / "trim_fit", header, cells), F_REF_MHZ * 1e6, log=log)
+    runner = trim_fit.Runner(rundir / "trim_fit", header, cells)
+    fit = trim_fit.fit(runner, F_REF_MHZ * 1e6, log=log)
     result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
                   ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
-    # a few cycles are enough for the first edge
     if keep is not None:
         keep["trim_fit"] = fit
-    ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
+
+    ring = fine_run(runner.figures, fit)
+    if ring is None:
+        ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
     result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
     mark = spent("trim fit and int_ring", mark)
 
     # line and steering shares
-    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"])
+    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"], **LINE_EDGES)
     if keep is not None:
         keep["vcdl"] = dict(line)
     result["d_over_t"] = need(line, "d_over_t", "vcdl")
@@ -259,14 +280,18 @@ def measure(rundir, corner=None, log=print, keep=None):
     mark = spent("vcdl", mark)
 
     # detectors, divider step and pulse generator
-    pfd = bench("pfd", "benches/pfd_params.sp")
+    pfd = bench("pfd", "benches/pfd_params.sp", sweep=0)
     if need(pfd, "ok", "pfd_params") != 1:
         raise ParamsError("pfd_params bench: a measure failed, see its log")
+    sweep = bench("pfd_sweep", "benches/pfd_params.sp", detector=0)
+    if need(sweep, "ok", "pfd_params") != 1:
+        raise ParamsError("pfd_params bench, PFD2 sweep: a measure failed, see its log")
     result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd_params") * 1e-3
     result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
     result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
-    result["pfd2_wide_ns"] = need(pfd, "wide_pfd2_ns", "pfd_params")
-    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp"))
+    result["pfd2_wide_ns"] = need(sweep, "wide_pfd2_ns", "pfd_params")
+    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp", ratio=DIVIDER_RATIO,
+                                                 ratio_next=DIVIDER_RATIO))
     mark = spent("pfd and divider", mark)
     result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
     mark = spent("pulse_gen, short train", mark)

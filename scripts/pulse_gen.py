@@ -44,6 +44,13 @@ SHORT_LONG = 3 * NS
 SHORT_GROUP = 5
 SHORT_SLOTS = SHORT_GROUP * len(SHORT_TOPS) + 1
 
+# The short train runs its inputs 19 ns apart, not a reference period. An
+# output depends on the outputs before it, so closer inputs move the offsets,
+# most at the high codes and at slow (code 7 by 19 ps at 18 ns). Each code
+# steps 8 ns after the last input of the group before.
+SHORT_TREF = 19e-9
+SHORT_CODE_LEAD = 11e-9
+
 
 def slot_windows():
     """Start and stop of the window in which each slot's pulses must lie."""
@@ -71,8 +78,8 @@ def pulse_edges(time, value, level, windows=None):
 
 
 def short_windows():
-    starts = [T0 + s * TREF - 1e-9 for s in range(SHORT_SLOTS)]
-    return list(zip(starts, starts[1:] + [starts[-1] + TREF]))
+    starts = [T0 + s * SHORT_TREF - 1e-9 for s in range(SHORT_SLOTS)]
+    return list(zip(starts, starts[1:] + [starts[-1] + SHORT_TREF]))
 
 
 def short_figures(wave, vdd):
@@ -114,7 +121,8 @@ def run_short(args):
         sim.prepare(rundir, header, sim.hand_cells())
     else:
         sim.prepare(rundir)
-    deck = sim.write_deck(rundir, SHORT_DECK.name, SHORT_DECK.read_text(), {})
+    deck = sim.write_deck(rundir, SHORT_DECK.name, SHORT_DECK.read_text(),
+                          {"tref": f"{SHORT_TREF / NS:g}n", "settle": f"{SHORT_CODE_LEAD / NS:g}n"})
     sim.run(rundir, deck)
     wave = read_wrdata(rundir / "pulse_gen.dat", SIGNALS[:4])
     return short_figures(wave, sim.corner_vdd(rundir))
