@@ -179,8 +179,9 @@ ciring iring 0 5f
 
 * At slow the operating point of the whole IP does not converge by Newton
 * iteration alone, and gmin stepping lands on a state with half the supply
-* current. A 1 TOhm shunt on every node (1.2 pA at most) lets it converge.
-.options method=trap vntol=1e-5 abstol=1e-10 rshunt=1e12
+* current. A shunt on every node lets it converge. At 1 TOhm it ran the
+* integrating ring 1.2 % slow at fast, so it is 100 TOhm.
+.options method=trap vntol=1e-5 abstol=1e-10 rshunt=1e14
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

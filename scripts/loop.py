@@ -57,6 +57,10 @@ PRESET_LIMIT_PPM = 200
 # crossover after gain trim
 CROSSOVER = 1.4e6
 
+# Centering: settled runs until the ring is this close to N f_ref, at most CENTER_RUNS
+CENTER_WINDOW = 300e-6
+CENTER_RUNS = 3
+
 BLOCKS = ["bias", "ref_buffer", "pfd", "pulse_gen", "int_ring", "vcdl", "ripple_filter",
           "v2i", "main_ring", "out_buffer", "divider"]
 
@@ -121,12 +125,38 @@ def line_share(line):
     return line["r_d"]
 
 
+def settled_center(measure, block, band, target, runs=CENTER_RUNS):
+    """Centering code whose settled ring lies nearest target. The first code comes
+    from the block parameters; each further run moves it by the secant of the
+    last two runs, or by the DAC's mean slope while only one is known. measure(code)
+    returns the settled frequency in Hz. Returns the code, its frequency and the
+    number of runs."""
+    codes = [model.center_code(block, band, target / 1e6)]
+    freqs = [measure(codes[0])]
+    while len(codes) < runs and abs(target / freqs[-1] - 1) > CENTER_WINDOW:
+        if len(codes) > 1 and freqs[-1] != freqs[-2]:
+            slope = (freqs[-1] / freqs[-2] - 1) / (codes[-1] - codes[-2])
+        else:
+            slope = model.center_shift(block, codes[-1] + 1) - model.center_shift(block, codes[-1])
+        if not slope > 0:
+            break
+        code = int(round(codes[-1] + (target / freqs[-1] - 1) / slope))
+        code = min(max(code, 0), 2047)
+        if code in codes:
+            break
+        codes.append(code)
+        freqs.append(measure(code))
+    best = min(range(len(codes)), key=lambda k: abs(math.log(freqs[k] / target)))
+    return codes[best], freqs[best], len(codes)
+
+
 def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blocks=None):
     """Block runs at the corner: integrator trim fit, line delay and share, the
     centering code and oscillator gain in the band whose mid-range frequency in
     the block parameters (block) lies nearest N f_ref, and the gain code. The
     trim fit, line and filter come from blocks when the model's block runs made
-    them already."""
+    them already. Returns the presets of the quiet ring, their figures, the
+    band's frequency and a function that finishes the presets in the lock state."""
     prepared = (header, cells)
     blocks = blocks or {}
 
@@ -151,24 +181,24 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
         run_band = band + band_offset
         if not 0 <= run_band < osc.BANDS:
             raise PresetError(f"band {band} moved by {band_offset} leaves the bank")
-        center = osc.zero_offset_code(rundir / "center", run_band, target, prepared, tstep_max=TSTEP)
 
-        # The search counts four cycles 15 ns after the start, where the ring still
-        # runs about 0.4 % fast, so one settled run moves the code by the DAC's slope.
-        settled = osc_frequency(rundir / "center_settled", prepared, run_band, MID, MID, target, center)
-        slope = model.center_shift(block, center + 1) - model.center_shift(block, center)
-        if not slope > 0:
-            raise PresetError(f"centering DAC slope {slope!r} at code {center}")
-        center = int(round(center + (target / settled - 1) / slope))
-        if not 0 <= center <= 2047:
-            raise PresetError(f"band {run_band} needs centering code {center}")
-        settled = osc_frequency(rundir / "center_check", prepared, run_band, MID, MID, target, center)
-        high = osc_frequency(rundir / "osc_kt_high", prepared, run_band, MID + KT_SWING, MID, target, center)
-        low = osc_frequency(rundir / "osc_kt_low", prepared, run_band, MID, MID + KT_SWING, target, center)
+        def settled_at(code):
+            return osc_frequency(rundir / f"center_{code:04d}", prepared, run_band, MID, MID, target, code)
+
+        try:
+            center, settled, runs = settled_center(settled_at, block, run_band, target)
+        except model.ModelError as error:
+            raise PresetError(str(error)) from None
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            high = pool.submit(osc_frequency, rundir / "osc_kt_high", prepared, run_band, MID + KT_SWING, MID,
+                               target, center)
+            low = pool.submit(osc_frequency, rundir / "osc_kt_low", prepared, run_band, MID, MID + KT_SWING,
+                              target, center)
+            high, low = high.result(), low.result()
 
         # the model beside the run takes the settled ring's offset from its own
         offset_ppm = (settled / (model.ring_mhz(block, run_band, center) * 1e6) - 1) * 1e6
-        return band, mids, high, low, center, offset_ppm, (settled / target - 1) * 1e6
+        return band, mids, high, low, center, offset_ppm, (settled / target - 1) * 1e6, runs
 
     def filter_poles():
         poles = blocks.get("filter")
@@ -184,7 +214,7 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = pool.submit(trim_and_line)
         second = pool.submit(band_and_gain)
-        band, mids, high, low, center, step_offset_ppm, center_error_ppm = second.result()
+        band, mids, high, low, center, step_offset_ppm, center_error_ppm, center_runs = second.result()
         poles = filter_poles()
         fit, line = first.result()
 
@@ -192,35 +222,40 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
     offset = 2 * KT_SWING / vdd * T_REF
     k_t = (high - low) / offset
     code, wanted = gain_code(k_t, line["r_d"], ks_table(block))
-
-    # The quiet fit leaves the ring 100 to 700 ppm off once the pulse generator
-    # drives both legs every cycle, and the loop would hold that as static error.
-    lock_runner = trim_fit.Runner(rundir / "trim_lock", header, cells,
-                                  bench=trim_fit.LOCK_BENCH, params=dict(code=code))
-    lock = trim_fit.fit_lock(lock_runner, F_REF, fit, log=log)
-
-    # convergence of the time step: the preset on the quiet ring at the step and at half of it
-    step_runner = trim_fit.Runner(rundir / "step_check", header, cells)
-    step_check_ppm = trim_fit.step_check_ppm(step_runner, fit["trim"], lock["fine"], lock["frac"], F_REF)
     best = band
     band += band_offset
     figures = {
-        "preset_trim": fit["trim"], "preset_fine": lock["fine"], "preset_frac": lock["frac"],
-        "quiet_fine": fit["fine"], "quiet_frac": fit["frac"],
+        "preset_trim": fit["trim"], "quiet_fine": fit["fine"], "quiet_frac": fit["frac"],
         "preset_error_ppm": fit["preset_error_ppm"], "fine_step_ppm": fit["fine_step_ppm"],
-        "preset_lock_shift_ppm": lock["lock_shift_ppm"], "preset_lock_error_ppm": lock["lock_error_ppm"],
-        "preset_step_check_ppm": step_check_ppm, "main_step_offset_ppm": step_offset_ppm,
-        "preset_center_error_ppm": center_error_ppm,
-        "trim_fit_runs": fit["runs"], "trim_lock_runs": lock["runs"],
+        "main_step_offset_ppm": step_offset_ppm, "preset_center_error_ppm": center_error_ppm,
+        "center_runs": center_runs, "trim_fit_runs": fit["runs"],
         "d_over_t": line["d_over_t"], "r_d": line["r_d"],
         "preset_band": band, "band_offset": band_offset, "preset_center": center, "band_mid_mhz": mids[best] / 1e6,
         "k_t_mhz_per_ns": k_t * 1e-15, "gain_code_wanted": wanted, "preset_code": code,
         "filter_pole1_mhz": poles["pole1_mhz"], "filter_pole2_mhz": poles["pole2_mhz"],
         "filter_h50_db": poles["h50_db"], "filter_delay_ns": poles["delay_ns"],
     }
-    presets = {"ratio": RATIO, "band": band, "center": center, "code": code, "trim": fit["trim"],
-               "fine": lock["fine"], "frac": round(lock["frac"] * 2 ** FRAC_BITS)}
-    return presets, figures, mids[best]
+    quiet = {"ratio": RATIO, "band": band, "center": center, "code": code, "trim": fit["trim"],
+             "fine": fit["fine"], "frac": round(fit["frac"] * 2 ** FRAC_BITS)}
+
+    def lock_state():
+        """The quiet fit leaves the ring 100 to 700 ppm off once the pulse generator
+        drives both legs every cycle, and the loop would hold that as static
+        error, so the preset moves by what the lock bench shows. Then the time
+        step's convergence of the preset on the quiet ring, at the step and at half."""
+        lock_runner = trim_fit.Runner(rundir / "trim_lock", header, cells,
+                                      bench=trim_fit.LOCK_BENCH, params=dict(code=code))
+        lock = trim_fit.fit_lock(lock_runner, F_REF, fit, log=log)
+        step_runner = trim_fit.Runner(rundir / "step_check", header, cells)
+        step_check_ppm = trim_fit.step_check_ppm(step_runner, fit["trim"], lock["fine"], lock["frac"], F_REF,
+                                                 run=trim_fit.STEP_CHECK_RUN)
+        presets = dict(quiet, fine=lock["fine"], frac=round(lock["frac"] * 2 ** FRAC_BITS))
+        return presets, {"preset_fine": lock["fine"], "preset_frac": lock["frac"],
+                         "preset_lock_shift_ppm": lock["lock_shift_ppm"],
+                         "preset_lock_error_ppm": lock["lock_error_ppm"], "trim_lock_runs": lock["runs"],
+                         "preset_step_check_ppm": step_check_ppm}
+
+    return quiet, figures, mids[best], lock_state
 
 
 def build_logic(rundir):
@@ -458,6 +493,8 @@ def main(argv=None):
             blocks = {}
     if params_path is not None:
         block = block_params.read(params_path)
+    block_cpu = trim_fit.cpu_seconds() - before
+    lock_state = None
     if args.no_blocks:
         presets = {"ratio": RATIO, "band": 8 + args.band_offset, "center": 1024, "code": 5, "trim": 128,
                    "fine": 32, "frac": 0}
@@ -465,28 +502,39 @@ def main(argv=None):
     else:
         if block is None:
             parser.error("the presets need the model's parameters for the k_s table")
-        presets, figures, f_band = corner_presets(rundir, header, cells, log, block,
-                                                  band_offset=args.band_offset, jobs=args.jobs, blocks=blocks)
-    figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before
+        presets, figures, f_band, lock_state = corner_presets(rundir, header, cells, log, block,
+                                                              band_offset=args.band_offset, jobs=args.jobs,
+                                                              blocks=blocks)
+    figures["block_cpu_s"] = block_cpu
     div_latency = RATIO
     f_out = f_band
 
     # The divider's first edge lands at an unknown phase of its clock. A short run
     # finds it, then the main ring's start and the divider's release move together
-    # by the difference and the rest of the sequence stays where it was.
-    before = trim_fit.cpu_seconds()
-    aligndir = sim.prepare(rundir / "align", header, cells)
-    vdd = sim.corner_vdd(aligndir)
-    build_logic(aligndir)
-    params = loop_params(presets, div_latency, f_out)
-    params.update(overrides)
-    params["tstop"] = f"{FIRST_EDGE + T_REF / 4:.6g}"
-    reference_source(aligndir / "ref_source.spice", vdd, FIRST_EDGE + T_REF)
-    sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", DECK.read_text(), params))
-    unaligned = first_divider_error(aligndir / "loop_wave.txt", vdd)
+    # by the difference and the rest of the sequence stays where it was. It runs
+    # beside the lock-state trim runs on the quiet ring's fine code, which moves
+    # the ring's edge at PFD2's first pulse by under 20 ps and the main ring by
+    # under 1 ps before the first divider edge.
+    def align():
+        aligndir = sim.prepare(rundir / "align", header, cells)
+        build_logic(aligndir)
+        params = loop_params(presets, div_latency, f_out)
+        params.update(overrides)
+        params["tstop"] = f"{FIRST_EDGE + T_REF / 4:.6g}"
+        reference_source(aligndir / "ref_source.spice", vdd, FIRST_EDGE + T_REF)
+        sim.run(aligndir, sim.write_deck(aligndir, "loop.sp", DECK.read_text(), params))
+        return first_divider_error(aligndir / "loop_wave.txt", vdd)
+
+    vdd = sim.corner_vdd(sim.prepare(rundir / "corner", header, cells))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        aligned = pool.submit(align)
+        if lock_state is not None:
+            presets, lock_figures = lock_state()
+            figures.update(lock_figures)
+        unaligned = aligned.result()
     shift = PHASE_STEP - unaligned
     figures["unaligned_error_ps"] = unaligned * 1e12
-    figures["align_cpu_s"] = trim_fit.cpu_seconds() - before
+    figures["preset_cpu_s"] = trim_fit.cpu_seconds() - before - block_cpu
 
     loopdir = sim.prepare(rundir / "loop", header, cells)
     build_logic(loopdir)

@@ -68,22 +68,27 @@ def nearest_band(params, ratio):
     return min(range(16), key=lambda band: abs(math.log(params[f"band_{band}_mid_mhz"] / target)))
 
 
-def band_and_center(params, ratio):
-    """Band whose mid-range frequency is nearest N f_ref, and the centering code
-    that puts N f_ref at zero PFD2 offset in it."""
-    band = nearest_band(params, ratio)
-    shift = ratio * params["f_ref_mhz"] / params[f"band_{band}_mid_mhz"] - 1.0
+def center_code(params, band, target_mhz):
+    """Centering code that puts target_mhz at zero PFD2 offset in a band."""
+    shift = target_mhz / params[f"band_{band}_mid_mhz"] - 1.0
     if min(params["center_span_low_pct"], params["center_span_high_pct"]) < CENTER_SPAN_MIN_PCT:
         # no working centering DAC: PFD2 holds the whole offset
-        return band, 1024
+        return 1024
     if shift >= 0:
         code = 1024 + shift / (params["center_span_high_pct"] * 1e-2) * 1023
     else:
         code = 1024 + shift / (params["center_span_low_pct"] * 1e-2) * 1024
     code = int(round(code))
     if not 0 <= code <= 2047:
-        raise ModelError(f"ratio {ratio}: band {band} needs centering code {code}, outside 0 to 2047")
-    return band, code
+        raise ModelError(f"{target_mhz:g} MHz: band {band} needs centering code {code}, outside 0 to 2047")
+    return code
+
+
+def band_and_center(params, ratio):
+    """Band whose mid-range frequency is nearest N f_ref, and the centering code
+    that puts N f_ref at zero PFD2 offset in it."""
+    band = nearest_band(params, ratio)
+    return band, center_code(params, band, ratio * params["f_ref_mhz"])
 
 
 def shares(params):

@@ -39,6 +39,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -56,6 +57,9 @@ KT_SWING = 0.05
 SETTLE = "40n"
 SETTLED_CYCLES = 20
 MID = 0.012
+
+# block runs at once
+JOBS = 3
 
 # The line bench's pairs start three ring edges earlier than its own default,
 # right after the warm-up pulses, which takes three of its 22 periods off.
@@ -216,15 +220,17 @@ def corner_inputs(corner=None):
     return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
-def measure(rundir, corner=None, log=print, keep=None):
+def measure(rundir, corner=None, log=print, keep=None, jobs=None):
     """Run the block benches at the corner and return the parameters. A dict given
     as keep receives the whole trim fit, line and filter results, for a bench
-    that needs more of them than the parameters hold."""
+    that needs more of them than the parameters hold. The benches run jobs at
+    a time (default $SPANLOCK_JOBS, else JOBS), each in its own folder."""
     import osc
     import trim_fit
 
     rundir = Path(rundir)
     header, cells = corner_inputs(corner)
+    jobs = jobs or int(os.environ.get("SPANLOCK_JOBS", JOBS))
 
     def bench(name, deck, **params):
         folder = sim.prepare(rundir / name, header, cells)
@@ -234,75 +240,69 @@ def measure(rundir, corner=None, log=print, keep=None):
         except sim.SimError as error:
             raise ParamsError(str(error)) from None
 
-    def spent(name, since):
-        log(f"# {name}: {children_cpu() - since:.0f} s of CPU")
-        return children_cpu()
-
     result = {"f_ref_mhz": F_REF_MHZ, "pfd_wide_ns": WIDE_NS}
     prepared = sim.prepare(rundir / "corner", header, cells)
     result["vdd"] = sim.corner_vdd(prepared)
     mark = children_cpu()
 
-    # integrator trim and the ring's own figures
-    runner = trim_fit.Runner(rundir / "trim_fit", header, cells)
-    fit = trim_fit.fit(runner, F_REF_MHZ * 1e6, log=log)
-    result.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
-                  ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
-    if keep is not None:
-        keep["trim_fit"] = fit
+    # integrator trim, the ring's own figures, then the line and steering shares
+    def ring_and_line():
+        found = {}
+        runner = trim_fit.Runner(rundir / "trim_fit", header, cells)
+        fit = trim_fit.fit(runner, F_REF_MHZ * 1e6, log=log)
+        found.update(ring_trim=fit["trim"], ring_fine=fit["fine"], ring_frac=fit["frac"], ring_f_mhz=fit["f_mhz"],
+                     ring_coarse_step_ppm=fit["coarse_step_ppm"], ring_fine_step_ppm=fit["fine_step_ppm"])
+        ring = fine_run(runner.figures, fit)
+        if ring is None:
+            ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
+        found["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
 
-    ring = fine_run(runner.figures, fit)
-    if ring is None:
-        ring = bench("int_ring", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], cycles=4)
-    result["ring_first_edge_err_ns"] = need(ring, "first_edge_err_ns", "int_ring")
-    mark = spent("trim fit and int_ring", mark)
+        line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"], **LINE_EDGES)
+        found["d_over_t"] = need(line, "d_over_t", "vcdl")
+        if "r_d_up" in line or "r_d_dn" in line:
+            found["r_d_up"] = need(line, "r_d_up", "vcdl")
+            found["r_d_dn"] = need(line, "r_d_dn", "vcdl")
+        else:
+            found["r_d_up"] = need(line, "r_d_su", "vcdl")
+            found["r_d_dn"] = need(line, "r_d_sd", "vcdl")
+        if "r_i_up" in line or "r_i_dn" in line:
+            found["r_i_up"] = need(line, "r_i_up", "vcdl")
+            found["r_i_dn"] = need(line, "r_i_dn", "vcdl")
+        else:
+            log("# vcdl bench prints no r_i_up, r_i_dn: taking them from the int_ring bench")
+            up = bench("int_ring_su", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=1)
+            dn = bench("int_ring_sd", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=2)
+            found["r_i_up"] = abs(need(up, "r_i", "int_ring"))
+            found["r_i_dn"] = abs(need(dn, "r_i", "int_ring"))
+        if keep is not None:
+            keep["trim_fit"] = fit
+            keep["vcdl"] = dict(line)
+        return found
 
-    # line and steering shares
-    line = bench("vcdl", "benches/vcdl.sp", trim=fit["trim"], fine=fit["fine"], **LINE_EDGES)
-    if keep is not None:
-        keep["vcdl"] = dict(line)
-    result["d_over_t"] = need(line, "d_over_t", "vcdl")
-    if "r_d_up" in line or "r_d_dn" in line:
-        result["r_d_up"] = need(line, "r_d_up", "vcdl")
-        result["r_d_dn"] = need(line, "r_d_dn", "vcdl")
-    else:
-        result["r_d_up"] = need(line, "r_d_su", "vcdl")
-        result["r_d_dn"] = need(line, "r_d_sd", "vcdl")
-    if "r_i_up" in line or "r_i_dn" in line:
-        result["r_i_up"] = need(line, "r_i_up", "vcdl")
-        result["r_i_dn"] = need(line, "r_i_dn", "vcdl")
-    else:
-        log("# vcdl bench prints no r_i_up, r_i_dn: taking them from the int_ring bench")
-        up = bench("int_ring_su", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=1)
-        dn = bench("int_ring_sd", "benches/int_ring.sp", trim=fit["trim"], fine=fit["fine"], steer=2)
-        result["r_i_up"] = abs(need(up, "r_i", "int_ring"))
-        result["r_i_dn"] = abs(need(dn, "r_i", "int_ring"))
-    mark = spent("vcdl", mark)
+    # detectors, divider step and filter
+    def detectors():
+        found = {}
+        pfd = bench("pfd", "benches/pfd_params.sp", sweep=0)
+        if need(pfd, "ok", "pfd_params") != 1:
+            raise ParamsError("pfd_params bench: a measure failed, see its log")
+        sweep = bench("pfd_sweep", "benches/pfd_params.sp", detector=0)
+        if need(sweep, "ok", "pfd_params") != 1:
+            raise ParamsError("pfd_params bench, PFD2 sweep: a measure failed, see its log")
+        found["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd_params") * 1e-3
+        found["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
+        found["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
+        found["pfd2_wide_ns"] = need(sweep, "wide_pfd2_ns", "pfd_params")
+        found["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp", ratio=DIVIDER_RATIO,
+                                                    ratio_next=DIVIDER_RATIO))
+        poles = bench("filter", "benches/filter.sp")
+        if keep is not None:
+            keep["filter"] = dict(poles)
+        found["filter_pole1_mhz"] = need(poles, "pole1_mhz", "filter")
+        found["filter_pole2_mhz"] = need(poles, "pole2_mhz", "filter")
+        return found
 
-    # detectors, divider step and pulse generator
-    pfd = bench("pfd", "benches/pfd_params.sp", sweep=0)
-    if need(pfd, "ok", "pfd_params") != 1:
-        raise ParamsError("pfd_params bench: a measure failed, see its log")
-    sweep = bench("pfd_sweep", "benches/pfd_params.sp", detector=0)
-    if need(sweep, "ok", "pfd_params") != 1:
-        raise ParamsError("pfd_params bench, PFD2 sweep: a measure failed, see its log")
-    result["pfd_reset_ns"] = need(pfd, "reset_ps", "pfd_params") * 1e-3
-    result["ref_p_delay_ns"] = need(pfd, "ref_p_ps", "pfd_params") * 1e-3
-    result["ref_n_delay_ns"] = need(pfd, "ref_n_ps", "pfd_params") * 1e-3
-    result["pfd2_wide_ns"] = need(sweep, "wide_pfd2_ns", "pfd_params")
-    result["divider_step_ns"] = step_delay(bench("divider", "benches/divider.sp", ratio=DIVIDER_RATIO,
-                                                 ratio_next=DIVIDER_RATIO))
-    mark = spent("pfd and divider", mark)
-    result.update(pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner)))
-    mark = spent("pulse_gen, short train", mark)
-
-    # filter
-    poles = bench("filter", "benches/filter.sp")
-    if keep is not None:
-        keep["filter"] = dict(poles)
-    result["filter_pole1_mhz"] = need(poles, "pole1_mhz", "filter")
-    result["filter_pole2_mhz"] = need(poles, "pole2_mhz", "filter")
-    mark = spent("filter", mark)
+    def pulse_generator():
+        return pulse_table(pulse_gen_bench(rundir / "pulse_gen", corner))
 
     # main ring bands, gain and centering span
     def frequency(name, band, vinp=MID, vinn=MID, center=1024, fest=400e6, settled=False):
@@ -311,25 +311,34 @@ def measure(rundir, corner=None, log=print, keep=None):
                        fest=f"{fest:.4g}", **counts)
         return need(values, "f_mhz", f"osc ({name})")
 
-    mids = {}
-    for band in range(BANDS):
-        mids[band] = frequency(f"osc_band{band:02d}", band, fest=osc.estimate_hz(band))
-        result[f"band_{band}_mid_mhz"] = mids[band]
-    log("# bands measured")
-    offset_ns = 2 * KT_SWING / result["vdd"] * 1e3 / F_REF_MHZ
-    for ratio in (6, 12):
-        target = ratio * F_REF_MHZ
-        band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
-        high = frequency(f"osc_kt{ratio}_high", band, vinp=MID + KT_SWING, fest=target * 1e6, settled=True)
-        low = frequency(f"osc_kt{ratio}_low", band, vinn=MID + KT_SWING, fest=target * 1e6, settled=True)
-        result[f"f_n{ratio}_mhz"] = mids[band]
-        result[f"kt_mhz_per_ns_n{ratio}"] = (high - low) / offset_ns
-    band = min(mids, key=lambda b: abs(math.log(mids[b] / (12 * F_REF_MHZ))))
-    low = frequency("osc_center_low", band, center=0, fest=mids[band] * 1e6)
-    high = frequency("osc_center_high", band, center=2047, fest=mids[band] * 1e6)
-    result["center_span_low_pct"] = span_pct(low, mids[band])
-    result["center_span_high_pct"] = span_pct(high, mids[band])
-    spent("osc, bands, K_t and centering span", mark)
+    def band_mid(band):
+        return frequency(f"osc_band{band:02d}", band, fest=osc.estimate_hz(band))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        blocks = [pool.submit(task) for task in (ring_and_line, pulse_generator, detectors)]
+        bands = {band: pool.submit(band_mid, band) for band in range(BANDS)}
+        mids = {band: future.result() for band, future in bands.items()}
+        result.update({f"band_{band}_mid_mhz": mids[band] for band in range(BANDS)})
+
+        offset_ns = 2 * KT_SWING / result["vdd"] * 1e3 / F_REF_MHZ
+        gains = {}
+        for ratio in (6, 12):
+            target = ratio * F_REF_MHZ
+            band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
+            result[f"f_n{ratio}_mhz"] = mids[band]
+            gains[ratio] = [pool.submit(frequency, f"osc_kt{ratio}_{side}", band, fest=target * 1e6, settled=True,
+                                        **{"vinp" if side == "high" else "vinn": MID + KT_SWING})
+                            for side in ("high", "low")]
+        band = min(mids, key=lambda b: abs(math.log(mids[b] / (12 * F_REF_MHZ))))
+        spans = [pool.submit(frequency, f"osc_center_{side}", band, center=code, fest=mids[band] * 1e6)
+                 for side, code in (("low", 0), ("high", 2047))]
+        for ratio, (high, low) in gains.items():
+            result[f"kt_mhz_per_ns_n{ratio}"] = (high.result() - low.result()) / offset_ns
+        result["center_span_low_pct"] = span_pct(spans[0].result(), mids[band])
+        result["center_span_high_pct"] = span_pct(spans[1].result(), mids[band])
+        for future in blocks:
+            result.update(future.result())
+    log(f"# block parameters: {children_cpu() - mark:.0f} s of CPU, {jobs} at a time")
     return check(result)
 
 

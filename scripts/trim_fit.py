@@ -38,14 +38,19 @@ CHECK_RUN = dict(steps=STEPS, skip=3, cycles=30)
 # resolve the dithered fraction to about 6 ppm.
 LOCK_RUN = dict(steps=STEPS, skip=3, cycles=16)
 
+# The step check compares one dither sequence at two time steps, so the
+# dither cancels and eight cycles resolve the change.
+STEP_CHECK_RUN = dict(steps=STEPS, skip=3, cycles=8)
+
 # Switch charge makes a dithered code run a little slow, worst where many fine
 # bits toggle on a carry. A check outside this window gets one corrected run.
 CHECK_WINDOW_PPM = 15.0
 
 # In lock the pulse generator drives both legs every reference cycle, which
 # moves the ring by 100 to 700 ppm. The preset is moved by what the lock bench
-# measures until it is within this window, in at most LOCK_RUNS runs.
-LOCK_WINDOW_PPM = 25.0
+# measures until it is within this window, in at most LOCK_RUNS runs. At
+# T/(k_s r_I) near 90 ns, 50 ppm holds under 5 ps of static error.
+LOCK_WINDOW_PPM = 50.0
 LOCK_RUNS = 3
 
 # Rough coarse slope and run-length margins. A run that is too short fails

@@ -220,3 +220,44 @@ def test_model_ring_follows_band_and_centering():
 def test_model_ring_without_band_fails():
     with pytest.raises(KeyError):
         loop.model.ring_mhz({"center_span_low_pct": 10.0, "center_span_high_pct": 16.0}, 4, 1024)
+
+
+# centering code from settled runs
+
+def dac_block(span_pct=16.0):
+    return {"band_4_mid_mhz": 600.0, "center_span_low_pct": span_pct, "center_span_high_pct": span_pct}
+
+
+def test_settled_center_lands_on_a_linear_dac():
+    # the ring sits 0.5 % above the block parameters' band figure
+    def ring(code):
+        return 600e6 * 1.005 * (1 + (code - 1024) / 1024 * 0.16)
+    code, freq, runs = loop.settled_center(ring, dac_block(), 4, 600e6)
+    assert abs(freq / 600e6 - 1) < 1.6e-4
+    assert code == pytest.approx(1024 - 0.005 / 1.005 / 0.16 * 1024, abs=1)
+    assert runs == 2
+
+
+def test_settled_center_takes_the_secant_when_the_dac_is_flatter():
+    # the DAC gives half the slope that the block parameters say
+    def ring(code):
+        return 600e6 * (1 - 0.004 + (code - 1024) / 1024 * 0.08)
+    code, freq, runs = loop.settled_center(ring, dac_block(), 4, 600e6)
+    assert runs == 3
+    assert abs(freq / 600e6 - 1) < loop.CENTER_WINDOW
+
+
+def test_settled_center_keeps_the_best_run_on_a_flat_dac():
+    seen = []
+
+    def ring(code):
+        seen.append(code)
+        return 598e6 if code < 1040 else 601e6
+    code, freq, runs = loop.settled_center(ring, dac_block(), 4, 600e6)
+    assert freq == 601e6 and code >= 1040
+    assert runs == len(seen) <= loop.CENTER_RUNS
+
+
+def test_settled_center_fails_outside_the_dac():
+    with pytest.raises(loop.model.ModelError):
+        loop.settled_center(lambda code: 600e6, dac_block(1.0), 4, 800e6)
