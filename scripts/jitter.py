@@ -6,6 +6,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -481,8 +482,8 @@ def current_gain(rundir, prepared, spec, deck_params, period, kick_start):
     """d ln f / d ln I of a ring and its mean frequency, from two runs with a
     small current drawn from its bias or control line, one of each sign."""
     cycles = spec["probe_cycles"]
-    found = {}
-    for sign in (-1, 1):
+
+    def probe(sign):
         rundir_probe = sim.prepare(Path(rundir) / f"probe{'+' if sign > 0 else '-'}", *prepared)
         params = dict(deck_params, period=f"{period:.6g}", steps=spec["probe_steps"], kicks=2, kick_charge=0,
                       kick_period=f"{cycles / 2 * period:.6g}", probe=sign * spec["probe"])
@@ -495,8 +496,11 @@ def current_gain(rundir, prepared, spec, deck_params, period, kick_start):
         if edges.size < cycles // 2:
             raise JitterError(f"probe run in {rundir_probe} has too few edges")
         inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
-        found[sign] = ((edges.size - 1) / (edges[-1] - edges[0]), -np.mean(wave[spec["supply"]][inside]))
-    (f_low, i_low), (f_high, i_high) = found[-1], found[1]
+        return (edges.size - 1) / (edges[-1] - edges[0]), -np.mean(wave[spec["supply"]][inside])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.submit(probe, -1), pool.submit(probe, 1)
+        (f_low, i_low), (f_high, i_high) = low.result(), high.result()
     if i_high == i_low:
         raise JitterError("the probe did not move the supply current")
     return math.log(f_high / f_low) / math.log(i_high / i_low), math.sqrt(f_low * f_high)
@@ -592,11 +596,13 @@ def estimate(presets, rundir, prepared, log=print, bias_filter_hz=3e3):
     p = loop_parameters(presets)
     rundir = Path(rundir)
     f_out = p["ratio"] * p["f_ref"]
-    ring = ring_noise("int_ring", rundir / "int_ring", prepared, 1 / p["f_ref"],
-                      dict(trim=int(presets.get("preset_trim", 128)),
-                           fine=int(presets.get("preset_fine", 32))), log=log)
-    main = ring_noise("main_ring", rundir / "main_ring", prepared, 1 / f_out,
-                      dict(band=int(presets.get("preset_band", 4))), log=log)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring = pool.submit(ring_noise, "int_ring", rundir / "int_ring", prepared, 1 / p["f_ref"],
+                           dict(trim=int(presets.get("preset_trim", 128)),
+                                fine=int(presets.get("preset_fine", 32))), log=log)
+        main = pool.submit(ring_noise, "main_ring", rundir / "main_ring", prepared, 1 / f_out,
+                           dict(band=int(presets.get("preset_band", 4))), log=log)
+        ring, main = ring.result(), main.result()
     figures, parts = summarize(ring, main, p, bias_filter_hz)
     spectra = {"frequency": band_grid().tolist(), "f_out": f_out,
                "output_dbc": {name: dbc(psd, f_out).tolist() for name, psd in parts.items()},
