@@ -101,6 +101,12 @@ cdiv div_clk 0 10f
 
 .options method=trap
 
+* Each run stops at its last counted edge instead of at the sized stop time,
+* which only has to be long enough when the frequency guess is low.
+.meas tran t_first when v(outp)=v(outn) rise=1 td={tcount}
+.meas tran t_last when v(outp)=v(outn) rise={ncyc+1} td={tcount}
+.options autostop noinit
+
 .control
 set num_threads=1
 

@@ -13,18 +13,24 @@ xbias vdd 0 bias_en ib_iring ib_vcdl ib_v2i ib_pgen ib_buf ib_pfd bias
 * code and difference as swept sources, decoded into bits and input levels
 vcode code 0 {center}
 vd diff 0 {vdiff}
-.func bitof(value, weight) {vdd*(floor(value/weight + 1e-6) - 2*floor(value/(2*weight) + 1e-6))}
-bce10 ce10s 0 v={bitof(v(code), 1024)}
-bce9 ce9s 0 v={bitof(v(code), 512)}
-bce8 ce8s 0 v={bitof(v(code), 256)}
-bce7 ce7s 0 v={bitof(v(code), 128)}
-bce6 ce6s 0 v={bitof(v(code), 64)}
-bce5 ce5s 0 v={bitof(v(code), 32)}
-bce4 ce4s 0 v={bitof(v(code), 16)}
-bce3 ce3s 0 v={bitof(v(code), 8)}
-bce2 ce2s 0 v={bitof(v(code), 4)}
-bce1 ce1s 0 v={bitof(v(code), 2)}
-bce0 ce0s 0 v={bitof(v(code), 1)}
+* Between two whole codes every changing bit moves linearly from its level at
+* the lower code to its level at the upper one, so a sweep with a step below 1
+* walks each switch over instead of flipping it, and only whole codes are read.
+.func bitof(value, weight) {floor(value/weight + 1e-6) - 2*floor(value/(2*weight) + 1e-6)}
+.func whole(value) {floor(value + 1e-6)}
+.func part(value) {max(value - whole(value), 0)}
+.func level(value, weight) {vdd*(bitof(whole(value), weight)*(1 - part(value)) + bitof(whole(value) + 1, weight)*part(value))}
+bce10 ce10s 0 v={level(v(code), 1024)}
+bce9 ce9s 0 v={level(v(code), 512)}
+bce8 ce8s 0 v={level(v(code), 256)}
+bce7 ce7s 0 v={level(v(code), 128)}
+bce6 ce6s 0 v={level(v(code), 64)}
+bce5 ce5s 0 v={level(v(code), 32)}
+bce4 ce4s 0 v={level(v(code), 16)}
+bce3 ce3s 0 v={level(v(code), 8)}
+bce2 ce2s 0 v={level(v(code), 4)}
+bce1 ce1s 0 v={level(v(code), 2)}
+bce0 ce0s 0 v={level(v(code), 1)}
 rce10 ce10s center10 {rsrc}
 rce9 ce9s center9 {rsrc}
 rce8 ce8s center8 {rsrc}
@@ -64,9 +70,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* Each code flips bit inverters and steers unit drains by 0.6 V, which the
-* default 50 iterations of a DC step do not always follow.
-option itl2=400 klu
+* A DC step that fails falls back to gmin stepping, so a point that has not
+* converged in 30 iterations goes there at once. A relative tolerance of 1e-5
+* keeps the solution at any one code within 0.01 LSB at no extra cost.
+option itl2=30 reltol=1e-5 klu
 
 op
 let i_mid_ua = i(vmp)*1e6

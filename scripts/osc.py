@@ -32,6 +32,10 @@ BAND_POINTS = [(CODE_MID, 0.0), (0, -OFFSET_END), (CODE_MAX, OFFSET_END)]
 FINE_POINTS = [(CODE_MID, 0.0), (CODE_MID, -OFFSET_END), (CODE_MID, OFFSET_END)]
 CODE_POINTS = [(0, 0.0), (CODE_MAX, 0.0)]
 
+# Sweep steps per centering code in the DAC run. A whole-code step lets the DC
+# solution miss at single codes by up to 0.3 LSB.
+DAC_SPLIT = 2
+
 # Settling after en, in the deck's own units. The fine span is only about
 # +-1.2 %, while the V-to-I's reference and cascode nodes move the frequency by
 # 0.4 to 0.7 % over the first 15 ns after the ring starts, so the gain points
@@ -301,13 +305,28 @@ def counted_points(rundir, band, points, prepared, settle=SETTLE_BAND, ncyc=COUN
     raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
 
 
+def whole_codes(codes, currents, split=DAC_SPLIT):
+    """The rows of a sweep in steps of 1/split that fall on whole codes."""
+    if len(codes) != len(currents) or len(codes) != CODE_MAX * split + 1:
+        raise FigureError(f"expected {CODE_MAX * split + 1} sweep points, got {len(codes)}")
+    picked_codes, picked_currents = [], []
+    for index, (code, current) in enumerate(zip(codes, currents)):
+        if abs(code - index / split) > 1e-6:
+            raise FigureError(f"sweep point {index} is at code {code}, expected {index / split}")
+        if index % split == 0:
+            picked_codes.append(code)
+            picked_currents.append(current)
+    return picked_codes, picked_currents
+
+
 def run_dac(rundir, prepared):
     """Control current at every centering code (v2i deck)."""
     sim.prepare(rundir, *prepared)
     # one point of the input sweep, which nothing here reads
-    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text(), dict(vdiff_max=0, vdiff_step=1))
+    params = dict(code_step=f"{1 / DAC_SPLIT:g}", vdiff_max=0, vdiff_step=1)
+    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text(), params)
     sim.run(rundir, deck)
-    return read_columns(Path(rundir) / "center_dac.txt")
+    return whole_codes(*read_columns(Path(rundir) / "center_dac.txt"))
 
 
 def tuning(base, prepared, pool):

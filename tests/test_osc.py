@@ -228,6 +228,28 @@ def test_dac_short_or_garbled_raises():
         osc.dac_figures(codes, currents)
 
 
+def test_whole_codes_picks_every_split_row():
+    split = 2
+    codes = [index / split for index in range(osc.CODE_MAX * split + 1)]
+    currents = [20.0 + 0.01 * code for code in codes]
+    picked_codes, picked_currents = osc.whole_codes(codes, currents, split)
+    assert picked_codes == list(range(osc.CODE_MAX + 1))
+    assert picked_currents[3] == pytest.approx(20.03)
+    assert osc.dac_figures(picked_codes, picked_currents)["center_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_whole_codes_short_or_shifted_raises():
+    split = 2
+    codes = [index / split for index in range(osc.CODE_MAX * split + 1)]
+    currents = [1.0] * len(codes)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(codes[:-1], currents[:-1], split)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(list(range(len(codes))), currents, split)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(codes, currents[:-1], split)
+
+
 def test_read_columns(tmp_path):
     path = tmp_path / "dac.txt"
     path.write_text(" v-sweep  i_code_ua\n 0.0 1.5\n 1.0 2.5e+00\n")
