@@ -307,3 +307,58 @@ def test_center_code_falling_or_garbled_raises():
         osc.center_code(lambda code: math.nan if code == 0 else ring(code), 600e6)
     with pytest.raises(osc.FigureError):
         osc.center_code(lambda code: ring(code) if code in (0, osc.CODE_MAX) else None, 600e6)
+
+
+def test_seed_lines_keep_nodes_only(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("vdd = 1.2000000000e+00\nxv2i.xz = 4.5e-01\nvdd#branch = -1.8e-03\n"
+                    "n.xr.nr1#i1 = 9.9e-01\n\n")
+    assert osc.seed_lines(path) == ".nodeset v(vdd)=1.2\n.nodeset v(xv2i.xz)=0.45\n"
+
+
+def test_seed_lines_fail(tmp_path):
+    with pytest.raises(osc.FigureError):
+        osc.seed_lines(tmp_path / "missing.txt")
+    path = tmp_path / "operating_point.txt"
+    for bad in ("vdd = nan\n", "vdd = 1.2V\n", "vdd 1.2\n", "vdd#branch = 1e-3\n"):
+        path.write_text(bad)
+        with pytest.raises(osc.FigureError):
+            osc.seed_lines(path)
+
+
+def test_with_seed_includes_after_cells(tmp_path):
+    text = osc.with_seed("* deck\n.include corner.spice\n.include cells.spice\nv1 a 0 1\n", tmp_path, ".nodeset v(a)=1\n")
+    assert text.splitlines()[3] == ".include seed.spice"
+    assert (tmp_path / "seed.spice").read_text() == ".nodeset v(a)=1\n"
+    with pytest.raises(osc.sim.SimError):
+        osc.with_seed("* deck\nv1 a 0 1\n", tmp_path, "")
+
+
+def band_log(tmp_path, rows):
+    path = tmp_path / "osc_bands.log"
+    lines = ["Note: Autostop after 2.4e-08 s"]
+    for band, f_mhz, i_ma in rows:
+        lines += [f"band_index = {band:.10e}", f"band_f_mhz = {f_mhz:.10e}", f"band_i_ma = {i_ma:.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_bands_known_answer(tmp_path):
+    path = band_log(tmp_path, [(0, 773.77, 1.805), (15, 271.37, 1.715), (8, 0.0, 0.0)])
+    assert osc.read_bands(path) == {0: (773.77, 1.805), 15: (271.37, 1.715), 8: (0.0, 0.0)}
+
+
+def test_read_bands_fail(tmp_path):
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(tmp_path / "missing.log")
+    for rows in ([], [(16, 300.0, 1.7)], [(2.5, 300.0, 1.7)], [(3, 300.0, 1.7), (3, 301.0, 1.7)]):
+        with pytest.raises(osc.FigureError):
+            osc.read_bands(band_log(tmp_path, rows))
+    path = band_log(tmp_path, [(3, 300.0, 1.7)])
+    path.write_text(path.read_text().replace("band_i_ma", "band_x_ma"))
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(path)
+    path = band_log(tmp_path, [(3, 300.0, 1.7)])
+    path.write_text(path.read_text().replace("band_f_mhz = 3.0000000000e+02", "band_f_mhz = nan"))
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(path)
