@@ -112,6 +112,8 @@ set num_threads=1
 
 * The ring needs about 15 ns after en rises before its frequency is within 0.1 %,
 * because the start kicks ictl_p and ictl_n, so every point counts ncyc cycles after tcount.
+* Each later point resets the circuit first, so its operating point is found
+* from scratch and not from the state the last point's run ended in.
 
 * point a
 tran $&tstep_a $&tstop_a
@@ -133,6 +135,7 @@ end
 
 * point b
 if npoints > 1
+  reset
   alter vcode dc=$&center_b
   alter voffset dc=$&offset_b
   tran $&tstep_b $&tstop_b
@@ -152,6 +155,7 @@ end
 
 * point c
 if npoints > 2
+  reset
   alter vcode dc=$&center_c
   alter voffset dc=$&offset_c
   tran $&tstep_c $&tstop_c
@@ -171,6 +175,7 @@ end
 
 * point d
 if npoints > 3
+  reset
   alter vcode dc=$&center_d
   alter voffset dc=$&offset_d
   tran $&tstep_d $&tstop_d

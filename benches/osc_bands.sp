@@ -1,10 +1,9 @@
 * osc_bands: main ring with v2i and bias, one control point at up to sixteen bands
 .include corner.spice
 .include cells.spice
-.include seed.spice
 
 * fest_k is the rough frequency of band k that sizes its step and run, 0 skips it
-.param band=8 center=1024 offset=0 dump=0
+.param band=8 center=1024 offset=0
 .param fest_0=0 fest_1=0 fest_2=0 fest_3=0 fest_4=0 fest_5=0 fest_6=0 fest_7=0 fest_8=0 fest_9=0 fest_10=0 fest_11=0 fest_12=0 fest_13=0 fest_14=0 fest_15=0
 .param vinp=0.012 vinn=0.012 tref=20n
 .param t_en=2n tsettle=15n ncyc=3
@@ -84,7 +83,7 @@ xbuf vload 0 outp outn en clk_out div_clk out_buffer
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 
-.csparam ncyc={ncyc} nstop={ncyc+1} tcount={tcount} vdd_level={vdd} dump={dump}
+.csparam ncyc={ncyc} nstop={ncyc+1} tcount={tcount} vdd_level={vdd}
 .csparam fest_0={fest_0} fest_1={fest_1} fest_2={fest_2} fest_3={fest_3} fest_4={fest_4} fest_5={fest_5} fest_6={fest_6} fest_7={fest_7}
 .csparam fest_8={fest_8} fest_9={fest_9} fest_10={fest_10} fest_11={fest_11} fest_12={fest_12} fest_13={fest_13} fest_14={fest_14} fest_15={fest_15}
 
@@ -99,15 +98,9 @@ set num_threads=1
 set wr_vecnames
 option numdgt=10
 
-* Every band restarts the ring from its own operating point, as a run of the osc
-* deck does. seed.spice holds the node voltages of this control point at another
-* band as a starting guess, so that operating point needs no gmin stepping.
-* dump > 0 writes the operating point at band that a later run takes as its seed
-if dump > 0
-  op
-  print all > operating_point.txt
-end
-
+* Every band restarts the ring from an operating point found from scratch, as
+* a run of its own does. Without the reset the operating point starts from the
+* last run's state, and the plates of the units switched out keep its levels.
 compose fests values $&fest_0 $&fest_1 $&fest_2 $&fest_3 $&fest_4 $&fest_5 $&fest_6 $&fest_7 $&fest_8 $&fest_9 $&fest_10 $&fest_11 $&fest_12 $&fest_13 $&fest_14 $&fest_15
 let freq = vector(16)*0
 let current = vector(16)*0
@@ -115,6 +108,7 @@ let k = 0
 while k < 16
   let fest = fests[k]
   if fest > 0
+    reset
     let level3 = vdd_level*floor(k/8)
     let level2 = vdd_level*(floor(k/4) - 2*floor(k/8))
     let level1 = vdd_level*(floor(k/2) - 2*floor(k/4))

@@ -68,10 +68,6 @@ EST_POINT = {(CODE_MID, 0.0): 0.9, (0, -OFFSET_END): 0.6, (CODE_MAX, OFFSET_END)
 RETRIES = 2
 SLOTS = "abcd"
 
-# Band at which each control point's operating point is taken as a seed
-SEED_BAND = 8
-SEED_FILE = "seed.spice"
-
 
 class FigureError(ValueError):
     pass
@@ -271,20 +267,10 @@ def estimate_hz(band):
     return EST_BAND0_HZ * EST_STEP ** (-band)
 
 
-def with_seed(text, rundir, seed):
-    """Deck text that includes seed, written as the run folder's seed file."""
-    (Path(rundir) / SEED_FILE).write_text(seed)
-    anchor = ".include cells.spice\n"
-    if anchor not in text:
-        raise sim.SimError("deck has no cells include to put the seed after")
-    return text.replace(anchor, anchor + f".include {SEED_FILE}\n", 1)
-
-
-def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0, seed=None):
+def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0):
     """Frequency in Hz and supply current in mA at up to four (code, offset) points
-    of one band, in one ngspice run. seed holds .nodeset lines of the first point."""
+    of one band, in one ngspice run."""
     sim.prepare(rundir, *prepared)
-    text = DECK.read_text() if seed is None else with_seed(DECK.read_text(), rundir, seed)
     scale = 1.0
     for _ in range(RETRIES + 1):
         params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle,
@@ -293,7 +279,7 @@ def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0
             params[f"center_{slot}"] = code
             params[f"offset_{slot}"] = f"{offset:.4g}"
             params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT.get((code, offset), 0.6):.4g}"
-        deck = sim.write_deck(rundir, DECK.name, text, params)
+        deck = sim.write_deck(rundir, DECK.name, DECK.read_text(), params)
         values = sim.run(rundir, deck)
         names = [("f_mhz", "i_ma")] + [(f"f_{s}_mhz", f"i_{s}_ma") for s in SLOTS[1:len(points)]]
         if all(f in values and i in values for f, i in names):
@@ -301,43 +287,6 @@ def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0
         # A run too short for the cycles it counts: the guess was too high, so retry longer
         scale /= 2
     raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
-
-
-def seed_lines(path):
-    """.nodeset lines from the node voltages of an operating point printed by ngspice."""
-    path = Path(path)
-    if not path.exists():
-        raise FigureError(f"missing {path}")
-    lines = []
-    for number, line in enumerate(path.read_text().splitlines()):
-        if not line.strip():
-            continue
-        name, sep, value = line.partition("=")
-        name = name.strip()
-        if not sep or not name:
-            raise FigureError(f"{path}: unparsed line {number + 1}: {line!r}")
-        if "#" in name:
-            continue
-        try:
-            value = float(value)
-        except ValueError:
-            raise FigureError(f"{path}: unparsed line {number + 1}: {line!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path}: bad value on line {number + 1}: {line!r}")
-        lines.append(f".nodeset v({name})={value:.10g}")
-    if not lines:
-        raise FigureError(f"{path}: no node voltages")
-    return "\n".join(lines) + "\n"
-
-
-def run_seed(rundir, point, prepared):
-    """Operating point of one (code, offset) point at SEED_BAND, as .nodeset lines."""
-    sim.prepare(rundir, *prepared)
-    code, offset = point
-    text = with_seed(BANDS_DECK.read_text(), rundir, "")
-    params = dict(band=SEED_BAND, center=code, offset=f"{offset:.4g}", dump=1)
-    sim.run(rundir, sim.write_deck(rundir, BANDS_DECK.name, text, params))
-    return seed_lines(Path(rundir) / "operating_point.txt")
 
 
 BAND_LINE = re.compile(r"^\s*(band_index|band_f_mhz|band_i_ma)\s*=\s*(\S+)\s*$")
@@ -371,12 +320,11 @@ def read_bands(log):
     return result
 
 
-def run_bands(rundir, point, bands, seed, prepared, ncyc=COUNT_CYCLES):
+def run_bands(rundir, point, bands, prepared, ncyc=COUNT_CYCLES):
     """Frequency in Hz and supply current in mA of one (code, offset) point at
     each of bands, each band a fresh start of the ring, in one ngspice run."""
     sim.prepare(rundir, *prepared)
     code, offset = point
-    text = with_seed(BANDS_DECK.read_text(), rundir, seed)
     measured = {}
     scale = 1.0
     for attempt in range(RETRIES + 1):
@@ -389,8 +337,7 @@ def run_bands(rundir, point, bands, seed, prepared, ncyc=COUNT_CYCLES):
         folder = Path(rundir) if attempt == 0 else Path(rundir) / f"retry{attempt}"
         if attempt:
             sim.prepare(folder, *prepared)
-            (folder / SEED_FILE).write_text(seed)
-        deck = sim.write_deck(folder, BANDS_DECK.name, text, params)
+        deck = sim.write_deck(folder, BANDS_DECK.name, BANDS_DECK.read_text(), params)
         sim.run(folder, deck)
         for band, (f_mhz, i_ma) in read_bands(folder / (deck.stem + ".log")).items():
             if band in missing and f_mhz > 0:
@@ -427,16 +374,9 @@ def run_dac(rundir, prepared):
     return whole_codes(*read_columns(Path(rundir) / "center_dac.txt"))
 
 
-def seeds(base, prepared, pool):
-    """Seed of each band point, keyed by (code, offset)."""
-    runs = {point: pool.submit(run_seed, base / f"seed_{name}", point, prepared)
-            for name, point in zip(("mid", "low", "high"), BAND_POINTS)}
-    return {point: run.result() for point, run in runs.items()}
-
-
-def tuning(base, prepared, pool, seeded):
+def tuning(base, prepared, pool):
     """Every band at mid code and at both ends."""
-    runs = {point: pool.submit(run_bands, base / f"bands_{name}", point, range(BANDS), seeded[point], prepared)
+    runs = {point: pool.submit(run_bands, base / f"bands_{name}", point, range(BANDS), prepared)
             for name, point in zip(("mid", "low", "high"), BAND_POINTS)}
     mid, low, high = (runs[point].result() for point in BAND_POINTS)
     result = figures([(low[band][0], mid[band][0], high[band][0]) for band in range(BANDS)])
@@ -445,17 +385,13 @@ def tuning(base, prepared, pool, seeded):
     return result, mid
 
 
-def gains(base, prepared, pool, mids, vdd, seeded):
+def gains(base, prepared, pool, mids, vdd):
     """Oscillator gain and centering span at the bands nearest 300 and 600 MHz."""
     chosen = {name: nearest_band({b: f for b, (f, _) in mids.items()}, target)
               for name, target in GAIN_TARGETS.items()}
-    # the seed of the band point with the same code as each run's first point
-    fine_seed, code_seed = seeded[BAND_POINTS[0]], seeded[BAND_POINTS[1]]
-    fine = {name: pool.submit(run_points, base / f"gain_{name}", band, FINE_POINTS, prepared, SETTLE_GAIN,
-                              seed=fine_seed)
+    fine = {name: pool.submit(run_points, base / f"gain_{name}", band, FINE_POINTS, prepared, SETTLE_GAIN)
             for name, band in chosen.items()}
-    codes = {name: pool.submit(run_points, base / f"code_{name}", band, CODE_POINTS, prepared, SETTLE_GAIN,
-                               seed=code_seed)
+    codes = {name: pool.submit(run_points, base / f"code_{name}", band, CODE_POINTS, prepared, SETTLE_GAIN)
              for name, band in chosen.items()}
     result = {}
     spans_low, spans_high = [], []
@@ -497,10 +433,9 @@ def main(argv=None):
         result = dac_figures(codes, currents)
         vdd = sim.corner_vdd(base / "dac")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            seeded = seeds(base, prepared, pool)
-            tuned, mids = tuning(base, prepared, pool, seeded)
+            tuned, mids = tuning(base, prepared, pool)
             result.update(tuned)
-            result.update(gains(base, prepared, pool, mids, vdd, seeded))
+            result.update(gains(base, prepared, pool, mids, vdd))
         header, cells = prepared
         if header is None:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()

@@ -309,31 +309,6 @@ def test_center_code_falling_or_garbled_raises():
         osc.center_code(lambda code: ring(code) if code in (0, osc.CODE_MAX) else None, 600e6)
 
 
-def test_seed_lines_keep_nodes_only(tmp_path):
-    path = tmp_path / "operating_point.txt"
-    path.write_text("vdd = 1.2000000000e+00\nxv2i.xz = 4.5e-01\nvdd#branch = -1.8e-03\n"
-                    "n.xr.nr1#i1 = 9.9e-01\n\n")
-    assert osc.seed_lines(path) == ".nodeset v(vdd)=1.2\n.nodeset v(xv2i.xz)=0.45\n"
-
-
-def test_seed_lines_fail(tmp_path):
-    with pytest.raises(osc.FigureError):
-        osc.seed_lines(tmp_path / "missing.txt")
-    path = tmp_path / "operating_point.txt"
-    for bad in ("vdd = nan\n", "vdd = 1.2V\n", "vdd 1.2\n", "vdd#branch = 1e-3\n"):
-        path.write_text(bad)
-        with pytest.raises(osc.FigureError):
-            osc.seed_lines(path)
-
-
-def test_with_seed_includes_after_cells(tmp_path):
-    text = osc.with_seed("* deck\n.include corner.spice\n.include cells.spice\nv1 a 0 1\n", tmp_path, ".nodeset v(a)=1\n")
-    assert text.splitlines()[3] == ".include seed.spice"
-    assert (tmp_path / "seed.spice").read_text() == ".nodeset v(a)=1\n"
-    with pytest.raises(osc.sim.SimError):
-        osc.with_seed("* deck\nv1 a 0 1\n", tmp_path, "")
-
-
 def band_log(tmp_path, rows):
     path = tmp_path / "osc_bands.log"
     lines = ["Note: Autostop after 2.4e-08 s"]

@@ -1,7 +1,17 @@
-# osc: the centering DAC sweep sets a third of the bench's CPU
+# osc: the centering DAC sweep missed single codes
 
-The osc bench reads the centering DAC from one DC sweep of the v2i deck over all 2,048 codes. At tt it took 226 to 247 s of the bench's 730 to 850 s (osc bench by hand, schematic). A DC point that does not converge within 400 iterations falls back to gmin stepping, and 330 of the 2,048 codes did so. With 100 iterations in place of 400 (v2i deck edited by hand to codes 0 to 383, tt) the first 254 codes took about as long, because gmin stepping then ran more often.
+The osc bench reads the centering DAC from one DC sweep of the v2i deck over all 2,048 codes. With a step of one code, 330 of the 2,048 points did not converge within 400 iterations and fell back to gmin stepping, and the sweep took 230 to 280 s at tt, a third of the bench. The worst step it reported was not the DAC's own. It sat at single codes whose neighbours stepped the other way by about as much (580 and 581 at -0.25 and +0.28 LSB, 758 and 759, 2016 and 2017), so one code's current was off by about 0.27 LSB.
 
-The worst step is most likely not the DAC's own. It sits at single codes whose neighbours step the other way by about as much (2016 at -0.44 LSB and 2017 at +0.37 LSB, 1056 and 1057, 580 and 581). One code's current is off by about 0.4 LSB, which is 1e-4 of the mirror current, inside the sweep's default relative tolerance of 1e-3. A change to the sweep (step, iteration limit, solver) can therefore move `center_dnl_lsb` and `center_dnl_code` by more than the 0.5 % that a shorter bench may move them, so the sweep is run as it was. Only the input sweep that follows it in the same deck, which the osc bench does not read, is cut to one point.
+A sweep with tight tolerances (reltol 1e-6, abstol 1e-15, vntol 1e-9) over codes 576 to 584, 754 to 762, 1020 to 1028 and 2012 to 2020 reads every step in each window the same: +0.016, +0.008, -0.002 and -0.035 LSB of DNL. The DAC is smooth there, and the old figure of 0.28 LSB at code 581 came from the solver.
 
-A true DNL reading needs a relative tolerance near 1e-6 on the control current, which would make the sweep slower still. Which codes to sweep, and how tightly, belongs to the v2i deck and to the figure's definition rather than to the osc bench.
+The v2i deck now sweeps in half-code steps. Between two whole codes each changing bit line moves linearly from its old level to its new one, so a step half-turns a switch instead of flipping it, and only the whole codes are read. The relative tolerance is 1e-5 and a DC step that has not converged after 30 iterations goes to gmin stepping at once. This sweep agrees with the tight one within 2e-5 LSB in all four windows. At tt it takes about 136 s by itself (156 s inside the bench under load), and it still falls back to gmin stepping at 281 of its 4,095 points, 191 of them at whole codes that turn on bit 2 or a higher bit.
+
+| sweep (tt, schematic) | worst DNL | at code | `center_lsb_current_ppm` |
+|---|---|---|---|
+| whole codes, itl2 400 | 0.282 LSB | 581 | 342.853 |
+| quarter codes, default reltol, itl2 30 | 0.088 LSB | 1024 | 342.862 |
+| half codes, reltol 1e-5, itl2 30 | 0.046 LSB | 1 | 342.852 |
+
+A change of the sweep moves `center_dnl_lsb` and `center_dnl_code` by far more than 0.3 %, because the old values were the solver's. The largest true steps are the first 17, all within 0.001 LSB of each other, so the code of the worst one is not a stable figure.
+
+Two other orders of the bit lines inside a step were worse. Turning the new bit on before the lower bits go off, or after, fell back to gmin stepping at 227 to 232 of 512 points over codes 0 to 255, against 52 for the linear move.
