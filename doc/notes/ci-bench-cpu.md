@@ -25,12 +25,29 @@ At tt the bench now costs about 450 s with its samples, against about 250 s want
 
 ## Osc bench
 
-The tuning runs now count three cycles at each point instead of four, and their settling of 15 ns stays. Two cycles, tried first at tt, moved `band_overlap_pct` by 0.52 % and `fine_high_n12_pct` by 0.72 % of itself, so the tuning points count three and the gain points keep four. The DAC run keeps its sweep of every code and runs the following input sweep, which the bench does not read, at one point.
+The osc bench spends its CPU in four parts: the DAC sweep, the 48 band points, the ten gain points and the drift runs. Every band and gain point starts the ring from its own operating point, which costs 560 to 660 iterations of gmin stepping (about 2 s at tt), and then waits 15 ns (60 ns at the gain points) at 50 steps a cycle before it counts. The band points count three cycles and the gain points four.
 
-| corner | CPU before | CPU after | largest change of a figure |
-|---|---|---|---|
-| tt | 847 s | 812 s | 0.21 % (`band_overlap_pct`, 65.46 to 65.32 %) |
-| slow | 600 s | 578 s | 0.29 % (`band_overlap_pct`, 54.68 to 54.52 %) |
-| fast | 1,044 s | 1,018 s | 0.20 % (`band_overlap_pct`, 71.39 to 71.25 %) |
+Three changes cut the bench by 40 to 50 %:
 
-Three cycles instead of four take 8 % of the time points off each tuning point, which the load on the machine hides. The bench stays far above the 300 s wanted. At tt the DAC sweep takes 230 to 280 s on its own (`osc-dac-sweep.md`), the 48 tuning points about 330 s, the ten gain points about 160 s and the drift runs about 45 s. Each tuning and gain point restarts the ring in the osc deck and waits 15 or 60 ns for it to settle. A shorter bench needs a deck that keeps the ring running from one point to the next, or a DAC reading over fewer codes, and neither is a matter of counts.
+- Every `tran` of the osc and osc_bands decks stops at its last counted edge (`.meas` with `autostop`) instead of at a stop time sized from a low frequency guess, which took about seven cycles after the settling where four are needed. The readings are the same to ten digits.
+- The DAC sweep steps half a code at a time, with each changing bit line moving linearly, at a relative tolerance of 1e-5 (`osc-dac-sweep.md`). It gives up single-code misses of up to 0.3 LSB and runs in a third to a sixth of the time.
+- The band points run in three osc_bands decks, one for each control point, with all sixteen bands in one netlist load. Each band resets the circuit first, so that it starts from an operating point found from scratch as a run of its own does (`osc-restart-history.md`).
+
+Both CPU columns are from runs by hand on the schematic on the shared machine (load average 6 to 8), with the earlier bench from an export of its commit. The split below the table comes from the time stamps of each run's log.
+
+| corner | CPU before | CPU after | run folders (build/runs/) | largest change of a figure |
+|---|---|---|---|---|
+| tt | 1,086 s | 634 s | base_tt, final_tt | 0.0003 % (`center_lsb_current_ppm`) |
+| slow | SLOW_BEFORE | 593 s | base_slow, final_slow | SLOW_CHANGE |
+| fast | 1,192 s | 589 s | base_fast, final_fast | 0.43 % (`band_4_span`, see below) |
+
+| part (s) | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| DAC sweep | 303 | 113 | 420 | 69 |
+| 48 band points | 493 | 312 | 548 | 324 |
+| 10 gain points | 220 | 168 | 196 | 162 |
+| drift runs | 78 | 43 | 40 | 35 |
+
+`center_dnl_lsb` and `center_dnl_code` change far more, from 0.282 LSB at code 581 to 0.046 LSB at code 1 at tt and from 0.565 LSB at code 2024 to 0.040 LSB at code 1 at fast, because the old values were misses of the solver at single codes (`osc-dac-sweep.md`). At fast three band readings moved because the earlier bench read them after another point of the same deck: `band_4_low_mhz` (475.826 to 474.467 MHz), `band_4_high_mhz` (879.752 to 881.013 MHz) and `band_12_high_mhz` (522.976 to 524.855 MHz), and with them `band_4_span` and `band_12_span`. The same holds, by less, for `band_5_high_mhz` (+0.085 %) and `band_13_high_mhz` (+0.079 %). A run of each of these points on its own gives the new value to ten digits. Every other figure at tt and fast is within 0.01 % or 0.01 % points of the earlier bench.
+
+The bench is still above the 400 s wanted. Under the same load the CI run's 812 s at tt came to 1,086 s by hand, so the new bench should take about 480 s in CI at tt and 500 s at fast. What is left is mostly the 58 ring starts. Their settling and their gmin stepping take the same time as before. Keeping the ring running and switching the band or the control point inside one run does not give the restarted readings (`osc-switched-runs.md`), and seeding the operating points moved readings by 0.36 % at fast (`osc-restart-history.md`).

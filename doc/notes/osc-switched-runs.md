@@ -6,4 +6,4 @@ Band switch. Going from band 15 down to band 0 at mid code switches one bank uni
 
 Control switch. At band 8, a step from (1024, 0 ns) to (2047, +7 ns) lowered `nr`, the gate of the DAC units, from 0.187 to 0.146 V through the charge of the switched drains. `ictl_p` rose instead of falling and the ring read 49 to 74 % below a fresh start for 20 ns. The reference loop recovers only with its zero near 3 MHz. A step of the PFD2 offset alone, from 0 to -7 ns at band 4 and mid code after a 60 ns start, read up to 1.26 % below a fresh start at -7 ns, about as much as the whole fine step of 1.33 %, and was still 0.65 % below it 33 ns later. Both are longer than the 15 ns start they would replace.
 
-What the bench shares instead is the work around each start. One deck runs a control point over all sixteen bands, and each band's operating point starts from the same point's operating point at band 8 (`osc-operating-point-seed.md`).
+What the bench shares instead is the netlist. One osc_bands deck runs a control point over all sixteen bands, and each band starts the ring from an operating point found from scratch (`osc-restart-history.md`).
