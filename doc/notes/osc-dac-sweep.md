@@ -4,7 +4,7 @@ The osc bench reads the centering DAC from one DC sweep of the v2i deck over all
 
 A sweep with tight tolerances (reltol 1e-6, abstol 1e-15, vntol 1e-9) over codes 576 to 584, 754 to 762, 1020 to 1028 and 2012 to 2020 reads every step in each window the same: +0.016, +0.008, -0.002 and -0.035 LSB of DNL. The DAC is smooth there, and the old figure of 0.28 LSB at code 581 came from the solver.
 
-The v2i deck now sweeps in half-code steps. Between two whole codes each changing bit line moves linearly from its old level to its new one, so a step half-turns a switch instead of flipping it, and only the whole codes are read. The relative tolerance is 1e-5 and a DC step that has not converged after 30 iterations goes to gmin stepping at once. This sweep agrees with the tight one within 2e-5 LSB in all four windows. At tt it takes about 136 s by itself (156 s inside the bench under load), and it still falls back to gmin stepping at 281 of its 4,095 points, 191 of them at whole codes that turn on bit 2 or a higher bit.
+The v2i deck now sweeps in half-code steps. Between two whole codes each changing bit line moves linearly from its old level to its new one, so a step half-turns a switch instead of flipping it, and only the whole codes are read. The relative tolerance is 1e-5 and a DC step that has not converged after 30 iterations goes to gmin stepping at once. This sweep agrees with the tight one within 2e-5 LSB in all four windows. Inside the bench it takes 113 to 156 s at tt (230 to 300 s before), 69 s at fast (420 s) and 78 s at slow (64 s), and it still falls back to gmin stepping at 281 of its 4,095 points, 191 of them at whole codes that turn on bit 2 or a higher bit.
 
 | sweep (tt, schematic) | worst DNL | at code | `center_lsb_current_ppm` |
 |---|---|---|---|
