@@ -33,7 +33,7 @@ Three changes cut the bench by 40 to 50 % at tt and fast and by almost nothing a
 - The DAC sweep steps half a code at a time, with each changing bit line moving linearly, at a relative tolerance of 1e-5 (`osc-dac-sweep.md`). It gives up single-code misses of up to 0.6 LSB and runs in a third to a sixth of the time at tt and fast. At slow the old sweep already took only 64 s, and the new one takes 78 s.
 - The band points run in three osc_bands decks, one for each control point, with all sixteen bands in one netlist load. Each band resets the circuit first, so that it starts from an operating point found from scratch as a run of its own does (`osc-restart-history.md`).
 
-Both CPU columns are from runs by hand on the schematic on the shared machine (load average 6 to 8), with the earlier bench from an export of its commit. The split below the table comes from the time stamps of each run's log.
+Both CPU columns are from runs by hand on the schematic on the shared machine (load average 6 to 8), with the earlier bench at commit 6441895. The split below the table comes from the time stamps of each run's log.
 
 | corner | CPU before | CPU after | run folders (build/runs/) | largest change of a figure |
 |---|---|---|---|---|
@@ -50,4 +50,4 @@ Both CPU columns are from runs by hand on the schematic on the shared machine (l
 
 `center_dnl_lsb` and `center_dnl_code` change far more, from 0.282 LSB at code 581 to 0.046 LSB at code 1 at tt, from 0.193 LSB at code 568 to 0.062 LSB at code 1 at slow and from 0.565 LSB at code 2024 to 0.040 LSB at code 1 at fast, because the old values were misses of the solver at single codes (`osc-dac-sweep.md`). At fast three band readings moved because the earlier bench read them after another point of the same deck: `band_4_low_mhz` (475.826 to 474.467 MHz), `band_4_high_mhz` (879.752 to 881.013 MHz) and `band_12_high_mhz` (522.976 to 524.855 MHz), and with them `band_4_span` and `band_12_span`. The same holds, by less, for `band_5_high_mhz` (+0.085 %) and `band_13_high_mhz` (+0.079 %) at fast and for band 0 at code 2047 and +7 ns at slow, which is `f_high_ghz` (781.213 to 782.052 MHz). A run of each of these points on its own gives the new value to ten digits. Every other figure at the three corners is within 0.06 % or 0.01 % points of the earlier bench.
 
-The bench is still above the 400 s wanted. Under the same load the CI run's 812 s at tt came to 1,086 s by hand, so the new bench should take about 480 s in CI at tt and 500 s at fast. At slow the runs by hand did not show a saving beyond the noise of the load, which reached a load average of 11 during the runs after. What is left is mostly the 58 ring starts. Their settling and their gmin stepping take the same time as before. Keeping the ring running and switching the band or the control point inside one run does not give the restarted readings (`osc-switched-runs.md`), and seeding the operating points moved readings by 0.36 % at fast (`osc-restart-history.md`).
+The bench is still above the 400 s wanted. Under the same load the CI run's 812 s at tt came to 1,086 s by hand, so the new bench should take about 480 s in CI at tt and 500 s at fast. At slow the runs by hand did not show a saving beyond the noise of the load, which reached a load average of 11 while the new bench ran at all three corners at once. What is left is mostly the 58 ring starts. Their settling and their gmin stepping take the same time as before. Keeping the ring running and switching the band or the control point inside one run does not give the restarted readings (`osc-switched-runs.md`), and seeding the operating points moved readings by 0.36 % at fast (`osc-restart-history.md`).
