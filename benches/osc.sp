@@ -101,11 +101,19 @@ cdiv div_clk 0 10f
 
 .options method=trap
 
+* Each run stops at its last counted edge instead of at the sized stop time,
+* which only has to be long enough when the frequency guess is low.
+.meas tran t_first when v(outp)=v(outn) rise=1 td={tcount}
+.meas tran t_last when v(outp)=v(outn) rise={ncyc+1} td={tcount}
+.options autostop noinit
+
 .control
 set num_threads=1
 
 * The ring needs about 15 ns after en rises before its frequency is within 0.1 %,
 * because the start kicks ictl_p and ictl_n, so every point counts ncyc cycles after tcount.
+* Each later point resets the circuit first, so its operating point is found
+* from scratch and not from the state the last point's run ended in.
 
 * point a
 tran $&tstep_a $&tstop_a
@@ -127,6 +135,7 @@ end
 
 * point b
 if npoints > 1
+  reset
   alter vcode dc=$&center_b
   alter voffset dc=$&offset_b
   tran $&tstep_b $&tstop_b
@@ -146,6 +155,7 @@ end
 
 * point c
 if npoints > 2
+  reset
   alter vcode dc=$&center_c
   alter voffset dc=$&offset_c
   tran $&tstep_c $&tstop_c
@@ -165,6 +175,7 @@ end
 
 * point d
 if npoints > 3
+  reset
   alter vcode dc=$&center_d
   alter voffset dc=$&offset_d
   tran $&tstep_d $&tstop_d

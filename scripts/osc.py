@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +14,7 @@ import drift  # noqa: E402
 import sim  # noqa: E402
 
 DECK = sim.ROOT / "benches" / "osc.sp"
+BANDS_DECK = sim.ROOT / "benches" / "osc_bands.sp"
 DAC_DECK = sim.ROOT / "benches" / "v2i.sp"
 CELLS = ["bias", "v2i", "main_ring", "out_buffer", "int_ring"]
 BANDS = 16
@@ -31,6 +33,10 @@ REF_PERIOD = 20e-9
 BAND_POINTS = [(CODE_MID, 0.0), (0, -OFFSET_END), (CODE_MAX, OFFSET_END)]
 FINE_POINTS = [(CODE_MID, 0.0), (CODE_MID, -OFFSET_END), (CODE_MID, OFFSET_END)]
 CODE_POINTS = [(0, 0.0), (CODE_MAX, 0.0)]
+
+# Sweep steps per centering code in the DAC run. A whole-code step lets the DC
+# solution miss at single codes by up to 0.3 LSB.
+DAC_SPLIT = 2
 
 # Settling after en, in the deck's own units. The fine span is only about
 # +-1.2 %, while the V-to-I's reference and cascode nodes move the frequency by
@@ -283,46 +289,100 @@ def run_points(rundir, band, points, prepared, settle=SETTLE_BAND, tstep_max=0.0
     raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
 
 
-def counted_points(rundir, band, points, prepared, settle=SETTLE_BAND, ncyc=COUNT_CYCLES):
-    """As run_points, with ncyc cycles counted at each point."""
+BAND_LINE = re.compile(r"^\s*(band_index|band_f_mhz|band_i_ma)\s*=\s*(\S+)\s*$")
+
+
+def read_bands(log):
+    """{band: (f MHz, i mA)} from the band_index, band_f_mhz, band_i_ma lines of a
+    band run's log, in that order. A band whose cycles were not counted reads 0."""
+    path = Path(log)
+    if not path.exists():
+        raise FigureError(f"missing {path}")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = BAND_LINE.match(line)
+        if match:
+            try:
+                found.append((match.group(1), float(match.group(2))))
+            except ValueError:
+                raise FigureError(f"{path}: unparsed line {line!r}") from None
+    if not found or len(found) % 3:
+        raise FigureError(f"{path}: {len(found)} band lines, expected whole triples")
+    result = {}
+    for index in range(0, len(found), 3):
+        names = [name for name, _ in found[index:index + 3]]
+        if names != ["band_index", "band_f_mhz", "band_i_ma"]:
+            raise FigureError(f"{path}: band lines out of order ({names})")
+        band, f_mhz, i_ma = (value for _, value in found[index:index + 3])
+        if band != round(band) or not 0 <= band < BANDS or round(band) in result:
+            raise FigureError(f"{path}: bad band index {band}")
+        result[round(band)] = (_number(f_mhz, f"band {band}"), _number(i_ma, f"band {band}"))
+    return result
+
+
+def run_bands(rundir, point, bands, prepared, ncyc=COUNT_CYCLES):
+    """Frequency in Hz and supply current in mA of one (code, offset) point at
+    each of bands, each band a fresh start of the ring, in one ngspice run."""
     sim.prepare(rundir, *prepared)
+    code, offset = point
+    measured = {}
     scale = 1.0
-    for _ in range(RETRIES + 1):
-        params = dict(band=band, npoints=len(points), vinp=MID[0], vinn=MID[1], tsettle=settle, ncyc=ncyc)
-        for slot, (code, offset) in zip(SLOTS, points):
-            params[f"center_{slot}"] = code
-            params[f"offset_{slot}"] = f"{offset:.4g}"
-            params[f"fest_{slot}"] = f"{scale * estimate_hz(band) * EST_POINT.get((code, offset), 0.6):.4g}"
-        values = sim.run(rundir, sim.write_deck(rundir, DECK.name, DECK.read_text(), params))
-        names = [("f_mhz", "i_ma")] + [(f"f_{s}_mhz", f"i_{s}_ma") for s in SLOTS[1:len(points)]]
-        if all(f in values and i in values for f, i in names):
-            return [(values[f] * 1e6, values[i]) for f, i in names]
+    for attempt in range(RETRIES + 1):
+        missing = [band for band in bands if band not in measured]
+        if not missing:
+            break
+        params = dict(center=code, offset=f"{offset:.4g}", tsettle=SETTLE_BAND, ncyc=ncyc)
+        for band in missing:
+            params[f"fest_{band}"] = f"{scale * estimate_hz(band) * EST_POINT.get(point, 0.6):.4g}"
+        folder = Path(rundir) if attempt == 0 else Path(rundir) / f"retry{attempt}"
+        if attempt:
+            sim.prepare(folder, *prepared)
+        deck = sim.write_deck(folder, BANDS_DECK.name, BANDS_DECK.read_text(), params)
+        sim.run(folder, deck)
+        for band, (f_mhz, i_ma) in read_bands(folder / (deck.stem + ".log")).items():
+            if band in missing and f_mhz > 0:
+                measured[band] = (f_mhz * 1e6, i_ma)
+        # A run too short for the cycles it counts: the guess was too high, so retry longer
         scale /= 2
-    raise sim.SimError(f"band {band}: no oscillation measured, see {rundir}")
+    missing = [band for band in bands if band not in measured]
+    if missing:
+        raise sim.SimError(f"bands {missing}: no oscillation measured, see {rundir}")
+    return measured
+
+
+def whole_codes(codes, currents, split=DAC_SPLIT):
+    """The rows of a sweep in steps of 1/split that fall on whole codes."""
+    if len(codes) != len(currents) or len(codes) != CODE_MAX * split + 1:
+        raise FigureError(f"expected {CODE_MAX * split + 1} sweep points, got {len(codes)}")
+    picked_codes, picked_currents = [], []
+    for index, (code, current) in enumerate(zip(codes, currents)):
+        if abs(code - index / split) > 1e-6:
+            raise FigureError(f"sweep point {index} is at code {code}, expected {index / split}")
+        if index % split == 0:
+            picked_codes.append(code)
+            picked_currents.append(current)
+    return picked_codes, picked_currents
 
 
 def run_dac(rundir, prepared):
     """Control current at every centering code (v2i deck)."""
     sim.prepare(rundir, *prepared)
     # one point of the input sweep, which nothing here reads
-    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text(), dict(vdiff_max=0, vdiff_step=1))
+    params = dict(code_step=f"{1 / DAC_SPLIT:g}", vdiff_max=0, vdiff_step=1)
+    deck = sim.write_deck(rundir, DAC_DECK.name, DAC_DECK.read_text(), params)
     sim.run(rundir, deck)
-    return read_columns(Path(rundir) / "center_dac.txt")
+    return whole_codes(*read_columns(Path(rundir) / "center_dac.txt"))
 
 
 def tuning(base, prepared, pool):
     """Every band at mid code and at both ends."""
-    runs = {band: pool.submit(counted_points, base / f"band{band:02d}", band, BAND_POINTS, prepared)
-            for band in range(BANDS)}
-    measured = {band: run.result() for band, run in runs.items()}
-    bands = []
+    runs = {point: pool.submit(run_bands, base / f"bands_{name}", point, range(BANDS), prepared)
+            for name, point in zip(("mid", "low", "high"), BAND_POINTS)}
+    mid, low, high = (runs[point].result() for point in BAND_POINTS)
+    result = figures([(low[band][0], mid[band][0], high[band][0]) for band in range(BANDS)])
     for band in range(BANDS):
-        (mid, _), (low, _), (high, _) = measured[band]
-        bands.append((low, mid, high))
-    result = figures(bands)
-    for band in range(BANDS):
-        result[f"band_{band}_mid_ma"] = measured[band][0][1]
-    return result, {band: measured[band][0] for band in range(BANDS)}
+        result[f"band_{band}_mid_ma"] = mid[band][1]
+    return result, mid
 
 
 def gains(base, prepared, pool, mids, vdd):

@@ -228,6 +228,28 @@ def test_dac_short_or_garbled_raises():
         osc.dac_figures(codes, currents)
 
 
+def test_whole_codes_picks_every_split_row():
+    split = 2
+    codes = [index / split for index in range(osc.CODE_MAX * split + 1)]
+    currents = [20.0 + 0.01 * code for code in codes]
+    picked_codes, picked_currents = osc.whole_codes(codes, currents, split)
+    assert picked_codes == list(range(osc.CODE_MAX + 1))
+    assert picked_currents[3] == pytest.approx(20.03)
+    assert osc.dac_figures(picked_codes, picked_currents)["center_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_whole_codes_short_or_shifted_raises():
+    split = 2
+    codes = [index / split for index in range(osc.CODE_MAX * split + 1)]
+    currents = [1.0] * len(codes)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(codes[:-1], currents[:-1], split)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(list(range(len(codes))), currents, split)
+    with pytest.raises(osc.FigureError):
+        osc.whole_codes(codes, currents[:-1], split)
+
+
 def test_read_columns(tmp_path):
     path = tmp_path / "dac.txt"
     path.write_text(" v-sweep  i_code_ua\n 0.0 1.5\n 1.0 2.5e+00\n")
@@ -285,3 +307,33 @@ def test_center_code_falling_or_garbled_raises():
         osc.center_code(lambda code: math.nan if code == 0 else ring(code), 600e6)
     with pytest.raises(osc.FigureError):
         osc.center_code(lambda code: ring(code) if code in (0, osc.CODE_MAX) else None, 600e6)
+
+
+def band_log(tmp_path, rows):
+    path = tmp_path / "osc_bands.log"
+    lines = ["Note: Autostop after 2.4e-08 s"]
+    for band, f_mhz, i_ma in rows:
+        lines += [f"band_index = {band:.10e}", f"band_f_mhz = {f_mhz:.10e}", f"band_i_ma = {i_ma:.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_bands_known_answer(tmp_path):
+    path = band_log(tmp_path, [(0, 773.77, 1.805), (15, 271.37, 1.715), (8, 0.0, 0.0)])
+    assert osc.read_bands(path) == {0: (773.77, 1.805), 15: (271.37, 1.715), 8: (0.0, 0.0)}
+
+
+def test_read_bands_fail(tmp_path):
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(tmp_path / "missing.log")
+    for rows in ([], [(16, 300.0, 1.7)], [(2.5, 300.0, 1.7)], [(3, 300.0, 1.7), (3, 301.0, 1.7)]):
+        with pytest.raises(osc.FigureError):
+            osc.read_bands(band_log(tmp_path, rows))
+    path = band_log(tmp_path, [(3, 300.0, 1.7)])
+    path.write_text(path.read_text().replace("band_i_ma", "band_x_ma"))
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(path)
+    path = band_log(tmp_path, [(3, 300.0, 1.7)])
+    path.write_text(path.read_text().replace("band_f_mhz = 3.0000000000e+02", "band_f_mhz = nan"))
+    with pytest.raises(osc.FigureError):
+        osc.read_bands(path)
