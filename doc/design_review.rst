@@ -356,6 +356,20 @@ Found while building the revision
      - A bias-fed reset delay, which changes the PFD's and the bias's ports.
      - Built (R4-4). pfd bench at every corner and crossing; the slow-cold
        crossing is listed as ``pfd_reset_cold``.
+   * - B-3
+     - A step of one V-to-I input moves the pair's common level, which kicks
+       the stage's own mirror gate line through the tails. At tt a 4 ns
+       PFD2 step first slows the ring by 1.6 MHz and then settles with about
+       22 ns, so the main ring answers PFD2 about two cycles late and the
+       lock run undershoots twice as far as the model.
+     - serious
+     - Cascoded tails, or the output taken from both drains, with the
+       V-to-I's bias and output copies of the quiet ring current. A filter
+       on the gate line cannot use a large resistor, because the mirror
+       gates leak about 8.6 pA/um2 at fast.
+     - Osc deck with one input stepped, and with the line held, by hand
+       (``doc/notes/v2i-common-kick.md``). Open (``v2i_common_kick``); the
+       agreement rows stay listed.
 
 Review of a fix for B-1
 -----------------------

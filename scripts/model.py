@@ -881,13 +881,18 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
             figures[f"count_n{ratio}_c{code}"] = counts[-1]
         crossovers = [crossover_hz(params, ratio, code) or math.nan for code in COUNT_CODES]
         figures[f"gain_target_n{ratio}_code"] = gain_code(params, ratio)
+        figures[f"gain_target_n{ratio}_cycles"] = math.nan
         try:
             check_counts(counts)
-            figures[f"gain_target_n{ratio}_cycles"] = target_count(crossovers, counts)
         except ModelError as error:
             bench.errors.append(f"N = {ratio}: {error}")
-            figures[f"gain_target_n{ratio}_cycles"] = math.nan
-        if sums:
+        else:
+            # a loop whose codes all miss the crossover is a finding of the design
+            try:
+                figures[f"gain_target_n{ratio}_cycles"] = target_count(crossovers, counts)
+            except ModelError as error:
+                findings.append(f"N = {ratio}: {error}")
+        if sums and math.isfinite(figures[f"gain_target_n{ratio}_cycles"]):
             target = sums[ratio] / 8
             figures[f"gain_ctrl_target_n{ratio}_cycles"] = target
             try:
