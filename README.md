@@ -45,11 +45,11 @@ Loop, model and logic:
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.187 to 0.959 | 0.154 to 0.782 | 0.228 to 1.132 | 0.3 to 0.6 | osc bench, CI run of `d520a35` |
-| least band overlap | 65.5 % | 54.7 % | 71.4 % | at least 8 % | osc bench, CI run of `d520a35` |
-| ring drift at fixed codes, -40 to 125 °C | +1.21 % | -1.48 % | +4.42 % | ±5 % (project row) | osc bench, CI run of `d520a35` |
-| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.176 | 0.152, 0.160 | 0.196, 0.202 | within ±20 % of tt | osc bench, CI run of `d520a35` |
-| centering span | -29.1/+24.2 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench, CI run of `d520a35` |
+| tuning range (GHz) | 0.187 to 0.958 | 0.154 to 0.782 | 0.228 to 1.131 | 0.3 to 0.6 | osc bench by hand on this commit |
+| least band overlap | 65.1 % | 54.4 % | 71.5 % | at least 8 % | osc bench by hand on this commit |
+| ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.48 % | +3.99 % | ±5 % (project row) | osc bench by hand on this commit |
+| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.177 | 0.153, 0.160 | 0.196, 0.197 | within ±20 % of tt | osc bench by hand on this commit |
+| centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench by hand on this commit |
 | gain code after trim N = 6 / 12 | 2 / 3 | 6 / 6 | 1 / 2 | code 0 to 7 | model bench by hand, model |
 | bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.20 / 1.40 MHz | 1 to 3 MHz | model bench by hand, model |
 | peaking N = 6 / 12, whole reference | 0.34 / 0.32 dB | 0.06 / 0.10 dB | 0.16 / 0.16 dB | at most 2 dB | model bench by hand, model |
@@ -61,16 +61,16 @@ Loop, model and logic:
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
 | controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
-| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (65 ps) | locked (71 ps) | not locked (166 ps) | within 100 ps | loop bench, CI run of `be4e499`, schematic |
-| settled by (after the ring start) | 0.44 µs | 0.48 µs | 0.78 µs | | loop bench, CI run of `be4e499`, schematic |
-| static phase error | 76 ps | 28 ps | 753 ps | 150 ps (stretch) | loop bench, CI run of `be4e499`, schematic |
-| power at 0.6 GHz | 3.69 mW | 3.06 mW | 4.37 mW | 10 mW at tt | loop bench, CI run of `be4e499`, schematic |
-| reference spur | -46.7 dBc | -58.2 dBc | -44.7 dBc | -32 dBc (stretch -35) | loop bench, CI run of `be4e499`, schematic |
-| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.4 / 6 | 1.18 MHz/ns, 1.6 / 2 | code 0 to 7 | loop bench, CI run of `be4e499`, schematic |
-| integrator preset error in the lock state, change at half the step | -21.8 ppm, +35.9 ppm | -12.6 ppm, +34.9 ppm | +31.6 ppm, +30.2 ppm | within 200 ppm | loop bench, CI run of `be4e499`, schematic |
-| main ring after centering, settled, against N f_ref | +206 ppm | -650 ppm | -2,406 ppm | | loop bench, CI run of `be4e499`, schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 189 ps, +169 ps | 75 ps, +35 ps | 587 ps, +513 ps | | loop bench, CI run of `be4e499`, schematic |
-| model against the lock run, phase step / frequency step | 44.6 % / 75.0 % | 58.0 % / 316 % | 122 % / 78.0 % | at most 20 % | loop bench, CI run of `be4e499`, model against schematic |
+| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench by hand on this commit, schematic |
+| settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench by hand on this commit, schematic |
+| static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench by hand on this commit, schematic |
+| power at 0.6 GHz | 3.69 mW | 3.05 mW | 4.38 mW | 10 mW at tt | loop bench by hand on this commit, schematic |
+| reference spur | -45.6 dBc | -66.0 dBc | -33.1 dBc | -32 dBc (stretch -35) | loop bench by hand on this commit, schematic |
+| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.5 / 6 | 1.17 MHz/ns, 1.7 / 2 | code 0 to 7 | loop bench by hand on this commit, schematic |
+| integrator preset error in the lock state, change at half the step | -21.8 ppm, +36.1 ppm | +37.7 ppm, +35.9 ppm | +31.6 ppm, +29.9 ppm | within 200 ppm | loop bench by hand on this commit, schematic |
+| main ring after centering, settled, against N f_ref | +206 ppm | +20 ppm | +3,242 ppm | | loop bench by hand on this commit, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 183 ps, +178 ps | 124 ps, +84 ps | 302 ps, +296 ps | | loop bench by hand on this commit, schematic |
+| model against the lock run, phase step / frequency step | 44.4 % / 13.9 % | 55.1 % / 230 % | 24.6 % / 46.9 % | at most 20 % | loop bench by hand on this commit, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
