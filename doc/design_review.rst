@@ -535,11 +535,11 @@ CI is named.
      - serious
      - The frequency step runs in the loop bench's transistor run, 0.8 us
        after the ring start, with the model beside it.
-     - ``loop.frequency_step_error_pct`` 75.0, 316 and 78.0 % at tt, slow
-       and fast, phase step 44.6, 58.0 and 122 % (loop bench, CI run of
-       ``be4e499``), listed as
-       ``spanlock:spec:model_phase_step`` and
-       ``spanlock:spec:model_frequency_step``.
+     - ``loop.frequency_step_error_pct`` 13.9, 230 and 46.9 % at tt, slow
+       and fast, phase step 44.4, 55.1 and 24.6 % (loop bench by hand on
+       ``85b53bd``), listed as ``spanlock:spec:model_phase_step`` and
+       ``spanlock:spec:model_frequency_step``. The V-to-I's common-level
+       kick (B-3) is not in the model.
 
 Changes to the plan made while building
 ---------------------------------------

@@ -23,7 +23,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The loop now runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner on the commit of this page, which runs the same decks as `signoff run`. The osc rows come from the earlier clean-clone CI run of commit `d520a35`, before the V-to-I's DAC reference was damped; at fast the osc bench by hand after that change gives a drift of +3.99 % (was +4.42 %), a least overlap of 71.5 % and K_t/f_out of 0.196 and 0.197 %/ns.
+The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner on the commit of this page, which runs the same decks as `signoff run`.
 
 Blocks:
 
@@ -74,9 +74,9 @@ Loop, model and logic:
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
-The lock run is back at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`), because at 100 ps the main ring's K_t read a third low. Two faults kept the earlier runs from locking. The osc deck's four cycles counted 15 ns after the ring's start read the main ring 0.4 % fast, so the centering preset left PFD2 3 ns from zero (`doc/notes/main_ring-settled-count.md`), and the V-to-I's DAC reference loop oscillated near 32 MHz, which, sampled at 50 MHz, rang the closed loop with a period of about three reference cycles (`doc/notes/v2i-reference-oscillation.md`). The presets now come from settled runs and the reference loop is damped by a series RC. The gain trim clamps at either end of its range and says so (`gain_end`), and the centering fast gear ends after eight steps (`doc/notes/ctrl-gain-end.md`, `doc/notes/ctrl-fast-gear-steps.md`).
+The lock run works at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`). Its presets come from settled osc runs: the centering code starts from the block parameters and moves by the secant of its last two runs, and the integrator trim is moved by what the lock-state bench shows. The lock deck's operating point takes a 100 TΩ shunt on every node. At 1 TΩ the shunt ran the integrating ring 1.2 % slow at fast, which is why the clean-clone CI run of `be4e499` did not lock there (`doc/notes/loop-slow-operating-point.md`).
 
-The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control), made just before the lock deck got its 1 TΩ shunt (`doc/notes/loop-slow-operating-point.md`). The 0.5 ns phase step settles within 0.42 µs, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. The clean-clone CI run of `be4e499`, with the shunt, locked at tt and slow but not at fast, where the phase error ramps by about 25 ps a cycle after settling while PFD2 stays near zero; the same fast bench by hand without the shunt had locked (swing 84 ps, static error 100 ps), so the fast loop is marginal (`spanlock:spec:lock_corners` in `signoff/pending`). The model beside the run misses both agreement rows: on the phase step the transistor loop holds its first error for about 60 ns longer than the model and then undershoots to -330 ps against the model's -158 ps at tt, and the frequency-step figure at tt moved from 10.8 % by hand to 75 % in the CI run (`doc/notes/loop-model-agreement.md`). The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step undershoots to -321 ps and then settles with the loop's zero, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. tt and slow lock. Fast does not: the main ring's settled frequency at fast does not follow the centering code smoothly, because the plates of the switched-out band units are held only by leakage, so the centering preset left the ring 3,242 ppm fast and the loop is still settling in its judging window (126 ps against 100 ps, `spanlock:spec:lock_corners`). The model beside the run misses both agreement rows. A step of one V-to-I input kicks the stage's own bias line through its tails, so the transistor loop answers PFD2 about two cycles late and undershoots twice as far as the model (`doc/notes/v2i-common-kick.md`, `doc/notes/loop-model-agreement.md`). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 

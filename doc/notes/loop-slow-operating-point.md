@@ -8,4 +8,4 @@ A 1 TΩ shunt from every node to ground (`rshunt=1e12` in the lock deck's option
 
 The clean-clone CI run of be4e499 did not lock at fast, and the same bench by hand repeated it exactly (static error 753 ps). Two short runs of the lock deck at fast from the same presets, one with the shunt and one without, saving the steering pulses: with the shunt the integrating ring's edge moved 150 to 240 ps later every cycle, also in cycles where su and sd were equal, so the ring ran about 1.2 % slow. Without the shunt it moved with su as it should and the loop answered the step as at tt. The shunt is not harmless on the ring's high-impedance bias nodes, which the 24 µV estimate above missed. The block parameters' vcdl deck showed the same at a smaller scale (230 ppm on the ring at 1 TΩ, 0.2 % or less at 1,000 TΩ, `vcdl-fault-operating-point.md`).
 
-The lock deck now takes 100 TΩ. The lock deck's operating point at slow converged with 100 TΩ and with 1,000 TΩ from generic presets (source stepping, 1.487 mA, as without any shunt), and the loop bench runs at every corner.
+The lock deck now takes 100 TΩ. Its operating point at slow converged with 100 TΩ and with 1,000 TΩ from generic presets (source stepping, 1.487 mA, as without any shunt), and the loop bench by hand ran at every corner with it (slow locked with 62 ps, tt with 67 ps; at fast the operating point needed source stepping and the loop missed on its centering, `spanlock:spec:lock_corners` in `signoff/pending`).
