@@ -487,8 +487,11 @@ CI is named.
      - Lock run of 1.4 us at a 50 ps step (100 ps read the main ring's K_t
        a third low), its presets at the same step from settled runs, short
        decks for the pulse generator and PFD parameters.
-     - Loop bench 2,643 s of CPU at tt and 3,231 s at fast by hand, about
-       22,000 s for the whole CI. Over budget, listed as ``dr10_cpu``; the
+     - Clean-clone CI run of ``85b53bd``: 4,750 s of wall time and 25,354 s
+       of CPU, the loop bench 2,986 to 3,584 s a corner. Block runs three at
+       a time, secant trim search, shorter decks and osc runs that stop at
+       their last edge cut CPU by hand by about a quarter, which the crowded
+       CI machine did not show. Over budget, listed as ``dr10_cpu``; the
        README records each bench's CPU.
    * - R4-4
      - The pulse generator failed at ss 1.14 V -40 °C, the PFD reset was

@@ -23,7 +23,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner on the commit of this page, which runs the same decks as `signoff run`.
+The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`. The block, buffer and logic rows were run by hand on earlier commits with the same circuits, and the osc rows on the commit of this page.
 
 Blocks:
 
@@ -50,27 +50,27 @@ Loop, model and logic:
 | ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.48 % | +3.99 % | ±5 % (project row) | osc bench by hand on this commit |
 | K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.177 | 0.153, 0.160 | 0.196, 0.197 | within ±20 % of tt | osc bench by hand on this commit |
 | centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench by hand on this commit |
-| gain code after trim N = 6 / 12 | 2 / 3 | 6 / 6 | 1 / 2 | code 0 to 7 | model bench by hand, model |
-| bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.20 / 1.40 MHz | 1 to 3 MHz | model bench by hand, model |
-| peaking N = 6 / 12, whole reference | 0.34 / 0.32 dB | 0.06 / 0.10 dB | 0.16 / 0.16 dB | at most 2 dB | model bench by hand, model |
-| standby relock | 1.40 µs | 2.38 µs | 1.20 µs | 3 µs | model bench by hand, model |
-| worst ratio hop | 0.72 µs | 1.00 µs | 0.64 µs | 5 µs | model bench by hand, model |
-| R4-6 grid, cases that miss | 3 of 48 | 16 of 48 | 4 of 48 | 0 (project) | model bench by hand, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.9 ps | | | 15 ps at tt | jitter script in the model bench by hand, estimate from the schematic |
+| gain code for the 1.4 MHz crossover, N = 6 / 12 | 3 / 3 | 6 / 6 | 2 / 2 | code 0 to 7 | model bench, CI run of `85b53bd`, model |
+| bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.19 / 1.39 MHz | 1 to 3 MHz | model bench, CI run of `85b53bd`, model |
+| peaking N = 6 / 12, whole reference | 0.32 / 0.30 dB | 0.06 / 0.09 dB | 0.14 / 0.14 dB | at most 2 dB | model bench, CI run of `85b53bd`, model |
+| standby relock | 1.40 µs | 2.34 µs | 1.20 µs | 3 µs | model bench, CI run of `85b53bd`, model |
+| worst ratio hop | 0.70 µs | 1.00 µs | 0.64 µs | 5 µs | model bench, CI run of `85b53bd`, model |
+| R4-6 grid, cases that miss | 3 of 48 | 15 of 48 | 4 of 48 | 0 (project) | model bench, CI run of `85b53bd`, model |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.8 ps | | | 15 ps at tt | model bench, CI run of `85b53bd`, estimate from the schematic |
 | output duty cycle, nominal | 48.1 to 48.7 % | 47.9 to 48.7 % | 47.8 to 48.4 % | 45 to 55 % | buffer bench by hand |
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
 | controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
-| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench by hand on this commit, schematic |
-| settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench by hand on this commit, schematic |
-| static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench by hand on this commit, schematic |
-| power at 0.6 GHz | 3.69 mW | 3.05 mW | 4.38 mW | 10 mW at tt | loop bench by hand on this commit, schematic |
-| reference spur | -45.6 dBc | -66.0 dBc | -33.1 dBc | -32 dBc (stretch -35) | loop bench by hand on this commit, schematic |
-| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.5 / 6 | 1.17 MHz/ns, 1.7 / 2 | code 0 to 7 | loop bench by hand on this commit, schematic |
-| integrator preset error in the lock state, change at half the step | -21.8 ppm, +36.1 ppm | +37.7 ppm, +35.9 ppm | +31.6 ppm, +29.9 ppm | within 200 ppm | loop bench by hand on this commit, schematic |
-| main ring after centering, settled, against N f_ref | +206 ppm | +20 ppm | +3,242 ppm | | loop bench by hand on this commit, schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 183 ps, +178 ps | 124 ps, +84 ps | 302 ps, +296 ps | | loop bench by hand on this commit, schematic |
-| model against the lock run, phase step / frequency step | 44.4 % / 13.9 % | 55.1 % / 230 % | 24.6 % / 46.9 % | at most 20 % | loop bench by hand on this commit, model against schematic |
+| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| power at 0.6 GHz | 3.69 mW | 3.05 mW | 4.38 mW | 10 mW at tt | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| reference spur | -45.6 dBc | -66.0 dBc | -33.1 dBc | -32 dBc (stretch -35) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.5 / 6 | 1.17 MHz/ns, 1.7 / 2 | code 0 to 7 | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| integrator preset error in the lock state, change at half the step | -21.8 ppm, +36.1 ppm | +37.7 ppm, +35.9 ppm | +31.6 ppm, +29.9 ppm | within 200 ppm | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| main ring after centering, settled, against N f_ref | +206 ppm | +20 ppm | +3,242 ppm | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 183 ps, +178 ps | 124 ps, +84 ps | 302 ps, +296 ps | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
+| model against the lock run, phase step / frequency step | 44.4 % / 13.9 % | 55.1 % / 230 % | 24.6 % / 46.9 % | at most 20 % | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
 
@@ -104,17 +104,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The CPU of each bench, by hand on the commit of this page or in its CI run as marked (one run a corner on a shared 8-core machine, so repeats differ by up to 1.5 times):
+The CPU of each bench in the clean-clone CI run of `85b53bd` (empty HOME, 8 cores, up to 8 benches and about 20 ngspice runs side by side):
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop: block parameters and presets, alignment, lock run of 1.4 µs | 2,677 at tt (1,217, 218 and 1,241), 2,612 at slow (1,295, 204 and 1,113), 3,137 at fast (1,416, 236 and 1,485), CI run of `be4e499` |
-| model: block parameters, model, jitter estimate at tt | about 1,320 at tt (806, 109 and 406), about 920 at slow and fast |
-| osc | 812 at tt, 578 at slow, 1,018 at fast |
-| buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast |
-| logic (once) | 267 |
+| loop: block parameters, presets and alignment, lock run of 1.4 µs | 3,238 at tt (840, 866 and 1,532), 2,986 at slow (816, 822 and 1,347), 3,584 at fast (850, 1,115 and 1,619) |
+| model: block parameters, model, jitter estimate at tt | 1,673 at tt (840, 177 and 656), 1,001 at slow, 1,132 at fast |
+| osc | about 600 a corner by hand |
+| buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast (by hand, earlier commit) |
+| logic (once) | 267 (by hand, earlier commit) |
 
-Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. That made about 19,600 s of CPU in the CI run, against the budget of 240 minutes (14,400 s), and the loop bench is over its 40 minutes a corner at fast (`dr10_cpu` in `signoff/pending`). In the clean-clone CI run of `be4e499` (empty HOME, 8 cores, started at 19:24 on the day of this page) the spec benches took 3,312 s of wall time and the planted faults 1,500 s more, 4,945 s and 19,621 s of CPU in all, so the run is over the 60 minutes on 8 cores as well. Its verdict was SIGNOFF FAIL on two items missing from the pending list of that commit, `lock_corners` at fast and the fault `int_ring_steer_width`, whose vcdl deck found no operating point at fast; both are listed now.
+That run took 4,750 s of wall time (the spec benches 3,341 s, then the planted faults 1,258 s) and 25,354 s of CPU, and ended `SIGNOFF OPEN` with every failing item on the pending list. Both are over the budget of 60 minutes and 240 CPU minutes (`dr10_cpu`). Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. The block runs now run three at a time inside a bench, which cut the wall time of a bench but put up to 20 ngspice runs on the 8 cores, and every run's CPU seconds rose with it; by hand on a quieter machine the same benches cost about a quarter less.
 
 ## Sign-off
 
