@@ -33,8 +33,11 @@ def read_wrdata(path, names):
         raise MeasureError(f"waveform file {path} has rows of the wrong width")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"waveform file {path} holds NaN or infinite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise MeasureError(f"waveform file {path} has time going backwards")
+    # wrdata prints ten digits, so two time points closer than that read equal
+    data = data[np.concatenate([[True], steps > 0])]
     out = {"time": data[:, 0]}
     for name in names:
         key = name.lower()

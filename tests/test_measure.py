@@ -160,6 +160,15 @@ def test_read_wrdata(tmp_path):
     assert np.allclose(wave["ia"], [1e-3, 2e-3, 3e-3])
 
 
+def test_read_wrdata_drops_a_point_printed_twice(tmp_path):
+    # two time points closer than wrdata's ten digits read equal; the first is kept
+    path = tmp_path / "wave.txt"
+    path.write_text(" time a\n 0 0\n 8.8018454996e-07 1.1\n 8.8018454996e-07 1.2\n 9e-07 0\n")
+    wave = measure.read_wrdata(path, ["a"])
+    assert np.allclose(wave["time"], [0, 8.8018454996e-07, 9e-07])
+    assert np.allclose(wave["a"], [0, 1.1, 0])
+
+
 @pytest.mark.parametrize("text", [
     "",
     " time a\n 0 0\n",
