@@ -51,3 +51,7 @@ Both CPU columns are from runs by hand on the schematic on the shared machine (l
 `center_dnl_lsb` and `center_dnl_code` change far more, from 0.282 LSB at code 581 to 0.046 LSB at code 1 at tt, from 0.193 LSB at code 568 to 0.062 LSB at code 1 at slow and from 0.565 LSB at code 2024 to 0.040 LSB at code 1 at fast, because the old values were misses of the solver at single codes (`osc-dac-sweep.md`). At fast three band readings moved because the earlier bench read them after another point of the same deck: `band_4_low_mhz` (475.826 to 474.467 MHz), `band_4_high_mhz` (879.752 to 881.013 MHz) and `band_12_high_mhz` (522.976 to 524.855 MHz), and with them `band_4_span` and `band_12_span`. The same holds, by less, for `band_5_high_mhz` (+0.085 %) and `band_13_high_mhz` (+0.079 %) at fast and for band 0 at code 2047 and +7 ns at slow, which is `f_high_ghz` (781.213 to 782.052 MHz). A run of each of these points on its own gives the new value to ten digits. Every other figure at the three corners is within 0.06 % or 0.01 % points of the earlier bench.
 
 The bench is still above the 400 s wanted. Under the same load the CI run's 812 s at tt came to 1,086 s by hand, so the new bench should take about 480 s in CI at tt and 500 s at fast. At slow the runs by hand did not show a saving beyond the noise of the load, which reached a load average of 11 while the new bench ran at all three corners at once. What is left is mostly the 58 ring starts. Their settling and their gmin stepping take the same time as before. Keeping the ring running and switching the band or the control point inside one run does not give the restarted readings (`osc-switched-runs.md`), and seeding the operating points moved readings by 0.36 % at fast (`osc-restart-history.md`).
+
+## Block runs side by side, and the CI run of 85b53bd
+
+The loop and model benches now run their block benches three at a time (`SPANLOCK_JOBS`, default 3), the loop bench runs its alignment beside the lock-state trim runs, and the jitter estimate runs both rings side by side. That shortens each bench's wall time, but signoff already runs eight benches at once, so the clean-clone CI run of `85b53bd` had up to about 20 ngspice runs on the 8 cores during its first half hour (load average 19 to 21). Every run's CPU seconds rose with the crowding: the block parameters took 817 to 987 s of CPU a bench in CI against 765 to 809 s by hand, and the lock runs 1,347 to 1,619 s against 1,075 to 1,345 s. The whole run took 25,354 s of CPU against 19,621 s for `be4e499`, and 4,750 s of wall time against 4,945 s. The loop bench's 1.4 µs lock run is the critical path: it started 25 to 29 minutes after the bench and took another 25 to 30. Fewer threads per bench while signoff runs eight benches, and a lock run that starts earlier, are the next things to try.
