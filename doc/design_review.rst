@@ -364,7 +364,7 @@ Found while building the revision
        lock run undershoots twice as far as the model.
      - serious
      - Cascoded tails, or the output taken from both drains, with the
-       V-to-I's bias and output copies of the quiet ring current. A filter
+       rework of the V-to-I's bias and output copies (R4-2). A filter
        on the gate line cannot use a large resistor, because the mirror
        gates leak about 8.6 pA/um2 at fast.
      - Osc deck with one input stepped, and with the line held, by hand

@@ -13,4 +13,4 @@ An osc deck at tt (band 4, centering code 1149) with one input stepped by 240 mV
 
 ## Fix
 
-The coupling has to go in the circuit: tails cascoded, or the output taken from both drains so that the tails' common current cancels. Either changes the stage's headroom and its K_t at every corner, and belongs with the V-to-I's bias and output copies of the quiet ring current, so it is listed in `signoff/pending` (`v2i_common_kick`).
+The coupling has to go in the circuit: tails cascoded, or the output taken from both drains so that the tails' common current cancels. Either changes the stage's headroom and its K_t at every corner, and belongs with the rework of the V-to-I's bias and output copies for flicker (R4-2), so it is listed in `signoff/pending` (`v2i_common_kick`).
