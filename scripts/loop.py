@@ -515,10 +515,10 @@ def main(argv=None):
     # beside the lock-state trim runs on the quiet ring's fine code, which moves
     # the ring's edge at PFD2's first pulse by under 20 ps and the main ring by
     # under 1 ps before the first divider edge.
-    def align():
+    def align(quiet):
         aligndir = sim.prepare(rundir / "align", header, cells)
         build_logic(aligndir)
-        params = loop_params(presets, div_latency, f_out)
+        params = loop_params(quiet, div_latency, f_out)
         params.update(overrides)
         params["tstop"] = f"{FIRST_EDGE + T_REF / 4:.6g}"
         reference_source(aligndir / "ref_source.spice", vdd, FIRST_EDGE + T_REF)
@@ -527,7 +527,7 @@ def main(argv=None):
 
     vdd = sim.corner_vdd(sim.prepare(rundir / "corner", header, cells))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        aligned = pool.submit(align)
+        aligned = pool.submit(align, presets)
         if lock_state is not None:
             presets, lock_figures = lock_state()
             figures.update(lock_figures)
