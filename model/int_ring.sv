@@ -3,8 +3,9 @@
 // Integrating ring as a phase accumulator. The phase runs from 0 to 0.5
 // between output toggles, at the trimmed frequency raised by r_i_up while su
 // is high and lowered by r_i_dn while sd is high (both doubled by gear, none
-// while hold is high). Every
-// control change banks the phase at the old rate and reschedules the toggle.
+// while hold is high). The trimmed frequency follows the bias sink's current.
+// Every control change banks the phase at the old rate and reschedules the
+// toggle.
 module int_ring (
     input  real        ib,
     input  logic [7:0] trim,
@@ -35,9 +36,9 @@ module int_ring (
     function automatic real present_rate();
         real share;
         if (!run || ib <= 0.0) return 0.0;
-        if (hold) return ring_mhz(trim, fine) * 1e-3;
+        if (hold) return ring_mhz_biased(trim, fine, ib) * 1e-3;
         share = (gear ? 2.0 : 1.0) * ((su ? r_i_up : 0.0) - (sd ? r_i_dn : 0.0));
-        return ring_mhz(trim, fine) * 1e-3 * (1.0 + share);
+        return ring_mhz_biased(trim, fine, ib) * 1e-3 * (1.0 + share);
     endfunction
 
     task schedule();
@@ -57,7 +58,7 @@ module int_ring (
     // start T/2 after run
     always @(posedge run) begin
         out = 1'b0;
-        phase = -ring_first_edge_err_ns * ring_mhz(trim, fine) * 1e-3;
+        phase = -ring_first_edge_err_ns * ring_mhz_biased(trim, fine, ib) * 1e-3;
         banked_at = $realtime;
         rate = present_rate();
         schedule();

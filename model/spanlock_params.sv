@@ -39,6 +39,10 @@ package spanlock_params;
     real center_span_low_pct;
     real center_span_high_pct;
     real band_mid_mhz[16];
+    real ring_base_units;
+
+    // settled current of every bias sink, uA
+    localparam real sink_ua = 10.0;
 
     // scale factors for the model's own sweeps, 1 unless a run sets them
     real line_scale = 1.0;
@@ -78,6 +82,7 @@ package spanlock_params;
         else if (name == "f_n12_mhz") f_n12_mhz = value;
         else if (name == "center_span_low_pct") center_span_low_pct = value;
         else if (name == "center_span_high_pct") center_span_high_pct = value;
+        else if (name == "ring_base_units") ring_base_units = value;
         else begin
             for (int band = 0; band < 16; band++)
                 if (name == $sformatf("band_%0d_mid_mhz", band)) begin
@@ -123,7 +128,7 @@ package spanlock_params;
         r_d_up = unset; r_d_dn = unset; d_over_t = unset;
         filter_pole1_mhz = unset; filter_pole2_mhz = unset;
         kt_mhz_per_ns_n6 = unset; kt_mhz_per_ns_n12 = unset; f_n6_mhz = unset; f_n12_mhz = unset;
-        center_span_low_pct = unset; center_span_high_pct = unset;
+        center_span_low_pct = unset; center_span_high_pct = unset; ring_base_units = unset;
         for (int band = 0; band < 16; band++) band_mid_mhz[band] = unset;
         for (int code = 0; code < 8; code++) begin
             pgen_ks_up[code] = unset;
@@ -179,6 +184,7 @@ package spanlock_params;
         check("f_n6_mhz", f_n6_mhz); check("f_n12_mhz", f_n12_mhz);
         check("center_span_low_pct", center_span_low_pct);
         check("center_span_high_pct", center_span_high_pct);
+        check("ring_base_units", ring_base_units);
         for (int band = 0; band < 16; band++)
             check($sformatf("band_%0d_mid_mhz", band), band_mid_mhz[band]);
         return missing == 0 ? count : -1;
@@ -189,6 +195,16 @@ package spanlock_params;
         return ring_f_mhz * (1.0 + ring_offset_ppm * 1e-6)
             * (1.0 + ring_coarse_step_ppm * 1e-6 * (trim - ring_trim))
             * (1.0 + ring_fine_step_ppm * 1e-6 * (fine - ring_fine - ring_frac));
+    endfunction
+
+    // Ring or line on a bias sink at ib uA. The bias scales the base mirror and
+    // every trim unit alike, so f = f_settled (ib/sink_ua)^s with
+    // s = d ln f / d ln I = coarse step x (base units + trim).
+    function automatic real ring_mhz_biased(int trim, int fine, real ib);
+        real sensitivity;
+        if (ib <= 0.0) return 0.0;
+        sensitivity = ring_coarse_step_ppm * 1e-6 * (ring_base_units + trim);
+        return ring_mhz(trim, fine) * (ib / sink_ua) ** sensitivity;
     endfunction
 
     function automatic void check(string name, real value);

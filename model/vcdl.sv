@@ -43,7 +43,7 @@ module vcdl (
     function automatic real present_speed();
         real delay_ns, share;
         if (ib <= 0.0) return 0.0;
-        delay_ns = d_over_t * line_scale * 1e3 / ring_mhz(trim, fine);
+        delay_ns = d_over_t * line_scale * 1e3 / ring_mhz_biased(trim, fine, ib);
         // overlapping su and sd cancel in the line's steering gates
         share = (su && !sd) ? r_d_up : (sd && !su) ? -r_d_dn : 0.0;
         return (1.0 + share) / delay_ns;

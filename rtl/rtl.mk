@@ -41,8 +41,10 @@ $(RTL_BUILD)/ctrl_tb.vvp: $(CTRL_SOURCES) rtl/tb/core_standin.sv rtl/tb/ctrl_tb.
 	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $^
 
 # the same bench around the real-number model, with a corner's parameter file
+# and a bias start-up table
 MODEL_DIR ?= model
 MODEL_PARAMS ?=
+MODEL_BIAS_START ?= tests/cases/bias_start_example.txt
 
 $(RTL_BUILD)/ctrl_model_tb.vvp: $(CTRL_SOURCES) rtl/tb/ctrl_tb.sv $(MODEL_DIR)/files.f
 	@mkdir -p $(RTL_BUILD)
@@ -51,7 +53,8 @@ $(RTL_BUILD)/ctrl_model_tb.vvp: $(CTRL_SOURCES) rtl/tb/ctrl_tb.sv $(MODEL_DIR)/f
 
 rtl-bench-model: $(RTL_BUILD)/ctrl_model_tb.vvp
 	@test -n "$(MODEL_PARAMS)" || { echo "rtl-bench-model: set MODEL_PARAMS to a parameter file"; exit 1; }
-	$(VVP) -n $< +params=$(abspath $(MODEL_PARAMS))
+	@test -f "$(MODEL_BIAS_START)" || { echo "rtl-bench-model: no bias start-up table $(MODEL_BIAS_START)"; exit 1; }
+	$(VVP) -n $< +params=$(abspath $(MODEL_PARAMS)) +bias_start=$(abspath $(MODEL_BIAS_START))
 
 rtl-reset: $(RTL_BUILD)/reset_tb.vvp
 	$(VVP) -n $<

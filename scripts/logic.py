@@ -11,10 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-# The bench around the model runs on a fixed parameter file: it checks the
-# controller's sequences, not a corner. The model bench runs the same
-# controller on each corner's own block figures.
+# The bench around the model runs on a fixed parameter file and bias start-up
+# table: it checks the controller's sequences, not a corner. The model bench
+# runs the same controller on each corner's own block figures.
 MODEL_PARAMS = sim.ROOT / "tests" / "cases" / "model_params_example.txt"
+MODEL_BIAS_START = sim.ROOT / "tests" / "cases" / "bias_start_example.txt"
 
 NAMES = "checks|failures|reset_unknown_outputs"
 FIGURE = re.compile(rf"^\s*({NAMES})\s*=\s*(\d+)\s*$")
@@ -58,6 +59,8 @@ def main(argv=None):
     build = rundir / "rtl"
     if not MODEL_PARAMS.exists():
         raise LogicError(f"missing parameter file {MODEL_PARAMS}")
+    if not MODEL_BIAS_START.exists():
+        raise LogicError(f"missing bias start-up table {MODEL_BIAS_START}")
 
     started = time.process_time()
     figures = {}
@@ -68,7 +71,7 @@ def main(argv=None):
     standin = bench_figures(text, ["checks", "failures"])
 
     text = run_target("rtl-bench-model", build, rundir / "bench_model.log",
-                         [f"MODEL_PARAMS={MODEL_PARAMS}"])
+                         [f"MODEL_PARAMS={MODEL_PARAMS}", f"MODEL_BIAS_START={MODEL_BIAS_START}"])
     model = bench_figures(text, ["checks", "failures"])
 
     figures["standin_checks"] = standin["checks"]

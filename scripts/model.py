@@ -437,8 +437,10 @@ def controller_sources(folder):
 class Simulator:
     """One build of a model testbench, run many times with plusargs."""
 
-    def __init__(self, kind, builddir, top="core_tb", extra=None):
+    def __init__(self, kind, builddir, top="core_tb", extra=None, bias=None):
         self.kind = kind
+        # runs that start from presets have the bias running
+        self.bias = bias or {"bias_settled": 1}
         self.top = top
         self.dir = Path(builddir).resolve() / f"{kind}_{top}"
         self.dir.mkdir(parents=True, exist_ok=True)
@@ -458,12 +460,13 @@ class Simulator:
         if build.returncode != 0 or not self.image.exists():
             raise ModelError(f"{kind} build of {top} failed, see {self.dir / 'build.log'}")
 
-    def run(self, name, params_path, **args):
-        """Run one case; returns the printed figures and the edge file."""
+    def run(self, name, params_path, bias=None, edges_needed=True, **args):
+        """Run one case; returns the printed figures and the edge file's reference
+        and divider edges (None for a run that needs no edges)."""
         self.runs += 1
         edges = self.dir / f"{name}.edges"
         plusargs = [f"+params={Path(params_path).resolve()}", f"+edges={edges}"]
-        plusargs += [f"+{key}={value}" for key, value in args.items()]
+        plusargs += [f"+{key}={value}" for key, value in {**(bias or self.bias), **args}.items()]
         if self.kind == "icarus":
             command = ["vvp", "-n", str(self.image)] + plusargs
         else:
@@ -483,6 +486,8 @@ class Simulator:
                 raise ModelError(f"{self.kind} run {name} printed no {key}, see {log}")
         if re.search(r"^(ERROR|%Error)", proc.stdout + proc.stderr, re.M):
             figures["assert_failures"] = max(1.0, figures["assert_failures"])
+        if not edges_needed:
+            return figures, None, None
         ref, div = read_edges(edges)
         return figures, ref, div
 
@@ -752,12 +757,46 @@ def frequency_step(params_path, preset, step_ppm, at_us, stop_us, simulator="ica
     return times[times >= start] - start, errors[times >= start]
 
 
-def controller_cases(params, params_path, ctrl_files, builddir, offset_ppm=20000, hold_us=7.0):
+def start_cases(sim, params_path, tables):
+    """The start-up's integrator trim search from enable, once for each measured
+    bias start-up and once with the bias settled. Returns the figures and the
+    coarse code of each."""
+    figures, codes = {}, {}
+    runs = {start: {"bias_start": Path(path).resolve()} for start, path in tables.items()}
+    runs["settled"] = {"bias_settled": 1}
+    for start, bias in runs.items():
+        found, _, _ = sim.run(f"start_{start}", params_path, bias=bias, edges_needed=False, trim_only=1)
+        for key in ("itrim_failed", "itrim_coarse", "trim_done_ns", "enable_ns"):
+            if key not in found:
+                raise ModelError(f"start-up run from {start} printed no {key}")
+        codes[start] = int(found["itrim_coarse"])
+        figures[f"start_{start}_coarse"] = codes[start]
+        figures[f"start_{start}_itrim_failed"] = int(found["itrim_failed"])
+        figures[f"start_{start}_trim_us"] = (found["trim_done_ns"] - found["enable_ns"]) * 1e-3
+    figures.update(start_figures(figures, tables))
+    return figures, codes
+
+
+def start_figures(figures, starts):
+    """Worst coarse code distance from the settled search, and any failed flag,
+    over the given starts (the settled search's own flag counts too)."""
+    misses = {start: abs(figures[f"start_{start}_coarse"] - figures["start_settled_coarse"]) for start in starts}
+    if not misses:
+        raise ModelError("no start-up to judge")
+    failed = max(figures[f"start_{start}_itrim_failed"] for start in [*starts, "settled"])
+    return {"start_coarse_miss": worst_case(misses)[1], "start_itrim_failed": failed}
+
+
+def controller_cases(params, params_path, ctrl_files, builddir, tables, offset_ppm=20000, hold_us=7.0):
     """Start-up, calibration, wake fast and slow and every ordered hop, all by the
-    controller in one Verilator run. Returns the codes it stored and the settling
-    time of each restart until the next step."""
-    sim = Simulator("verilator", builddir, top="ctrl_core_tb", extra=ctrl_files)
+    controller in one Verilator run from the drained bias, then the start-up's
+    trim search alone from every bias start. Returns the codes it stored and the
+    settling time of each restart until the next step."""
+    sim = Simulator("verilator", builddir, top="ctrl_core_tb", extra=ctrl_files,
+                    bias={"bias_start": Path(tables["drained"]).resolve()})
     figures, ref, div = sim.run("controller", params_path, offset_ppm=offset_ppm, hold_us=hold_us)
+    start, _ = start_cases(sim, params_path, tables)
+    figures.update(start)
     times, errors = errors_at_edges(ref, div, params["f_ref_mhz"])
     settles = {}
     for key, end in figures.items():
@@ -797,7 +836,7 @@ def cpu_seconds():
     return own.user + own.system + own.children_user + own.children_system
 
 
-def run_bench(params, params_path, builddir, log, ctrl_files=None):
+def run_bench(params, params_path, builddir, log, ctrl_files=None, tables=None):
     figures = {}
     sim = Simulator("icarus", builddir)
     bench = Bench(params, params_path, sim)
@@ -812,10 +851,14 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     # its gain codes are then the ones the bandwidth runs use.
     figures["sequence_controller"] = int(ctrl_files is not None)
     if ctrl_files:
-        ctrl, codes, settles, hops, calibrated = controller_cases(params, params_path, ctrl_files, builddir)
+        if not tables:
+            raise ModelError("the controller's start-up needs the bias start-up tables")
+        ctrl, codes, settles, hops, calibrated = controller_cases(params, params_path, ctrl_files, builddir, tables)
+        figures.update({key: value for key, value in ctrl.items() if key.startswith("start_")})
         figures["ctrl_status"] = ctrl.get("status", math.nan)
         figures["ctrl_locked_after_calibration"] = ctrl.get("locked_after_calibration", math.nan)
-        figures["ctrl_calibrated_us"] = ctrl.get("calibrated_ns", math.nan) * 1e-3
+        figures["ctrl_calibrated_us"] = (ctrl.get("calibrated_ns", math.nan) - ctrl.get("enable_ns", math.nan)) * 1e-3
+        figures["ctrl_itrim_coarse"] = ctrl.get("itrim_coarse", math.nan)
         for ratio in RATIOS:
             figures[f"ctrl_band_n{ratio}"] = codes[f"band_n{ratio}"]
             figures[f"ctrl_center_n{ratio}"] = codes[f"center_n{ratio}"]
@@ -1001,6 +1044,21 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None):
     return figures, bench
 
 
+def bias_start_tables(rundir, source=None, corner=None):
+    """Bias start-up tables in rundir: measured at the corner, or the ones
+    saved beside a reused parameter file. Returns their paths by start."""
+    paths = {}
+    if source:
+        rows = {start: block_params.read_start(Path(source).parent / f"bias_start_{start}.txt")
+                for start in block_params.STARTS}
+    else:
+        rows = block_params.start_tables(rundir / "blocks" / "bias_start", *block_params.corner_inputs(corner))
+    for start in block_params.STARTS:
+        paths[start] = rundir / f"bias_start_{start}.txt"
+        block_params.write_start(rows[start], paths[start])
+    return paths
+
+
 def agreement(params, params_path, preset, builddir):
     """The same lock case under Icarus and Verilator: edge counts and settling times."""
     result = {}
@@ -1042,6 +1100,7 @@ def main(argv=None):
     parser.add_argument("--ctrl-rtl", help="folder of the controller RTL (default rtl/ when it holds one)")
     parser.add_argument("--no-ctrl", action="store_true", help="own sequences only, without the controller")
     parser.add_argument("--no-jitter", action="store_true", help="skip the jitter estimate at tt")
+    parser.add_argument("--start-only", action="store_true", help="the start-up's trim search alone")
     args = parser.parse_args(argv)
 
     rundir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/hand/model").resolve()
@@ -1055,11 +1114,20 @@ def main(argv=None):
             params = block_params.measure(rundir / "blocks", args.corner, log=log)
         params_path = rundir / "params.txt"
         block_params.write(params, params_path, rundir / "params.json")
+        tables = bias_start_tables(rundir, args.source, args.corner)
         figures = {"params_cpu_s": cpu_seconds() - before}
         ctrl_files = None if args.no_ctrl else controller_sources(args.ctrl_rtl or ROOT / "rtl")
         if args.ctrl_rtl and ctrl_files is None:
             raise ModelError(f"no spanlock_ctrl.sv in {args.ctrl_rtl}")
-        bench_figures, bench = run_bench(params, params_path, rundir / "sim", log, ctrl_files)
+        if args.start_only:
+            if ctrl_files is None:
+                raise ModelError("--start-only needs the controller")
+            sim = Simulator("verilator", rundir / "sim", top="ctrl_core_tb", extra=ctrl_files)
+            start, _ = start_cases(sim, params_path, tables)
+            for key, value in start.items():
+                print(f"{key} = {value:.6g}")
+            return 0
+        bench_figures, bench = run_bench(params, params_path, rundir / "sim", log, ctrl_files, tables)
         figures.update(bench_figures)
         if not args.no_agreement:
             mark = cpu_seconds()

@@ -28,6 +28,12 @@ Times are in ns, frequencies in MHz, shares and fractions bare.
 | band_K_mid_mhz | band K at mid-range control and centering | osc deck per band: f_mhz |
 | f_n6_mhz, f_n12_mhz, kt_mhz_per_ns_n6, kt_mhz_per_ns_n12 | K_t at the bands nearest 300 and 600 MHz | osc deck at mid-range and 50 mV either side |
 | center_span_low_pct, center_span_high_pct | centering DAC reach below and above code 1024 | osc deck at center 0 and 2047 |
+| ring_base_units | fixed part of the ring's stage current in coarse trim units | int_ring subcircuit: base mirror over the coarse LSB mirror |
+
+The bias start-up is a table, not a parameter: bias_start.sp gives the ring's
+and the line's sink current against its settled value after enable, from a
+drained filter and from the bias-off operating point, and start_tables()
+turns each into rows of (ns after enable, ring fraction, line fraction).
 
 A figure that a bench does not print stops the run with its name.
 """
@@ -41,6 +47,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
@@ -69,6 +77,12 @@ LINE_EDGES = dict(e_ref=3, e_us=6, e_ul=9, e_ds=12, e_dl=15)
 # at the lowest ratio the loop uses, which takes half the time of N = 12.
 DIVIDER_RATIO = 6
 
+# bias start-up table: fine steps over the core's start, then coarse ones
+START_DECK = "benches/bias_start.sp"
+STARTS = ("drained", "off")
+START_FINE_NS = (2000.0, 50.0)
+START_STEP_NS = 500.0
+
 # figure names of the block benches
 STEP_FIGURES = ("phase_step_rise_ps", "phase_step_fall_ps")
 PGEN_END_FIGURE = "end_max_ns"
@@ -80,7 +94,7 @@ REQUIRED = [
     "ring_first_edge_err_ns", "r_i_up", "r_i_dn", "r_d_up", "r_d_dn", "d_over_t",
     "filter_pole1_mhz", "filter_pole2_mhz",
     "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz",
-    "center_span_low_pct", "center_span_high_pct",
+    "center_span_low_pct", "center_span_high_pct", "ring_base_units",
 ] + [f"band_{band}_mid_mhz" for band in range(BANDS)] + [
     f"pgen_{name}_c{code}" for code in range(CODES)
     for name in ("ks_up", "ks_dn", "offset_up_ns", "offset_dn_ns")]
@@ -105,6 +119,7 @@ def check(params):
     for key in ("f_ref_mhz", "vdd", "ring_f_mhz", "d_over_t", "filter_pole1_mhz", "filter_pole2_mhz",
                 "kt_mhz_per_ns_n6", "kt_mhz_per_ns_n12", "f_n6_mhz", "f_n12_mhz", "pfd_wide_ns",
                 "pfd2_wide_ns", "divider_step_ns", "pgen_end_ns", "r_d_up", "r_d_dn", "r_i_up", "r_i_dn",
+                "ring_base_units",
                 *(f"pgen_ks_{side}_c{code}" for code in range(CODES) for side in ("up", "dn"))):
         if result[key] <= 0:
             raise ParamsError(f"parameter {key} must be positive, got {result[key]}")
@@ -211,6 +226,89 @@ def span_pct(f_end, f_mid):
     return abs(f_end / f_mid - 1) * 100
 
 
+def ring_base_units(cells):
+    """Base mirror of the integrating ring in coarse trim units, from its subcircuit."""
+    body = re.search(r"^\.subckt\s+int_ring\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise ParamsError("cell netlist has no int_ring subcircuit")
+
+    def units(name):
+        found = re.search(rf"^{name}\s[^\n]*", body.group(1), re.M | re.I)
+        if not found:
+            raise ParamsError(f"int_ring has no {name}")
+        multiplier = re.search(r"\bm=(\d+)\b", found.group(0))
+        return int(multiplier.group(1)) if multiplier else 1
+
+    return units("XPbase") / units("XPc0")
+
+
+def start_rows(path):
+    """Rows (ns after enable, ring, line) of a wrdata file of bias_start.sp on
+    the table's grid, from the enable edge on."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"bias start-up run wrote no {path.name}")
+    data = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if number == 1 and parts and not re.match(r"^[-+0-9.]", parts[0]):
+            continue
+        try:
+            if len(parts) != 4:
+                raise ValueError
+            data.append([float(value) for value in parts[1:]])
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: expected time, time_ns, ring, line, got {line!r}") from None
+    data = np.array(data)
+    if len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ParamsError(f"{path}: fewer than two points, a value that is not finite, or time not rising")
+    end = data[-1, 0]
+    if data[0, 0] > 0 or end < START_FINE_NS[0]:
+        raise ParamsError(f"{path}: run does not cover the enable edge and {START_FINE_NS[0]:g} ns after it")
+    grid = np.concatenate([np.arange(0.0, START_FINE_NS[0], START_FINE_NS[1]),
+                           np.arange(START_FINE_NS[0], end, START_STEP_NS)])
+    return [(float(t_ns), float(np.interp(t_ns, data[:, 0], data[:, 1])),
+             float(np.interp(t_ns, data[:, 0], data[:, 2]))) for t_ns in grid]
+
+
+def write_start(rows, path):
+    lines = ["# bias start-up: ns after enable, ring and line sink currents over their settled values\n"]
+    lines += [f"{t_ns:.1f} {ring:.6f} {line:.6f}\n" for t_ns, ring, line in rows]
+    Path(path).write_text("".join(lines))
+
+
+def read_start(path):
+    """A start-up table written by write_start(), checked as the model reads it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"bias start-up table {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            values = [float(value) for value in line.split()]
+            if len(values) != 3 or not all(math.isfinite(value) for value in values):
+                raise ValueError
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: expected 'ns ring line', got {line!r}") from None
+        rows.append(tuple(values))
+    if len(rows) < 2 or rows[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise ParamsError(f"{path}: a table starts at 0 ns and rises, with two rows or more")
+    return rows
+
+
+def start_tables(rundir, header, cells):
+    """The bias start-up tables, one for each start, by the start-up deck at the corner."""
+    folder = sim.prepare(Path(rundir), header, cells)
+    path = sim.write_deck(folder, Path(START_DECK).name, (sim.ROOT / START_DECK).read_text())
+    try:
+        sim.run(folder, path)
+    except sim.SimError as error:
+        raise ParamsError(str(error)) from None
+    return {start: start_rows(folder / f"start_{start}.txt") for start in STARTS}
+
+
 def corner_inputs(corner=None):
     """Corner header and cell netlist: by hand at a named corner, else from signoff."""
     if corner:
@@ -243,6 +341,7 @@ def measure(rundir, corner=None, log=print, keep=None, jobs=None):
     result = {"f_ref_mhz": F_REF_MHZ, "pfd_wide_ns": WIDE_NS}
     prepared = sim.prepare(rundir / "corner", header, cells)
     result["vdd"] = sim.corner_vdd(prepared)
+    result["ring_base_units"] = ring_base_units(cells)
     mark = children_cpu()
 
     # integrator trim, the ring's own figures, then the line and steering shares

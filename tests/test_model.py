@@ -430,7 +430,7 @@ module line_tb;
         if (!$value$plusargs("params=%s", path) || spanlock_params::load(path) < 0) $fatal(1);
         if (!$value$plusargs("su_ns=%f", su_ns)) su_ns = 0.0;
         if (!$value$plusargs("sd_ns=%f", sd_ns)) sd_ns = 0.0;
-        ib = 1e-5;
+        ib = spanlock_params::sink_ua;
         #1 in = 1'b1;
         entered = $realtime;
         #5;

@@ -4,15 +4,18 @@
 // leaves standby with the main ring started fast and slow, then hops through
 // every ordered pair of ratios, each step by a register write as software
 // would do it. Restart times and codes are printed; every reference and
-// divider edge goes to the +edges file.
+// divider edge goes to the +edges file. With +trim_only the run ends once the
+// start-up's integrator trim search has ended.
 module ctrl_core_tb;
     import spanlock_params::*;
 
     localparam logic [5:0] CTRL = 6'h00;
     localparam logic [5:0] STATUS = 6'h01;
+    localparam logic [5:0] ITRIM = 6'h03;
     localparam logic [5:0] BAND0 = 6'h08;
     localparam logic [5:0] GAIN0 = 6'h10;
     localparam int BUSY = 1;
+    localparam int ITRIM_FAILED = 4;
 
     logic        clk, rst_n;
     logic        psel, penable, pwrite;
@@ -148,6 +151,23 @@ module ctrl_core_tb;
         rst_n = 1'b1;
         cycles(4);
         apb_write(CTRL, ctrl_word(0, 12));
+        $display("enable_ns = %.3f", $realtime);
+
+        // start-up's coarse search alone
+        if ($test$plusargs("trim_only")) begin
+            wait (ctrl.seq.state == ctrl.seq.NEXT_RATIO || ctrl.seq.state == ctrl.seq.FAIL);
+            $display("trim_done_ns = %.3f", $realtime);
+            cycles(2);
+            apb_read(STATUS, status);
+            apb_read(ITRIM, word);
+            $display("itrim_failed = %0d", status[ITRIM_FAILED]);
+            $display("itrim_coarse = %0d", word[7:0]);
+            $display("ref_edges = %0d", ref_edges);
+            $display("div_edges = %0d", div_edges);
+            $display("assert_failures = %0d", core.failures);
+            $finish;
+        end
+
         waited = 0;
         do begin
             cycles(500);
@@ -156,6 +176,8 @@ module ctrl_core_tb;
         end while (status[BUSY] && waited < 400000);
         $display("calibrated_ns = %.3f", $realtime);
         $display("status = %0d", status[7:0]);
+        apb_read(ITRIM, word);
+        $display("itrim_coarse = %0d", word[7:0]);
         for (int n = 6; n <= 12; n++) begin
             apb_read(BAND0 + 6'(n - 6), word);
             $display("band_n%0d = %0d", n, word[3:0]);
