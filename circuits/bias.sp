@@ -66,6 +66,26 @@ XMr6 f5 vg nf vss sg13_lv_nmos w=0.15u l=25u as=0.0435p ad=0.0435p ps=0.88u pd=0
 * same value leaked about 3 nA, which dropped 20 mV or more across the series devices.
 XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ about 4.4 pF
 
+* start-up bypass of the low-pass
+* From a drained filter the series devices took up to 0.7 ms to charge the
+* capacitor, longer than the wait before the integrator trim search. A timer on
+* a PTAT copy shorts the low-pass for 25 to 80 us after the core starts, long
+* enough for the core's own ringing to die out, and is reset while en is low.
+XMpt tq vp vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ about 8 nA
+XCt tq vss cap_cmim w=21u l=21u $ 0.68 pF, no gate leakage near vdd
+XMnt tq enb vss vss sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ reset, long so that it leaks well under the timer current at 125 C
+* Without the keeper tq had no firm level once the timer had run, and the
+* operating point of the line's deck failed at fast. It is off while en is
+* low, so the reset wins.
+XMpk1 tk enb vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeper enable
+XMpk2 tq byp tk vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeper
+XMpi1 byp tq vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only
+XMni1 byp tq vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum
+XMpi2 bypb byp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only
+XMni2 bypb byp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum
+XMsn sa byp nf vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, leaks little when off, charges 4.4 pF in under 1 us
+XMsp sa bypb nf vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as Msn, conducts near sa's level
+
 * outputs, 10 uA sinks, degenerated as Mna and Mnb
 XMo_iring ib_iring nf src_iring vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ W/L 4 keeps sa low, 16 um2 of gate leaks little
 Xrs_iring src_iring vss vss rppd w=0.5u l=38u b=0 $ as rs_a, 0.2 V
@@ -102,6 +122,10 @@ Cw_f3 f3 vss 1f $ wire
 Cw_f4 f4 vss 1f $ wire
 Cw_f5 f5 vss 1f $ wire
 Cw_nf nf vss 3f $ wire
+Cw_tq tq vss 1f $ wire
+Cw_tk tk vss 1f $ wire
+Cw_byp byp vss 1f $ wire
+Cw_bypb bypb vss 1f $ wire
 Cw_src_a src_a vss 2f $ wire
 Cw_src_b src_b vss 2f $ wire
 Cw_src_iring src_iring vss 2f $ wire

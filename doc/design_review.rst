@@ -370,6 +370,12 @@ Found while building the revision
      - Osc deck with one input stepped, and with the line held, by hand
        (``doc/notes/v2i-common-kick.md``). Open (``v2i_common_kick``); the
        agreement rows stay listed.
+   * - B-4
+     - The ring's bias charged its low-pass for up to 0.7 ms after enable,
+       so the start-up's trim search failed at every corner.
+     - serious
+     - Timed bypass of the low-pass, search after 150 µs.
+     - Model rows ``start_itrim``, ``start_coarse``.
 
 Review of a fix for B-1
 -----------------------

@@ -10,7 +10,9 @@
 // integrating ring at a reference rising edge so that the control starts at
 // mid-range.
 module ctrl_seq #(
-    parameter int BIAS_CYCLES = 500,
+    // The bias shorts the ring's low-pass for up to 80 us after enable, and
+    // the trim search wants the ring bias within 0.1 % of settled.
+    parameter int BIAS_CYCLES = 7500,
     parameter int SETTLE_CYCLES = 16,
     parameter int RING_WINDOW = 1024,
     parameter int RING_TOLERANCE = 6,

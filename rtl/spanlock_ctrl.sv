@@ -5,7 +5,7 @@
 // divider and the integrating ring are counted in their own clocks and read
 // on the reference falling edge.
 module spanlock_ctrl #(
-    parameter int BIAS_CYCLES = 500,
+    parameter int BIAS_CYCLES = 7500,
     // Sum of 8 counts from a 0.25 ns divider step to the first sign change
     // of lead at a 1.4 MHz crossover, at N = 6 and N = 12. The model bench
     // prints the mean count as gain_target_nN_cycles (11.84 and 11.65 at tt,

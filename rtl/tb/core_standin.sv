@@ -79,9 +79,16 @@ module core_standin (
 
     assign clk_out = 1'b0;
 
+    // ring bias over the bias start-up, its low-pass bypass ended by 90 us at worst
     function automatic real ring_ghz();
-        real bias;
-        bias = (bias_on_at >= 0.0 && $realtime - bias_on_at > 5000.0) ? 1.0 : 0.5;
+        real bias, since;
+        since = $realtime - bias_on_at;
+        if (bias_on_at < 0.0 || since < 1000.0)
+            bias = 0.5;
+        else if (since < 90000.0)
+            bias = 0.998;
+        else
+            bias = 1.0;
         return bias * 0.05 * ring_scale * (1.0 + ring_drift)
                * (1.0 + 0.3 * (real'(trim) - 128.0) / 128.0 + 73.0e-6 * (real'(fine) - 32.0));
     endfunction

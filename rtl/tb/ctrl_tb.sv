@@ -46,9 +46,9 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
 
-    // Both the stand-in and the model run the controller's own gain targets.
+    // Both the stand-in and the model run the controller's own bias wait and
+    // gain targets.
     spanlock_ctrl #(
-        .BIAS_CYCLES(500),
         // faster than in silicon, so that a drift reaches the centering
         // code within the run
         .CENTER_SLOW_STEP(64)

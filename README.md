@@ -19,11 +19,11 @@ spanlock is a per-tile PLL clock generator for IHP SG13G2 at 1.2 V. It multiplie
              integrator trim and centering trackers, lock detector, standby, registers
 ```
 
-Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The bias is temperature compensated (a PTAT and a CTAT core summed, one mix for the rings and one for the V-to-I), and the bias of the integrating ring and the line is low-passed near 1 kHz. The pulse generator is a time amplifier: each UP or DN pulse comes out 3.8 to 8.9 times wider over the 3-bit gain code, so the line shifts an edge by about five times the phase error (k_s r_D about 5). That keeps the whole-reference response flat whatever code the trim lands on, and divides the noise entering at PFD2 by k_s. The V-to-I's fine span is only ±1.2 % of the band's frequency over PFD2's ±7 ns (K_t/f_out 0.17 %/ns), and an 11-bit centering DAC in the V-to-I carries all the slow tuning within a band, so PFD2 sits near zero offset in lock. While PFD2 is past its span on the side the ring is pushing, the controller holds the integrating ring's steering (`hold`), so the ring does not wind up during a large restart error. The controller is SystemVerilog in `rtl/`; its integrator trim tracker and the ring's hold run inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog. A real-number SystemVerilog model of every analog block (`model/`) runs around the controller under Icarus Verilog and Verilator, with its parameters measured from the block benches at the same corner.
+Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, with the reason for each size beside the device. The top `circuits/spanlock.sp` wires them. The bias is temperature compensated (a PTAT and a CTAT core summed, one mix for the rings and one for the V-to-I), and the bias of the integrating ring and the line is low-passed near 1 kHz. A timer in the bias shorts that low-pass for the first 25 to 80 µs after the bias starts, so the ring runs at its settled speed when the start-up's trim search begins 150 µs after enable. The pulse generator is a time amplifier: each UP or DN pulse comes out 3.8 to 8.9 times wider over the 3-bit gain code, so the line shifts an edge by about five times the phase error (k_s r_D about 5). That keeps the whole-reference response flat whatever code the trim lands on, and divides the noise entering at PFD2 by k_s. The V-to-I's fine span is only ±1.2 % of the band's frequency over PFD2's ±7 ns (K_t/f_out 0.17 %/ns), and an 11-bit centering DAC in the V-to-I carries all the slow tuning within a band, so PFD2 sits near zero offset in lock. While PFD2 is past its span on the side the ring is pushing, the controller holds the integrating ring's steering (`hold`), so the ring does not wind up during a large restart error. The controller is SystemVerilog in `rtl/`; its integrator trim tracker and the ring's hold run inside the transistor loop through ngspice's `d_cosim` with Icarus Verilog. A real-number SystemVerilog model of every analog block (`model/`) runs around the controller under Icarus Verilog and Verilator, with its parameters measured from the block benches at the same corner.
 
 ## Results
 
-The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`. The block, buffer and logic rows were run by hand on earlier commits with the same circuits, and the osc rows on the commit of this page.
+The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`. The block and buffer rows were run by hand on earlier commits with the same circuits but for the bias's start-up bypass, which leaves the bias's operating point unchanged to four digits (bias bench by hand). The osc and logic rows were run on the commit of this page.
 
 Blocks:
 
@@ -45,11 +45,11 @@ Loop, model and logic:
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.187 to 0.958 | 0.154 to 0.782 | 0.228 to 1.131 | 0.3 to 0.6 | osc bench by hand on this commit |
-| least band overlap | 65.1 % | 54.4 % | 71.5 % | at least 8 % | osc bench by hand on this commit |
-| ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.48 % | +3.99 % | ±5 % (project row) | osc bench by hand on this commit |
-| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.177 | 0.153, 0.160 | 0.196, 0.197 | within ±20 % of tt | osc bench by hand on this commit |
-| centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+25.9 % | ±16 % | osc bench by hand on this commit |
+| tuning range (GHz) | 0.187 to 0.958 | 0.154 to 0.782 | 0.228 to 1.133 | 0.3 to 0.6 | osc bench by hand on this commit |
+| least band overlap | 64.9 % | 54.4 % | 71.3 % | at least 8 % | osc bench by hand on this commit |
+| ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.61 % | +4.34 % | ±5 % (project row) | osc bench by hand on this commit |
+| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.177 | 0.153, 0.160 | 0.197, 0.197 | within ±20 % of tt | osc bench by hand on this commit |
+| centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+26.2 % | ±16 % | osc bench by hand on this commit |
 | gain code for the 1.4 MHz crossover, N = 6 / 12 | 3 / 3 | 6 / 6 | 2 / 2 | code 0 to 7 | model bench, CI run of `85b53bd`, model |
 | bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.19 / 1.39 MHz | 1 to 3 MHz | model bench, CI run of `85b53bd`, model |
 | peaking N = 6 / 12, whole reference | 0.32 / 0.30 dB | 0.06 / 0.09 dB | 0.14 / 0.14 dB | at most 2 dB | model bench, CI run of `85b53bd`, model |
@@ -61,6 +61,8 @@ Loop, model and logic:
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
 | controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
+| start-up coarse trim from a drained filter, from bias off, with the bias settled | 82, 82, 82 | 137, 137, 137 | 48, 48, 48 | within 1 code of settled, no failed flag (project) | model bench by hand on this commit, bias start-up from the schematic |
+| time from enable to calibrated | 2.46 ms | 2.63 ms | 2.85 ms | | model bench by hand on this commit, bias start-up from the schematic |
 | lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
 | settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
 | static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
@@ -72,7 +74,7 @@ Loop, model and logic:
 | frequency step of 1,000 ppm: peak, shift of the static error | 183 ps, +178 ps | 124 ps, +84 ps | 302 ps, +296 ps | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
 | model against the lock run, phase step / frequency step | 44.4 % / 13.9 % | 55.1 % / 230 % | 24.6 % / 46.9 % | at most 20 % | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), model against schematic |
 
-Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes.
+Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes. The bias start-up deck and the start-up's trim search also ran at seven crossings, each on its corner's ring parameters, and found the settled code every time (`doc/notes/bias-start-bypass.md`).
 
 The lock run works at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`). Its presets come from settled osc runs: the centering code starts from the block parameters and moves by the secant of its last two runs, and the integrator trim is moved by what the lock-state bench shows. The lock deck's operating point takes a 100 TΩ shunt on every node. At 1 TΩ the shunt ran the integrating ring 1.2 % slow at fast, which is why the clean-clone CI run of `be4e499` did not lock there (`doc/notes/loop-slow-operating-point.md`).
 
@@ -100,7 +102,7 @@ The tests (unit tests of the measurements and fits, the logic testbenches, then 
 make test
 ```
 
-Both create the project's Python environment in `build/venv` from `requirements.txt` on first use. Other targets: `make osc` (oscillator bench at tt), `make lock-offband` (lock with the band one step off its best), `make rtl-synth` (Yosys synthesis of the controller, fails on a latch), `make plots`. The jitter estimate alone runs with `python3 scripts/jitter.py --corner tt`, and the model bench with `python3 scripts/model.py --corner tt`.
+Both create the project's Python environment in `build/venv` from `requirements.txt` on first use. Other targets: `make osc` (oscillator bench at tt), `make lock-offband` (lock with the band one step off its best), `make rtl-synth` (Yosys synthesis of the controller, fails on a latch), `make plots`. The jitter estimate alone runs with `python3 scripts/jitter.py --corner tt`, the model bench with `python3 scripts/model.py --corner tt`, and its start-up trim search alone with `--start-only`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
@@ -118,7 +120,7 @@ That run took 4,750 s of wall time (the spec benches 3,341 s, then the planted f
 
 ## Sign-off
 
-`signoff` is the sign-off tool this project needs. It runs the benches of `signoff/spanlock.toml` at the typical, slow and fast corners (the logic bench once) and holds each figure to the limits in `signoff/spanlock.limits.toml`, an exact copy of the locked limits, and to the project's own drift row. Only a last line of `SIGNOFF PASS` is signed off. Every limit not met yet, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which `make test` prints after the run. `signoff/main_ring.limits.toml` is the locked copy for the drawn main ring's own configuration, which comes with its layout.
+`signoff` is the sign-off tool this project needs. It runs the benches of `signoff/spanlock.toml` at the typical, slow and fast corners (the logic bench once) and holds each figure to the limits in `signoff/spanlock.limits.toml`, an exact copy of the locked limits, and to the project's own rows (ring drift and the start-up's trim search). Only a last line of `SIGNOFF PASS` is signed off. Every limit not met yet, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which `make test` prints after the run. `signoff/main_ring.limits.toml` is the locked copy for the drawn main ring's own configuration, which comes with its layout.
 
 ## Layout of the repository
 

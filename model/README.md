@@ -8,12 +8,12 @@ The oscillators are phase accumulators. Each keeps its phase at the last control
 
 | block | model |
 |---|---|
-| `bias` | every sink 10 µA while `en` is high, 0 otherwise |
+| `bias` | after `en` rises the ring and line sinks follow the start-up measured on the bias at the corner (`+bias_start=FILE`, a table of ns after `en` and fraction of the settled current), the other sinks step to 10 µA. `+bias_settled` steps every sink, for runs that start with the bias running, and a run given neither stops at time zero |
 | `ref_buffer` | `ref_p` and `ref_n` follow `ref` after the measured buffer delays |
 | `pfd` | tri-state detector with the measured reset pulse. `lead` samples `fb` at the `ref` edge. `wide` is set when `up` or `dn` is still high a threshold after the earlier edge and is cleared by the reset of a shorter pulse. The threshold is `pfd_wide_ns` (0.5 ns) for the main PFD and `pfd2_wide_ns` (about 5 ns) for the instance with `SECOND` set, PFD2 |
 | `pulse_gen` | time amplifier: each output pulse starts with its input's leading edge and lasts k_s times the input width plus the channel's offset, both taken for the present code from the per-code table, and ends by `pgen_end_ns` after its leading edge whatever the input |
-| `int_ring` | runs at the trimmed frequency, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear` and neither while `hold` is high. The first rising edge comes T/2 plus the measured error after `run` rises |
-| `vcdl` | delay `d_over_t` ring periods on the same trim, speed raised by `r_d_up` while only `su` is high and lowered by `r_d_dn` while only `sd` is high (overlapping pulses cancel, as in the circuit) |
+| `int_ring` | runs at the trimmed frequency times (I/10 µA)^s, where s = coarse step × (`ring_base_units` + trim) because the bias scales the base mirror and every trim unit alike, raised by `r_i_up` while `su` is high and lowered by `r_i_dn` while `sd` is high, both doubled by `gear` and neither while `hold` is high. The first rising edge comes T/2 plus the measured error after `run` rises |
+| `vcdl` | delay `d_over_t` ring periods on the same trim and its own bias sink, speed raised by `r_d_up` while only `su` is high and lowered by `r_d_dn` while only `sd` is high (overlapping pulses cancel, as in the circuit) |
 | `ripple_filter` | the loaded ladder as its two measured poles, stepped every 1 ns with the input's mean level over the step, so no pulse charge is lost |
 | `v2i` | `ictl_p` carries the PFD2 offset in ns that the filtered difference stands for, `ictl_n` the centering DAC's fractional shift |
 | `main_ring` | runs at the band's mid-range frequency times (1 + `ictl_n`) (1 + g `ictl_p`), where g = K_t/f is interpolated in log frequency between the bands nearest 300 and 600 MHz |
@@ -33,7 +33,7 @@ The model bench is `scripts/model.py`. Under signoff it measures the blocks at t
 python3 scripts/model.py --from build/hand/params_tt/params.txt --dir build/hand/model_tt
 ```
 
-`--no-ctrl` runs the bench's own sequences only, and `--no-agreement` leaves out the Icarus and Verilator comparison. The bench prints the CPU of each part (`cpu_bandwidth_s`, `cpu_gain_counts_s`, `cpu_r46_s` and so on). Its small-signal figures come from `scripts/loopeq.py`, which `scripts/jitter.py` uses as well.
+The bias start-up tables (`bias_start_drained.txt`, `bias_start_off.txt`) are measured with the parameters, or read from beside the `--from` file. `--start-only` runs the start-up's trim search alone. `--no-ctrl` runs the bench's own sequences only, and `--no-agreement` leaves out the Icarus and Verilator comparison. The bench prints the CPU of each part (`cpu_bandwidth_s`, `cpu_gain_counts_s`, `cpu_r46_s` and so on). Its small-signal figures come from `scripts/loopeq.py`, which `scripts/jitter.py` uses as well.
 
 It builds each testbench once and runs every case by plusargs. The controller is taken from `rtl/` when `rtl/spanlock_ctrl.sv` is there, or from `--ctrl-rtl DIR`. Without it the bench drives the pins from `core_tb.sv` and prints `sequence_controller = 0`.
 
@@ -42,6 +42,9 @@ It builds each testbench once and runs every case by plusargs. The controller is
 | `bandwidth_nN_mhz`, `peaking_nN_db` | reference phase modulation of 100 ps on both edges, 0.2 to 6 MHz, gain code from the controller's calibration |
 | `main_loop_bandwidth_nN_mhz`, `main_loop_peaking_nN_db` | the same with only the rising edge modulated, which is the main loop's L/(1+L) |
 | `lsig_*` | the same figures from the small-signal L(s) of the architecture, for DR-11 |
+| `ctrl_calibrated_us`, `ctrl_itrim_coarse` | time from the enable write until `busy` clears, and the coarse trim the start-up found, with the bias from the drained start-up table |
+| `start_S_coarse`, `start_S_itrim_failed`, `start_S_trim_us` | the start-up's coarse trim search alone, from the drained filter (`drained`), from the bias-off operating point (`off`) and with the bias settled (`settled`): the code found, its failed flag and when the search ended after enable |
+| `start_coarse_miss`, `start_itrim_failed` | the larger distance of the two starts' codes from the settled search's, and any failed flag of the three runs |
 | `relock_us`, `relock_fast_us`, `relock_slow_us` | controller's standby and wake with kept codes, main ring restarted 2 % fast and 2 % slow |
 | `hop_us`, `hop_worst_from`, `hop_worst_to` | controller's hops through all 42 ordered pairs of ratios 6 to 12, 7 µs each |
 | `relock_ring_drift_us` | controller's wake after the integrating ring moved by +1,000 ppm in standby, and back (R2-2) |
