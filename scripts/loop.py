@@ -27,6 +27,7 @@ RATIO = 12
 DECK = sim.ROOT / "benches" / "loop.sp"
 VCDL = sim.ROOT / "benches" / "vcdl.sp"
 FILTER = sim.ROOT / "benches" / "filter.sp"
+OSC_KT = sim.ROOT / "benches" / "osc_kt.sp"
 FRAC_BITS = 18
 MID = 0.012
 KT_SWING = 0.05
@@ -82,6 +83,21 @@ def osc_frequency(rundir, prepared, band, vinp, vinn, fest, center=1024):
     if "f_mhz" not in values:
         raise PresetError(f"no oscillation at band {band}, see {rundir}")
     return values["f_mhz"] * 1e6
+
+
+def osc_gain_pair(rundir, prepared, band, fest, center):
+    """Main ring frequencies with KT_SWING on the V-to-I's inp and then on its inn,
+    counted in one run (osc_kt deck). At fast the switched-out bank units' plates
+    land on a different level at every operating point and move the ring by up
+    to 0.7 %, so two runs of their own can read a gain off by a factor of 3."""
+    sim.prepare(rundir, *prepared)
+    params = dict(band=band, center=center, vinp=MID, vinn=MID, swing=KT_SWING, fest=f"{fest:.4g}",
+                  tstep_max=f"{TSTEP:.4g}", tsettle=block_params.SETTLE, ncyc=block_params.SETTLED_CYCLES)
+    deck = sim.write_deck(rundir, OSC_KT.name, OSC_KT.read_text(), params)
+    values = sim.run(rundir, deck)
+    if "f_high_mhz" not in values or "f_low_mhz" not in values:
+        raise PresetError(f"no gain pair at band {band}, see {rundir}")
+    return values["f_high_mhz"] * 1e6, values["f_low_mhz"] * 1e6
 
 
 def gain_code(k_t, r_d, ks_table, crossover=CROSSOVER, ratio=RATIO):
@@ -189,12 +205,7 @@ def corner_presets(rundir, header, cells, log, block, band_offset=0, jobs=2, blo
             center, settled, runs = settled_center(settled_at, block, run_band, target)
         except model.ModelError as error:
             raise PresetError(str(error)) from None
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            high = pool.submit(osc_frequency, rundir / "osc_kt_high", prepared, run_band, MID + KT_SWING, MID,
-                               target, center)
-            low = pool.submit(osc_frequency, rundir / "osc_kt_low", prepared, run_band, MID, MID + KT_SWING,
-                              target, center)
-            high, low = high.result(), low.result()
+        high, low = osc_gain_pair(rundir / "osc_kt", prepared, run_band, target, center)
 
         # the model beside the run takes the settled ring's offset from its own
         offset_ppm = (settled / (model.ring_mhz(block, run_band, center) * 1e6) - 1) * 1e6

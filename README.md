@@ -56,13 +56,13 @@ Loop, model and logic:
 | standby relock | 1.40 µs | 2.34 µs | 1.20 µs | 3 µs | model bench, CI run of `85b53bd`, model |
 | worst ratio hop | 0.70 µs | 1.00 µs | 0.64 µs | 5 µs | model bench, CI run of `85b53bd`, model |
 | R4-6 grid, cases that miss | 3 of 48 | 15 of 48 | 4 of 48 | 0 (project) | model bench, CI run of `85b53bd`, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.8 ps | | | 15 ps at tt | model bench, CI run of `85b53bd`, estimate from the schematic |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.5 ps | | | 15 ps at tt | model bench, clean-clone CI run of `205d668`, estimate from the schematic |
 | output duty cycle, nominal | 48.1 to 48.7 % | 47.9 to 48.7 % | 47.8 to 48.4 % | 45 to 55 % | buffer bench by hand |
 | output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
 | controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
 | outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
-| start-up coarse trim from a drained filter, from bias off, with the bias settled | 82, 82, 82 | 137, 137, 137 | 48, 48, 48 | within 1 code of settled, no failed flag (project) | model bench by hand on this commit, bias start-up from the schematic |
-| time from enable to calibrated | 2.46 ms | 2.63 ms | 2.85 ms | | model bench by hand on this commit, bias start-up from the schematic |
+| start-up coarse trim from a drained filter, from bias off, with the bias settled | 82, 82, 82 | 137, 137, 137 | 48, 48, 48 | within 1 code of settled, no failed flag (project) | model bench, clean-clone CI run of `205d668`, bias start-up from the schematic |
+| time from enable to calibrated | 2.46 ms | 2.64 ms | 2.91 ms | | model bench, clean-clone CI run of `205d668`, bias start-up from the schematic |
 | lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
 | settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
 | static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
@@ -106,17 +106,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The CPU of each bench in the clean-clone CI run of `85b53bd` (empty HOME, 8 cores, up to 8 benches and about 20 ngspice runs side by side):
+The CPU of each bench in the clean-clone CI run of `205d668` (empty HOME, 8 cores, up to 8 benches side by side, each with its block runs three at a time):
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop: block parameters, presets and alignment, lock run of 1.4 µs | 3,238 at tt (840, 866 and 1,532), 2,986 at slow (816, 822 and 1,347), 3,584 at fast (850, 1,115 and 1,619) |
-| model: block parameters, model, jitter estimate at tt | 1,673 at tt (840, 177 and 656), 1,001 at slow, 1,132 at fast |
+| loop: block parameters, presets and alignment, lock run of 1.4 µs | 1,827 at tt (507, 440 and 880), 1,627 at slow (482, 410 and 735), 2,103 at fast (513, 585 and 1,006) |
+| model: block parameters, model, jitter estimate at tt | 920 at tt (516, 73 and 331), 561 at slow, 577 at fast |
 | osc | about 600 a corner by hand |
 | buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast (by hand, earlier commit) |
-| logic (once) | 267 (by hand, earlier commit) |
+| logic (once) | 204 |
 
-That run took 4,750 s of wall time (the spec benches 3,341 s, then the planted faults 1,258 s) and 25,354 s of CPU, and ended `SIGNOFF OPEN` with every failing item on the pending list. Both are over the budget of 60 minutes and 240 CPU minutes (`dr10_cpu`). Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench. The block runs now run three at a time inside a bench, which cut the wall time of a bench but put up to 20 ngspice runs on the 8 cores, and every run's CPU seconds rose with it; by hand on a quieter machine the same benches cost about a quarter less.
+That run took 2,653 s of wall time (the spec benches 1,943 s, then the planted faults 604 s) and about 13,600 s of CPU, within the budget of 60 minutes and 240 CPU minutes, but the model bench at tt took 920 s against 15 minutes (`dr10_cpu`). It ended `SIGNOFF FAIL`, because the loop bench at fast read K_t a factor of 3 low from two osc runs of their own and stopped (`doc/notes/loop-kt-pair.md`); the bench now counts that pair in one run. The run of `85b53bd` before it took 4,750 s and 25,354 s of CPU. Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench.
 
 ## Sign-off
 
