@@ -74,11 +74,6 @@ XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40
 XMpt tq vp vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ about 8 nA
 XCt tq vss cap_cmim w=21u l=21u $ 0.68 pF, no gate leakage near vdd
 XMnt tq enb vss vss sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ reset, long so that it leaks well under the timer current at 125 C
-* Without the keeper tq had no firm level once the timer had run, and the
-* operating point of the line's deck failed at fast. It is off while en is
-* low, so the reset wins.
-XMpk1 tk enb vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeper enable
-XMpk2 tq byp tk vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeper
 XMpi1 byp tq vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only
 XMni1 byp tq vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum
 XMpi2 bypb byp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ logic only
@@ -123,7 +118,6 @@ Cw_f4 f4 vss 1f $ wire
 Cw_f5 f5 vss 1f $ wire
 Cw_nf nf vss 3f $ wire
 Cw_tq tq vss 1f $ wire
-Cw_tk tk vss 1f $ wire
 Cw_byp byp vss 1f $ wire
 Cw_bypb bypb vss 1f $ wire
 Cw_src_a src_a vss 2f $ wire

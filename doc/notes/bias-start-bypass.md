@@ -18,7 +18,7 @@ Three things went wrong on the way, each found by hand with the start-up deck:
 
 - A first timer of about 3 µs released the gate while the core was still ringing by ±2 mV at fast, which left the filtered node 1.2 mV off and the ring bias 0.4 % high, decaying with the filter's own time constant. The timer now runs for tens of microseconds, past that ringing.
 - At ff and 125 °C the timer's reset device (0.15/1 µm) leaked more than the timer's 4 nA, so the gate never opened and the filter stayed bypassed. The reset device is now 4 µm long, the timer current about 8 nA and the timer capacitor a 0.68 pF cap_cmim.
-- With the timer node held only by a current source against leakage, the operating point of the line's deck failed at fast. A keeper, enabled only while `en` is high, now holds that node at vdd once the timer has run.
+- The operating point of the line's deck failed at fast with one of the intermediate versions, and we added a keeper on the timer node (a PMOS gated by the inverter's output). That latch then broke the operating point of one of the loop bench's trim-lock decks at fast in the clean-clone CI run of `057e712`. The keeper is gone. Without it the timer node still sits at vdd through the timer's own PMOS in triode, and the transient operating point of all 387 decks of that CI run, and of the line's deck that had failed, converges (each deck run to its first time point by hand).
 
 ## Result
 
