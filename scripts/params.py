@@ -26,7 +26,7 @@ Times are in ns, frequencies in MHz, shares and fractions bare.
 | d_over_t | line delay over ring period | vcdl: d_over_t |
 | filter_pole1_mhz, filter_pole2_mhz | loaded filter poles | filter: pole1_mhz, pole2_mhz |
 | band_K_mid_mhz | band K at mid-range control and centering | osc deck per band: f_mhz |
-| f_n6_mhz, f_n12_mhz, kt_mhz_per_ns_n6, kt_mhz_per_ns_n12 | K_t at the bands nearest 300 and 600 MHz | osc deck at mid-range and 50 mV either side |
+| f_n6_mhz, f_n12_mhz, kt_mhz_per_ns_n6, kt_mhz_per_ns_n12 | K_t at the bands nearest 300 and 600 MHz | osc deck at mid-range, osc_kt deck with 50 mV on either side in one run |
 | center_span_low_pct, center_span_high_pct | centering DAC reach below and above code 1024 | osc deck at center 0 and 2047 |
 | ring_base_units | fixed part of the ring's stage current in coarse trim units | int_ring subcircuit: base mirror over the coarse LSB mirror |
 
@@ -410,6 +410,13 @@ def measure(rundir, corner=None, log=print, keep=None, jobs=None):
                        fest=f"{fest:.4g}", **counts)
         return need(values, "f_mhz", f"osc ({name})")
 
+    # Both points of a gain share one run, because at fast the switched-out
+    # bank units' plates land at a level of their own at every operating point.
+    def gain_pair(name, band, fest):
+        values = bench(name, "benches/osc_kt.sp", band=band, vinp=MID, vinn=MID, swing=KT_SWING,
+                       fest=f"{fest:.4g}", tsettle=SETTLE, ncyc=SETTLED_CYCLES)
+        return need(values, "f_high_mhz", f"osc_kt ({name})"), need(values, "f_low_mhz", f"osc_kt ({name})")
+
     def band_mid(band):
         return frequency(f"osc_band{band:02d}", band, fest=osc.estimate_hz(band))
 
@@ -425,14 +432,13 @@ def measure(rundir, corner=None, log=print, keep=None, jobs=None):
             target = ratio * F_REF_MHZ
             band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
             result[f"f_n{ratio}_mhz"] = mids[band]
-            gains[ratio] = [pool.submit(frequency, f"osc_kt{ratio}_{side}", band, fest=target * 1e6, settled=True,
-                                        **{"vinp" if side == "high" else "vinn": MID + KT_SWING})
-                            for side in ("high", "low")]
+            gains[ratio] = pool.submit(gain_pair, f"osc_kt{ratio}", band, target * 1e6)
         band = min(mids, key=lambda b: abs(math.log(mids[b] / (12 * F_REF_MHZ))))
         spans = [pool.submit(frequency, f"osc_center_{side}", band, center=code, fest=mids[band] * 1e6)
                  for side, code in (("low", 0), ("high", 2047))]
-        for ratio, (high, low) in gains.items():
-            result[f"kt_mhz_per_ns_n{ratio}"] = (high.result() - low.result()) / offset_ns
+        for ratio, pair in gains.items():
+            high, low = pair.result()
+            result[f"kt_mhz_per_ns_n{ratio}"] = (high - low) / offset_ns
         result["center_span_low_pct"] = span_pct(spans[0].result(), mids[band])
         result["center_span_high_pct"] = span_pct(spans[1].result(), mids[band])
         for future in blocks:
