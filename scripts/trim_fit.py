@@ -390,9 +390,12 @@ def fit_lock(runner, target, preset, log=print):
 
         # The steering pulses may change the fine step, so a further run takes
         # the step from the last two lock runs when they span a code or more.
+        # A slope under half or over twice the quiet step is read noise: at slow
+        # two runs 1.5 codes apart once read 28 ppm apart and the secant
+        # overshot by 350 ppm.
         moved = fine + frac - before[0]
         slope = (error - before[1]) / moved if moved else 0.0
-        if abs(moved) >= 1.0 and slope > 0:
+        if abs(moved) >= 1.0 and 0.5 * preset["fine_step_ppm"] <= slope <= 2.0 * preset["fine_step_ppm"]:
             step = slope
     return dict(fine=fine, frac=frac, lock_shift_ppm=shift, lock_error_ppm=error,
                 runs=runner.count - count)

@@ -317,3 +317,26 @@ def test_runner_keeps_the_figures_of_plain_runs(tmp_path, monkeypatch):
     tf.dithered_frequency(runner, 82, 44, 0.5, TARGET)
     assert set(runner.figures) == {(82, 43, tf.STEPS)}
     assert runner.figures[(82, 43, tf.STEPS)]["first_edge_err_ns"] == -0.03
+
+
+class NoisyLockRing(LockRing):
+    """LockRing whose second reading comes out as a given ppm error."""
+
+    def __init__(self, *args, second_ppm, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.second_ppm = second_ppm
+
+    def frequency(self, trim, fine, run, expect=None, dither=None):
+        f = super().frequency(trim, fine, run, expect, dither)
+        return TARGET * (1 + self.second_ppm * 1e-6) if self.count == 2 else f
+
+
+@pytest.mark.parametrize("second", [-101.0, -300.0])
+def test_lock_noisy_slope_keeps_the_quiet_step(second):
+    # The ring sits 129 ppm slow at fine 20.5 with an 80 ppm step. A second
+    # reading of -101 ppm after the move (slope 18 ppm a code) or of -300 ppm
+    # (slope of the wrong sign) must not set the step of the third run.
+    ring = NoisyLockRing(20.5 + 129.0 / 80.0, 80.0, 0.0, second_ppm=second)
+    lock = tf.fit_lock(ring, TARGET, quiet(error=0.0, step=80.0), log=lambda line: None)
+    assert ring.count == 3
+    assert lock["fine"] + lock["frac"] == pytest.approx(20.5 + 129.0 / 80.0 - second / 80.0, abs=0.02)
