@@ -116,7 +116,7 @@ The CPU of each bench in the clean-clone CI run of `205d668` (empty HOME, 8 core
 | buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast (by hand, earlier commit) |
 | logic (once) | 204 |
 
-That run took 2,653 s of wall time (the spec benches 1,943 s, then the planted faults 604 s) and about 13,600 s of CPU, within the budget of 60 minutes and 240 CPU minutes, but the model bench at tt took 920 s against 15 minutes (`dr10_cpu`). It ended `SIGNOFF FAIL`, because the loop bench at fast read K_t a factor of 3 low from two osc runs of their own and stopped. The switched-out band units' floating plates move the main ring with every operating point at fast, and the bias's start-up timer had moved ngspice's path to those points. The runs of `057e712`, `29650c7` and `6b65f57` then stopped on a trim-lock deck's operating point at fast (a keeper in the timer, now removed), on the block parameters' K_t at fast (now also counted in one run) and on the loop bench's lock-state trim search at slow (now kept to the quiet fine step when its slope is implausible), each as written in `doc/notes/loop-kt-pair.md`. No CI run has covered the last change yet. The run of `85b53bd` before it took 4,750 s and 25,354 s of CPU. Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench.
+That run took 2,653 s of wall time (the spec benches 1,943 s, then the planted faults 604 s) and about 13,600 s of CPU, within the budget of 60 minutes and 240 CPU minutes, but the model bench at tt took 920 s against 15 minutes (`dr10_cpu`). It ended `SIGNOFF FAIL`, because the loop bench at fast read K_t a factor of 3 low from two osc runs of their own and stopped. The switched-out band units' floating plates move the main ring with every operating point at fast, and the bias's start-up timer had moved ngspice's path to those points. The runs of `057e712`, `29650c7` and `6b65f57` then stopped on a trim-lock deck's operating point at fast (a keeper in the timer, now removed), on the block parameters' K_t at fast (now also counted in one run) and on the loop bench's lock-state trim search at slow (now kept to the quiet fine step when its slope is implausible), each as written in `doc/notes/loop-kt-pair.md`. No CI run has covered the last change yet. By hand at slow the lock-state search then ends at +58.8 ppm. The run of `85b53bd` before it took 4,750 s and 25,354 s of CPU. Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench.
 
 ## Sign-off
 
