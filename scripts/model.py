@@ -879,6 +879,11 @@ def run_bench(params, params_path, builddir, log, ctrl_files=None, tables=None):
             if len(drift) != 2:
                 raise ModelError("controller run lacks the wakes after a ring drift")
             figures["relock_ring_drift_us"] = worst_case(drift)[1] * 1e6
+        else:
+            # no codes kept, so there is nothing to wake to or hop between
+            log(f"# controller did not calibrate (status {figures['ctrl_status']}): relock and hops never settle")
+            for key in ("relock_fast_us", "relock_slow_us", "relock_us", "relock_ring_drift_us", "hop_us"):
+                figures[key] = math.inf
         log(f"# controller run done, calibration {'passed' if calibrated else 'failed'}")
         part("controller")
 

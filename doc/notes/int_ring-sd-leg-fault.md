@@ -14,4 +14,6 @@ We kept the slip moderate on purpose. In controller runs around the model with o
 
 ## With the revised controller
 
-The clean-clone CI run on the revised controller, whose wake boost now holds off while PFD2 is wide and whose restarts stop the main ring, did not catch this slip. With the same shares (r_I su/sd 0.0277/0.0204 at tt, 0.0240/0.0169 at slow, 0.0330/0.0219 at fast) the relock took 2.30, 2.90 and 2.14 µs, under the 3 µs limit, and the hops 2.26, 2.72 and 2.10 µs (model bench in the fault run, model). The controller no longer lets the wake correction move a right trim on a main-ring pull-in, and that was the path through which the share imbalance slowed the wake. The fault stays in as a listed miss until a slip is found that the model rows catch with this controller.
+The revised controller, whose wake boost holds off while PFD2 is wide and whose restarts stop the main ring, absorbed the slip at first: with the same shares the relock took 2.30, 2.90 and 2.14 µs in the clean-clone CI run of `b924126` (model), and the slip stood as a listed miss.
+
+Since the timed bias start-up, the clean-clone CI run of `6b65f57` catches it at fast. There the gain trim sets `gain_failed` at N = 8 (`STATUS` 8) and calibration stops with no codes kept. At tt and slow the controller calibrates and relocks in 1.58 and 2.58 µs. We did not trace which count of the walk turned at fast. A failed calibration keeps no codes, so there is nothing to wake to, and the model bench now prints `relock_us` and `hop_us` as `inf`. Before, it printed neither, so the row failed only for a missing figure.
