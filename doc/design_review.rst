@@ -478,27 +478,25 @@ CI is named.
        0.197 fast), crossover 1.4 MHz after trim.
      - Model bench by hand: bandwidth 1.20 to 1.52 MHz and peaking 0.34 dB
        at most at N = 6 and 12 over the three corners. Jitter row still open
-       (``spanlock:spec:jitter``, 97.9 ps).
+       (``spanlock:spec:jitter``, 92.0 ps).
    * - R4-2
      - The main ring's whole current passes through the V-to-I's output
        copies and an unfiltered bias mirror (67 and 116 ps).
      - fatal
      - Long-channel copies and starvers, the V-to-I's bias low-passed.
      - Not built yet (``v2i_noise``, ``bias_noise``). The estimate at tt
-       gives 72.1 ps from the V-to-I and filter and 63.7 ps from the other
-       bias outputs.
+       gives 67.5 ps from the V-to-I and filter and 60.3 ps from the other
+       bias outputs (model bench, CI run of ``3bb0d2b``).
    * - R4-3
      - CI took 97 minutes and 292 CPU minutes.
      - serious
      - Lock run of 1.4 us at a 50 ps step (100 ps read the main ring's K_t
        a third low), its presets at the same step from settled runs, short
        decks for the pulse generator and PFD parameters.
-     - Clean-clone CI run of ``85b53bd``: 4,750 s of wall time and 25,354 s
-       of CPU, the loop bench 2,986 to 3,584 s a corner. Block runs three at
-       a time, secant trim search, shorter decks and osc runs that stop at
-       their last edge cut CPU by hand by about a quarter, which the crowded
-       CI machine did not show. Over budget, listed as ``dr10_cpu``; the
-       README records each bench's CPU.
+     - Clean-clone CI run of ``3bb0d2b``: 3,094 s of wall time and 16,488 s
+       of CPU, the loop bench 2,189 to 2,418 s a corner (4,750 s, 25,354 s
+       and 2,986 to 3,584 s in the run of ``85b53bd``). Over the CPU budget,
+       listed as ``dr10_cpu``. The README records each bench's CPU.
    * - R4-4
      - The pulse generator failed at ss 1.14 V -40 °C, the PFD reset was
        under 150 ps at fast, the DAC cascode lost its headroom at ff hot.
@@ -544,9 +542,9 @@ CI is named.
      - serious
      - The frequency step runs in the loop bench's transistor run, 0.8 us
        after the ring start, with the model beside it.
-     - ``loop.frequency_step_error_pct`` 13.9, 230 and 46.9 % at tt, slow
-       and fast, phase step 44.4, 55.1 and 24.6 % (loop bench by hand on
-       ``85b53bd``), listed as ``spanlock:spec:model_phase_step`` and
+     - ``loop.frequency_step_error_pct`` 24.1, 136 and 178 % at tt, slow
+       and fast, phase step 43.5, 55.5 and 42.6 % (loop bench, CI run of
+       ``3bb0d2b``), listed as ``spanlock:spec:model_phase_step`` and
        ``spanlock:spec:model_frequency_step``. The V-to-I's common-level
        kick (B-3) is not in the model.
 

@@ -23,7 +23,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's sg1
 
 ## Results
 
-The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`. The block and buffer rows were run by hand on earlier commits with the same circuits but for the bias's start-up bypass, which leaves the bias's operating point unchanged to four digits (bias bench by hand). The osc and logic rows were run on the commit of this page.
+The loop runs in the regime of the revised plan: k_s r_D about 5, a time-amplifying pulse generator, r_I/r_D about 0.045, K_t/f_out about 0.17 %/ns, anti-windup, and a 0.23 ns gain-trim step through the divider. Every figure below comes from the schematic (nothing is drawn yet) or the model, as its run says. "By hand" means the bench's script or deck started from the command line at that corner, which runs the same decks as `signoff run`. The block rows were run by hand on earlier commits with the same circuits but for the bias's start-up bypass, which leaves the bias's operating point unchanged to four digits (bias bench by hand). The osc, model, loop, buffer and logic rows come from the clean-clone CI run of `3bb0d2b`.
 
 Blocks:
 
@@ -45,40 +45,40 @@ Loop, model and logic:
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tuning range (GHz) | 0.187 to 0.958 | 0.154 to 0.782 | 0.228 to 1.133 | 0.3 to 0.6 | osc bench by hand on this commit |
-| least band overlap | 64.9 % | 54.4 % | 71.3 % | at least 8 % | osc bench by hand on this commit |
-| ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.61 % | +4.34 % | ±5 % (project row) | osc bench by hand on this commit |
-| K_t/f_out at N = 12 and 6 (%/ns) | 0.174, 0.177 | 0.153, 0.160 | 0.197, 0.197 | within ±20 % of tt | osc bench by hand on this commit |
-| centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+26.2 % | ±16 % | osc bench by hand on this commit |
-| gain code for the 1.4 MHz crossover, N = 6 / 12 | 3 / 3 | 6 / 6 | 2 / 2 | code 0 to 7 | model bench, CI run of `85b53bd`, model |
-| bandwidth N = 6 / 12, whole reference | 1.34 / 1.38 MHz | 1.52 / 1.46 MHz | 1.19 / 1.39 MHz | 1 to 3 MHz | model bench, CI run of `85b53bd`, model |
-| peaking N = 6 / 12, whole reference | 0.32 / 0.30 dB | 0.06 / 0.09 dB | 0.14 / 0.14 dB | at most 2 dB | model bench, CI run of `85b53bd`, model |
-| standby relock | 1.40 µs | 2.34 µs | 1.20 µs | 3 µs | model bench, CI run of `85b53bd`, model |
-| worst ratio hop | 0.70 µs | 1.00 µs | 0.64 µs | 5 µs | model bench, CI run of `85b53bd`, model |
-| R4-6 grid, cases that miss | 3 of 48 | 15 of 48 | 4 of 48 | 0 (project) | model bench, CI run of `85b53bd`, model |
-| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 97.5 ps | | | 15 ps at tt | model bench, clean-clone CI run of `205d668`, estimate from the schematic |
-| output duty cycle, nominal | 48.1 to 48.7 % | 47.9 to 48.7 % | 47.8 to 48.4 % | 45 to 55 % | buffer bench by hand |
-| output duty cycle, 20 mismatch samples at tt | 47.4 to 49.6 % | | | 45 to 55 % | buffer bench by hand |
-| controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench by hand, Icarus |
-| outputs unknown after reset | 0 | | | 0 | logic bench by hand, Icarus |
-| start-up coarse trim from a drained filter, from bias off, with the bias settled | 82, 82, 82 | 137, 137, 137 | 48, 48, 48 | within 1 code of settled, no failed flag (project) | model bench, clean-clone CI run of `205d668`, bias start-up from the schematic |
-| time from enable to calibrated | 2.46 ms | 2.64 ms | 2.91 ms | | model bench, clean-clone CI run of `205d668`, bias start-up from the schematic |
-| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (62 ps) | not locked (126 ps) | within 100 ps | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| settled by (after the ring start) | 0.42 µs | 0.44 µs | 0.52 µs | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| static phase error | 91 ps | 18 ps | 247 ps | 150 ps (stretch) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| power at 0.6 GHz | 3.69 mW | 3.05 mW | 4.38 mW | 10 mW at tt | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| reference spur | -45.6 dBc | -66.0 dBc | -33.1 dBc | -32 dBc (stretch -35) | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| K_t at the loop's point, gain code wanted / set | 0.94 MHz/ns, 3.7 / 4 | 0.88 MHz/ns, 6.5 / 6 | 1.17 MHz/ns, 1.7 / 2 | code 0 to 7 | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| integrator preset error in the lock state, change at half the step | -21.8 ppm, +36.1 ppm | +37.7 ppm, +35.9 ppm | +31.6 ppm, +29.9 ppm | within 200 ppm | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| main ring after centering, settled, against N f_ref | +206 ppm | +20 ppm | +3,242 ppm | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| frequency step of 1,000 ppm: peak, shift of the static error | 183 ps, +178 ps | 124 ps, +84 ps | 302 ps, +296 ps | | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), schematic |
-| model against the lock run, phase step / frequency step | 44.4 % / 13.9 % | 55.1 % / 230 % | 24.6 % / 46.9 % | at most 20 % | loop bench, clean-clone CI run of `85b53bd` (the same figures by hand), model against schematic |
+| tuning range (GHz) | 0.187 to 0.958 | 0.154 to 0.782 | 0.228 to 1.133 | 0.3 to 0.6 | osc bench, clean-clone CI run of `3bb0d2b` |
+| least band overlap | 65.1 % | 54.7 % | 71.7 % | at least 8 % | osc bench, clean-clone CI run of `3bb0d2b` |
+| ring drift at fixed codes, -40 to 125 °C | +1.47 % | -1.62 % | +4.00 % | ±5 % (project row) | osc bench, clean-clone CI run of `3bb0d2b` |
+| K_t/f_out at N = 12 and 6 (%/ns) | 0.147, 0.177 | 0.153, 0.160 | 0.180, 0.198 | within ±20 % of tt | osc bench, clean-clone CI run of `3bb0d2b`, each point from a run of its own (`main_ring_bank_history`) |
+| centering span | -29.2/+24.3 % | -26.5/+20.0 % | -30.3/+26.2 % | ±16 % | osc bench, clean-clone CI run of `3bb0d2b` |
+| gain code for the 1.4 MHz crossover, N = 6 / 12 | 2 / 3 | 5 / 5 | 2 / 2 | code 0 to 7 | model bench, clean-clone CI run of `3bb0d2b`, model |
+| bandwidth N = 6 / 12, whole reference | 1.35 / 1.58 MHz | 1.37 / 1.44 MHz | 1.36 / 1.39 MHz | 1 to 3 MHz | model bench, clean-clone CI run of `3bb0d2b`, model |
+| peaking N = 6 / 12, whole reference | 0.31 / 0.29 dB | 0.03 / 0.01 dB | 0.14 / 0.14 dB | at most 2 dB | model bench, clean-clone CI run of `3bb0d2b`, model |
+| standby relock | 1.38 µs | 2.10 µs | 1.20 µs | 3 µs | model bench, clean-clone CI run of `3bb0d2b`, model |
+| worst ratio hop | 0.74 µs | 0.98 µs | 0.62 µs | 5 µs | model bench, clean-clone CI run of `3bb0d2b`, model |
+| R4-6 grid, cases that miss | 3 of 48 | 14 of 48 | 4 of 48 | 0 (project) | model bench, clean-clone CI run of `3bb0d2b`, model |
+| random jitter, 10 kHz to 25 MHz at 0.6 GHz | 92.0 ps | | | 15 ps at tt | model bench, clean-clone CI run of `3bb0d2b`, estimate from the schematic |
+| output duty cycle, nominal | 48.1 to 48.7 % | 47.9 to 48.7 % | 47.8 to 48.5 % | 45 to 55 % | buffer bench, clean-clone CI run of `3bb0d2b`, schematic |
+| output duty cycle, 20 mismatch samples at tt | 46.8 to 49.4 % | | | 45 to 55 % | buffer bench, clean-clone CI run of `3bb0d2b`, schematic |
+| controller testbench | 231 checks (stand-in) and 182 (model), 0 failed | | | 0 failures | logic bench, clean-clone CI run of `3bb0d2b`, Icarus |
+| outputs unknown after reset | 0 | | | 0 | logic bench, clean-clone CI run of `3bb0d2b`, Icarus |
+| start-up coarse trim from a drained filter, from bias off, with the bias settled | 82, 82, 82 | 137, 137, 137 | 48, 48, 48 | within 1 code of settled, no failed flag (project) | model bench, clean-clone CI run of `3bb0d2b`, bias start-up from the schematic |
+| time from enable to calibrated | 2.47 ms | 2.29 ms | 2.84 ms | | model bench, clean-clone CI run of `3bb0d2b`, bias start-up from the schematic |
+| lock (worst distance from the mean in the window 0.5 to 0.8 µs) | locked (67 ps) | locked (53 ps) | locked (41 ps) | within 100 ps | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| settled by (after the ring start) | 0.42 µs | 0.46 µs | 0.38 µs | | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| static phase error | 88 ps | 73 ps | 30 ps | 150 ps (stretch) | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| power at 0.6 GHz | 3.69 mW | 3.04 mW | 4.34 mW | 10 mW at tt | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| reference spur | -44.1 dBc | -57.8 dBc | -44.0 dBc | -32 dBc (stretch -35) | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| K_t at the loop's point, gain code wanted / set | 0.95 MHz/ns, 3.6 / 4 | 1.01 MHz/ns, 5.2 / 5 | 1.21 MHz/ns, 1.5 / 1 | code 0 to 7 | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| integrator preset error in the lock state, change at half the step | +18.1 ppm, +34.1 ppm | +58.8 ppm, +35.2 ppm | +30.1 ppm, +29.9 ppm | within 200 ppm | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| main ring after centering, settled, against N f_ref | +215 ppm | +20 ppm | -2,407 ppm | | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| frequency step of 1,000 ppm: peak, shift of the static error | 182 ps, +176 ps | 171 ps, +150 ps | 193 ps, +154 ps | | loop bench, clean-clone CI run of `3bb0d2b`, schematic |
+| model against the lock run, phase step / frequency step | 43.5 % / 24.1 % | 55.5 % / 136 % | 42.6 % / 178 % | at most 20 % | loop bench, clean-clone CI run of `3bb0d2b`, model against schematic |
 
 Every block's shortest bench ran once at the four crossings of the specification's ranges. The misses (the pulse generator at slow and at ss 1.14 V -40 °C, the PFD's reset there, the band step) are in `signoff/pending` with their notes. The bias start-up deck and the start-up's trim search also ran at seven crossings, each on its corner's ring parameters, and found the settled code every time (`doc/notes/bias-start-bypass.md`).
 
 The lock run works at a 50 ps step with every preset at that step (`doc/notes/loop-lock-step.md`). Its presets come from settled osc runs: the centering code starts from the block parameters and moves by the secant of its last two runs, and the integrator trim is moved by what the lock-state bench shows. The lock deck's operating point takes a 100 TΩ shunt on every node. At 1 TΩ the shunt ran the integrating ring 1.2 % slow at fast, which is why the clean-clone CI run of `be4e499` did not lock there (`doc/notes/loop-slow-operating-point.md`).
 
-The lock transient below is the tt run by hand (phase error at each reference edge and the filtered control). The 0.5 ns phase step undershoots to -321 ps and then settles with the loop's zero, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 178 ps. tt and slow lock. Fast does not: the main ring's settled frequency at fast does not follow the centering code smoothly, because the plates of the switched-out band units are held only by leakage, so the centering preset left the ring 3,242 ppm fast and the loop is still settling in its judging window (126 ps against 100 ps, `spanlock:spec:lock_corners`). The model beside the run misses both agreement rows. A step of one V-to-I input kicks the stage's own bias line through its tails, so the transistor loop answers PFD2 about two cycles late and undershoots twice as far as the model (`doc/notes/v2i-common-kick.md`, `doc/notes/loop-model-agreement.md`). The tuning curves and the phase noise by source are those named under each plot.
+The lock transient below is the tt lock run of the clean-clone CI run of `3bb0d2b` (phase error at each reference edge and the filtered control). The 0.5 ns phase step undershoots to -325 ps and then settles with the loop's zero, and the reference's 1,000 ppm step at 0.8 µs after the start moves the static error by 176 ps. The loop locks at tt, slow and fast. At fast the centering preset still leaves the main ring 2,407 ppm below N f_ref, because the plates of the switched-out band units are held only by leakage and the ring's settled frequency does not follow the centering code smoothly (`main_ring_bank_history`). The model beside the run misses both agreement rows. A step of one V-to-I input kicks the stage's own bias line through its tails, so the transistor loop answers PFD2 about two cycles late and undershoots twice as far as the model (`doc/notes/v2i-common-kick.md`, `doc/notes/loop-model-agreement.md`). The tuning curves and the phase noise by source are those named under each plot.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -106,17 +106,17 @@ Both create the project's Python environment in `build/venv` from `requirements.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`. It needs ngspice 45 with the `ivlng` code model, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-The CPU of each bench in the clean-clone CI run of `205d668` (empty HOME, 8 cores, up to 8 benches side by side, each with its block runs three at a time):
+The CPU of each bench in the clean-clone CI run of `3bb0d2b` (empty HOME, 8 cores, up to 8 benches side by side, each with its block runs three at a time):
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop: block parameters, presets and alignment, lock run of 1.4 µs | 1,827 at tt (507, 440 and 880), 1,627 at slow (482, 410 and 735), 2,103 at fast (513, 585 and 1,006) |
-| model: block parameters, model, jitter estimate at tt | 920 at tt (516, 73 and 331), 561 at slow, 577 at fast |
-| osc | about 600 a corner by hand |
-| buffer, with 20 mismatch samples at tt | about 470 at tt, 25 at slow, 30 at fast (by hand, earlier commit) |
-| logic (once) | 204 |
+| loop: block parameters, presets and alignment, lock run of 1.4 µs | 2,301 at tt (587, 566 and 1,148), 2,189 at slow (565, 623 and 1,001), 2,418 at fast (585, 580 and 1,253) |
+| model: block parameters, model, jitter estimate at tt | 1,090 at tt (593, 96 and 401), 664 at slow, 693 at fast |
+| osc | about 600 a corner by hand (the bench prints no CPU figure) |
+| buffer, with 20 mismatch samples at tt | 16 at tt and 356 for the samples, 22 at slow, 28 at fast |
+| logic (once) | 244 |
 
-That run took 2,653 s of wall time (the spec benches 1,943 s, then the planted faults 604 s) and about 13,600 s of CPU, within the budget of 60 minutes and 240 CPU minutes, but the model bench at tt took 920 s against 15 minutes (`dr10_cpu`). It ended `SIGNOFF FAIL`, because the loop bench at fast read K_t a factor of 3 low from two osc runs of their own and stopped. The switched-out band units' floating plates move the main ring with every operating point at fast, and the bias's start-up timer had moved ngspice's path to those points. The runs of `057e712`, `29650c7` and `6b65f57` then stopped on a trim-lock deck's operating point at fast (a keeper in the timer, now removed), on the block parameters' K_t at fast (now also counted in one run) and on the loop bench's lock-state trim search at slow (now kept to the quiet fine step when its slope is implausible), each as written in `doc/notes/loop-kt-pair.md`. No CI run has covered the last change yet. By hand at slow the lock-state search then ends at +58.8 ppm. The run of `85b53bd` before it took 4,750 s and 25,354 s of CPU. Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench.
+That run took 3,094 s of wall time (the spec benches 2,256 s, then the planted faults 711 s) and 16,488 s of CPU, and ended `SIGNOFF OPEN` with every failed row in `signoff/pending`. It stays within 60 minutes but not within 240 CPU minutes (275), the loop bench at fast took 40.3 minutes against 40 and the model bench at tt 18.2 minutes against 15 (`dr10_cpu`). On a 2-core machine the same CPU would take well over the two hours that CI allows. Benches share no results, so the loop and model benches each measure the block parameters, and the planted faults rerun the model bench (two faults, three corners each), the buffer bench and the logic bench.
 
 ## Sign-off
 

@@ -34,18 +34,18 @@ The delay line is taken as one ring period of the same stage. White noise gives 
 
 These are estimates from the schematic at tt, integrating ring at mid trim (51.8 MHz, 353 µA) and main ring at band 4 (604 MHz), from `python3 scripts/jitter.py --corner tt`. The revised loop reuses the same ring results (`--from`).
 
-| source | first loop (ps) | revised loop (ps) | gain revision (ps) | damped V-to-I reference (ps) | budget (ps) |
-|---|---|---|---|---|---|
-| integrating ring stages | 62.6 | 33.1 | 3.5 | 3.9 | 8 |
-| its mirror | 221 | 116 | 14.8 | 16.6 | within the 8 |
-| its bias (behind 3 kHz) | 941 (73) | 496 (46) | 5.5 | 6.2 | 3 |
-| delay line | 51 | 22 | 1.0 | 1.1 | 4 |
-| filter and V-to-I | 80 | 67 | 74.4 | 72.1 | 4 |
-| main ring | 2.1 | 1.8 | 4.1 | 1.1 | 3 |
-| other bias (V-to-I) | 138 | 116 | 68.8 | 63.7 | 2 |
-| detectors and divider | 0.24 | 0.17 | 0.17 | 0.16 | 2 |
-| reference | 0.52 | 0.13 | 0.21 | 0.20 | 1 |
-| total (ring and line bias behind 3 kHz) | 983 (289) | 528 (186) | 102.7 | 97.9 | 15 |
+| source | first loop (ps) | revised loop (ps) | gain revision (ps) | damped V-to-I reference (ps) | timed bias start-up (ps) | budget (ps) |
+|---|---|---|---|---|---|---|
+| integrating ring stages | 62.6 | 33.1 | 3.5 | 3.9 | 3.4 | 8 |
+| its mirror | 221 | 116 | 14.8 | 16.6 | 14.7 | within the 8 |
+| its bias (behind 3 kHz) | 941 (73) | 496 (46) | 5.5 | 6.2 | 5.5 | 3 |
+| delay line | 51 | 22 | 1.0 | 1.1 | 1.0 | 4 |
+| filter and V-to-I | 80 | 67 | 74.4 | 72.1 | 67.5 | 4 |
+| main ring | 2.1 | 1.8 | 4.1 | 1.1 | 1.1 | 3 |
+| other bias (V-to-I) | 138 | 116 | 68.8 | 63.7 | 60.3 | 2 |
+| detectors and divider | 0.24 | 0.17 | 0.17 | 0.16 | 0.17 | 2 |
+| reference | 0.52 | 0.13 | 0.21 | 0.20 | 0.21 | 1 |
+| total (ring and line bias behind 3 kHz) | 983 (289) | 528 (186) | 102.7 | 97.9 | 92.0 | 15 |
 
 The integrating ring alone, at 51.8 MHz:
 
@@ -58,6 +58,8 @@ The integrating ring alone, at 51.8 MHz:
 The first loop's presets are K_t 11.5 MHz/ns, k_s 0.75, r_I 0.016 and r_D 0.34 (crossover 0.84 MHz, in-band factor 3.9). The revised loop has K_t 6 MHz/ns, r_D 0.9 and r_I 0.025 (crossover 1.08 MHz, in-band factor 1.5). The centering DAC is not built and has no row yet.
 
 The gain revision column comes from the model bench at tt by hand on the revised blocks (schematic, time-amplifying pulse generator, k_s 5.4 at code 3, r_I/r_D 0.042, K_t 0.99 MHz/ns at N = 12, integrating ring's ISF from 24 kicks). With T/(k_s r_I) at about 90 ns every source entering at PFD2 fell by 8 to 90 times, and what is left comes through the main ring: the V-to-I's output copies and the bias behind them move the ring's whole current, so the loop cannot suppress them above its bandwidth. Those are the next blocks to make quiet.
+
+The last column is the model bench of the clean-clone CI run of `3bb0d2b` at tt, on the bias with its timed start-up bypass and the gain code that the bench chose there (estimate from the schematic). The bypass is open in lock, so it leaves the noise of the filtered bias as it was.
 
 The bias block's flicker noise dominates everything, in the integrating ring through T/(k_s r_I) below the zero and in the main ring through the V-to-I (`doc/notes/jitter-bias-flicker.md`). Next come the integrating ring's own mirror (`doc/notes/jitter-ring-mirror.md`) and the V-to-I's output mirror (XMpp, XMpm, XMnn). In the revised loop the ring's stages give 20.6 ps of white and 25.9 ps of flicker jitter at 0.42 mW. Their noise falls as 1/P when every device and capacitor is scaled together, so 8 ps needs 17 times the current (6.0 mA, 7.3 mW) with the present device areas. With the flicker of the stage devices (mainly XNl and XPi) cut by a factor of 10 through gate area, 2.7 mA (3.3 mW) will do, and white noise alone sets a floor of 2.4 mA (2.8 mW). The −129 dBc/Hz at 1 MHz of the plan is right for 8 ps, but this stage needs about 4.7 mW to reach it.
 

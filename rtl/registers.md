@@ -18,7 +18,7 @@ Slot k of `BAND` and `GAIN` holds the codes of ratio N = 6 + k.
 
 ## Start-up
 
-With the supply up, software writes `CTRL` with `enable` set and the ratio it wants. The sequencer starts the bias and waits 7,500 reference cycles (150 µs), because the bias shorts the ring's low-pass for up to 80 µs after it starts and the search wants the ring's bias within 0.1 % of settled. It then sets the coarse integrator trim by counting the free-running ring (ten trials of 1,040 cycles, about 209 µs), calibrates all seven ratios and runs at the requested one. `busy` stays set throughout. In the model at 50 MHz, with the bias start-up measured at each corner, `busy` clears 2.46 ms (tt), 2.64 ms (slow) and 2.91 ms (fast) after the write (model bench, clean-clone CI run of `205d668`). A failed step leaves its flag in `STATUS` and the loop stopped.
+With the supply up, software writes `CTRL` with `enable` set and the ratio it wants. The sequencer starts the bias and waits 7,500 reference cycles (150 µs), because the bias shorts the ring's low-pass for up to 80 µs after it starts and the search wants the ring's bias within 0.1 % of settled. It then sets the coarse integrator trim by counting the free-running ring (ten trials of 1,040 cycles, about 209 µs), calibrates all seven ratios and runs at the requested one. `busy` stays set throughout. In the model at 50 MHz, with the bias start-up measured at each corner, `busy` clears 2.47 ms (tt), 2.29 ms (slow) and 2.84 ms (fast) after the write (model bench, clean-clone CI run of `3bb0d2b`). A failed step leaves its flag in `STATUS` and the loop stopped.
 
 ## CTRL
 

@@ -24,4 +24,4 @@ Three things went wrong on the way, each found by hand with the start-up deck:
 
 Bias bench by hand on the fixed bias: the ring sink is within 0.1 % of settled 38 µs (tt), 166 µs (slow) and 63 µs (fast) after enable, against 658, 1,159 and 392 µs before. The filter corner (1.43, 0.80 and 2.45 kHz) and the sink noise at 1 and 10 kHz did not move, and the sink current's drift from -40 to 125 °C moved from 1.31, -0.63 and 3.80 % to 1.49, -0.46 and 3.98 %. The switched-off gate's leakage at 125 °C is the likely cause, which we did not isolate. The jitter script by hand at tt with its own presets gave 321.7 ps on the fixed bias against 321.9 ps before. The osc bench by hand at fast read the main ring's drift at +4.34 % against +3.99 % on the earlier bias in the same session, from a frequency at 125 °C 0.33 % higher, although the bias's V-to-I output at 125 °C is the same to six digits. The main ring's switched-out band plates, which float at fast and follow the operating point (`main_ring_bank_history`), are the likely cause, which we did not isolate. At slow the integrating ring's drift read -1.61 %, against -1.48 % in an earlier session's run.
 
-The model's start-up search now lands on the settled code with no flag at tt, slow and fast (82, 137 and 48) from both starts, and at the crossings ss -40 °C, ff 125 °C at 1.26 and 1.14 V, tt -40 and 125 °C, ss with bcs passives and ff with wcs passives, each on the start-up deck at the crossing and the ring parameters of its corner. There the ring bias is within 0.11 % of settled when the search starts. The whole calibration from enable takes 2.46, 2.63 and 2.85 ms in the model at tt, slow and fast by hand, and 2.46, 2.64 and 2.91 ms in the clean-clone CI run of `205d668`, where the start-up rows held at every corner and the jitter estimate read 97.5 ps against 97.8 ps before.
+The model's start-up search now lands on the settled code with no flag at tt, slow and fast (82, 137 and 48) from both starts, and at the crossings ss -40 °C, ff 125 °C at 1.26 and 1.14 V, tt -40 and 125 °C, ss with bcs passives and ff with wcs passives, each on the start-up deck at the crossing and the ring parameters of its corner. There the ring bias is within 0.11 % of settled when the search starts. The whole calibration from enable takes 2.46, 2.63 and 2.85 ms in the model at tt, slow and fast by hand, and 2.46, 2.64 and 2.91 ms in the clean-clone CI run of `205d668`, where the start-up rows held at every corner and the jitter estimate read 97.5 ps against 97.8 ps before. In the clean-clone CI run of `3bb0d2b`, after the later fixes to the loop bench and the block parameters, the calibration took 2.47, 2.29 and 2.84 ms, the start-up rows held and the jitter estimate read 92.0 ps.

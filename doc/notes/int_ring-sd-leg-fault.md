@@ -16,4 +16,4 @@ We kept the slip moderate on purpose. In controller runs around the model with o
 
 The revised controller, whose wake boost holds off while PFD2 is wide and whose restarts stop the main ring, absorbed the slip at first: with the same shares the relock took 2.30, 2.90 and 2.14 µs in the clean-clone CI run of `b924126` (model), and the slip stood as a listed miss.
 
-Since the timed bias start-up, the clean-clone CI run of `6b65f57` catches it at fast. There the gain trim sets `gain_failed` at N = 8 (`STATUS` 8) and calibration stops with no codes kept. At tt and slow the controller calibrates and relocks in 1.58 and 2.58 µs. We did not trace which count of the walk turned at fast. A failed calibration keeps no codes, so there is nothing to wake to, and the model bench now prints `relock_us` and `hop_us` as `inf`. Before, it printed neither, so the row failed only for a missing figure.
+Since the timed bias start-up, the clean-clone CI run of `6b65f57` catches it at fast. There the gain trim sets `gain_failed` at N = 8 (`STATUS` 8) and calibration stops with no codes kept. At tt and slow the controller calibrates and relocks in 1.58 and 2.58 µs. We did not trace which count of the walk turned at fast. A failed calibration keeps no codes, so there is nothing to wake to, and the model bench now prints `relock_us` and `hop_us` as `inf` and says in its log that calibration failed. signoff takes an infinite figure as no value, so in the clean-clone CI run of `3bb0d2b` the row failed at fast for that reason, as it did when the bench printed nothing.
