@@ -71,6 +71,8 @@ XMcf vss nf vss vss sg13_lv_pmos w=20u l=20u m=3 as=6.8p ad=6.8p ps=40.68u pd=40
 * capacitor, longer than the wait before the integrator trim search. A timer on
 * a PTAT copy shorts the low-pass for 25 to 80 us after the core starts, long
 * enough for the core's own ringing to die out, and is reset while en is low.
+* Once it has run, Mpt in triode holds tq at vdd. A keeper there latched and
+* broke a trim-lock deck's operating point at fast, so there is none.
 XMpt tq vp vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ about 8 nA
 XCt tq vss cap_cmim w=21u l=21u $ 0.68 pF, no gate leakage near vdd
 XMnt tq enb vss vss sg13_lv_nmos w=0.15u l=4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ reset, long so that it leaks well under the timer current at 125 C
